@@ -14,7 +14,9 @@ CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1
 DEFAULT_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
 CI_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
 GRID_CORNERS := age0_298K_1v98 age1e8_worst_398K_1v62
-STRESS_CHECK := sky130_fd_sc_hd__clkinv_8@age1e8_worst_398K_1v62
+STRESS_CHECK := sky130_fd_sc_hd__clkinv_8@age1e8_worst_398K_1v62 justa_sc__addrsel5_1@age1e8_worst_398K_1v62
+# Pin capacitance is checked by a driver into the real pin against a plain capacitor at this corner
+PIN_LOAD_CORNER := age0_298K_1v80
 OWN_CELLS := justa_sc__addrsel5_1
 # Verilog specify delays are the fresh table entries at this slew (ns) and load (pF)
 SPECIFY_POINT := --slew 0.122474 --load 0.00897616
@@ -26,7 +28,7 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all lib check tools build unit deck-tests ci-sample own-checks paths stress-checks specify pending-check figures signoff grids clean
+.PHONY: all lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures signoff grids clean fault-justa fault-cell unseen-check
 
 all: lib
 
@@ -47,7 +49,9 @@ $(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp)
 unit: $(JUSTA)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -LE tools
 
-deck-tests: $(JUSTA) tools
+# The settled-edge test reads the aged addrsel5 that make has built
+SETTLED_CELL := build/lib/age1e8_worst_398K_1v62/cells/justa_sc__addrsel5_1.lib
+deck-tests: $(JUSTA) tools $(SETTLED_CELL)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -L tools
 
 # ONE CELL AT ONE CORNER
@@ -67,9 +71,13 @@ build/tables/$(1)/$(2).json: build/netlist/$(1)/$(2).sp corners/grids/$(2).toml 
 build/lib/$(1)/cells/$(2).lib: build/tables/$(1)/$(2).json $(wildcard cells/$(2).lib)
 	$(JUSTA) liberty --cell $(2) --tables $$< --out $$@
 
-build/verify/$(1)/$(2).unseen.json: build/lib/$(1)/cells/$(2).lib build/netlist/$(1)/$(2).sp
+build/verify/$(1)/$(2).unseen.json: build/lib/$(1)/cells/$(2).lib build/netlist/$(1)/$(2).sp decks/unseen.sp
 	$(JUSTA) unseen --cell $(2) --corner $(1) --liberty $$< --netlist build/netlist/$(1)/$(2).sp --out $$@ \
 	  --work build/run/$(1)/$(2)/unseen
+
+build/verify/$(1)/$(2).pin_load.json: build/lib/$(1)/cells/$(2).lib build/netlist/$(1)/$(2).sp decks/pin_load.sp
+	$(JUSTA) pin-load --cell $(2) --corner $(1) --liberty $$< --netlist build/netlist/$(1)/$(2).sp --out $$@ \
+	  --work build/run/$(1)/$(2)/pin_load
 endef
 
 # ONE CORNER
@@ -111,6 +119,8 @@ ci-sample: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corn
 
 paths: $(foreach corner,$(CI_CORNERS),build/verify/$(corner)/paths.json)
 
+pin-loads: $(foreach cell,$(CELLS),build/verify/$(PIN_LOAD_CORNER)/$(cell).pin_load.json)
+
 stress-checks: $(JUSTA) tools
 	@for pair in $(STRESS_CHECK); do \
 	  cell=$${pair%@*}; corner=$${pair#*@}; \
@@ -123,19 +133,46 @@ specify: build/lib/age0_298K_1v80/justa_age0_298K_1v80.lib
 	  $(JUSTA) specify --cell $$cell --liberty build/lib/age0_298K_1v80/cells/$$cell.lib --verilog cells/$$cell.v $(SPECIFY_POINT) || exit 1; \
 	done
 
-pending-check: $(JUSTA) $(foreach corner,$(CI_CORNERS),$(foreach cell,$(CELLS),build/verify/$(corner)/$(cell).unseen.json))
-	$(JUSTA) gate --pending signoff/pending --corners $(CI_CORNERS) --cells $(CELLS)
+pending-check: $(JUSTA) $(foreach corner,$(CI_CORNERS),$(foreach cell,$(CELLS),build/verify/$(corner)/$(cell).unseen.json)) pin-loads
+	$(JUSTA) gate --pending signoff/pending --corners $(CI_CORNERS) --cells $(CELLS) --pin-load-corner $(PIN_LOAD_CORNER)
 
-own-checks: paths stress-checks specify deck-tests pending-check
+own-checks: paths stress-checks pin-loads specify deck-tests pending-check
 
 # The README's figures, read from what this build has made
-figures: ci-sample paths
+figures: ci-sample paths pin-loads
 	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS)
 
 signoff: ci-sample
 	signoff run signoff/justa.toml
 
 check: tools build unit ci-sample own-checks figures signoff
+
+# PLANTED FAULTS
+# signoff plants each fault in a copy of the project. A copied CMake tree still points at the original
+# sources, so the copy compiles a fresh tree of its own by a relative path and remakes one cell with it.
+FAULT_CMAKE := build/fault_cmake
+FAULT_JUSTA := $(FAULT_CMAKE)/justa
+
+fault-justa:
+	rm -rf $(FAULT_CMAKE)
+	cmake -S . -B $(FAULT_CMAKE) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	cmake --build $(FAULT_CMAKE) -j $(JOBS) --target justa
+
+fault-cell: fault-justa
+	$(FAULT_JUSTA) characterise --cell $(CELL) --corner $(CORNER) --netlist build/netlist/$(CORNER)/$(CELL).sp \
+	  --out build/tables/$(CORNER)/$(CELL).json --work build/run/$(CORNER)/$(CELL)/char
+	$(FAULT_JUSTA) liberty --cell $(CELL) --tables build/tables/$(CORNER)/$(CELL).json --out build/lib/$(CORNER)/cells/$(CELL).lib
+
+# The unseen-point check of one built cell, with nothing remade first. It runs the fault tree's justa
+# where a fault has built one, and the main build's otherwise.
+unseen-check:
+	@justa=$(FAULT_JUSTA); test -x $$justa || justa=$(JUSTA); \
+	test -x $$justa || { echo "error: no justa is built" >&2; exit 1; }; \
+	$$justa unseen --cell $(CELL) --corner $(CORNER) --liberty build/lib/$(CORNER)/cells/$(CELL).lib \
+	  --netlist build/netlist/$(CORNER)/$(CELL).sp --out build/verify/$(CORNER)/$(CELL).unseen.json \
+	  --work build/run/$(CORNER)/$(CELL)/unseen || { echo "error: the unseen-point runs did not finish" >&2; exit 2; }; \
+	$$justa verdict build/verify/$(CORNER)/$(CELL).unseen.json || \
+	  { echo "unseen-point check failed: $(CELL) at $(CORNER)"; exit 1; }
 
 clean:
 	rm -rf build

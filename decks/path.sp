@@ -3,11 +3,13 @@
 {{INCLUDES}}
 .temp {{TEMP_C}}
 .option reltol={{RELTOL}}
-.param vdd={{VDD}}
+
+.param vdd={{VDD}} rising=1
+.param before='vdd*(1-rising)' after='vdd*rising'
 
 * SUPPLY AND INPUTS
 Vvpwr vpwr 0 'vdd'
-Vfrom {{FROM}} 0 pwl(0 0 {{LEAD}} 0 '{{LEAD}}+{{RAMP}}' 'vdd' {{T2}} 'vdd' '{{T2}}+{{RAMP}}' 0)
+Vfrom {{FROM}} 0 pwl(0 'before' {{LEAD}} 'before' '{{LEAD}}+{{RAMP}}' 'after')
 {{SOURCES}}
 * CHAIN
 {{INSTANCES}}
@@ -15,13 +17,16 @@ Cload {{TO}} 0 {{LOAD}}
 
 .control
 set num_threads=1
-tran {{STEP}} {{STOP}} 0 {{STEP}}
-meas tran in1 when v({{FROM}})={{HALF}} rise=1
-meas tran out1 when v({{TO}})={{HALF}} cross=1 td={{LEAD}}
-meas tran in2 when v({{FROM}})={{HALF}} fall=1
-meas tran out2 when v({{TO}})={{HALF}} cross=1 td={{T2}}
-let rise = out1 - in1
-let fall = out2 - in2
-echo "justa path $&rise $&fall"
+
+* Each edge is a transient of its own from the DC operating point of its input state, because
+* stack nodes of addrsel5 left over from an earlier edge creep on subthreshold current for over 100 ns.
+foreach rising 1 0
+  alterparam rising=$rising
+  reset
+  tran {{STEP}} {{STOP}} 0 {{STEP}}
+  meas tran start when v({{FROM}})={{INPUT_V}} cross=1
+{{STAGES}}
+  destroy all
+end
 .endc
 .end

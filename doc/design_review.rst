@@ -3,8 +3,9 @@ Design review
 
 This table keeps the faults found in the plan before design work, and in a second reading of the plan
 and the specification. Each row gives the failing case, its severity, the fix or the reason there is
-none yet, and the test or run that covers it. Rows 11 and 12 come from the second reading. A fix whose part is
-not built yet is carried as a row of ``signoff/pending`` that states the rule.
+none yet, and the test or run that covers it. Rows 11 to 18 come from the second reading, which measured the first
+landing against decks of its own. A fix whose part is not built yet is carried as a row of ``signoff/pending`` that
+states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +108,57 @@ not built yet is carried as a row of ``signoff/pending`` that states the rule.
        ``set_max_transition``, and the derate gate must hold a lightly loaded path at that slew. Not
        built yet.
      - ``brief:derate-sdc``.
+   * - 13
+     - Both edges of a point shared one transient, and the falling edge started after a gap sized from the
+       output slew. In aged addrsel5 (age1e8_worst_398K_1v62, S4 to WL, 0.01 ns, 0.5 fF) node X still sat
+       near 0.11 V when S4 fell, and the written cell_fall of 0.1365 ns was 7.5% fast. A longer gap does
+       not help, because stack nodes creep on subthreshold current: nor4b_2's rising output was still 2.3%
+       fast after a 100 ns hold.
+     - high
+     - Every edge is a transient of its own, started from the DC operating point of its input state, as
+       signoff starts a combinational edge. The table entry above is now 0.1475 ns.
+     - Deck tests ``[settled]``: the written addrsel5 entries at 0.5 and 0.9 fF, and the characteriser's
+       nor4b_2 point at age0_398K_1v62, each against a one-edge deck of the test's own within 0.5%. The
+       written nor4b_2 table waits for the cell (``brief:nor4b_2``).
+   * - 14
+     - The unseen-point check ran the characteriser's own deck, parser and side-state choice, so it could
+       never see row 13, and its anti-diagonal skipped addrsel5's first two load intervals, where the aged
+       S0 table's worst error lay.
+     - high
+     - The check has its own deck template (``decks/unseen.sp``), its own record reader, side states taken
+       from the written function and its own choice of the slowest, with a 1 ps step. Its points visit
+       every slew and load interval and each corner cell of the grid, at 0.3 and 0.7 of an interval.
+     - ``[unseen]`` unit tests; the planted fault ``tests/faults/shared_transient.patch``, a ``[[fault]]``
+       whose command is the unseen-point check.
+   * - 15
+     - Pin capacitance was the charge over the whole swing, which depends only on the end states, so rise
+       equalled fall (clkinv_8 A 17.98 fF both). The falling timed path read 5% slow, and stage errors of
+       opposite sign cancelled on the rising one.
+     - high
+     - rise_capacitance and fall_capacitance are the charge up to the input's 50% crossing over VDD/2. The
+       definition is declared under ``[models] differs``, which switches off signoff's comparison of every
+       pin's capacitance.
+     - The delay-matched run (``make pin-loads``) on every input pin of the CI sample; stage arrivals of
+       the timed-path check.
+   * - 16
+     - The long-run duty cross-check named a copy's internal nodes ``bestx`` in the devices and ``best_x``
+       in the stress sources, so it stopped on a singular matrix for any cell with an internal node. It
+       passed only because clkinv_8 has none.
+     - high
+     - One function names the nodes and devices of a copy for both.
+     - Unit test of a two-copy long-run deck on a buffer with an internal node; addrsel5 in the CI
+       cross-check.
+   * - 17
+     - max_capacitance was the fresh kit's. Aged clkinv_8 reaches a 1.60 ns output transition at its
+       1.38 pF, past the 1.5 ns max_transition of every input.
+     - medium
+     - max_capacitance is written per corner and output as the largest load whose output transition at
+       the largest input slew stays within max_transition.
+     - Unit tests on ``tests/cases/transition_max_load.lib``.
+   * - 18
+     - slew_derate_from_library was read from the header and never used. It is 1.0 in sky130, so no table
+       was wrong.
+     - low
+     - The input ramp's full swing is the Liberty slew over the derate and the slew-threshold share, and
+       every measured slew is multiplied by the derate.
+     - Unit tests on ``tests/cases/header_tt.lib``, whose derate is 0.5.

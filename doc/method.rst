@@ -66,8 +66,8 @@ One transient walks the cell through every input vector in Gray order, one cycle
 the last vector of the walk, and then holds the idle vector (every input low) for two cycles. The duty
 used is ``f`` times the mean over the walk plus ``1 - f`` times the duty of the second idle cycle, with
 ``f`` the stress fraction of the workload (0.01, 0.25 or 0.81). A run in which an input never toggles
-fails. One long run of clkinv_8 per workload, repeated until its walk closes, cross-checks the weighted
-figure within 0.01.
+fails. One long run per workload, repeated until its walk closes, cross-checks the weighted figure
+(see Verification).
 
 Characterisation
 ----------------
@@ -75,20 +75,54 @@ Characterisation
 A deck holds one cell at one corner for one related pin. Its ``.control`` block sweeps every
 sensitising side state and the whole grid on one model load, with the lists written literally into
 ``foreach``, because vectors made with ``let`` vanish when ``tran`` makes a new plot. The input is the
-header's ramp, whose 0 to 100% time is the index slew divided by 0.6. One transient gives both output
-edges. Delays are measured at 50% and slews from 20 to 80%.
+header's straight ramp. Its 0 to 100% time is the index slew divided by ``slew_derate_from_library``
+and by the share of the swing between the slew thresholds (0.6 in sky130, whose derate is 1), and every
+measured slew is multiplied by the derate before it is written. Delays are measured at 50% and slews
+from 20 to 80%.
 
-Each deck starts with two probe runs, at the lightest and heaviest load, whose output slews set the time
-step of every point to a tenth of the expected output slew, never above 10 ps, and the settling time
-before the next edge. Every point measures the output before and after each edge, and a point whose
-output does not reach the rail that its state calls for fails. A job fails on a non-zero exit, on any
-line that starts with ``Error`` and on a missing measurement.
+Every edge is a transient of its own that starts from the DC operating point of its input state, which
+is also where signoff starts a combinational edge. An edge that follows another in the same transient
+sees stack nodes that have not settled. In aged addrsel5 node X was still near 0.11 V when S4 fell 10 ns
+after rising, and the stack nodes of nor4b_2 still creep after a 100 ns hold.
+
+Each deck starts with probe runs of both edges at the lightest and heaviest load. Their output slews set
+the time step of every point to a tenth of the expected output slew, never above 10 ps, and the stop
+time of each edge. Every edge measures the output at its start and end, and an edge whose output does
+not reach the rail that its state calls for fails. A job fails on a non-zero exit, on any line that
+starts with ``Error`` and on a missing measurement.
 
 Each table entry takes the slowest sensitising side state; its slew and energy come from that same
-state. Internal energy is the charge drawn from VPWR and VPB times VDD, less half the load's ``C VDD^2``
-on each edge, as in the kit's tables. Pin capacitance is the charge through the input source over the
-swing at the quickest slew and lightest load. Leakage is measured per input vector by an operating point
-in a deck of its own.
+state. Internal energy is the charge drawn from VPWR and VPB times VDD, less half the load's ``C VDD^2``,
+as in the kit's tables. Leakage is measured per input vector by an operating point in a deck of its own.
+
+Pin capacitance
+---------------
+
+rise_capacitance and fall_capacitance are the charge that the input's source delivers from the start
+of its edge up to the input's 50% crossing, divided by the voltage swung to that crossing (VDD/2). They
+are measured at the grid slew nearest 0.1 ns (0.122474 ns on every kit grid) and the lightest load, and
+the larger over the pin's sensitising side states is written. ``capacitance`` is their mean.
+
+Charge over the whole swing depends only on the end states, so it gives one figure for both edges, while
+a driver sees the pin up to the 50% crossing that ends its delay. clkinv_8 A takes about 18.4 fF rising
+and 13.0 fF falling by this definition, against 17.98 fF for both over the whole swing. signoff compares
+capacitance with charge over the swing within a factor of 1.35, so the definition is declared under
+``[models] differs``, which turns that comparison off for every pin.
+
+Our own check takes its place. For every input pin of the CI sample at age0_298K_1v80, the kit's inv_1
+and inv_2 drive the real pin, with 5 fF on each output of the cell, from a ramp of 0.1 ns, in every side
+state in which the pin moves an output, and the slowest state is kept. The same driver then drives a
+plain capacitor of the written rise_capacitance or fall_capacitance. The delay from the driver's input
+to the pin must agree within 3%.
+
+max_capacitance
+---------------
+
+Every input is written with max_transition equal to the grid's largest slew (1.5 ns). An output's
+max_capacitance is the largest load whose rise and fall transition at that largest input slew stay
+within it, linear in load between grid points and never past the grid's last load. Aged outputs are
+slower than the fresh kit's limit assumes (aged clkinv_8 reached 1.60 ns at the kit's 1.38 pF), so the
+figure is written per corner.
 
 Grids
 -----
@@ -103,14 +137,22 @@ every other build characterises on them without probing.
 Verification
 ------------
 
-The unseen-point check runs the aged netlist directly at fixed points off the grid in both axes, at 0.3
-and 0.7 of an interval: one in every slew interval along the anti-diagonal of the load intervals, and a
-pair in the last interval of both axes. None of them is a grid or probe point. The worst error of every
-delay and slew table must be within 5% or 2 ps, whichever is larger. ``make lib`` runs it on every
-corner before the merge, and a cell that misses is left out of the merged library.
+The unseen-point check runs the aged netlist directly, from a deck template of its own
+(``decks/unseen.sp``), so that a fault of the characteriser's deck, record reader or choice of state
+cannot pass its own proof. Every run is one edge from the DC operating point, with a 1 ps step. The side
+states are taken from the function in the written Liberty, every one is run, and the slowest is picked by
+the check's own code. Points lie at 0.3 and 0.7 of an interval, so never on a grid line or a midpoint
+probe of ``make grids``: a walk from the first cell of the grid to the last visits every slew and every
+load interval, and each of the four corner cells holds the point nearest the grid's own corner. The
+worst error of every delay and slew table must be within 5% or 2 ps, whichever is larger. ``make lib``
+runs it on every corner before the merge, and a cell that misses is left out of the merged library.
 
 The timed path addrsel5, clkinv_8, clkinv_8 is run in OpenSTA on the merged library and in ngspice on
-the same aged subckts, from a rising and a falling edge at S0, and must agree within 10%.
+the same aged subckts, each edge from the DC operating point. The whole path must agree within 10%, and
+the arrival at every net of the path is printed beside ngspice's.
+
+The long-run duty cross-check runs clkinv_8 and addrsel5 at age1e8_worst_398K_1v62, all three workloads
+in one deck, and each long-run duty must agree with the weighted figure within 0.01.
 
 The Verilog specify delays of justa_sc__addrsel5_1 are the age0_298K_1v80 table entries at 0.122474 ns
 and 0.00897616 pF, and ``make check`` compares them with the built library.

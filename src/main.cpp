@@ -10,6 +10,7 @@
 #include "spice/ngspice.h"
 #include "verify/paths.h"
 #include "verify/pending.h"
+#include "verify/pin_load.h"
 #include "verify/specify.h"
 #include "verify/unseen.h"
 
@@ -172,8 +173,7 @@ void header(Project &project, const std::string &corner_name, const std::vector<
 int unseen(Project &project, const std::string &cell_name, const std::string &corner_name, const std::string &liberty_path,
            const std::string &netlist_path, const std::string &out, const std::string &work) {
     auto &corner = project.corners.corner(corner_name);
-    CellInfo cell = project.cell(cell_name);
-    auto checks = check_unseen(project.setup, corner, cell, committed_grids(project, cell_name), liberty_path, netlist_path, work);
+    auto checks = check_unseen(project.setup, corner, cell_name, committed_grids(project, cell_name), liberty_path, netlist_path, work);
     Bound bound;
     json report = json::array();
     int failed = 0;
@@ -182,12 +182,37 @@ int unseen(Project &project, const std::string &cell_name, const std::string &co
         report.push_back(entry);
         bool pass = entry["pass"].get<bool>();
         failed += !pass;
-        std::cout << fmt::format("unseen {} {} {}->{} {}: worst {:+.2f}% ({:+.2f} ps) {}\n", corner_name, cell_name,
-                                 check.related, check.output, check.table, entry["worst_error_pct"].get<double>(),
-                                 entry["worst_error_ps"].get<double>(), pass ? "pass" : "FAIL");
+        std::cout << fmt::format("unseen {} {} {}->{} {}: worst {:+.2f}% ({:+.2f} ps) in grid cell {},{} of {} points {}\n",
+                                 corner_name, cell_name, check.related, check.output, check.table,
+                                 entry["worst_error_pct"].get<double>(), entry["worst_error_ps"].get<double>(),
+                                 entry["worst_slew_interval"].get<size_t>(), entry["worst_load_interval"].get<size_t>(),
+                                 check.points.size(), pass ? "pass" : "FAIL");
     }
     // A miss is a verdict, not a failed run: make leaves the cell out and the gate judges the list
     write_json(out, {{"cell", cell_name}, {"corner", corner_name}, {"pass", failed == 0}, {"tables", report}});
+    return 0;
+}
+
+int pin_load(Project &project, const std::string &cell_name, const std::string &corner_name, const std::string &liberty_path,
+             const std::string &netlist_path, const std::string &out, const std::string &work) {
+    auto &corner = project.corners.corner(corner_name);
+    auto checks = check_pin_load(project.setup, corner, cell_name, liberty_path, netlist_path, work);
+    json report = json::array();
+    int failed = 0;
+    for (auto &check : checks) {
+        auto entry = to_json(check);
+        report.push_back(entry);
+        bool pass = entry["pass"].get<bool>();
+        failed += !pass;
+        std::cout << fmt::format("pin-load {} {} {} {} {}: real {:.1f} ps (state {}), {:.3f} fF gives {:.1f} ps, {:+.2f}% {}\n",
+                                 corner_name, cell_name, check.pin, entry["edge"].get<std::string>(),
+                                 check.driver.substr(check.driver.rfind("__") + 2), check.real_s() * 1e12,
+                                 check.states.at(check.slowest).state, check.capacitance_pf * 1e3, check.plain_s * 1e12,
+                                 entry["error_pct"].get<double>(), pass ? "pass" : "FAIL");
+    }
+    // A miss is a verdict, not a failed run: the gate in make check judges it against the list
+    write_json(out, {{"cell", cell_name}, {"corner", corner_name}, {"driver_slew_ns", driver_slew_s * 1e9},
+                     {"output_load_pf", output_load_f * 1e12}, {"pass", failed == 0}, {"checks", report}});
     return 0;
 }
 
@@ -212,7 +237,30 @@ bool unseen_verdict(const std::string &path, std::string &summary) {
     }
 }
 
-int gate(const std::string &pending_path, const std::vector<std::string> &corners, const std::vector<std::string> &cells) {
+// Failed items of the delay-matched pin check, by their pending keys
+std::vector<Miss> pin_load_misses(const std::string &path) {
+    auto report = read_json(path);
+    std::vector<Miss> misses;
+    try {
+        std::string cell = report.at("cell").get<std::string>();
+        for (auto &check : report.at("checks")) {
+            if (check.at("pass").get<bool>())
+                continue;
+            std::string driver = check.at("driver").get<std::string>();
+            std::string key = fmt::format("brief:pin-load:{}/{}/{}/{}", cell, check.at("pin").get<std::string>(),
+                                          check.at("edge").get<std::string>(), driver.substr(driver.rfind("__") + 2));
+            misses.push_back({key, fmt::format("{:+.2f}%", check.at("error_pct").get<double>())});
+        }
+        if (report.at("checks").empty())
+            throw InputError(path, "holds no pin");
+    } catch (const json::exception &error) {
+        throw InputError(path, error.what());
+    }
+    return misses;
+}
+
+int gate(const std::string &pending_path, const std::vector<std::string> &corners, const std::vector<std::string> &cells,
+         const std::string &pin_load_corner) {
     auto rows = read_pending_text(read_text(pending_path), pending_path);
     std::cout << "Open items in " << pending_path << ":\n";
     for (auto &row : rows)
@@ -238,6 +286,23 @@ int gate(const std::string &pending_path, const std::vector<std::string> &corner
                 ++failed;
             }
         }
+
+    // A miss of the delay-matched pin check stays listed with its error, and a row that no longer misses goes
+    std::vector<Miss> misses;
+    for (auto &cell : cells) {
+        auto more = pin_load_misses("build/verify/" + pin_load_corner + "/" + cell + ".pin_load.json");
+        misses.insert(misses.end(), more.begin(), more.end());
+    }
+    for (auto &miss : misses)
+        std::cout << "listed miss " << miss.key << " " << miss.summary << "\n";
+    for (auto &miss : unlisted(rows, misses)) {
+        std::cerr << "error: " << miss.key << " (" << miss.summary << ") is not in " << pending_path << "\n";
+        ++failed;
+    }
+    for (auto &row : stale(rows, misses, "brief:pin-load:")) {
+        std::cerr << pending_path << ":" << row.line << ": " << row.key << " no longer misses; remove the row\n";
+        ++failed;
+    }
     return failed ? 1 : 0;
 }
 
@@ -315,6 +380,21 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
         }
     }
 
+    // Pin capacitance and the delay-matched check
+    for (auto &cell : cells) {
+        auto base = cell_result_from(read_json("build/tables/" + fresh + "/" + cell + ".json"), fresh);
+        for (auto &[pin, value] : base.capacitance_pf)
+            std::cout << fmt::format("capacitance {} {} at {}: rise {:.3f} fF, fall {:.3f} fF\n", cell, pin, fresh,
+                                     value[0] * 1e3, value[1] * 1e3);
+        auto report = read_json("build/verify/" + fresh + "/" + cell + ".pin_load.json");
+        for (auto &check : report.at("checks"))
+            std::cout << fmt::format("pin-load {} {} {} {}: real {:.1f} ps, plain {:.3f} fF {:.1f} ps, {:+.2f}%\n", cell,
+                                     check.at("pin").get<std::string>(), check.at("edge").get<std::string>(),
+                                     check.at("driver").get<std::string>(), check.at("real_ps").get<double>(),
+                                     check.at("capacitance_pf").get<double>() * 1e3, check.at("plain_ps").get<double>(),
+                                     check.at("error_pct").get<double>());
+    }
+
     // Worst unseen-point error per arc class, over cells and corners, ranked against the bound
     std::map<std::string, std::pair<double, std::string>> worst;
     Bound bound;
@@ -327,19 +407,27 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
                 double excess = std::min(std::abs(pct) / (100 * bound.share), std::abs(ps) / (1e3 * bound.floor));
                 auto &entry = worst[kind];
                 if (entry.second.empty() || excess > entry.first)
-                    entry = {excess, fmt::format("{:+.2f}% ({:+.2f} ps) in {} {}->{} at {}", pct, ps, cell,
-                                              table.at("related").get<std::string>(), table.at("output").get<std::string>(), corner)};
+                    entry = {excess, fmt::format("{:+.2f}% ({:+.2f} ps) in {} {}->{} at {}, grid cell {},{}", pct, ps, cell,
+                                              table.at("related").get<std::string>(), table.at("output").get<std::string>(), corner,
+                                              table.at("worst_slew_interval").get<size_t>(),
+                                              table.at("worst_load_interval").get<size_t>())};
             }
         }
     for (auto &[kind, entry] : worst)
         std::cout << "unseen worst " << kind << ": " << entry.second << "\n";
 
     for (auto &corner : corners)
-        for (auto &path : read_json("build/verify/" + corner + "/paths.json"))
-            std::cout << fmt::format("path {} {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}%\n", corner,
-                                     path.at("path").get<std::string>(), path.at("edge").get<std::string>(),
+        for (auto &path : read_json("build/verify/" + corner + "/paths.json")) {
+            std::string name = path.at("path").get<std::string>(), edge = path.at("edge").get<std::string>();
+            std::cout << fmt::format("path {} {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}%\n", corner, name, edge,
                                      path.at("sta_ns").get<double>(), path.at("ngspice_ns").get<double>(),
                                      path.at("error_pct").get<double>());
+            for (auto &stage : path.at("stages"))
+                std::cout << fmt::format("stage {} {} {} at {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, arrival {:+.2f}%, stage {:+.2f}%\n",
+                                         corner, name, edge, stage.at("net").get<std::string>(), stage.at("sta_ns").get<double>(),
+                                         stage.at("ngspice_ns").get<double>(), stage.at("error_pct").get<double>(),
+                                         stage.at("stage_error_pct").get<double>());
+        }
     return 0;
 }
 
@@ -355,13 +443,25 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
         auto spice = spice_path(project.setup, corner, spec, files, work + "/" + spec.name);
         auto sta = sta_path(project.root, spec, liberty_path, work + "/" + spec.name);
         for (auto [edge, model, reference] : {std::tuple{"rise", sta.rise_ns, spice.rise_ns}, std::tuple{"fall", sta.fall_ns, spice.fall_ns}}) {
-            double error = 100.0 * (model - reference) / reference;
-            bool pass = std::abs(error) <= 10.0;
+            double error = error_pct(model, reference);
+            bool pass = path_passes(model, reference);
             failed += !pass;
-            report.push_back({{"path", spec.name}, {"corner", corner_name}, {"edge", edge}, {"sta_ns", model},
-                              {"ngspice_ns", reference}, {"error_pct", error}, {"pass", pass}});
             std::cout << fmt::format("path {} {} from {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}% {}\n", corner_name,
                                      spec.name, spec.from, edge, model, reference, error, pass ? "pass" : "FAIL");
+
+            // Stages are reported, not gated
+            json stages = json::array();
+            for (auto &stage : compare_stages(sta, spice, std::string(edge) == "rise")) {
+                stages.push_back({{"net", stage.net}, {"sta_ns", stage.sta_ns}, {"ngspice_ns", stage.spice_ns},
+                                  {"error_pct", stage.arrival_error_pct}, {"stage_sta_ns", stage.stage_sta_ns},
+                                  {"stage_ngspice_ns", stage.stage_spice_ns}, {"stage_error_pct", stage.stage_error_pct}});
+                std::cout << fmt::format("stage {} {} from {} {} at {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, arrival {:+.2f}%, "
+                                         "stage {:+.2f}%\n",
+                                         corner_name, spec.name, spec.from, edge, stage.net, stage.sta_ns, stage.spice_ns,
+                                         stage.arrival_error_pct, stage.stage_error_pct);
+            }
+            report.push_back({{"path", spec.name}, {"corner", corner_name}, {"edge", edge}, {"sta_ns", model},
+                              {"ngspice_ns", reference}, {"error_pct", error}, {"pass", pass}, {"stages", stages}});
         }
     }
     write_json(out, report);
@@ -466,6 +566,12 @@ int main(int argc, char **argv) {
     unseen_command->add_option("--netlist", extra)->required();
     unseen_command->add_option("--work", work)->required();
 
+    auto *pin_load_command = app.add_subcommand("pin-load", "written pin capacitance against the real pin under two drivers");
+    common(pin_load_command, true, true);
+    pin_load_command->add_option("--liberty", input)->required();
+    pin_load_command->add_option("--netlist", extra)->required();
+    pin_load_command->add_option("--work", work)->required();
+
     auto *paths_command = app.add_subcommand("paths", "timed paths in OpenSTA against ngspice");
     common(paths_command, false, true);
     paths_command->add_option("--liberty", input)->required();
@@ -503,12 +609,13 @@ int main(int argc, char **argv) {
     gate_command->add_option("--pending", input)->required();
     gate_command->add_option("--corners", corner_list)->required();
     gate_command->add_option("--cells", cell_list)->required();
+    gate_command->add_option("--pin-load-corner", extra, "corner of the delay-matched pin check")->required();
 
     CLI11_PARSE(app, argc, argv);
 
     try {
         if (gate_command->parsed())
-            return gate(input, corner_list, cell_list);
+            return gate(input, corner_list, cell_list, extra);
         if (verdict_command->parsed()) {
             std::string summary;
             return unseen_verdict(input, summary) ? 0 : 1;
@@ -528,6 +635,8 @@ int main(int argc, char **argv) {
             header(project, corner, cell_list, out);
         else if (unseen_command->parsed())
             return unseen(project, cell, corner, input, extra, out, work);
+        else if (pin_load_command->parsed())
+            return pin_load(project, cell, corner, input, extra, out, work);
         else if (paths_command->parsed())
             return paths(project, corner, input, listing, extra, out, work);
         else if (check_command->parsed())

@@ -98,17 +98,16 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
         auto &copy = copies[c];
         check_toggles(inputs, copy.cycles, cell.name);
         longest = std::max(longest, copy.cycles.size());
-        std::string prefix = copy.prefix.empty() ? "" : copy.prefix + "_";
-
         std::map<std::string, std::string> rename;
         for (auto &port : cell.ports) {
             std::string name = lower(port);
-            rename[port] = (name == "vpwr" || name == "vpb") ? "vpwr" : (name == "vgnd" || name == "vnb") ? "0" : prefix + name;
+            rename[port] = (name == "vpwr" || name == "vpb") ? "vpwr" : (name == "vgnd" || name == "vnb") ? "0"
+                                                                                                        : flat_node(port, {}, copy.prefix);
         }
 
         // PWL per input, one edge at the start of each cycle where the level moves
         for (size_t k = 0; k < inputs.size(); ++k) {
-            std::string node = prefix + lower(inputs[k]);
+            std::string node = flat_node(inputs[k], {}, copy.prefix);
             auto level = [&](size_t n) { return ((copy.cycles[n] >> k) & 1u) ? corner.vdd : 0.0; };
             std::string points = fmt::format("0 {:g}", level(0));
             for (size_t n = 1; n < copy.cycles.size(); ++n)
@@ -123,9 +122,9 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
 
         devices += write_flat(cell, rename, copy.prefix);
         for (auto &device : cell.devices) {
-            std::string name = lower(device.name) + (copy.prefix.empty() ? "" : "_" + copy.prefix);
-            std::string d = flat_node(device.drain, rename, prefix), g = flat_node(device.gate, rename, prefix),
-                        s = flat_node(device.source, rename, prefix);
+            std::string name = flat_device(device, copy.prefix);
+            std::string d = flat_node(device.drain, rename, copy.prefix), g = flat_node(device.gate, rename, copy.prefix),
+                        s = flat_node(device.source, rename, copy.prefix);
             std::string drive = device.carrier == Carrier::nfet ? fmt::format("v({}) - min(v({}), v({}))", g, d, s)
                                                                 : fmt::format("max(v({}), v({})) - v({})", d, s, g);
             stress += fmt::format("Bst_{0} st_{0} 0 V = ({1}) > {2} ? 1 : 0\n", name, drive, spice_number(half));
@@ -213,7 +212,7 @@ StressResult extract_stress(const Setup &setup, const Corner &corner, const Work
     result.stress_fraction = workload.stress_fraction();
     result.walk = walk;
     for (auto &device : cell.devices) {
-        auto found = duties.find(lower(device.name));
+        auto found = duties.find(flat_device(device, ""));
         if (found == duties.end() || found->second.size() != windows.size())
             throw RunError(folder + "/stress.sp: duties of " + device.name + " are missing");
         DeviceStress stress;
@@ -248,7 +247,7 @@ std::map<std::string, std::map<std::string, double>> long_run_duties(const Setup
     std::map<std::string, std::map<std::string, double>> out;
     for (auto &workload : workloads.workloads)
         for (auto &device : cell.devices) {
-            auto &list = duties[workload.name][lower(device.name) + "_" + workload.name];
+            auto &list = duties[workload.name][flat_device(device, workload.name)];
             if (list.size() != 1)
                 throw RunError(folder + "/long.sp: long-run duty of " + device.name + " under " + workload.name + " is missing");
             out[workload.name][device.name] = list[0];

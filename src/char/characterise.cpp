@@ -88,7 +88,7 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     auto fields = circuit_fields(setup, corner,
                                  fmt::format("{} {} to {} at {}", cell.name, arc.related, arc.output, corner.name), netlist,
                                  instance_line(ports, cell.name));
-    std::string ramp_share = fmt::format("{:g}", (th.slew_upper - th.slew_lower) / 100.0);
+    std::string ramp_share = fmt::format("{:.10g}", th.ramp_share());
     std::string output = lower(arc.output), related = lower(arc.related);
     std::map<std::string, std::string> point_fields = {
         {"RAMP_SHARE", ramp_share},
@@ -123,15 +123,14 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     fields["PROBE_LOAD_MIN"] = spice_number(grid.load_pf.front() * 1e-12);
     fields["PROBE_LOAD_MAX"] = spice_number(grid.load_pf.back() * 1e-12);
     fields["PROBE_STATE"] = std::to_string(arc.states.at(0).mask);
-    fields["PROBE_GAP"] = spice_number(probe_gap_s);
-    fields["PROBE_T2"] = spice_number(lead_s + probe_gap_s);
-    fields["PROBE_STOP"] = spice_number(lead_s + 2 * probe_gap_s);
+    fields["PROBE_STOP"] = spice_number(lead_s + probe_gap_s);
     fields["SWEEPS"] = sweep_text;
     return fill_template(read_template(setup.root, "arc.sp"), fields, where);
 }
 
 std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>> &records, const ArcDeck &arc,
-                                      const std::vector<Sweep> &sweeps, double vdd, const std::string &where) {
+                                      const std::vector<Sweep> &sweeps, double vdd, const Thresholds &thresholds,
+                                      const std::string &where) {
     std::map<unsigned, bool> positive;
     for (auto &state : arc.states)
         positive[state.mask] = state.positive;
@@ -150,46 +149,47 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
 
     std::vector<const std::vector<std::string> *> found;
     for (auto &record : records)
-        if (!record.empty() && record[0] == "point")
+        if (!record.empty() && record[0] == "edge")
             found.push_back(&record);
-    if (found.size() != expected.size())
-        throw RunError(fmt::format("{}: {} points were measured of {}", where, found.size(), expected.size()));
+    if (found.size() != 2 * expected.size())
+        throw RunError(fmt::format("{}: {} edges were measured of {}", where, found.size(), 2 * expected.size()));
 
     for (size_t n = 0; n < expected.size(); ++n) {
-        auto &words = *found[n];
         auto &point = expected[n];
         std::string at = fmt::format("{}: state {} slew {:g} s load {:g} F", where, point.state, point.slew_s, point.load_f);
-        if (words.size() != 17)
-            throw RunError(at + ": a measurement is missing");
-        std::vector<double> values;
-        for (size_t k = 1; k < words.size(); ++k) {
-            double value = 0;
-            if (!parse_number(words[k], value))
-                throw RunError(at + ": '" + words[k] + "' is not a number");
-            values.push_back(value);
-        }
-        if (unsigned(values[0]) != point.state || std::abs(values[1] / point.slew_s - 1) > 1e-6 ||
-            std::abs(values[2] / point.load_f - 1) > 1e-6)
-            throw RunError(at + ": records are out of order");
-        for (int edge = 0; edge < 2; ++edge) {
-            auto &measure = point.edge[edge];
-            size_t base = 3 + 6 * size_t(edge);
-            measure.delay_s = values[base];
-            measure.slew_s = values[base + 1];
-            measure.start_v = values[base + 2];
-            measure.end_v = values[base + 3];
-            measure.supply_c = values[base + 4];
-            measure.input_c = values[base + 5];
+        auto state = positive.find(point.state);
+        if (state == positive.end())
+            throw RunError(at + ": state is not sensitising");
 
-            auto state = positive.find(point.state);
-            if (state == positive.end())
-                throw RunError(at + ": state is not sensitising");
+        for (int edge = 0; edge < 2; ++edge) {
+            auto &words = *found[2 * n + size_t(edge)];
+            if (words.size() != 12)
+                throw RunError(at + ": a measurement is missing");
+            std::vector<double> values;
+            for (size_t k = 1; k < words.size(); ++k) {
+                double value = 0;
+                if (!parse_number(words[k], value))
+                    throw RunError(at + ": '" + words[k] + "' is not a number");
+                values.push_back(value);
+            }
+            if (unsigned(values[0]) != point.state || std::abs(values[1] / point.slew_s - 1) > 1e-6 ||
+                std::abs(values[2] / point.load_f - 1) > 1e-6 || values[3] != (edge == 0 ? 1.0 : 0.0))
+                throw RunError(at + ": records are out of order");
+
+            auto &measure = point.edge[edge];
+            measure.delay_s = values[4];
+            measure.slew_s = thresholds.library_slew(values[5]);
+            measure.start_v = values[6];
+            measure.end_v = values[7];
+            measure.supply_c = values[8];
+            measure.input_c = values[9];
+            point.step_s = values[10];
+
             bool rises = state->second == (edge == 0);
             if (!near_rail(measure.start_v, !rises, vdd) || !near_rail(measure.end_v, rises, vdd))
                 throw RunError(fmt::format("{}: output went from {:.3f} V to {:.3f} V where a {} was due", at,
                                            measure.start_v, measure.end_v, rises ? "rise" : "fall"));
         }
-        point.step_s = values[15];
     }
     return expected;
 }
@@ -199,7 +199,7 @@ std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, cons
                                   const std::string &folder) {
     std::string deck = arc_deck_text(setup, corner, arc, netlist, ports, sweeps);
     auto result = run_deck(deck, folder, "arc");
-    return read_points(result.records, arc, sweeps, corner.vdd, folder + "/arc.sp");
+    return read_points(result.records, arc, sweeps, corner.vdd, setup.thresholds, folder + "/arc.sp");
 }
 
 size_t slowest(const std::vector<Candidate> &candidates) {
@@ -264,6 +264,36 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
             }
         }
     return result;
+}
+
+// PIN CAPACITANCE
+
+size_t capacitance_slew_index(const std::vector<double> &slews_ns) {
+    if (slews_ns.empty())
+        throw std::invalid_argument("no slew to measure capacitance at");
+    size_t nearest = 0;
+    for (size_t i = 1; i < slews_ns.size(); ++i)
+        if (std::abs(slews_ns[i] - capacitance_slew_ns) < std::abs(slews_ns[nearest] - capacitance_slew_ns))
+            nearest = i;
+    return nearest;
+}
+
+std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
+                                         const Thresholds &thresholds) {
+    if (by_state.empty())
+        throw std::invalid_argument("no side state to measure capacitance in");
+    double swing = vdd * thresholds.input / 100.0;
+    std::array<double, 2> farads{0, 0};
+    for (auto *point : by_state) {
+        // The rising input draws charge from its source, which ngspice counts as negative current
+        double rising = -point->edge[0].input_c / swing, falling = point->edge[1].input_c / (vdd - swing);
+        if (!(rising > 0) || !(falling > 0))
+            throw RunError(fmt::format("state {}: input charge has the wrong sign ({:g} C rising, {:g} C falling)",
+                                       point->state, point->edge[0].input_c, point->edge[1].input_c));
+        farads[0] = std::max(farads[0], rising);
+        farads[1] = std::max(farads[1], falling);
+    }
+    return {farads[0] * 1e12, farads[1] * 1e12};
 }
 
 // JSON
@@ -381,14 +411,12 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
                               folder + "/" + info.output + "_" + info.related);
         result.arcs.push_back(assemble(arc, grid->second, points, corner.vdd));
 
-        // Charge over swing at the quickest slew and lightest load, the larger over side states
         if (!result.capacitance_pf.count(info.related)) {
-            std::array<double, 2> farads{0, 0};
-            size_t per_state = slews.size() * loads.size();
+            size_t at = capacitance_slew_index(grid->second.slew_ns) * loads.size();
+            std::vector<const PointMeasure *> by_state;
             for (size_t s = 0; s < arc.states.size(); ++s)
-                for (int edge = 0; edge < 2; ++edge)
-                    farads[size_t(edge)] = std::max(farads[size_t(edge)], std::abs(points[s * per_state].edge[edge].input_c) / corner.vdd);
-            result.capacitance_pf[info.related] = {farads[0] * 1e12, farads[1] * 1e12};
+                by_state.push_back(&points[s * slews.size() * loads.size() + at]);
+            result.capacitance_pf[info.related] = pin_capacitance_pf(by_state, corner.vdd, setup.thresholds);
         }
     }
     for (auto &pin : cell.inputs())

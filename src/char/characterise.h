@@ -27,12 +27,13 @@ struct Sweep {
 };
 
 struct EdgeMeasure {
-    double delay_s = 0, slew_s = 0;
+    double delay_s = 0, slew_s = 0;  // slew as Liberty gives it, after slew_derate_from_library
     double start_v = 0, end_v = 0;
-    double supply_c = 0, input_c = 0;  // charge through the supply and the related source
+    double supply_c = 0;  // through the supply over the edge
+    double input_c = 0;   // through the related source up to its delay threshold
 };
 
-// Edge 0 is the related pin rising, edge 1 falling
+// Edge 0 is the related pin rising, edge 1 falling; each is a transient of its own
 struct PointMeasure {
     unsigned state = 0;
     double slew_s = 0, load_f = 0;
@@ -49,9 +50,10 @@ struct ArcDeck {
 std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,
                           const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps);
 
-// Records back into points; every point must be there, at the rails its state calls for
+// Records back into points; every edge of every point must be there, at the rails its state calls for
 std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>> &records, const ArcDeck &arc,
-                                      const std::vector<Sweep> &sweeps, double vdd, const std::string &where);
+                                      const std::vector<Sweep> &sweeps, double vdd, const Thresholds &thresholds,
+                                      const std::string &where);
 
 std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,
                                   const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
@@ -83,6 +85,15 @@ std::pair<unsigned, const EdgeMeasure *> choose(const ArcDeck &arc, const std::v
 
 // Each entry the slowest sensitising state, its slew and energy from that same state
 ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<PointMeasure> &points, double vdd);
+
+// Pin capacitance is the charge drawn up to the input's delay threshold over that share of the swing,
+// at the grid slew nearest this one and the lightest load
+constexpr double capacitance_slew_ns = 0.1;
+size_t capacitance_slew_index(const std::vector<double> &slews_ns);
+
+// Rise and fall capacitance of the related pin in pF from one point of each side state, the larger of each
+std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
+                                         const Thresholds &thresholds);
 
 struct CellResult {
     std::string cell, corner;

@@ -89,6 +89,8 @@ Header read_header(const LibGroup &library, const std::string &path) {
             throw InputError(path, library.line, std::string(rise) + " differs from " + fall);
     if (!(thresholds.slew_upper > thresholds.slew_lower))
         throw InputError(path, library.line, "slew thresholds are not in order");
+    if (!(thresholds.slew_derate > 0 && thresholds.slew_derate <= 1))
+        throw InputError(path, library.line, "slew_derate_from_library is outside (0, 1]");
     if (!library.first("normalized_driver_waveform"))
         throw InputError(path, library.line, "has no normalized_driver_waveform");
     for (auto name : {"time_unit", "voltage_unit", "capacitive_load_unit", "leakage_power_unit"})

@@ -79,6 +79,20 @@ std::string quoted(const std::string &text) { return "\"" + text + "\""; }
 
 }  // namespace
 
+double max_capacitance_pf(const Table &transition, double max_transition_ns) {
+    if (transition.values.empty() || transition.index_2.empty() || transition.values.back().size() != transition.index_2.size())
+        throw std::invalid_argument("a transition table without rows");
+    const auto &loads = transition.index_2;
+    const auto &slowest = transition.values.back();
+    if (slowest[0] > max_transition_ns)
+        throw std::invalid_argument(fmt::format("output transition {:g} ns at the lightest load is past max_transition {:g} ns",
+                                                slowest[0], max_transition_ns));
+    for (size_t j = 0; j + 1 < loads.size(); ++j)
+        if (slowest[j + 1] > max_transition_ns)
+            return loads[j] + (max_transition_ns - slowest[j]) / (slowest[j + 1] - slowest[j]) * (loads[j + 1] - loads[j]);
+    return loads.back();
+}
+
 std::set<TableSize> sizes_of(const std::map<std::string, Grid> &grids) {
     std::set<TableSize> sizes;
     for (auto &[pin, grid] : grids)
@@ -227,12 +241,20 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         out += indent(3) + "function : " + quoted(pin.function) + ";\n";
         if (!pin.power_down_function.empty())
             out += indent(3) + "power_down_function : " + quoted(pin.power_down_function) + ";\n";
+        // Inputs take the grid's largest slew as max_transition, so an output may drive no more than that
+        double limit_pf = -1;
+        for (auto &arc : result.arcs)
+            if (arc.output == pin.name)
+                for (auto *table : {&arc.rise_transition, &arc.fall_transition}) {
+                    double load = max_capacitance_pf(*table, table->index_1.back());
+                    limit_pf = limit_pf < 0 ? load : std::min(limit_pf, load);
+                }
         bool any = false;
         for (auto &arc : result.arcs) {
             if (arc.output != pin.name)
                 continue;
             if (!any)
-                out += indent(3) + "max_capacitance : " + number(arc.cell_rise.index_2.back()) + ";\n";
+                out += indent(3) + "max_capacitance : " + number(limit_pf) + ";\n";
             any = true;
             out += indent(3) + "internal_power () {\n";
             out += indent(4) + "related_pin : " + quoted(arc.related) + ";\n";

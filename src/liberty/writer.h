@@ -18,6 +18,11 @@ std::string header_text(const Header &header, const Corner &corner, const std::s
 
 std::string cell_text(const CellInfo &cell, const CellResult &result);
 
+// The largest load whose output transition at the table's largest input slew stays within max_transition,
+// linear in load between grid points and never past the last load. A table that misses at its lightest
+// load has no max_capacitance and fails.
+double max_capacitance_pf(const Table &transition, double max_transition_ns);
+
 std::set<TableSize> sizes_of(const std::map<std::string, Grid> &grids);
 
 }  // namespace justa

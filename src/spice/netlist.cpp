@@ -188,20 +188,23 @@ std::string write_aged(const Subckt &cell, const std::map<std::string, double> &
     return out + ".ends\n";
 }
 
-std::string flat_node(const std::string &node, const std::map<std::string, std::string> &rename, const std::string &prefix) {
+std::string flat_node(const std::string &node, const std::map<std::string, std::string> &rename, const std::string &copy) {
     auto found = rename.find(node);
     if (found != rename.end())
         return found->second;
-    return prefix + lower(plain_node(node));
+    return (copy.empty() ? "" : copy + "_") + lower(plain_node(node));
 }
 
-std::string write_flat(const Subckt &cell, const std::map<std::string, std::string> &rename, const std::string &prefix) {
+std::string flat_device(const Device &device, const std::string &copy) {
+    return lower(device.name) + (copy.empty() ? "" : "_" + copy);
+}
+
+std::string write_flat(const Subckt &cell, const std::map<std::string, std::string> &rename, const std::string &copy) {
     std::string out;
     for (auto &device : cell.devices)
-        out += fmt::format("{}{} {} {} {} {} {} {}\n", device.name, prefix.empty() ? "" : "_" + prefix,
-                           flat_node(device.drain, rename, prefix), flat_node(device.gate, rename, prefix),
-                           flat_node(device.source, rename, prefix), flat_node(device.bulk, rename, prefix), device.model,
-                           device.parameters);
+        out += fmt::format("{} {} {} {} {} {} {}\n", flat_device(device, copy), flat_node(device.drain, rename, copy),
+                           flat_node(device.gate, rename, copy), flat_node(device.source, rename, copy),
+                           flat_node(device.bulk, rename, copy), device.model, device.parameters);
     return out;
 }
 

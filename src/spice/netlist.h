@@ -43,9 +43,10 @@ std::string plain_node(const std::string &node);
 // Age zero goes through here too, with every source at 0 V.
 std::string write_aged(const Subckt &cell, const std::map<std::string, double> &shift_v, const std::string &title);
 
-// The devices at top level, for stress decks. Ports go to the nodes that rename gives them;
-// every other node and every device name takes the prefix.
-std::string write_flat(const Subckt &cell, const std::map<std::string, std::string> &rename, const std::string &prefix);
-std::string flat_node(const std::string &node, const std::map<std::string, std::string> &rename, const std::string &prefix);
+// The devices at top level, for stress decks. Ports go to the nodes that rename gives them; every
+// other node is named COPY_node and every device device_COPY, or plainly where copy is empty.
+std::string write_flat(const Subckt &cell, const std::map<std::string, std::string> &rename, const std::string &copy);
+std::string flat_node(const std::string &node, const std::map<std::string, std::string> &rename, const std::string &copy);
+std::string flat_device(const Device &device, const std::string &copy);
 
 }  // namespace justa

@@ -5,13 +5,16 @@
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
+#include "common/toml_file.h"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fmt/format.h>
-#include <algorithm>
+#include <fmt/ranges.h>
 #include <set>
-#include "common/toml_file.h"
+#include <stdexcept>
 #include <utility>
 
 namespace justa {
@@ -21,6 +24,26 @@ namespace {
 constexpr double path_gap_s = 5e-9;
 constexpr double path_step_s = 1e-12;
 constexpr double path_lead_s = 100e-12;
+
+using Arrivals = std::map<std::pair<std::string, std::string>, double>;  // (edge, net) -> arrival; net "" is the whole path
+
+// Every net of the path and the whole path, on both edges
+PathDelays delays_from(const Arrivals &found, const PathSpec &spec, const std::string &rise, const std::string &fall,
+                       double to_ns, const std::string &where) {
+    auto take = [&](const std::string &edge, const std::string &net) {
+        auto at = found.find({edge, net});
+        if (at == found.end())
+            throw RunError(fmt::format("{}: no {} for the {} edge at {}", where, net.empty() ? "path delay" : "arrival at " + net,
+                                       edge == rise ? "rising" : "falling", spec.from));
+        return at->second * to_ns;
+    };
+    PathDelays delays;
+    delays.rise_ns = take(rise, "");
+    delays.fall_ns = take(fall, "");
+    for (auto &net : stage_nets(spec))
+        delays.stages.push_back({net, take(rise, net), take(fall, net)});
+    return delays;
+}
 
 }  // namespace
 
@@ -93,6 +116,40 @@ std::vector<PathSpec> read_paths(const std::string &path) {
     return specs;
 }
 
+std::vector<std::string> stage_nets(const PathSpec &spec) {
+    std::set<std::string> seen(spec.inputs.begin(), spec.inputs.end());
+    std::vector<std::string> nets;
+    for (auto &instance : spec.instances) {
+        std::vector<std::string> driven;
+        for (auto &[pin, net] : instance.pins)
+            if (seen.insert(net).second)
+                driven.push_back(net);
+        if (driven.size() != 1)
+            throw std::invalid_argument(fmt::format("path {}: instance {} brings {} new nets, not one", spec.name, instance.name,
+                                                    driven.size()));
+        nets.push_back(driven[0]);
+    }
+    if (nets.back() != spec.to)
+        throw std::invalid_argument("path " + spec.name + " ends at " + nets.back() + ", not at " + spec.to);
+    return nets;
+}
+
+std::optional<std::string> net_of_pin(const PathSpec &spec, const std::string &pin) {
+    auto slash = pin.rfind('/');
+    if (slash == std::string::npos) {
+        bool port = pin == spec.to || std::find(spec.inputs.begin(), spec.inputs.end(), pin) != spec.inputs.end();
+        return port ? std::optional<std::string>(pin) : std::nullopt;
+    }
+    std::string name = pin.substr(0, slash), port = pin.substr(slash + 1);
+    for (auto &instance : spec.instances)
+        if (instance.name == name) {
+            auto found = instance.pins.find(port);
+            if (found != instance.pins.end())
+                return found->second;
+        }
+    return std::nullopt;
+}
+
 std::string path_verilog(const PathSpec &spec) {
     std::set<std::string> ports(spec.inputs.begin(), spec.inputs.end());
     ports.insert(spec.to);
@@ -147,10 +204,19 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
     for (auto &held : spec.high)
         sources += "V" + lower(held) + " " + lower(held) + " 0 'vdd'\n";
 
-    double ramp = spec.slew_ns * 1e-9 / ((setup.thresholds.slew_upper - setup.thresholds.slew_lower) / 100.0);
-    double t2 = path_lead_s + ramp + path_gap_s;
-    std::string from = lower(spec.from), to = lower(spec.to);
-    double half = corner.vdd / 2;
+    // Measured from the start's crossing to each net's first crossing after the lead
+    auto nets = stage_nets(spec);
+    std::string lead = spice_number(path_lead_s);
+    std::string output_v = spice_number(corner.vdd * setup.thresholds.output / 100.0);
+    std::string stages;
+    for (size_t k = 0; k < nets.size(); ++k)
+        stages += fmt::format("  meas tran at{0} when v({1})={2} cross=1 td={3}\n"
+                              "  let arrival{0} = at{0} - start\n"
+                              "  echo \"justa stage $rising {1} $&arrival{0}\"\n",
+                              k, lower(nets[k]), output_v, lead);
+    stages += fmt::format("  echo \"justa path $rising $&arrival{}\"", nets.size() - 1);
+
+    double ramp = setup.thresholds.ramp_s(spec.slew_ns * 1e-9);
     std::map<std::string, std::string> fields = {
         {"TITLE", fmt::format("path {} at {}", spec.name, corner.name)},
         {"MODELS", expand_path(setup.kit.models)},
@@ -159,18 +225,46 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
         {"TEMP_C", fmt::format("{:g}", corner.temperature_c())},
         {"RELTOL", fmt::format("{:g}", setup.reltol)},
         {"VDD", fmt::format("{:g}", corner.vdd)},
-        {"FROM", from},
-        {"TO", to},
+        {"FROM", lower(spec.from)},
+        {"TO", lower(spec.to)},
         {"RAMP", spice_number(ramp)},
-        {"LEAD", spice_number(path_lead_s)},
-        {"T2", spice_number(t2)},
-        {"STOP", spice_number(t2 + ramp + path_gap_s)},
+        {"LEAD", lead},
+        {"STOP", spice_number(path_lead_s + ramp + path_gap_s)},
         {"STEP", spice_number(path_step_s)},
-        {"HALF", spice_number(half)},
+        {"INPUT_V", spice_number(corner.vdd * setup.thresholds.input / 100.0)},
         {"LOAD", spice_number(spec.load_pf * 1e-12)},
         {"SOURCES", sources},
-        {"INSTANCES", instances}};
+        {"INSTANCES", instances},
+        {"STAGES", stages}};
     return fill_template(read_template(setup.root, "path.sp"), fields, setup.root + "/decks/path.sp");
+}
+
+PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records, const PathSpec &spec,
+                           const std::string &where) {
+    std::map<std::string, std::string> nets;  // as the deck writes them
+    for (auto &net : stage_nets(spec))
+        nets[lower(net)] = net;
+
+    Arrivals found;
+    for (auto &record : records) {
+        if (record.empty() || (record[0] != "stage" && record[0] != "path"))
+            continue;
+        std::string text = fmt::format("'justa {}'", fmt::join(record, " "));
+        bool stage = record[0] == "stage";
+        double value = 0;
+        if (record.size() != (stage ? 4u : 3u) || (record[1] != "1" && record[1] != "0") || !parse_number(record.back(), value))
+            throw RunError(where + ": garbled record " + text);
+        std::string net;
+        if (stage) {
+            auto on = nets.find(record[2]);
+            if (on == nets.end())
+                throw RunError(where + ": net of " + text + " is not on path " + spec.name);
+            net = on->second;
+        }
+        if (!found.emplace(std::pair{record[1], net}, value).second)
+            throw RunError(where + ": record " + text + " comes twice");
+    }
+    return delays_from(found, spec, "1", "0", 1e9, where);
 }
 
 PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &spec,
@@ -179,43 +273,33 @@ PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &
     for (auto &instance : spec.instances)
         ports[instance.cell] = subckt_ports(netlists.at(instance.cell), instance.cell);
     auto run = run_deck(path_deck_text(setup, corner, spec, netlists, ports), folder, "path");
-    for (auto &record : run.records) {
-        if (record.size() != 3 || record[0] != "path")
-            continue;
-        PathDelays delays;
-        if (!parse_number(record[1], delays.rise_ns) || !parse_number(record[2], delays.fall_ns))
-            throw RunError(folder + "/path.sp: path delay is missing");
-        delays.rise_ns *= 1e9;
-        delays.fall_ns *= 1e9;
-        return delays;
-    }
-    throw RunError(folder + "/path.sp: path delay is missing");
+    return spice_delays_of(run.records, spec, folder + "/path.sp");
 }
 
-PathDelays sta_delays_of(const std::string &log, const std::string &where) {
-    PathDelays delays;
-    bool rise = false, fall = false;
+PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std::string &where) {
+    Arrivals found;
     for (auto &line : split_lines(log)) {
         std::string text = trim(line);
         if (starts_with(text, "Error") || starts_with(text, "Warning"))
             throw RunError(where + ": " + text);
         auto words = split_words(text);
-        if (words.size() == 4 && words[0] == "justa" && words[1] == "path") {
-            double value = 0;
-            if (!parse_number(words[3], value))
-                throw RunError(where + ": '" + text + "' has no number");
-            if (words[2] == "rise") {
-                delays.rise_ns = value;
-                rise = true;
-            } else if (words[2] == "fall") {
-                delays.fall_ns = value;
-                fall = true;
-            }
+        if (words.size() < 2 || words[0] != "justa" || (words[1] != "stage" && words[1] != "path"))
+            continue;
+        bool stage = words[1] == "stage";
+        double value = 0;
+        if (words.size() != (stage ? 5u : 4u) || (words[2] != "rise" && words[2] != "fall") || !parse_number(words.back(), value))
+            throw RunError(where + ": garbled line '" + text + "'");
+        std::string net;
+        if (stage) {
+            auto on = net_of_pin(spec, words[3]);
+            if (!on)
+                throw RunError(where + ": pin " + words[3] + " is not on path " + spec.name);
+            net = *on;
         }
+        // The last pin printed on a net is its load pin
+        found[{words[2], net}] = value;
     }
-    if (!rise || !fall)
-        throw RunError(where + ": OpenSTA printed no path delay for both edges");
-    return delays;
+    return delays_from(found, spec, "rise", "fall", 1, where);
 }
 
 PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder) {
@@ -236,7 +320,37 @@ PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::st
     int status = std::system(command.c_str());
     if (status != 0)
         throw RunError("OpenSTA failed on " + script + " (status " + std::to_string(status) + "); see " + log);
-    return sta_delays_of(read_text(log), log);
+    return sta_delays_of(read_text(log), spec, log);
+}
+
+// ACCURACY
+
+double error_pct(double model, double reference) { return 100.0 * (model - reference) / reference; }
+
+bool path_passes(double model_ns, double reference_ns) { return std::abs(error_pct(model_ns, reference_ns)) <= path_limit_pct; }
+
+std::vector<StageCheck> compare_stages(const PathDelays &sta, const PathDelays &spice, bool rise) {
+    if (sta.stages.size() != spice.stages.size())
+        throw std::invalid_argument(fmt::format("{} stages from OpenSTA, {} from ngspice", sta.stages.size(), spice.stages.size()));
+    std::vector<StageCheck> checks;
+    double sta_before = 0, spice_before = 0;
+    for (size_t k = 0; k < sta.stages.size(); ++k) {
+        if (sta.stages[k].net != spice.stages[k].net)
+            throw std::invalid_argument("stage " + std::to_string(k) + " is " + sta.stages[k].net + " in OpenSTA and " +
+                                        spice.stages[k].net + " in ngspice");
+        StageCheck check;
+        check.net = sta.stages[k].net;
+        check.sta_ns = rise ? sta.stages[k].rise_ns : sta.stages[k].fall_ns;
+        check.spice_ns = rise ? spice.stages[k].rise_ns : spice.stages[k].fall_ns;
+        check.stage_sta_ns = check.sta_ns - sta_before;
+        check.stage_spice_ns = check.spice_ns - spice_before;
+        check.arrival_error_pct = error_pct(check.sta_ns, check.spice_ns);
+        check.stage_error_pct = error_pct(check.stage_sta_ns, check.stage_spice_ns);
+        sta_before = check.sta_ns;
+        spice_before = check.spice_ns;
+        checks.push_back(check);
+    }
+    return checks;
 }
 
 }  // namespace justa

@@ -3,6 +3,7 @@
 #include "char/characterise.h"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -24,23 +25,54 @@ struct PathSpec {
 
 std::vector<PathSpec> read_paths(const std::string &path);
 
+// Nets after the start, in path order: the one new net each instance drives
+std::vector<std::string> stage_nets(const PathSpec &spec);
+
+// OpenSTA pin (port S0 or instance pin select/WL) to its net; none for a pin not on the path
+std::optional<std::string> net_of_pin(const PathSpec &spec, const std::string &pin);
+
 std::string path_verilog(const PathSpec &spec);
 
 std::string path_deck_text(const Setup &setup, const Corner &corner, const PathSpec &spec,
                            const std::map<std::string, std::string> &netlists,
                            const std::map<std::string, std::vector<std::string>> &ports);
 
+struct StageArrival {
+    std::string net;
+    double rise_ns = 0, fall_ns = 0;
+};
+
 struct PathDelays {
     double rise_ns = 0, fall_ns = 0;  // from a rising and a falling edge at the start
+    std::vector<StageArrival> stages;  // arrival at each net of stage_nets
 };
+
+// "justa stage 1 wordline 1.2e-10" and "justa path 1 3.4e-10" records, seconds
+PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records, const PathSpec &spec,
+                           const std::string &where);
 
 PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &spec,
                       const std::map<std::string, std::string> &netlists, const std::string &folder);
 
+// "justa stage rise select/WL 0.27" and "justa path rise 0.41" lines of an OpenSTA log, ns
+PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std::string &where);
+
 // OpenSTA on the merged library; any warning or error fails
 PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder);
 
-// "justa path rise 0.123" lines of an OpenSTA log
-PathDelays sta_delays_of(const std::string &log, const std::string &where);
+// ACCURACY
+constexpr double path_limit_pct = 10;  // whole-path delay, OpenSTA against ngspice
+
+double error_pct(double model, double reference);
+bool path_passes(double model_ns, double reference_ns);
+
+struct StageCheck {
+    std::string net;
+    double sta_ns = 0, spice_ns = 0;              // arrival
+    double stage_sta_ns = 0, stage_spice_ns = 0;  // from the previous net
+    double arrival_error_pct = 0, stage_error_pct = 0;
+};
+
+std::vector<StageCheck> compare_stages(const PathDelays &sta, const PathDelays &spice, bool rise);
 
 }  // namespace justa

@@ -40,4 +40,30 @@ std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow> &rows) {
     return found;
 }
 
+std::vector<Miss> unlisted(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses) {
+    std::vector<Miss> found;
+    for (auto &miss : misses) {
+        bool listed = false;
+        for (auto &row : rows)
+            listed = listed || row.key == miss.key;
+        if (!listed)
+            found.push_back(miss);
+    }
+    return found;
+}
+
+std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses, const std::string &prefix) {
+    std::vector<PendingRow> found;
+    for (auto &row : rows) {
+        if (!starts_with(row.key, prefix))
+            continue;
+        bool failing = false;
+        for (auto &miss : misses)
+            failing = failing || miss.key == row.key;
+        if (!failing)
+            found.push_back(row);
+    }
+    return found;
+}
+
 }  // namespace justa

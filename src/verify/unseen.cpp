@@ -1,18 +1,68 @@
 #include "verify/unseen.h"
 
+#include "common/error.h"
 #include "common/files.h"
+#include "liberty/function.h"
+#include "spice/deck.h"
 #include "spice/netlist.h"
+#include "spice/ngspice.h"
 
+#include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fmt/format.h>
 #include <stdexcept>
 
 namespace justa {
 
+namespace {
+
+constexpr double lead_s = 100e-12;
+constexpr double step_s = 1e-12;
+constexpr double settle_share = 4;      // stop time in delays plus slews of the table under test
+constexpr double settle_margin_s = 100e-12;
+constexpr double rail_share = 0.1;      // a settled output lies within 10% of vdd of its rail
+const char *delay_tables[] = {"cell_rise", "cell_fall"};
+const char *slew_tables[] = {"rise_transition", "fall_transition"};
+
+bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
+
+std::string instance_line(const std::vector<std::string> &ports, const std::string &cell) {
+    std::string line = "Xdut";
+    for (auto &port : ports) {
+        std::string name = lower(port);
+        if (name == "vpwr" || name == "vpb")
+            line += " vpwr";
+        else if (name == "vgnd" || name == "vnb")
+            line += " 0";
+        else if (name.rfind("vpwr", 0) == 0 || name == "kapwr" || name == "vss")
+            throw std::invalid_argument(cell + " has supply port " + port + ", which the direct runs do not drive");
+        else
+            line += " " + name;
+    }
+    return line + " " + cell;
+}
+
+Table table_in(const LibGroup &timing, const std::string &kind, const std::string &where) {
+    auto group = timing.first(kind);
+    if (!group)
+        throw std::invalid_argument(where + ": no " + kind);
+    return table_of(*group, where);
+}
+
+}  // namespace
+
+// POINTS
+
 std::vector<UnseenPoint> unseen_points(const Grid &grid) {
+    check_grid(grid, "unseen points");
     size_t slews = grid.slew_ns.size() - 1, loads = grid.load_pf.size() - 1;
     std::vector<UnseenPoint> points;
     auto add = [&](size_t i, size_t j, double share_i, double share_j) {
+        for (auto &point : points)
+            if (point.slew_interval == i && point.load_interval == j && point.slew_share == share_i &&
+                point.load_share == share_j)
+                return;
         UnseenPoint point;
         point.slew_interval = i;
         point.load_interval = j;
@@ -22,15 +72,106 @@ std::vector<UnseenPoint> unseen_points(const Grid &grid) {
         point.load_pf = along(grid.load_pf, j, share_j);
         points.push_back(point);
     };
-    for (size_t i = 0; i < slews; ++i) {
-        size_t j = (loads - 1 - i % loads) % loads;
-        bool even = i % 2 == 0;
+
+    size_t steps = std::max(slews, loads);
+    for (size_t k = 0; k < steps; ++k) {
+        size_t i = steps == 1 ? 0 : (k * (slews - 1) + (steps - 1) / 2) / (steps - 1);
+        size_t j = steps == 1 ? 0 : (k * (loads - 1) + (steps - 1) / 2) / (steps - 1);
+        bool even = k % 2 == 0;
         add(i, j, even ? 0.3 : 0.7, even ? 0.7 : 0.3);
     }
-    add(slews - 1, loads - 1, 0.3, 0.3);
+    add(0, 0, 0.3, 0.3);
+    add(0, loads - 1, 0.3, 0.7);
+    add(slews - 1, 0, 0.7, 0.3);
     add(slews - 1, loads - 1, 0.7, 0.7);
     return points;
 }
+
+double direct_ramp_s(const Thresholds &thresholds, double slew_ns) {
+    double measured_ns = slew_ns / thresholds.slew_derate;
+    return measured_ns * 1e-9 * 100.0 / (thresholds.slew_upper - thresholds.slew_lower);
+}
+
+// SIDE STATES
+
+std::vector<DirectState> direct_states(const std::vector<std::string> &inputs, const std::string &related,
+                                       const std::string &function, double vdd) {
+    BoolFunction output(function);
+    std::vector<std::string> sides;
+    for (auto &pin : inputs)
+        if (pin != related)
+            sides.push_back(pin);
+    if (sides.size() + 1 != inputs.size())
+        throw std::invalid_argument("related pin " + related + " is not an input");
+    if (sides.size() > 12)
+        throw std::invalid_argument("too many side inputs for direct runs of every state");
+
+    std::vector<DirectState> states;
+    for (unsigned combination = 0; combination < (1u << sides.size()); ++combination) {
+        std::map<std::string, bool> levels;
+        DirectState state;
+        for (size_t k = 0; k < sides.size(); ++k) {
+            bool high = (combination >> k) & 1u;
+            levels[sides[k]] = high;
+            state.side_volts.push_back({sides[k], high ? vdd : 0.0});
+        }
+        levels[related] = false;
+        bool low = output(levels);
+        levels[related] = true;
+        bool high = output(levels);
+        if (low == high)
+            continue;
+        state.follows = high;
+        states.push_back(state);
+    }
+    if (states.empty())
+        throw std::invalid_argument(related + " moves no output of \"" + function + "\"");
+    return states;
+}
+
+// RECORDS
+
+void read_direct_runs(const std::vector<std::vector<std::string>> &records, std::vector<DirectRun> &runs, double vdd,
+                      double slew_derate, const std::string &where) {
+    size_t next = 0;
+    for (auto &record : records) {
+        if (record.empty() || record[0] != "run")
+            continue;
+        std::string at = fmt::format("{}: run {}", where, next);
+        if (record.size() != 6)
+            throw RunError(at + ": a measurement is missing");
+        double values[5];
+        for (size_t k = 0; k < 5; ++k)
+            if (!parse_number(record[k + 1], values[k]))
+                throw RunError(at + ": '" + record[k + 1] + "' is not a number");
+        if (next >= runs.size() || values[0] != double(next))
+            throw RunError(at + ": runs are out of order or too many");
+        auto &run = runs[next];
+        if (!near_rail(values[3], !run.output_rises, vdd) || !near_rail(values[4], run.output_rises, vdd))
+            throw RunError(fmt::format("{}: output went from {:.3f} V to {:.3f} V where a {} was due", at, values[3],
+                                       values[4], run.output_rises ? "rise" : "fall"));
+        run.delay_ns = values[1] * 1e9;
+        run.transition_ns = values[2] * slew_derate * 1e9;
+        ++next;
+    }
+    if (next != runs.size())
+        throw RunError(fmt::format("{}: {} runs were measured of {}", where, next, runs.size()));
+}
+
+size_t slowest_run(const std::vector<DirectRun> &runs, size_t point, bool output_rises) {
+    size_t found = runs.size();
+    for (size_t k = 0; k < runs.size(); ++k) {
+        if (runs[k].point != point || runs[k].output_rises != output_rises)
+            continue;
+        if (found == runs.size() || runs[k].delay_ns > runs[found].delay_ns)
+            found = k;
+    }
+    if (found == runs.size())
+        throw std::invalid_argument(fmt::format("no run moves the output {} at point {}", output_rises ? "up" : "down", point));
+    return found;
+}
+
+// JUDGEMENT
 
 size_t worst_point(const std::vector<PointError> &points, const Bound &bound) {
     if (points.empty())
@@ -50,64 +191,143 @@ LibGroup read_cell_liberty(const std::string &path) {
     return parse_liberty("library (part) {\n" + read_text(path) + "\n}\n", path);
 }
 
-std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellInfo &cell,
+// DIRECT RUNS
+
+std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const std::string &cell_name,
                                      const std::map<std::string, Grid> &grids, const std::string &liberty,
                                      const std::string &netlist, const std::string &folder) {
     auto library = read_cell_liberty(liberty);
-    auto group = library.named("cell", cell.name);
-    if (!group)
-        throw std::invalid_argument(liberty + " has no cell " + cell.name);
-    CellInfo gridded = cell;
-    gridded.grids = grids;
-    auto ports = subckt_ports(netlist, cell.name);
+    auto cell = library.named("cell", cell_name);
+    if (!cell)
+        throw std::invalid_argument(liberty + " has no cell " + cell_name);
+    std::vector<std::string> inputs;
+    for (auto pin : cell->all("pin"))
+        if (unquoted(pin->simple("direction")) == "input")
+            inputs.push_back(unquoted(pin->names.at(0)));
+    auto ports = subckt_ports(netlist, cell_name);
+
+    const Thresholds &th = setup.thresholds;
+    double vdd = corner.vdd;
     Bound bound;
 
     std::vector<TableCheck> checks;
-    for (auto &info : cell.arcs) {
-        auto pin = group->named("pin", info.output);
-        const LibGroup *timing = nullptr;
-        for (auto found : pin ? pin->all("timing") : std::vector<const LibGroup *>{})
-            if (unquoted(found->simple("related_pin")) == info.related)
-                timing = found;
-        if (!timing)
-            throw std::invalid_argument(liberty + ": no timing of " + info.output + " from " + info.related);
+    for (auto pin : cell->all("pin")) {
+        std::string output = unquoted(pin->names.at(0));
+        if (unquoted(pin->simple("direction")) != "output")
+            continue;
+        std::string function = unquoted(pin->simple("function"));
+        if (function.empty())
+            throw std::invalid_argument(liberty + ": output " + output + " has no function");
 
-        ArcDeck arc{&gridded, info.output, info.related, sensitising_states(cell, info.output, info.related)};
-        auto points = unseen_points(grids.at(info.output));
-        std::vector<unsigned> masks;
-        for (auto &state : arc.states)
-            masks.push_back(state.mask);
-        std::vector<Sweep> sweeps;
-        for (auto &point : points)
-            sweeps.push_back({masks, {point.slew_ns * 1e-9}, {point.load_pf * 1e-12}});
-        auto measured = run_arc(setup, corner, arc, netlist, ports, sweeps,
-                                folder + "/" + info.output + "_" + info.related);
+        for (auto timing : pin->all("timing")) {
+            std::string related = unquoted(timing->simple("related_pin"));
+            std::string where = fmt::format("{}: {} to {}", liberty, related, output);
+            std::map<std::string, Table> tables;
+            for (auto kinds : {delay_tables, slew_tables})
+                for (size_t e = 0; e < 2; ++e)
+                    tables[kinds[e]] = table_in(*timing, kinds[e], where);
+            Grid grid{tables["cell_rise"].index_1, tables["cell_rise"].index_2};
+            for (auto &[kind, table] : tables)
+                if (table.index_1 != grid.slew_ns || table.index_2 != grid.load_pf)
+                    throw std::invalid_argument(where + ": " + kind + " has indices unlike cell_rise");
+            if (grids.count(output) && (grids.at(output).slew_ns != grid.slew_ns || grids.at(output).load_pf != grid.load_pf))
+                throw std::invalid_argument(where + ": the table's indices are not the committed grid of " + output);
 
-        for (auto kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
-            auto table_group = timing->first(kind);
-            if (!table_group)
-                throw std::invalid_argument(liberty + ": " + info.output + " from " + info.related + " has no " + kind);
-            Table table = table_of(*table_group, liberty);
-            bool rise = std::string(kind).find("rise") != std::string::npos;
-            bool delay = std::string(kind).rfind("cell_", 0) == 0;
+            auto points = unseen_points(grid);
+            auto states = direct_states(inputs, related, function, vdd);
 
-            TableCheck check{cell.name, corner.name, info.output, info.related, kind, {}, 0};
+            // RUNS
+            std::vector<DirectRun> runs;
+            std::string text;
             for (size_t p = 0; p < points.size(); ++p) {
-                std::vector<const PointMeasure *> by_state;
-                for (size_t s = 0; s < arc.states.size(); ++s)
-                    by_state.push_back(&measured[p * arc.states.size() + s]);
-                auto [state, edge] = choose(arc, by_state, rise);
-                PointError error;
-                error.point = points[p];
-                error.state = state;
-                error.spice_ns = (delay ? edge->delay_s : edge->slew_s) * 1e9;
-                error.model_ns = interpolate(table, points[p].slew_ns, points[p].load_pf);
-                check.points.push_back(error);
+                double slew_ns = points[p].slew_ns, load_pf = points[p].load_pf;
+                double longest = 0;
+                for (auto kind : delay_tables)
+                    longest = std::max(longest, std::abs(interpolate(tables[kind], slew_ns, load_pf)));
+                double slowest = 0;
+                for (auto kind : slew_tables)
+                    slowest = std::max(slowest, interpolate(tables[kind], slew_ns, load_pf));
+                double ramp = direct_ramp_s(th, slew_ns);
+                double end = lead_s + ramp + settle_share * (longest + slowest) * 1e-9 + settle_margin_s;
+
+                for (size_t s = 0; s < states.size(); ++s)
+                    for (bool rises : {true, false}) {
+                        DirectRun run;
+                        run.point = p;
+                        run.state = s;
+                        run.related_rises = rises;
+                        run.output_rises = rises == states[s].follows;
+                        text += fmt::format("\n* run {}: {:.6g} ns, {:.6g} pF, state {}, {} {}\n", runs.size(), slew_ns,
+                                            load_pf, s, related, rises ? "rising" : "falling");
+                        text += fmt::format("alterparam ramp={}\nalterparam load={}\n", spice_number(ramp),
+                                            spice_number(load_pf * 1e-12));
+                        text += fmt::format("alterparam before={}\nalterparam after={}\n", rises ? 0.0 : vdd, rises ? vdd : 0.0);
+                        for (auto &[side, volts] : states[s].side_volts)
+                            text += fmt::format("alterparam side_{}={}\n", lower(side), volts);
+                        text += fmt::format("reset\ntran {0} {1} 0 {0}\n", spice_number(step_s), spice_number(end + 10e-12));
+                        std::string in = lower(related), out = lower(output);
+                        text += fmt::format("meas tran t_in when v({})={} cross=1\n", in, spice_number(vdd * th.input / 100));
+                        text += fmt::format("meas tran t_out when v({})={} cross=1 td={}\n", out,
+                                            spice_number(vdd * th.output / 100), spice_number(lead_s));
+                        text += fmt::format("meas tran t_low when v({})={} cross=1 td={}\n", out,
+                                            spice_number(vdd * th.slew_lower / 100), spice_number(lead_s));
+                        text += fmt::format("meas tran t_high when v({})={} cross=1 td={}\n", out,
+                                            spice_number(vdd * th.slew_upper / 100), spice_number(lead_s));
+                        text += fmt::format("meas tran v_start find v({}) at={}\n", out, spice_number(lead_s));
+                        text += fmt::format("meas tran v_end find v({}) at={}\n", out, spice_number(end));
+                        text += "let delay = t_out - t_in\nlet transition = abs(t_high - t_low)\n";
+                        text += fmt::format("echo \"justa run {} $&delay $&transition $&v_start $&v_end\"\ndestroy all\n", runs.size());
+                        runs.push_back(run);
+                    }
             }
-            check.worst = worst_point(check.points, bound);
-            checks.push_back(check);
+
+            // DECK
+            std::string side_params, side_sources;
+            for (auto &[side, volts] : states[0].side_volts) {
+                side_params += " side_" + lower(side) + "=0";
+                side_sources += fmt::format("Vside_{0} {0} 0 'side_{0}'\n", lower(side));
+            }
+            std::map<std::string, std::string> fields = {
+                {"TITLE", fmt::format("{} {} to {} at {}, direct runs at unseen points", cell_name, related, output, corner.name)},
+                {"MODELS", expand_path(setup.kit.models)},
+                {"SECTION", setup.kit.section},
+                {"NETLIST", std::filesystem::absolute(netlist).string()},
+                {"TEMP_C", fmt::format("{:g}", corner.temperature_c())},
+                {"RELTOL", fmt::format("{:g}", setup.reltol)},
+                {"VDD", fmt::format("{:g}", vdd)},
+                {"SIDE_PARAMS", side_params},
+                {"RELATED", lower(related)},
+                {"LEAD", spice_number(lead_s)},
+                {"SIDE_SOURCES", side_sources},
+                {"OUTPUT", lower(output)},
+                {"INSTANCE", instance_line(ports, cell_name)},
+                {"RUNS", text}};
+            std::string deck = fill_template(read_template(setup.root, "unseen.sp"), fields, setup.root + "/decks/unseen.sp");
+            std::string run_folder = folder + "/" + output + "_" + related;
+            auto result = run_deck(deck, run_folder, "unseen");
+            read_direct_runs(result.records, runs, vdd, th.slew_derate, run_folder + "/unseen.sp");
+
+            // ERRORS
+            for (auto kinds : {delay_tables, slew_tables})
+                for (size_t e = 0; e < 2; ++e) {
+                    bool rise = e == 0, delay = kinds == delay_tables;
+                    TableCheck check{cell_name, corner.name, output, related, kinds[e], {}, 0};
+                    for (size_t p = 0; p < points.size(); ++p) {
+                        const DirectRun &run = runs[slowest_run(runs, p, rise)];
+                        PointError error;
+                        error.point = points[p];
+                        error.state = run.state;
+                        error.spice_ns = delay ? run.delay_ns : run.transition_ns;
+                        error.model_ns = interpolate(tables[kinds[e]], points[p].slew_ns, points[p].load_pf);
+                        check.points.push_back(error);
+                    }
+                    check.worst = worst_point(check.points, bound);
+                    checks.push_back(check);
+                }
         }
     }
+    if (checks.empty())
+        throw std::invalid_argument(liberty + ": " + cell_name + " has no timing arc");
     return checks;
 }
 
@@ -127,6 +347,8 @@ nlohmann::json to_json(const TableCheck &check, const Bound &bound) {
     auto &worst = check.points.at(check.worst);
     json["worst_error_ps"] = (worst.model_ns - worst.spice_ns) * 1e3;
     json["worst_error_pct"] = 100.0 * (worst.model_ns - worst.spice_ns) / std::abs(worst.spice_ns);
+    json["worst_slew_interval"] = worst.point.slew_interval;
+    json["worst_load_interval"] = worst.point.load_interval;
     json["pass"] = check.excess(bound) <= 1.0;
     return json;
 }

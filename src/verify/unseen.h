@@ -1,6 +1,7 @@
 #pragma once
 
 #include "char/characterise.h"
+#include "liberty/parser.h"
 #include "verify/table.h"
 
 #include <nlohmann/json.hpp>
@@ -15,14 +16,43 @@ struct UnseenPoint {
     double slew_ns = 0, load_pf = 0;
 };
 
-// Fixed points off the grid in both axes, at 0.3 and 0.7 of an interval: one in each slew interval
-// along the anti-diagonal, and a pair in the last interval of both axes
+// Fixed points at 0.3 and 0.7 of an interval, so never on a grid line or a midpoint probe: a walk
+// from the first cell of the grid to the last that visits every slew and every load interval, and
+// in each corner cell of the grid the point nearest the grid's own corner
 std::vector<UnseenPoint> unseen_points(const Grid &grid);
+
+// 0 to 100% time of the straight input ramp whose Liberty slew is slew_ns
+double direct_ramp_s(const Thresholds &thresholds, double slew_ns);
+
+// One side state of an arc as the written function gives it, in volts on each side pin
+struct DirectState {
+    std::vector<std::pair<std::string, double>> side_volts;
+    bool follows = false;  // the output moves with the related pin
+};
+
+std::vector<DirectState> direct_states(const std::vector<std::string> &inputs, const std::string &related,
+                                       const std::string &function, double vdd);
+
+// One transient: one point, one state, one edge of the related pin
+struct DirectRun {
+    size_t point = 0, state = 0;
+    bool related_rises = false;
+    bool output_rises = false;
+    double delay_ns = 0, transition_ns = 0;
+};
+
+// "run N delay transition start end" records, in seconds and volts, back into runs
+void read_direct_runs(const std::vector<std::vector<std::string>> &records, std::vector<DirectRun> &runs, double vdd,
+                      double slew_derate, const std::string &where);
+
+// The run with the largest delay among those that move the output the given way at one point;
+// the first of equals
+size_t slowest_run(const std::vector<DirectRun> &runs, size_t point, bool output_rises);
 
 struct PointError {
     UnseenPoint point;
     double model_ns = 0, spice_ns = 0;
-    unsigned state = 0;
+    size_t state = 0;
 };
 
 struct TableCheck {
@@ -39,7 +69,7 @@ size_t worst_point(const std::vector<PointError> &points, const Bound &bound);
 // The Liberty of one cell read back: a cell group alone, as written before the merge
 LibGroup read_cell_liberty(const std::string &path);
 
-std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellInfo &cell,
+std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const std::string &cell,
                                      const std::map<std::string, Grid> &grids, const std::string &liberty,
                                      const std::string &netlist, const std::string &folder);
 

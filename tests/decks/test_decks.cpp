@@ -5,6 +5,7 @@
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
 #include "verify/table.h"
+#include "verify/unseen.h"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -173,4 +174,112 @@ TEST_CASE("interpolation agrees with report_dcalc off the grid in the last inter
     double rise = interpolate(table_of(*timing->first("cell_rise"), "cell_rise"), slew, load);
     CHECK(delays[0] == Catch::Approx(fall).epsilon(1e-5));
     CHECK(delays[2] == Catch::Approx(rise).epsilon(1e-5));
+}
+
+// SETTLED EDGES
+// A deck of the test's own: one edge of the related pin from the DC operating point, 0.5 ps steps
+namespace {
+
+double settled_delay_s(const std::string &netlist, const std::string &cell, const std::vector<std::string> &ports,
+                       const Corner &corner, const std::string &related,
+                       bool related_rises, const std::map<std::string, bool> &high, const std::string &output,
+                       double slew_s, double load_f, const std::string &folder) {
+    double vdd = corner.vdd, ramp = slew_s / 0.6, lead = 100e-12;
+    std::string nodes, sources;
+    for (auto &port : ports) {
+        std::string name = lower(port);
+        if (name == "vpwr" || name == "vpb")
+            nodes += " vdd";
+        else if (name == "vgnd" || name == "vnb")
+            nodes += " 0";
+        else
+            nodes += " " + name;
+        if (port == related)
+            sources += fmt::format("Vin {0} 0 pwl(0 {1} {2} {1} {3} {4})\n", name, related_rises ? 0.0 : vdd, lead,
+                                   lead + ramp, related_rises ? vdd : 0.0);
+        else if (high.count(port))
+            sources += fmt::format("V{0} {0} 0 {1}\n", name, high.at(port) ? vdd : 0.0);
+    }
+    std::string deck = fmt::format(R"deck(* settled edge of {0}
+.lib "{1}" {2}
+.include "{3}"
+.temp {4}
+.option reltol=1e-4
+Vdd vdd 0 {5}
+{6}Cload {7} 0 {8}
+Xcell{9} {0}
+.control
+tran 0.5p 3n 0 0.5p
+meas tran tin when v({10})={11} cross=1
+meas tran tout when v({7})={11} cross=1
+let delay = tout - tin
+echo "justa settled $&delay"
+.endc
+.end
+)deck",
+                                   cell, expand_path(kit().corners.kit.models), kit().corners.kit.section,
+                                   std::filesystem::absolute(netlist).string(), corner.temperature_c(), vdd, sources,
+                                   lower(output), load_f, nodes, lower(related), vdd / 2);
+    auto run = run_deck(deck, folder, "settled");
+    REQUIRE(run.records.size() == 1);
+    REQUIRE(run.records[0].size() == 2);
+    double delay = 0;
+    REQUIRE(parse_number(run.records[0][1], delay));
+    return delay;
+}
+
+}  // namespace
+
+// The aged addrsel5 built by make: node X sat at 0.11 V when S4 fell after a rise in the same transient
+TEST_CASE("written addrsel5 S4 cell_fall agrees with a settled edge", "[tools][settled]") {
+    const std::string name = "justa_sc__addrsel5_1", corner_name = "age1e8_worst_398K_1v62";
+    std::string liberty = root + "/build/lib/" + corner_name + "/cells/" + name + ".lib";
+    std::string netlist = root + "/build/netlist/" + corner_name + "/" + name + ".sp";
+    REQUIRE(std::filesystem::exists(liberty));
+    REQUIRE(std::filesystem::exists(netlist));
+    const Corner &corner = kit().corners.corner(corner_name);
+    auto ports = subckt_ports(netlist, name);
+
+    auto library = read_cell_liberty(liberty);
+    auto timing = library.named("cell", name)->named("pin", "WL")->all("timing");
+    const LibGroup *from_s4 = nullptr;
+    for (auto group : timing)
+        if (unquoted(group->simple("related_pin")) == "S4")
+            from_s4 = group;
+    REQUIRE(from_s4);
+    Table cell_fall = table_of(*from_s4->first("cell_fall"), liberty);
+    REQUIRE(cell_fall.index_1[0] == Catch::Approx(0.01));
+
+    std::map<std::string, bool> high{{"S0", true}, {"S1", true}, {"S2", true}, {"S3", true}};
+    for (size_t j : {0, 1}) {
+        double load_pf = cell_fall.index_2[j];
+        INFO("load " << load_pf << " pF");
+        double settled = settled_delay_s(netlist, name, ports, corner, "S4", false, high, "WL", 10e-12, load_pf * 1e-12,
+                                         scratch("settled_addrsel5_" + std::to_string(j)));
+        CHECK(cell_fall.values[0][j] == Catch::Approx(settled * 1e9).epsilon(0.005));
+    }
+}
+
+// nor4b_2 is not in the library yet, so the characteriser's own point stands in for its table
+TEST_CASE("nor4b_2 A falling agrees with a settled edge", "[tools][settled]") {
+    const std::string name = "sky130_fd_sc_hd__nor4b_2";
+    const Corner &corner = kit().corners.corner("age0_398K_1v62");
+    CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
+    Subckt fresh = find_subckt(expand_path(kit().corners.kit.netlists), name);
+    std::map<std::string, double> zero;
+    for (auto &device : fresh.devices)
+        zero[device.name] = 0.0;
+    std::string folder = scratch("settled_nor4b");
+    std::string netlist = folder + "/cell.sp";
+    write_atomic(netlist, write_aged(fresh, zero, "fresh"));
+
+    ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
+    REQUIRE(arc.states.size() == 1);
+    REQUIRE(arc.states[0].levels == std::map<std::string, bool>{{"B", false}, {"C", false}, {"D_N", true}});
+    auto point = run_arc(kit().setup, corner, arc, netlist, fresh.ports, {{{arc.states[0].mask}, {10e-12}, {1e-15}}},
+                         folder + "/char").at(0);
+
+    double settled = settled_delay_s(netlist, name, fresh.ports, corner, "A", false, {{"B", false}, {"C", false}, {"D_N", true}}, "Y",
+                                     10e-12, 1e-15, folder + "/own");
+    CHECK(point.edge[1].delay_s == Catch::Approx(settled).epsilon(0.005));
 }

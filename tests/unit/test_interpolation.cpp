@@ -24,8 +24,6 @@ Table curved_table() {
     return table;
 }
 
-const Grid seven{{0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5}, {0.0005, 0.001, 0.005, 0.01, 0.05, 0.1, 0.5}};
-
 PointError error_of(double model_ns, double spice_ns) {
     PointError error;
     error.model_ns = model_ns;
@@ -116,38 +114,6 @@ TEST_CASE("the bound: 5 % of the reference or 2 ps", "[interpolation]") {
 }
 
 // UNSEEN POINTS
-
-TEST_CASE("unseen points of a 7 by 7 grid", "[interpolation][unseen]") {
-    auto points = unseen_points(seven);
-    REQUIRE(points.size() == 8);
-
-    std::set<size_t> slew_intervals, load_intervals;
-    int last_cell = 0;
-    for (auto &point : points) {
-        INFO("slew " << point.slew_ns << " ns, load " << point.load_pf << " pF");
-        slew_intervals.insert(point.slew_interval);
-        load_intervals.insert(point.load_interval);
-        last_cell += point.slew_interval == 5 && point.load_interval == 5;
-
-        for (auto [axis, interval, share, value] :
-             {std::tuple{&seven.slew_ns, point.slew_interval, point.slew_share, point.slew_ns},
-              std::tuple{&seven.load_pf, point.load_interval, point.load_share, point.load_pf}}) {
-            REQUIRE(interval + 1 < axis->size());
-            CHECK((share == 0.3 || share == 0.7));
-            CHECK(value == along(*axis, interval, share));
-            CHECK(value > (*axis)[interval]);
-            CHECK(value < (*axis)[interval + 1]);
-            for (size_t k = 0; k < axis->size(); ++k) {
-                CHECK(std::abs(value - (*axis)[k]) > 1e-9);
-                if (k + 1 < axis->size())
-                    CHECK(std::abs(value - along(*axis, k, 0.5)) > 1e-9);
-            }
-        }
-    }
-    CHECK(slew_intervals == std::set<size_t>{0, 1, 2, 3, 4, 5});
-    CHECK(load_intervals == std::set<size_t>{0, 1, 2, 3, 4, 5});
-    CHECK(last_cell >= 2);
-}
 
 TEST_CASE("the worst point against the bound", "[interpolation][unseen]") {
     // 60 ps over 1 ns is 1.2 bounds; 2.5 ps over 10 ps is 1.25

@@ -431,3 +431,77 @@ TEST_CASE("a cell written by hand is read back", "[liberty]") {
                 CHECK_THAT(read.values[i][j], WithinAbs(expected->values[i][j], 1e-12));
     }
 }
+
+// MAX CAPACITANCE
+
+TEST_CASE("max_capacitance from the transition at the largest input slew", "[liberty]") {
+    auto library = read_liberty(cases + "transition_max_load.lib");
+    Table rise = table_of(*library.first("rise_transition"), "rise_transition");
+    Table fall = table_of(*library.first("fall_transition"), "fall_transition");
+
+    SECTION("inside an interval, by hand") {
+        // rise reaches 1.5 ns a quarter of the way from 0.5 to 1.0 pF, fall halfway
+        CHECK_THAT(max_capacitance_pf(rise, 1.5), WithinAbs(0.625, 1e-12));
+        CHECK_THAT(max_capacitance_pf(fall, 1.5), WithinAbs(0.75, 1e-12));
+    }
+    SECTION("a limit on a grid value stops there, and just below it stops earlier") {
+        CHECK_THAT(max_capacitance_pf(rise, 1.4), WithinAbs(0.5, 1e-12));
+        CHECK(max_capacitance_pf(rise, 1.3999) < 0.5);
+    }
+    SECTION("every load within the limit gives the last load, never more") {
+        CHECK_THAT(max_capacitance_pf(rise, 1.8), WithinAbs(1.0, 1e-12));
+        CHECK_THAT(max_capacitance_pf(rise, 2.5), WithinAbs(1.0, 1e-12));
+        CHECK(max_capacitance_pf(rise, 1.7999) < 1.0);
+    }
+    SECTION("a miss at the lightest load fails") {
+        CHECK_NOTHROW(max_capacitance_pf(rise, 0.2));
+        CHECK_THROWS_AS(max_capacitance_pf(rise, 0.1999), std::invalid_argument);
+    }
+    SECTION("rows of the quickest slew do not count") {
+        Table quick = rise;
+        quick.values[0] = {1.9, 1.9, 1.9, 1.9};
+        CHECK_THAT(max_capacitance_pf(quick, 1.5), WithinAbs(0.625, 1e-12));
+    }
+    SECTION("a garbled table fails") {
+        Table empty;
+        CHECK_THROWS_AS(max_capacitance_pf(empty, 1.5), std::invalid_argument);
+        Table ragged = rise;
+        ragged.values.back().pop_back();
+        CHECK_THROWS_AS(max_capacitance_pf(ragged, 1.5), std::invalid_argument);
+    }
+}
+
+TEST_CASE("the written max_capacitance is the lesser of rise and fall, in both orders", "[liberty]") {
+    auto library = read_liberty(cases + "transition_max_load.lib");
+    Table rise = table_of(*library.first("rise_transition"), "rise_transition");
+    Table fall = table_of(*library.first("fall_transition"), "fall_transition");
+
+    CellInfo cell;
+    cell.name = "test_inv_1";
+    cell.area = 3.75;
+    cell.pg_pins = {{"VGND", "primary_ground", "VGND", "VNB", ""}, {"VPWR", "primary_power", "VPWR", "VPB", ""}};
+    cell.pins = {{"A", "input", "", "VPWR", "VGND", "", false}, {"Y", "output", "(!A)", "VPWR", "VGND", "", false}};
+    cell.arcs = {{"Y", "A", "negative_unate", "combinational"}};
+    CellResult result;
+    result.cell = "test_inv_1";
+    result.capacitance_pf["A"] = {0.0021, 0.0025};
+    result.leakage_nw = {{"!A", 0.75}, {"A", 1.25}};
+
+    for (bool swapped : {false, true}) {
+        INFO((swapped ? "fall table slower" : "rise table slower"));
+        ArcResult arc;
+        arc.output = "Y";
+        arc.related = "A";
+        arc.sense = "negative_unate";
+        arc.type = "combinational";
+        arc.cell_rise = arc.cell_fall = arc.rise_power = arc.fall_power = rise;
+        arc.rise_transition = swapped ? fall : rise;
+        arc.fall_transition = swapped ? rise : fall;
+        result.arcs = {arc};
+        auto written = parse_liberty("library (x) {" + cell_text(cell, result) + "}", "cell.lib");
+        auto pin = written.named("cell", "test_inv_1")->named("pin", "Y");
+        REQUIRE(pin);
+        CHECK_THAT(number_of(*pin, "max_capacitance"), WithinAbs(0.625, 1e-9));
+        CHECK_THAT(number_of(*written.named("cell", "test_inv_1")->named("pin", "A"), "max_transition"), WithinAbs(1.5, 1e-9));
+    }
+}

@@ -61,3 +61,39 @@ TEST_CASE("accuracy checks may not stand on the list", "[pending]") {
     CHECK(flagged == std::vector<std::string>{"justa:reference", "justa:arcs:foo", "brief:unseen-points",
                                               "brief:timed-paths", "brief:kit-median"});
 }
+
+// LISTED MISSES
+
+TEST_CASE("a miss of our own check must be listed, and a listed row must still miss", "[pending]") {
+    const std::string prefix = "brief:pin-load:";
+    std::vector<Miss> misses = {{prefix + "cell_a/A/rise/inv_1", "-3.24%"}, {prefix + "cell_b/S0/fall/inv_2", "+3.10%"}};
+
+    SECTION("both listed") {
+        auto rows = rows_of({"brief:salatch", prefix + "cell_b/S0/fall/inv_2", prefix + "cell_a/A/rise/inv_1"});
+        CHECK(unlisted(rows, misses).empty());
+        CHECK(stale(rows, misses, prefix).empty());
+    }
+    SECTION("one not listed, in either order") {
+        auto rows = rows_of({prefix + "cell_a/A/rise/inv_1"});
+        auto missing = unlisted(rows, misses);
+        REQUIRE(missing.size() == 1);
+        CHECK(missing[0].key == prefix + "cell_b/S0/fall/inv_2");
+        std::vector<Miss> reversed = {misses[1], misses[0]};
+        missing = unlisted(rows, reversed);
+        REQUIRE(missing.size() == 1);
+        CHECK(missing[0].key == prefix + "cell_b/S0/fall/inv_2");
+    }
+    SECTION("a row for an item that passes is stale") {
+        auto rows = rows_of({prefix + "cell_a/A/rise/inv_1", prefix + "cell_b/S0/fall/inv_2", prefix + "cell_a/A/fall/inv_1"});
+        CHECK(keys_of(stale(rows, misses, prefix)) == std::vector<std::string>{prefix + "cell_a/A/fall/inv_1"});
+    }
+    SECTION("a near key does not list a miss") {
+        auto rows = rows_of({prefix + "cell_a/A/rise/inv_2", prefix + "cell_b/S0/fall/inv_2"});
+        CHECK(unlisted(rows, misses).size() == 1);
+        CHECK(stale(rows, misses, prefix).size() == 1);
+    }
+    SECTION("no miss and no row") {
+        CHECK(unlisted(rows_of({"brief:salatch"}), {}).empty());
+        CHECK(stale(rows_of({"brief:salatch"}), {}, prefix).empty());
+    }
+}

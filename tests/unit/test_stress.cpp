@@ -1,5 +1,7 @@
 #include "bti/stress.h"
 #include "common/error.h"
+#include "common/files.h"
+#include "spice/netlist.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
@@ -7,6 +9,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <algorithm>
 #include <bitset>
+#include <regex>
 #include <set>
 #include <stdexcept>
 
@@ -135,4 +138,53 @@ TEST_CASE("garbled stress JSON throws", "[stress]") {
     }
 
     CHECK_THROWS_MATCHES(stress_from(json, "stress.json"), InputError, MessageMatches(ContainsSubstring("stress.json")));
+}
+
+// LONG-RUN DECK
+
+TEST_CASE("a long-run deck of two copies names every node its devices use", "[stress]") {
+    const std::string cases = std::string(JUSTA_SOURCE_DIR) + "/tests/cases/";
+    Subckt buffer = find_subckt(cases + "inverter_and_buffer.spice", "test_buf_1");
+    auto corners = read_corners(cases + "corners_small.toml");
+    auto workloads = read_workloads(cases + "workloads_small.toml");
+    Setup setup;
+    setup.root = JUSTA_SOURCE_DIR;
+    setup.kit = corners.kit;
+    setup.reltol = corners.reltol;
+
+    auto walk = gray_walk(1);
+    std::vector<StressCopy> copies;
+    std::vector<std::vector<std::pair<size_t, size_t>>> windows;
+    for (auto &workload : workloads.workloads) {
+        copies.push_back({workload.name, long_sequence(walk, 0, workload)});
+        windows.push_back({{0, copies.back().cycles.size()}});
+    }
+    std::string deck = stress_deck_text(setup, corners.corner("age10y_mid_348K_1v80"), workloads, buffer, {"A"}, copies,
+                                        windows, true);
+
+    // Nodes on device lines, and nodes that the stress sources read
+    std::set<std::string> device_nodes, read_nodes;
+    for (auto &line : split_lines(deck)) {
+        auto words = split_words(line);
+        if (words.size() >= 5 && (words[0][0] == 'x' || words[0][0] == 'X'))
+            device_nodes.insert(words.begin() + 1, words.begin() + 5);
+        if (!words.empty() && lower(words[0]).rfind("v", 0) == 0 && words.size() >= 2)
+            device_nodes.insert(words[1]);
+    }
+    static const std::regex node(R"(v\(([^)]+)\))");
+    for (auto &line : split_lines(deck))
+        if (starts_with(line, "Bst_"))
+            for (auto it = std::sregex_iterator(line.begin(), line.end(), node); it != std::sregex_iterator(); ++it)
+                read_nodes.insert((*it)[1].str());
+
+    CHECK(read_nodes.count("mid_a_27_47_h"));
+    CHECK(read_nodes.count("worst_a_27_47_h"));
+    CHECK(read_nodes.count("worst_x"));
+    for (auto &name : read_nodes) {
+        INFO("node " << name);
+        CHECK(device_nodes.count(name));
+    }
+    CHECK(deck.find("xp1_mid ") != std::string::npos);
+    CHECK(deck.find("xp1_worst ") != std::string::npos);
+    CHECK(deck.find("st_xn0_mid") != std::string::npos);
 }

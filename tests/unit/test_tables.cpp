@@ -1,6 +1,7 @@
 #include "char/arcs.h"
 #include "char/characterise.h"
 #include "common/error.h"
+#include "liberty/parser.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
@@ -213,17 +214,28 @@ TEST_CASE("a NAND arc takes its one state", "[tables]") {
 
 namespace {
 
-std::vector<std::string> record_of(unsigned state, double slew_s, double load_f, bool positive, double low = 0.01,
-                                   double high = 1.79) {
-    std::vector<std::string> words{"point", std::to_string(state), fmt::format("{:g}", slew_s), fmt::format("{:g}", load_f)};
+// The two edge records of one point, related pin rising first
+std::vector<std::vector<std::string>> records_of(unsigned state, double slew_s, double load_f, bool positive,
+                                                 double low = 0.01, double high = 1.79) {
+    std::vector<std::vector<std::string>> records;
     for (int edge = 0; edge < 2; ++edge) {
         bool rises = positive == (edge == 0);
         double delay = 20e-12 + 1e-12 * state + 1e-12 * edge;
-        for (double value : {delay, 30e-12, rises ? low : high, rises ? high : low, -1e-14, 2e-15})
+        std::vector<std::string> words{"edge", std::to_string(state), fmt::format("{:g}", slew_s), fmt::format("{:g}", load_f),
+                                       edge == 0 ? "1" : "0"};
+        for (double value : {delay, 30e-12, rises ? low : high, rises ? high : low, -1e-14, edge == 0 ? -2e-15 : 2e-15})
             words.push_back(fmt::format("{:g}", value));
+        words.push_back("1e-12");
+        records.push_back(words);
     }
-    words.push_back("1e-12");
-    return words;
+    return records;
+}
+
+std::vector<std::vector<std::string>> joined(const std::vector<std::vector<std::vector<std::string>>> &parts) {
+    std::vector<std::vector<std::string>> out;
+    for (auto &part : parts)
+        out.insert(out.end(), part.begin(), part.end());
+    return out;
 }
 
 }  // namespace
@@ -232,48 +244,146 @@ TEST_CASE("arc records back into points", "[tables]") {
     auto cell = logic_cell("test_xor2_1", {"A", "B"}, "(A^B)");
     ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
     std::vector<Sweep> sweeps{{{0, 1}, {1e-11, 1e-10}, {1e-15}}};
-    std::vector<std::vector<std::string>> records{{"toggle", "a", "1e-9"},
-                                                  record_of(0, 1e-11, 1e-15, true),
-                                                  record_of(0, 1e-10, 1e-15, true),
-                                                  record_of(1, 1e-11, 1e-15, false),
-                                                  record_of(1, 1e-10, 1e-15, false)};
+    Thresholds thresholds;
+    auto records = joined({{{"toggle", "a", "1e-9"}},
+                           records_of(0, 1e-11, 1e-15, true),
+                           records_of(0, 1e-10, 1e-15, true),
+                           records_of(1, 1e-11, 1e-15, false),
+                           records_of(1, 1e-10, 1e-15, false)});
 
     SECTION("whole records") {
-        auto points = read_points(records, arc, sweeps, vdd, "arc.sp");
+        auto points = read_points(records, arc, sweeps, vdd, thresholds, "arc.sp");
         REQUIRE(points.size() == 4);
         CHECK(points[2].state == 1u);
         CHECK(points[1].slew_s == 1e-10);
         CHECK(points[3].edge[1].delay_s == 22e-12);
+        CHECK(points[3].edge[1].slew_s == 30e-12);
         CHECK(points[0].edge[0].end_v == 1.79);
         CHECK(points[0].edge[0].supply_c == -1e-14);
+        CHECK(points[0].edge[0].input_c == -2e-15);
         CHECK(points[0].edge[1].input_c == 2e-15);
         CHECK(points[0].step_s == 1e-12);
     }
-    SECTION("a point is missing") {
+    SECTION("slews carry the library's slew derate") {
+        thresholds.slew_derate = 0.5;
+        auto points = read_points(records, arc, sweeps, vdd, thresholds, "arc.sp");
+        CHECK(points[0].edge[0].slew_s == 15e-12);
+        CHECK(points[3].edge[1].slew_s == 15e-12);
+        CHECK(points[3].edge[1].delay_s == 22e-12);
+    }
+    SECTION("an edge is missing") {
         records.pop_back();
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, "arc.sp"), RunError);
+        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError);
     }
     SECTION("a value is missing") {
         records[2].pop_back();
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, "arc.sp"), RunError);
+        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError);
+    }
+    SECTION("a value is garbled") {
+        records[2][6] = "2.0e-1x";
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
+                             MessageMatches(ContainsSubstring("is not a number")));
     }
     SECTION("a rise that ends low") {
-        records[1] = record_of(0, 1e-11, 1e-15, true, 0.01, 0.3);
-        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, "arc.sp"), RunError,
+        auto bad = records_of(0, 1e-11, 1e-15, true, 0.01, 0.3);
+        records[1] = bad[0];
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
                              MessageMatches(ContainsSubstring("rise was due")));
     }
     SECTION("a fall that ends high") {
-        records[1] = record_of(0, 1e-11, 1e-15, false);
-        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, "arc.sp"), RunError,
-                             MessageMatches(ContainsSubstring("was due")));
-        records[1] = record_of(0, 1e-11, 1e-15, true);
-        records[4] = record_of(1, 1e-10, 1e-15, false, 1.5, 1.79);
-        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, "arc.sp"), RunError,
+        auto bad = records_of(1, 1e-10, 1e-15, false, 1.5, 1.79);
+        records[7] = bad[0];
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
                              MessageMatches(ContainsSubstring("fall was due")));
     }
-    SECTION("records out of order") {
-        std::swap(records[2], records[3]);
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, "arc.sp"), RunError);
+    SECTION("edges out of order") {
+        std::swap(records[1], records[2]);
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
+                             MessageMatches(ContainsSubstring("out of order")));
+    }
+    SECTION("points out of order") {
+        std::swap(records[1], records[3]);
+        std::swap(records[2], records[4]);
+        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError);
+    }
+}
+
+// SLEW DERATE
+
+TEST_CASE("a derate of 0.5 stretches the arc deck's input ramp", "[tables]") {
+    std::string path = std::string(JUSTA_SOURCE_DIR) + "/tests/cases/header_tt.lib";
+    Setup setup;
+    setup.root = JUSTA_SOURCE_DIR;
+    setup.thresholds = read_header(read_liberty(path), path).thresholds;
+    REQUIRE(setup.thresholds.slew_derate == 0.5);
+
+    auto cell = logic_cell("test_nand2_1", {"A", "B"}, "(!(A&B))");
+    cell.grids["Y"] = grid;
+    ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
+    Corner corner;
+    corner.name = "age0_298K_1v80";
+    corner.vdd = 1.8;
+    corner.temperature_k = 298;
+    std::string deck = arc_deck_text(setup, corner, arc, "cell.sp", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"},
+                                     {{{1}, {1e-11}, {1e-15}}});
+
+    // 30% to 70% is 0.4 of the swing, and the library's slew is half the time between them
+    CHECK(deck.find("ramp='slew/0.2'") != std::string::npos);
+    CHECK(deck.find("let ramp = $slew / 0.2") != std::string::npos);
+    CHECK(std::abs(setup.thresholds.ramp_s(0.2e-9) - 1e-9) < 1e-21);
+    CHECK(std::abs(setup.thresholds.library_slew(30e-12) - 15e-12) < 1e-21);
+}
+
+// PIN CAPACITANCE
+
+TEST_CASE("the capacitance slew is the grid slew nearest 0.1 ns", "[tables]") {
+    CHECK(capacitance_slew_index({0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5}) == 3);
+    CHECK(capacitance_slew_index({0.01, 0.08, 0.13}) == 1);
+    CHECK(capacitance_slew_index({0.01, 0.07, 0.12}) == 2);
+    CHECK(capacitance_slew_index({0.5, 1.5}) == 0);
+    CHECK_THROWS_AS(capacitance_slew_index({}), std::invalid_argument);
+}
+
+TEST_CASE("rise and fall capacitance by charge up to the delay threshold", "[tables]") {
+    Thresholds thresholds;
+    auto point_with = [](unsigned state, double rising_c, double falling_c) {
+        PointMeasure point;
+        point.state = state;
+        point.edge[0].input_c = rising_c;
+        point.edge[1].input_c = falling_c;
+        return point;
+    };
+
+    SECTION("one state, by hand") {
+        // 16.2 fC up to 0.9 V is 18 fF; 11.7 fC down to 0.9 V is 13 fF
+        auto point = point_with(1, -16.2e-15, 11.7e-15);
+        auto pf = pin_capacitance_pf({&point}, 1.8, thresholds);
+        CHECK_THAT(pf[0], WithinAbs(0.018, 1e-12));
+        CHECK_THAT(pf[1], WithinAbs(0.013, 1e-12));
+    }
+    SECTION("a threshold off the middle takes its own share of the swing") {
+        thresholds.input = 40;
+        auto point = point_with(1, -7.2e-15, 10.8e-15);
+        auto pf = pin_capacitance_pf({&point}, 1.8, thresholds);
+        CHECK_THAT(pf[0], WithinAbs(0.010, 1e-12));
+        CHECK_THAT(pf[1], WithinAbs(0.010, 1e-12));
+    }
+    SECTION("the larger of two states for each edge, in both orders") {
+        auto first = point_with(0, -9e-15, 4.5e-15), second = point_with(1, -4.5e-15, 9e-15);
+        for (auto order : {std::vector<const PointMeasure *>{&first, &second}, std::vector<const PointMeasure *>{&second, &first}}) {
+            auto pf = pin_capacitance_pf(order, 1.8, thresholds);
+            CHECK_THAT(pf[0], WithinAbs(0.010, 1e-12));
+            CHECK_THAT(pf[1], WithinAbs(0.010, 1e-12));
+        }
+    }
+    SECTION("charge of the wrong sign fails") {
+        auto point = point_with(1, 16.2e-15, 11.7e-15);
+        CHECK_THROWS_AS(pin_capacitance_pf({&point}, 1.8, thresholds), RunError);
+        point = point_with(1, -16.2e-15, -11.7e-15);
+        CHECK_THROWS_AS(pin_capacitance_pf({&point}, 1.8, thresholds), RunError);
+    }
+    SECTION("no state fails") {
+        CHECK_THROWS_AS(pin_capacitance_pf({}, 1.8, thresholds), std::invalid_argument);
     }
 }
 

@@ -1,0 +1,161 @@
+#include "common/error.h"
+#include "common/files.h"
+#include "spice/ngspice.h"
+#include "verify/paths.h"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+using namespace justa;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
+using Catch::Matchers::WithinAbs;
+
+namespace {
+
+const std::string source = JUSTA_SOURCE_DIR;
+const std::string cases = source + "/tests/cases/";
+
+const PathSpec &committed_path() {
+    static const PathSpec spec = read_paths(source + "/sta/paths.toml").at(0);
+    return spec;
+}
+
+std::string replaced(std::string text, const std::string &from, const std::string &to) {
+    auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    return text.replace(at, from.size(), to);
+}
+
+PathDelays sta_log(const std::string &text) { return sta_delays_of(text, committed_path(), "path.sta.log"); }
+
+PathDelays spice_log(const std::string &text) { return spice_delays_of(records_of(text), committed_path(), "path.sp"); }
+
+PathDelays arrivals(double wordline_ns, double out_ns) { return {out_ns, out_ns, {{"wordline", wordline_ns, 0}, {"OUT", out_ns, 0}}}; }
+
+}  // namespace
+
+// DECK
+
+TEST_CASE("path deck runs each edge from its own operating point", "[paths]") {
+    Setup setup;
+    setup.root = source;
+    setup.kit.models = "/pdk/sky130.lib.spice";
+    setup.kit.section = "tt";
+    setup.reltol = 1e-4;
+    setup.thresholds.slew_derate = 0.5;
+    Corner corner{"age1e8_worst_398K_1v62", "1e8 s", 1e8, "worst", 398, 1.62};
+    std::map<std::string, std::string> netlists = {{"justa_sc__addrsel5_1", "addrsel5.sp"},
+                                                   {"sky130_fd_sc_hd__clkinv_8", "clkinv_8.sp"}};
+    std::map<std::string, std::vector<std::string>> ports = {
+        {"justa_sc__addrsel5_1", {"S0", "S1", "S2", "S3", "S4", "VGND", "VNB", "VPB", "VPWR", "WL"}},
+        {"sky130_fd_sc_hd__clkinv_8", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}}};
+    std::string deck = path_deck_text(setup, corner, committed_path(), netlists, ports);
+
+    int transients = 0;
+    std::string start;
+    for (auto &line : split_lines(deck)) {
+        std::string text = trim(line);
+        transients += starts_with(text, "tran ");
+        if (starts_with(text, "Vfrom "))
+            start = text;
+    }
+    CHECK(transients == 1);
+    CHECK_THAT(deck, ContainsSubstring("foreach rising 1 0") && ContainsSubstring("alterparam rising=$rising") &&
+                         ContainsSubstring("destroy all") && !ContainsSubstring("uic"));
+    CHECK(start == "Vfrom s0 0 pwl(0 'before' 1e-10 'before' '1e-10+5e-10' 'after')");
+    CHECK_THAT(deck, ContainsSubstring("justa stage $rising wordline") && ContainsSubstring("justa stage $rising middle") &&
+                         ContainsSubstring("justa stage $rising out") && ContainsSubstring("justa path $rising"));
+}
+
+// PIN TO NET
+
+TEST_CASE("OpenSTA pins map to nets of the path", "[paths]") {
+    auto &spec = committed_path();
+    CHECK(stage_nets(spec) == std::vector<std::string>{"wordline", "middle", "OUT"});
+    CHECK(net_of_pin(spec, "S0") == "S0");
+    CHECK(net_of_pin(spec, "OUT") == "OUT");
+    CHECK(net_of_pin(spec, "select/WL") == "wordline");
+    CHECK(net_of_pin(spec, "first/A") == "wordline");
+    CHECK(net_of_pin(spec, "second/Y") == "OUT");
+    CHECK_FALSE(net_of_pin(spec, "third/A"));
+    CHECK_FALSE(net_of_pin(spec, "select/Q"));
+    CHECK_FALSE(net_of_pin(spec, "middle"));
+}
+
+// READERS
+
+TEST_CASE("OpenSTA stage reader", "[paths]") {
+    std::string log = read_text(cases + "path_sta_log.txt");
+
+    SECTION("good") {
+        auto delays = sta_log(log);
+        CHECK_THAT(delays.rise_ns, WithinAbs(0.40, 1e-12));
+        CHECK_THAT(delays.fall_ns, WithinAbs(0.38, 1e-12));
+        REQUIRE(delays.stages.size() == 3);
+        CHECK(delays.stages[0].net == "wordline");
+        CHECK_THAT(delays.stages[0].rise_ns, WithinAbs(0.21, 1e-12));  // last pin on the net
+        CHECK_THAT(delays.stages[1].fall_ns, WithinAbs(0.32, 1e-12));
+        CHECK_THAT(delays.stages[2].rise_ns, WithinAbs(0.40, 1e-12));
+    }
+    SECTION("a Warning line") {
+        CHECK_THROWS_MATCHES(sta_log(log + "Warning: path.v line 3, module sky130_fd_sc_hd__clkinv_8 not found.\n"), RunError,
+                             MessageMatches(ContainsSubstring("Warning")));
+    }
+    SECTION("garbled") {
+        CHECK_THROWS_MATCHES(sta_log(replaced(log, "justa path fall 0.380000", "justa path fall 0.38 ns")), RunError,
+                             MessageMatches(ContainsSubstring("garbled")));
+        CHECK_THROWS_MATCHES(sta_log(replaced(log, "first/Y 0.300000", "first/Y 0.3x")), RunError,
+                             MessageMatches(ContainsSubstring("garbled")));
+    }
+    SECTION("a missing stage") {
+        std::string cut = replaced(replaced(log, "justa stage fall first/Y 0.320000\n", ""), "justa stage fall second/A 0.320000\n", "");
+        CHECK_THROWS_MATCHES(sta_log(cut), RunError, MessageMatches(ContainsSubstring("arrival at middle")));
+    }
+    SECTION("a missing edge") {
+        CHECK_THROWS_MATCHES(sta_log(log.substr(0, log.find("justa stage fall"))), RunError,
+                             MessageMatches(ContainsSubstring("falling")));
+    }
+}
+
+TEST_CASE("ngspice stage reader", "[paths]") {
+    std::string log = read_text(cases + "path_spice_log.txt");
+
+    SECTION("good") {
+        auto delays = spice_log(log);
+        CHECK_THAT(delays.rise_ns, WithinAbs(0.40, 1e-12));
+        CHECK_THAT(delays.fall_ns, WithinAbs(0.39, 1e-12));
+        REQUIRE(delays.stages.size() == 3);
+        CHECK(delays.stages[2].net == "OUT");
+        CHECK_THAT(delays.stages[0].fall_ns, WithinAbs(0.24, 1e-12));
+    }
+    SECTION("garbled") {
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "middle 3.1e-10", "middle")), RunError,
+                             MessageMatches(ContainsSubstring("garbled")));
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa path 0 3.9e-10", "justa path 0 nan(ind)")), RunError,
+                             MessageMatches(ContainsSubstring("garbled")));
+    }
+    SECTION("missing") {
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa stage 0 out 3.9e-10\n", "")), RunError,
+                             MessageMatches(ContainsSubstring("arrival at OUT") && ContainsSubstring("falling")));
+    }
+}
+
+// ERRORS
+
+TEST_CASE("stage and path errors", "[paths]") {
+    auto stages = compare_stages(arrivals(0.22, 0.40), arrivals(0.20, 0.40), true);
+    REQUIRE(stages.size() == 2);
+    CHECK_THAT(stages[0].arrival_error_pct, WithinAbs(10, 1e-9));
+    CHECK_THAT(stages[0].stage_error_pct, WithinAbs(10, 1e-9));
+    CHECK_THAT(stages[1].stage_sta_ns, WithinAbs(0.18, 1e-12));
+    CHECK_THAT(stages[1].stage_error_pct, WithinAbs(-10, 1e-9));
+    CHECK_THAT(stages[1].arrival_error_pct, WithinAbs(0, 1e-9));
+
+    CHECK_FALSE(path_passes(1.1001, 1));
+    CHECK(path_passes(1.0999, 1));
+    CHECK_FALSE(path_passes(0.8999, 1));
+    CHECK(path_passes(0.9001, 1));
+}
