@@ -49,9 +49,9 @@ $(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp)
 unit: $(JUSTA)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -LE tools
 
-# The settled-edge test reads the aged addrsel5 that make has built
-SETTLED_CELL := build/lib/age1e8_worst_398K_1v62/cells/justa_sc__addrsel5_1.lib
-deck-tests: $(JUSTA) tools $(SETTLED_CELL)
+# The settled-edge and max_capacitance tests read aged cells that make has built
+DECK_TEST_CELLS := $(foreach cell,$(CELLS),build/lib/age1e8_worst_398K_1v62/cells/$(cell).lib)
+deck-tests: $(JUSTA) tools $(DECK_TEST_CELLS)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -L tools
 
 # ONE CELL AT ONE CORNER

@@ -116,7 +116,8 @@ states the rule.
        fast after a 100 ns hold.
      - high
      - Every edge is a transient of its own, started from the DC operating point of its input state, as
-       signoff starts a combinational edge. The table entry above is now 0.1475 ns.
+       signoff starts a combinational edge. The table entry above is now 0.1475 ns (``.ci/run`` at commit
+       ee7a3ec).
      - Deck tests ``[settled]``: the written addrsel5 entries at 0.5 and 0.9 fF, and the characteriser's
        nor4b_2 point at age0_398K_1v62, each against a one-edge deck of the test's own within 0.5%. The
        written nor4b_2 table waits for the cell (``brief:nor4b_2``).

@@ -104,8 +104,9 @@ are measured at the grid slew nearest 0.1 ns (0.122474 ns on every kit grid) and
 the larger over the pin's sensitising side states is written. ``capacitance`` is their mean.
 
 Charge over the whole swing depends only on the end states, so it gives one figure for both edges, while
-a driver sees the pin up to the 50% crossing that ends its delay. clkinv_8 A takes about 18.4 fF rising
-and 13.0 fF falling by this definition, against 17.98 fF for both over the whole swing. signoff compares
+a driver sees the pin up to the 50% crossing that ends its delay. clkinv_8 A takes 18.43 fF rising and
+12.99 fF falling by this definition, against 17.98 fF for both over the whole swing (``.ci/run`` at
+commit ee7a3ec). signoff compares
 capacitance with charge over the swing within a factor of 1.35, so the definition is declared under
 ``[models] differs``, which turns that comparison off for every pin.
 
@@ -121,8 +122,10 @@ max_capacitance
 Every input is written with max_transition equal to the grid's largest slew (1.5 ns). An output's
 max_capacitance is the largest load whose rise and fall transition at that largest input slew stay
 within it, linear in load between grid points and never past the grid's last load. Aged outputs are
-slower than the fresh kit's limit assumes (aged clkinv_8 reached 1.60 ns at the kit's 1.38 pF), so the
-figure is written per corner.
+slower than the fresh kit's limit assumes (in the first landing's age1e8_worst_398K_1v62 library,
+clkinv_8 reached 1.60 ns at the kit's 1.38 pF), so the figure is written per corner. A deck test loads
+the aged clkinv_8 with its written max_capacitance and must find the slower output edge within 5% of
+max_transition.
 
 Grids
 -----

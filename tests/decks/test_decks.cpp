@@ -283,3 +283,59 @@ TEST_CASE("nor4b_2 A falling agrees with a settled edge", "[tools][settled]") {
                                      10e-12, 1e-15, folder + "/own");
     CHECK(point.edge[1].delay_s == Catch::Approx(settled).epsilon(0.005));
 }
+
+// MAX CAPACITANCE
+// At the written max_capacitance and the largest input slew, the slower output edge of the aged
+// clkinv_8 must take max_transition, by a deck of the test's own
+TEST_CASE("aged clkinv_8 at its max_capacitance reaches max_transition", "[tools][max-capacitance]") {
+    const std::string name = "sky130_fd_sc_hd__clkinv_8", corner_name = "age1e8_worst_398K_1v62";
+    std::string liberty = root + "/build/lib/" + corner_name + "/cells/" + name + ".lib";
+    std::string netlist = root + "/build/netlist/" + corner_name + "/" + name + ".sp";
+    REQUIRE(std::filesystem::exists(liberty));
+    const Corner &corner = kit().corners.corner(corner_name);
+    auto library = read_cell_liberty(liberty);
+    auto cell = library.named("cell", name);
+    double load_pf = 0, limit_ns = 0;
+    REQUIRE(parse_number(cell->named("pin", "Y")->simple("max_capacitance"), load_pf));
+    REQUIRE(parse_number(cell->named("pin", "A")->simple("max_transition"), limit_ns));
+
+    double vdd = corner.vdd, ramp = limit_ns * 1e-9 / 0.6, lead = 100e-12;
+    std::string deck = fmt::format(R"deck(* clkinv_8 at its max_capacitance
+.lib "{0}" {1}
+.include "{2}"
+.temp {3}
+.option reltol=1e-4
+.param rising=1
+Vdd vdd 0 {4}
+Vin a 0 pwl(0 '{4}*(1-rising)' {5} '{4}*(1-rising)' {6} '{4}*rising')
+Cload y 0 {7}
+Xcell a 0 0 vdd vdd y {8}
+.control
+foreach rising 1 0
+  alterparam rising=$rising
+  reset
+  tran 2p 12n 0 2p
+  meas tran low when v(y)={9} cross=1
+  meas tran high when v(y)={10} cross=1
+  let transition = abs(high - low)
+  echo "justa transition $rising $&transition"
+  destroy all
+end
+.endc
+.end
+)deck",
+                                   expand_path(kit().corners.kit.models), kit().corners.kit.section,
+                                   std::filesystem::absolute(netlist).string(), corner.temperature_c(), vdd, lead, lead + ramp,
+                                   load_pf * 1e-12, name, 0.2 * vdd, 0.8 * vdd);
+    auto run = run_deck(deck, scratch("max_capacitance"), "max_capacitance");
+    REQUIRE(run.records.size() == 2);
+    double slowest = 0;
+    for (auto &record : run.records) {
+        double value = 0;
+        REQUIRE(record.size() == 3);
+        REQUIRE(parse_number(record[2], value));
+        slowest = std::max(slowest, value * 1e9);
+    }
+    INFO("max_capacitance " << load_pf << " pF, slower output transition " << slowest << " ns");
+    CHECK(slowest == Catch::Approx(limit_ns).epsilon(0.05));
+}

@@ -47,38 +47,93 @@ not sky130 data.
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make check`) on a clean clone of commit 0028621 with an
+The figures below come from `.ci/run` (which calls `make check`) on a clean clone of commit ee7a3ec with an
 empty HOME, on 8 cores, unless a line names another run. `make figures` prints most of them again.
 
-signoff's last line: `SIGNOFF PASS justa: 5 passed; not applicable: lock, spec, goals, faults`.
+signoff's last line: `SIGNOFF PASS justa: 6 passed; not applicable: lock, spec, goals`. Its faults check
+planted `tests/faults/shared_transient.patch`, which puts back the shared two-edge transient of the first
+landing, and the unseen-point check failed on it as it must: addrsel5 S3 to WL cell_fall at -5.24% and S4 to
+WL cell_fall at -5.76%, both in grid cell 0,0 at age1e8_worst_398K_1v62.
 
 The kit median error of sky130_fd_sc_hd__clkinv_8 at age0_298K_1v80 is 16.9% (signoff's figure
 `kit_median_error_age0_298K_1v80_plain_pct`). The kit's tables come from extracted netlists, and ours
 from the plain kit netlist, which is faster.
 
-Worst unseen-point error per arc class, over both cells and both corners, at fixed points off the
-refined grids (the bound is 5% or 2 ps, whichever is larger):
+### Settled edges
 
-| table | worst error | where |
-|---|---|---|
-| cell_rise | -1.12% (-2.16 ps) | addrsel5 S0 to WL, age0_298K_1v80 |
-| cell_fall | -1.17% (-2.39 ps) | addrsel5 S0 to WL, age0_298K_1v80 |
-| rise_transition | -0.85% (-0.48 ps) | addrsel5 S2 to WL, age0_298K_1v80 |
-| fall_transition | +0.93% (+0.56 ps) | addrsel5 S1 to WL, age0_298K_1v80 |
+Every edge is now its own transient from the DC operating point. addrsel5 S4 to WL cell_fall at
+age1e8_worst_398K_1v62 and 0.01 ns, in the committed sample:
 
-On the kit's own grids (`corners/grids/` of commit 24f75a2, before `make grids`), `justa unseen` found
-clkinv_8 missing by 5.5% (rise_transition and cell_fall at age0_298K_1v80), so the refined grids are
-needed. `make grids` took clkinv_8 from 7 by 7 to 18 by 17
-points and addrsel5 from 7 by 7 to 9 by 11.
+| load | before (commit 12c3dd9) | now | change |
+|---|---|---|---|
+| 0.5 fF | 0.1365 ns | 0.1475 ns | +8.0% |
+| 0.9 fF | 0.1446 ns | 0.1527 ns | +5.5% |
 
-The timed path addrsel5, clkinv_8, clkinv_8, with 0.15 ns at S0 and 30 fF at the end:
+The deck test `[settled]` holds both entries within 0.5% of a one-edge deck of the test's own, which gave
+0.1476 ns and 0.1527 ns (-0.05% and -0.06% for the table), run by hand with `-s` on the build above. It
+also holds nor4b_2's A-falling point (10 ps, 1 fF, age0_398K_1v62) as the characteriser measures it,
+170.20 ps against the test deck's 170.23 ps, since that cell is not in the library yet. `justa grids`, as `make grids` runs it, with the characteriser of commit ee7a3ec
+(both cells, two passes) gave back both committed grids unchanged.
 
-| corner | edge at S0 | OpenSTA | ngspice | error |
-|---|---|---|---|---|
-| age0_298K_1v80 | rise | 0.3217 ns | 0.3247 ns | -0.91% |
-| age0_298K_1v80 | fall | 0.2939 ns | 0.2797 ns | +5.08% |
-| age1e8_worst_398K_1v62 | rise | 0.4067 ns | 0.4071 ns | -0.09% |
-| age1e8_worst_398K_1v62 | fall | 0.3776 ns | 0.3583 ns | +5.38% |
+### Unseen points
+
+The unseen-point check now runs its own deck at 21 points of clkinv_8's 18 by 17 grid and 14 of
+addrsel5's 9 by 11, with every slew and load interval and each corner cell visited. The worst error
+per arc class, over both cells and both corners, ranked against the bound (5% or 2 ps, whichever is
+larger), with the grid cell (slew interval, load interval) where it lies:
+
+| table | worst error | where | grid cell |
+|---|---|---|---|
+| cell_rise | -1.47% (-2.14 ps) | addrsel5 S0 to WL, age0_298K_1v80 | 3,4 |
+| cell_fall | -1.57% (-2.51 ps) | addrsel5 S0 to WL, age0_298K_1v80 | 3,4 |
+| rise_transition | +7.56% (+0.43 ps) | clkinv_8 A to Y, age0_298K_1v80 | 0,0 |
+| fall_transition | +1.65% (+0.80 ps) | addrsel5 S0 to WL, age1e8_worst_398K_1v62 | 3,4 |
+
+The clkinv_8 rise_transition point is a 5.7 ps slew, where the 2 ps floor holds.
+
+### Pin capacitance
+
+rise_capacitance and fall_capacitance are the charge up to the input's 50% crossing over VDD/2
+(`doc/method.rst`). clkinv_8 A takes 18.430 fF rising and 12.987 fF falling, against 17.98 fF for both
+under the old charge over the whole swing and the kit's 21.6 and 18.8 fF. addrsel5's inputs take 1.150
+to 1.207 fF rising and 1.245 to 1.281 fF falling.
+
+The delay-matched check drives every input pin of the CI sample at age0_298K_1v80 from inv_1 and inv_2
+(0.1 ns at the driver's input, 5 fF on each output of the cell), into the real pin and into a plain
+capacitor of the written value:
+
+| pin | edge | inv_1 | inv_2 |
+|---|---|---|---|
+| clkinv_8 A | rise | 199.2 ps real, 192.7 ps plain, -3.24% (listed miss) | 124.8 ps, 124.3 ps, -0.45% |
+| clkinv_8 A | fall | 85.5 ps, 85.5 ps, -0.02% | 61.1 ps, 61.2 ps, +0.24% |
+| addrsel5 S0 to S4 | rise | +0.90% to +1.57% | +0.75% to +1.29% |
+| addrsel5 S0 to S4 | fall | +0.49% to +2.50% | +0.48% to +2.24% |
+
+The one miss stands in `signoff/pending`. The charge up to 50% grows with the slew at the pin, and inv_1
+gives clkinv_8 A a slower edge than the 0.122 ns at which the capacitance is measured.
+
+### Timed paths
+
+The timed path addrsel5, clkinv_8, clkinv_8, with 0.15 ns at S0 and 30 fF at the end, each edge from the
+DC operating point. The stage columns are OpenSTA's arrival against ngspice's at each net, and the error
+of the stage delay (the arrival difference from the net before):
+
+| corner | edge at S0 | path, OpenSTA against ngspice | wordline | middle | OUT |
+|---|---|---|---|---|---|
+| age0_298K_1v80 | rise | 0.3151 / 0.3247 ns, -2.94% | 0.2188 / 0.2227 ns, -1.74% | 0.2713 / 0.2765 ns, -2.52% | -9.00% |
+| age0_298K_1v80 | fall | 0.2682 / 0.2797 ns, -4.10% | 0.1796 / 0.1815 ns, -1.03% | 0.2292 / 0.2375 ns, -11.62% | -7.37% |
+| age1e8_worst_398K_1v62 | rise | 0.3919 / 0.4071 ns, -3.73% | 0.2632 / 0.2679 ns, -1.74% | 0.3382 / 0.3462 ns, -4.27% | -11.76% |
+| age1e8_worst_398K_1v62 | fall | 0.3420 / 0.3583 ns, -4.56% | 0.2226 / 0.2243 ns, -0.79% | 0.2887 / 0.2993 ns, -11.72% | -9.83% |
+
+With one capacitance per edge the wordline now arrives within 1.8% at every corner and edge, where the
+falling path was +5.1% and +5.4% before. The clkinv_8 stages are 2.5% to 11.8% fast in OpenSTA. A run
+on the aged rising path showed why: the middle net falls in 56.0 ps (20 to 80%) in ngspice against the
+46.1 ps that OpenSTA takes from the table at 12.99 fF, and a straight ramp of 46.1 ps into the second
+clkinv_8 gives OpenSTA's 53.7 ps stage delay. The pin's charge after its 50% crossing, which couples in
+from the rising output, slows the slew and not the delay to 50%, and one capacitance per edge cannot
+carry both. Every path is within the 10% bound.
+
+### Threshold shifts
 
 Threshold shifts of justa_sc__addrsel5_1 at age1e8_worst_398K_1v62 (duty in brackets):
 
@@ -91,6 +146,10 @@ Threshold shifts of justa_sc__addrsel5_1 at age1e8_worst_398K_1v62 (duty in brac
 
 clkinv_8's PFETs shift by 98.4 mV (duty 0.595) and its NFETs by 43.3 mV (duty 0.405).
 
+The long runs of clkinv_8 and addrsel5 agree with the weighted duties within 0.001 under all three
+workloads. The cross-check could not run on addrsel5 before, because its internal nodes were named two
+ways.
+
 Aged against fresh delay at 0.122474 ns and the kit grid's fourth load (26.3 fF for clkinv_8, 8.98 fF
 for addrsel5). The age0_398K_1v62 column is from `make lib DEFAULT_CORNERS=age0_398K_1v62` on the same
 commit, so that the last column is the ageing alone:
@@ -98,14 +157,20 @@ commit, so that the last column is the ageing alone:
 | arc | age0_298K_1v80 | age0_398K_1v62 | age1e8_worst_398K_1v62 | ageing at 398 K, 1.62 V |
 |---|---|---|---|---|
 | addrsel5 S0 to WL rise | 0.1589 ns | 0.1877 ns | 0.1983 ns | +5.6% |
+| addrsel5 S0 to WL fall | 0.1556 ns | 0.1703 ns | 0.1912 ns | +12.3% |
 | clkinv_8 A to Y rise | 0.0751 ns | 0.0720 ns | 0.0844 ns | +17.3% |
+| clkinv_8 A to Y fall | 0.0639 ns | 0.0761 ns | 0.0813 ns | +6.7% |
 
-The long runs of clkinv_8 agree with the weighted duties within 0.0005 under all three workloads.
+At age1e8_worst_398K_1v62 clkinv_8 Y now has a max_capacitance of 1.284 pF, the load at which its output
+transition at 1.5 ns input slew reaches 1.5 ns, where the kit's fresh figure was 1.382 pF. The deck test
+`[max-capacitance]` loads the aged cell with that figure in a deck of its own and finds the slower output
+edge at 1.496 ns (run by hand with `-s` on the build above).
 
-CI wall time of `.ci/run` on a clean clone with an empty HOME: 388 s on 8 cores, and 828 s on 2
-(`taskset -c 0,1`). Of the 1,563 CPU-seconds of the 8-core run, 1,219 (78%) were spent inside ngspice,
-signoff's runs included; this was measured once by timing every ngspice process through a wrapper on
-the PATH.
+### CI time
+
+CI wall time of `.ci/run` on a clean clone with an empty HOME: 1,185 s on 8 cores, and 1,700 s on 2
+(`taskset -c 0,1`, same commit). signoff's faults check took 744 s of the 8-core run and 738 s of the
+2-core one, mostly on one core, because it compiles justa in the copy and characterises addrsel5 there.
 
 ## Repository
 
@@ -118,5 +183,5 @@ the PATH.
 | sta/ | Tcl for OpenSTA and the timed paths |
 | signoff/ | `justa.toml` (the CI sample) and `pending` |
 | lib/ | committed Liberty samples |
-| tests/ | unit tests, deck tests, `cases/` (own inputs) |
+| tests/ | unit tests, deck tests, `cases/` (own inputs), `faults/` (patches that plant a deliberate bug in signoff's copy) |
 | doc/ | method, own cells, design review |
