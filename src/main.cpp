@@ -206,7 +206,7 @@ int pin_load(Project &project, const std::string &cell_name, const std::string &
         failed += !pass;
         std::cout << fmt::format("pin-load {} {} {} {} {}: real {:.1f} ps (state {}), {:.3f} fF gives {:.1f} ps, {:+.2f}% {}\n",
                                  corner_name, cell_name, check.pin, entry["edge"].get<std::string>(),
-                                 check.driver.substr(check.driver.rfind("__") + 2), check.real_s() * 1e12,
+                                 driver_label(check.driver), check.real_s() * 1e12,
                                  check.states.at(check.slowest).state, check.capacitance_pf * 1e3, check.plain_s * 1e12,
                                  entry["error_pct"].get<double>(), pass ? "pass" : "FAIL");
     }
@@ -248,7 +248,7 @@ std::vector<Miss> pin_load_misses(const std::string &path) {
                 continue;
             std::string driver = check.at("driver").get<std::string>();
             std::string key = fmt::format("brief:pin-load:{}/{}/{}/{}", cell, check.at("pin").get<std::string>(),
-                                          check.at("edge").get<std::string>(), driver.substr(driver.rfind("__") + 2));
+                                          check.at("edge").get<std::string>(), driver_label(driver));
             misses.push_back({key, fmt::format("{:+.2f}%", check.at("error_pct").get<double>())});
         }
         if (report.at("checks").empty())

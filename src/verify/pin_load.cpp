@@ -117,6 +117,8 @@ std::string run_text(const LoadRun &run, size_t index, int bench, const std::vec
 
 }  // namespace
 
+std::string driver_label(const std::string &driver) { return driver.substr(driver.rfind("__") + 2); }
+
 // WRITTEN CELL
 
 WrittenCell read_written_cell(const std::string &path, const std::string &name) {
@@ -381,7 +383,7 @@ nlohmann::json to_json(const LoadCheck &check) {
     json["plain_ps"] = check.plain_s * 1e12;
     json["error_pct"] = 100 * error;
     json["limit_pct"] = 100 * load_limit;
-    json["pass"] = std::abs(error) <= load_limit;
+    json["pass"] = load_pass(check.plain_s, check.real_s());
     return json;
 }
 

@@ -15,6 +15,9 @@ constexpr double driver_slew_s = 0.1e-9;   // Liberty slew at the driver's input
 constexpr double output_load_f = 5e-15;    // on each output of the cell under test
 inline const std::vector<std::string> load_drivers = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"};
 
+// inv_1 for sky130_fd_sc_hd__inv_1, as reports and pending keys name a driver
+std::string driver_label(const std::string &driver);
+
 // WRITTEN CELL
 struct InputLoad {
     std::string pin;

@@ -121,3 +121,8 @@ TEST_CASE("written cell without fall_capacitance fails", "[pin-load]") {
     CHECK_THROWS_MATCHES(read_written_cell(cases + "pin_load_no_fall.lib", "test_nand2"), InputError,
                          MessageMatches(ContainsSubstring("pin A has no fall_capacitance")));
 }
+
+TEST_CASE("a driver is labelled by its name after the library prefix", "[pin-load]") {
+    CHECK(driver_label("sky130_fd_sc_hd__inv_1") == "inv_1");
+    CHECK(driver_label("sky130_fd_sc_hd__inv_2") == "inv_2");
+}
