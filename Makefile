@@ -28,9 +28,23 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures signoff grids clean fault-justa fault-cell unseen-check
+.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures signoff grids clean fault-justa fault-cell unseen-check
 
 all: lib
+
+# DEBIAN PACKAGES
+# Everything that the build and the tests use from Debian. The EDA tools come from elsewhere and are only checked.
+PACKAGES := cmake g++ make libcatch2-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libfmt-dev
+
+deps:
+	@missing=$$(for package in $(PACKAGES); do \
+	  dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -q "install ok installed" || echo $$package; \
+	done); \
+	if [ -n "$$missing" ]; then \
+	  sudo=; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
+	  echo "installing" $$missing; \
+	  $$sudo apt-get update -q && DEBIAN_FRONTEND=noninteractive $$sudo apt-get install -y -q --no-install-recommends $$missing; \
+	fi
 
 # TOOLS
 tools:
@@ -41,7 +55,7 @@ tools:
 # BUILD
 build: $(JUSTA)
 
-$(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp)
+$(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp) | deps
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 	@touch $@
@@ -104,7 +118,7 @@ endef
 
 $(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_CORNERS)),$(eval $(call corner_rules,$(corner))))
 
-lib: tools $(foreach corner,$(DEFAULT_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
+lib: deps tools $(foreach corner,$(DEFAULT_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
 
 # GRIDS
 # Probes each interval at the fastest fresh corner and the slowest aged one; the result is committed.
@@ -145,7 +159,7 @@ figures: ci-sample paths pin-loads
 signoff: ci-sample
 	signoff run signoff/justa.toml
 
-check: tools build unit ci-sample own-checks figures signoff
+check: deps tools build unit ci-sample own-checks figures signoff
 
 # PLANTED FAULTS
 # signoff plants each fault in a copy of the project. A copied CMake tree still points at the original

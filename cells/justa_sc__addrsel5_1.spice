@@ -1,4 +1,4 @@
-* Address selection of a 5-to-32 decoder, after Fig. 1(b) of the decoder paper.
+* Address selection of a 5-to-32 decoder, after Fig. 1(b) of "Reliability and Variability Analyses in SRAM Decoder".
 * Node X falls and WL rises when S0..S4 = 11111.
 
 .subckt justa_sc__addrsel5_1 S0 S1 S2 S3 S4 VGND VNB VPB VPWR WL

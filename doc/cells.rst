@@ -4,10 +4,11 @@ Own cells
 justa_sc__addrsel5_1
 --------------------
 
-The address-selection gate of a 5-to-32 decoder, after Fig. 1(b) of the decoder paper. Five PFETs in
-parallel pull node X up, five NFETs in series pull it down, and an inverter drives the wordline, so WL
-rises when S0 to S4 are all high (the gate that selects word 31). The netlist is
-``cells/justa_sc__addrsel5_1.spice`` and the Verilog model ``cells/justa_sc__addrsel5_1.v``.
+The address-selection gate of a 5-to-32 decoder, after Fig. 1(b) of "Reliability and Variability
+Analyses in SRAM Decoder", which its Section II.A describes. Five PFETs in parallel pull node X up, five
+NFETs in series pull it down, and an inverter drives the wordline, so WL rises when S0 to S4 are all high
+(the gate that selects word 31). The netlist is ``cells/justa_sc__addrsel5_1.spice`` and the Verilog
+model ``cells/justa_sc__addrsel5_1.v``.
 
 .. list-table::
    :header-rows: 1

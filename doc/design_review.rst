@@ -17,11 +17,14 @@ states the rule.
      - Fix
      - Covered by
    * - 1
-     - The sense amplifier's outputs were its latch nodes. A load of about 1 fF on one output flipped a
-       read 0, and the delay was still measured for the wrong read.
+     - The outputs of the sense amplifier, after Fig. 2 of "Integral Impact of BTI and Voltage Temperature
+       Variation on SRAM Sense Amplifier" (the sense-amplifier ageing paper), Section II.A under "SRAM
+       Sense Amplifier", were its latch nodes. A load of about 1 fF on one output flipped a read 0, and the delay was still measured for the
+       wrong read.
      - high
      - A two-inverter buffer on each latch node, final levels measured at every sensing point, and widths
-       chosen so that the aged latch resolves 100 mV at 398 K and 1.62 V. The cell is not built yet.
+       chosen so that the aged latch resolves 100 mV at 398 K and 1.62 V (100 mV is the differential
+       input of the sense-amplifier ageing paper, Section IV.A). The cell is not built yet.
      - ``brief:salatch`` in the pending list, until the largest-load deck and the flipped-read test land
        with the cell.
    * - 2
@@ -32,8 +35,9 @@ states the rule.
        holds the outputs high while SAE is low. Not built yet.
      - ``brief:salatch``.
    * - 3
-     - Two active cycles in 200 apply only two vectors of the Gray walk, so for addrsel5 the vector 11111
-       never occurs and the WL inverter PFET and four series NFETs do not age.
+     - Two active cycles in 200 (the best case of the sense-amplifier ageing paper, Section III.A) apply
+       only two vectors of the Gray walk, so for addrsel5 the vector 11111 never occurs and the WL inverter
+       PFET and four series NFETs do not age.
      - high
      - Duty is f times the mean over one-cycle runs of every vector of the walk plus (1 - f) times the
        idle duty. A stress run in which an input never toggles fails.

@@ -13,9 +13,15 @@ For a device with duty ``d`` at age ``t`` and temperature ``T``::
     dVth = chi * K(T) * (d t)^(1/6) / (1 + sqrt(xi (1 - d)))
     K(T) = K_ref * exp(-(E_A / 6k) (1/T - 1/T_ref))
 
-This is Eqn. 1 of the sense-amplifier ageing paper (Section II.B) applied to the total stress time
-``d t``, then Eqn. 2 with ``t_o = d t`` and ``t_r = (1 - d) t``, and Eqn. 3 with the lumped prefactor
-``(1 + m) q / Cox`` folded into ``K``.
+This is Eqn. 1 of "Integral Impact of BTI and Voltage Temperature Variation on SRAM Sense Amplifier"
+(the sense-amplifier ageing paper), Section II.B, applied to the total stress time ``d t``, then Eqn. 2
+with ``t_o = d t`` and ``t_r = (1 - d) t``, and Eqn. 3 with the lumped prefactor ``(1 + m) q / Cox``
+folded into ``K``. Temperature enters through the diffusion coefficient ``D_0 = D_H2 exp(-E_A / kT)`` of
+Eqn. 1, whose sixth root gives ``E_A / 6k``.
+
+"Reliability and Variability Analyses in SRAM Decoder" (the decoder paper) gives Eqns. 2 and 3 in the
+same form in its Section II.B, except for an activity factor in Eqn. 3. We leave that factor out, because
+the duty already enters through ``d t``.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +31,10 @@ This is Eqn. 1 of the sense-amplifier ageing paper (Section II.B) applied to the
      - Source
    * - xi
      - 0.5
-     - both papers, Eqn. 2
+     - both papers, Eqn. 2 (Section II.B)
    * - chi
      - 1 for PFETs (NBTI), 0.5 for NFETs (PBTI)
-     - both papers, Eqn. 3
+     - both papers, Eqn. 3 (Section II.B)
    * - K_ref
      - 3.249 mV s^(-1/6), so that a PFET under continuous stress reaches 70 mV at 1e8 s and T_ref
      - decoder paper, Section IV.A (assumption)
@@ -41,7 +47,8 @@ This is Eqn. 1 of the sense-amplifier ageing paper (Section II.B) applied to the
 
 The calibration, T_ref and E_A are assumptions of this project and not sky130 data; the kit ships no
 wear-out data. Supply voltage enters only through the circuit, by the overdrive and by the stress
-criterion below. The decoder paper's NMOS figure of 52 mV is not used; chi = 0.5 gives 35 mV.
+criterion below. The decoder paper's NMOS figure of 52 mV (Section IV.A) is not used. With chi = 0.5 the
+model gives an NFET 35 mV under the same conditions.
 
 Ages are written with a unit (``s``, ``h`` or ``y``, with 1 y = 8760 h) and converted to seconds in one
 function.
@@ -65,9 +72,9 @@ transient of the flattened cell, and ``meas avg`` gives its duty over each cycle
 One transient walks the cell through every input vector in Gray order, one cycle each, starting from
 the last vector of the walk, and then holds the idle vector (every input low) for two cycles. The duty
 used is ``f`` times the mean over the walk plus ``1 - f`` times the duty of the second idle cycle, with
-``f`` the stress fraction of the workload (0.01, 0.25 or 0.81). A run in which an input never toggles
-fails. One long run per workload, repeated until its walk closes, cross-checks the weighted figure
-(see Verification).
+``f`` the stress fraction of the workload (0.01, 0.25 or 0.81, the best, mid and worst cases of the
+sense-amplifier ageing paper, Section III.A). A run in which an input never toggles fails. One long run
+per workload, repeated until its walk closes, cross-checks the weighted figure (see Verification).
 
 Characterisation
 ----------------
@@ -139,6 +146,10 @@ every other build characterises on them without probing.
 
 Verification
 ------------
+
+Every limit of our own checks is defined once in ``src/common/limits.h``, beside the table bound
+(``Bound``), and each has unit tests just past it in both directions. Grid refinement uses half of that
+bound. The checks live in ``src/verify/``, which includes nothing from ``src/char/``.
 
 The unseen-point check runs the aged netlist directly, from a deck template of its own
 (``decks/unseen.sp``), so that a fault of the characteriser's deck, record reader or choice of state

@@ -8,6 +8,8 @@
 #include "liberty/writer.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
+#include "verify/duty.h"
+#include "verify/figures.h"
 #include "verify/paths.h"
 #include "verify/pending.h"
 #include "verify/pin_load.h"
@@ -216,94 +218,38 @@ int pin_load(Project &project, const std::string &cell_name, const std::string &
     return 0;
 }
 
-bool unseen_verdict(const std::string &path, std::string &summary) {
-    auto report = read_json(path);
-    try {
-        double worst = 0;
-        std::string where;
-        for (auto &table : report.at("tables")) {
-            double error = std::abs(table.at("worst_error_pct").get<double>());
-            if (!table.at("pass").get<bool>() && error >= worst) {
-                worst = error;
-                where = table.at("related").get<std::string>() + "->" + table.at("output").get<std::string>() + " " +
-                        table.at("table").get<std::string>();
-            }
-        }
-        bool pass = report.at("pass").get<bool>();
-        summary = pass ? "pass" : fmt::format("worst unseen-point error {:.1f}% in {}", worst, where);
-        return pass;
-    } catch (const json::exception &error) {
-        throw InputError(path, error.what());
-    }
-}
-
-// Failed items of the delay-matched pin check, by their pending keys
-std::vector<Miss> pin_load_misses(const std::string &path) {
-    auto report = read_json(path);
-    std::vector<Miss> misses;
-    try {
-        std::string cell = report.at("cell").get<std::string>();
-        for (auto &check : report.at("checks")) {
-            if (check.at("pass").get<bool>())
-                continue;
-            std::string driver = check.at("driver").get<std::string>();
-            std::string key = fmt::format("brief:pin-load:{}/{}/{}/{}", cell, check.at("pin").get<std::string>(),
-                                          check.at("edge").get<std::string>(), driver_label(driver));
-            misses.push_back({key, fmt::format("{:+.2f}%", check.at("error_pct").get<double>())});
-        }
-        if (report.at("checks").empty())
-            throw InputError(path, "holds no pin");
-    } catch (const json::exception &error) {
-        throw InputError(path, error.what());
-    }
-    return misses;
-}
-
+// GATE
 int gate(const std::string &pending_path, const std::vector<std::string> &corners, const std::vector<std::string> &cells,
          const std::string &pin_load_corner) {
     auto rows = read_pending_text(read_text(pending_path), pending_path);
     std::cout << "Open items in " << pending_path << ":\n";
     for (auto &row : rows)
         std::cout << "  " << row.key << "  " << row.reason << "\n";
-    int failed = 0;
-    for (auto &row : accuracy_rows(rows)) {
-        std::cerr << pending_path << ":" << row.line << ": accuracy check " << row.key << " may not stand on the pending list\n";
-        ++failed;
-    }
+
+    std::vector<Miss> left_out;
     for (auto &corner : corners)
         for (auto &cell : cells) {
-            std::string summary;
             std::string report = "build/verify/" + corner + "/" + cell + ".unseen.json";
-            if (unseen_verdict(report, summary))
+            auto verdict = unseen_verdict(read_json(report), report);
+            if (verdict.pass)
                 continue;
-            std::string key = "justa:liberty:" + cell + "/" + corner + "/present";
-            bool listed = false;
-            for (auto &row : rows)
-                listed = listed || row.key == key;
-            std::cout << cell << " at " << corner << " is left out of the library: " << summary << "\n";
-            if (!listed) {
-                std::cerr << "error: " << key << " is not in " << pending_path << "\n";
-                ++failed;
-            }
+            std::cout << cell << " at " << corner << " is left out of the library: " << verdict.summary << "\n";
+            left_out.push_back({left_out_key(cell, corner), verdict.summary});
         }
 
-    // A miss of the delay-matched pin check stays listed with its error, and a row that no longer misses goes
     std::vector<Miss> misses;
     for (auto &cell : cells) {
-        auto more = pin_load_misses("build/verify/" + pin_load_corner + "/" + cell + ".pin_load.json");
+        std::string report = "build/verify/" + pin_load_corner + "/" + cell + ".pin_load.json";
+        auto more = pin_load_misses(read_json(report), report);
         misses.insert(misses.end(), more.begin(), more.end());
     }
     for (auto &miss : misses)
         std::cout << "listed miss " << miss.key << " " << miss.summary << "\n";
-    for (auto &miss : unlisted(rows, misses)) {
-        std::cerr << "error: " << miss.key << " (" << miss.summary << ") is not in " << pending_path << "\n";
-        ++failed;
-    }
-    for (auto &row : stale(rows, misses, "brief:pin-load:")) {
-        std::cerr << pending_path << ":" << row.line << ": " << row.key << " no longer misses; remove the row\n";
-        ++failed;
-    }
-    return failed ? 1 : 0;
+
+    auto errors = gate_errors(rows, left_out, misses, pending_path);
+    for (auto &error : errors)
+        std::cerr << "error: " << error << "\n";
+    return errors.empty() ? 0 : 1;
 }
 
 int specify(Project &project, const std::string &cell_name, const std::string &liberty_path, const std::string &verilog,
@@ -313,32 +259,13 @@ int specify(Project &project, const std::string &cell_name, const std::string &l
     auto group = library.named("cell", cell_name);
     if (!group)
         throw InputError(liberty_path, "has no cell " + cell_name);
-    int failed = 0;
-    size_t timed = 0;
-    for (auto pin : group->all("pin"))
-        for (auto timing : pin->all("timing")) {
-            std::string output = unquoted(pin->names.at(0)), related = unquoted(timing->simple("related_pin"));
-            auto found = delays.find({related, output});
-            ++timed;
-            if (found == delays.end()) {
-                std::cerr << verilog << ": no specify path " << related << " => " << output << "\n";
-                ++failed;
-                continue;
-            }
-            for (auto [kind, stated] : {std::pair{"cell_rise", found->second.rise_ns}, std::pair{"cell_fall", found->second.fall_ns}}) {
-                double table = interpolate(table_of(*timing->first(kind), liberty_path), slew_ns, load_pf);
-                // Verilog holds whole picoseconds
-                bool pass = std::abs(stated - table) <= 0.0005 + 1e-9;
-                failed += !pass;
-                std::cout << fmt::format("specify {} {} => {} {}: Verilog {:.3f} ns, table {:.4f} ns {}\n", cell_name, related,
-                                         output, kind, stated, table, pass ? "pass" : "FAIL");
-            }
-        }
-    if (timed != delays.size()) {
-        std::cerr << verilog << ": " << delays.size() << " specify paths for " << timed << " timing arcs\n";
-        ++failed;
-    }
-    return failed ? 1 : 0;
+    auto report = check_specify(delays, *group, slew_ns, load_pf, liberty_path);
+    for (auto &check : report.checks)
+        std::cout << fmt::format("specify {} {} => {} {}: Verilog {:.3f} ns, table {:.4f} ns {}\n", cell_name, check.related,
+                                 check.output, check.table, check.verilog_ns, check.table_ns, check.pass ? "pass" : "FAIL");
+    for (auto &problem : report.problems)
+        std::cerr << verilog << ": " << problem << "\n";
+    return report.pass() ? 0 : 1;
 }
 
 // FIGURES
@@ -396,25 +323,12 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
     }
 
     // Worst unseen-point error per arc class, over cells and corners, ranked against the bound
-    std::map<std::string, std::pair<double, std::string>> worst;
-    Bound bound;
+    std::vector<UnseenReport> reports;
     for (auto &corner : corners)
-        for (auto &cell : cells) {
-            auto report = read_json("build/verify/" + corner + "/" + cell + ".unseen.json");
-            for (auto &table : report.at("tables")) {
-                std::string kind = table.at("table").get<std::string>();
-                double pct = table.at("worst_error_pct").get<double>(), ps = table.at("worst_error_ps").get<double>();
-                double excess = std::min(std::abs(pct) / (100 * bound.share), std::abs(ps) / (1e3 * bound.floor));
-                auto &entry = worst[kind];
-                if (entry.second.empty() || excess > entry.first)
-                    entry = {excess, fmt::format("{:+.2f}% ({:+.2f} ps) in {} {}->{} at {}, grid cell {},{}", pct, ps, cell,
-                                              table.at("related").get<std::string>(), table.at("output").get<std::string>(), corner,
-                                              table.at("worst_slew_interval").get<size_t>(),
-                                              table.at("worst_load_interval").get<size_t>())};
-            }
-        }
-    for (auto &[kind, entry] : worst)
-        std::cout << "unseen worst " << kind << ": " << entry.second << "\n";
+        for (auto &cell : cells)
+            reports.push_back({corner, cell, read_json("build/verify/" + corner + "/" + cell + ".unseen.json")});
+    for (auto &[kind, entry] : worst_by_table(reports, Bound{}))
+        std::cout << "unseen worst " << kind << ": " << entry.text << "\n";
 
     for (auto &corner : corners)
         for (auto &path : read_json("build/verify/" + corner + "/paths.json")) {
@@ -480,17 +394,13 @@ int stress_check(Project &project, const std::string &cell_name, const std::stri
     auto long_run = long_run_duties(project.setup, corner, workloads, fresh, cell.inputs(), work + "/long");
     json report = json::array();
     int failed = 0;
-    for (auto &workload : workloads.workloads)
-        for (auto &device : one_cycle.devices) {
-            double weighted = weighted_duty(device.active, device.idle, workload.stress_fraction());
-            double whole = long_run.at(workload.name).at(device.name);
-            bool pass = std::abs(weighted - whole) <= 0.01;
-            failed += !pass;
-            report.push_back({{"workload", workload.name}, {"device", device.name}, {"weighted", weighted},
-                              {"long_run", whole}, {"pass", pass}});
-            std::cout << fmt::format("stress {} {} {} {}: weighted {:.4f}, long run {:.4f} {}\n", corner_name, cell_name,
-                                     workload.name, device.name, weighted, whole, pass ? "pass" : "FAIL");
-        }
+    for (auto &check : check_duties(one_cycle, long_run, workloads, work)) {
+        failed += !check.pass;
+        report.push_back({{"workload", check.workload}, {"device", check.device}, {"weighted", check.weighted},
+                          {"long_run", check.long_run}, {"pass", check.pass}});
+        std::cout << fmt::format("stress {} {} {} {}: weighted {:.4f}, long run {:.4f} {}\n", corner_name, cell_name,
+                                 check.workload, check.device, check.weighted, check.long_run, check.pass ? "pass" : "FAIL");
+    }
     write_json(out, report);
     return failed ? 1 : 0;
 }
@@ -525,6 +435,7 @@ int main(int argc, char **argv) {
     Project project;
     app.add_option("--root", project.root, "project root");
 
+    // OPTIONS
     std::string cell, corner, out, work, input, extra, listing;
     std::vector<std::string> cell_list, corner_list;
     auto common = [&](CLI::App *command, bool with_cell, bool with_corner) {
@@ -535,6 +446,7 @@ int main(int argc, char **argv) {
         command->add_option("--out", out)->required();
     };
 
+    // FLOW
     auto *stress_command = app.add_subcommand("stress", "duty of every device under the corner's workload");
     common(stress_command, true, true);
     stress_command->add_option("--work", work)->required();
@@ -560,6 +472,7 @@ int main(int argc, char **argv) {
     common(header_command, false, true);
     header_command->add_option("--cells", cell_list)->required();
 
+    // CHECKS
     auto *unseen_command = app.add_subcommand("unseen", "direct runs at fixed off-grid points");
     common(unseen_command, true, true);
     unseen_command->add_option("--liberty", input)->required();
@@ -583,6 +496,7 @@ int main(int argc, char **argv) {
     common(check_command, true, true);
     check_command->add_option("--work", work)->required();
 
+    // GRIDS AND REPORTS
     auto *grids_command = app.add_subcommand("grids", "refine a cell's index grids");
     common(grids_command, true, false);
     grids_command->add_option("--netlists", extra)->required();
@@ -613,13 +527,13 @@ int main(int argc, char **argv) {
 
     CLI11_PARSE(app, argc, argv);
 
+    // DISPATCH
+    // gate and verdict read only build/ and signoff/, so they run before the kit is loaded
     try {
         if (gate_command->parsed())
             return gate(input, corner_list, cell_list, extra);
-        if (verdict_command->parsed()) {
-            std::string summary;
-            return unseen_verdict(input, summary) ? 0 : 1;
-        }
+        if (verdict_command->parsed())
+            return unseen_verdict(read_json(input), input).pass ? 0 : 1;
         project.load();
         if (stress_command->parsed())
             stress(project, cell, corner, out, work);

@@ -1,9 +1,10 @@
 #pragma once
 
+#include "common/carrier.h"
+
 namespace justa {
 
-enum class Carrier { nfet, pfet };
-
+// Equations of "Integral Impact of BTI and Voltage Temperature Variation on SRAM Sense Amplifier", Section II.B
 struct RdModel {
     double xi = 0.5;             // relaxation coefficient, Eqn. 2
     double chi_nbti = 1.0;       // PFET, Eqn. 3

@@ -94,6 +94,7 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
     std::string sources, devices, stress, saves, measures;
     size_t longest = 0;
 
+    // ONE COPY A SEQUENCE
     for (size_t c = 0; c < copies.size(); ++c) {
         auto &copy = copies[c];
         check_toggles(inputs, copy.cycles, cell.name);
@@ -120,6 +121,7 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
                                     node, spice_number(half));
         }
 
+        // Stress flag and duty windows per device
         devices += write_flat(cell, rename, copy.prefix);
         for (auto &device : cell.devices) {
             std::string name = flat_device(device, copy.prefix);
@@ -139,6 +141,7 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
         }
     }
 
+    // WHOLE DECK
     std::map<std::string, std::string> fields = {
         {"TITLE", fmt::format("{} stress at {}", cell.name, corner.name)},
         {"MODELS", expand_path(setup.kit.models)},

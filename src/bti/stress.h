@@ -1,8 +1,8 @@
 #pragma once
 
 #include "bti/rd_model.h"
-#include "char/characterise.h"
 #include "common/config.h"
+#include "common/setup.h"
 #include "spice/netlist.h"
 
 #include <nlohmann/json.hpp>

@@ -17,7 +17,6 @@ struct SideState {
 
 std::vector<std::string> side_pins(const CellInfo &cell, const std::string &related);
 
-// Every side state in which the related pin moves the output
 std::vector<SideState> sensitising_states(const CellInfo &cell, const std::string &output, const std::string &related);
 
 // The sense that the states give together, in Liberty's words

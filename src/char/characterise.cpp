@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/limits.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "spice/netlist.h"
@@ -19,7 +20,6 @@ namespace {
 constexpr double lead_s = 100e-12;
 constexpr double probe_gap_s = 10e-9;
 constexpr int settle_slews = 5;
-constexpr double rail_share = 0.1;  // a settled output lies within 10% of vdd of its rail
 
 std::string bit_of(const std::string &parameter, size_t bit) {
     double low = std::pow(2.0, double(bit)), high = std::pow(2.0, double(bit + 1));
@@ -64,7 +64,7 @@ std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, c
             nodes.push_back("vpwr");
         else if (name == "vgnd" || name == "vnb")
             nodes.push_back("0");
-        else if (name.rfind("vpwr", 0) == 0 || name == "kapwr" || name == "vss")
+        else if (name.find("pwr") != std::string::npos || name.find("gnd") != std::string::npos || name == "vss" || name == "vdd")
             throw std::invalid_argument(cell + " has supply port " + port + ", which the decks do not drive");
         else
             nodes.push_back(name);
@@ -80,6 +80,7 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     std::string where = setup.root + "/decks/arc.sp";
     double vdd = corner.vdd;
 
+    // SIDE INPUTS
     auto sides = side_pins(cell, arc.related);
     std::string side_sources;
     for (size_t k = 0; k < sides.size(); ++k)
@@ -88,6 +89,7 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     auto fields = circuit_fields(setup, corner,
                                  fmt::format("{} {} to {} at {}", cell.name, arc.related, arc.output, corner.name), netlist,
                                  instance_line(ports, cell.name));
+    // ONE POINT
     std::string ramp_share = fmt::format("{:.10g}", th.ramp_share());
     std::string output = lower(arc.output), related = lower(arc.related);
     std::map<std::string, std::string> point_fields = {
@@ -103,6 +105,7 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
         {"SLEW_HI_V", spice_number(vdd * th.slew_upper / 100.0)}};
     std::string body = fill_template(read_template(setup.root, "arc_point.sp"), point_fields, setup.root + "/decks/arc_point.sp");
 
+    // SWEEPS
     std::string sweep_text;
     for (auto &sweep : sweeps) {
         std::string states;
@@ -112,6 +115,7 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
                       list_of(sweep.loads_f) + "\n" + body + "end\nend\nend\n";
     }
 
+    // WHOLE DECK
     fields.insert(point_fields.begin(), point_fields.end());
     fields.erase("INPUT_V");
     fields.erase("OUTPUT_V");
@@ -295,90 +299,6 @@ std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *>
     }
     return {farads[0] * 1e12, farads[1] * 1e12};
 }
-
-// JSON
-
-namespace {
-
-nlohmann::json table_json(const Table &table) {
-    return {{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
-}
-
-Table table_from(const nlohmann::json &json, const std::string &where) {
-    Table table;
-    table.index_1 = json.at("index_1").get<std::vector<double>>();
-    table.index_2 = json.at("index_2").get<std::vector<double>>();
-    table.values = json.at("values").get<std::vector<std::vector<double>>>();
-    if (table.values.size() != table.index_1.size())
-        throw std::invalid_argument(where + ": table rows do not match index_1");
-    for (auto &row : table.values)
-        if (row.size() != table.index_2.size())
-            throw std::invalid_argument(where + ": table columns do not match index_2");
-    return table;
-}
-
-}  // namespace
-
-nlohmann::json to_json(const CellResult &result) {
-    nlohmann::json json;
-    json["cell"] = result.cell;
-    json["corner"] = result.corner;
-    for (auto &[pin, value] : result.capacitance_pf)
-        json["capacitance_pf"][pin] = {{"rise", value[0]}, {"fall", value[1]}};
-    for (auto &[when, value] : result.leakage_nw)
-        json["leakage_nw"].push_back({{"when", when}, {"value", value}});
-    for (auto &arc : result.arcs)
-        json["arcs"].push_back({{"output", arc.output},
-                                {"related", arc.related},
-                                {"sense", arc.sense},
-                                {"type", arc.type},
-                                {"cell_rise", table_json(arc.cell_rise)},
-                                {"cell_fall", table_json(arc.cell_fall)},
-                                {"rise_transition", table_json(arc.rise_transition)},
-                                {"fall_transition", table_json(arc.fall_transition)},
-                                {"rise_power", table_json(arc.rise_power)},
-                                {"fall_power", table_json(arc.fall_power)},
-                                {"rise_state", arc.rise_state},
-                                {"fall_state", arc.fall_state}});
-    return json;
-}
-
-CellResult cell_result_from(const nlohmann::json &json, const std::string &where) {
-    try {
-        CellResult result;
-        result.cell = json.at("cell").get<std::string>();
-        result.corner = json.at("corner").get<std::string>();
-        for (auto &[pin, value] : json.at("capacitance_pf").items())
-            result.capacitance_pf[pin] = {value.at("rise").get<double>(), value.at("fall").get<double>()};
-        for (auto &item : json.at("leakage_nw"))
-            result.leakage_nw.emplace_back(item.at("when").get<std::string>(), item.at("value").get<double>());
-        for (auto &item : json.at("arcs")) {
-            ArcResult arc;
-            arc.output = item.at("output").get<std::string>();
-            arc.related = item.at("related").get<std::string>();
-            arc.sense = item.at("sense").get<std::string>();
-            arc.type = item.at("type").get<std::string>();
-            arc.cell_rise = table_from(item.at("cell_rise"), where);
-            arc.cell_fall = table_from(item.at("cell_fall"), where);
-            arc.rise_transition = table_from(item.at("rise_transition"), where);
-            arc.fall_transition = table_from(item.at("fall_transition"), where);
-            arc.rise_power = table_from(item.at("rise_power"), where);
-            arc.fall_power = table_from(item.at("fall_power"), where);
-            arc.rise_state = item.at("rise_state").get<std::vector<std::vector<unsigned>>>();
-            arc.fall_state = item.at("fall_state").get<std::vector<std::vector<unsigned>>>();
-            result.arcs.push_back(arc);
-        }
-        if (result.arcs.empty())
-            throw std::invalid_argument("no arc");
-        return result;
-    } catch (const nlohmann::json::exception &error) {
-        throw InputError(where, error.what());
-    } catch (const std::invalid_argument &error) {
-        throw InputError(where, error.what());
-    }
-}
-
-// CELL
 
 CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo &cell,
                         const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder) {

@@ -1,8 +1,10 @@
 #pragma once
 
 #include "char/arcs.h"
-#include "char/grid.h"
 #include "common/config.h"
+#include "common/grid.h"
+#include "common/setup.h"
+#include "common/table.h"
 #include "liberty/kit.h"
 
 #include <array>
@@ -11,14 +13,6 @@
 #include <vector>
 
 namespace justa {
-
-struct Setup {
-    std::string root;  // project root, where decks/ lies
-    Kit kit;
-    double reltol = 0;
-    Thresholds thresholds;
-    double step_cap_s = 10e-12;  // largest time step of an arc point
-};
 
 struct Sweep {
     std::vector<unsigned> states;
@@ -59,18 +53,6 @@ std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, cons
                                   const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
                                   const std::string &folder);
 
-struct Table {
-    std::vector<double> index_1, index_2;  // ns, pF
-    std::vector<std::vector<double>> values;
-};
-
-struct ArcResult {
-    std::string output, related, sense, type;
-    Table cell_rise, cell_fall, rise_transition, fall_transition;  // ns
-    Table rise_power, fall_power;                                  // pJ
-    std::vector<std::vector<unsigned>> rise_state, fall_state;     // the side state of each entry
-};
-
 struct Candidate {
     unsigned state;
     double delay_s;
@@ -94,16 +76,6 @@ size_t capacitance_slew_index(const std::vector<double> &slews_ns);
 // Rise and fall capacitance of the related pin in pF from one point of each side state, the larger of each
 std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
                                          const Thresholds &thresholds);
-
-struct CellResult {
-    std::string cell, corner;
-    std::map<std::string, std::array<double, 2>> capacitance_pf;  // rise, fall
-    std::vector<std::pair<std::string, double>> leakage_nw;      // when, value
-    std::vector<ArcResult> arcs;
-};
-
-nlohmann::json to_json(const CellResult &result);
-CellResult cell_result_from(const nlohmann::json &json, const std::string &where);
 
 std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, const std::string &cell);
 

@@ -1,7 +1,7 @@
 #include "char/refine.h"
 
+#include "common/limits.h"
 #include "spice/netlist.h"
-#include "verify/table.h"
 
 #include <set>
 
@@ -37,7 +37,7 @@ std::vector<double> scaled(const std::vector<double> &values, double factor) {
 std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cell, std::map<std::string, Grid> grids,
                                          const std::vector<ProbeCorner> &corners, const std::string &folder,
                                          std::vector<ProbeMiss> &misses, int passes) {
-    Bound half{0.025, 1e-3};
+    Bound half = Bound{}.halved();
     for (int pass = 0; pass < passes; ++pass) {
         std::map<std::string, Marks> marks;
         for (auto &probe : corners) {

@@ -37,29 +37,6 @@ Grid grid_of(const LibGroup &table, const std::string &path) {
 
 }  // namespace
 
-std::vector<std::string> CellInfo::inputs() const {
-    std::vector<std::string> names;
-    for (auto &pin : pins)
-        if (pin.direction == "input")
-            names.push_back(pin.name);
-    return names;
-}
-
-std::vector<std::string> CellInfo::outputs() const {
-    std::vector<std::string> names;
-    for (auto &pin : pins)
-        if (pin.direction == "output")
-            names.push_back(pin.name);
-    return names;
-}
-
-const PinInfo &CellInfo::pin(const std::string &name) const {
-    for (auto &pin : pins)
-        if (pin.name == name)
-            return pin;
-    throw std::invalid_argument(this->name + " has no pin " + name);
-}
-
 Header read_header(const LibGroup &library, const std::string &path) {
     if (library.type != "library")
         throw InputError(path, library.line, "is not a Liberty library");

@@ -183,7 +183,13 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         throw std::invalid_argument("results of " + result.cell + " given for " + cell.name);
     if (result.leakage_nw.empty())
         throw std::invalid_argument(cell.name + " has no leakage");
+    for (auto &arc : result.arcs)
+        for (auto [kind, table] : {std::pair{"cell_rise", &arc.cell_rise}, std::pair{"cell_fall", &arc.cell_fall},
+                                   std::pair{"rise_transition", &arc.rise_transition}, std::pair{"fall_transition", &arc.fall_transition},
+                                   std::pair{"rise_power", &arc.rise_power}, std::pair{"fall_power", &arc.fall_power}})
+            check_table(*table, cell.name + " " + arc.related + " to " + arc.output + " " + kind);
 
+    // CELL ATTRIBUTES
     std::string out = indent(1) + "cell (" + quoted(cell.name) + ") {\n";
     out += indent(2) + "area : " + number(cell.area) + ";\n";
     if (!cell.footprint.empty())
@@ -192,6 +198,8 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         out += indent(2) + "driver_waveform_rise : " + quoted(cell.driver_waveform_rise) + ";\n";
     if (!cell.driver_waveform_fall.empty())
         out += indent(2) + "driver_waveform_fall : " + quoted(cell.driver_waveform_fall) + ";\n";
+
+    // LEAKAGE
     double total = 0;
     for (auto &[when, value] : result.leakage_nw)
         total += value;
@@ -200,6 +208,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         out += indent(2) + "leakage_power () {\n" + indent(3) + "value : " + number(value) + ";\n" + indent(3) +
                "when : " + quoted(when) + ";\n" + indent(2) + "}\n";
 
+    // PG PINS
     for (auto &pg : cell.pg_pins) {
         out += indent(2) + "pg_pin (" + quoted(pg.name) + ") {\n";
         out += indent(3) + "pg_type : " + quoted(pg.pg_type) + ";\n";
@@ -211,6 +220,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         out += indent(2) + "}\n";
     }
 
+    // SIGNAL PINS
     for (auto &pin : cell.pins) {
         out += indent(2) + "pin (" + quoted(pin.name) + ") {\n";
         out += indent(3) + "direction : " + quoted(pin.direction) + ";\n";
@@ -219,6 +229,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         if (!pin.related_ground_pin.empty())
             out += indent(3) + "related_ground_pin : " + quoted(pin.related_ground_pin) + ";\n";
 
+        // Input
         if (pin.direction == "input") {
             auto found = result.capacitance_pf.find(pin.name);
             if (found == result.capacitance_pf.end())
@@ -238,6 +249,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
             continue;
         }
 
+        // Output
         out += indent(3) + "function : " + quoted(pin.function) + ";\n";
         if (!pin.power_down_function.empty())
             out += indent(3) + "power_down_function : " + quoted(pin.power_down_function) + ";\n";
@@ -256,6 +268,8 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
             if (!any)
                 out += indent(3) + "max_capacitance : " + number(limit_pf) + ";\n";
             any = true;
+
+            // Power and timing of one arc
             out += indent(3) + "internal_power () {\n";
             out += indent(4) + "related_pin : " + quoted(arc.related) + ";\n";
             out += table_text("rise_power", power_template(arc.rise_power), arc.rise_power, 4);

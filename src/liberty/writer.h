@@ -1,7 +1,8 @@
 #pragma once
 
-#include "char/characterise.h"
+#include "common/cell.h"
 #include "common/config.h"
+#include "common/table.h"
 #include "liberty/kit.h"
 
 #include <set>

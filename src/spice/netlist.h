@@ -1,6 +1,6 @@
 #pragma once
 
-#include "bti/rd_model.h"
+#include "common/carrier.h"
 
 #include <map>
 #include <string>

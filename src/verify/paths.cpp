@@ -2,10 +2,10 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/toml_file.h"
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
-#include "common/toml_file.h"
 
 #include <algorithm>
 #include <cmath>
@@ -84,6 +84,10 @@ std::vector<PathSpec> read_paths(const std::string &path) {
         for (auto &name : spec.high)
             if (name == spec.from || std::find(spec.inputs.begin(), spec.inputs.end(), name) == spec.inputs.end())
                 throw InputError(path, line, "held input " + name + " is not a side input");
+        if (std::set<std::string>(spec.inputs.begin(), spec.inputs.end()).size() != spec.inputs.size())
+            throw InputError(path, line, "an input is named twice");
+        if (std::set<std::string>(spec.high.begin(), spec.high.end()).size() != spec.high.size())
+            throw InputError(path, line, "a held input is named twice");
         if (spec.high.size() + 1 != spec.inputs.size())
             throw InputError(path, line, "every input but from must be held");
 
@@ -110,6 +114,11 @@ std::vector<PathSpec> read_paths(const std::string &path) {
                 instance.pins[std::string(pin.str())] = *value;
             }
             spec.instances.push_back(instance);
+        }
+        try {
+            stage_nets(spec);
+        } catch (const std::invalid_argument &error) {
+            throw InputError(path, line, error.what());
         }
         specs.push_back(spec);
     }
@@ -283,12 +292,16 @@ PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std
         if (starts_with(text, "Error") || starts_with(text, "Warning"))
             throw RunError(where + ": " + text);
         auto words = split_words(text);
-        if (words.size() < 2 || words[0] != "justa" || (words[1] != "stage" && words[1] != "path"))
+        if (words.empty() || words[0] != "justa")
             continue;
-        bool stage = words[1] == "stage";
+        bool stage = words.size() > 1 && words[1] == "stage";
+        bool whole = words.size() > 1 && words[1] == "path";
         double value = 0;
-        if (words.size() != (stage ? 5u : 4u) || (words[2] != "rise" && words[2] != "fall") || !parse_number(words.back(), value))
+        if ((!stage && !whole) || words.size() != (stage ? 5u : 4u) || (words[2] != "rise" && words[2] != "fall") ||
+            !parse_number(words.back(), value))
             throw RunError(where + ": garbled line '" + text + "'");
+        if (whole && found.count({words[2], ""}))
+            throw RunError(where + ": the path delay on " + words[2] + " is printed twice");
         std::string net;
         if (stage) {
             auto on = net_of_pin(spec, words[3]);

@@ -1,6 +1,7 @@
 #pragma once
 
-#include "char/characterise.h"
+#include "common/limits.h"
+#include "common/setup.h"
 
 #include <map>
 #include <optional>
@@ -61,7 +62,6 @@ PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std
 PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder);
 
 // ACCURACY
-constexpr double path_limit_pct = 10;  // whole-path delay, OpenSTA against ngspice
 
 double error_pct(double model, double reference);
 bool path_passes(double model_ns, double reference_ns);

@@ -66,4 +66,21 @@ std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::ve
     return found;
 }
 
+std::string left_out_key(const std::string &cell, const std::string &corner) {
+    return "justa:liberty:" + cell + "/" + corner + "/present";
+}
+
+std::vector<std::string> gate_errors(const std::vector<PendingRow> &rows, const std::vector<Miss> &left_out,
+                                     const std::vector<Miss> &pin_load_misses, const std::string &where) {
+    std::vector<std::string> errors;
+    for (auto &row : accuracy_rows(rows))
+        errors.push_back(where + ":" + std::to_string(row.line) + ": accuracy check " + row.key + " may not stand on the pending list");
+    for (auto &misses : {left_out, pin_load_misses})
+        for (auto &miss : unlisted(rows, misses))
+            errors.push_back(miss.key + " (" + miss.summary + ") is not in " + where);
+    for (auto &row : stale(rows, pin_load_misses, "brief:pin-load:"))
+        errors.push_back(where + ":" + std::to_string(row.line) + ": " + row.key + " no longer misses; remove the row");
+    return errors;
+}
+
 }  // namespace justa

@@ -21,10 +21,18 @@ struct Miss {
     std::string key, summary;
 };
 
-// Misses that no row lists
 std::vector<Miss> unlisted(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses);
 
 // Rows under a prefix that list no miss, so must be removed
 std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses, const std::string &prefix);
+
+// GATE
+// A cell that missed its unseen points is left out of its corner's library and listed as not present
+std::string left_out_key(const std::string &cell, const std::string &corner);
+
+// What the list fails to answer for: an accuracy row, a left-out cell or a pin-load miss that no row lists,
+// and a pin-load row that no longer misses. Empty when the gate passes.
+std::vector<std::string> gate_errors(const std::vector<PendingRow> &rows, const std::vector<Miss> &left_out,
+                                     const std::vector<Miss> &pin_load_misses, const std::string &where);
 
 }  // namespace justa

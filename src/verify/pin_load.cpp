@@ -25,7 +25,6 @@ constexpr double lead_s = 100e-12;
 constexpr double settle_s = 1e-9;    // after the ramp, for the slowest pin to reach its rail
 constexpr double tail_s = 10e-12;    // past the end levels, which ngspice cannot find at the stop time itself
 constexpr double max_step_s = 1e-12;
-constexpr double rail_share = 0.1;   // a settled node lies within 10% of vdd of its rail
 constexpr size_t record_words = 7;
 
 bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
@@ -324,7 +323,7 @@ double load_error(double plain_s, double real_s) {
     return (plain_s - real_s) / real_s;
 }
 
-bool load_pass(double plain_s, double real_s) { return std::abs(load_error(plain_s, real_s)) <= load_limit; }
+bool load_pass(double plain_s, double real_s) { return std::abs(load_error(plain_s, real_s)) <= pin_load_limit; }
 
 std::vector<LoadCheck> judge_loads(const std::vector<LoadRun> &runs, const std::vector<RunMeasure> &measures) {
     if (runs.size() != measures.size())
@@ -382,9 +381,33 @@ nlohmann::json to_json(const LoadCheck &check) {
     json["capacitance_pf"] = check.capacitance_pf;
     json["plain_ps"] = check.plain_s * 1e12;
     json["error_pct"] = 100 * error;
-    json["limit_pct"] = 100 * load_limit;
+    json["limit_pct"] = 100 * pin_load_limit;
     json["pass"] = load_pass(check.plain_s, check.real_s());
     return json;
+}
+
+std::vector<Miss> pin_load_misses(const nlohmann::json &report, const std::string &where) {
+    std::vector<Miss> misses;
+    try {
+        std::string cell = report.at("cell").get<std::string>();
+        auto &checks = report.at("checks");
+        if (checks.empty())
+            throw InputError(where, "holds no pin");
+        bool every = true;
+        for (auto &check : checks) {
+            if (check.at("pass").get<bool>())
+                continue;
+            every = false;
+            std::string key = fmt::format("brief:pin-load:{}/{}/{}/{}", cell, check.at("pin").get<std::string>(),
+                                          check.at("edge").get<std::string>(), driver_label(check.at("driver").get<std::string>()));
+            misses.push_back({key, fmt::format("{:+.2f}%", check.at("error_pct").get<double>())});
+        }
+        if (report.at("pass").get<bool>() != every)
+            throw InputError(where, "says pass against its checks");
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(where, error.what());
+    }
+    return misses;
 }
 
 }  // namespace justa

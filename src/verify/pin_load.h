@@ -1,7 +1,9 @@
 #pragma once
 
-#include "char/characterise.h"
 #include "common/config.h"
+#include "common/limits.h"
+#include "common/setup.h"
+#include "verify/pending.h"
 
 #include <nlohmann/json.hpp>
 #include <string>
@@ -10,7 +12,6 @@
 
 namespace justa {
 
-constexpr double load_limit = 0.03;        // |plain - real| / real
 constexpr double driver_slew_s = 0.1e-9;   // Liberty slew at the driver's input
 constexpr double output_load_f = 5e-15;    // on each output of the cell under test
 inline const std::vector<std::string> load_drivers = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"};
@@ -95,5 +96,8 @@ std::vector<LoadCheck> check_pin_load(const Setup &setup, const Corner &corner, 
                                       const std::string &liberty, const std::string &netlist, const std::string &folder);
 
 nlohmann::json to_json(const LoadCheck &check);
+
+// Failed checks of one cell's report, by their pending keys (brief:pin-load:CELL/PIN/EDGE/DRIVER)
+std::vector<Miss> pin_load_misses(const nlohmann::json &report, const std::string &where);
 
 }  // namespace justa

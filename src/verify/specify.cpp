@@ -2,8 +2,13 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/limits.h"
+#include "common/table.h"
+#include "verify/table.h"
 
+#include <cmath>
 #include <regex>
+#include <set>
 
 namespace justa {
 
@@ -36,6 +41,47 @@ std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const st
     if (!seen || inside)
         throw InputError(where, "has no whole specify block");
     return delays;
+}
+
+bool specify_holds(double verilog_ns, double table_ns) {
+    // A limit met exactly must not fail on the rounding of a decimal picosecond
+    return std::abs(verilog_ns - table_ns) <= specify_tolerance_ns * (1 + 1e-9);
+}
+
+bool SpecifyReport::pass() const {
+    if (!problems.empty() || checks.empty())
+        return false;
+    for (auto &check : checks)
+        if (!check.pass)
+            return false;
+    return true;
+}
+
+SpecifyReport check_specify(const std::map<std::pair<std::string, std::string>, PathDelay> &delays, const LibGroup &cell,
+                            double slew_ns, double load_pf, const std::string &where) {
+    SpecifyReport report;
+    std::set<std::pair<std::string, std::string>> arcs;
+    for (auto pin : cell.all("pin"))
+        for (auto timing : pin->all("timing")) {
+            std::string output = unquoted(pin->names.at(0)), related = unquoted(timing->simple("related_pin"));
+            arcs.insert({related, output});
+            auto found = delays.find({related, output});
+            if (found == delays.end()) {
+                report.problems.push_back("no specify path " + related + " => " + output);
+                continue;
+            }
+            for (auto [kind, stated] : {std::pair{"cell_rise", found->second.rise_ns}, std::pair{"cell_fall", found->second.fall_ns}}) {
+                auto group = timing->first(kind);
+                if (!group)
+                    throw InputError(where, related + " => " + output + " has no " + kind);
+                double table = interpolate(table_of(*group, where), slew_ns, load_pf);
+                report.checks.push_back({related, output, kind, stated, table, specify_holds(stated, table)});
+            }
+        }
+    for (auto &[path, delay] : delays)
+        if (!arcs.count(path))
+            report.problems.push_back("specify path " + path.first + " => " + path.second + " has no timing arc");
+    return report;
 }
 
 }  // namespace justa

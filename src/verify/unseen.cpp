@@ -21,7 +21,6 @@ constexpr double lead_s = 100e-12;
 constexpr double step_s = 1e-12;
 constexpr double settle_share = 4;      // stop time in delays plus slews of the table under test
 constexpr double settle_margin_s = 100e-12;
-constexpr double rail_share = 0.1;      // a settled output lies within 10% of vdd of its rail
 const char *delay_tables[] = {"cell_rise", "cell_fall"};
 const char *slew_tables[] = {"rise_transition", "fall_transition"};
 
@@ -351,6 +350,35 @@ nlohmann::json to_json(const TableCheck &check, const Bound &bound) {
     json["worst_load_interval"] = worst.point.load_interval;
     json["pass"] = check.excess(bound) <= 1.0;
     return json;
+}
+
+UnseenVerdict unseen_verdict(const nlohmann::json &report, const std::string &where) {
+    try {
+        auto &tables = report.at("tables");
+        if (tables.empty())
+            throw InputError(where, "holds no table");
+        bool every = true, found = false;
+        double worst = 0;
+        std::string at;
+        for (auto &table : tables) {
+            double error = std::abs(table.at("worst_error_pct").get<double>());
+            if (table.at("pass").get<bool>())
+                continue;
+            every = false;
+            if (!found || error > worst) {
+                found = true;
+                worst = error;
+                at = table.at("related").get<std::string>() + "->" + table.at("output").get<std::string>() + " " +
+                     table.at("table").get<std::string>();
+            }
+        }
+        bool pass = report.at("pass").get<bool>();
+        if (pass != every)
+            throw InputError(where, "says pass is " + std::string(pass ? "true" : "false") + " against its tables");
+        return {pass, pass ? "pass" : fmt::format("worst unseen-point error {:.1f}% in {}", worst, at)};
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(where, error.what());
+    }
 }
 
 }  // namespace justa

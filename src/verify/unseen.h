@@ -1,6 +1,9 @@
 #pragma once
 
-#include "char/characterise.h"
+#include "common/grid.h"
+#include "common/limits.h"
+#include "common/setup.h"
+#include "common/table.h"
 #include "liberty/parser.h"
 #include "verify/table.h"
 
@@ -74,5 +77,13 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                                      const std::string &netlist, const std::string &folder);
 
 nlohmann::json to_json(const TableCheck &check, const Bound &bound);
+
+// A cell's report as make reads it: its pass, and the failed table with the largest error, the first of equals
+struct UnseenVerdict {
+    bool pass = false;
+    std::string summary;
+};
+
+UnseenVerdict unseen_verdict(const nlohmann::json &report, const std::string &where);
 
 }  // namespace justa

@@ -1,5 +1,6 @@
-#include "char/grid.h"
+#include "char/refine.h"
 #include "common/error.h"
+#include "common/grid.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
@@ -71,4 +72,54 @@ TEST_CASE("grids written and read again", "[grid]") {
     std::string text = grids_text("test_half_adder_1", grids, "written by the grid test");
     CHECK(text.find("[pin.COUT]") != std::string::npos);
     CHECK(text.find("load_pf = [0.0005, 0.002, 0.01, 0.1]") != std::string::npos);
+}
+
+// SPLITS
+
+namespace {
+
+// Values whose midpoints are exact in binary
+const Grid before{{0.0625, 0.125, 0.5, 1.5}, {0.0078125, 0.015625, 0.125}};
+
+}  // namespace
+
+TEST_CASE("a split on a slew interval", "[grid]") {
+    auto after = split_marked(before, {{1}, {}});
+    CHECK(after.slew_ns == std::vector<double>{0.0625, 0.125, 0.3125, 0.5, 1.5});
+    CHECK(after.load_pf == before.load_pf);
+}
+
+TEST_CASE("a split on a load interval", "[grid]") {
+    auto after = split_marked(before, {{}, {0}});
+    CHECK(after.slew_ns == before.slew_ns);
+    CHECK(after.load_pf == std::vector<double>{0.0078125, 0.01171875, 0.015625, 0.125});
+}
+
+TEST_CASE("a split on both axes", "[grid]") {
+    auto after = split_marked(before, {{0}, {0}});
+    CHECK(after.slew_ns == std::vector<double>{0.0625, 0.09375, 0.125, 0.5, 1.5});
+    CHECK(after.load_pf == std::vector<double>{0.0078125, 0.01171875, 0.015625, 0.125});
+}
+
+TEST_CASE("a split on the last interval of each axis", "[grid]") {
+    auto after = split_marked(before, {{2}, {1}});
+    CHECK(after.slew_ns == std::vector<double>{0.0625, 0.125, 0.5, 1.0, 1.5});
+    CHECK(after.load_pf == std::vector<double>{0.0078125, 0.015625, 0.0703125, 0.125});
+}
+
+TEST_CASE("several splits on one axis take the intervals of the grid before", "[grid]") {
+    auto after = split_marked(before, {{0, 1, 2}, {}});
+    CHECK(after.slew_ns == std::vector<double>{0.0625, 0.09375, 0.125, 0.3125, 0.5, 1.0, 1.5});
+    CHECK(after.load_pf == before.load_pf);
+}
+
+TEST_CASE("no mark leaves the grid alone", "[grid]") {
+    auto after = split_marked(before, {});
+    CHECK(after.slew_ns == before.slew_ns);
+    CHECK(after.load_pf == before.load_pf);
+}
+
+TEST_CASE("a mark past the last interval throws", "[grid]") {
+    REQUIRE_THROWS_AS(split_marked(before, {{3}, {}}), std::out_of_range);
+    REQUIRE_THROWS_AS(split_marked(before, {{}, {2}}), std::out_of_range);
 }

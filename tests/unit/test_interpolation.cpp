@@ -1,4 +1,4 @@
-#include "char/grid.h"
+#include "common/grid.h"
 #include "liberty/parser.h"
 #include "verify/table.h"
 #include "verify/unseen.h"
@@ -111,6 +111,21 @@ TEST_CASE("the bound: 5 % of the reference or 2 ps", "[interpolation]") {
         CHECK_FALSE(bound.holds(0.0079, 0.01));
         CHECK_THAT(bound.excess(0.013, 0.01), WithinAbs(1.5, 1e-9));
     }
+    SECTION("the same excess from an error already taken") {
+        CHECK_THAT(bound.excess_of(6.0, 0.06), WithinAbs(bound.excess(1.06, 1.0), 1e-12));
+        CHECK_THAT(bound.excess_of(-30.0, -0.003), WithinAbs(bound.excess(0.007, 0.01), 1e-12));
+    }
+}
+
+TEST_CASE("grid refinement's half bound: 2.5 % or 1 ps", "[interpolation]") {
+    Bound half = Bound{}.halved();
+    CHECK(half.holds(1.0249, 1.0));
+    CHECK(half.holds(0.9751, 1.0));
+    CHECK_FALSE(half.holds(1.0251, 1.0));
+    CHECK_FALSE(half.holds(0.9749, 1.0));
+    CHECK(half.holds(0.0109, 0.01));
+    CHECK_FALSE(half.holds(0.0111, 0.01));
+    CHECK_FALSE(half.holds(0.0089, 0.01));
 }
 
 // UNSEEN POINTS

@@ -350,34 +350,39 @@ TEST_CASE("a cell definition is read", "[liberty]") {
     CHECK_THROWS_AS(read_cell(read_liberty(path), "test_buf_1", path), InputError);
 }
 
-TEST_CASE("a cell written by hand is read back", "[liberty]") {
+namespace {
+
+CellInfo hand_inverter() {
     CellInfo cell;
     cell.name = "test_inv_1";
     cell.area = 3.75;
     cell.footprint = "inv";
     cell.pg_pins = {{"VGND", "primary_ground", "VGND", "VNB", ""}, {"VPWR", "primary_power", "VPWR", "VPB", ""}};
-    cell.pins = {{"A", "input", "", "VPWR", "VGND", "", false},
-                 {"Y", "output", "(!A)", "VPWR", "VGND", "(!VPWR + VGND)", false}};
+    cell.pins = {{"A", "input", "", "VPWR", "VGND", "", false}, {"Y", "output", "(!A)", "VPWR", "VGND", "(!VPWR + VGND)", false}};
     cell.arcs = {{"Y", "A", "negative_unate", "combinational"}};
+    return cell;
+}
 
-    auto table = [](double base) {
-        Table out;
-        out.index_1 = {0.01, 0.5};
-        out.index_2 = {0.0005, 0.01, 0.1};
-        out.values = {{base + 0.0011, base + 0.0012, base + 0.0013}, {base + 0.0021, base + 0.0022, base + 0.0023}};
-        return out;
-    };
+Table hand_table(double base) {
+    Table table;
+    table.index_1 = {0.01, 0.5};
+    table.index_2 = {0.0005, 0.01, 0.1};
+    table.values = {{base + 0.0011, base + 0.0012, base + 0.0013}, {base + 0.0021, base + 0.0022, base + 0.0023}};
+    return table;
+}
+
+CellResult hand_result() {
     ArcResult arc;
     arc.output = "Y";
     arc.related = "A";
     arc.sense = "negative_unate";
     arc.type = "combinational";
-    arc.cell_rise = table(0.1);
-    arc.cell_fall = table(0.2);
-    arc.rise_transition = table(0.3);
-    arc.fall_transition = table(0.4);
-    arc.rise_power = table(0.5);
-    arc.fall_power = table(0.6);
+    arc.cell_rise = hand_table(0.1);
+    arc.cell_fall = hand_table(0.2);
+    arc.rise_transition = hand_table(0.3);
+    arc.fall_transition = hand_table(0.4);
+    arc.rise_power = hand_table(0.5);
+    arc.fall_power = hand_table(0.6);
 
     CellResult result;
     result.cell = "test_inv_1";
@@ -385,6 +390,22 @@ TEST_CASE("a cell written by hand is read back", "[liberty]") {
     result.capacitance_pf["A"] = {0.0021, 0.0025};
     result.leakage_nw = {{"!A", 0.75}, {"A", 1.25}};
     result.arcs = {arc};
+    return result;
+}
+
+const std::pair<const char *, Table ArcResult::*> arc_tables[] = {{"cell_rise", &ArcResult::cell_rise},
+                                                                   {"cell_fall", &ArcResult::cell_fall},
+                                                                   {"rise_transition", &ArcResult::rise_transition},
+                                                                   {"fall_transition", &ArcResult::fall_transition},
+                                                                   {"rise_power", &ArcResult::rise_power},
+                                                                   {"fall_power", &ArcResult::fall_power}};
+
+}  // namespace
+
+TEST_CASE("a cell written by hand is read back", "[liberty]") {
+    auto cell = hand_inverter();
+    auto result = hand_result();
+    const ArcResult &arc = result.arcs[0];
 
     auto library = parse_liberty("library (x) {" + cell_text(cell, result) + "}", "cell.lib");
     auto group = library.named("cell", "test_inv_1");
@@ -503,5 +524,161 @@ TEST_CASE("the written max_capacitance is the lesser of rise and fall, in both o
         REQUIRE(pin);
         CHECK_THAT(number_of(*pin, "max_capacitance"), WithinAbs(0.625, 1e-9));
         CHECK_THAT(number_of(*written.named("cell", "test_inv_1")->named("pin", "A"), "max_transition"), WithinAbs(1.5, 1e-9));
+    }
+}
+
+// GARBLED TABLES
+
+TEST_CASE("a hand-made cell is written whole", "[liberty]") {
+    REQUIRE_NOTHROW(cell_text(hand_inverter(), hand_result()));
+}
+
+TEST_CASE("the writer refuses a garbled transition table", "[liberty]") {
+    auto cell = hand_inverter();
+    for (auto kind : {&ArcResult::rise_transition, &ArcResult::fall_transition}) {
+        auto result = hand_result();
+        Table &table = result.arcs[0].*kind;
+        std::string name = kind == &ArcResult::rise_transition ? "rise_transition" : "fall_transition";
+
+        DYNAMIC_SECTION(name << " with a short last row") {
+            table.values.back().pop_back();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " with a long last row") {
+            table.values.back().push_back(0.9);
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " without rows") {
+            table.values.clear();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " with an empty index_2") {
+            table.index_2.clear();
+            for (auto &row : table.values)
+                row.clear();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " past max_transition at the lightest load") {
+            table.values.back()[0] = 0.5001;
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring("past max_transition")));
+        }
+        DYNAMIC_SECTION(name << " at max_transition at the lightest load") {
+            table.values.back() = {0.5, 0.5, 0.5};
+            REQUIRE_NOTHROW(cell_text(cell, result));
+        }
+    }
+}
+
+TEST_CASE("the writer refuses results that do not fit the cell", "[liberty]") {
+    auto cell = hand_inverter();
+    auto result = hand_result();
+
+    SECTION("results of another cell") {
+        result.cell = "test_inv_2";
+        REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                               MessageMatches(ContainsSubstring("results of test_inv_2 given for test_inv_1")));
+    }
+    SECTION("no leakage") {
+        result.leakage_nw.clear();
+        REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+    }
+    SECTION("an input without capacitance") {
+        result.capacitance_pf.clear();
+        REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                               MessageMatches(ContainsSubstring("pin A has no measured capacitance")));
+    }
+    SECTION("an output without an arc") {
+        result.arcs.clear();
+        REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                               MessageMatches(ContainsSubstring("output Y has no arc")));
+    }
+}
+
+TEST_CASE("a written table with rows unlike index_1 is refused", "[liberty]") {
+    auto cell = hand_inverter();
+    for (auto [name, kind] : arc_tables) {
+        auto result = hand_result();
+        Table &table = result.arcs[0].*kind;
+
+        DYNAMIC_SECTION(name << " with a row more") {
+            table.values.push_back(table.values.back());
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " with a row less") {
+            table.values.pop_back();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+    }
+}
+
+TEST_CASE("a written row unlike index_2 is refused", "[liberty]") {
+    auto cell = hand_inverter();
+    for (auto [name, kind] : arc_tables) {
+        auto result = hand_result();
+        Table &table = result.arcs[0].*kind;
+
+        DYNAMIC_SECTION(name << " with a short first row") {
+            table.values.front().pop_back();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " with a long first row") {
+            table.values.front().push_back(0.9);
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+    }
+}
+
+TEST_CASE("a written table with an empty index is refused", "[liberty]") {
+    auto cell = hand_inverter();
+    for (auto [name, kind] : arc_tables) {
+        auto result = hand_result();
+        Table &table = result.arcs[0].*kind;
+
+        DYNAMIC_SECTION(name << " with an empty index_1") {
+            table.index_1 = std::vector<double>();
+            table.values.clear();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " with an empty index_2") {
+            table.index_2.clear();
+            for (auto &row : table.values)
+                row.clear();
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+    }
+}
+
+TEST_CASE("a written index that does not rise is refused", "[liberty]") {
+    auto cell = hand_inverter();
+    for (auto [name, kind] : arc_tables) {
+        auto result = hand_result();
+        Table &table = result.arcs[0].*kind;
+
+        DYNAMIC_SECTION(name << " with index_1 falling") {
+            std::swap(table.index_1[0], table.index_1[1]);
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " with index_2 falling") {
+            std::swap(table.index_2[0], table.index_2[1]);
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+    }
+}
+
+TEST_CASE("a written value that is not a number is refused", "[liberty]") {
+    auto cell = hand_inverter();
+    for (auto [name, kind] : arc_tables) {
+        auto result = hand_result();
+        Table &table = result.arcs[0].*kind;
+
+        DYNAMIC_SECTION(name << " holding nan") {
+            table.values[0][1] = std::nan("");
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
+        DYNAMIC_SECTION(name << " holding inf") {
+            table.values[0][1] = HUGE_VAL;
+            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        }
     }
 }

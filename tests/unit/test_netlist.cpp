@@ -1,3 +1,4 @@
+#include "char/characterise.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/netlist.h"
@@ -158,6 +159,39 @@ TEST_CASE("ports of a netlist that holds gate sources", "[netlist]") {
 TEST_CASE("kit node names are made legal", "[netlist]") {
     CHECK(plain_node("a_27_47#") == "a_27_47_h");
     CHECK(plain_node("Y") == "Y");
+}
+
+// INSTANCE NODES
+
+TEST_CASE("a plain port list gives its nodes, supplies on the rails", "[netlist]") {
+    CHECK(instance_nodes({"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}, "sky130_fd_sc_hd__nand2_1") ==
+          std::vector<std::string>{"a", "b", "0", "0", "vpwr", "vpwr", "y"});
+    CHECK(instance_nodes({"Y", "A", "vpwr", "vgnd", "vnb", "vpb"}, "test_inv_1") ==
+          std::vector<std::string>{"y", "a", "vpwr", "0", "0", "vpwr"});
+    CHECK(instance_nodes({"S0", "WL"}, "justa_sc__addrsel5_1") == std::vector<std::string>{"s0", "wl"});
+    CHECK(instance_nodes({}, "empty").empty());
+}
+
+TEST_CASE("a supply port the decks do not drive is refused", "[netlist]") {
+    struct Refused {
+        std::string cell, supply;
+        std::vector<std::string> ports;
+    };
+    Refused cells[] = {
+        {"sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1", "VPWRIN", {"A", "VGND", "VPB", "VPWRIN", "VPWR", "X"}},
+        {"sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "KAPWR", {"A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"}},
+        {"test_inv_1", "VSS", {"A", "VSS", "VPWR", "Y"}}};
+    for (auto &[cell, supply, ports] : cells) {
+        DYNAMIC_SECTION(cell << " " << supply) {
+            REQUIRE_THROWS_MATCHES(instance_nodes(ports, cell), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(cell + " has supply port " + supply)));
+        }
+    }
+}
+
+TEST_CASE("a LOWLVPWR supply port is refused", "[netlist]") {
+    std::vector<std::string> ports{"A", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "X"};
+    REQUIRE_THROWS_AS(instance_nodes(ports, "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"), std::invalid_argument);
 }
 
 // AGED NETLISTS

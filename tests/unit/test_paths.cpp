@@ -120,6 +120,59 @@ TEST_CASE("OpenSTA stage reader", "[paths]") {
     }
 }
 
+TEST_CASE("an OpenSTA log with a warning or an error line fails", "[paths]") {
+    std::string log = read_text(cases + "path_sta_log.txt");
+
+    for (std::string line : {"Warning: path.v line 3, module sky130_fd_sc_hd__clkinv_8 not found.",
+                             "    Warning: liberty line 12, unknown attribute.", "Warning",
+                             "Error: path.tcl, 4 cannot open 'merged.lib'."}) {
+        DYNAMIC_SECTION(line) {
+            REQUIRE_THROWS_MATCHES(sta_log(line + "\n" + log), RunError,
+                                   MessageMatches(ContainsSubstring("path.sta.log: " + trim(line))));
+            std::string inside = replaced(log, "justa path rise 0.400000\n", "justa path rise 0.400000\n" + line + "\n");
+            REQUIRE_THROWS_MATCHES(sta_log(inside), RunError, MessageMatches(ContainsSubstring(trim(line))));
+        }
+    }
+}
+
+TEST_CASE("an OpenSTA log with a garbled line fails", "[paths]") {
+    std::string log = read_text(cases + "path_sta_log.txt");
+
+    for (std::string word : {"abc", "0.4.0", "0.4ns", "nan", "inf", "0x"}) {
+        DYNAMIC_SECTION("path delay " << word) {
+            REQUIRE_THROWS_MATCHES(sta_log(replaced(log, "justa path rise 0.400000", "justa path rise " + word)), RunError,
+                                   MessageMatches(ContainsSubstring("garbled line 'justa path rise " + word + "'")));
+        }
+    }
+
+    for (std::string cut : {"justa path rise", "justa path", "justa stage fall select/WL", "justa stage fall", "justa stage"}) {
+        DYNAMIC_SECTION("cut to '" << cut << "'") {
+            REQUIRE_THROWS_MATCHES(sta_log(log + cut + "\n"), RunError,
+                                   MessageMatches(ContainsSubstring("garbled line '" + cut + "'")));
+        }
+    }
+
+    SECTION("an unknown edge") {
+        REQUIRE_THROWS_MATCHES(sta_log(replaced(log, "justa path rise 0.400000", "justa path up 0.400000")), RunError,
+                               MessageMatches(ContainsSubstring("garbled")));
+    }
+    SECTION("a log cut before its last line") {
+        REQUIRE_THROWS_MATCHES(sta_log(log.substr(0, log.find("justa path fall"))), RunError,
+                               MessageMatches(ContainsSubstring("no path delay for the falling edge")));
+    }
+    SECTION("an empty log") {
+        REQUIRE_THROWS_AS(sta_log(""), RunError);
+    }
+    for (std::string line : {"justa", "justa stag rise select/WL 0.27", "justa paths rise 0.4"}) {
+        DYNAMIC_SECTION("an unknown record '" << line << "'") {
+            REQUIRE_THROWS_MATCHES(sta_log(log + line + "\n"), RunError, MessageMatches(ContainsSubstring("garbled line")));
+        }
+    }
+    SECTION("a path delay printed twice") {
+        REQUIRE_THROWS_MATCHES(sta_log(log + "justa path rise 0.41\n"), RunError, MessageMatches(ContainsSubstring("printed twice")));
+    }
+}
+
 TEST_CASE("ngspice stage reader", "[paths]") {
     std::string log = read_text(cases + "path_spice_log.txt");
 
@@ -141,6 +194,73 @@ TEST_CASE("ngspice stage reader", "[paths]") {
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa stage 0 out 3.9e-10\n", "")), RunError,
                              MessageMatches(ContainsSubstring("arrival at OUT") && ContainsSubstring("falling")));
     }
+}
+
+TEST_CASE("a paths file is read back", "[paths]") {
+    auto specs = read_paths(cases + "paths_small.toml");
+    REQUIRE(specs.size() == 2);
+
+    auto &first = specs[0];
+    CHECK(first.name == "nand2_inv");
+    CHECK(first.from == "A");
+    CHECK(first.to == "Y");
+    CHECK(first.inputs == std::vector<std::string>{"A", "B"});
+    CHECK(first.high == std::vector<std::string>{"B"});
+    CHECK(first.slew_ns == 0.2);
+    CHECK(first.load_pf == 0.005);
+    REQUIRE(first.instances.size() == 2);
+    CHECK(first.instances[0].name == "gate");
+    CHECK(first.instances[0].cell == "sky130_fd_sc_hd__nand2_1");
+    CHECK(first.instances[0].pins == std::map<std::string, std::string>{{"A", "A"}, {"B", "B"}, {"Y", "inner"}});
+    CHECK(first.instances[1].name == "out");
+    CHECK(first.instances[1].cell == "sky130_fd_sc_hd__inv_1");
+    CHECK(first.instances[1].pins == std::map<std::string, std::string>{{"A", "inner"}, {"Y", "Y"}});
+    CHECK(stage_nets(first) == std::vector<std::string>{"inner", "Y"});
+
+    auto &second = specs[1];
+    CHECK(second.name == "inv");
+    CHECK(second.inputs == std::vector<std::string>{"IN"});
+    CHECK(second.high.empty());
+    CHECK(second.slew_ns == 1.5);
+    CHECK(second.load_pf == 0.1);
+    REQUIRE(second.instances.size() == 1);
+    CHECK(second.instances[0].pins == std::map<std::string, std::string>{{"A", "IN"}, {"Y", "OUT"}});
+    CHECK(stage_nets(second) == std::vector<std::string>{"OUT"});
+}
+
+TEST_CASE("garbled paths files name the file and the line", "[paths]") {
+    std::pair<const char *, const char *> files[] = {
+        {"paths_none.toml", ": has no [[path]]"},
+        {"paths_missing_load.toml", ":1: load_pf is missing"},
+        {"paths_zero_slew.toml", ":1: slew_ns is missing or not positive"},
+        {"paths_inputs_not_from.toml", ":1: inputs must start with from"},
+        {"paths_held_from.toml", ":1: held input A is not a side input"},
+        {"paths_held_not_input.toml", ":1: held input D is not a side input"},
+        {"paths_side_input_free.toml", ":1: every input but from must be held"},
+        {"paths_no_instance.toml", ":1: path nand2_inv has no [[path.instance]]"},
+        {"paths_instance_without_cell.toml", ":10: an instance needs name, cell and pins"},
+        {"paths_pin_net_number.toml", ":15: net of pin Y must be a string"}};
+    for (auto [file, message] : files) {
+        DYNAMIC_SECTION(file) {
+            REQUIRE_THROWS_MATCHES(read_paths(cases + file), InputError,
+                                   MessageMatches(ContainsSubstring(cases + file + message)));
+        }
+    }
+}
+
+TEST_CASE("a path instance on a net nothing drives is refused", "[paths]") {
+    REQUIRE_THROWS_MATCHES(read_paths(cases + "paths_undriven_net.toml"), InputError,
+                           MessageMatches(ContainsSubstring(cases + "paths_undriven_net.toml:")));
+}
+
+TEST_CASE("a side input held twice is refused", "[paths]") {
+    REQUIRE_THROWS_MATCHES(read_paths(cases + "paths_held_twice.toml"), InputError,
+                           MessageMatches(ContainsSubstring(cases + "paths_held_twice.toml:")));
+}
+
+TEST_CASE("a path that does not end at its to port is refused", "[paths]") {
+    REQUIRE_THROWS_MATCHES(read_paths(cases + "paths_wrong_end.toml"), InputError,
+                           MessageMatches(ContainsSubstring(cases + "paths_wrong_end.toml:")));
 }
 
 // ERRORS

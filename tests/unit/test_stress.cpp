@@ -53,6 +53,28 @@ TEST_CASE("a walk over no input throws", "[stress]") {
     CHECK_THROWS_AS(gray_walk(0), std::invalid_argument);
 }
 
+TEST_CASE("a walk takes 1 to 16 inputs", "[stress]") {
+    SECTION("one input") {
+        CHECK(gray_walk(1) == std::vector<unsigned>{0, 1});
+    }
+    SECTION("16 inputs") {
+        auto walk = gray_walk(16);
+        REQUIRE(walk.size() == 65536);
+        CHECK(std::set<unsigned>(walk.begin(), walk.end()).size() == 65536);
+        CHECK(*std::max_element(walk.begin(), walk.end()) == 65535u);
+        size_t single_steps = 0;
+        for (size_t k = 0; k < walk.size(); ++k)
+            single_steps += bits_apart(walk[k], walk[(k + 1) % walk.size()]) == 1;
+        CHECK(single_steps == 65536);
+    }
+    SECTION("17 inputs") {
+        REQUIRE_THROWS_MATCHES(gray_walk(17), std::invalid_argument, MessageMatches(ContainsSubstring("1 to 16 inputs")));
+    }
+    SECTION("no input") {
+        REQUIRE_THROWS_MATCHES(gray_walk(0), std::invalid_argument, MessageMatches(ContainsSubstring("1 to 16 inputs")));
+    }
+}
+
 TEST_CASE("idle vectors", "[stress]") {
     std::vector<std::string> inputs{"S0", "S1", "S2"};
 

@@ -308,6 +308,56 @@ TEST_CASE("arc records back into points", "[tables]") {
     }
 }
 
+TEST_CASE("a settled output lies within a tenth of vdd of its rail", "[tables]") {
+    auto cell = logic_cell("test_xor2_1", {"A", "B"}, "(A^B)");
+    ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
+    std::vector<Sweep> sweeps{{{0, 1}, {1e-11}, {1e-15}}};
+    Thresholds thresholds;
+    auto records = joined({records_of(0, 1e-11, 1e-15, true), records_of(1, 1e-11, 1e-15, false)});
+    REQUIRE_NOTHROW(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"));
+
+    // Records 0 and 3 make Y rise and records 1 and 2 make it fall. The band is 0.18 V at 1.8 V.
+    struct Level {
+        const char *name;
+        size_t record, word;
+        const char *volts;
+        bool holds;
+        const char *due;
+    };
+    const Level levels[] = {
+        {"rise ends just inside", 0, 8, "1.621", true, "rise"},
+        {"rise ends just short", 0, 8, "1.619", false, "rise"},
+        {"rise ends just under the top", 0, 8, "1.979", true, "rise"},
+        {"rise ends just over the top", 0, 8, "1.981", false, "rise"},
+        {"rise starts just inside", 0, 7, "0.179", true, "rise"},
+        {"rise starts just high", 0, 7, "0.181", false, "rise"},
+        {"rise starts just above the bottom", 0, 7, "-0.179", true, "rise"},
+        {"rise starts just below the bottom", 0, 7, "-0.181", false, "rise"},
+        {"fall ends just inside", 1, 8, "0.179", true, "fall"},
+        {"fall ends just short", 1, 8, "0.181", false, "fall"},
+        {"fall ends just above the bottom", 1, 8, "-0.179", true, "fall"},
+        {"fall ends just below the bottom", 1, 8, "-0.181", false, "fall"},
+        {"fall starts just inside", 1, 7, "1.621", true, "fall"},
+        {"fall starts just low", 1, 7, "1.619", false, "fall"},
+        {"fall starts just under the top", 1, 7, "1.979", true, "fall"},
+        {"fall starts just over the top", 1, 7, "1.981", false, "fall"},
+        {"opposing state, fall ends just inside", 2, 8, "0.179", true, "fall"},
+        {"opposing state, fall ends just short", 2, 8, "0.181", false, "fall"},
+        {"opposing state, rise ends just inside", 3, 8, "1.621", true, "rise"},
+        {"opposing state, rise ends just short", 3, 8, "1.619", false, "rise"}};
+
+    for (auto &level : levels) {
+        DYNAMIC_SECTION(level.name) {
+            records[level.record][level.word] = level.volts;
+            if (level.holds)
+                REQUIRE_NOTHROW(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"));
+            else
+                REQUIRE_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
+                                       MessageMatches(ContainsSubstring(std::string(level.due) + " was due")));
+        }
+    }
+}
+
 // SLEW DERATE
 
 TEST_CASE("a derate of 0.5 stretches the arc deck's input ramp", "[tables]") {

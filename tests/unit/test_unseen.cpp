@@ -1,4 +1,4 @@
-#include "char/grid.h"
+#include "common/grid.h"
 #include "common/error.h"
 #include "verify/unseen.h"
 

@@ -1,11 +1,11 @@
-#include "char/grid.h"
+#include "common/grid.h"
 
 #include "common/error.h"
+#include "common/toml_file.h"
 
 #include <algorithm>
 #include <fmt/format.h>
 #include <stdexcept>
-#include "common/toml_file.h"
 
 namespace justa {
 

@@ -1,0 +1,7 @@
+#pragma once
+
+namespace justa {
+
+enum class Carrier { nfet, pfet };
+
+}  // namespace justa

@@ -1,0 +1,30 @@
+#pragma once
+
+#include <cstddef>
+
+namespace justa {
+
+// TABLE ACCURACY
+// |model - reference| within share of the reference or floor, whichever is larger
+struct Bound {
+    double share = 0.05;
+    double floor = 2e-3;  // ns
+
+    bool holds(double model, double reference) const;
+    double excess(double model, double reference) const;  // error over the bound; above 1 fails
+    double excess_of(double error_pct, double error_ns) const;  // the same, from an error already taken
+
+    // Grid refinement inserts a point where a midpoint probe misses by more than this
+    Bound halved() const { return {share / 2, floor / 2}; }
+};
+
+// OTHER CHECKS
+constexpr double path_limit_pct = 10;         // whole timed path, OpenSTA against ngspice
+constexpr double specify_tolerance_ns = 5e-4;  // Verilog specify delays are whole picoseconds
+constexpr double duty_tolerance = 0.01;        // weighted duty against one long run, absolute
+constexpr double pin_load_limit = 0.03;        // |plain - real| / real of the delay-matched pin check
+
+// MEASUREMENT VALIDITY
+constexpr double rail_share = 0.1;  // a settled node lies within this share of vdd of its rail
+
+}  // namespace justa

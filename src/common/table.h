@@ -1,0 +1,40 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace justa {
+
+struct Table {
+    std::vector<double> index_1, index_2;  // ns, pF
+    std::vector<std::vector<double>> values;
+};
+
+struct ArcResult {
+    std::string output, related, sense, type;
+    Table cell_rise, cell_fall, rise_transition, fall_transition;  // ns
+    Table rise_power, fall_power;                                  // pJ
+    std::vector<std::vector<unsigned>> rise_state, fall_state;     // the side state of each entry
+};
+
+// Both indexes rising, one row per index_1 value, one column per index_2 value, every number finite
+void check_table(const Table &table, const std::string &what);
+
+// Bilinear in the index values, carried on linearly past the edges, as OpenSTA reads a table
+double interpolate(const Table &table, double index_1, double index_2);
+
+struct CellResult {
+    std::string cell, corner;
+    std::map<std::string, std::array<double, 2>> capacitance_pf;  // rise, fall
+    std::vector<std::pair<std::string, double>> leakage_nw;      // when, value
+    std::vector<ArcResult> arcs;
+};
+
+nlohmann::json to_json(const CellResult &result);
+CellResult cell_result_from(const nlohmann::json &json, const std::string &where);
+
+}  // namespace justa

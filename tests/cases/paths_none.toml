@@ -1,0 +1,4 @@
+# Timed paths
+
+[path_settings]
+slew_ns = 0.2
