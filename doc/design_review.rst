@@ -3,9 +3,10 @@ Design review
 
 This table keeps the faults found in the plan before design work, and in a second reading of the plan
 and the specification. Each row gives the failing case, its severity, the fix or the reason there is
-none yet, and the test or run that covers it. Rows 11 to 18 come from the second reading, which measured the first
-landing against decks of its own. A fix whose part is not built yet is carried as a row of ``signoff/pending`` that
-states the rule.
+none yet, and the test or run that covers it. Rows 11 to 18 come from the second reading, which measured
+the first landing against decks of its own. Rows 19 and 20 come from a reading of the code, and from unit
+tests written for parts that had none. A fix whose part is not built yet is carried as a row of
+``signoff/pending`` that states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +168,23 @@ states the rule.
      - The input ramp's full swing is the Liberty slew over the derate and the slew-threshold share, and
        every measured slew is multiplied by the derate.
      - Unit tests on ``tests/cases/header_tt.lib``, whose derate is 0.5.
+   * - 19
+     - The Liberty writer took a table whose rows did not match its indexes, an index that did not rise,
+       or a value that was not finite, and read past the end of an empty index_1. The tables JSON reader
+       accepted an empty index. The paths reader took a side input held twice, an instance on a net
+       nothing drives and a path that did not end at its to port. A LOWLVPWR port became a signal node.
+     - medium
+     - One table check (both indexes rising and finite, a row per index_1 value, a column per index_2
+       value, finite values) guards the writer and the tables JSON reader. The paths reader refuses
+       repeated inputs and checks the stage nets itself. Every port named like a supply, other than the
+       four the decks drive, is refused.
+     - ``[liberty]``, ``[paths]`` and ``[netlist]`` unit tests.
+   * - 20
+     - The gate over ``signoff/pending``, the unseen verdict, the specify tolerance, the duty cross-check
+       and the figures' ranking lived in ``main.cpp``, where no test reached them, and the stage folders
+       included each other in loops.
+     - medium
+     - The checks live in ``src/verify/`` and every limit in ``src/common/limits.h``. The shared types
+       are in ``src/common/``, and each stage folder includes only earlier ones.
+     - ``[gate]``, ``[specify]``, ``[duty]`` and ``[interpolation]`` tests just past each limit; the
+       ``[layers]`` test over the source tree.
