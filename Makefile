@@ -10,7 +10,14 @@ JOBS ?= $(shell nproc)
 CMAKE_BUILD := build/cmake
 JUSTA := $(CMAKE_BUILD)/justa
 
-CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1
+# Every corner holds CELLS; the fresh sample corner adds the kit cells that are not yet aged in CI
+CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
+FRESH_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nor4b_2
+FRESH_CORNER := age0_298K_1v80
+cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(FRESH_CELLS))
+ALL_CELLS := $(CELLS) $(FRESH_CELLS)
+# make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
+GRID_CELLS ?= $(ALL_CELLS)
 DEFAULT_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
 CI_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
 GRID_CORNERS := age0_298K_1v98 age1e8_worst_398K_1v62
@@ -28,13 +35,13 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures signoff grids clean fault-justa fault-cell unseen-check
+.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures signoff grids clean fault-justa fault-cell unseen-check synth bench
 
 all: lib
 
 # DEBIAN PACKAGES
 # Everything that the build and the tests use from Debian. The EDA tools come from elsewhere and are only checked.
-PACKAGES := cmake g++ make libcatch2-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libfmt-dev
+PACKAGES := cmake g++ make libcatch2-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libfmt-dev libxxhash-dev
 
 deps:
 	@missing=$$(for package in $(PACKAGES); do \
@@ -64,7 +71,7 @@ unit: $(JUSTA)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -LE tools
 
 # The settled-edge and max_capacitance tests read aged cells that make has built
-DECK_TEST_CELLS := $(foreach cell,$(CELLS),build/lib/age1e8_worst_398K_1v62/cells/$(cell).lib)
+DECK_TEST_CELLS := $(foreach cell,sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1,build/lib/age1e8_worst_398K_1v62/cells/$(cell).lib)
 deck-tests: $(JUSTA) tools $(DECK_TEST_CELLS)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -L tools
 
@@ -98,21 +105,21 @@ endef
 # The merged library holds the cells that passed their unseen points; a cell that missed is left out,
 # and the gate in make check fails unless signoff/pending lists it with its error.
 define corner_rules
-$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(1),$(cell))))
+$(foreach cell,$(ALL_CELLS),$(eval $(call cell_rules,$(1),$(cell))))
 
-build/lib/$(1)/header.lib: $(JUSTA) $(CONFIG) $(foreach cell,$(CELLS),corners/grids/$(cell).toml)
-	$(JUSTA) header --corner $(1) --cells $(CELLS) --out $$@
+build/lib/$(1)/header.lib: $(JUSTA) $(CONFIG) $(foreach cell,$(call cells_at,$(1)),corners/grids/$(cell).toml)
+	$(JUSTA) header --corner $(1) --cells $(call cells_at,$(1)) --out $$@
 
-build/lib/$(1)/justa_$(1).lib: build/lib/$(1)/header.lib $(foreach cell,$(CELLS),build/lib/$(1)/cells/$(cell).lib build/verify/$(1)/$(cell).unseen.json)
+build/lib/$(1)/justa_$(1).lib: build/lib/$(1)/header.lib $(foreach cell,$(call cells_at,$(1)),build/lib/$(1)/cells/$(cell).lib build/verify/$(1)/$(cell).unseen.json)
 	{ cat $$<; \
-	  for cell in $(CELLS); do \
+	  for cell in $(call cells_at,$(1)); do \
 	    if $(JUSTA) verdict build/verify/$(1)/$$$$cell.unseen.json; then cat build/lib/$(1)/cells/$$$$cell.lib; \
 	    else echo "left out of $(1): $$$$cell" >&2; fi; \
 	  done; \
 	  echo "}"; } > $$@.tmp
 	mv $$@.tmp $$@
 
-build/verify/$(1)/paths.json: build/lib/$(1)/justa_$(1).lib sta/paths.toml sta/path.tcl decks/path.sp $(foreach cell,$(CELLS),build/netlist/$(1)/$(cell).sp)
+build/verify/$(1)/paths.json: build/lib/$(1)/justa_$(1).lib sta/paths.toml sta/path.tcl decks/path.sp $(foreach cell,$(call cells_at,$(1)),build/netlist/$(1)/$(cell).sp)
 	$(JUSTA) paths --corner $(1) --liberty $$< --paths sta/paths.toml --netlists build/netlist/$(1) --out $$@ --work build/run/$(1)/paths
 endef
 
@@ -122,8 +129,8 @@ lib: deps tools $(foreach corner,$(DEFAULT_CORNERS),build/lib/$(corner)/justa_$(
 
 # GRIDS
 # Probes each interval at the fastest fresh corner and the slowest aged one; the result is committed.
-grids: tools $(foreach corner,$(GRID_CORNERS),$(foreach cell,$(CELLS),build/netlist/$(corner)/$(cell).sp))
-	@for cell in $(CELLS); do \
+grids: tools $(foreach corner,$(GRID_CORNERS),$(foreach cell,$(GRID_CELLS),build/netlist/$(corner)/$(cell).sp))
+	@for cell in $(GRID_CELLS); do \
 	  $(JUSTA) grids --cell $$cell --netlists build/netlist --work build/run/grids/$$cell --out corners/grids/$$cell.toml \
 	    | tee build/grids_$$cell.log || exit 1; \
 	done
@@ -133,7 +140,10 @@ ci-sample: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corn
 
 paths: $(foreach corner,$(CI_CORNERS),build/verify/$(corner)/paths.json)
 
-pin-loads: $(foreach cell,$(CELLS),build/verify/$(PIN_LOAD_CORNER)/$(cell).pin_load.json)
+PIN_LOADS := $(foreach cell,$(call cells_at,$(PIN_LOAD_CORNER)),build/verify/$(PIN_LOAD_CORNER)/$(cell).pin_load.json)
+UNSEEN := $(foreach corner,$(CI_CORNERS),$(foreach cell,$(call cells_at,$(corner)),build/verify/$(corner)/$(cell).unseen.json))
+
+pin-loads: $(PIN_LOADS)
 
 stress-checks: $(JUSTA) tools
 	@for pair in $(STRESS_CHECK); do \
@@ -147,19 +157,47 @@ specify: build/lib/age0_298K_1v80/justa_age0_298K_1v80.lib
 	  $(JUSTA) specify --cell $$cell --liberty build/lib/age0_298K_1v80/cells/$$cell.lib --verilog cells/$$cell.v $(SPECIFY_POINT) || exit 1; \
 	done
 
-pending-check: $(JUSTA) $(foreach corner,$(CI_CORNERS),$(foreach cell,$(CELLS),build/verify/$(corner)/$(cell).unseen.json)) pin-loads
-	$(JUSTA) gate --pending signoff/pending --corners $(CI_CORNERS) --cells $(CELLS) --pin-load-corner $(PIN_LOAD_CORNER)
+pending-check: $(JUSTA) $(UNSEEN) $(PIN_LOADS)
+	$(JUSTA) gate --pending signoff/pending --unseen $(UNSEEN) --pin-load $(PIN_LOADS)
 
-own-checks: paths stress-checks pin-loads specify deck-tests pending-check
+# SYNTHESIS
+# Every sample library alone maps the decoder and the adder, and each netlist is proved equal to its RTL
+synth: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
+	@status=0; \
+	for corner in $(CI_CORNERS); do \
+	  yosys -q -p "tcl synth/synth.tcl build/lib/$$corner/justa_$$corner.lib build/synth/$$corner" || status=1; \
+	done; \
+	exit $$status
+
+own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth
 
 # The README's figures, read from what this build has made
 figures: ci-sample paths pin-loads
-	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS)
+	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(FRESH_CELLS)
 
 signoff: ci-sample
 	signoff run signoff/justa.toml
+	signoff run signoff/justa_aged.toml
 
 check: deps tools build unit ci-sample own-checks figures signoff
+
+# BENCH
+# Characterises every cell of one sample corner twice into an empty cache of its own. The second run
+# must simulate nothing. Prints figures; nothing here is a timed test.
+BENCH_CORNER := age0_298K_1v80
+bench: $(JUSTA) tools $(foreach cell,$(call cells_at,$(BENCH_CORNER)),build/netlist/$(BENCH_CORNER)/$(cell).sp corners/grids/$(cell).toml)
+	@rm -rf build/bench; mkdir -p build/bench; \
+	for run in first second; do \
+	  start=$$(date +%s.%N); \
+	  for cell in $(call cells_at,$(BENCH_CORNER)); do \
+	    JUSTA_CACHE=$(CURDIR)/build/bench/cache $(JUSTA) characterise --cell $$cell --corner $(BENCH_CORNER) \
+	      --netlist build/netlist/$(BENCH_CORNER)/$$cell.sp --out build/bench/$$run/$$cell.json \
+	      --work build/bench/$$run/run/$$cell 2>> build/bench/$$run.log || exit 1; \
+	  done; \
+	  echo "$$run $$start $$(date +%s.%N)" >> build/bench/wall.txt; \
+	done; \
+	if grep -E ' of [0-9]+ points$$' build/bench/second.log; then echo "error: the second run simulated the decks above" >&2; exit 1; fi; \
+	awk -v cores=$$(nproc) -f bench/summary.awk build/bench/wall.txt build/bench/first.log
 
 # PLANTED FAULTS
 # signoff plants each fault in a copy of the project. A copied CMake tree still points at the original

@@ -10,8 +10,17 @@ if tmax > {{STEP_CAP}}
   let tmax = {{STEP_CAP}}
 end
 let ramp = $slew / {{RAMP_SHARE}}
-let tend = {{LEAD}} + 2 * ramp + {{SETTLE}} * ($light_slow + $drive_slow * $load) + 50e-12
-let tstop = tend + 10e-12
+* A cell with an inner stage (fa_1 SUM) can be slow against its own output slew, so the settling time
+* is at least twice its probed delay and slew
+let settle = {{SETTLE}} * ($light_slow + $drive_slow * $load)
+let reach = 2 * ($light_late + $drive_late * $load + $light_slow + $drive_slow * $load)
+if reach > settle
+  let settle = reach
+end
+let tend = {{LEAD}} + 2 * ramp + settle + 50e-12
+* The stop is a whole number of maximum steps past the end level's time. A stop half a step off that
+* grid once ended a221oi_1 edges on a 1e-23 s step, and ngspice aborted them.
+let tstop = (floor(tend / tmax) + 2) * tmax
 set tmax = "$&tmax"
 set tend = "$&tend"
 set tstop = "$&tstop"

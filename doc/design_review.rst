@@ -5,7 +5,7 @@ This table keeps the faults found in the plan before design work, and in a secon
 and the specification. Each row gives the failing case, its severity, the fix or the reason there is
 none yet, and the test or run that covers it. Rows 11 to 18 come from the second reading, which measured
 the first landing against decks of its own. Rows 19 and 20 come from a reading of the code, and from unit
-tests written for parts that had none. A fix whose part is not built yet is carried as a row of
+tests written for parts that had none. Row 21 comes from the unseen-point check of the kit cells. A fix whose part is not built yet is carried as a row of
 ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -188,3 +188,11 @@ tests written for parts that had none. A fix whose part is not built yet is carr
        are in ``src/common/``, and each stage folder includes only earlier ones.
      - ``[gate]``, ``[specify]``, ``[duty]`` and ``[interpolation]`` tests just past each limit; the
        ``[layers]`` test over the source tree.
+   * - 21
+     - Side states of a221oi_1 A1 tie on delay within 0.3% and differ in slew by 25%. With the slew of
+       the strictly slowest state, the falling slew table jumped between neighbouring loads, and the
+       unseen-point check missed by 17% inside the first grid cell.
+     - medium
+     - A slew entry is the largest slew of any sensitising state, and the unseen-point check takes the
+       largest of its own runs. Screening keeps the state of the largest slew at each grid corner too.
+     - ``[tables]`` and ``[unseen]`` unit tests; the unseen-point check on a221oi_1 at age0_298K_1v80.

@@ -79,9 +79,10 @@ per workload, repeated until its walk closes, cross-checks the weighted figure (
 Characterisation
 ----------------
 
-A deck holds one cell at one corner for one related pin. Its ``.control`` block sweeps every
-sensitising side state and the whole grid on one model load, with the lists written literally into
-``foreach``, because vectors made with ``let`` vanish when ``tran`` makes a new plot. The input is the
+A deck holds one cell at one corner for one timing group. Its ``.control`` block sweeps side states
+and grid points on one model load, with the lists written literally into ``foreach``, because vectors
+made with ``let`` vanish when ``tran`` makes a new plot. A sweep larger than 200 points is cut into
+decks of one state and a band of slews each, and the decks of a cell run together on the job pool. The input is the
 header's straight ramp. Its 0 to 100% time is the index slew divided by ``slew_derate_from_library``
 and by the share of the swing between the slew thresholds (0.6 in sky130, whose derate is 1), and every
 measured slew is multiplied by the derate before it is written. Delays are measured at 50% and slews
@@ -98,9 +99,47 @@ time of each edge. Every edge measures the output at its start and end, and an e
 not reach the rail that its state calls for fails. A job fails on a non-zero exit, on any line that
 starts with ``Error`` and on a missing measurement.
 
-Each table entry takes the slowest sensitising side state; its slew and energy come from that same
-state. Internal energy is the charge drawn from VPWR and VPB times VDD, less half the load's ``C VDD^2``,
+Each table entry's delay is that of the slowest sensitising side state, and its energy comes from
+that same state. Its slew is the largest slew of any sensitising state. States can tie on delay and
+still differ in slew: a221oi_1 A1 to Y falling, at 10 ps and 0.5 fF, takes 24.74 ps with B1 low and
+24.81 ps with B1 high, with slews of 27.4 and 34.2 ps (age0_298K_1v80). The slowest state flips
+between neighbouring loads there, so a slew taken from it jumps by 25% from entry to entry, and the
+interpolated slew missed the direct run by 17% inside the first grid cell. Slews within 1% of a tie
+taken together still jumped at the edge of the tie (14%). The largest slew is continuous over the
+grid and never optimistic. The unseen-point check takes its reference slew by the same rule, from its
+own runs of every state. An arc with more than one state first runs every state at the grid's four corner entries, and only
+the states that have the largest delay or the largest slew at one of them, for either output edge, are
+swept over the whole grid.
+A margin of 2% around the slowest, as first planned, kept every state of a221oi_1 C1. Its falling
+output goes through the C1 NFET alone, so all nine states lie within 1% of each other at the four
+corners (0.1706 to 0.1720 ns at 10 ps and 55 fF, age0_298K_1v98, the first pass of ``make grids``). The unseen-point check still runs every state, so a dropped state that turns out slower between
+the corners shows as an unseen-point error.
+
+A pin whose function makes it non-unate (mux2i_2 S, fa_1 SUM from each input) is written as the kit's
+tt library writes it: one ``positive_unate`` and one ``negative_unate`` timing group, each from the
+states of its own sense. Both groups must be listed in the kit's library, or characterisation stops.
+Such a pin has one ``internal_power`` group, which takes the larger energy of the two at every entry. Internal energy is the charge drawn from VPWR and VPB times VDD, less half the load's ``C VDD^2``,
 as in the kit's tables. Leakage is measured per input vector by an operating point in a deck of its own.
+
+Job pool and cache
+------------------
+
+``justa characterise`` and ``justa grids`` run their decks on a pool of ``--jobs`` workers (default one
+per core). Each worker owns one run folder and starts one single-threaded ngspice process at a time
+(``set num_threads=1``, ``OMP_NUM_THREADS=1``). Under ``make -j`` every worker but the first holds a
+token of make's jobserver while its deck runs, so a parallel make never runs more ngspice processes than
+its ``-j``. Limits are counts, never seconds. A deck that fails fails its cell, after the other decks of
+the cell have run.
+
+The result cache keeps the ngspice log of every deck that passed. Its key is XXH3-128 over the deck
+text with the paths of ``.include`` and ``.lib`` files blanked, the contents of every file that the deck
+reaches through them (the model library and the aged netlist alike, recursively), the ngspice version
+line and the format of the records. So a deck in another run folder or another checkout hits the same
+entry, and one changed byte in an included netlist misses. An entry is written under a temporary name
+and renamed, and its first line holds a checksum of the log. A torn or garbled entry is not used, and
+the deck runs again. A log from the cache still passes the log check and the record reader before it
+counts. The cache lies in ``JUSTA_CACHE``, else ``XDG_CACHE_HOME/justa``, else ``~/.cache/justa``, and
+``--no-cache`` turns it off. CI runs with an empty HOME, so it simulates every deck.
 
 Pin capacitance
 ---------------
@@ -161,9 +200,12 @@ load interval, and each of the four corner cells holds the point nearest the gri
 worst error of every delay and slew table must be within 5% or 2 ps, whichever is larger. ``make lib``
 runs it on every corner before the merge, and a cell that misses is left out of the merged library.
 
-The timed path addrsel5, clkinv_8, clkinv_8 is run in OpenSTA on the merged library and in ngspice on
-the same aged subckts, each edge from the DC operating point. The whole path must agree within 10%, and
-the arrival at every net of the path is printed beside ngspice's.
+The timed paths (addrsel5, clkinv_8, clkinv_8 at both sample corners, and a221oi_1, nor4b_2, mux2i_2 at
+age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on the same subckts, each edge
+from the DC operating point. The whole path must agree within 10%, and the arrival at every net of the
+path is printed beside ngspice's. A path holds its side inputs in the state that the written tables
+take for its arcs. With a221oi_1's B1 low instead, ngspice's falling path was 13% faster than
+OpenSTA's, because that state is not the slowest one and the table is.
 
 The long-run duty cross-check runs clkinv_8 and addrsel5 at age1e8_worst_398K_1v62, all three workloads
 in one deck, and each long-run duty must agree with the weighted figure within 0.01.

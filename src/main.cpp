@@ -7,6 +7,7 @@
 #include "common/files.h"
 #include "liberty/writer.h"
 #include "spice/netlist.h"
+#include "spice/cache.h"
 #include "spice/ngspice.h"
 #include "verify/duty.h"
 #include "verify/figures.h"
@@ -20,8 +21,10 @@
 #include <cmath>
 #include <filesystem>
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <iostream>
 #include <memory>
+#include <sys/resource.h>
 
 using namespace justa;
 using nlohmann::json;
@@ -29,6 +32,9 @@ using nlohmann::json;
 namespace {
 
 // PROJECT
+// Part of every cache key, so that a change in what the decks echo leaves old entries unused
+const char *record_format = "justa edge records 1";
+
 struct Project {
     std::string root = ".";
     std::string corners_path = "corners/corners.toml";
@@ -51,6 +57,8 @@ struct Project {
         setup.kit = corners.kit;
         setup.reltol = corners.reltol;
         setup.thresholds = header.thresholds;
+        if (!setup.cache.empty())
+            setup.version = ngspice_version() + "\n" + record_format;
     }
 
     std::string at(const std::string &path) const {
@@ -152,6 +160,19 @@ void characterise_cell(Project &project, const std::string &cell_name, const std
     auto grids = committed_grids(project, cell_name);
     auto result = characterise(project.setup, corner, cell, grids, netlist_path, work);
     write_json(out, to_json(result));
+
+    // CPU figures for make bench: ngspice runs as this process's children
+    size_t entries = 0;
+    for (auto &arc : result.arcs)
+        entries += arc.cell_rise.index_1.size() * arc.cell_rise.index_2.size();
+    rusage self{}, children{};
+    getrusage(RUSAGE_SELF, &self);
+    getrusage(RUSAGE_CHILDREN, &children);
+    auto seconds = [](const rusage &usage) {
+        return double(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    };
+    std::cerr << fmt::format("{} {}: {} table entries, ngspice {:.2f} CPU-s, justa {:.2f} CPU-s\n", corner_name, cell_name, entries,
+                             seconds(children), seconds(self));
 }
 
 void liberty(Project &project, const std::string &cell_name, const std::string &tables, const std::string &out) {
@@ -219,28 +240,29 @@ int pin_load(Project &project, const std::string &cell_name, const std::string &
 }
 
 // GATE
-int gate(const std::string &pending_path, const std::vector<std::string> &corners, const std::vector<std::string> &cells,
-         const std::string &pin_load_corner) {
+int gate(const std::string &pending_path, const std::vector<std::string> &unseen_reports,
+         const std::vector<std::string> &pin_load_reports) {
     auto rows = read_pending_text(read_text(pending_path), pending_path);
     std::cout << "Open items in " << pending_path << ":\n";
     for (auto &row : rows)
         std::cout << "  " << row.key << "  " << row.reason << "\n";
 
     std::vector<Miss> left_out;
-    for (auto &corner : corners)
-        for (auto &cell : cells) {
-            std::string report = "build/verify/" + corner + "/" + cell + ".unseen.json";
-            auto verdict = unseen_verdict(read_json(report), report);
-            if (verdict.pass)
-                continue;
-            std::cout << cell << " at " << corner << " is left out of the library: " << verdict.summary << "\n";
-            left_out.push_back({left_out_key(cell, corner), verdict.summary});
-        }
+    for (auto &path : unseen_reports) {
+        auto report = read_json(path);
+        auto verdict = unseen_verdict(report, path);
+        if (verdict.pass)
+            continue;
+        std::string cell = report.value("cell", ""), corner = report.value("corner", "");
+        if (cell.empty() || corner.empty())
+            throw InputError(path, "names no cell or corner");
+        std::cout << cell << " at " << corner << " is left out of the library: " << verdict.summary << "\n";
+        left_out.push_back({left_out_key(cell, corner), verdict.summary});
+    }
 
     std::vector<Miss> misses;
-    for (auto &cell : cells) {
-        std::string report = "build/verify/" + pin_load_corner + "/" + cell + ".pin_load.json";
-        auto more = pin_load_misses(read_json(report), report);
+    for (auto &path : pin_load_reports) {
+        auto more = pin_load_misses(read_json(path), path);
         misses.insert(misses.end(), more.begin(), more.end());
     }
     for (auto &miss : misses)
@@ -270,8 +292,11 @@ int specify(Project &project, const std::string &cell_name, const std::string &l
 
 // FIGURES
 // What the README reports, read from the files that make has built
-int figures(Project &project, const std::vector<std::string> &corners, const std::vector<std::string> &cells) {
+int figures(Project &project, const std::vector<std::string> &corners, const std::vector<std::string> &cells,
+            const std::vector<std::string> &fresh_cells) {
     std::string fresh = corners.at(0);
+    std::vector<std::string> at_fresh = cells;
+    at_fresh.insert(at_fresh.end(), fresh_cells.begin(), fresh_cells.end());
     for (auto &corner : corners) {
         if (!project.corners.corner(corner).aged())
             continue;
@@ -308,7 +333,7 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
     }
 
     // Pin capacitance and the delay-matched check
-    for (auto &cell : cells) {
+    for (auto &cell : at_fresh) {
         auto base = cell_result_from(read_json("build/tables/" + fresh + "/" + cell + ".json"), fresh);
         for (auto &[pin, value] : base.capacitance_pf)
             std::cout << fmt::format("capacitance {} {} at {}: rise {:.3f} fF, fall {:.3f} fF\n", cell, pin, fresh,
@@ -325,7 +350,7 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
     // Worst unseen-point error per arc class, over cells and corners, ranked against the bound
     std::vector<UnseenReport> reports;
     for (auto &corner : corners)
-        for (auto &cell : cells)
+        for (auto &cell : corner == fresh ? at_fresh : cells)
             reports.push_back({corner, cell, read_json("build/verify/" + corner + "/" + cell + ".unseen.json")});
     for (auto &[kind, entry] : worst_by_table(reports, Bound{}))
         std::cout << "unseen worst " << kind << ": " << entry.text << "\n";
@@ -351,6 +376,12 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
     json report = json::array();
     int failed = 0;
     for (auto &spec : read_paths(project.at(paths_file))) {
+        for (auto &name : spec.corners)
+            project.corners.corner(name);
+        if (!spec.corners.empty() && std::find(spec.corners.begin(), spec.corners.end(), corner_name) == spec.corners.end()) {
+            std::cout << fmt::format("path {} is timed at {} only\n", spec.name, fmt::join(spec.corners, ", "));
+            continue;
+        }
         std::map<std::string, std::string> files;
         for (auto &instance : spec.instances)
             files[instance.cell] = netlists + "/" + instance.cell + ".sp";
@@ -434,6 +465,9 @@ int main(int argc, char **argv) {
     app.require_subcommand(1);
     Project project;
     app.add_option("--root", project.root, "project root");
+    app.add_option("--jobs", project.setup.jobs, "ngspice processes at once; 0: one per core, fewer under make -j");
+    bool no_cache = false;
+    app.add_flag("--no-cache", no_cache, "run every deck, and keep no result");
 
     // OPTIONS
     std::string cell, corner, out, work, input, extra, listing;
@@ -514,24 +548,28 @@ int main(int argc, char **argv) {
 
     auto *figures_command = app.add_subcommand("figures", "the README's figures from what make has built");
     figures_command->add_option("--corners", corner_list)->required();
-    figures_command->add_option("--cells", cell_list)->required();
+    figures_command->add_option("--cells", cell_list, "cells built at every corner")->required();
+    std::vector<std::string> fresh_cells;
+    figures_command->add_option("--fresh-cells", fresh_cells, "cells built at the first corner only");
 
     auto *verdict_command = app.add_subcommand("verdict", "exit 0 where an unseen-point report passed");
     verdict_command->add_option("report", input)->required();
 
     auto *gate_command = app.add_subcommand("gate", "print the open items; fail on a miss that is not listed");
     gate_command->add_option("--pending", input)->required();
-    gate_command->add_option("--corners", corner_list)->required();
-    gate_command->add_option("--cells", cell_list)->required();
-    gate_command->add_option("--pin-load-corner", extra, "corner of the delay-matched pin check")->required();
+    std::vector<std::string> unseen_reports, pin_load_reports;
+    gate_command->add_option("--unseen", unseen_reports, "unseen-point reports")->required();
+    gate_command->add_option("--pin-load", pin_load_reports, "delay-matched pin check reports")->required();
 
     CLI11_PARSE(app, argc, argv);
+    if (!no_cache)
+        project.setup.cache = cache_folder();
 
     // DISPATCH
     // gate and verdict read only build/ and signoff/, so they run before the kit is loaded
     try {
         if (gate_command->parsed())
-            return gate(input, corner_list, cell_list, extra);
+            return gate(input, unseen_reports, pin_load_reports);
         if (verdict_command->parsed())
             return unseen_verdict(read_json(input), input).pass ? 0 : 1;
         project.load();
@@ -556,7 +594,7 @@ int main(int argc, char **argv) {
         else if (check_command->parsed())
             return stress_check(project, cell, corner, out, work);
         else if (figures_command->parsed())
-            return figures(project, corner_list, cell_list);
+            return figures(project, corner_list, cell_list, fresh_cells);
         else if (specify_command->parsed())
             return specify(project, cell, input, extra, slew_ns, load_pf);
         else if (grids_command->parsed())

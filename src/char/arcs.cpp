@@ -46,6 +46,30 @@ std::vector<SideState> sensitising_states(const CellInfo &cell, const std::strin
     return states;
 }
 
+std::vector<SideState> arc_states(const CellInfo &cell, const ArcInfo &arc) {
+    auto all = sensitising_states(cell, arc.output, arc.related);
+    std::string whole = sense_of(all);
+    std::string where = cell.name + " " + arc.related + " to " + arc.output;
+    if (arc.sense == whole)
+        return all;
+    if (whole != "non_unate" || (arc.sense != "positive_unate" && arc.sense != "negative_unate"))
+        throw std::invalid_argument(where + ": the function gives " + whole + ", the library says " + arc.sense);
+
+    bool positive = arc.sense == "positive_unate";
+    bool other = false;
+    for (auto &info : cell.arcs)
+        other = other || (info.output == arc.output && info.related == arc.related &&
+                          info.sense == (positive ? "negative_unate" : "positive_unate"));
+    if (!other)
+        throw std::invalid_argument(where + ": the function is non_unate, and only its " + arc.sense + " group is listed");
+
+    std::vector<SideState> states;
+    for (auto &state : all)
+        if (state.positive == positive)
+            states.push_back(state);
+    return states;
+}
+
 std::string sense_of(const std::vector<SideState> &states) {
     bool positive = false, negative = false;
     for (auto &state : states)

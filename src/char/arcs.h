@@ -19,6 +19,10 @@ std::vector<std::string> side_pins(const CellInfo &cell, const std::string &rela
 
 std::vector<SideState> sensitising_states(const CellInfo &cell, const std::string &output, const std::string &related);
 
+// The states of one timing group. A non-unate pin is written as the kit writes it, one positive_unate and one
+// negative_unate group, each from the states of its own sense, so both groups must be listed.
+std::vector<SideState> arc_states(const CellInfo &cell, const ArcInfo &arc);
+
 // The sense that the states give together, in Liberty's words
 std::string sense_of(const std::vector<SideState> &states);
 

@@ -5,6 +5,7 @@
 #include "common/limits.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
+#include "spice/pool.h"
 #include "spice/netlist.h"
 
 #include <algorithm>
@@ -117,8 +118,6 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
 
     // WHOLE DECK
     fields.insert(point_fields.begin(), point_fields.end());
-    fields.erase("INPUT_V");
-    fields.erase("OUTPUT_V");
     fields.erase("SETTLE");
     fields.erase("STEP_CAP");
     fields["SIDE_SOURCES"] = side_sources;
@@ -206,6 +205,53 @@ std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, cons
     return read_points(result.records, arc, sweeps, corner.vdd, setup.thresholds, folder + "/arc.sp");
 }
 
+std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
+                                                const std::string &netlist, const std::vector<std::string> &ports,
+                                                const std::string &folder, const std::string &label) {
+    std::vector<DeckJob> jobs;
+    for (auto &run : runs) {
+        DeckJob job;
+        job.name = run.name;
+        job.deck = arc_deck_text(setup, corner, run.arc, netlist, ports, run.sweeps);
+        for (auto &sweep : run.sweeps)
+            job.points += sweep.states.size() * sweep.slews_s.size() * sweep.loads_f.size();
+        std::string where = folder + "/" + run.name + ".sp";
+        job.check = [&setup, &corner, &run, where](const RunResult &result) {
+            read_points(result.records, run.arc, run.sweeps, corner.vdd, setup.thresholds, where);
+        };
+        jobs.push_back(job);
+    }
+    PoolOptions options;
+    options.jobs = setup.jobs;
+    options.folder = folder;
+    options.cache = setup.cache;
+    options.label = label;
+    options.version = setup.version;
+    auto results = run_jobs(jobs, options);
+
+    std::vector<std::vector<PointMeasure>> points;
+    for (size_t k = 0; k < runs.size(); ++k)
+        points.push_back(read_points(results[k].run.records, runs[k].arc, runs[k].sweeps, corner.vdd, setup.thresholds,
+                                     folder + "/" + runs[k].name + ".sp"));
+    return points;
+}
+
+std::vector<Sweep> deck_sweeps(const Sweep &whole, size_t max_points) {
+    size_t loads = whole.loads_f.size();
+    if (whole.states.empty() || whole.slews_s.empty() || loads == 0 || max_points == 0)
+        throw std::invalid_argument("an empty sweep");
+    size_t rows = std::max<size_t>(1, max_points / loads);
+    size_t decks = (whole.slews_s.size() + rows - 1) / rows;
+    size_t per_deck = (whole.slews_s.size() + decks - 1) / decks;
+    std::vector<Sweep> out;
+    for (unsigned state : whole.states)
+        for (size_t first = 0; first < whole.slews_s.size(); first += per_deck) {
+            size_t last = std::min(whole.slews_s.size(), first + per_deck);
+            out.push_back({{state}, {whole.slews_s.begin() + long(first), whole.slews_s.begin() + long(last)}, whole.loads_f});
+        }
+    return out;
+}
+
 size_t slowest(const std::vector<Candidate> &candidates) {
     if (candidates.empty())
         throw std::invalid_argument("no side state to choose from");
@@ -231,6 +277,15 @@ std::pair<unsigned, const EdgeMeasure *> choose(const ArcDeck &arc, const std::v
     }
     size_t pick = slowest(candidates);
     return {candidates[pick].state, edges[pick]};
+}
+
+double largest_slew_s(const ArcDeck &arc, const std::vector<const PointMeasure *> &by_state, bool rise) {
+    if (by_state.size() != arc.states.size() || by_state.empty())
+        throw std::invalid_argument("one point per side state is needed");
+    double slew = 0;
+    for (size_t s = 0; s < arc.states.size(); ++s)
+        slew = std::max(slew, by_state[s]->edge[arc.states[s].positive == rise ? 0 : 1].slew_s);
+    return slew;
 }
 
 ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<PointMeasure> &points, double vdd) {
@@ -262,7 +317,7 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
                 double load_f = grid.load_pf[j] * 1e-12;
                 double energy_pj = (-vdd * chosen->supply_c - 0.5 * load_f * vdd * vdd) * 1e12;
                 (rise ? result.cell_rise : result.cell_fall).values[i][j] = chosen->delay_s * 1e9;
-                (rise ? result.rise_transition : result.fall_transition).values[i][j] = chosen->slew_s * 1e9;
+                (rise ? result.rise_transition : result.fall_transition).values[i][j] = largest_slew_s(arc, by_state, rise) * 1e9;
                 (rise ? result.rise_power : result.fall_power).values[i][j] = energy_pj;
                 (rise ? result.rise_state : result.fall_state)[i][j] = state;
             }
@@ -271,6 +326,39 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
 }
 
 // PIN CAPACITANCE
+
+std::vector<unsigned> masks_of(const std::vector<SideState> &states) {
+    std::vector<unsigned> masks;
+    for (auto &state : states)
+        masks.push_back(state.mask);
+    return masks;
+}
+
+std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state) {
+    size_t states = arc.states.size();
+    if (states == 0 || per_state == 0 || points.size() != states * per_state)
+        throw std::invalid_argument("screening points do not cover every state");
+    std::vector<bool> keep(states, false);
+    for (size_t n = 0; n < per_state; ++n)
+        for (bool rise : {true, false}) {
+            std::vector<Candidate> delays, slews;
+            for (size_t s = 0; s < states; ++s) {
+                auto &point = points[s * per_state + n];
+                if (point.state != arc.states[s].mask)
+                    throw std::invalid_argument("screening points are not in the order of the side states");
+                auto &edge = point.edge[arc.states[s].positive == rise ? 0 : 1];
+                delays.push_back({point.state, edge.delay_s});
+                slews.push_back({point.state, edge.slew_s});
+            }
+            keep[slowest(delays)] = true;
+            keep[slowest(slews)] = true;
+        }
+    std::vector<size_t> kept;
+    for (size_t s = 0; s < states; ++s)
+        if (keep[s])
+            kept.push_back(s);
+    return kept;
+}
 
 size_t capacitance_slew_index(const std::vector<double> &slews_ns) {
     if (slews_ns.empty())
@@ -305,39 +393,83 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
     CellInfo gridded = cell;
     gridded.grids = grids;
     auto ports = subckt_ports(netlist, cell.name);
+    std::string label = corner.name + " " + cell.name;
 
     CellResult result;
     result.cell = cell.name;
     result.corner = corner.name;
 
+    // ARCS
+    struct Planned {
+        ArcDeck arc;
+        std::string name;
+        const Grid *grid = nullptr;
+        std::vector<double> slews, loads;
+    };
+    std::vector<Planned> planned;
     for (auto &info : cell.arcs) {
         auto grid = grids.find(info.output);
         if (grid == grids.end())
             throw std::invalid_argument("no grid for " + cell.name + " pin " + info.output);
-        ArcDeck arc{&gridded, info.output, info.related, sensitising_states(cell, info.output, info.related)};
-        if (sense_of(arc.states) != info.sense)
-            throw std::invalid_argument(fmt::format("{} {} to {}: the function gives {}, the library says {}", cell.name,
-                                                    info.related, info.output, sense_of(arc.states), info.sense));
-        std::vector<unsigned> masks;
-        for (auto &state : arc.states)
-            masks.push_back(state.mask);
-        std::vector<double> slews, loads;
+        Planned plan{{&gridded, info.output, info.related, arc_states(cell, info)}, info.output + "_" + info.related, &grid->second, {}, {}};
+        if (info.sense != sense_of(sensitising_states(cell, info.output, info.related)))
+            plan.name += info.sense == "positive_unate" ? "_positive" : "_negative";
         for (double slew : grid->second.slew_ns)
-            slews.push_back(slew * 1e-9);
+            plan.slews.push_back(slew * 1e-9);
         for (double load : grid->second.load_pf)
-            loads.push_back(load * 1e-12);
+            plan.loads.push_back(load * 1e-12);
+        planned.push_back(plan);
+    }
 
-        auto points = run_arc(setup, corner, arc, netlist, ports, {{masks, slews, loads}},
-                              folder + "/" + info.output + "_" + info.related);
-        result.arcs.push_back(assemble(arc, grid->second, points, corner.vdd));
+    // SCREENING
+    // Every state runs at the grid's four corners, and only those that are the slowest at one of them
+    // are swept over the whole grid
+    std::vector<ArcRun> screens;
+    std::vector<size_t> screened;
+    for (size_t a = 0; a < planned.size(); ++a) {
+        auto &plan = planned[a];
+        if (plan.arc.states.size() < 2)
+            continue;
+        Sweep corners{masks_of(plan.arc.states), {plan.slews.front(), plan.slews.back()}, {plan.loads.front(), plan.loads.back()}};
+        screens.push_back({plan.arc, {corners}, plan.name + "_screen"});
+        screened.push_back(a);
+    }
+    auto screen_points = run_arcs(setup, corner, screens, netlist, ports, folder, label);
+    for (size_t k = 0; k < screened.size(); ++k) {
+        auto &arc = planned[screened[k]].arc;
+        std::vector<SideState> kept;
+        for (size_t s : screened_states(arc, screen_points[k], 4))
+            kept.push_back(arc.states[s]);
+        arc.states = kept;
+    }
 
-        if (!result.capacitance_pf.count(info.related)) {
-            size_t at = capacitance_slew_index(grid->second.slew_ns) * loads.size();
-            std::vector<const PointMeasure *> by_state;
-            for (size_t s = 0; s < arc.states.size(); ++s)
-                by_state.push_back(&points[s * slews.size() * loads.size() + at]);
-            result.capacitance_pf[info.related] = pin_capacitance_pf(by_state, corner.vdd, setup.thresholds);
+    // WHOLE GRID
+    std::vector<ArcRun> decks;
+    std::vector<size_t> owner;
+    for (size_t a = 0; a < planned.size(); ++a) {
+        auto &plan = planned[a];
+        auto parts = deck_sweeps({masks_of(plan.arc.states), plan.slews, plan.loads}, deck_points);
+        for (size_t d = 0; d < parts.size(); ++d) {
+            decks.push_back({plan.arc, {parts[d]}, plan.name + "_" + std::to_string(d)});
+            owner.push_back(a);
         }
+    }
+    auto deck_points_found = run_arcs(setup, corner, decks, netlist, ports, folder, label);
+    std::vector<std::vector<PointMeasure>> points(planned.size());
+    for (size_t d = 0; d < decks.size(); ++d)
+        points[owner[d]].insert(points[owner[d]].end(), deck_points_found[d].begin(), deck_points_found[d].end());
+
+    for (size_t a = 0; a < planned.size(); ++a) {
+        auto &plan = planned[a];
+        result.arcs.push_back(assemble(plan.arc, *plan.grid, points[a], corner.vdd));
+
+        size_t at = capacitance_slew_index(plan.grid->slew_ns) * plan.loads.size();
+        std::vector<const PointMeasure *> by_state;
+        for (size_t s = 0; s < plan.arc.states.size(); ++s)
+            by_state.push_back(&points[a][s * plan.slews.size() * plan.loads.size() + at]);
+        auto measured = pin_capacitance_pf(by_state, corner.vdd, setup.thresholds);
+        auto &pin = result.capacitance_pf[plan.arc.related];
+        pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
     }
     for (auto &pin : cell.inputs())
         if (!result.capacitance_pf.count(pin))
@@ -353,20 +485,32 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
     auto fields = circuit_fields(setup, corner, cell.name + " leakage at " + corner.name, netlist, instance_line(ports, cell.name));
     fields["INPUT_SOURCES"] = sources;
     fields["VECTORS"] = vectors;
-    std::string deck = fill_template(read_template(setup.root, "leakage.sp"), fields, setup.root + "/decks/leakage.sp");
-    auto run = run_deck(deck, folder + "/leakage", "leakage");
-    std::vector<std::vector<std::string>> found;
-    for (auto &record : run.records)
-        if (!record.empty() && record[0] == "leakage")
-            found.push_back(record);
-    if (found.size() != (1u << inputs.size()))
-        throw RunError(folder + "/leakage: " + std::to_string(found.size()) + " leakage states were measured");
-    for (unsigned vector = 0; vector < found.size(); ++vector) {
-        double watts = 0;
-        if (found[vector].size() != 3 || found[vector][1] != std::to_string(vector) || !parse_number(found[vector][2], watts))
-            throw RunError(folder + "/leakage: state " + std::to_string(vector) + " is missing");
-        result.leakage_nw.emplace_back(when_of(inputs, vector), watts * 1e9);
-    }
+    std::string where = folder + "/leakage.sp";
+    auto read_leakage = [&inputs, where](const RunResult &run) {
+        std::vector<std::pair<std::string, double>> states;
+        std::vector<std::vector<std::string>> found;
+        for (auto &record : run.records)
+            if (!record.empty() && record[0] == "leakage")
+                found.push_back(record);
+        if (found.size() != (1u << inputs.size()))
+            throw RunError(where + ": " + std::to_string(found.size()) + " leakage states were measured");
+        for (unsigned vector = 0; vector < found.size(); ++vector) {
+            double watts = 0;
+            if (found[vector].size() != 3 || found[vector][1] != std::to_string(vector) || !parse_number(found[vector][2], watts))
+                throw RunError(where + ": state " + std::to_string(vector) + " is missing");
+            states.emplace_back(when_of(inputs, vector), watts * 1e9);
+        }
+        return states;
+    };
+    DeckJob job{"leakage", fill_template(read_template(setup.root, "leakage.sp"), fields, setup.root + "/decks/leakage.sp"),
+                0, [&read_leakage](const RunResult &run) { read_leakage(run); }};
+    PoolOptions options;
+    options.jobs = 1;
+    options.folder = folder;
+    options.cache = setup.cache;
+    options.label = label;
+    options.version = setup.version;
+    result.leakage_nw = read_leakage(run_jobs({job}, options).at(0).run);
     return result;
 }
 

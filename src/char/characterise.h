@@ -53,6 +53,22 @@ std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, cons
                                   const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
                                   const std::string &folder);
 
+// Arc decks run together on the job pool, one result per run in order
+struct ArcRun {
+    ArcDeck arc;
+    std::vector<Sweep> sweeps;
+    std::string name;  // deck name, unique within one call
+};
+
+std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
+                                                const std::string &netlist, const std::vector<std::string> &ports,
+                                                const std::string &folder, const std::string &label);
+
+// One sweep over a grid cut into decks of at most max_points, state by state, so that the points of the
+// decks in order are the points of the whole sweep
+constexpr size_t deck_points = 200;
+std::vector<Sweep> deck_sweeps(const Sweep &whole, size_t max_points);
+
 struct Candidate {
     unsigned state;
     double delay_s;
@@ -65,8 +81,18 @@ size_t slowest(const std::vector<Candidate> &candidates);
 std::pair<unsigned, const EdgeMeasure *> choose(const ArcDeck &arc, const std::vector<const PointMeasure *> &by_state,
                                                 bool rise);
 
-// Each entry the slowest sensitising state, its slew and energy from that same state
+// The largest slew of any state, for an output rise or fall
+double largest_slew_s(const ArcDeck &arc, const std::vector<const PointMeasure *> &by_state, bool rise);
+
+// Each entry's delay and energy from the slowest sensitising state, and its slew the largest of any state
 ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<PointMeasure> &points, double vdd);
+
+std::vector<unsigned> masks_of(const std::vector<SideState> &states);
+
+// States that have the largest delay or the largest slew for either output edge at one of per_state points,
+// the first of equals;
+// points run state by state, as a sweep gives them
+std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state);
 
 // Pin capacitance is the charge drawn up to the input's delay threshold over that share of the swing,
 // at the grid slew nearest this one and the lightest load

@@ -44,23 +44,52 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
             auto ports = subckt_ports(probe.netlist, cell.name);
             CellInfo gridded = cell;
             gridded.grids = grids;
+            std::string where = folder + "/" + probe.corner->name + "/pass" + std::to_string(pass);
+            std::string label = probe.corner->name + " " + cell.name + " pass " + std::to_string(pass);
+
+            // SCREENING
+            std::vector<ArcDeck> arcs;
+            std::vector<std::string> names;
+            std::vector<ArcRun> screens;
             for (auto &info : cell.arcs) {
                 const Grid &grid = grids.at(info.output);
-                ArcDeck arc{&gridded, info.output, info.related, sensitising_states(cell, info.output, info.related)};
-                std::vector<unsigned> masks;
-                for (auto &state : arc.states)
-                    masks.push_back(state.mask);
-                std::string where = folder + "/" + probe.corner->name + "/pass" + std::to_string(pass) + "/" + info.output + "_" + info.related;
+                arcs.push_back({&gridded, info.output, info.related, arc_states(cell, info)});
+                names.push_back(info.output + "_" + info.related + "_" + info.sense);
+                if (arcs.back().states.size() > 1)
+                    screens.push_back({arcs.back(),
+                                       {{masks_of(arcs.back().states), {grid.slew_ns.front() * 1e-9, grid.slew_ns.back() * 1e-9},
+                                         {grid.load_pf.front() * 1e-12, grid.load_pf.back() * 1e-12}}},
+                                       names.back() + "_screen"});
+            }
+            auto screened = run_arcs(setup, *probe.corner, screens, probe.netlist, ports, where, label);
+            for (size_t a = 0, k = 0; a < arcs.size(); ++a) {
+                if (arcs[a].states.size() < 2)
+                    continue;
+                std::vector<SideState> kept;
+                for (size_t s : screened_states(arcs[a], screened[k++], 4))
+                    kept.push_back(arcs[a].states[s]);
+                arcs[a].states = kept;
+            }
 
+            // GRID AND MIDPOINTS
+            std::vector<ArcRun> runs;
+            for (size_t a = 0; a < arcs.size(); ++a) {
+                const Grid &grid = grids.at(arcs[a].output);
+                auto masks = masks_of(arcs[a].states);
                 auto slews = scaled(grid.slew_ns, 1e-9), loads = scaled(grid.load_pf, 1e-12);
-                auto mid_slews = midpoints(grid.slew_ns), mid_loads = midpoints(grid.load_pf);
-                auto on_grid = run_arc(setup, *probe.corner, arc, probe.netlist, ports, {{masks, slews, loads}}, where + "/grid");
-                ArcResult tables = assemble(arc, grid, on_grid, probe.corner->vdd);
+                auto mid_slews = scaled(midpoints(grid.slew_ns), 1e-9), mid_loads = scaled(midpoints(grid.load_pf), 1e-12);
+                runs.push_back({arcs[a], {{masks, slews, loads}}, names[a] + "_grid"});
+                runs.push_back({arcs[a], {{masks, mid_slews, loads}, {masks, slews, mid_loads}, {masks, mid_slews, mid_loads}},
+                                names[a] + "_probe"});
+            }
+            auto found = run_arcs(setup, *probe.corner, runs, probe.netlist, ports, where, label);
 
-                std::vector<Sweep> sweeps = {{masks, scaled(mid_slews, 1e-9), loads},
-                                             {masks, slews, scaled(mid_loads, 1e-12)},
-                                             {masks, scaled(mid_slews, 1e-9), scaled(mid_loads, 1e-12)}};
-                auto probed = run_arc(setup, *probe.corner, arc, probe.netlist, ports, sweeps, where + "/probe");
+            for (size_t a = 0; a < arcs.size(); ++a) {
+                const ArcDeck &arc = arcs[a];
+                const Grid &grid = grids.at(arc.output);
+                ArcResult tables = assemble(arc, grid, found[2 * a], probe.corner->vdd);
+                const auto &sweeps = runs[2 * a + 1].sweeps;
+                const auto &probed = found[2 * a + 1];
 
                 size_t at = 0;
                 size_t states = arc.states.size();
@@ -78,16 +107,16 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
                                 std::pair<const char *, std::pair<const Table *, double>> checks[] = {
                                     {rise ? "cell_rise" : "cell_fall", {rise ? &tables.cell_rise : &tables.cell_fall, edge->delay_s * 1e9}},
                                     {rise ? "rise_transition" : "fall_transition",
-                                     {rise ? &tables.rise_transition : &tables.fall_transition, edge->slew_s * 1e9}}};
+                                     {rise ? &tables.rise_transition : &tables.fall_transition, largest_slew_s(arc, by_state, rise) * 1e9}}};
                                 for (auto &[name, check] : checks) {
                                     double model = interpolate(*check.first, slew_ns, load_pf);
                                     if (half.holds(model, check.second))
                                         continue;
-                                    misses.push_back({probe.corner->name, info.output, info.related, name, slew_ns, load_pf, model, check.second});
+                                    misses.push_back({probe.corner->name, arc.output, arc.related, name, slew_ns, load_pf, model, check.second});
                                     if (s != 1)
-                                        marks[info.output].slew.insert(i);
+                                        marks[arc.output].slew.insert(i);
                                     if (s != 0)
-                                        marks[info.output].load.insert(j);
+                                        marks[arc.output].load.insert(j);
                                 }
                             }
                         }

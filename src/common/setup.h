@@ -21,6 +21,11 @@ struct Setup {
     double reltol = 0;
     Thresholds thresholds;
     double step_cap_s = 10e-12;  // largest time step of an arc point
+
+    // RUNS
+    int jobs = 0;         // ngspice processes at once; 0: one per core
+    std::string cache;    // result cache folder; empty: no cache
+    std::string version;  // ngspice version line and record format, part of every cache key
 };
 
 }  // namespace justa

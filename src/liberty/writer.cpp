@@ -77,6 +77,16 @@ std::string table_text(const std::string &kind, const std::string &template_name
 
 std::string quoted(const std::string &text) { return "\"" + text + "\""; }
 
+Table larger(const Table &one, const Table &other) {
+    if (one.index_1 != other.index_1 || one.index_2 != other.index_2)
+        throw std::invalid_argument("power tables of one pin do not share a grid");
+    Table out = one;
+    for (size_t i = 0; i < out.values.size(); ++i)
+        for (size_t j = 0; j < out.values[i].size(); ++j)
+            out.values[i][j] = std::max(one.values[i][j], other.values[i][j]);
+    return out;
+}
+
 }  // namespace
 
 double max_capacitance_pf(const Table &transition, double max_transition_ns) {
@@ -262,6 +272,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
                     limit_pf = limit_pf < 0 ? load : std::min(limit_pf, load);
                 }
         bool any = false;
+        std::set<std::string> powered;
         for (auto &arc : result.arcs) {
             if (arc.output != pin.name)
                 continue;
@@ -269,12 +280,22 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
                 out += indent(3) + "max_capacitance : " + number(limit_pf) + ";\n";
             any = true;
 
-            // Power and timing of one arc
-            out += indent(3) + "internal_power () {\n";
-            out += indent(4) + "related_pin : " + quoted(arc.related) + ";\n";
-            out += table_text("rise_power", power_template(arc.rise_power), arc.rise_power, 4);
-            out += table_text("fall_power", power_template(arc.fall_power), arc.fall_power, 4);
-            out += indent(3) + "}\n";
+            // Power once a related pin: a non-unate pin has two timing groups, and takes the larger energy
+            if (powered.insert(arc.related).second) {
+                Table rise = arc.rise_power, fall = arc.fall_power;
+                for (auto &other : result.arcs)
+                    if (other.output == pin.name && other.related == arc.related) {
+                        rise = larger(rise, other.rise_power);
+                        fall = larger(fall, other.fall_power);
+                    }
+                out += indent(3) + "internal_power () {\n";
+                out += indent(4) + "related_pin : " + quoted(arc.related) + ";\n";
+                out += table_text("rise_power", power_template(rise), rise, 4);
+                out += table_text("fall_power", power_template(fall), fall, 4);
+                out += indent(3) + "}\n";
+            }
+
+            // Timing of one group
             out += indent(3) + "timing () {\n";
             out += indent(4) + "related_pin : " + quoted(arc.related) + ";\n";
             out += indent(4) + "timing_sense : " + quoted(arc.sense) + ";\n";

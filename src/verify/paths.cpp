@@ -77,18 +77,27 @@ std::vector<PathSpec> read_paths(const std::string &path) {
         spec.to = text("to");
         spec.inputs = string_list(path, std::as_const(*table)["inputs"], line);
         spec.high = string_list(path, std::as_const(*table)["high"], line);
+        if ((*table)["low"])
+            spec.low = string_list(path, std::as_const(*table)["low"], line);
+        if ((*table)["corners"]) {
+            spec.corners = string_list(path, std::as_const(*table)["corners"], line);
+            if (spec.corners.empty())
+                throw InputError(path, line, "corners names no corner");
+        }
         spec.slew_ns = number("slew_ns");
         spec.load_pf = number("load_pf");
         if (spec.inputs.empty() || spec.inputs[0] != spec.from)
             throw InputError(path, line, "inputs must start with from");
-        for (auto &name : spec.high)
+        std::vector<std::string> held = spec.high;
+        held.insert(held.end(), spec.low.begin(), spec.low.end());
+        for (auto &name : held)
             if (name == spec.from || std::find(spec.inputs.begin(), spec.inputs.end(), name) == spec.inputs.end())
                 throw InputError(path, line, "held input " + name + " is not a side input");
         if (std::set<std::string>(spec.inputs.begin(), spec.inputs.end()).size() != spec.inputs.size())
             throw InputError(path, line, "an input is named twice");
-        if (std::set<std::string>(spec.high.begin(), spec.high.end()).size() != spec.high.size())
+        if (std::set<std::string>(held.begin(), held.end()).size() != held.size())
             throw InputError(path, line, "a held input is named twice");
-        if (spec.high.size() + 1 != spec.inputs.size())
+        if (held.size() + 1 != spec.inputs.size())
             throw InputError(path, line, "every input but from must be held");
 
         auto instances = (*table)["instance"].as_array();
@@ -212,6 +221,8 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
     }
     for (auto &held : spec.high)
         sources += "V" + lower(held) + " " + lower(held) + " 0 'vdd'\n";
+    for (auto &held : spec.low)
+        sources += "V" + lower(held) + " " + lower(held) + " 0 0\n";
 
     // Measured from the start's crossing to each net's first crossing after the lead
     auto nets = stage_nets(spec);

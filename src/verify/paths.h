@@ -20,6 +20,8 @@ struct PathSpec {
     std::string from, to;             // ports
     std::vector<std::string> inputs;  // every input port, from first
     std::vector<std::string> high;    // inputs held at vdd
+    std::vector<std::string> low;     // inputs held at 0 V
+    std::vector<std::string> corners;  // where it is timed; empty: every corner
     double slew_ns = 0, load_pf = 0;
     std::vector<PathInstance> instances;
 };

@@ -6,6 +6,7 @@
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
+#include "spice/pool.h"
 
 #include <algorithm>
 #include <cmath>
@@ -93,6 +94,21 @@ double direct_ramp_s(const Thresholds &thresholds, double slew_ns) {
 
 // SIDE STATES
 
+std::vector<DirectState> states_of_sense(const std::vector<DirectState> &states, const std::string &sense,
+                                        const std::string &where) {
+    if (sense == "non_unate")
+        return states;
+    if (sense != "positive_unate" && sense != "negative_unate")
+        throw std::invalid_argument(where + ": timing_sense '" + sense + "' is not a sense");
+    std::vector<DirectState> kept;
+    for (auto &state : states)
+        if (state.follows == (sense == "positive_unate"))
+            kept.push_back(state);
+    if (kept.empty())
+        throw std::invalid_argument(where + ": no side state gives the written " + sense);
+    return kept;
+}
+
 std::vector<DirectState> direct_states(const std::vector<std::string> &inputs, const std::string &related,
                                        const std::string &function, double vdd) {
     BoolFunction output(function);
@@ -157,6 +173,19 @@ void read_direct_runs(const std::vector<std::vector<std::string>> &records, std:
         throw RunError(fmt::format("{}: {} runs were measured of {}", where, next, runs.size()));
 }
 
+double largest_transition_ns(const std::vector<DirectRun> &runs, size_t point, bool output_rises) {
+    double transition = 0;
+    bool found = false;
+    for (auto &run : runs)
+        if (run.point == point && run.output_rises == output_rises) {
+            transition = std::max(transition, run.transition_ns);
+            found = true;
+        }
+    if (!found)
+        throw std::invalid_argument(fmt::format("no run moves the output {} at point {}", output_rises ? "up" : "down", point));
+    return transition;
+}
+
 size_t slowest_run(const std::vector<DirectRun> &runs, size_t point, bool output_rises) {
     size_t found = runs.size();
     for (size_t k = 0; k < runs.size(); ++k) {
@@ -209,7 +238,14 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
     double vdd = corner.vdd;
     Bound bound;
 
-    std::vector<TableCheck> checks;
+    struct Group {
+        std::string output, related;
+        std::map<std::string, Table> tables;
+        std::vector<UnseenPoint> points;
+        std::vector<DirectRun> runs;
+    };
+    std::vector<Group> groups;
+    std::vector<DeckJob> jobs;
     for (auto pin : cell->all("pin")) {
         std::string output = unquoted(pin->names.at(0));
         if (unquoted(pin->simple("direction")) != "output")
@@ -233,7 +269,8 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                 throw std::invalid_argument(where + ": the table's indices are not the committed grid of " + output);
 
             auto points = unseen_points(grid);
-            auto states = direct_states(inputs, related, function, vdd);
+            auto states = states_of_sense(direct_states(inputs, related, function, vdd),
+                                          unquoted(timing->simple("timing_sense")), where);
 
             // RUNS
             std::vector<DirectRun> runs;
@@ -302,31 +339,49 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                 {"INSTANCE", instance_line(ports, cell_name)},
                 {"RUNS", text}};
             std::string deck = fill_template(read_template(setup.root, "unseen.sp"), fields, setup.root + "/decks/unseen.sp");
-            std::string run_folder = folder + "/" + output + "_" + related;
-            auto result = run_deck(deck, run_folder, "unseen");
-            read_direct_runs(result.records, runs, vdd, th.slew_derate, run_folder + "/unseen.sp");
-
-            // ERRORS
-            for (auto kinds : {delay_tables, slew_tables})
-                for (size_t e = 0; e < 2; ++e) {
-                    bool rise = e == 0, delay = kinds == delay_tables;
-                    TableCheck check{cell_name, corner.name, output, related, kinds[e], {}, 0};
-                    for (size_t p = 0; p < points.size(); ++p) {
-                        const DirectRun &run = runs[slowest_run(runs, p, rise)];
-                        PointError error;
-                        error.point = points[p];
-                        error.state = run.state;
-                        error.spice_ns = delay ? run.delay_ns : run.transition_ns;
-                        error.model_ns = interpolate(tables[kinds[e]], points[p].slew_ns, points[p].load_pf);
-                        check.points.push_back(error);
-                    }
-                    check.worst = worst_point(check.points, bound);
-                    checks.push_back(check);
-                }
+            std::string name = output + "_" + related + "_" + unquoted(timing->simple("timing_sense"));
+            groups.push_back({output, related, tables, points, runs});
+            std::string where_deck = folder + "/" + name + ".sp";
+            double slew_derate = th.slew_derate;
+            jobs.push_back({name, deck, points.size(), [runs, vdd, slew_derate, where_deck](const RunResult &result) {
+                                auto copy = runs;
+                                read_direct_runs(result.records, copy, vdd, slew_derate, where_deck);
+                            }});
         }
     }
-    if (checks.empty())
+    if (groups.empty())
         throw std::invalid_argument(liberty + ": " + cell_name + " has no timing arc");
+
+    // DIRECT RUNS
+    // Every timing group is one deck, and the decks run together; a check keeps nothing in the cache
+    PoolOptions options;
+    options.jobs = setup.jobs;
+    options.folder = folder;
+    options.label = corner.name + " " + cell_name + " unseen";
+    auto results = run_jobs(jobs, options);
+
+    // ERRORS
+    std::vector<TableCheck> checks;
+    for (size_t g = 0; g < groups.size(); ++g) {
+        auto &group = groups[g];
+        read_direct_runs(results[g].run.records, group.runs, vdd, th.slew_derate, folder + "/" + jobs[g].name + ".sp");
+        for (auto kinds : {delay_tables, slew_tables})
+            for (size_t e = 0; e < 2; ++e) {
+                bool rise = e == 0, delay = kinds == delay_tables;
+                TableCheck check{cell_name, corner.name, group.output, group.related, kinds[e], {}, 0};
+                for (size_t p = 0; p < group.points.size(); ++p) {
+                    const DirectRun &run = group.runs[slowest_run(group.runs, p, rise)];
+                    PointError error;
+                    error.point = group.points[p];
+                    error.state = run.state;
+                    error.spice_ns = delay ? run.delay_ns : largest_transition_ns(group.runs, p, rise);
+                    error.model_ns = interpolate(group.tables.at(kinds[e]), group.points[p].slew_ns, group.points[p].load_pf);
+                    check.points.push_back(error);
+                }
+                check.worst = worst_point(check.points, bound);
+                checks.push_back(check);
+            }
+    }
     return checks;
 }
 

@@ -36,6 +36,10 @@ struct DirectState {
 std::vector<DirectState> direct_states(const std::vector<std::string> &inputs, const std::string &related,
                                        const std::string &function, double vdd);
 
+// The states of one timing group by its timing_sense; a non-unate pin is written as two groups
+std::vector<DirectState> states_of_sense(const std::vector<DirectState> &states, const std::string &sense,
+                                         const std::string &where);
+
 // One transient: one point, one state, one edge of the related pin
 struct DirectRun {
     size_t point = 0, state = 0;
@@ -65,6 +69,9 @@ struct TableCheck {
 
     double excess(const Bound &bound) const;
 };
+
+// The largest transition of any run that moves the output the given way at one point
+double largest_transition_ns(const std::vector<DirectRun> &runs, size_t point, bool output_rises);
 
 // The point whose error is largest against its bound; the first of equals
 size_t worst_point(const std::vector<PointError> &points, const Bound &bound);

@@ -6,6 +6,7 @@
 #include "liberty/writer.h"
 #include "verify/table.h"
 
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -681,4 +682,45 @@ TEST_CASE("a written value that is not a number is refused", "[liberty]") {
             REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
         }
     }
+}
+
+// NON-UNATE PINS
+
+TEST_CASE("a non-unate pin takes two timing groups and one internal_power of the larger energy", "[liberty]") {
+    CellInfo cell = hand_inverter();
+    cell.name = "test_xor2_1";
+    cell.pins = {{"A", "input", "", "VPWR", "VGND", "", false},
+                 {"B", "input", "", "VPWR", "VGND", "", false},
+                 {"Y", "output", "(A^B)", "VPWR", "VGND", "", false}};
+    auto result = hand_result();
+    result.cell = "test_xor2_1";
+    result.capacitance_pf["B"] = {0.0022, 0.0024};
+    ArcResult positive = result.arcs[0], negative = result.arcs[0];
+    positive.sense = "positive_unate";
+    negative.sense = "negative_unate";
+    negative.cell_rise = hand_table(0.7);
+    positive.rise_power.values[0][0] = 0.9;   // the larger at the first entry
+    negative.rise_power.values[1][2] = 0.95;  // and at the last
+    ArcResult from_b = result.arcs[0];
+    from_b.related = "B";
+    result.arcs = {positive, negative, from_b};
+
+    auto library = parse_liberty("library (x) {" + cell_text(cell, result) + "}", "cell.lib");
+    auto output = library.named("cell", "test_xor2_1")->named("pin", "Y");
+    REQUIRE(output);
+    auto timings = output->all("timing");
+    REQUIRE(timings.size() == 3);
+    CHECK(unquoted(timings[0]->simple("timing_sense")) == "positive_unate");
+    CHECK(unquoted(timings[1]->simple("timing_sense")) == "negative_unate");
+    CHECK(number_list(timings[1]->first("cell_rise")->attribute("values")->values.at(0), "cell_rise").at(0) ==
+          Catch::Approx(0.7011));
+
+    auto powers = output->all("internal_power");
+    REQUIRE(powers.size() == 2);
+    CHECK(unquoted(powers[0]->simple("related_pin")) == "A");
+    auto rise = powers[0]->first("rise_power")->attribute("values")->values;
+    CHECK(number_list(rise.at(0), "rise_power").at(0) == Catch::Approx(0.9));
+    CHECK(number_list(rise.at(1), "rise_power").at(2) == Catch::Approx(0.95));
+    CHECK(number_list(rise.at(0), "rise_power").at(1) == Catch::Approx(0.5012));
+    CHECK(unquoted(powers[1]->simple("related_pin")) == "B");
 }

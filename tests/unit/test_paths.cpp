@@ -279,3 +279,32 @@ TEST_CASE("stage and path errors", "[paths]") {
     CHECK_FALSE(path_passes(0.8999, 1));
     CHECK(path_passes(0.9001, 1));
 }
+
+// HELD LOW, AND CORNERS
+
+TEST_CASE("side inputs held low, and a path timed at named corners", "[paths]") {
+    auto specs = read_paths(cases + "paths_low_held.toml");
+    REQUIRE(specs.size() == 1);
+    CHECK(specs[0].high == std::vector<std::string>{"C"});
+    CHECK(specs[0].low == std::vector<std::string>{"B"});
+    CHECK(specs[0].corners == std::vector<std::string>{"age0_298K_1v80"});
+
+    Setup setup;
+    setup.root = JUSTA_SOURCE_DIR;
+    setup.thresholds = Thresholds{};
+    Corner corner;
+    corner.name = "age0_298K_1v80";
+    corner.temperature_k = 298;
+    corner.vdd = 1.8;
+    std::map<std::string, std::vector<std::string>> ports = {{"sky130_fd_sc_hd__nor2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}},
+                                                             {"sky130_fd_sc_hd__nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}}};
+    std::map<std::string, std::string> netlists = {{"sky130_fd_sc_hd__nor2_1", "nor2.sp"}, {"sky130_fd_sc_hd__nand2_1", "nand2.sp"}};
+    auto deck = path_deck_text(setup, corner, specs[0], netlists, ports);
+    CHECK_THAT(deck, ContainsSubstring("Vc c 0 'vdd'\n"));
+    CHECK_THAT(deck, ContainsSubstring("Vb b 0 0\n"));
+
+    CHECK_THROWS_MATCHES(read_paths(cases + "paths_held_high_and_low.toml"), InputError,
+                         MessageMatches(ContainsSubstring("named twice")));
+    CHECK_THROWS_MATCHES(read_paths(cases + "paths_no_corner.toml"), InputError,
+                         MessageMatches(ContainsSubstring("corners names no corner")));
+}

@@ -26,8 +26,8 @@ CellInfo logic_cell(const std::string &name, const std::vector<std::string> &inp
     return cell;
 }
 
-// The slower an edge, the quicker its slew and the less charge it draws, so that a table
-// built from the largest of each quantity cannot pass for one built from the slowest state
+// The slower an edge, the quicker its slew and the less charge it draws, so that delay and energy taken
+// from another state than the slowest, or a slew taken from the slowest state, show
 EdgeMeasure edge_of(double delay_ps) {
     EdgeMeasure edge;
     edge.delay_s = delay_ps * 1e-12;
@@ -161,7 +161,7 @@ TEST_CASE("the slower of two XOR states, in both orders", "[tables]") {
 
 // ASSEMBLY
 
-TEST_CASE("each entry from the slowest state, slew and energy alike", "[tables]") {
+TEST_CASE("each entry's delay and energy from the slowest state, its slew the largest of any", "[tables]") {
     auto cell = logic_cell("test_xor2_1", {"A", "B"}, "(A^B)");
     auto states = sensitising_states(cell, "Y", "A");
     ArcResult result;
@@ -180,12 +180,15 @@ TEST_CASE("each entry from the slowest state, slew and energy alike", "[tables]"
         for (size_t j = 0; j < 2; ++j) {
             INFO("entry " << i << " " << j);
             double rise = rise_ps[slower_rise[i][j]][i][j], fall = fall_ps[slower_fall[i][j]][i][j];
+            // The faster state has the larger slew, 100 ps less its delay
+            double quicker_rise = std::min(rise_ps[0][i][j], rise_ps[1][i][j]);
+            double quicker_fall = std::min(fall_ps[0][i][j], fall_ps[1][i][j]);
             CHECK(result.rise_state[i][j] == slower_rise[i][j]);
             CHECK(result.fall_state[i][j] == slower_fall[i][j]);
             CHECK_THAT(result.cell_rise.values[i][j], WithinAbs(rise * 1e-3, 1e-12));
             CHECK_THAT(result.cell_fall.values[i][j], WithinAbs(fall * 1e-3, 1e-12));
-            CHECK_THAT(result.rise_transition.values[i][j], WithinAbs((100 - rise) * 1e-3, 1e-12));
-            CHECK_THAT(result.fall_transition.values[i][j], WithinAbs((100 - fall) * 1e-3, 1e-12));
+            CHECK_THAT(result.rise_transition.values[i][j], WithinAbs((100 - quicker_rise) * 1e-3, 1e-12));
+            CHECK_THAT(result.fall_transition.values[i][j], WithinAbs((100 - quicker_fall) * 1e-3, 1e-12));
             CHECK_THAT(result.rise_power.values[i][j],
                        WithinAbs(energy_pj(-(200 - rise) * 1e-16, grid.load_pf[j]), 1e-12));
             CHECK_THAT(result.fall_power.values[i][j],
@@ -472,4 +475,95 @@ TEST_CASE("cell results survive JSON", "[tables]") {
         json["arcs"][0].erase("rise_transition");
         CHECK_THROWS_AS(cell_result_from(json, "cell.json"), InputError);
     }
+}
+
+// NON-UNATE GROUPS
+
+TEST_CASE("a non-unate pin is split into its positive and negative groups", "[tables]") {
+    auto cell = logic_cell("test_mux2i_1", {"A0", "A1", "S"}, "(!A0&!S) | (!A1&S)");
+    cell.arcs = {{"Y", "S", "positive_unate", "combinational"}, {"Y", "S", "negative_unate", "combinational"},
+                 {"Y", "A0", "negative_unate", "combinational"}};
+
+    // Side pins of S are A0 (bit 0) and A1 (bit 1): Y follows S where A0 is high and A1 low
+    auto positive = arc_states(cell, cell.arcs[0]);
+    REQUIRE(positive.size() == 1);
+    CHECK(positive[0].mask == 1u);
+    CHECK(positive[0].positive);
+    auto negative = arc_states(cell, cell.arcs[1]);
+    REQUIRE(negative.size() == 1);
+    CHECK(negative[0].mask == 2u);
+    CHECK_FALSE(negative[0].positive);
+    CHECK(arc_states(cell, cell.arcs[2]).size() == 2);
+
+    SECTION("one group alone fails") {
+        cell.arcs = {{"Y", "S", "positive_unate", "combinational"}};
+        CHECK_THROWS_WITH(arc_states(cell, cell.arcs[0]), ContainsSubstring("only its positive_unate group is listed"));
+    }
+    SECTION("a sense the function does not give fails") {
+        cell.arcs = {{"Y", "A0", "positive_unate", "combinational"}};
+        CHECK_THROWS_WITH(arc_states(cell, cell.arcs[0]), ContainsSubstring("the function gives negative_unate"));
+    }
+    SECTION("a non_unate group takes every state") {
+        cell.arcs = {{"Y", "S", "non_unate", "combinational"}};
+        CHECK(arc_states(cell, cell.arcs[0]).size() == 2);
+    }
+}
+
+// SCREENING
+
+TEST_CASE("screening keeps the slowest and the slowest-slewing state at each corner, in both orders", "[tables]") {
+    // A majority gate: A moves Y where B and C differ, so in two states
+    auto majority = logic_cell("test_maj3_1", {"A", "B", "C"}, "(A&B) | (A&C) | (B&C)");
+    majority.arcs = {{"Y", "A", "positive_unate", "combinational"}};
+    auto two = arc_states(majority, majority.arcs[0]);
+    REQUIRE(two.size() == 2);
+    ArcDeck arc{&majority, "Y", "A", two};
+    auto point = [](unsigned state, double delay_ps, double slew_ps) {
+        PointMeasure out;
+        out.state = state;
+        for (auto &edge : out.edge) {
+            edge.delay_s = delay_ps * 1e-12;
+            edge.slew_s = slew_ps * 1e-12;
+        }
+        return out;
+    };
+    auto screen = [&](PointMeasure first, PointMeasure second) { return screened_states(arc, {first, second}, 1); };
+
+    CHECK(screen(point(two[0].mask, 100, 50), point(two[1].mask, 99.99, 49.99)) == std::vector<size_t>{0});
+    CHECK(screen(point(two[0].mask, 99.99, 49.99), point(two[1].mask, 100, 50)) == std::vector<size_t>{1});
+    CHECK(screen(point(two[0].mask, 100, 50), point(two[1].mask, 100, 50)) == std::vector<size_t>{0});
+
+    // The slower state and the one with the larger slew are both kept
+    CHECK(screen(point(two[0].mask, 100, 40), point(two[1].mask, 99, 50)) == std::vector<size_t>{0, 1});
+
+    // A state slow at one corner and fast at the other is kept
+    std::vector<PointMeasure> points = {point(two[0].mask, 100, 50), point(two[0].mask, 50, 20), point(two[1].mask, 90, 40),
+                                        point(two[1].mask, 60, 30)};
+    CHECK(screened_states(arc, points, 2) == std::vector<size_t>{0, 1});
+
+    CHECK_THROWS_AS(screened_states(arc, {points[0]}, 1), std::invalid_argument);
+    std::vector<PointMeasure> swapped = {point(two[1].mask, 100, 50), point(two[0].mask, 90, 40)};
+    CHECK_THROWS_AS(screened_states(arc, swapped, 1), std::invalid_argument);
+}
+
+// SLEW OF ANY STATE
+
+TEST_CASE("a slew entry is the largest slew of any state, in both orders and with equals", "[tables]") {
+    auto majority = logic_cell("test_maj3_1", {"A", "B", "C"}, "(A&B) | (A&C) | (B&C)");
+    majority.arcs = {{"Y", "A", "positive_unate", "combinational"}};
+    auto two = arc_states(majority, majority.arcs[0]);
+    ArcDeck arc{&majority, "Y", "A", two};
+
+    // edge_of gives a slew of 100 ps less the delay, so the faster state has the larger slew
+    auto slew_ps = [&](double first_ps, double second_ps, bool rise) {
+        auto first = point_of(two[0].mask, first_ps, 80), second = point_of(two[1].mask, second_ps, 90);
+        return largest_slew_s(arc, {&first, &second}, rise) * 1e12;
+    };
+    CHECK_THAT(slew_ps(50, 49.9, true), WithinAbs(50.1, 1e-9));
+    CHECK_THAT(slew_ps(49.9, 50, true), WithinAbs(50.1, 1e-9));
+    CHECK_THAT(slew_ps(50, 50, true), WithinAbs(50, 1e-9));
+    CHECK_THAT(slew_ps(50, 40, false), WithinAbs(20, 1e-9));
+
+    auto lone = point_of(two[0].mask, 50, 50);
+    CHECK_THROWS_AS(largest_slew_s(arc, {&lone}, true), std::invalid_argument);
 }

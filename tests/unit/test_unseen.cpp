@@ -147,6 +147,22 @@ TEST_CASE("direct states from the written function", "[unseen]") {
     }
 }
 
+TEST_CASE("the states of one timing group by its sense", "[unseen]") {
+    auto states = direct_states({"A", "B"}, "B", "(A^B)", 1.8);
+    auto positive = states_of_sense(states, "positive_unate", "xor");
+    REQUIRE(positive.size() == 1);
+    CHECK(positive[0].follows);
+    auto negative = states_of_sense(states, "negative_unate", "xor");
+    REQUIRE(negative.size() == 1);
+    CHECK_FALSE(negative[0].follows);
+    CHECK(states_of_sense(states, "non_unate", "xor").size() == 2);
+
+    auto nand = direct_states({"A", "B"}, "A", "(!(A&B))", 1.8);
+    CHECK_THROWS_AS(states_of_sense(nand, "positive_unate", "nand"), std::invalid_argument);
+    CHECK_THROWS_AS(states_of_sense(nand, "", "nand"), std::invalid_argument);
+    CHECK_THROWS_AS(states_of_sense(nand, "negative", "nand"), std::invalid_argument);
+}
+
 // THE SLOWEST RUN
 
 TEST_CASE("the slowest run of a point, in both orders and with equals", "[unseen]") {
@@ -217,4 +233,21 @@ TEST_CASE("direct run records", "[unseen]") {
         records[1] = record_of(0, 2e-11, 0.179, 1.621);
         CHECK_NOTHROW(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"));
     }
+}
+
+TEST_CASE("the reference transition is the largest of any run, in both orders and with equals", "[unseen]") {
+    auto with = [](DirectRun run, double transition_ns) {
+        run.transition_ns = transition_ns;
+        return run;
+    };
+    std::vector<DirectRun> runs = {with(run_of(0, 0, true, 0.100), 0.030), with(run_of(0, 1, true, 0.090), 0.040),
+                                   with(run_of(0, 2, false, 0.120), 0.060), with(run_of(1, 0, true, 0.100), 0.070)};
+    CHECK(largest_transition_ns(runs, 0, true) == 0.040);
+    std::swap(runs[0], runs[1]);
+    CHECK(largest_transition_ns(runs, 0, true) == 0.040);
+    runs[0].transition_ns = 0.030;
+    CHECK(largest_transition_ns(runs, 0, true) == 0.030);
+    CHECK(largest_transition_ns(runs, 0, false) == 0.060);
+    CHECK(largest_transition_ns(runs, 1, true) == 0.070);
+    CHECK_THROWS_AS(largest_transition_ns(runs, 1, false), std::invalid_argument);
 }

@@ -14,12 +14,14 @@ characterised again in ngspice, and the result is written as Liberty that OpenST
 JUSTA needs ngspice, OpenSTA (`sta`), Yosys and `signoff` on the PATH, and `PDK_ROOT` pointing at a
 folder that holds sky130A. These come from outside Debian, and `make` stops with a message when one of
 them is missing. The build and the tests use Debian's cmake, g++, make, libcatch2-dev, libtomlplusplus-dev,
-nlohmann-json3-dev, libcli11-dev and libfmt-dev. Both `make lib` and `make check` first run `make deps`,
+nlohmann-json3-dev, libcli11-dev, libfmt-dev and libxxhash-dev. Both `make lib` and `make check` first run `make deps`,
 which installs whichever of them is missing with apt-get (through sudo when not run as root). `.ci/run`
 calls `make check`.
 
-`signoff` is the project's sign-off. `make check` ends with `signoff run signoff/justa.toml` on what it
-has just built, and fails when that fails. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`signoff` is the project's sign-off. `make check` ends with `signoff run signoff/justa.toml` (the fresh
+corner, every cell) and `signoff run signoff/justa_aged.toml` (the aged corner) on what it has just
+built, and fails when either fails. Two configurations are needed because signoff judges every cell of
+a configuration at every one of its corners. Only a run whose last line is `SIGNOFF PASS` is signed off.
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
 ## What is built
@@ -27,10 +29,21 @@ What is not built or not met yet stands in `signoff/pending`, which `make check`
 The own cell justa_sc__addrsel5_1 is the address-selection gate of Fig. 1(b) of "Reliability and
 Variability Analyses in SRAM Decoder" (the decoder paper), described in its Section II.A.
 
-| cell | source | arcs |
-|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate |
-| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate |
+| cell | source | arcs | corners |
+|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | both |
+| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | both |
+| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | both |
+| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | both |
+| sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | age0_298K_1v80 |
+| sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | age0_298K_1v80 |
+| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | age0_298K_1v80 |
+| sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | age0_298K_1v80 |
+
+buf_1 and nand2_1 are at both corners because ABC maps nothing without a buffer and a two-input gate.
+A non-unate pin is written as the kit writes it, with one positive_unate and one negative_unate timing
+group. Every written library maps a 5-to-32 wordline decoder and a 4-bit adder in Yosys (`make synth`),
+and each mapped netlist is proved equal to its RTL.
 
 | corner | age | workload | T | VDD |
 |---|---|---|---|---|
@@ -62,23 +75,27 @@ from the tt Liberty. Work folders hold the decks and logs of each run.
 | stress | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/stress/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/stress` |
 | shift | the fresh netlist, `build/stress/CORNER/CELL.json` (aged corners only) | `build/shift/CORNER/CELL.json` |
 | netlist | the fresh netlist, `build/shift/CORNER/CELL.json` | `build/netlist/CORNER/CELL.sp` |
-| characterise | `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `cells/CELL.lib` (own cell), `decks/arc.sp`, `decks/arc_point.sp`, `decks/leakage.sp` | `build/tables/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/char` |
+| characterise | `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `cells/CELL.lib` (own cell), `decks/arc.sp`, `decks/arc_point.sp`, `decks/leakage.sp`, the result cache | `build/tables/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/char` (one folder a worker), cache entries; its CPU figures on standard error |
 | liberty | `build/tables/CORNER/CELL.json`, `cells/CELL.lib` (own cell) | `build/lib/CORNER/cells/CELL.lib` |
 | header | `corners/grids/CELL.toml` of every cell | `build/lib/CORNER/header.lib` |
 | unseen | `build/lib/CORNER/cells/CELL.lib`, `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `decks/unseen.sp` | `build/verify/CORNER/CELL.unseen.json`, work folder `build/run/CORNER/CELL/unseen` |
 | pin-load | `build/lib/age0_298K_1v80/cells/CELL.lib`, `build/netlist/age0_298K_1v80/CELL.sp`, `decks/pin_load.sp`, inv_1 and inv_2 from the kit's netlists | `build/verify/age0_298K_1v80/CELL.pin_load.json`, work folder `build/run/age0_298K_1v80/CELL/pin_load` |
 | paths | `build/lib/CORNER/justa_CORNER.lib`, `sta/paths.toml`, `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path | `build/verify/CORNER/paths.json`, work folder `build/run/CORNER/paths` |
 | stress-check | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/verify/age1e8_worst_398K_1v62/CELL.stress.json`, work folder `build/run/age1e8_worst_398K_1v62/CELL/stress_check` |
-| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at age0_298K_1v98 and age1e8_worst_398K_1v62, `decks/arc.sp`, `decks/arc_point.sp` | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
+| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at age0_298K_1v98 and age1e8_worst_398K_1v62, `decks/arc.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
 | specify | `build/lib/age0_298K_1v80/cells/CELL.lib`, `cells/CELL.v` | nothing, the comparison goes to standard output and the exit status |
-| figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json` | nothing, the figures go to standard output |
+| figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json`; the cells of `--fresh-cells` at the first corner only | nothing, the figures go to standard output |
 | verdict | `build/verify/CORNER/CELL.unseen.json` | nothing, exit status 0 where the cell passed |
-| gate | `signoff/pending`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json` | nothing, the open items go to standard output and the exit status |
+| gate | `signoff/pending`, the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status |
+
+`--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
+`make -j`, whose jobserver they share), and `--no-cache` runs every deck and keeps nothing.
 
 `make lib` runs stress (aged corners only), shift, netlist, characterise, liberty, header and unseen for
 every cell and corner, then merges `build/lib/CORNER/header.lib` with every cell that verdict passes into
 `build/lib/CORNER/justa_CORNER.lib`. `make check` adds paths and figures at the CI corners, pin-load,
-stress-check, specify and gate. `make grids` runs grids, and `make unseen-check CELL=... CORNER=...`
+stress-check, specify and gate. `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
+`make bench` measures one corner twice into a cache of its own, and `make unseen-check CELL=... CORNER=...`
 runs unseen and verdict on one built cell.
 
 ## Assumptions
@@ -225,9 +242,11 @@ CI wall time of `.ci/run` on a clean clone with an empty HOME: 1,185 s on 8 core
 | decks/ | SPICE deck templates |
 | corners/ | `corners.toml`, `workloads.toml`, and the refined grids in `grids/` (generated by `make grids`) |
 | sta/ | Tcl for OpenSTA and the timed paths |
-| signoff/ | `justa.toml` (the CI sample) and `pending` |
+| signoff/ | `justa.toml` (the fresh corner of the CI sample), `justa_aged.toml` (its aged corner) and `pending` |
 | lib/ | committed Liberty samples |
 | tests/ | unit tests, deck tests, `cases/` (own inputs), `faults/` (patches that plant a deliberate bug in signoff's copy) |
+| synth/ | the Yosys mapping flow and its two designs (a 5-to-32 wordline decoder, a 4-bit adder) |
+| bench/ | the summary of `make bench` |
 | doc/ | method, own cells, design review |
 
 The stage folders of `src/` are layered in flow order, and a file includes only its own folder and
