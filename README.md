@@ -94,7 +94,7 @@ from the tt Liberty. Work folders hold the decks and logs of each run.
 `make lib` runs stress (aged corners only), shift, netlist, characterise, liberty, header and unseen for
 every cell and corner, then merges `build/lib/CORNER/header.lib` with every cell that verdict passes into
 `build/lib/CORNER/justa_CORNER.lib`. `make check` adds paths and figures at the CI corners, pin-load,
-stress-check, specify and gate. `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
+stress-check, specify, gate and the Yosys mapping. `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
 `make bench` measures one corner twice into a cache of its own, and `make unseen-check CELL=... CORNER=...`
 runs unseen and verdict on one built cell.
 
@@ -108,22 +108,78 @@ and the activation energy are assumptions of this project, not sky130 data.
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make check`) on a clean clone of commit ee7a3ec with an
-empty HOME, on 8 cores, unless a line names another run. `make figures` prints most of them again.
+The figures below come from `.ci/run` (which calls `make check`) on a clean clone of commit 73e3765 with an
+empty HOME, on 8 cores, unless a line or a subsection names another run. `make figures` prints most of
+them again.
 
-signoff's last line: `SIGNOFF PASS justa: 6 passed; not applicable: lock, spec, goals`. Its faults check
-planted `tests/faults/shared_transient.patch`, which puts back the shared two-edge transient of the first
-landing, and the unseen-point check failed on it as it must: addrsel5 S3 to WL cell_fall at -5.24% and S4 to
-WL cell_fall at -5.76%, both in grid cell 0,0 at age1e8_worst_398K_1v62.
+signoff's last lines: `SIGNOFF PASS justa: 5 passed; not applicable: lock, spec, goals, faults` (the fresh
+corner, every cell) and `SIGNOFF PASS justa_aged: 4 passed; not applicable: lock, reference, spec,
+rebuilt, goals` (the aged corner). The faults check of the aged configuration planted
+`tests/faults/shared_transient.patch`, which puts back the shared two-edge transient of the first landing,
+and the unseen-point check failed on it as it must: addrsel5 S3 to WL cell_fall at -5.24% and S4 to WL
+cell_fall at -5.76%, both in grid cell 0,0 at age1e8_worst_398K_1v62. The check took 180 s, against 744 s
+before the job pool, because the faulted characterisation now runs its decks together.
 
-The kit median error of sky130_fd_sc_hd__clkinv_8 at age0_298K_1v80 is 16.9% (signoff's figure
-`kit_median_error_age0_298K_1v80_plain_pct`). The kit's tables come from extracted netlists, and ours
-from the plain kit netlist, which is faster.
+### Kit cells
+
+Every cell at age0_298K_1v80 against the kit's tables, as the median of |ours / kit - 1| over every
+delay and slew entry that signoff compares (from signoff's `models/reference.age0_298K_1v80.csv`). Over
+every entry of every cell the median is 16.86%, which is signoff's own
+`kit_median_error_age0_298K_1v80_plain_pct`, within the 25% bound for plain netlists. The kit's tables come from extracted netlists, and ours from the
+plain kit netlist, which is faster.
+
+| cell | entries compared | median error | table entries written | ngspice CPU-s |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 1,224 | 16.9% | 306 | 95.1 |
+| sky130_fd_sc_hd__buf_1 | 484 | 13.7% | 121 | 16.5 |
+| sky130_fd_sc_hd__nand2_1 | 1,768 | 6.1% | 442 | 45.9 |
+| sky130_fd_sc_hd__a221oi_1 | 7,200 | 15.0% | 1,800 | 359.1 |
+| sky130_fd_sc_hd__mux2i_2 | 3,456 | 21.5% | 864 | 322.3 |
+| sky130_fd_sc_hd__fa_1 | 10,776 | 19.9% | 2,694 | 1,696.4 |
+| sky130_fd_sc_hd__nor4b_2 | 4,704 | 13.7% | 1,176 | 353.7 |
+
+justa_sc__addrsel5_1 has no kit table. The refined grids (`make grids`, two passes) are 11 by 11 for
+buf_1, 13 by 17 for nand2_1, 14 by 21 for nor4b_2, 12 by 18 for mux2i_2, 18 by 20 for a221oi_1, and 21 by
+12 (COUT) and 19 by 17 (SUM) for fa_1. fa_1 takes half of the sample's characterisation time: it has nine
+timing groups, two states in most of them, and SUM settles through an inner stage, so its edges run
+longer.
+
+Worst unseen-point error per arc class, over every cell and both corners, ranked against the bound (5%
+or 2 ps, whichever is larger). A non-unate pin counts as non-unate although it is written as two groups:
+
+| arc class | table | worst error | where | grid cell |
+|---|---|---|---|---|
+| positive unate | delay | -1.57% (-2.51 ps) | addrsel5 S0 to WL cell_fall, age0_298K_1v80 | 3,4 |
+| positive unate | slew | +1.65% (+0.80 ps) | addrsel5 S0 to WL fall_transition, age1e8_worst_398K_1v62 | 3,4 |
+| negative unate | delay | -2.36% (-0.59 ps) | nor4b_2 B to Y cell_fall, age0_298K_1v80 | 1,2 |
+| negative unate | slew | +2.93% (+0.73 ps) | nand2_1 A to Y rise_transition, age1e8_worst_398K_1v62 | 1,1 |
+| non-unate | delay | -1.10% (-1.21 ps) | mux2i_2 S to Y cell_fall, age0_298K_1v80 | 6,10 |
+| non-unate | slew | +2.13% (+0.39 ps) | mux2i_2 S to Y fall_transition, age0_298K_1v80 | 1,2 |
+
+Every input pin of the fresh corner passes the delay-matched check within 2.5%, but for clkinv_8 A
+driven by inv_1, the listed miss below. Yosys maps the wordline decoder and the adder with each library
+alone, and both netlists are proved equal to their RTL. At age0_298K_1v80 the decoder takes 32 addrsel5,
+8 clkinv_8 and 3 nand2_1, and the adder 1 a221oi_1, 21 clkinv_8 and 27 nand2_1.
+
+### Timed path through the kit cells
+
+a221oi_1 from A1 (A2 and B1 high), nor4b_2 from A (D_N high) and mux2i_2 from A0 (S and A1 low), with
+0.15 ns at A1 and 30 fF at the end, at age0_298K_1v80:
+
+| edge at A1 | path, OpenSTA against ngspice | first | second | OUT |
+|---|---|---|---|---|
+| rise | 0.4634 / 0.4832 ns, -4.10% | 0.0930 / 0.0913 ns, +1.87% | 0.3055 / 0.3091 ns, -1.17% | -9.30% |
+| fall | 0.6309 / 0.6111 ns, +3.24% | 0.2608 / 0.2624 ns, -0.59% | 0.3315 / 0.3306 ns, +0.27% | +6.74% |
+
+The last column is the error of the mux2i_2 stage delay. A1 of mux2i_2 is held low, which is the state of
+its falling table and not of its rising one, so the rising output at OUT (from A1 falling) is that much
+faster in ngspice.
 
 ### Settled edges
 
-Every edge is now its own transient from the DC operating point. addrsel5 S4 to WL cell_fall at
-age1e8_worst_398K_1v62 and 0.01 ns, in the committed sample:
+Every edge is its own transient from the DC operating point since commit ee7a3ec, and the figures of this
+subsection come from the CI run of that commit. addrsel5 S4 to WL cell_fall at age1e8_worst_398K_1v62 and
+0.01 ns, in the committed sample:
 
 | load | before (commit 12c3dd9) | now | change |
 |---|---|---|---|
@@ -133,24 +189,16 @@ age1e8_worst_398K_1v62 and 0.01 ns, in the committed sample:
 The deck test `[settled]` holds both entries within 0.5% of a one-edge deck of the test's own, which gave
 0.1476 ns and 0.1527 ns (-0.05% and -0.06% for the table), run by hand with `-s` on the build above. It
 also holds nor4b_2's A-falling point (10 ps, 1 fF, age0_398K_1v62) as the characteriser measures it,
-170.20 ps against the test deck's 170.23 ps, since that cell is not in the library yet. `justa grids`, as `make grids` runs it, with the characteriser of commit ee7a3ec
-(both cells, two passes) gave back both committed grids unchanged.
+170.20 ps against the test deck's 170.23 ps, since no library of that corner is built. `justa grids`,
+as `make grids` runs it, with the characteriser of commit ee7a3ec (both cells, two passes) gave back both
+committed grids unchanged.
 
 ### Unseen points
 
-The unseen-point check now runs its own deck at 21 points of clkinv_8's 18 by 17 grid and 14 of
-addrsel5's 9 by 11, with every slew and load interval and each corner cell visited. The worst error
-per arc class, over both cells and both corners, ranked against the bound (5% or 2 ps, whichever is
-larger), with the grid cell (slew interval, load interval) where it lies:
-
-| table | worst error | where | grid cell |
-|---|---|---|---|
-| cell_rise | -1.47% (-2.14 ps) | addrsel5 S0 to WL, age0_298K_1v80 | 3,4 |
-| cell_fall | -1.57% (-2.51 ps) | addrsel5 S0 to WL, age0_298K_1v80 | 3,4 |
-| rise_transition | +7.56% (+0.43 ps) | clkinv_8 A to Y, age0_298K_1v80 | 0,0 |
-| fall_transition | +1.65% (+0.80 ps) | addrsel5 S0 to WL, age1e8_worst_398K_1v62 | 3,4 |
-
-The clkinv_8 rise_transition point is a 5.7 ps slew, where the 2 ps floor holds.
+The unseen-point check runs its own deck at fixed points of each grid (21 points of clkinv_8's 18 by 17
+grid, 14 of addrsel5's 9 by 11, 23 of a221oi_1's 18 by 20), with every slew and load interval and each
+corner cell visited, and every side state run at every point. The worst error per arc class stands
+under Kit cells above.
 
 ### Pin capacitance
 
@@ -170,7 +218,8 @@ capacitor of the written value:
 | addrsel5 S0 to S4 | rise | +0.90% to +1.57% | +0.75% to +1.29% |
 | addrsel5 S0 to S4 | fall | +0.49% to +2.50% | +0.48% to +2.24% |
 
-The one miss stands in `signoff/pending`. The charge up to 50% grows with the slew at the pin, and inv_1
+The pins of buf_1, nand2_1, a221oi_1, mux2i_2, fa_1 and nor4b_2 lie between -0.35% and +1.73% under
+both drivers (the largest is buf_1 A rising from inv_1). The one miss stands in `signoff/pending`. The charge up to 50% grows with the slew at the pin, and inv_1
 gives clkinv_8 A a slower edge than the 0.122 ns at which the capacitance is measured.
 
 ### Timed paths
@@ -227,11 +276,28 @@ transition at 1.5 ns input slew reaches 1.5 ns, where the kit's fresh figure was
 `[max-capacitance]` loads the aged cell with that figure in a deck of its own and finds the slower output
 edge at 1.496 ns (run by hand with `-s` on the build above).
 
+### Job pool, cache and bench
+
+`make bench` on commit 73e3765, 8 cores, characterising the eight cells of age0_298K_1v80 one after
+another, each on the job pool, into an empty cache of its own:
+
+| figure | value |
+|---|---|
+| table entries | 7,898 |
+| first run | 549.5 s wall, 2,786.9 CPU-s |
+| CPU share inside ngspice | 99.8% |
+| CPU-seconds per table entry | 0.353 |
+| second, unchanged run | 2.40 s wall, 0.0044 of the first, no deck simulated |
+
+Small cells have one or two decks, so they keep few of the eight cores busy, and the first run's wall time
+is set by fa_1 and a221oi_1. The 45 CPU-minutes of the run's user time against its 9.2 minutes of wall
+time give a mean of 4.9 busy cores.
+
 ### CI time
 
-CI wall time of `.ci/run` on a clean clone with an empty HOME: 1,185 s on 8 cores, and 1,700 s on 2
-(`taskset -c 0,1`, same commit). signoff's faults check took 744 s of the 8-core run and 738 s of the
-2-core one, mostly on one core, because it compiles justa in the copy and characterises addrsel5 there.
+CI wall time of `.ci/run` on a clean clone of commit 73e3765 with an empty HOME: 885 s on 8 cores and
+2,661 s on 2 (`taskset -c 0,1`), within the 60-minute limit. signoff's faults check took 180 s and 275 s
+of those. The characterisation of the sample is about 3,200 CPU-s, half of it fa_1.
 
 ## Repository
 
