@@ -200,39 +200,39 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
 std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,
                                   const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
                                   const std::string &folder) {
-    std::string deck = arc_deck_text(setup, corner, arc, netlist, ports, sweeps);
-    auto result = run_deck(deck, folder, "arc");
-    return read_points(result.records, arc, sweeps, corner.vdd, setup.thresholds, folder + "/arc.sp");
+    return run_arcs(setup, corner, {{arc, sweeps, "arc"}}, netlist, ports, folder, corner.name).at(0);
 }
 
-std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
-                                                const std::string &netlist, const std::vector<std::string> &ports,
-                                                const std::string &folder, const std::string &label) {
-    std::vector<DeckJob> jobs;
-    for (auto &run : runs) {
-        DeckJob job;
-        job.name = run.name;
-        job.deck = arc_deck_text(setup, corner, run.arc, netlist, ports, run.sweeps);
-        for (auto &sweep : run.sweeps)
-            job.points += sweep.states.size() * sweep.slews_s.size() * sweep.loads_f.size();
-        std::string where = folder + "/" + run.name + ".sp";
-        job.check = [&setup, &corner, &run, where](const RunResult &result) {
-            read_points(result.records, run.arc, run.sweeps, corner.vdd, setup.thresholds, where);
-        };
-        jobs.push_back(job);
-    }
+PoolOptions pool_options(const Setup &setup, const std::string &folder, const std::string &label) {
     PoolOptions options;
     options.jobs = setup.jobs;
     options.folder = folder;
     options.cache = setup.cache;
     options.label = label;
     options.version = setup.version;
-    auto results = run_jobs(jobs, options);
+    return options;
+}
 
-    std::vector<std::vector<PointMeasure>> points;
-    for (size_t k = 0; k < runs.size(); ++k)
-        points.push_back(read_points(results[k].run.records, runs[k].arc, runs[k].sweeps, corner.vdd, setup.thresholds,
-                                     folder + "/" + runs[k].name + ".sp"));
+std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
+                                                const std::string &netlist, const std::vector<std::string> &ports,
+                                                const std::string &folder, const std::string &label) {
+    // Each job's check reads its points into its own slot, so a log is read once when it passes
+    std::vector<std::vector<PointMeasure>> points(runs.size());
+    std::vector<DeckJob> jobs;
+    for (size_t k = 0; k < runs.size(); ++k) {
+        auto &run = runs[k];
+        DeckJob job;
+        job.name = run.name;
+        job.deck = arc_deck_text(setup, corner, run.arc, netlist, ports, run.sweeps);
+        for (auto &sweep : run.sweeps)
+            job.points += sweep.states.size() * sweep.slews_s.size() * sweep.loads_f.size();
+        std::string where = folder + "/" + run.name + ".sp";
+        job.check = [&setup, &corner, &run, where, slot = &points[k]](const RunResult &result) {
+            *slot = read_points(result.records, run.arc, run.sweeps, corner.vdd, setup.thresholds, where);
+        };
+        jobs.push_back(job);
+    }
+    run_jobs(jobs, pool_options(setup, folder, label));
     return points;
 }
 
@@ -325,7 +325,7 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
     return result;
 }
 
-// PIN CAPACITANCE
+// SCREENING
 
 std::vector<unsigned> masks_of(const std::vector<SideState> &states) {
     std::vector<unsigned> masks;
@@ -359,6 +359,8 @@ std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointM
             kept.push_back(s);
     return kept;
 }
+
+// PIN CAPACITANCE
 
 size_t capacitance_slew_index(const std::vector<double> &slews_ns) {
     if (slews_ns.empty())
@@ -502,15 +504,9 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
         }
         return states;
     };
-    DeckJob job{"leakage", fill_template(read_template(setup.root, "leakage.sp"), fields, setup.root + "/decks/leakage.sp"),
-                0, [&read_leakage](const RunResult &run) { read_leakage(run); }};
-    PoolOptions options;
-    options.jobs = 1;
-    options.folder = folder;
-    options.cache = setup.cache;
-    options.label = label;
-    options.version = setup.version;
-    result.leakage_nw = read_leakage(run_jobs({job}, options).at(0).run);
+    DeckJob job{"leakage", fill_template(read_template(setup.root, "leakage.sp"), fields, setup.root + "/decks/leakage.sp"), 0,
+                [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }};
+    run_jobs({job}, pool_options(setup, folder, label));
     return result;
 }
 

@@ -134,6 +134,4 @@ CellResult cell_result_from(const nlohmann::json &json, const std::string &where
     }
 }
 
-// CELL
-
 }  // namespace justa

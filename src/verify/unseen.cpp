@@ -341,12 +341,7 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
             std::string deck = fill_template(read_template(setup.root, "unseen.sp"), fields, setup.root + "/decks/unseen.sp");
             std::string name = output + "_" + related + "_" + unquoted(timing->simple("timing_sense"));
             groups.push_back({output, related, tables, points, runs});
-            std::string where_deck = folder + "/" + name + ".sp";
-            double slew_derate = th.slew_derate;
-            jobs.push_back({name, deck, points.size(), [runs, vdd, slew_derate, where_deck](const RunResult &result) {
-                                auto copy = runs;
-                                read_direct_runs(result.records, copy, vdd, slew_derate, where_deck);
-                            }});
+            jobs.push_back({name, deck, points.size(), {}});
         }
     }
     if (groups.empty())
@@ -354,17 +349,20 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
 
     // DIRECT RUNS
     // Every timing group is one deck, and the decks run together; a check keeps nothing in the cache
+    // Each job's check reads its runs into its own group, so a log is read once
+    for (size_t g = 0; g < groups.size(); ++g)
+        jobs[g].check = [group = &groups[g], vdd, slew_derate = th.slew_derate, where = folder + "/" + jobs[g].name + ".sp"](
+                            const RunResult &result) { read_direct_runs(result.records, group->runs, vdd, slew_derate, where); };
     PoolOptions options;
     options.jobs = setup.jobs;
     options.folder = folder;
     options.label = corner.name + " " + cell_name + " unseen";
-    auto results = run_jobs(jobs, options);
+    run_jobs(jobs, options);
 
     // ERRORS
     std::vector<TableCheck> checks;
     for (size_t g = 0; g < groups.size(); ++g) {
         auto &group = groups[g];
-        read_direct_runs(results[g].run.records, group.runs, vdd, th.slew_derate, folder + "/" + jobs[g].name + ".sp");
         for (auto kinds : {delay_tables, slew_tables})
             for (size_t e = 0; e < 2; ++e) {
                 bool rise = e == 0, delay = kinds == delay_tables;

@@ -1,5 +1,6 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "scratch.h"
 #include "spice/cache.h"
 
 #include <catch2/catch_test_macros.hpp>
@@ -19,20 +20,6 @@ namespace {
 
 const std::string version = "ngspice-45 : Circuit level simulation program";
 
-class Scratch {
-public:
-    Scratch() {
-        std::string pattern = (fs::temp_directory_path() / "justa-cache-XXXXXX").string();
-        if (::mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("mkdtemp failed");
-        path = pattern;
-    }
-    ~Scratch() {
-        std::error_code error;
-        fs::remove_all(path, error);
-    }
-    fs::path path;
-};
 
 // Model library, its nested corner file and the aged netlist, copied under one folder
 fs::path copy_cases(const fs::path &folder) {
@@ -72,7 +59,7 @@ void flip_byte(const fs::path &path, const std::string &from, const std::string 
 // KEY
 
 TEST_CASE("the key is 32 hex digits and follows the ngspice version", "[cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-cache"};
     copy_cases(scratch.path);
     std::string key = cache_key(deck_in(scratch.path), version);
     CHECK(key.size() == 32);
@@ -83,8 +70,8 @@ TEST_CASE("the key is 32 hex digits and follows the ngspice version", "[cache]")
 }
 
 TEST_CASE("the key holds across checkouts and run folders but not across netlist bytes", "[cache]") {
-    Scratch first;
-    Scratch second;
+    Scratch first{"justa-cache"};
+    Scratch second{"justa-cache"};
     copy_cases(first.path / "checkout");
     copy_cases(second.path / "elsewhere" / "checkout");
     std::string key = cache_key(deck_in(first.path / "checkout"), version);
@@ -118,7 +105,7 @@ TEST_CASE("the key holds across checkouts and run folders but not across netlist
 }
 
 TEST_CASE("a file that an include names must exist", "[cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-cache"};
     copy_cases(scratch.path);
 
     SECTION("the netlist") {
@@ -140,7 +127,7 @@ TEST_CASE("a file that an include names must exist", "[cache]") {
 // ENTRIES
 
 TEST_CASE("an entry holds its log behind a checksummed first line", "[cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-cache"};
     std::string key = std::string(32, 'a');
     std::string log = "Circuit: cache_inv_1\njusta point 0 1e-11\n";
     CHECK_FALSE(cache_load(scratch.path.string(), key).has_value());
@@ -158,7 +145,7 @@ TEST_CASE("an entry holds its log behind a checksummed first line", "[cache]") {
 }
 
 TEST_CASE("a torn or garbled entry is a miss, never an error", "[cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-cache"};
     std::string folder = scratch.path.string();
     std::string key = std::string(32, 'b');
     std::string log = "Circuit: cache_inv_1\njusta point 0 1e-11\njusta point 1 2e-11\n";

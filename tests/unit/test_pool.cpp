@@ -1,5 +1,6 @@
 #include "common/error.h"
 #include "common/files.h"
+#include "scratch.h"
 #include "spice/cache.h"
 #include "spice/pool.h"
 
@@ -31,20 +32,6 @@ namespace {
 
 const std::string version = "ngspice-45 : Circuit level simulation program";
 
-class Scratch {
-public:
-    Scratch() {
-        std::string pattern = (fs::temp_directory_path() / "justa-pool-XXXXXX").string();
-        if (::mkdtemp(pattern.data()) == nullptr)
-            throw std::runtime_error("mkdtemp failed");
-        path = pattern;
-    }
-    ~Scratch() {
-        std::error_code error;
-        fs::remove_all(path, error);
-    }
-    fs::path path;
-};
 
 // Stands in for ngspice: its log echoes the job number written in the deck
 class FakeSpice {
@@ -193,7 +180,7 @@ std::multiset<char> sorted(const std::string &tokens) {
 // WORKERS
 
 TEST_CASE("four workers keep to their own folders and results come back in job order", "[pool]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     FakeSpice spice;
     spice.expect_together(4);
     std::ostringstream progress;
@@ -214,7 +201,7 @@ TEST_CASE("four workers keep to their own folders and results come back in job o
 }
 
 TEST_CASE("progress counts points over every job", "[pool]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     FakeSpice spice;
     std::ostringstream progress;
     auto options = options_for(scratch.path / "run", spice, progress);
@@ -228,7 +215,7 @@ TEST_CASE("progress counts points over every job", "[pool]") {
 }
 
 TEST_CASE("every job runs before the first failure in job order is thrown", "[pool][cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     FakeSpice spice;
     std::ostringstream progress;
     auto options = options_for(scratch.path / "run", spice, progress);
@@ -254,7 +241,7 @@ TEST_CASE("every job runs before the first failure in job order is thrown", "[po
 // JOBSERVER
 
 TEST_CASE("under a jobserver fifo at most one job more than the tokens runs", "[pool]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     Fifo fifo(scratch.path, "ab");
     FakeSpice spice;
     spice.expect_together(3);
@@ -279,7 +266,7 @@ TEST_CASE("under a jobserver fifo at most one job more than the tokens runs", "[
 }
 
 TEST_CASE("under jobserver descriptors at most one job more than the tokens runs", "[pool]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     int ends[2];
     REQUIRE(::pipe(ends) == 0);
     REQUIRE(::write(ends[1], "x", 1) == 1);
@@ -303,7 +290,7 @@ TEST_CASE("under jobserver descriptors at most one job more than the tokens runs
 }
 
 TEST_CASE("jobserver descriptors that are closed leave one worker", "[pool]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     int ends[2];
     REQUIRE(::pipe(ends) == 0);
     ::close(ends[0]);
@@ -331,7 +318,7 @@ TEST_CASE("jobserver descriptors that are closed leave one worker", "[pool]") {
 // CACHE
 
 TEST_CASE("a second run of unchanged jobs runs no deck", "[pool][cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     FakeSpice spice;
     std::ostringstream progress;
     auto options = options_for(scratch.path / "first", spice, progress);
@@ -353,7 +340,7 @@ TEST_CASE("a second run of unchanged jobs runs no deck", "[pool][cache]") {
 }
 
 TEST_CASE("a torn or garbled entry is run again and written anew", "[pool][cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     FakeSpice spice;
     std::ostringstream progress;
     auto options = options_for(scratch.path / "run", spice, progress);
@@ -387,7 +374,7 @@ TEST_CASE("a torn or garbled entry is run again and written anew", "[pool][cache
 }
 
 TEST_CASE("a cached log that fails a stricter check is run again", "[pool][cache]") {
-    Scratch scratch;
+    Scratch scratch{"justa-pool"};
     FakeSpice spice;
     std::ostringstream progress;
     auto options = options_for(scratch.path / "run", spice, progress);
