@@ -11,7 +11,7 @@ CMAKE_BUILD := build/cmake
 JUSTA := $(CMAKE_BUILD)/justa
 
 # Every corner holds CELLS; the fresh sample corner adds the kit cells that are not yet aged in CI
-CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
+CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 justa_sc__salatch_1
 FRESH_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nor4b_2
 FRESH_CORNER := age0_298K_1v80
 cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(FRESH_CELLS))
@@ -21,10 +21,16 @@ GRID_CELLS ?= $(ALL_CELLS)
 DEFAULT_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
 CI_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
 GRID_CORNERS := age0_298K_1v98 age1e8_worst_398K_1v62
-STRESS_CHECK := sky130_fd_sc_hd__clkinv_8@age1e8_worst_398K_1v62 justa_sc__addrsel5_1@age1e8_worst_398K_1v62
+STRESS_CHECK := sky130_fd_sc_hd__clkinv_8@age1e8_worst_398K_1v62 justa_sc__addrsel5_1@age1e8_worst_398K_1v62 \
+  justa_sc__salatch_1@age1e8_worst_398K_1v62
+# The sensing delay is reported fresh and aged at these corners, at one point off the grid
+SENSE_CELL := justa_sc__salatch_1
+SENSE_CORNERS := age0_298K_1v80 age1e8_best_298K_1v80 age1e8_worst_298K_1v80 \
+  age0_398K_1v80 age1e8_best_398K_1v80 age1e8_mid_398K_1v80 age1e8_worst_398K_1v80
+SENSE_POINT := --slew 0.05 --load 0.002
 # Pin capacitance is checked by a driver into the real pin against a plain capacitor at this corner
 PIN_LOAD_CORNER := age0_298K_1v80
-OWN_CELLS := justa_sc__addrsel5_1
+SPECIFY_CELLS := justa_sc__addrsel5_1 justa_sc__salatch_1
 # Verilog specify delays are the fresh table entries at this slew (ns) and load (pF)
 SPECIFY_POINT := --slew 0.122474 --load 0.00897616
 
@@ -35,7 +41,7 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures signoff grids clean fault-justa fault-cell unseen-check synth bench
+.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-cell unseen-check synth bench
 
 all: lib
 
@@ -70,8 +76,8 @@ $(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp) | deps
 unit: $(JUSTA)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -LE tools
 
-# The settled-edge and max_capacitance tests read aged cells that make has built
-DECK_TEST_CELLS := $(foreach cell,sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1,build/lib/age1e8_worst_398K_1v62/cells/$(cell).lib)
+# The settled-edge, max_capacitance and sensing-margin tests read aged cells that make has built
+DECK_TEST_CELLS := $(foreach cell,sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 justa_sc__salatch_1,build/lib/age1e8_worst_398K_1v62/cells/$(cell).lib)
 deck-tests: $(JUSTA) tools $(DECK_TEST_CELLS)
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS) -L tools
 
@@ -92,7 +98,7 @@ build/tables/$(1)/$(2).json: build/netlist/$(1)/$(2).sp corners/grids/$(2).toml 
 build/lib/$(1)/cells/$(2).lib: build/tables/$(1)/$(2).json $(wildcard cells/$(2).lib)
 	$(JUSTA) liberty --cell $(2) --tables $$< --out $$@
 
-build/verify/$(1)/$(2).unseen.json: build/lib/$(1)/cells/$(2).lib build/netlist/$(1)/$(2).sp decks/unseen.sp
+build/verify/$(1)/$(2).unseen.json: build/lib/$(1)/cells/$(2).lib build/netlist/$(1)/$(2).sp decks/unseen.sp cells/cells.toml
 	$(JUSTA) unseen --cell $(2) --corner $(1) --liberty $$< --netlist build/netlist/$(1)/$(2).sp --out $$@ \
 	  --work build/run/$(1)/$(2)/unseen
 
@@ -123,7 +129,7 @@ build/verify/$(1)/paths.json: build/lib/$(1)/justa_$(1).lib sta/paths.toml sta/p
 	$(JUSTA) paths --corner $(1) --liberty $$< --paths sta/paths.toml --netlists build/netlist/$(1) --out $$@ --work build/run/$(1)/paths
 endef
 
-$(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_CORNERS)),$(eval $(call corner_rules,$(corner))))
+$(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_CORNERS) $(SENSE_CORNERS)),$(eval $(call corner_rules,$(corner))))
 
 lib: deps tools $(foreach corner,$(DEFAULT_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
 
@@ -153,7 +159,7 @@ stress-checks: $(JUSTA) tools
 	done
 
 specify: build/lib/age0_298K_1v80/justa_age0_298K_1v80.lib
-	@for cell in $(OWN_CELLS); do \
+	@for cell in $(SPECIFY_CELLS); do \
 	  $(JUSTA) specify --cell $$cell --liberty build/lib/age0_298K_1v80/cells/$$cell.lib --verilog cells/$$cell.v $(SPECIFY_POINT) || exit 1; \
 	done
 
@@ -172,8 +178,12 @@ synth: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).
 own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth
 
 # The README's figures, read from what this build has made
-figures: ci-sample paths pin-loads
+figures: ci-sample paths pin-loads sensing
 	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(FRESH_CELLS)
+
+sensing: $(JUSTA) tools $(foreach corner,$(SENSE_CORNERS),build/netlist/$(corner)/$(SENSE_CELL).sp)
+	$(JUSTA) sensing --cell $(SENSE_CELL) --corners $(SENSE_CORNERS) --netlists build/netlist --shifts build/shift \
+	  $(SENSE_POINT) --work build/run/sensing
 
 signoff: ci-sample
 	signoff run signoff/justa.toml

@@ -20,7 +20,8 @@ set num_threads=1
 
 * Each edge is a transient of its own from the DC operating point of its input state, because
 * stack nodes of addrsel5 left over from an earlier edge creep on subthreshold current for over 100 ns.
-foreach rising 1 0
+* A start that clocks a rising_edge arc runs once, rising, from the operating point with it low.
+foreach rising {{EDGES}}
   alterparam rising=$rising
   reset
   tran {{STEP}} {{STOP}} 0 {{STEP}}

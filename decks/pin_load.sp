@@ -4,7 +4,7 @@
 {{DRIVERS}}.temp {{TEMP_C}}
 .option reltol={{RELTOL}}
 
-.param vdd={{VDD}} ramp={{RAMP}} bench=0 pin_rises=1 plain=0{{LEVELS}}
+.param vdd={{VDD}} ramp={{RAMP}} bench=0 pin_rises=1 plain=0{{PARAMS}}
 
 * SUPPLY
 Vvpwr vpwr 0 'vdd'

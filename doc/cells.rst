@@ -57,3 +57,101 @@ is eight sites of the hd row (0.46 um by 2.72 um); the cell is not drawn.
 
 Because the top NFET (XN0) conducts only when every NFET below it is on, it is stressed only while S1 to
 S4 are high, and the NFETs higher in the stack age less than XN4 at ground.
+
+justa_sc__salatch_1
+-------------------
+
+The standard latch-type sense amplifier of Fig. 2 of "Integral Impact of BTI and Voltage Temperature
+Variation on SRAM Sense Amplifier", which its Section II.A describes. While SAE is low the PMOS pass
+devices connect BL to node S and BLB to node SB, and the latch is off. When SAE rises, the pass devices
+open, Mbottom and Mtop (through the enable inverter) switch on, and the cross-coupled pair pulls the
+lower node to ground. Each latch node drives two inverters in series, so OUT follows S and OUTB follows
+SB: a read 0 lowers BL by 100 mV and OUT falls, a read 1 lowers BLB and OUTB falls, as the paper's Out
+and Outbar do. The netlist is ``cells/justa_sc__salatch_1.spice`` and the Verilog model
+``cells/justa_sc__salatch_1.v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - BL, BLB
+     - input
+     - bitlines at VDD, the read one 100 mV lower; never both low (``legal = "BL ^ BLB"``)
+   * - SAE
+     - input, clock
+     - sense enable; samples the read on its rising edge
+   * - OUT
+     - output
+     - ``IQ | !SAE``, with ``ff (IQ, IQN)`` clocked on SAE and ``next_state : "BL"``
+   * - OUTB
+     - output
+     - ``IQN | !SAE``
+   * - VPWR, VPB, VGND, VNB
+     - supply
+     - as the kit's cells
+
+Both outputs are high while SAE is low and after it falls again, and the Liberty function and the
+Verilog model say so. The one timing group of each output is a ``rising_edge`` arc from SAE with
+``cell_fall`` and ``fall_transition`` only, taken at the fixed 100 mV read. The outputs' return when SAE
+falls is measured for ``rise_power`` but not written as an arc, and BL and BLB have no setup or hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Model
+     - W (um)
+     - L (um)
+   * - XMpass, XMpassBar, pass devices
+     - pfet_01v8
+     - 0.42
+     - 0.15
+   * - XMup, XMupBar, latch pull-up
+     - pfet_01v8
+     - 0.42
+     - 0.15
+   * - XMdown, XMdownBar, latch pull-down
+     - nfet_01v8
+     - 1.00
+     - 0.15
+   * - XMtop, head
+     - pfet_01v8
+     - 0.84
+     - 0.15
+   * - XMbottom, foot
+     - nfet_01v8
+     - 1.00
+     - 0.15
+   * - XMenP, XMenN, enable inverter for XMtop
+     - pfet_01v8, nfet_01v8
+     - 0.84, 0.42
+     - 0.15
+   * - XMs1P, XMs1N, XMb1P, XMb1N, first buffer inverters
+     - pfet_01v8, nfet_01v8
+     - 0.42, 0.42
+     - 0.15
+   * - XMs2P, XMs2N, XMb2P, XMb2N, output inverters
+     - pfet_01v8, nfet_01v8
+     - 1.00, 0.65
+     - 0.15
+
+The decision is made by the NMOS pair, so XMdown and XMdownBar are the widest devices, and the foot is as
+wide as one of them so that the pair and not the foot limits the first current. The pass devices and the
+PMOS pair keep the minimum width, because they only equalise and restore the nodes, and every extra
+micron on the pass devices is bitline load. The first buffer inverters are minimum and equal on both
+nodes, so that the latch sees two small equal loads whatever hangs on OUT and OUTB. With the outputs on
+the bare latch nodes, 0.7 fF on OUT alone flipped a read 0 in the probe of the design review (its first
+finding). The output inverters have the widths of
+sky130_fd_sc_hd__inv_1, close to the output stage of sky130_fd_sc_hd__buf_1, whose index grid the cell
+takes. The area of 12.512 um2 is ten sites of the hd row; the cell is not drawn.
+
+The deck test ``[sensing]`` "the aged latch resolves 100 mV at its largest load" runs the aged netlist of
+age1e8_worst_398K_1v62 with the grid's largest load (0.130 pF) on OUT alone and the slowest enable (1.5 ns)
+in a deck of its own, and requires both reads of 100 mV to resolve. Both still resolve at 5 mV, the
+smallest read it tries, because R0 and R1 alternate and age the two halves of the latch almost alike:
+XMdown and XMdownBar shift by 36.5 and 36.3 mV at age1e8_worst_398K_1v80. No device mismatch is modelled,
+so this margin says nothing of offset. The test ``[sensing]`` "a flipped read fails the point" runs
+``tests/cases/salatch_unbalanced.spice``, in which XMdownBar is ten times as wide as XMdown, and its deck
+must fail instead of giving a delay.

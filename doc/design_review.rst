@@ -25,16 +25,17 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
      - high
      - A two-inverter buffer on each latch node, final levels measured at every sensing point, and widths
        chosen so that the aged latch resolves 100 mV at 398 K and 1.62 V (100 mV is the differential
-       input of the sense-amplifier ageing paper, Section IV.A). The cell is not built yet.
-     - ``brief:salatch`` in the pending list, until the largest-load deck and the flipped-read test land
-       with the cell.
+       input of the sense-amplifier ageing paper, Section IV.A). Built with justa_sc__salatch_1.
+     - The deck tests ``[sensing]``: the aged latch at age1e8_worst_398K_1v62 resolves 100 mV (and down
+       to 5 mV) with 0.130 pF on OUT alone, and a deliberately unbalanced latch in ``tests/cases/`` fails
+       its deck; the unit test "an edge point also holds the other output".
    * - 2
      - signoff would drive the bitlines rail to rail, so OUT sits at 0.35 V before SAE rises, and a plain
        rising_edge model does not say that OUT returns high after a read.
      - high
      - A ``[[cell]]`` entry with levels, ``legal = "BL ^ BLB"`` and ``precharge = "!SAE"``, and a model that
-       holds the outputs high while SAE is low. Not built yet.
-     - ``brief:salatch``.
+       holds the outputs high while SAE is low. Built with justa_sc__salatch_1.
+     - ``signoff run`` with the cell's ``[[cell]]`` entry at both CI corners: logic, liberty and arcs pass.
    * - 3
      - Two active cycles in 200 (the best case of the sense-amplifier ageing paper, Section III.A) apply
        only two vectors of the Gray walk, so for addrsel5 the vector 11111 never occurs and the WL inverter

@@ -76,6 +76,14 @@ used is ``f`` times the mean over the walk plus ``1 - f`` times the duty of the 
 sense-amplifier ageing paper, Section III.A). A run in which an input never toggles fails. One long run
 per workload, repeated until its walk closes, cross-checks the weighted figure (see Verification).
 
+The sense amplifier's active cycles are reads instead of a walk (``[read]`` in ``corners/workloads.toml``).
+In a read 0 BL sits 100 mV below VDD, in a read 1 BLB does, and SAE is high from 2.6 to 7.4 ns of the
+10 ns cycle, 48% of it, as in the paper's read. An idle cycle holds both bitlines at VDD and SAE low.
+Every period of a workload restarts with R0, so best and mid weigh R0 and R1 once each and worst's 81
+alternating reads weigh R0 41 times and R1 40 times. The one-cycle runs are R0, R1 and idle, and the
+long run of each workload is one whole period. The toggle check takes the middle of each input's own
+levels, because BL never crosses VDD/2.
+
 Characterisation
 ----------------
 
@@ -121,6 +129,30 @@ states of its own sense. Both groups must be listed in the kit's library, or cha
 Such a pin has one ``internal_power`` group, which takes the larger energy of the two at every entry. Internal energy is the charge drawn from VPWR and VPB times VDD, less half the load's ``C VDD^2``,
 as in the kit's tables. Leakage is measured per input vector by an operating point in a deck of its own.
 
+Clocked cells
+~~~~~~~~~~~~~
+
+An own cell may hold an ``ff`` group, and its outputs then take ``rising_edge`` timing groups from the
+clock. The side states of such an arc are the legal vectors of the other inputs (``legal`` in
+``cells/cells.toml``) at their stated levels, in which the output before the edge, read from the function
+with the clock low, differs from the output after it with the sampled state. The output with the clock
+low must not depend on the stored state, or the arc stops.
+
+A point of an edge arc is one transient from the DC operating point with the clock low. The clock rises,
+and once the output has settled it falls again, so that the second edge starts from the state that the
+first one sampled. A DC operating point with SAE high would leave the latch undecided. The first edge
+gives ``cell_fall``, ``fall_transition`` and ``fall_power``, and the return gives ``rise_power``; the
+output's return is not written as a delay. Each edge also measures the other outputs at its end, and a
+point in which the wrong output fell, or the other did not stay within a tenth of VDD of its rail,
+fails instead of giving a delay. The clock's rise and fall capacitance come from the same two edges.
+
+A data input without an arc (BL and BLB) is measured as a read moves it, with the clock low and the
+other bitline at its 1: the charge up to the midpoint of its 100 mV swing on a 1 ns ramp, which is a
+bitline developing a read at 0.1 V/ns, over half the swing. The rate matters, because the latch node
+behind the pass device lags a fast edge: on a 0.1 ns ramp the pin took 2.3 fF against about 3 fF. Leakage of a clocked cell is taken over legal vectors only, as the
+mean supply current from 15 to 20 ns of a transient in which the clock rises at the start where the
+vector holds it high.
+
 Job pool and cache
 ------------------
 
@@ -161,6 +193,14 @@ and inv_2 drive the real pin, with 5 fF on each output of the cell, from a ramp 
 state in which the pin moves an output, and the slowest state is kept. The same driver then drives a
 plain capacitor of the written rise_capacitance or fall_capacitance. The delay from the driver's input
 to the pin must agree within 3%.
+
+The sense amplifier needs two changes. SAE rises from the DC operating point with SAE low and the
+bitlines at a legal read, but its fall is timed as the second edge of a pulse, once the latch has
+decided, in the real and the plain run alike. BL and BLB swing 100 mV, which no gate drives, so a
+constant 0.3 uA takes the driver's place, with SAE low and the other bitline at VDD. That current moves
+a 3 fF pin at 0.1 V/ns, the rate at which the written value is measured, and the time to the midpoint
+of the swing must agree within 3%. Every run of the sense amplifier also reads its outputs once
+settled, and a wrong decision fails the run.
 
 max_capacitance
 ---------------

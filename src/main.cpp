@@ -18,6 +18,7 @@
 #include "verify/unseen.h"
 
 #include <CLI/CLI.hpp>
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fmt/format.h>
@@ -78,6 +79,8 @@ struct Project {
             throw InputError(definition, "grid_from " + source.grid_from + " must have one output");
         for (auto &output : info.outputs())
             info.grids[output] = donor.grids.begin()->second;
+        info.levels = source.levels;
+        info.legal = source.legal;
         return info;
     }
 
@@ -108,7 +111,8 @@ void stress(Project &project, const std::string &cell_name, const std::string &c
     auto &corner = project.corners.corner(corner_name);
     auto workloads = read_workloads(project.at(project.workloads_path));
     CellInfo cell = project.cell(cell_name);
-    auto result = extract_stress(project.setup, corner, workloads, project.fresh(cell_name), cell.inputs(), work);
+    auto result = extract_stress(project.setup, corner, workloads, project.cells.cell(cell_name), project.fresh(cell_name),
+                                 cell.inputs(), work);
     write_json(out, to_json(result));
 }
 
@@ -164,7 +168,7 @@ void characterise_cell(Project &project, const std::string &cell_name, const std
     // CPU figures for make bench: ngspice runs as this process's children
     size_t entries = 0;
     for (auto &arc : result.arcs)
-        entries += arc.cell_rise.index_1.size() * arc.cell_rise.index_2.size();
+        entries += arc.fall_power.index_1.size() * arc.fall_power.index_2.size();
     rusage self{}, children{};
     getrusage(RUSAGE_SELF, &self);
     getrusage(RUSAGE_CHILDREN, &children);
@@ -196,7 +200,8 @@ void header(Project &project, const std::string &corner_name, const std::vector<
 int unseen(Project &project, const std::string &cell_name, const std::string &corner_name, const std::string &liberty_path,
            const std::string &netlist_path, const std::string &out, const std::string &work) {
     auto &corner = project.corners.corner(corner_name);
-    auto checks = check_unseen(project.setup, corner, cell_name, committed_grids(project, cell_name), liberty_path, netlist_path, work);
+    auto checks = check_unseen(project.setup, corner, project.cells.cell(cell_name), committed_grids(project, cell_name), liberty_path,
+                               netlist_path, work);
     Bound bound;
     json report = json::array();
     int failed = 0;
@@ -219,7 +224,7 @@ int unseen(Project &project, const std::string &cell_name, const std::string &co
 int pin_load(Project &project, const std::string &cell_name, const std::string &corner_name, const std::string &liberty_path,
              const std::string &netlist_path, const std::string &out, const std::string &work) {
     auto &corner = project.corners.corner(corner_name);
-    auto checks = check_pin_load(project.setup, corner, cell_name, liberty_path, netlist_path, work);
+    auto checks = check_pin_load(project.setup, corner, project.cells.cell(cell_name), liberty_path, netlist_path, work);
     json report = json::array();
     int failed = 0;
     for (auto &check : checks) {
@@ -292,6 +297,66 @@ int specify(Project &project, const std::string &cell_name, const std::string &l
 
 // FIGURES
 // What the README reports, read from the files that make has built
+// A clocked cell's delay at one point, fresh and aged at each corner, against the fresh corner of the same
+// temperature and supply; duty and dVth of every device at each aged corner. Reported, not gated.
+int sensing(Project &project, const std::string &cell_name, const std::vector<std::string> &corners, const std::string &netlists,
+            const std::string &shifts, double slew_ns, double load_pf, const std::string &work) {
+    CellInfo cell = project.cell(cell_name);
+    for (auto &corner_name : corners) {
+        if (!project.corners.corner(corner_name).aged())
+            continue;
+        auto shift = read_json(shifts + "/" + corner_name + "/" + cell_name + ".json");
+        std::cout << fmt::format("devices {} {}:", corner_name, cell_name);
+        for (auto &device : shift.at("devices"))
+            std::cout << fmt::format(" {} d={:.4f} {:.1f}mV", device.at("name").get<std::string>(), device.at("duty").get<double>(),
+                                     device.at("dvth_v").get<double>() * 1e3);
+        std::cout << "\n";
+    }
+
+    std::map<std::string, std::map<std::string, double>> delays;  // corner, output
+    for (auto &corner_name : corners) {
+        auto &corner = project.corners.corner(corner_name);
+        std::string netlist = netlists + "/" + corner_name + "/" + cell_name + ".sp";
+        auto ports = subckt_ports(netlist, cell_name);
+        std::vector<ArcRun> runs;
+        for (auto &info : cell.arcs) {
+            if (info.type != "rising_edge")
+                continue;
+            ArcDeck arc{&cell, info.output, info.related, arc_states(cell, info), true};
+            Sweep point{masks_of(arc.states), {slew_ns * 1e-9}, {load_pf * 1e-12}};
+            runs.push_back({arc, {point}, info.output + "_" + info.related});
+        }
+        if (runs.empty())
+            throw std::invalid_argument(cell_name + " has no rising_edge arc");
+        auto found = run_arcs(project.setup, corner, runs, netlist, ports, work + "/" + corner_name, corner_name + " sensing");
+        for (size_t r = 0; r < runs.size(); ++r) {
+            double slowest = 0;
+            for (auto &point : found[r])
+                slowest = std::max(slowest, point.edge[0].delay_s);
+            delays[corner_name][runs[r].arc.output] = slowest * 1e12;
+        }
+    }
+
+    for (auto &corner_name : corners) {
+        auto &corner = project.corners.corner(corner_name);
+        const Corner *fresh = nullptr;
+        for (auto &other : corners) {
+            auto &candidate = project.corners.corner(other);
+            if (!candidate.aged() && candidate.temperature_k == corner.temperature_k && candidate.vdd == corner.vdd)
+                fresh = &candidate;
+        }
+        for (auto &[output, delay_ps] : delays.at(corner_name)) {
+            std::cout << fmt::format("sensing {} {} at {:g} ns, {:g} pF, {}: {:.2f} ps", cell_name, output, slew_ns, load_pf,
+                                     corner_name, delay_ps);
+            if (fresh && fresh != &corner)
+                std::cout << fmt::format(", {:+.2f}% against {}", 100 * (delay_ps / delays.at(fresh->name).at(output) - 1),
+                                         fresh->name);
+            std::cout << "\n";
+        }
+    }
+    return 0;
+}
+
 int figures(Project &project, const std::vector<std::string> &corners, const std::vector<std::string> &cells,
             const std::vector<std::string> &fresh_cells) {
     std::string fresh = corners.at(0);
@@ -323,6 +388,8 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
                 double slew = grid.slew_ns.at(3), load = grid.load_pf.at(3);
                 for (auto [name, before, after] : {std::tuple{"rise", &base.arcs[a].cell_rise, &other.arcs[a].cell_rise},
                                                    std::tuple{"fall", &base.arcs[a].cell_fall, &other.arcs[a].cell_fall}}) {
+                    if (absent(*before))
+                        continue;
                     double was = interpolate(*before, slew, load), now = interpolate(*after, slew, load);
                     std::cout << fmt::format("delay {} {}->{} {} at {:g} ns, {:g} pF: {} {:.4f} ns, {} {:.4f} ns, {:+.1f}%\n", cell,
                                              base.arcs[a].related, base.arcs[a].output, name, slew, load, fresh, was, corner,
@@ -375,7 +442,10 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
     auto &corner = project.corners.corner(corner_name);
     json report = json::array();
     int failed = 0;
-    for (auto &spec : read_paths(project.at(paths_file))) {
+    std::map<std::string, CellInfo> cells;
+    for (auto &source : project.cells.cells)
+        cells.emplace(source.name, project.cell(source.name));
+    for (auto &spec : read_paths(project.at(paths_file), cells)) {
         for (auto &name : spec.corners)
             project.corners.corner(name);
         if (!spec.corners.empty() && std::find(spec.corners.begin(), spec.corners.end(), corner_name) == spec.corners.end()) {
@@ -387,7 +457,9 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
             files[instance.cell] = netlists + "/" + instance.cell + ".sp";
         auto spice = spice_path(project.setup, corner, spec, files, work + "/" + spec.name);
         auto sta = sta_path(project.root, spec, liberty_path, work + "/" + spec.name);
-        for (auto [edge, model, reference] : {std::tuple{"rise", sta.rise_ns, spice.rise_ns}, std::tuple{"fall", sta.fall_ns, spice.fall_ns}}) {
+        for (auto &edge : spec.edges) {
+            bool rise = edge == "rise";
+            double model = rise ? sta.rise_ns : sta.fall_ns, reference = rise ? spice.rise_ns : spice.fall_ns;
             double error = error_pct(model, reference);
             bool pass = path_passes(model, reference);
             failed += !pass;
@@ -396,7 +468,7 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
 
             // Stages are reported, not gated
             json stages = json::array();
-            for (auto &stage : compare_stages(sta, spice, std::string(edge) == "rise")) {
+            for (auto &stage : compare_stages(sta, spice, rise)) {
                 stages.push_back({{"net", stage.net}, {"sta_ns", stage.sta_ns}, {"ngspice_ns", stage.spice_ns},
                                   {"error_pct", stage.arrival_error_pct}, {"stage_sta_ns", stage.stage_sta_ns},
                                   {"stage_ngspice_ns", stage.stage_spice_ns}, {"stage_error_pct", stage.stage_error_pct}});
@@ -421,8 +493,9 @@ int stress_check(Project &project, const std::string &cell_name, const std::stri
     Subckt fresh = project.fresh(cell_name);
 
     // The weighted figure comes from one set of one-cycle runs; only the weights change per workload
-    auto one_cycle = extract_stress(project.setup, corner, workloads, fresh, cell.inputs(), work + "/one_cycle");
-    auto long_run = long_run_duties(project.setup, corner, workloads, fresh, cell.inputs(), work + "/long");
+    const CellSource &source = project.cells.cell(cell_name);
+    auto one_cycle = extract_stress(project.setup, corner, workloads, source, fresh, cell.inputs(), work + "/one_cycle");
+    auto long_run = long_run_duties(project.setup, corner, workloads, source, fresh, cell.inputs(), work + "/long");
     json report = json::array();
     int failed = 0;
     for (auto &check : check_duties(one_cycle, long_run, workloads, work)) {
@@ -552,6 +625,15 @@ int main(int argc, char **argv) {
     std::vector<std::string> fresh_cells;
     figures_command->add_option("--fresh-cells", fresh_cells, "cells built at the first corner only");
 
+    auto *sensing_command = app.add_subcommand("sensing", "a clocked cell's delay fresh and aged at one point");
+    sensing_command->add_option("--cell", cell)->required();
+    sensing_command->add_option("--corners", corner_list)->required();
+    sensing_command->add_option("--netlists", extra)->required();
+    sensing_command->add_option("--shifts", input)->required();
+    sensing_command->add_option("--slew", slew_ns)->required();
+    sensing_command->add_option("--load", load_pf)->required();
+    sensing_command->add_option("--work", work)->required();
+
     auto *verdict_command = app.add_subcommand("verdict", "exit 0 where an unseen-point report passed");
     verdict_command->add_option("report", input)->required();
 
@@ -595,6 +677,8 @@ int main(int argc, char **argv) {
             return stress_check(project, cell, corner, out, work);
         else if (figures_command->parsed())
             return figures(project, corner_list, cell_list, fresh_cells);
+        else if (sensing_command->parsed())
+            return sensing(project, cell, corner_list, extra, input, slew_ns, load_pf, work);
         else if (specify_command->parsed())
             return specify(project, cell, input, extra, slew_ns, load_pf);
         else if (grids_command->parsed())

@@ -5,6 +5,7 @@
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 
+#include <algorithm>
 #include <fmt/format.h>
 #include <numeric>
 #include <set>
@@ -44,13 +45,86 @@ unsigned idle_vector(const std::vector<std::string> &inputs, const std::string &
     return vector;
 }
 
-void check_toggles(const std::vector<std::string> &inputs, const std::vector<unsigned> &cycles, const std::string &where) {
-    for (size_t k = 0; k < inputs.size(); ++k) {
-        bool moved = false;
-        for (size_t c = 1; c < cycles.size(); ++c)
-            moved = moved || (((cycles[c] ^ cycles[c - 1]) >> k) & 1u);
-        if (!moved)
-            throw std::invalid_argument(where + ": input " + inputs[k] + " never toggles in the stress run");
+StressDrive rail_drive(const std::vector<std::string> &inputs, double vdd) {
+    StressDrive drive;
+    drive.inputs = inputs;
+    drive.volts.assign(inputs.size(), {0.0, vdd});
+    return drive;
+}
+
+StressDrive stress_drive(const CellSource &source, const WorkloadFile &workloads, const std::vector<std::string> &inputs,
+                         double vdd) {
+    StressDrive drive = rail_drive(inputs, vdd);
+    for (auto &[pin, texts] : source.levels)
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+            throw std::invalid_argument("levels of " + source.name + " name " + pin + ", which is not an input");
+    for (size_t k = 0; k < inputs.size(); ++k)
+        drive.volts[k] = {input_volts(source, inputs[k], false, vdd), input_volts(source, inputs[k], true, vdd)};
+    auto read = workloads.reads.find(source.name);
+    if (read == workloads.reads.end()) {
+        // A Gray walk visits every input vector, so a cell that allows only some needs read cycles
+        if (!source.legal.empty())
+            throw std::invalid_argument(source.name + " allows only the input vectors of " + source.legal +
+                                        ", and a walk would visit the rest: give it read cycles under [read]");
+        return drive;
+    }
+    auto enable = std::find(inputs.begin(), inputs.end(), read->second.enable);
+    if (enable == inputs.end())
+        throw std::invalid_argument("read cycles of " + source.name + ": enable " + read->second.enable + " is not an input");
+    drive.enable = size_t(enable - inputs.begin());
+    drive.enable_share = read->second.enable_share;
+    return drive;
+}
+
+std::vector<std::pair<double, double>> input_wave(const StressDrive &drive, size_t k, const std::vector<unsigned> &cycles,
+                                                  double cycle, double edge) {
+    if (cycles.empty())
+        throw std::invalid_argument("a wave needs a cycle");
+    auto level = [&](size_t n) { return drive.volts[k][(cycles[n] >> k) & 1u]; };
+    std::vector<std::pair<double, double>> points;
+
+    // The enable: low at every cycle's start, and in a read cycle high from (1 - share) / 2 to (1 + share) / 2
+    if (k == drive.enable) {
+        double rise = (1 - drive.enable_share) / 2 * cycle, fall = (1 + drive.enable_share) / 2 * cycle;
+        if (!(rise >= edge && fall - rise > edge))
+            throw std::invalid_argument(fmt::format("an enable share of {:g} leaves no room for the edges of {}",
+                                                    drive.enable_share, drive.inputs[k]));
+        points.push_back({0, drive.volts[k][0]});
+        for (size_t n = 0; n < cycles.size(); ++n)
+            if ((cycles[n] >> k) & 1u) {
+                double start = double(n) * cycle;
+                points.push_back({start + rise, drive.volts[k][0]});
+                points.push_back({start + rise + edge, drive.volts[k][1]});
+                points.push_back({start + fall, drive.volts[k][1]});
+                points.push_back({start + fall + edge, drive.volts[k][0]});
+            }
+        return points;
+    }
+
+    // Any other input: one edge at the start of each cycle where its level moves
+    points.push_back({0, level(0)});
+    for (size_t n = 1; n < cycles.size(); ++n)
+        if (level(n) != level(n - 1)) {
+            points.push_back({double(n) * cycle, level(n - 1)});
+            points.push_back({double(n) * cycle + edge, level(n)});
+        }
+    return points;
+}
+
+void check_toggles(const StressDrive &drive, const std::vector<unsigned> &cycles, const std::string &where) {
+    for (size_t k = 0; k < drive.inputs.size(); ++k) {
+        bool below = false, above = false;
+        auto reach = [&](double volts) {
+            below = below || volts < drive.middle(k);
+            above = above || volts > drive.middle(k);
+        };
+        for (auto vector : cycles) {
+            reach(drive.volts[k][(vector >> k) & 1u]);
+            if (k == drive.enable)  // low at every cycle's start, high within a read
+                reach(drive.volts[k][0]);
+        }
+        if (!(below && above))
+            throw std::invalid_argument(where + ": input " + drive.inputs[k] + " never toggles in the stress run");
     }
 }
 
@@ -77,6 +151,25 @@ std::vector<unsigned> long_sequence(const std::vector<unsigned> &walk, unsigned 
     return cycles;
 }
 
+std::vector<unsigned> read_period(const std::vector<unsigned> &reads, unsigned idle, const Workload &workload) {
+    if (reads.empty())
+        throw std::invalid_argument("a read period needs a read");
+    std::vector<unsigned> cycles;
+    for (int k = 0; k < workload.active; ++k)
+        cycles.push_back(reads[size_t(k) % reads.size()]);
+    cycles.insert(cycles.end(), size_t(std::max(0, workload.idle)), idle);
+    return cycles;
+}
+
+std::vector<int> read_weights(size_t reads, const Workload &workload) {
+    if (reads == 0)
+        throw std::invalid_argument("a read cell needs a read");
+    std::vector<int> counts(reads, 0);
+    for (int k = 0; k < workload.active; ++k)
+        ++counts[size_t(k) % reads];
+    return counts;
+}
+
 double weighted_duty(const std::vector<double> &active, double idle, double stress_fraction) {
     if (active.empty())
         throw std::invalid_argument("no active cycle to weigh");
@@ -86,8 +179,33 @@ double weighted_duty(const std::vector<double> &active, double idle, double stre
     return stress_fraction * mean + (1 - stress_fraction) * idle;
 }
 
+double weighted_duty(const std::vector<double> &active, const std::vector<int> &weights, double idle, double stress_fraction) {
+    if (active.empty())
+        throw std::invalid_argument("no active cycle to weigh");
+    if (weights.size() != active.size())
+        throw std::invalid_argument(fmt::format("{} weights for {} active duties", weights.size(), active.size()));
+    if (!(stress_fraction >= 0 && stress_fraction <= 1))
+        throw std::invalid_argument("stress fraction outside 0 to 1");
+    double sum = 0, total = 0;
+    for (size_t k = 0; k < active.size(); ++k) {
+        if (weights[k] < 0)
+            throw std::invalid_argument("a negative weight");
+        sum += weights[k] * active[k];
+        total += weights[k];
+    }
+    if (total == 0)
+        throw std::invalid_argument("every weight is zero");
+    return stress_fraction * (sum / total) + (1 - stress_fraction) * idle;
+}
+
+double workload_duty(const StressResult &result, const DeviceStress &device, const Workload &workload) {
+    if (result.reads.empty())
+        return weighted_duty(device.active, device.idle, workload.stress_fraction());
+    return weighted_duty(device.active, read_weights(result.reads.size(), workload), device.idle, workload.stress_fraction());
+}
+
 std::string stress_deck_text(const Setup &setup, const Corner &corner, const WorkloadFile &workloads, const Subckt &cell,
-                             const std::vector<std::string> &inputs, const std::vector<StressCopy> &copies,
+                             const StressDrive &drive, const std::vector<StressCopy> &copies,
                              const std::vector<std::vector<std::pair<size_t, size_t>>> &windows, bool long_run) {
     double cycle = workloads.cycle_ns * 1e-9, edge = workloads.edge_ns * 1e-9;
     double half = corner.vdd / 2;
@@ -97,7 +215,7 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
     // ONE COPY A SEQUENCE
     for (size_t c = 0; c < copies.size(); ++c) {
         auto &copy = copies[c];
-        check_toggles(inputs, copy.cycles, cell.name);
+        check_toggles(drive, copy.cycles, cell.name);
         longest = std::max(longest, copy.cycles.size());
         std::map<std::string, std::string> rename;
         for (auto &port : cell.ports) {
@@ -106,19 +224,16 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
                                                                                                         : flat_node(port, {}, copy.prefix);
         }
 
-        // PWL per input, one edge at the start of each cycle where the level moves
-        for (size_t k = 0; k < inputs.size(); ++k) {
-            std::string node = flat_node(inputs[k], {}, copy.prefix);
-            auto level = [&](size_t n) { return ((copy.cycles[n] >> k) & 1u) ? corner.vdd : 0.0; };
-            std::string points = fmt::format("0 {:g}", level(0));
-            for (size_t n = 1; n < copy.cycles.size(); ++n)
-                if (level(n) != level(n - 1))
-                    points += fmt::format(" {} {:g} {} {:g}", spice_number(double(n) * cycle), level(n - 1),
-                                          spice_number(double(n) * cycle + edge), level(n));
+        // PWL per input; a toggle is a crossing of the middle of its two levels, as a bitline never crosses vdd/2
+        for (size_t k = 0; k < drive.inputs.size(); ++k) {
+            std::string node = flat_node(drive.inputs[k], {}, copy.prefix);
+            std::string points;
+            for (auto [time, volts] : input_wave(drive, k, copy.cycles, cycle, edge))
+                points += fmt::format("{}{} {:g}", points.empty() ? "" : " ", spice_number(time), volts);
             sources += "V" + node + " " + node + " 0 pwl(" + points + ")\n";
             saves += " " + node;
             measures += fmt::format("meas tran toggle_{0} when v({0})={1} cross=1\necho \"justa toggle {0} $&toggle_{0}\"\n",
-                                    node, spice_number(half));
+                                    node, spice_number(drive.middle(k)));
         }
 
         // Stress flag and duty windows per device
@@ -127,9 +242,9 @@ std::string stress_deck_text(const Setup &setup, const Corner &corner, const Wor
             std::string name = flat_device(device, copy.prefix);
             std::string d = flat_node(device.drain, rename, copy.prefix), g = flat_node(device.gate, rename, copy.prefix),
                         s = flat_node(device.source, rename, copy.prefix);
-            std::string drive = device.carrier == Carrier::nfet ? fmt::format("v({}) - min(v({}), v({}))", g, d, s)
-                                                                : fmt::format("max(v({}), v({})) - v({})", d, s, g);
-            stress += fmt::format("Bst_{0} st_{0} 0 V = ({1}) > {2} ? 1 : 0\n", name, drive, spice_number(half));
+            std::string overdrive = device.carrier == Carrier::nfet ? fmt::format("v({}) - min(v({}), v({}))", g, d, s)
+                                                                    : fmt::format("max(v({}), v({})) - v({})", d, s, g);
+            stress += fmt::format("Bst_{0} st_{0} 0 V = ({1}) > {2} ? 1 : 0\n", name, overdrive, spice_number(half));
             saves += " st_" + name;
             for (size_t w = 0; w < windows[c].size(); ++w) {
                 auto [first, last] = windows[c][w];
@@ -182,22 +297,44 @@ std::map<std::string, std::map<std::string, std::vector<double>>> duties_of(cons
     return found;
 }
 
+// Where a stress run starts and rests: the enable of a read cell is low in idle cycles
+unsigned idle_of(const StressDrive &drive, const WorkloadFile &workloads, const std::string &cell) {
+    auto text = workloads.idle_vectors.count(cell) ? workloads.idle_vectors.at(cell) : "";
+    unsigned idle = idle_vector(drive.inputs, text, "idle vector of " + cell);
+    if (drive.reads() && ((idle >> drive.enable) & 1u))
+        throw std::invalid_argument("idle vector of " + cell + " holds the enable " + drive.inputs[drive.enable] + " high");
+    return idle;
+}
+
+// A read cell's reads as vectors, the enable's bit set in each
+std::vector<unsigned> read_vectors(const StressDrive &drive, const std::vector<std::string> &reads, const std::string &cell) {
+    std::vector<unsigned> vectors;
+    for (auto &text : reads)
+        vectors.push_back(idle_vector(drive.inputs, text, "read '" + text + "' of " + cell) | (1u << drive.enable));
+    return vectors;
+}
+
 }  // namespace
 
-StressResult extract_stress(const Setup &setup, const Corner &corner, const WorkloadFile &workloads, const Subckt &cell,
-                            const std::vector<std::string> &inputs, const std::string &folder) {
+StressResult extract_stress(const Setup &setup, const Corner &corner, const WorkloadFile &workloads,
+                            const CellSource &source, const Subckt &cell, const std::vector<std::string> &inputs,
+                            const std::string &folder) {
     if (!corner.aged())
         throw std::invalid_argument(corner.name + " is at age zero and needs no stress run");
+    if (source.name != cell.name)
+        throw std::invalid_argument("the stress run of " + cell.name + " was given the source of " + source.name);
     const Workload &workload = workloads.workload(corner.workload);
-    auto walk = gray_walk(inputs.size());
-    auto idle_text = workloads.idle_vectors.count(cell.name) ? workloads.idle_vectors.at(cell.name) : "";
-    unsigned idle = idle_vector(inputs, idle_text, "idle vector of " + cell.name);
+    StressDrive drive = stress_drive(source, workloads, inputs, corner.vdd);
+    unsigned idle = idle_of(drive, workloads, cell.name);
+    // A read cell's one-cycle runs are its reads in place of the walk
+    std::vector<std::string> reads = drive.reads() ? workloads.reads.at(source.name).cycles : std::vector<std::string>{};
+    auto walk = drive.reads() ? read_vectors(drive, reads, cell.name) : gray_walk(inputs.size());
     auto cycles = one_cycle_sequence(walk, idle);
 
     std::vector<std::pair<size_t, size_t>> windows;
     for (size_t n = 1; n < cycles.size(); ++n)
         windows.push_back({n, n + 1});
-    std::string deck = stress_deck_text(setup, corner, workloads, cell, inputs, {{"", cycles}}, {windows}, false);
+    std::string deck = stress_deck_text(setup, corner, workloads, cell, drive, {{"", cycles}}, {windows}, false);
     auto run = run_deck(deck, folder, "stress");
     for (auto &input : inputs) {
         bool seen = false;
@@ -214,6 +351,9 @@ StressResult extract_stress(const Setup &setup, const Corner &corner, const Work
     result.workload = workload.name;
     result.stress_fraction = workload.stress_fraction();
     result.walk = walk;
+    result.reads = reads;
+    if (drive.reads())
+        result.read_weights = read_weights(reads.size(), workload);
     for (auto &device : cell.devices) {
         auto found = duties.find(flat_device(device, ""));
         if (found == duties.end() || found->second.size() != windows.size())
@@ -223,27 +363,32 @@ StressResult extract_stress(const Setup &setup, const Corner &corner, const Work
         stress.carrier = device.carrier;
         stress.active.assign(found->second.begin(), found->second.begin() + long(walk.size()));
         stress.idle = found->second.back();
-        stress.active_mean = std::accumulate(stress.active.begin(), stress.active.end(), 0.0) / double(walk.size());
-        stress.duty = weighted_duty(stress.active, stress.idle, result.stress_fraction);
+        // A read cell's mean weighs its reads by their counts: all stress, no idle
+        stress.active_mean = drive.reads() ? weighted_duty(stress.active, result.read_weights, 0.0, 1.0)
+                                           : std::accumulate(stress.active.begin(), stress.active.end(), 0.0) / double(walk.size());
+        stress.duty = workload_duty(result, stress, workload);
         result.devices.push_back(stress);
     }
     return result;
 }
 
 std::map<std::string, std::map<std::string, double>> long_run_duties(const Setup &setup, const Corner &corner,
-                                                                     const WorkloadFile &workloads, const Subckt &cell,
+                                                                     const WorkloadFile &workloads,
+                                                                     const CellSource &source, const Subckt &cell,
                                                                      const std::vector<std::string> &inputs,
                                                                      const std::string &folder) {
-    auto walk = gray_walk(inputs.size());
-    auto idle_text = workloads.idle_vectors.count(cell.name) ? workloads.idle_vectors.at(cell.name) : "";
-    unsigned idle = idle_vector(inputs, idle_text, "idle vector of " + cell.name);
+    if (source.name != cell.name)
+        throw std::invalid_argument("the long run of " + cell.name + " was given the source of " + source.name);
+    StressDrive drive = stress_drive(source, workloads, inputs, corner.vdd);
+    unsigned idle = idle_of(drive, workloads, cell.name);
+    auto walk = drive.reads() ? read_vectors(drive, workloads.reads.at(source.name).cycles, cell.name) : gray_walk(inputs.size());
     std::vector<StressCopy> copies;
     std::vector<std::vector<std::pair<size_t, size_t>>> windows;
     for (auto &workload : workloads.workloads) {
-        copies.push_back({workload.name, long_sequence(walk, idle, workload)});
+        copies.push_back({workload.name, drive.reads() ? read_period(walk, idle, workload) : long_sequence(walk, idle, workload)});
         windows.push_back({{0, copies.back().cycles.size()}});
     }
-    std::string deck = stress_deck_text(setup, corner, workloads, cell, inputs, copies, windows, true);
+    std::string deck = stress_deck_text(setup, corner, workloads, cell, drive, copies, windows, true);
     auto run = run_deck(deck, folder, "long");
     auto duties = duties_of(run, folder + "/long.sp");
 
@@ -264,6 +409,10 @@ nlohmann::json to_json(const StressResult &result) {
                         {"workload", result.workload},
                         {"stress_fraction", result.stress_fraction},
                         {"walk", result.walk}};
+    if (!result.reads.empty()) {
+        json["reads"] = result.reads;
+        json["read_weights"] = result.read_weights;
+    }
     for (auto &device : result.devices)
         json["devices"].push_back({{"name", device.name},
                                    {"carrier", device.carrier == Carrier::pfet ? "pfet" : "nfet"},
@@ -299,6 +448,17 @@ StressResult stress_from(const nlohmann::json &json, const std::string &where) {
         }
         if (result.devices.empty())
             throw std::invalid_argument("no device");
+        // A read cell's weights: one per read, and one active duty per read
+        if (json.contains("reads") || json.contains("read_weights")) {
+            result.reads = json.at("reads").get<std::vector<std::string>>();
+            result.read_weights = json.at("read_weights").get<std::vector<int>>();
+            if (result.reads.empty() || result.read_weights.size() != result.reads.size() ||
+                result.walk.size() != result.reads.size())
+                throw std::invalid_argument("reads, read_weights and walk differ in length");
+            for (auto &device : result.devices)
+                if (device.active.size() != result.reads.size())
+                    throw std::invalid_argument("active duties of " + device.name + " are not one per read");
+        }
         return result;
     } catch (const nlohmann::json::exception &error) {
         throw InputError(where, error.what());

@@ -1,6 +1,9 @@
 #include "char/arcs.h"
 
+#include "common/config.h"
 #include "liberty/function.h"
+
+#include <optional>
 
 #include <stdexcept>
 
@@ -46,7 +49,72 @@ std::vector<SideState> sensitising_states(const CellInfo &cell, const std::strin
     return states;
 }
 
+std::vector<SideState> edge_states(const CellInfo &cell, const ArcInfo &arc) {
+    std::string where = cell.name + " " + arc.related + " to " + arc.output;
+    if (!cell.ff || cell.ff->clocked_on != arc.related)
+        throw std::invalid_argument(where + ": " + arc.related + " clocks no ff");
+    const FlipFlop &ff = *cell.ff;
+    BoolFunction function(cell.pin(arc.output).function), next(ff.next_state);
+    std::optional<BoolFunction> legal;
+    if (!cell.legal.empty())
+        legal.emplace(cell.legal);
+    auto sides = side_pins(cell, arc.related);
+    if (sides.size() > 16)
+        throw std::invalid_argument(cell.name + " has too many side inputs to walk");
+
+    std::vector<SideState> states;
+    for (unsigned mask = 0; mask < (1u << sides.size()); ++mask) {
+        SideState state;
+        state.mask = mask;
+        std::map<std::string, bool> levels;
+        for (size_t k = 0; k < sides.size(); ++k)
+            levels[sides[k]] = state.levels[sides[k]] = (mask >> k) & 1u;
+        levels[arc.related] = false;
+        if (legal && !(*legal)(levels))
+            continue;
+
+        // Before the edge, with either stored value; after it, with the sampled one
+        levels[ff.iq] = false;
+        levels[ff.iqn] = true;
+        bool before = function(levels);
+        levels[ff.iq] = true;
+        levels[ff.iqn] = false;
+        if (function(levels) != before)
+            throw std::invalid_argument(where + ": the output before the edge depends on the stored state");
+        bool sampled = next(levels);
+        levels[ff.iq] = sampled;
+        levels[ff.iqn] = !sampled;
+        levels[arc.related] = true;
+        bool after = function(levels);
+        if (after == before)
+            continue;
+        state.positive = after;
+        for (auto &other : cell.outputs()) {
+            if (other == arc.output)
+                continue;
+            BoolFunction output(cell.pin(other).function);
+            bool sensed = output(levels);
+            levels[arc.related] = false;
+            state.others.push_back({other, {sensed, output(levels)}});
+            levels[arc.related] = true;
+        }
+        states.push_back(state);
+    }
+    if (states.empty())
+        throw std::invalid_argument(where + ": no legal side state moves the output on the edge");
+    return states;
+}
+
+std::array<double, 2> side_volts(const CellInfo &cell, const std::string &pin, double vdd) {
+    auto found = cell.levels.find(pin);
+    if (found == cell.levels.end())
+        return {0.0, vdd};
+    return {level_volts(found->second[0], vdd), level_volts(found->second[1], vdd)};
+}
+
 std::vector<SideState> arc_states(const CellInfo &cell, const ArcInfo &arc) {
+    if (arc.type == "rising_edge")
+        return edge_states(cell, arc);
     auto all = sensitising_states(cell, arc.output, arc.related);
     std::string whole = sense_of(all);
     std::string where = cell.name + " " + arc.related + " to " + arc.output;

@@ -3,6 +3,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/limits.h"
+#include "liberty/function.h"
 #include "spice/deck.h"
 #include "spice/ngspice.h"
 #include "spice/pool.h"
@@ -11,6 +12,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <optional>
 #include <fmt/format.h>
 #include <stdexcept>
 
@@ -21,10 +23,25 @@ namespace {
 constexpr double lead_s = 100e-12;
 constexpr double probe_gap_s = 10e-9;
 constexpr int settle_slews = 5;
+// A clocked cell's leakage is the mean supply current over a window well after its clock has risen
+constexpr double leakage_settle_s = 15e-9;
+constexpr double leakage_window_s = 5e-9;
+constexpr double data_settle_s = 1e-9;
+constexpr double bitline_rate_v_per_s = 0.1e9;  // a bitline developing a read
 
-std::string bit_of(const std::string &parameter, size_t bit) {
+// Bit k of an integer parameter as volts: rail to rail, or between a pin's stated 0 and 1
+std::string bit_of(const std::string &parameter, size_t bit, std::optional<std::array<double, 2>> volts = std::nullopt) {
     double low = std::pow(2.0, double(bit)), high = std::pow(2.0, double(bit + 1));
-    return fmt::format("'vdd*(floor({}/{:g})-2*floor({}/{:g}))'", parameter, low, parameter, high);
+    std::string value = fmt::format("(floor({}/{:g})-2*floor({}/{:g}))", parameter, low, parameter, high);
+    if (!volts)
+        return "'vdd*" + value + "'";
+    return fmt::format("'{}+{}*{}'", spice_number((*volts)[0]), spice_number((*volts)[1] - (*volts)[0]), value);
+}
+
+std::optional<std::array<double, 2>> stated_volts(const CellInfo &cell, const std::string &pin, double vdd) {
+    if (!cell.levels.count(pin))
+        return std::nullopt;
+    return side_volts(cell, pin, vdd);
 }
 
 std::string list_of(const std::vector<double> &values) {
@@ -85,7 +102,8 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     auto sides = side_pins(cell, arc.related);
     std::string side_sources;
     for (size_t k = 0; k < sides.size(); ++k)
-        side_sources += fmt::format("V{} {} 0 {}\n", lower(sides[k]), lower(sides[k]), bit_of("side", k));
+        side_sources += fmt::format("V{} {} 0 {}\n", lower(sides[k]), lower(sides[k]),
+                                    bit_of("side", k, stated_volts(cell, sides[k], vdd)));
 
     auto fields = circuit_fields(setup, corner,
                                  fmt::format("{} {} to {} at {}", cell.name, arc.related, arc.output, corner.name), netlist,
@@ -104,7 +122,25 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
         {"OUTPUT_V", spice_number(vdd * th.output / 100.0)},
         {"SLEW_LO_V", spice_number(vdd * th.slew_lower / 100.0)},
         {"SLEW_HI_V", spice_number(vdd * th.slew_upper / 100.0)}};
-    std::string body = fill_template(read_template(setup.root, "arc_point.sp"), point_fields, setup.root + "/decks/arc_point.sp");
+    std::string point_deck = arc.edge ? "sense_point.sp" : "arc_point.sp";
+    if (arc.edge) {
+        // Other outputs at the end of each edge, so that a wrong decision fails the point
+        std::string rise, fall, rise_echo, fall_echo;
+        for (auto &[other, levels] : arc.states.at(0).others) {
+            std::string node = lower(other);
+            rise += fmt::format("meas tran other_{0} find v({0}) at=$rise_end\n", node);
+            fall += fmt::format("meas tran other_{0}_f find v({0}) at=$fall_end\n", node);
+            rise_echo += " $&other_" + node;
+            fall_echo += " $&other_" + node + "_f";
+        }
+        point_fields["OTHERS_RISE"] = rise;
+        point_fields["OTHERS_FALL"] = fall;
+        point_fields["OTHERS_RISE_ECHO"] = rise_echo;
+        point_fields["OTHERS_FALL_ECHO"] = fall_echo;
+    }
+    std::string body = fill_template(read_template(setup.root, point_deck), point_fields, setup.root + "/decks/" + point_deck);
+    for (auto key : {"OTHERS_RISE", "OTHERS_FALL", "OTHERS_RISE_ECHO", "OTHERS_FALL_ECHO"})
+        point_fields.erase(key);
 
     // SWEEPS
     std::string sweep_text;
@@ -128,15 +164,24 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     fields["PROBE_STATE"] = std::to_string(arc.states.at(0).mask);
     fields["PROBE_STOP"] = spice_number(lead_s + probe_gap_s);
     fields["SWEEPS"] = sweep_text;
-    return fill_template(read_template(setup.root, "arc.sp"), fields, where);
+    if (!arc.edge)
+        return fill_template(read_template(setup.root, "arc.sp"), fields, where);
+    // The probe's clock stays high for one gap and is low for another
+    fields["PROBE_HOLD"] = spice_number(probe_gap_s);
+    fields["PROBE_FALL"] = spice_number(lead_s + probe_gap_s);
+    fields["PROBE_STOP"] = spice_number(lead_s + 2 * probe_gap_s);
+    return fill_template(read_template(setup.root, "sense.sp"), fields, setup.root + "/decks/sense.sp");
 }
 
 std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>> &records, const ArcDeck &arc,
                                       const std::vector<Sweep> &sweeps, double vdd, const Thresholds &thresholds,
                                       const std::string &where) {
     std::map<unsigned, bool> positive;
-    for (auto &state : arc.states)
+    std::map<unsigned, const SideState *> by_mask;
+    for (auto &state : arc.states) {
         positive[state.mask] = state.positive;
+        by_mask[state.mask] = &state;
+    }
 
     std::vector<PointMeasure> expected;
     for (auto &sweep : sweeps)
@@ -166,7 +211,8 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
 
         for (int edge = 0; edge < 2; ++edge) {
             auto &words = *found[2 * n + size_t(edge)];
-            if (words.size() != 12)
+            const auto &others = by_mask.at(point.state)->others;
+            if (words.size() != 12 + others.size())
                 throw RunError(at + ": a measurement is missing");
             std::vector<double> values;
             for (size_t k = 1; k < words.size(); ++k) {
@@ -192,6 +238,14 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
             if (!near_rail(measure.start_v, !rises, vdd) || !near_rail(measure.end_v, rises, vdd))
                 throw RunError(fmt::format("{}: output went from {:.3f} V to {:.3f} V where a {} was due", at,
                                            measure.start_v, measure.end_v, rises ? "rise" : "fall"));
+            for (size_t k = 0; k < others.size(); ++k) {
+                bool high = others[k].second[size_t(edge)];
+                measure.others_v.push_back(values[11 + k]);
+                if (!near_rail(values[11 + k], high, vdd))
+                    throw RunError(fmt::format("{}: {} ended at {:.3f} V after the {} edge where it should be {}", at,
+                                               others[k].first, values[11 + k], edge == 0 ? "rising" : "falling",
+                                               high ? "high" : "low"));
+            }
         }
     }
     return expected;
@@ -292,12 +346,17 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
     size_t slews = grid.slew_ns.size(), loads = grid.load_pf.size();
     if (points.size() != arc.states.size() * slews * loads)
         throw std::invalid_argument("points do not cover the grid in every state");
+    if (arc.edge)
+        for (auto &state : arc.states)
+            if (state.positive)
+                throw std::invalid_argument(arc.cell->name + " " + arc.related + " to " + arc.output +
+                                            ": an output that rises on the clock edge is not characterised yet");
 
     ArcResult result;
     result.output = arc.output;
     result.related = arc.related;
-    result.sense = sense_of(arc.states);
-    result.type = "combinational";
+    result.sense = arc.edge ? "" : sense_of(arc.states);
+    result.type = arc.edge ? "rising_edge" : "combinational";
     for (Table *table : {&result.cell_rise, &result.cell_fall, &result.rise_transition, &result.fall_transition,
                          &result.rise_power, &result.fall_power}) {
         table->index_1 = grid.slew_ns;
@@ -322,6 +381,10 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
                 (rise ? result.rise_state : result.fall_state)[i][j] = state;
             }
         }
+
+    // An edge arc's output falls on the clock edge; its rise on the clock's return is energy only
+    if (arc.edge)
+        result.cell_rise = result.rise_transition = Table{};
     return result;
 }
 
@@ -413,8 +476,9 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
         auto grid = grids.find(info.output);
         if (grid == grids.end())
             throw std::invalid_argument("no grid for " + cell.name + " pin " + info.output);
-        Planned plan{{&gridded, info.output, info.related, arc_states(cell, info)}, info.output + "_" + info.related, &grid->second, {}, {}};
-        if (info.sense != sense_of(sensitising_states(cell, info.output, info.related)))
+        Planned plan{{&gridded, info.output, info.related, arc_states(cell, info), info.type == "rising_edge"},
+                     info.output + "_" + info.related, &grid->second, {}, {}};
+        if (!plan.arc.edge && info.sense != sense_of(sensitising_states(cell, info.output, info.related)))
             plan.name += info.sense == "positive_unate" ? "_positive" : "_negative";
         for (double slew : grid->second.slew_ns)
             plan.slews.push_back(slew * 1e-9);
@@ -473,40 +537,114 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
         auto &pin = result.capacitance_pf[plan.arc.related];
         pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
     }
+    std::vector<DeckJob> jobs;
+
+    // DATA PINS
+    // A data input of a clocked cell has no arc of its own. It is measured as a read moves it: the clock
+    // low, other data inputs at their 1, the charge up to the midpoint of a ramp at a bitline's rate.
+    std::vector<std::string> data_pins;
     for (auto &pin : cell.inputs())
-        if (!result.capacitance_pf.count(pin))
-            throw std::invalid_argument(cell.name + " input " + pin + " has no arc, so no capacitance was measured");
+        if (!result.capacitance_pf.count(pin)) {
+            if (!cell.ff)
+                throw std::invalid_argument(cell.name + " input " + pin + " has no arc, so no capacitance was measured");
+            data_pins.push_back(pin);
+        }
+    for (auto &pin : data_pins) {
+        auto fields = circuit_fields(setup, corner, cell.name + " " + pin + " capacitance at " + corner.name, netlist,
+                                     instance_line(ports, cell.name));
+        auto volts = side_volts(cell, pin, corner.vdd);
+        std::string held;
+        for (auto &other : cell.inputs())
+            if (other != pin)
+                held += fmt::format("V{0} {0} 0 {1}\n", lower(other),
+                                    spice_number(other == cell.ff->clocked_on ? 0.0 : side_volts(cell, other, corner.vdd)[1]));
+        double ramp = (volts[1] - volts[0]) / bitline_rate_v_per_s;
+        fields["PIN"] = lower(pin);
+        fields["MID"] = spice_number((volts[0] + volts[1]) / 2);
+        fields["LOW"] = spice_number(volts[0]);
+        fields["HIGH"] = spice_number(volts[1]);
+        fields["HELD"] = held;
+        fields["LEAD"] = spice_number(lead_s);
+        fields["RAMP"] = spice_number(ramp);
+        fields["STOP"] = spice_number(lead_s + ramp + data_settle_s);
+        std::string where = folder + "/pin_" + pin + ".sp";
+        DeckJob job{"pin_" + pin, fill_template(read_template(setup.root, "data_pin.sp"), fields, setup.root + "/decks/data_pin.sp"), 0,
+                    [&result, pin, volts, where](const RunResult &run) {
+                        std::vector<double> charge;
+                        for (auto &record : run.records)
+                            if (record.size() == 3 && record[0] == "pin") {
+                                double value = 0;
+                                if (record[1] != (charge.empty() ? "1" : "0") || !parse_number(record[2], value))
+                                    throw RunError(where + ": '" + record[2] + "' is not a charge, or edges are out of order");
+                                charge.push_back(value);
+                            }
+                        if (charge.size() != 2)
+                            throw RunError(where + ": " + std::to_string(charge.size()) + " of 2 edges were measured");
+                        // The rising pin draws charge from its source, which ngspice counts as negative current
+                        double half = (volts[1] - volts[0]) / 2;
+                        double rising = -charge[0] / half, falling = charge[1] / half;
+                        if (!(rising > 0) || !(falling > 0))
+                            throw RunError(fmt::format("{}: input charge has the wrong sign ({:g} C rising, {:g} C falling)",
+                                                       where, charge[0], charge[1]));
+                        result.capacitance_pf[pin] = {rising * 1e12, falling * 1e12};
+                    }};
+        jobs.push_back(job);
+    }
 
     // LEAKAGE
+    // Every input vector, or every legal one; a clock rises into its state, and the current is read once settled
     auto inputs = cell.inputs();
-    std::string sources, vectors;
-    for (size_t k = 0; k < inputs.size(); ++k)
-        sources += fmt::format("V{} {} 0 {}\n", lower(inputs[k]), lower(inputs[k]), bit_of("vector", k));
-    for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector)
-        vectors += " " + std::to_string(vector);
+    std::optional<BoolFunction> legal;
+    if (!cell.legal.empty())
+        legal.emplace(cell.legal);
+    std::vector<unsigned> vectors;
+    for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector) {
+        std::map<std::string, bool> levels;
+        for (size_t k = 0; k < inputs.size(); ++k)
+            levels[inputs[k]] = (vector >> k) & 1u;
+        if (!legal || (*legal)(levels))
+            vectors.push_back(vector);
+    }
+    std::string sources, vector_list;
+    for (size_t k = 0; k < inputs.size(); ++k) {
+        std::string node = lower(inputs[k]);
+        if (cell.ff && inputs[k] == cell.ff->clocked_on)
+            sources += fmt::format("V{0} {0} 0 pwl(0 0 {1} 0 {2} {3})\n", node, spice_number(lead_s),
+                                   spice_number(lead_s + setup.thresholds.ramp_s(capacitance_slew_ns * 1e-9)),
+                                   bit_of("vector", k));
+        else
+            sources += fmt::format("V{} {} 0 {}\n", node, node, bit_of("vector", k, stated_volts(cell, inputs[k], corner.vdd)));
+    }
+    for (unsigned vector : vectors)
+        vector_list += " " + std::to_string(vector);
     auto fields = circuit_fields(setup, corner, cell.name + " leakage at " + corner.name, netlist, instance_line(ports, cell.name));
     fields["INPUT_SOURCES"] = sources;
-    fields["VECTORS"] = vectors;
+    fields["VECTORS"] = vector_list;
+    std::string leakage_deck = cell.ff ? "clocked_leakage.sp" : "leakage.sp";
+    if (cell.ff) {
+        fields["FROM"] = spice_number(leakage_settle_s);
+        fields["STOP"] = spice_number(leakage_settle_s + leakage_window_s);
+    }
     std::string where = folder + "/leakage.sp";
-    auto read_leakage = [&inputs, where](const RunResult &run) {
+    auto read_leakage = [&inputs, &vectors, where](const RunResult &run) {
         std::vector<std::pair<std::string, double>> states;
         std::vector<std::vector<std::string>> found;
         for (auto &record : run.records)
             if (!record.empty() && record[0] == "leakage")
                 found.push_back(record);
-        if (found.size() != (1u << inputs.size()))
+        if (found.size() != vectors.size())
             throw RunError(where + ": " + std::to_string(found.size()) + " leakage states were measured");
-        for (unsigned vector = 0; vector < found.size(); ++vector) {
+        for (size_t n = 0; n < found.size(); ++n) {
             double watts = 0;
-            if (found[vector].size() != 3 || found[vector][1] != std::to_string(vector) || !parse_number(found[vector][2], watts))
-                throw RunError(where + ": state " + std::to_string(vector) + " is missing");
-            states.emplace_back(when_of(inputs, vector), watts * 1e9);
+            if (found[n].size() != 3 || found[n][1] != std::to_string(vectors[n]) || !parse_number(found[n][2], watts))
+                throw RunError(where + ": state " + std::to_string(vectors[n]) + " is missing");
+            states.emplace_back(when_of(inputs, vectors[n]), watts * 1e9);
         }
         return states;
     };
-    DeckJob job{"leakage", fill_template(read_template(setup.root, "leakage.sp"), fields, setup.root + "/decks/leakage.sp"), 0,
-                [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }};
-    run_jobs({job}, pool_options(setup, folder, label));
+    jobs.push_back({"leakage", fill_template(read_template(setup.root, leakage_deck), fields, setup.root + "/decks/" + leakage_deck), 0,
+                    [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }});
+    run_jobs(jobs, pool_options(setup, folder, label));
     return result;
 }
 

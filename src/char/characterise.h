@@ -23,6 +23,7 @@ struct Sweep {
 struct EdgeMeasure {
     double delay_s = 0, slew_s = 0;  // slew as Liberty gives it, after slew_derate_from_library
     double start_v = 0, end_v = 0;
+    std::vector<double> others_v;  // edge arcs: each other output at the end of the edge
     double supply_c = 0;  // through the supply over the edge
     double input_c = 0;   // through the related source up to its delay threshold
 };
@@ -39,6 +40,8 @@ struct ArcDeck {
     const CellInfo *cell = nullptr;
     std::string output, related;
     std::vector<SideState> states;
+    // An edge arc's point is one transient: the clock rises (edge 0) and then falls back (edge 1)
+    bool edge = false;
 };
 
 std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,

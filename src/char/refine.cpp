@@ -53,8 +53,8 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
             std::vector<ArcRun> screens;
             for (auto &info : cell.arcs) {
                 const Grid &grid = grids.at(info.output);
-                arcs.push_back({&gridded, info.output, info.related, arc_states(cell, info)});
-                names.push_back(info.output + "_" + info.related + "_" + info.sense);
+                arcs.push_back({&gridded, info.output, info.related, arc_states(cell, info), info.type == "rising_edge"});
+                names.push_back(info.output + "_" + info.related + "_" + (info.sense.empty() ? info.type : info.sense));
                 if (arcs.back().states.size() > 1)
                     screens.push_back({arcs.back(),
                                        {{masks_of(arcs.back().states), {grid.slew_ns.front() * 1e-9, grid.slew_ns.back() * 1e-9},
@@ -103,6 +103,8 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
                                 by_state.push_back(&probed[at + (k * sweep.slews_s.size() + i) * sweep.loads_f.size() + j]);
                             double slew_ns = sweep.slews_s[i] * 1e9, load_pf = sweep.loads_f[j] * 1e12;
                             for (bool rise : {true, false}) {
+                                if (absent(rise ? tables.cell_rise : tables.cell_fall))
+                                    continue;
                                 auto [state, edge] = choose(arc, by_state, rise);
                                 std::pair<const char *, std::pair<const Table *, double>> checks[] = {
                                     {rise ? "cell_rise" : "cell_fall", {rise ? &tables.cell_rise : &tables.cell_fall, edge->delay_s * 1e9}},

@@ -2,7 +2,9 @@
 
 #include "common/grid.h"
 
+#include <array>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -23,8 +25,13 @@ struct PinInfo {
 
 struct ArcInfo {
     std::string output, related;
-    std::string sense;  // positive_unate, negative_unate, non_unate
-    std::string type;   // combinational
+    std::string sense;  // positive_unate, negative_unate, non_unate; empty on an edge arc
+    std::string type;   // combinational, rising_edge
+};
+
+// Liberty's ff group: the state variables and what loads them
+struct FlipFlop {
+    std::string iq, iqn, clocked_on, next_state;
 };
 
 struct CellInfo {
@@ -36,6 +43,10 @@ struct CellInfo {
     std::vector<PinInfo> pins;
     std::vector<ArcInfo> arcs;
     std::map<std::string, Grid> grids;  // the library's own, per output pin
+    std::optional<FlipFlop> ff;
+    // Inputs not driven rail to rail, and the vectors that may occur (cells.toml of an own cell)
+    std::map<std::string, std::array<std::string, 2>> levels;
+    std::string legal;
 
     std::vector<std::string> inputs() const;
     std::vector<std::string> outputs() const;

@@ -2,6 +2,7 @@
 
 #include "common/age.h"
 #include "common/error.h"
+#include "common/files.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -73,6 +74,25 @@ const CellSource &CellFile::cell(const std::string &name) const {
         if (cell.name == name)
             return cell;
     throw std::invalid_argument("no cell '" + name + "' is defined");
+}
+
+double level_volts(const std::string &text, double vdd) {
+    static const std::regex form(R"(\s*(vdd)?\s*(?:([-+])?\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?))?\s*)");
+    std::smatch match;
+    if (text.empty() || !std::regex_match(text, match, form) || (!match[1].matched && !match[3].matched) ||
+        (match[1].matched && match[3].matched && !match[2].matched) || (!match[1].matched && match[2].matched))
+        throw std::invalid_argument("level '" + text + "' is not vdd, a number, or vdd - X");
+    double number = match[3].matched ? std::stod(match[3].str()) : 0.0;
+    if (!match[1].matched)
+        return number;
+    return match[2].str() == "-" ? vdd - number : vdd + number;
+}
+
+double input_volts(const CellSource &cell, const std::string &pin, bool high, double vdd) {
+    auto found = cell.levels.find(pin);
+    if (found == cell.levels.end())
+        return high ? vdd : 0.0;
+    return level_volts(found->second[high ? 1 : 0], vdd);
 }
 
 CornerFile read_corners(const std::string &path) {
@@ -175,6 +195,50 @@ WorkloadFile read_workloads(const std::string &path) {
                 throw InputError(path, line_of(value), "idle vector of " + std::string(cell.str()) + " must be a string");
             file.idle_vectors[std::string(cell.str())] = *text;
         }
+
+    // READ CYCLES
+    // Pins are checked against the cell's inputs only when its stress deck is written
+    if (auto reads = root["read"].as_table())
+        for (auto &[cell, value] : *reads) {
+            std::string name(cell.str());
+            auto table = value.as_table();
+            if (!table)
+                throw InputError(path, line_of(value), "[read." + name + "] must be a table");
+            ReadCycles read;
+            read.enable = need_string(path, *table, "enable");
+            if (read.enable.empty() || read.enable.find_first_of(" \t=") != std::string::npos)
+                throw InputError(path, line_of(*table), "enable of " + name + " must be one pin name");
+            read.enable_share = need_number(path, *table, "enable_share");
+            if (!(read.enable_share > 0 && read.enable_share < 1))
+                throw InputError(path, line_of(*table), "enable_share of " + name + " must lie between 0 and 1, both excluded");
+            auto cycles = (*table)["cycles"].as_array();
+            if (!cycles || cycles->empty())
+                throw InputError(path, line_of(*table), "cycles of " + name + " must be a list of one read or more");
+            for (auto &item : *cycles) {
+                auto text = item.value<std::string>();
+                if (!text)
+                    throw InputError(path, line_of(item), "a read of " + name + " must be a string of PIN=0 and PIN=1");
+                std::set<std::string> pins;
+                for (auto &word : split_words(*text)) {
+                    auto equals = word.find('=');
+                    std::string pin = word.substr(0, equals),
+                                level = equals == std::string::npos ? "" : word.substr(equals + 1);
+                    if (pin.empty() || (level != "0" && level != "1"))
+                        throw InputError(path, line_of(item), "read '" + *text + "' of " + name + ": item '" + word +
+                                                                  "' is not PIN=0 or PIN=1");
+                    if (pin == read.enable)
+                        throw InputError(path, line_of(item), "read '" + *text + "' of " + name + " names the enable " + pin);
+                    if (!pins.insert(pin).second)
+                        throw InputError(path, line_of(item), "read '" + *text + "' of " + name + " names " + pin + " twice");
+                }
+                if (pins.empty())
+                    throw InputError(path, line_of(item), "a read of " + name + " names no pin");
+                read.cycles.push_back(*text);
+            }
+            file.reads[name] = read;
+        }
+    else if (root["read"])
+        throw InputError(path, "[read] must be a table of cells");
     return file;
 }
 
@@ -198,6 +262,27 @@ CellFile read_cells(const std::string &path) {
             cell.definition = need_string(path, *table, "definition");
             cell.grid_from = need_string(path, *table, "grid_from");
         }
+        if ((*table)["legal"])
+            cell.legal = need_string(path, *table, "legal");
+        if (auto levels = (*table)["levels"].as_table())
+            for (auto &[pin, value] : *levels) {
+                auto pair = value.as_array();
+                std::string where = "levels of " + cell.name + " pin " + std::string(pin.str());
+                if (!pair || pair->size() != 2 || !(*pair)[0].value<std::string>() || !(*pair)[1].value<std::string>())
+                    throw InputError(path, line_of(value), where + " must be two strings, the 0 and the 1");
+                std::array<std::string, 2> texts{*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>()};
+                try {
+                    // A level must read at any supply, and its 0 must lie below its 1
+                    for (double vdd : {1.62, 1.8, 1.98})
+                        if (!(level_volts(texts[0], vdd) < level_volts(texts[1], vdd)))
+                            throw std::invalid_argument("its 0 is not below its 1");
+                } catch (const std::invalid_argument &error) {
+                    throw InputError(path, line_of(value), where + ": " + error.what());
+                }
+                cell.levels[std::string(pin.str())] = texts;
+            }
+        else if ((*table)["levels"])
+            throw InputError(path, line_of(*table), "levels of " + cell.name + " must be a table");
         file.cells.push_back(cell);
     }
     return file;

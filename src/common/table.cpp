@@ -69,7 +69,8 @@ Table table_from(const nlohmann::json &json, const std::string &where) {
     table.index_1 = json.at("index_1").get<std::vector<double>>();
     table.index_2 = json.at("index_2").get<std::vector<double>>();
     table.values = json.at("values").get<std::vector<std::vector<double>>>();
-    check_table(table, where);
+    if (!absent(table))
+        check_table(table, where);
     return table;
 }
 

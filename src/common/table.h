@@ -21,6 +21,9 @@ struct ArcResult {
     std::vector<std::vector<unsigned>> rise_state, fall_state;     // the side state of each entry
 };
 
+// A table that an arc does not have, such as cell_rise of an edge arc whose output only falls
+inline bool absent(const Table &table) { return table.index_1.empty() && table.index_2.empty() && table.values.empty(); }
+
 // Both indexes rising, one row per index_1 value, one column per index_2 value, every number finite
 void check_table(const Table &table, const std::string &what);
 

@@ -100,6 +100,23 @@ CellInfo read_cell(const LibGroup &library, const std::string &name, const std::
         cell.pg_pins.push_back(pin);
     }
 
+    // STATE
+    auto flops = group->all("ff");
+    if (flops.size() > 1)
+        throw InputError(path, group->line, "cell " + name + " has more than one ff");
+    if (!flops.empty()) {
+        auto ff = flops[0];
+        if (ff->names.size() != 2)
+            throw InputError(path, ff->line, "ff names two state variables");
+        cell.ff = FlipFlop{unquoted(ff->names[0]), unquoted(ff->names[1]), unquoted(ff->simple("clocked_on")),
+                           unquoted(ff->simple("next_state"))};
+        if (cell.ff->clocked_on.empty() || cell.ff->next_state.empty())
+            throw InputError(path, ff->line, "ff lacks clocked_on or next_state");
+        for (auto attribute : {"clear", "preset", "clocked_on_also"})
+            if (ff->attribute(attribute))
+                throw InputError(path, ff->line, std::string("an ff with ") + attribute + " is not characterised yet");
+    }
+
     for (auto found : group->all("pin")) {
         PinInfo pin;
         if (found->names.size() != 1)
@@ -125,10 +142,13 @@ CellInfo read_cell(const LibGroup &library, const std::string &name, const std::
             arc.type = unquoted(timing->simple("timing_type"));
             if (arc.type.empty())
                 arc.type = "combinational";
-            if (arc.related.empty() || arc.sense.empty())
+            bool edge = arc.type == "rising_edge";
+            if (arc.related.empty() || (arc.sense.empty() && !edge))
                 throw InputError(path, timing->line, "timing of " + pin.name + " lacks related_pin or timing_sense");
-            if (arc.type != "combinational")
+            if (arc.type != "combinational" && !edge)
                 throw InputError(path, timing->line, "timing_type " + arc.type + " is not characterised yet");
+            if (edge && (!cell.ff || cell.ff->clocked_on != arc.related))
+                throw InputError(path, timing->line, "rising_edge from " + arc.related + ", which clocks no ff of the cell");
             if (timing->attribute("when"))
                 throw InputError(path, timing->line, "timing with when is not characterised yet");
             cell.arcs.push_back(arc);

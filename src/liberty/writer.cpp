@@ -196,8 +196,16 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
     for (auto &arc : result.arcs)
         for (auto [kind, table] : {std::pair{"cell_rise", &arc.cell_rise}, std::pair{"cell_fall", &arc.cell_fall},
                                    std::pair{"rise_transition", &arc.rise_transition}, std::pair{"fall_transition", &arc.fall_transition},
-                                   std::pair{"rise_power", &arc.rise_power}, std::pair{"fall_power", &arc.fall_power}})
-            check_table(*table, cell.name + " " + arc.related + " to " + arc.output + " " + kind);
+                                   std::pair{"rise_power", &arc.rise_power}, std::pair{"fall_power", &arc.fall_power}}) {
+            // Only an edge arc may lack the tables of one output edge, and never its power
+            bool optional = arc.type == "rising_edge" && std::string(kind).find("power") == std::string::npos;
+            if (!(optional && absent(*table)))
+                check_table(*table, cell.name + " " + arc.related + " to " + arc.output + " " + kind);
+        }
+    for (auto &arc : result.arcs)
+        if (absent(arc.cell_rise) != absent(arc.rise_transition) || absent(arc.cell_fall) != absent(arc.fall_transition) ||
+            (absent(arc.cell_rise) && absent(arc.cell_fall)))
+            throw std::invalid_argument(cell.name + " " + arc.related + " to " + arc.output + " lacks a delay or its transition");
 
     // CELL ATTRIBUTES
     std::string out = indent(1) + "cell (" + quoted(cell.name) + ") {\n";
@@ -217,6 +225,14 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
     for (auto &[when, value] : result.leakage_nw)
         out += indent(2) + "leakage_power () {\n" + indent(3) + "value : " + number(value) + ";\n" + indent(3) +
                "when : " + quoted(when) + ";\n" + indent(2) + "}\n";
+
+    // STATE
+    if (cell.ff) {
+        out += indent(2) + "ff (" + quoted(cell.ff->iq) + ", " + quoted(cell.ff->iqn) + ") {\n";
+        out += indent(3) + "clocked_on : " + quoted(cell.ff->clocked_on) + ";\n";
+        out += indent(3) + "next_state : " + quoted(cell.ff->next_state) + ";\n";
+        out += indent(2) + "}\n";
+    }
 
     // PG PINS
     for (auto &pg : cell.pg_pins) {
@@ -252,7 +268,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
             double slowest = 0;
             for (auto &arc : result.arcs)
                 if (arc.related == pin.name)
-                    slowest = std::max(slowest, arc.cell_rise.index_1.back());
+                    slowest = std::max(slowest, arc.fall_power.index_1.back());
             if (slowest > 0)
                 out += indent(3) + "max_transition : " + number(slowest) + ";\n";
             out += indent(2) + "}\n";
@@ -268,6 +284,8 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
         for (auto &arc : result.arcs)
             if (arc.output == pin.name)
                 for (auto *table : {&arc.rise_transition, &arc.fall_transition}) {
+                    if (absent(*table))
+                        continue;
                     double load = max_capacitance_pf(*table, table->index_1.back());
                     limit_pf = limit_pf < 0 ? load : std::min(limit_pf, load);
                 }
@@ -298,12 +316,14 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
             // Timing of one group
             out += indent(3) + "timing () {\n";
             out += indent(4) + "related_pin : " + quoted(arc.related) + ";\n";
-            out += indent(4) + "timing_sense : " + quoted(arc.sense) + ";\n";
+            if (!arc.sense.empty())
+                out += indent(4) + "timing_sense : " + quoted(arc.sense) + ";\n";
             out += indent(4) + "timing_type : " + quoted(arc.type) + ";\n";
-            out += table_text("cell_rise", delay_template(arc.cell_rise), arc.cell_rise, 4);
-            out += table_text("cell_fall", delay_template(arc.cell_fall), arc.cell_fall, 4);
-            out += table_text("rise_transition", delay_template(arc.rise_transition), arc.rise_transition, 4);
-            out += table_text("fall_transition", delay_template(arc.fall_transition), arc.fall_transition, 4);
+            for (auto [kind, table] : {std::pair{"cell_rise", &arc.cell_rise}, std::pair{"cell_fall", &arc.cell_fall},
+                                       std::pair{"rise_transition", &arc.rise_transition},
+                                       std::pair{"fall_transition", &arc.fall_transition}})
+                if (!absent(*table))
+                    out += table_text(kind, delay_template(*table), *table, 4);
             out += indent(3) + "}\n";
         }
         if (!any)

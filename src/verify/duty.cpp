@@ -25,7 +25,7 @@ std::vector<DutyCheck> check_duties(const StressResult &one_cycle,
             auto whole = run->second.find(device.name);
             if (whole == run->second.end())
                 throw InputError(where, "the long run of " + workload.name + " has no device " + device.name);
-            double weighted = weighted_duty(device.active, device.idle, workload.stress_fraction());
+            double weighted = workload_duty(one_cycle, device, workload);
             checks.push_back({workload.name, device.name, weighted, whole->second, duty_agrees(weighted, whole->second)});
         }
     }

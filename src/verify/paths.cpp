@@ -1,8 +1,10 @@
 #include "verify/paths.h"
 
+#include "common/config.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/toml_file.h"
+#include "liberty/function.h"
 #include "spice/deck.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
@@ -27,7 +29,13 @@ constexpr double path_lead_s = 100e-12;
 
 using Arrivals = std::map<std::pair<std::string, std::string>, double>;  // (edge, net) -> arrival; net "" is the whole path
 
-// Every net of the path and the whole path, on both edges
+bool contains(const std::vector<std::string> &names, const std::string &name) {
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
+
+// Every net of the path and the whole path, on each edge the path times
 PathDelays delays_from(const Arrivals &found, const PathSpec &spec, const std::string &rise, const std::string &fall,
                        double to_ns, const std::string &where) {
     auto take = [&](const std::string &edge, const std::string &net) {
@@ -37,17 +45,86 @@ PathDelays delays_from(const Arrivals &found, const PathSpec &spec, const std::s
                                        edge == rise ? "rising" : "falling", spec.from));
         return at->second * to_ns;
     };
+    bool rises = contains(spec.edges, "rise"), falls = contains(spec.edges, "fall");
     PathDelays delays;
-    delays.rise_ns = take(rise, "");
-    delays.fall_ns = take(fall, "");
-    for (auto &net : stage_nets(spec))
-        delays.stages.push_back({net, take(rise, net), take(fall, net)});
+    if (rises)
+        delays.rise_ns = take(rise, "");
+    if (falls)
+        delays.fall_ns = take(fall, "");
+    for (auto &net : stage_nets(spec)) {
+        StageArrival stage{net};
+        if (rises)
+            stage.rise_ns = take(rise, net);
+        if (falls)
+            stage.fall_ns = take(fall, net);
+        delays.stages.push_back(stage);
+    }
     return delays;
+}
+
+// Stated levels and legality of the held inputs, and whether the start clocks a rising_edge arc
+void bind_cells(PathSpec &spec, const std::map<std::string, CellInfo> &cells) {
+    std::map<std::string, std::set<std::string>> met;  // held input -> the level each pin on it takes
+    for (auto &instance : spec.instances) {
+        auto found = cells.find(instance.cell);
+        if (found == cells.end())
+            throw std::invalid_argument("cell " + instance.cell + " of instance " + instance.name + " is not in the cells file");
+        const CellInfo &cell = found->second;
+        for (auto &pin : instance.open)
+            if (cell.pin(pin).direction != "output")
+                throw std::invalid_argument("open pin " + pin + " of instance " + instance.name + " is not an output");
+
+        for (auto &[pin, net] : instance.pins) {
+            auto stated = cell.levels.find(pin);
+            if (net == spec.from) {
+                if (stated != cell.levels.end())
+                    throw std::invalid_argument("start " + net + " drives " + instance.name + "/" + pin +
+                                                ", whose levels are not the rails");
+                for (auto &arc : cell.arcs)
+                    spec.clocked = spec.clocked || (arc.related == pin && arc.type == "rising_edge");
+            }
+            bool high = contains(spec.high, net);
+            if (!high && !contains(spec.low, net))
+                continue;
+            met[net].insert(stated == cell.levels.end() ? (high ? "vdd" : "0") : stated->second[high ? 1 : 0]);
+        }
+
+        // The held inputs must be a legal vector of the cell at either level of the start
+        if (!cell.legal.empty()) {
+            BoolFunction legal(cell.legal);
+            std::map<std::string, bool> levels;
+            std::string start_pin;
+            for (auto &[pin, net] : instance.pins) {
+                if (net == spec.from)
+                    start_pin = pin;
+                else if (contains(spec.high, net) || contains(spec.low, net))
+                    levels[pin] = contains(spec.high, net);
+            }
+            for (auto &pin : legal.inputs())
+                if (!levels.count(pin) && pin != start_pin)
+                    throw std::invalid_argument("legal vectors of " + instance.name + " name " + pin + ", which the path does not hold");
+            for (bool start : {false, true}) {
+                if (!start_pin.empty())
+                    levels[start_pin] = start;
+                if (!legal(levels))
+                    throw std::invalid_argument("held inputs of " + instance.name + " are not a legal vector (" + cell.legal + ")");
+            }
+        }
+    }
+
+    // A rail counts as a level, so a bitline may not share its net with a rail-driven pin
+    for (auto &[net, texts] : met) {
+        if (texts.size() > 1)
+            throw std::invalid_argument(
+                fmt::format("held input {} meets pins of differing levels: {}", net, fmt::join(texts, ", ")));
+        if (*texts.begin() != "vdd" && *texts.begin() != "0")
+            spec.levels[net] = *texts.begin();
+    }
 }
 
 }  // namespace
 
-std::vector<PathSpec> read_paths(const std::string &path) {
+std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::string, CellInfo> &cells) {
     toml::table root = parse_toml(path);
     auto list = root["path"].as_array();
     if (!list || list->empty())
@@ -83,6 +160,17 @@ std::vector<PathSpec> read_paths(const std::string &path) {
             spec.corners = string_list(path, std::as_const(*table)["corners"], line);
             if (spec.corners.empty())
                 throw InputError(path, line, "corners names no corner");
+        }
+        spec.edges = {"rise", "fall"};
+        if ((*table)["edges"]) {
+            spec.edges = string_list(path, std::as_const(*table)["edges"], line);
+            if (spec.edges.empty())
+                throw InputError(path, line, "edges names no edge");
+            for (auto &edge : spec.edges)
+                if (edge != "rise" && edge != "fall")
+                    throw InputError(path, line, "edge " + edge + " is neither rise nor fall");
+            if (std::set<std::string>(spec.edges.begin(), spec.edges.end()).size() != spec.edges.size())
+                throw InputError(path, line, "an edge is named twice");
         }
         spec.slew_ns = number("slew_ns");
         spec.load_pf = number("load_pf");
@@ -122,13 +210,24 @@ std::vector<PathSpec> read_paths(const std::string &path) {
                     throw InputError(path, at, "net of pin " + std::string(pin.str()) + " must be a string");
                 instance.pins[std::string(pin.str())] = *value;
             }
+            if ((*entry)["open"])
+                instance.open = string_list(path, std::as_const(*entry)["open"], at);
+            for (auto &pin : instance.open)
+                if (instance.pins.count(pin))
+                    throw InputError(path, at, "pin " + pin + " of " + instance.name + " is both connected and open");
             spec.instances.push_back(instance);
         }
         try {
             stage_nets(spec);
+            bind_cells(spec, cells);
         } catch (const std::invalid_argument &error) {
             throw InputError(path, line, error.what());
         }
+
+        // A rising_edge arc has no falling edge to time
+        if (spec.clocked && spec.edges != std::vector<std::string>{"rise"})
+            throw InputError(path, line,
+                             "start " + spec.from + " clocks a rising_edge arc and is timed rising only: edges = [\"rise\"]");
         specs.push_back(spec);
     }
     return specs;
@@ -214,29 +313,42 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
                 line += " 0";
             else if (instance.pins.count(port))
                 line += " " + lower(instance.pins.at(port));
+            else if (contains(instance.open, port))
+                line += " " + lower("open_" + instance.name + "_" + port);
             else
                 throw std::invalid_argument("path " + spec.name + ": pin " + port + " of " + instance.name + " is not connected");
         }
         instances += line + " " + instance.cell + "\n";
     }
+    auto level = [&](const std::string &held, const std::string &rail) {
+        auto stated = spec.levels.find(held);
+        return stated == spec.levels.end() ? rail : fmt::format("{:g}", level_volts(stated->second, corner.vdd));
+    };
     for (auto &held : spec.high)
-        sources += "V" + lower(held) + " " + lower(held) + " 0 'vdd'\n";
+        sources += "V" + lower(held) + " " + lower(held) + " 0 " + level(held, "'vdd'") + "\n";
     for (auto &held : spec.low)
-        sources += "V" + lower(held) + " " + lower(held) + " 0 0\n";
+        sources += "V" + lower(held) + " " + lower(held) + " 0 " + level(held, "0") + "\n";
 
-    // Measured from the start's crossing to each net's first crossing after the lead
+    // Measured from the start's crossing to each net's first crossing after the lead, with the net's
+    // volts before the edge and at the stop
     auto nets = stage_nets(spec);
-    std::string lead = spice_number(path_lead_s);
+    double ramp = setup.thresholds.ramp_s(spec.slew_ns * 1e-9);
+    std::string lead = spice_number(path_lead_s), stop = spice_number(path_lead_s + ramp + path_gap_s);
     std::string output_v = spice_number(corner.vdd * setup.thresholds.output / 100.0);
     std::string stages;
     for (size_t k = 0; k < nets.size(); ++k)
         stages += fmt::format("  meas tran at{0} when v({1})={2} cross=1 td={3}\n"
+                              "  meas tran first{0} find v({1}) at={3}\n"
+                              "  meas tran last{0} find v({1}) at={4}\n"
                               "  let arrival{0} = at{0} - start\n"
-                              "  echo \"justa stage $rising {1} $&arrival{0}\"\n",
-                              k, lower(nets[k]), output_v, lead);
+                              "  echo \"justa stage $rising {1} $&arrival{0}\"\n"
+                              "  echo \"justa level $rising {1} $&first{0} $&last{0}\"\n",
+                              k, lower(nets[k]), output_v, lead, stop);
     stages += fmt::format("  echo \"justa path $rising $&arrival{}\"", nets.size() - 1);
 
-    double ramp = setup.thresholds.ramp_s(spec.slew_ns * 1e-9);
+    std::string edges;
+    for (auto &edge : spec.edges)
+        edges += std::string(edges.empty() ? "" : " ") + (edge == "rise" ? "1" : "0");
     std::map<std::string, std::string> fields = {
         {"TITLE", fmt::format("path {} at {}", spec.name, corner.name)},
         {"MODELS", expand_path(setup.kit.models)},
@@ -249,7 +361,8 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
         {"TO", lower(spec.to)},
         {"RAMP", spice_number(ramp)},
         {"LEAD", lead},
-        {"STOP", spice_number(path_lead_s + ramp + path_gap_s)},
+        {"STOP", stop},
+        {"EDGES", edges},
         {"STEP", spice_number(path_step_s)},
         {"INPUT_V", spice_number(corner.vdd * setup.thresholds.input / 100.0)},
         {"LOAD", spice_number(spec.load_pf * 1e-12)},
@@ -259,30 +372,52 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
     return fill_template(read_template(setup.root, "path.sp"), fields, setup.root + "/decks/path.sp");
 }
 
-PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records, const PathSpec &spec,
+PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records, const PathSpec &spec, double vdd,
                            const std::string &where) {
     std::map<std::string, std::string> nets;  // as the deck writes them
     for (auto &net : stage_nets(spec))
         nets[lower(net)] = net;
 
     Arrivals found;
+    std::map<std::pair<std::string, std::string>, std::pair<double, double>> levels;  // (edge, net) -> volts before, at the stop
     for (auto &record : records) {
-        if (record.empty() || (record[0] != "stage" && record[0] != "path"))
+        if (record.empty() || (record[0] != "stage" && record[0] != "path" && record[0] != "level"))
             continue;
         std::string text = fmt::format("'justa {}'", fmt::join(record, " "));
-        bool stage = record[0] == "stage";
-        double value = 0;
-        if (record.size() != (stage ? 4u : 3u) || (record[1] != "1" && record[1] != "0") || !parse_number(record.back(), value))
+        bool stage = record[0] == "stage", level = record[0] == "level";
+        double value = 0, before = 0;
+        if (record.size() != (level ? 5u : stage ? 4u : 3u) || (record[1] != "1" && record[1] != "0") ||
+            !parse_number(record.back(), value) || (level && !parse_number(record[3], before)))
             throw RunError(where + ": garbled record " + text);
+        if (!contains(spec.edges, record[1] == "1" ? "rise" : "fall"))
+            throw RunError(where + ": record " + text + " is for an edge path " + spec.name + " does not time");
         std::string net;
-        if (stage) {
+        if (stage || level) {
             auto on = nets.find(record[2]);
             if (on == nets.end())
                 throw RunError(where + ": net of " + text + " is not on path " + spec.name);
             net = on->second;
         }
-        if (!found.emplace(std::pair{record[1], net}, value).second)
+        bool fresh = level ? levels.emplace(std::pair{record[1], net}, std::pair{before, value}).second
+                           : found.emplace(std::pair{record[1], net}, value).second;
+        if (!fresh)
             throw RunError(where + ": record " + text + " comes twice");
+    }
+
+    // A crossing counts only where the net went from one rail to the other, so a wrong read fails here
+    for (auto &edge : spec.edges) {
+        std::string code = edge == "rise" ? "1" : "0", name = edge == "rise" ? "rising" : "falling";
+        for (auto &net : stage_nets(spec)) {
+            auto at = levels.find({code, net});
+            if (at == levels.end())
+                throw RunError(fmt::format("{}: no levels of {} for the {} edge at {}", where, net, name, spec.from));
+            auto [before, after] = at->second;
+            bool swung = (near_rail(before, false, vdd) && near_rail(after, true, vdd)) ||
+                         (near_rail(before, true, vdd) && near_rail(after, false, vdd));
+            if (!swung)
+                throw RunError(fmt::format("{}: {} went from {:.3f} V to {:.3f} V on the {} edge at {}, not from rail to rail",
+                                           where, net, before, after, name, spec.from));
+        }
     }
     return delays_from(found, spec, "1", "0", 1e9, where);
 }
@@ -293,7 +428,7 @@ PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &
     for (auto &instance : spec.instances)
         ports[instance.cell] = subckt_ports(netlists.at(instance.cell), instance.cell);
     auto run = run_deck(path_deck_text(setup, corner, spec, netlists, ports), folder, "path");
-    return spice_delays_of(run.records, spec, folder + "/path.sp");
+    return spice_delays_of(run.records, spec, corner.vdd, folder + "/path.sp");
 }
 
 PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std::string &where) {
@@ -311,6 +446,8 @@ PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std
         if ((!stage && !whole) || words.size() != (stage ? 5u : 4u) || (words[2] != "rise" && words[2] != "fall") ||
             !parse_number(words.back(), value))
             throw RunError(where + ": garbled line '" + text + "'");
+        if (!contains(spec.edges, words[2]))
+            throw RunError(where + ": line '" + text + "' is for an edge path " + spec.name + " does not time");
         if (whole && found.count({words[2], ""}))
             throw RunError(where + ": the path delay on " + words[2] + " is printed twice");
         std::string net;
@@ -330,15 +467,13 @@ PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::st
     std::filesystem::create_directories(folder);
     std::string verilog = folder + "/" + spec.name + ".v";
     write_atomic(verilog, path_verilog(spec));
-    std::string high;
-    for (auto &name : spec.high)
-        high += " " + name;
     std::string script = folder + "/" + spec.name + ".tcl";
     write_atomic(script, fmt::format("set liberty {{{}}}\nset verilog {{{}}}\nset top {}\nset from {}\nset to {}\n"
-                                     "set slew {:.10g}\nset load {:.10g}\nsource {{{}/sta/path.tcl}}\n",
+                                     "set edges {{{}}}\nset clocked {}\nset slew {:.10g}\nset load {:.10g}\n"
+                                     "source {{{}/sta/path.tcl}}\n",
                                      std::filesystem::absolute(liberty).string(), std::filesystem::absolute(verilog).string(),
-                                     spec.name, spec.from, spec.to, spec.slew_ns, spec.load_pf,
-                                     std::filesystem::absolute(root).string()));
+                                     spec.name, spec.from, spec.to, fmt::join(spec.edges, " "), spec.clocked ? 1 : 0,
+                                     spec.slew_ns, spec.load_pf, std::filesystem::absolute(root).string()));
     std::string log = folder + "/" + spec.name + ".sta.log";
     std::string command = "sta -no_init -exit '" + script + "' > '" + log + "' 2>&1";
     int status = std::system(command.c_str());

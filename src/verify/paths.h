@@ -1,8 +1,10 @@
 #pragma once
 
+#include "common/cell.h"
 #include "common/limits.h"
 #include "common/setup.h"
 
+#include <limits>
 #include <map>
 #include <optional>
 #include <string>
@@ -13,20 +15,26 @@ namespace justa {
 struct PathInstance {
     std::string name, cell;
     std::map<std::string, std::string> pins;  // pin -> net
+    std::vector<std::string> open;            // outputs left unconnected
 };
 
 struct PathSpec {
     std::string name;
     std::string from, to;             // ports
     std::vector<std::string> inputs;  // every input port, from first
-    std::vector<std::string> high;    // inputs held at vdd
-    std::vector<std::string> low;     // inputs held at 0 V
+    std::vector<std::string> high;    // inputs held at their 1, vdd unless levels says
+    std::vector<std::string> low;     // inputs held at their 0, 0 V unless levels says
     std::vector<std::string> corners;  // where it is timed; empty: every corner
+    std::vector<std::string> edges;    // of the start, "rise" and "fall"
+    bool clocked = false;              // from clocks a rising_edge arc
+    std::map<std::string, std::string> levels;  // held input -> its cell's stated level, as "vdd - 0.1"
     double slew_ns = 0, load_pf = 0;
     std::vector<PathInstance> instances;
 };
 
-std::vector<PathSpec> read_paths(const std::string &path);
+// cells: every cell a path may use, for its levels and its clock pins. A start that clocks a
+// rising_edge arc must state edges = ["rise"]; other paths are timed on both edges unless they say.
+std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::string, CellInfo> &cells);
 
 // Nets after the start, in path order: the one new net each instance drives
 std::vector<std::string> stage_nets(const PathSpec &spec);
@@ -40,18 +48,22 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
                            const std::map<std::string, std::string> &netlists,
                            const std::map<std::string, std::vector<std::string>> &ports);
 
+// An edge the path does not time stays NaN
+constexpr double untimed = std::numeric_limits<double>::quiet_NaN();
+
 struct StageArrival {
     std::string net;
-    double rise_ns = 0, fall_ns = 0;
+    double rise_ns = untimed, fall_ns = untimed;
 };
 
 struct PathDelays {
-    double rise_ns = 0, fall_ns = 0;  // from a rising and a falling edge at the start
-    std::vector<StageArrival> stages;  // arrival at each net of stage_nets
+    double rise_ns = untimed, fall_ns = untimed;  // from a rising and a falling edge at the start
+    std::vector<StageArrival> stages;             // arrival at each net of stage_nets
 };
 
-// "justa stage 1 wordline 1.2e-10" and "justa path 1 3.4e-10" records, seconds
-PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records, const PathSpec &spec,
+// "justa stage 1 wordline 1.2e-10", "justa level 1 wordline 0 1.8" (volts before the edge and at the
+// end) and "justa path 1 3.4e-10" records, seconds. A net that does not end at the other rail fails.
+PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records, const PathSpec &spec, double vdd,
                            const std::string &where);
 
 PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &spec,

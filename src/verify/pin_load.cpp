@@ -14,6 +14,7 @@
 #include <filesystem>
 #include <fmt/format.h>
 #include <map>
+#include <optional>
 #include <set>
 #include <stdexcept>
 
@@ -26,6 +27,10 @@ constexpr double settle_s = 1e-9;    // after the ramp, for the slowest pin to r
 constexpr double tail_s = 10e-12;    // past the end levels, which ngspice cannot find at the stop time itself
 constexpr double max_step_s = 1e-12;
 constexpr size_t record_words = 7;
+constexpr double hold_s = 2e-9;           // a raised clock's wait for the latch and outputs
+constexpr double current_step_s = 1e-12;  // the current's turn-on, and the hold switch's release
+constexpr double current_swings = 3;      // a held pin runs for the time of this many written swings
+constexpr double current_share = 0.01;    // the measured current lies within this share of the planned one
 
 bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
 
@@ -42,6 +47,48 @@ std::string supply_node(const std::string &port) {
 
 bool is_input(const WrittenCell &cell, const std::string &pin) {
     return std::any_of(cell.inputs.begin(), cell.inputs.end(), [&](const InputLoad &input) { return input.pin == pin; });
+}
+
+bool is_clock(const WrittenCell &cell, const std::string &pin) { return cell.ff && cell.ff->clocked_on == pin; }
+
+const InputLoad &input_of(const WrittenCell &cell, const std::string &pin) {
+    for (auto &input : cell.inputs)
+        if (input.pin == pin)
+            return input;
+    throw std::invalid_argument(cell.name + " has no input " + pin);
+}
+
+std::map<std::string, bool> state_levels(const WrittenCell &cell, const std::string &pin, unsigned state) {
+    auto sides = side_pins(cell, pin);
+    std::map<std::string, bool> levels;
+    for (size_t k = 0; k < sides.size(); ++k)
+        levels[sides[k]] = (state >> k) & 1u;
+    return levels;
+}
+
+// Every output at these input levels. A clocked cell holds what its clock last sampled, and with the
+// clock low its outputs must not depend on it.
+std::vector<std::pair<std::string, bool>> output_levels(const WrittenCell &cell, std::map<std::string, bool> levels) {
+    std::vector<std::pair<std::string, bool>> outputs;
+    bool either = false;
+    if (cell.ff) {
+        bool sampled = BoolFunction(cell.ff->next_state)(levels);
+        levels[cell.ff->iq] = sampled;
+        levels[cell.ff->iqn] = !sampled;
+        either = !levels.at(cell.ff->clocked_on);
+    }
+    for (auto &[output, text] : cell.outputs) {
+        BoolFunction function(text);
+        bool level = function(levels);
+        if (either) {
+            auto flipped = levels;
+            std::swap(flipped[cell.ff->iq], flipped[cell.ff->iqn]);
+            if (function(flipped) != level)
+                throw std::invalid_argument(cell.name + " " + output + " depends on the stored state while the clock is low");
+        }
+        outputs.emplace_back(output, level);
+    }
+    return outputs;
 }
 
 std::string driver_line(const Driver &driver, int bench) {
@@ -66,7 +113,29 @@ std::string input_source(int bench) {
     return fmt::format("Vin{0} in{0} 0 pwl(0 {1} {2} {1} '{2}+ramp' {3})\n", bench, before, spice_number(lead_s), after);
 }
 
-std::string cell_bench(const WrittenCell &cell, const std::vector<std::string> &ports, const std::string &pin, int bench) {
+// A clocked cell's benches: a falling pin is a pulse, raised at the lead, held, and lowered. Idle benches
+// rest at their given input level, which for the clock's real benches keeps the clock low and the latch decided.
+std::string pulse_source(int bench, const std::string &rest) {
+    auto level = [&](const std::string &value) { return fmt::format("'bench=={} ? {} : {}'", bench, value, rest); };
+    std::string lead = spice_number(lead_s), lower_at = spice_number(lead_s + hold_s);
+    return fmt::format("Vin{0} in{0} 0 pwl(0 {1} {2} {1} '{2}+ramp' {3} '{4}+ramp' {3} '{4}+2*ramp' {5})\n", bench,
+                       level("vdd*(pin_rises+pulse)"), lead, level("vdd*(1-pin_rises-pulse)"), lower_at, level("vdd*(1-pin_rises)"));
+}
+
+// The switch holds the pin at its start level through the operating point and lets go as the current starts.
+// Vamps reads the current.
+std::string current_source(int bench) {
+    std::string lead = spice_number(lead_s), on = spice_number(lead_s + current_step_s);
+    std::string text = fmt::format("Vstart{0} start{0} 0 'start'\nShold{0} start{0} pin{0} release{0} 0 hold_switch\n", bench);
+    text += fmt::format("Vrelease{0} release{0} 0 pwl(0 1 {1} 1 {2} 'bench=={0} ? 0 : 1')\n", bench, lead, on);
+    text += fmt::format("Vamps{0} pin{0} amps{0} 0\n", bench);
+    text += fmt::format("Ipull{0} amps{0} 0 pwl(0 0 {1} 0 {2} 'bench=={0} ? {3}*(1-2*pin_rises) : 0')\n", bench, lead, on,
+                        spice_number(hold_current_a));
+    return text;
+}
+
+std::string cell_bench(const WrittenCell &cell, const std::vector<std::string> &ports, const std::string &pin, int bench,
+                       double vdd) {
     std::string instance = fmt::format("Xcell{}", bench), extra;
     size_t wired = 0;
     for (auto &port : ports) {
@@ -79,8 +148,16 @@ std::string cell_bench(const WrittenCell &cell, const std::vector<std::string> &
             node = fmt::format("pin{}", bench);
         else if (input || output)
             node = fmt::format("{}_{}", name, bench);
-        if (input && name != lower(pin))
+        const InputLoad *side = nullptr;
+        for (auto &candidate : cell.inputs)
+            if (lower(candidate.pin) == name && name != lower(pin))
+                side = &candidate;
+        if (side && held_by_current(cell, side->pin)) {
+            auto volts = pin_volts(cell, side->pin, vdd);
+            extra += fmt::format("V{0} {0} 0 '{1}+{2}*level_{3}'\n", node, spice_number(volts[0]), spice_number(volts[1] - volts[0]), name);
+        } else if (side) {
             extra += fmt::format("V{0} {0} 0 'vdd*level_{1}'\n", node, name);
+        }
         if (output)
             extra += fmt::format("C{0} {0} 0 {1}\n", node, spice_number(output_load_f));
         wired += input || output;
@@ -91,32 +168,59 @@ std::string cell_bench(const WrittenCell &cell, const std::vector<std::string> &
     return instance + " " + cell.name + "\n" + extra;
 }
 
-std::string run_text(const LoadRun &run, size_t index, int bench, const std::vector<std::string> &sides, double end_s,
-                     double input_v, double pin_v) {
-    std::string end = spice_number(end_s), step = spice_number(max_step_s);
+struct Probe {
+    double end_s = 0;
+    double before_s = 0;      // where the levels before the measured edge are read
+    double settled_s = 0;     // where a clocked cell's outputs are read
+    double input_v = 0, pin_v = 0;
+    double origin_s = 0;      // a current's delay counts from its half-on point
+    double start_v = 0;       // a held pin's level at the operating point
+};
+
+std::string run_text(const LoadRun &run, size_t index, int bench, const std::vector<std::string> &sides, bool clocked,
+                     const Probe &probe) {
+    bool current = run.driver == current_driver;
+    std::string end = spice_number(probe.end_s), step = spice_number(max_step_s);
     std::string text = fmt::format("* {}: {} {} from {}, ", index, run.pin, edge_name(run.pin_rises), run.driver);
     text += run.plain ? fmt::format("{:g} pF\n", run.load_pf) : fmt::format("state {}\n", run.state);
     text += fmt::format("alterparam bench={}\nalterparam pin_rises={}\n", bench, run.pin_rises ? 1 : 0);
+    if (clocked)
+        text += fmt::format("alterparam pulse={}\n", run.pulse ? 1 : 0);
+    if (current)
+        text += "alterparam start=" + spice_number(probe.start_v) + "\n";
     if (run.plain)
         text += "alterparam plain=" + spice_number(run.load_pf * 1e-12) + "\n";
     else
         for (size_t k = 0; k < sides.size(); ++k)
             text += fmt::format("alterparam level_{}={}\n", lower(sides[k]), (run.state >> k) & 1u);
-    text += fmt::format("reset\ntran {0} {1} 0 {0}\n", step, spice_number(end_s + tail_s));
-    text += fmt::format("meas tran t_input when v(in{})={} {}=1\n", bench, spice_number(input_v), edge_name(!run.pin_rises));
-    text += fmt::format("meas tran t_pin when v(pin{})={} {}=1\n", bench, spice_number(pin_v), edge_name(run.pin_rises));
-    for (auto [node, name] : {std::pair{"pin", "pin"}, std::pair{"in", "input"}}) {
-        text += fmt::format("meas tran {}_start find v({}{}) at=0\n", name, node, bench);
-        text += fmt::format("meas tran {}_end find v({}{}) at={}\n", name, node, bench, end);
+    text += fmt::format("reset\ntran {0} {1} 0 {0}\n", step, spice_number(probe.end_s + tail_s));
+
+    // MEASURES
+    if (!current)
+        text += fmt::format("meas tran t_input when v(in{})={} {}=1\n", bench, spice_number(probe.input_v), edge_name(!run.pin_rises));
+    text += fmt::format("meas tran t_pin when v(pin{})={} {}=1\n", bench, spice_number(probe.pin_v), edge_name(run.pin_rises));
+    std::string input = current ? fmt::format("i(vamps{})", bench) : fmt::format("v(in{})", bench);
+    for (auto [probed, name] : {std::pair{fmt::format("v(pin{})", bench), "pin"}, std::pair{input, "input"}}) {
+        text += fmt::format("meas tran {}_start find {} at={}\n", name, probed, spice_number(probe.before_s));
+        text += fmt::format("meas tran {}_end find {} at={}\n", name, probed, end);
     }
-    text += "let delay = t_pin - t_input\n";
-    text += fmt::format("echo \"justa run {} $&delay $&pin_start $&pin_end $&input_start $&input_end\"\ndestroy all\n", index);
+    std::string settled;
+    for (auto &[output, level] : run.settled) {
+        text += fmt::format("meas tran settled_{0} find v({0}_{1}) at={2}\n", lower(output), bench, spice_number(probe.settled_s));
+        settled += " $&settled_" + lower(output);
+    }
+    text += current ? fmt::format("let delay = t_pin - {}\n", spice_number(probe.origin_s)) : "let delay = t_pin - t_input\n";
+    text += fmt::format("echo \"justa run {} $&delay $&pin_start $&pin_end $&input_start $&input_end{}\"\ndestroy all\n", index,
+                        settled);
     return text;
 }
 
 }  // namespace
 
-std::string driver_label(const std::string &driver) { return driver.substr(driver.rfind("__") + 2); }
+std::string driver_label(const std::string &driver) {
+    size_t prefix = driver.rfind("__");
+    return prefix == std::string::npos ? driver : driver.substr(prefix + 2);
+}
 
 // WRITTEN CELL
 
@@ -151,18 +255,58 @@ WrittenCell read_written_cell(const std::string &path, const std::string &name) 
     if (cell.inputs.empty() || cell.outputs.empty())
         throw InputError(path, group->line, name + " needs an input and an output pin");
 
-    for (auto &[output, text] : cell.outputs) {
-        std::set<std::string> names;
+    // STATE
+    if (auto ff = group->first("ff")) {
+        if (ff->names.size() != 2)
+            throw InputError(path, ff->line, "ff of " + name + " needs two state names");
+        cell.ff = WrittenFlop{unquoted(ff->names[0]), unquoted(ff->names[1]), unquoted(ff->simple("clocked_on")),
+                              unquoted(ff->simple("next_state"))};
+        if (!is_input(cell, cell.ff->clocked_on))
+            throw InputError(path, ff->line, "ff of " + name + " is clocked on '" + cell.ff->clocked_on + "', which is not an input");
+    }
+
+    auto names_of = [&](const std::string &text) {
         try {
-            names = BoolFunction(text).inputs();
+            BoolFunction function(text);
+            return function.inputs();
         } catch (const std::invalid_argument &error) {
             throw InputError(path, error.what());
         }
-        for (auto &input : names)
+    };
+    if (cell.ff)
+        for (auto &input : names_of(cell.ff->next_state))
             if (!is_input(cell, input))
+                throw InputError(path, "next_state of " + name + " names " + input + ", which is not an input");
+    for (auto &[output, text] : cell.outputs)
+        for (auto &input : names_of(text))
+            if (!is_input(cell, input) && !(cell.ff && (input == cell.ff->iq || input == cell.ff->iqn)))
                 throw InputError(path, "function of " + output + " names " + input + ", which is not an input");
-    }
     return cell;
+}
+
+WrittenCell read_written_cell(const std::string &path, const CellSource &source) {
+    WrittenCell cell = read_written_cell(path, source.name);
+    for (auto &[pin, texts] : source.levels)
+        if (!is_input(cell, pin))
+            throw std::invalid_argument(source.name + " states levels for " + pin + ", which is not an input of " + path);
+    if (!source.legal.empty()) {
+        BoolFunction legal(source.legal);
+        for (auto &pin : legal.inputs())
+            if (!is_input(cell, pin))
+                throw std::invalid_argument(source.name + " legal vectors name " + pin + ", which is not an input of " + path);
+    }
+    cell.levels = source.levels;
+    cell.legal = source.legal;
+    return cell;
+}
+
+bool held_by_current(const WrittenCell &cell, const std::string &pin) { return cell.levels.count(pin) > 0; }
+
+std::array<double, 2> pin_volts(const WrittenCell &cell, const std::string &pin, double vdd) {
+    auto found = cell.levels.find(pin);
+    if (found == cell.levels.end())
+        return {0.0, vdd};
+    return {level_volts(found->second[0], vdd), level_volts(found->second[1], vdd)};
 }
 
 std::vector<std::string> side_pins(const WrittenCell &cell, const std::string &pin) {
@@ -177,23 +321,22 @@ std::vector<std::string> side_pins(const WrittenCell &cell, const std::string &p
 
 std::vector<unsigned> moving_states(const WrittenCell &cell, const std::string &pin) {
     auto sides = side_pins(cell, pin);
-    std::vector<BoolFunction> functions;
-    for (auto &output : cell.outputs)
-        functions.emplace_back(output.second);
+    if (cell.ff && !is_clock(cell, pin))
+        throw std::invalid_argument(cell.name + " " + pin + " is a data input, which moves no output by itself");
+    std::optional<BoolFunction> legal;
+    if (!cell.legal.empty())
+        legal.emplace(cell.legal);
 
+    // A state is legal where the vector is legal with the pin at either level
     std::vector<unsigned> states;
     for (unsigned state = 0; state < (1u << sides.size()); ++state) {
-        std::map<std::string, bool> levels;
-        for (size_t k = 0; k < sides.size(); ++k)
-            levels[sides[k]] = (state >> k) & 1u;
-        bool moves = false;
-        for (auto &function : functions) {
-            levels[pin] = false;
-            bool low = function(levels);
-            levels[pin] = true;
-            moves = moves || function(levels) != low;
-        }
-        if (moves)
+        auto levels = state_levels(cell, pin, state);
+        levels[pin] = false;
+        bool allowed = !legal || (*legal)(levels);
+        auto low = output_levels(cell, levels);
+        levels[pin] = true;
+        allowed = allowed && (!legal || (*legal)(levels));
+        if (allowed && output_levels(cell, levels) != low)
             states.push_back(state);
     }
     if (states.empty())
@@ -201,17 +344,51 @@ std::vector<unsigned> moving_states(const WrittenCell &cell, const std::string &
     return states;
 }
 
+unsigned held_state(const WrittenCell &cell, const std::string &pin) {
+    if (!cell.ff || is_clock(cell, pin))
+        throw std::invalid_argument(cell.name + " " + pin + " is not the data input of a clocked cell");
+    auto sides = side_pins(cell, pin);
+    unsigned state = 0;
+    for (size_t k = 0; k < sides.size(); ++k)
+        if (!is_clock(cell, sides[k]))
+            state |= 1u << k;
+    return state;
+}
+
 // RUNS
 
 std::vector<LoadRun> plan_runs(const WrittenCell &cell) {
     std::vector<LoadRun> runs;
     for (auto &input : cell.inputs) {
+        bool clock = is_clock(cell, input.pin);
+        auto settled = [&](unsigned state, bool pin_high) {
+            auto levels = state_levels(cell, input.pin, state);
+            levels[input.pin] = pin_high;
+            return cell.ff ? output_levels(cell, levels) : std::vector<std::pair<std::string, bool>>{};
+        };
+
+        // HELD BY A CURRENT
+        if (held_by_current(cell, input.pin)) {
+            if (!cell.ff || clock)
+                throw std::invalid_argument(cell.name + " " + input.pin +
+                                            " has stated levels; only the data input of a clocked cell is held by a current");
+            unsigned state = held_state(cell, input.pin);
+            for (bool rises : {true, false}) {
+                runs.push_back({input.pin, current_driver, rises, false, state, 0, false, settled(state, rises)});
+                runs.push_back({input.pin, current_driver, rises, true, 0, rises ? input.rise_pf : input.fall_pf, false, {}});
+            }
+            continue;
+        }
+
+        // DRIVEN BY A GATE
+        // A clock's outputs are read while it is high: at the end of a rise, and before a pulse's fall
         auto states = moving_states(cell, input.pin);
         for (auto &driver : load_drivers)
             for (bool rises : {true, false}) {
+                bool pulse = clock && !rises;
                 for (unsigned state : states)
-                    runs.push_back({input.pin, driver, rises, false, state, 0});
-                runs.push_back({input.pin, driver, rises, true, 0, rises ? input.rise_pf : input.fall_pf});
+                    runs.push_back({input.pin, driver, rises, false, state, 0, pulse, settled(state, clock || rises)});
+                runs.push_back({input.pin, driver, rises, true, 0, rises ? input.rise_pf : input.fall_pf, pulse, {}});
             }
     }
     return runs;
@@ -223,26 +400,47 @@ std::string pin_load_deck(const Setup &setup, const Corner &corner, const Writte
     const Thresholds &th = setup.thresholds;
     double ramp_s = th.ramp_s(driver_slew_s);
     double end_s = lead_s + ramp_s + settle_s;
+    bool clocked = cell.ff.has_value();
+    bool held = std::any_of(cell.inputs.begin(), cell.inputs.end(), [&](auto &input) { return held_by_current(cell, input.pin); });
 
     // BENCHES
     std::map<std::pair<std::string, std::string>, int> real_bench;
     std::map<std::string, int> plain_bench;
-    std::string benches, includes, levels;
+    std::string benches, includes, params;
     int bench = 0;
+    if (held)
+        benches += "* HOLD SWITCH\n.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12\n\n";
     for (auto &input : cell.inputs) {
-        levels += " level_" + lower(input.pin) + "=0";
+        params += " level_" + lower(input.pin) + "=0";
+        if (held_by_current(cell, input.pin)) {
+            real_bench[{input.pin, current_driver}] = ++bench;
+            benches += fmt::format("* {} FROM {}\n", input.pin, current_driver);
+            benches += current_source(bench) + cell_bench(cell, ports, input.pin, bench, corner.vdd) + "\n";
+            continue;
+        }
         for (auto &driver : drivers) {
             real_bench[{input.pin, driver.name}] = ++bench;
             benches += fmt::format("* {} FROM {}\n", input.pin, driver.name);
-            benches += input_source(bench) + driver_line(driver, bench) + cell_bench(cell, ports, input.pin, bench) + "\n";
+            benches += (clocked ? pulse_source(bench, "vdd") : input_source(bench)) + driver_line(driver, bench) +
+                       cell_bench(cell, ports, input.pin, bench, corner.vdd) + "\n";
         }
     }
     for (auto &driver : drivers) {
         plain_bench[driver.name] = ++bench;
         includes += ".include \"" + std::filesystem::absolute(driver.file).string() + "\"\n";
         benches += fmt::format("* PLAIN CAPACITOR FROM {}\n", driver.name);
-        benches += input_source(bench) + driver_line(driver, bench) + fmt::format("Cplain{0} pin{0} 0 'plain'\n\n", bench);
+        benches += (clocked ? pulse_source(bench, "0") : input_source(bench)) + driver_line(driver, bench) +
+                   fmt::format("Cplain{0} pin{0} 0 'plain'\n\n", bench);
     }
+    if (held) {
+        plain_bench[current_driver] = ++bench;
+        benches += fmt::format("* PLAIN CAPACITOR FROM {}\n", current_driver);
+        benches += current_source(bench) + fmt::format("Cplain{0} pin{0} 0 'plain'\n\n", bench);
+    }
+    if (clocked)
+        params += " pulse=0";
+    if (held)
+        params += " start=0";
 
     // RUNS
     std::string run_list;
@@ -252,8 +450,22 @@ std::string pin_load_deck(const Setup &setup, const Corner &corner, const Writte
         auto plain = plain_bench.find(run.driver);
         if (run.plain ? plain == plain_bench.end() : real == real_bench.end())
             throw std::invalid_argument(fmt::format("run {} drives {} from {}, which has no bench", n, run.pin, run.driver));
-        run_list += run_text(run, n, run.plain ? plain->second : real->second, side_pins(cell, run.pin), end_s, corner.vdd * th.input / 100.0,
-                             corner.vdd * th.output / 100.0) + "\n";
+
+        Probe probe{end_s, 0, end_s, corner.vdd * th.input / 100.0, corner.vdd * th.output / 100.0, 0, 0};
+        if (run.pulse) {
+            probe.before_s = probe.settled_s = lead_s + ramp_s + hold_s;
+            probe.end_s = lead_s + 2 * ramp_s + hold_s + settle_s;
+        } else if (run.driver == current_driver) {
+            // Timed to the midpoint only: beyond its levels a held pin's junctions and pass devices load it otherwise
+            auto &input = input_of(cell, run.pin);
+            auto volts = pin_volts(cell, run.pin, corner.vdd);
+            double swing = volts[1] - volts[0], written_pf = run.pin_rises ? input.rise_pf : input.fall_pf;
+            probe.pin_v = (volts[0] + volts[1]) / 2;
+            probe.start_v = volts[run.pin_rises ? 0 : 1];
+            probe.origin_s = lead_s + current_step_s / 2;
+            probe.end_s = probe.settled_s = lead_s + current_step_s + current_swings * written_pf * 1e-12 * swing / hold_current_a;
+        }
+        run_list += run_text(run, n, run.plain ? plain->second : real->second, side_pins(cell, run.pin), clocked, probe) + "\n";
     }
 
     std::string where = setup.root + "/decks/pin_load.sp";
@@ -267,14 +479,14 @@ std::string pin_load_deck(const Setup &setup, const Corner &corner, const Writte
         {"RELTOL", fmt::format("{:g}", setup.reltol)},
         {"VDD", fmt::format("{:g}", corner.vdd)},
         {"RAMP", spice_number(ramp_s)},
-        {"LEVELS", levels},
+        {"PARAMS", params},
         {"BENCHES", benches},
         {"RUNS", run_list}};
     return fill_template(read_template(setup.root, "pin_load.sp"), fields, where);
 }
 
 std::vector<RunMeasure> read_runs(const std::vector<std::vector<std::string>> &records, const std::vector<LoadRun> &runs,
-                                  double vdd, const std::string &where) {
+                                  const WrittenCell &cell, double vdd, const std::string &where) {
     std::vector<const std::vector<std::string> *> found;
     for (auto &record : records)
         if (!record.empty() && record[0] == "run")
@@ -287,19 +499,37 @@ std::vector<RunMeasure> read_runs(const std::vector<std::vector<std::string>> &r
         auto &run = runs[n];
         auto &words = *found[n];
         std::string at = fmt::format("{}: run {} ({} {} from {})", where, n, run.pin, edge_name(run.pin_rises), run.driver);
-        if (words.size() != record_words || words[1] != std::to_string(n))
+        if (words.size() != record_words + run.settled.size() || words[1] != std::to_string(n))
             throw RunError(at + ": the record is missing or out of order");
-        std::array<double, record_words - 2> values{};
-        for (size_t k = 2; k < record_words; ++k)
+        std::vector<double> values(words.size() - 2);
+        for (size_t k = 2; k < words.size(); ++k)
             if (!parse_number(words[k], values[k - 2]))
                 throw RunError(at + ": '" + words[k] + "' is not a number");
 
-        RunMeasure measure{values[0], values[1], values[2], values[3], values[4]};
-        if (!near_rail(measure.pin_start_v, !run.pin_rises, vdd) || !near_rail(measure.pin_end_v, run.pin_rises, vdd))
-            throw RunError(fmt::format("{}: the pin went from {:.3f} V to {:.3f} V", at, measure.pin_start_v, measure.pin_end_v));
-        if (!near_rail(measure.input_start_v, run.pin_rises, vdd) || !near_rail(measure.input_end_v, !run.pin_rises, vdd))
-            throw RunError(fmt::format("{}: the driver input went from {:.3f} V to {:.3f} V", at, measure.input_start_v,
-                                       measure.input_end_v));
+        RunMeasure measure{values[0], values[1], values[2], values[3], values[4], {values.begin() + 5, values.end()}};
+        if (run.driver == current_driver) {
+            // A held pin starts at its level and ends past the other one, so that its midpoint was crossed
+            auto volts = pin_volts(cell, run.pin, vdd);
+            double start = volts[run.pin_rises ? 0 : 1], swing = volts[1] - volts[0];
+            bool past = run.pin_rises ? measure.pin_end_v >= volts[1] : measure.pin_end_v <= volts[0];
+            if (std::abs(measure.pin_start_v - start) > rail_share * swing || !past)
+                throw RunError(fmt::format("{}: the pin went from {:.3f} V to {:.3f} V, where {:.3f} V to past {:.3f} V was due", at,
+                                           measure.pin_start_v, measure.pin_end_v, start, volts[run.pin_rises ? 1 : 0]));
+            double amps = run.pin_rises ? -hold_current_a : hold_current_a;
+            if (std::abs(measure.input_start_v) > current_share * hold_current_a ||
+                std::abs(measure.input_end_v - amps) > current_share * hold_current_a)
+                throw RunError(fmt::format("{}: the current went from {:g} A to {:g} A", at, measure.input_start_v, measure.input_end_v));
+        } else {
+            if (!near_rail(measure.pin_start_v, !run.pin_rises, vdd) || !near_rail(measure.pin_end_v, run.pin_rises, vdd))
+                throw RunError(fmt::format("{}: the pin went from {:.3f} V to {:.3f} V", at, measure.pin_start_v, measure.pin_end_v));
+            if (!near_rail(measure.input_start_v, run.pin_rises, vdd) || !near_rail(measure.input_end_v, !run.pin_rises, vdd))
+                throw RunError(fmt::format("{}: the driver input went from {:.3f} V to {:.3f} V", at, measure.input_start_v,
+                                           measure.input_end_v));
+        }
+        for (size_t k = 0; k < run.settled.size(); ++k)
+            if (!near_rail(measure.settled_v[k], run.settled[k].second, vdd))
+                throw RunError(fmt::format("{}: {} settled at {:.3f} V where it should be {}", at, run.settled[k].first,
+                                           measure.settled_v[k], run.settled[k].second ? "high" : "low"));
         measures.push_back(measure);
     }
     return measures;
@@ -346,12 +576,13 @@ std::vector<LoadCheck> judge_loads(const std::vector<LoadRun> &runs, const std::
     return checks;
 }
 
-std::vector<LoadCheck> check_pin_load(const Setup &setup, const Corner &corner, const std::string &cell_name,
+std::vector<LoadCheck> check_pin_load(const Setup &setup, const Corner &corner, const CellSource &source,
                                       const std::string &liberty, const std::string &netlist, const std::string &folder) {
+    const std::string &cell_name = source.name;
     // ngspice keeps the first of two subcircuits of one name and says nothing
     if (std::find(load_drivers.begin(), load_drivers.end(), cell_name) != load_drivers.end())
         throw std::invalid_argument(cell_name + " is itself a driver of the check");
-    WrittenCell cell = read_written_cell(liberty, cell_name);
+    WrittenCell cell = read_written_cell(liberty, source);
     auto ports = subckt_ports(netlist, cell_name);
 
     // DRIVERS
@@ -368,7 +599,7 @@ std::vector<LoadCheck> check_pin_load(const Setup &setup, const Corner &corner, 
 
     auto runs = plan_runs(cell);
     auto result = run_deck(pin_load_deck(setup, corner, cell, ports, netlist, drivers, runs), folder, "pin_load");
-    return judge_loads(runs, read_runs(result.records, runs, corner.vdd, folder + "/pin_load.sp"));
+    return judge_loads(runs, read_runs(result.records, runs, cell, corner.vdd, folder + "/pin_load.sp"));
 }
 
 nlohmann::json to_json(const LoadCheck &check) {

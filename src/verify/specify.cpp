@@ -14,6 +14,8 @@ namespace justa {
 
 std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const std::string &text, const std::string &where) {
     static const std::regex path(R"(^\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;\s*$)");
+    static const std::regex edge_path(
+        R"(^\s*\(\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*[+-]?:\s*\w+\s*\)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;\s*$)");
     std::map<std::pair<std::string, std::string>, PathDelay> delays;
     bool inside = false, seen = false;
     int number = 0;
@@ -32,9 +34,12 @@ std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const st
             continue;
         std::smatch match;
         PathDelay delay;
-        if (!std::regex_match(line, match, path) || !parse_number(match[3].str(), delay.rise_ns) ||
-            !parse_number(match[4].str(), delay.fall_ns))
-            throw InputError(where, number, "specify line is not (IN => OUT) = (rise, fall);");
+        if (std::regex_match(line, match, edge_path))
+            delay.edge = "posedge";
+        else if (!std::regex_match(line, match, path))
+            match = std::smatch{};
+        if (match.empty() || !parse_number(match[3].str(), delay.rise_ns) || !parse_number(match[4].str(), delay.fall_ns))
+            throw InputError(where, number, "specify line is not (IN => OUT) = (rise, fall); or (posedge CLK => (OUT +: D)) = (rise, fall);");
         if (!delays.emplace(std::make_pair(match[1].str(), match[2].str()), delay).second)
             throw InputError(where, number, "path " + match[1].str() + " => " + match[2].str() + " is given twice");
     }
@@ -70,8 +75,19 @@ SpecifyReport check_specify(const std::map<std::pair<std::string, std::string>, 
                 report.problems.push_back("no specify path " + related + " => " + output);
                 continue;
             }
+            // An edge arc whose output moves one way only has that one table
+            bool edge = unquoted(timing->simple("timing_type")) == "rising_edge";
+            if (found->second.edge != (edge ? "posedge" : "")) {
+                report.problems.push_back("specify path " + related + " => " + output + (edge ? " is not" : " is") +
+                                          " edge-sensitive, against its timing group");
+                continue;
+            }
+            if (edge && !timing->first("cell_rise") && !timing->first("cell_fall"))
+                throw InputError(where, related + " => " + output + " has no delay table");
             for (auto [kind, stated] : {std::pair{"cell_rise", found->second.rise_ns}, std::pair{"cell_fall", found->second.fall_ns}}) {
                 auto group = timing->first(kind);
+                if (!group && edge)
+                    continue;
                 if (!group)
                     throw InputError(where, related + " => " + output + " has no " + kind);
                 double table = interpolate(table_of(*group, where), slew_ns, load_pf);

@@ -11,9 +11,11 @@ namespace justa {
 
 struct PathDelay {
     double rise_ns = 0, fall_ns = 0;
+    std::string edge;  // posedge for an edge-sensitive path, else empty
 };
 
-// (IN => OUT) = (rise, fall); lines of a Verilog specify block, keyed by input and output
+// (IN => OUT) = (rise, fall) and (posedge CLK => (OUT +: D)) = (rise, fall); lines of a Verilog specify
+// block, keyed by input and output
 std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const std::string &text, const std::string &where);
 
 bool specify_holds(double verilog_ns, double table_ns);

@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <memory>
 #include <fmt/format.h>
 #include <stdexcept>
 
@@ -144,6 +145,56 @@ std::vector<DirectState> direct_states(const std::vector<std::string> &inputs, c
     return states;
 }
 
+std::vector<DirectState> clocked_states(const std::vector<std::string> &inputs, const std::string &output_function,
+                                        const ClockedCell &clocked, double vdd) {
+    BoolFunction output(output_function), next(clocked.next_state);
+    std::unique_ptr<BoolFunction> legal;
+    if (!clocked.legal.empty())
+        legal = std::make_unique<BoolFunction>(clocked.legal);
+    std::vector<std::string> sides;
+    for (auto &pin : inputs)
+        if (pin != clocked.clocked_on)
+            sides.push_back(pin);
+    if (sides.size() + 1 != inputs.size())
+        throw std::invalid_argument("clock " + clocked.clocked_on + " is not an input");
+    if (sides.size() > 12)
+        throw std::invalid_argument("too many side inputs for direct runs of every state");
+
+    std::vector<DirectState> states;
+    for (unsigned combination = 0; combination < (1u << sides.size()); ++combination) {
+        std::map<std::string, bool> levels{{clocked.clocked_on, false}};
+        DirectState state;
+        for (size_t k = 0; k < sides.size(); ++k) {
+            bool high = (combination >> k) & 1u;
+            levels[sides[k]] = high;
+            auto stated = clocked.side_levels.find(sides[k]);
+            double volts = stated == clocked.side_levels.end() ? (high ? vdd : 0.0) : stated->second[high ? 1 : 0];
+            state.side_volts.push_back({sides[k], volts});
+        }
+        if (legal && !(*legal)(levels))
+            continue;
+        levels[clocked.iq] = false;
+        levels[clocked.iqn] = true;
+        bool low = output(levels);
+        levels[clocked.iq] = true;
+        levels[clocked.iqn] = false;
+        if (output(levels) != low)
+            throw std::invalid_argument("\"" + output_function + "\" with the clock low depends on the stored state");
+        bool sampled = next(levels);
+        levels[clocked.iq] = sampled;
+        levels[clocked.iqn] = !sampled;
+        levels[clocked.clocked_on] = true;
+        bool high = output(levels);
+        if (low == high)
+            continue;
+        state.follows = high;
+        states.push_back(state);
+    }
+    if (states.empty())
+        throw std::invalid_argument("the rising clock " + clocked.clocked_on + " moves no output of \"" + output_function + "\"");
+    return states;
+}
+
 // RECORDS
 
 void read_direct_runs(const std::vector<std::vector<std::string>> &records, std::vector<DirectRun> &runs, double vdd,
@@ -221,9 +272,10 @@ LibGroup read_cell_liberty(const std::string &path) {
 
 // DIRECT RUNS
 
-std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const std::string &cell_name,
+std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellSource &source,
                                      const std::map<std::string, Grid> &grids, const std::string &liberty,
                                      const std::string &netlist, const std::string &folder) {
+    const std::string &cell_name = source.name;
     auto library = read_cell_liberty(liberty);
     auto cell = library.named("cell", cell_name);
     if (!cell)
@@ -257,11 +309,23 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
         for (auto timing : pin->all("timing")) {
             std::string related = unquoted(timing->simple("related_pin"));
             std::string where = fmt::format("{}: {} to {}", liberty, related, output);
+            std::string type = unquoted(timing->simple("timing_type"));
+            bool clocked = type == "rising_edge";
+            if (!clocked && !type.empty() && type != "combinational")
+                throw std::invalid_argument(where + ": timing_type " + type + " has no direct runs");
+
+            // A rising_edge group holds the tables of the output edges that the clock makes
             std::map<std::string, Table> tables;
             for (auto kinds : {delay_tables, slew_tables})
                 for (size_t e = 0; e < 2; ++e)
-                    tables[kinds[e]] = table_in(*timing, kinds[e], where);
-            Grid grid{tables["cell_rise"].index_1, tables["cell_rise"].index_2};
+                    if (!clocked || timing->first(kinds[e]))
+                        tables[kinds[e]] = table_in(*timing, kinds[e], where);
+            for (size_t e = 0; e < 2; ++e)
+                if (tables.count(delay_tables[e]) != tables.count(slew_tables[e]))
+                    throw std::invalid_argument(where + ": " + delay_tables[e] + " and " + slew_tables[e] + " come apart");
+            if (tables.empty())
+                throw std::invalid_argument(where + ": no delay table");
+            Grid grid{tables.begin()->second.index_1, tables.begin()->second.index_2};
             for (auto &[kind, table] : tables)
                 if (table.index_1 != grid.slew_ns || table.index_2 != grid.load_pf)
                     throw std::invalid_argument(where + ": " + kind + " has indices unlike cell_rise");
@@ -269,25 +333,43 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                 throw std::invalid_argument(where + ": the table's indices are not the committed grid of " + output);
 
             auto points = unseen_points(grid);
-            auto states = states_of_sense(direct_states(inputs, related, function, vdd),
-                                          unquoted(timing->simple("timing_sense")), where);
+            std::vector<DirectState> states;
+            if (clocked) {
+                auto ff = cell->first("ff");
+                if (!ff || ff->names.size() != 2 || unquoted(ff->simple("clocked_on")) != related)
+                    throw std::invalid_argument(where + ": no ff is clocked by " + related);
+                ClockedCell written{unquoted(ff->names[0]), unquoted(ff->names[1]), related,
+                                    unquoted(ff->simple("next_state")), source.legal, {}};
+                for (auto &[pin_name, texts] : source.levels)
+                    written.side_levels[pin_name] = {level_volts(texts[0], vdd), level_volts(texts[1], vdd)};
+                states = clocked_states(inputs, function, written, vdd);
+                for (auto &state : states)
+                    if (!tables.count(delay_tables[state.follows ? 0 : 1]))
+                        throw std::invalid_argument(where + ": the clock moves the output " + (state.follows ? "up" : "down") +
+                                                    ", and the group has no table for it");
+            } else {
+                states = states_of_sense(direct_states(inputs, related, function, vdd), unquoted(timing->simple("timing_sense")),
+                                         where);
+            }
 
             // RUNS
             std::vector<DirectRun> runs;
             std::string text;
             for (size_t p = 0; p < points.size(); ++p) {
                 double slew_ns = points[p].slew_ns, load_pf = points[p].load_pf;
-                double longest = 0;
-                for (auto kind : delay_tables)
-                    longest = std::max(longest, std::abs(interpolate(tables[kind], slew_ns, load_pf)));
-                double slowest = 0;
-                for (auto kind : slew_tables)
-                    slowest = std::max(slowest, interpolate(tables[kind], slew_ns, load_pf));
+                double longest = 0, slowest = 0;
+                for (auto &[kind, table] : tables)
+                    (kind.find("transition") == std::string::npos ? longest : slowest) =
+                        std::max(kind.find("transition") == std::string::npos ? longest : slowest,
+                                 std::abs(interpolate(table, slew_ns, load_pf)));
                 double ramp = direct_ramp_s(th, slew_ns);
                 double end = lead_s + ramp + settle_share * (longest + slowest) * 1e-9 + settle_margin_s;
 
+                // A clock is run rising only: falling, it starts from a latch that a DC operating point leaves undecided
                 for (size_t s = 0; s < states.size(); ++s)
                     for (bool rises : {true, false}) {
+                        if (clocked && !rises)
+                            continue;
                         DirectRun run;
                         run.point = p;
                         run.state = s;
@@ -339,7 +421,7 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                 {"INSTANCE", instance_line(ports, cell_name)},
                 {"RUNS", text}};
             std::string deck = fill_template(read_template(setup.root, "unseen.sp"), fields, setup.root + "/decks/unseen.sp");
-            std::string name = output + "_" + related + "_" + unquoted(timing->simple("timing_sense"));
+            std::string name = output + "_" + related + "_" + (clocked ? type : unquoted(timing->simple("timing_sense")));
             groups.push_back({output, related, tables, points, runs});
             jobs.push_back({name, deck, points.size(), {}});
         }
@@ -365,6 +447,8 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
         auto &group = groups[g];
         for (auto kinds : {delay_tables, slew_tables})
             for (size_t e = 0; e < 2; ++e) {
+                if (!group.tables.count(kinds[e]))
+                    continue;
                 bool rise = e == 0, delay = kinds == delay_tables;
                 TableCheck check{cell_name, corner.name, group.output, group.related, kinds[e], {}, 0};
                 for (size_t p = 0; p < group.points.size(); ++p) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include "common/config.h"
 #include "common/grid.h"
 #include "common/limits.h"
 #include "common/setup.h"
@@ -7,6 +8,8 @@
 #include "liberty/parser.h"
 #include "verify/table.h"
 
+#include <array>
+#include <map>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -35,6 +38,17 @@ struct DirectState {
 
 std::vector<DirectState> direct_states(const std::vector<std::string> &inputs, const std::string &related,
                                        const std::string &function, double vdd);
+
+// The states of a rising_edge group from the written ff: every legal side vector, at the pins' own levels,
+// in which the sampled output differs from the output while the clock is low. follows: the output rises.
+struct ClockedCell {
+    std::string iq, iqn, clocked_on, next_state;
+    std::string legal;                                          // empty: every vector
+    std::map<std::string, std::array<double, 2>> side_levels;  // volts of a 0 and a 1; rails where absent
+};
+
+std::vector<DirectState> clocked_states(const std::vector<std::string> &inputs, const std::string &output_function,
+                                        const ClockedCell &clocked, double vdd);
 
 // The states of one timing group by its timing_sense; a non-unate pin is written as two groups
 std::vector<DirectState> states_of_sense(const std::vector<DirectState> &states, const std::string &sense,
@@ -79,7 +93,8 @@ size_t worst_point(const std::vector<PointError> &points, const Bound &bound);
 // The Liberty of one cell read back: a cell group alone, as written before the merge
 LibGroup read_cell_liberty(const std::string &path);
 
-std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const std::string &cell,
+// source: the cell's levels and legal vectors, which a clocked cell's direct runs need
+std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellSource &source,
                                      const std::map<std::string, Grid> &grids, const std::string &liberty,
                                      const std::string &netlist, const std::string &folder);
 

@@ -1,5 +1,6 @@
 #include "char/characterise.h"
 #include "common/config.h"
+#include "common/error.h"
 #include "common/files.h"
 #include "liberty/kit.h"
 #include "spice/netlist.h"
@@ -338,4 +339,125 @@ end
     }
     INFO("max_capacitance " << load_pf << " pF, slower output transition " << slowest << " ns");
     CHECK(slowest == Catch::Approx(limit_ns).epsilon(0.05));
+}
+
+// SENSING
+// A read 0 must pull OUT low and leave OUTB high. The unbalanced copy decides for MdownBar whatever the
+// bitlines say, and its deck must fail instead of giving a delay.
+namespace {
+
+CellInfo salatch() {
+    CellFile cells = read_cells(root + "/cells/cells.toml");
+    const CellSource &source = cells.cell("justa_sc__salatch_1");
+    CellInfo cell = read_cell(read_liberty(root + "/" + source.definition), source.name, source.definition);
+    cell.levels = source.levels;
+    cell.legal = source.legal;
+    cell.grids["OUT"] = Grid{{0.01, 1.5}, {0.0005, 0.13}};
+    return cell;
+}
+
+std::vector<PointMeasure> read_zero(const CellInfo &cell, const std::string &spice, const std::string &name) {
+    const Corner &corner = kit().corners.corner("age0_298K_1v80");
+    Subckt fresh = find_subckt(spice, cell.name);
+    std::map<std::string, double> zero;
+    for (auto &device : fresh.devices)
+        zero[device.name] = 0.0;
+    std::string folder = scratch(name);
+    std::string netlist = folder + "/cell.sp";
+    write_atomic(netlist, write_aged(fresh, zero, "fresh"));
+    ArcInfo info{"OUT", "SAE", "", "rising_edge"};
+    ArcDeck arc{&cell, "OUT", "SAE", arc_states(cell, info), true};
+    return run_arc(kit().setup, corner, arc, netlist, fresh.ports, {{{arc.states.at(0).mask}, {50e-12}, {5e-15}}},
+                   folder + "/char");
+}
+
+}  // namespace
+
+TEST_CASE("a read 0 resolves in the sense amplifier", "[tools][sensing]") {
+    CellInfo cell = salatch();
+    auto points = read_zero(cell, root + "/cells/justa_sc__salatch_1.spice", "salatch");
+    REQUIRE(points.size() == 1);
+    CHECK(points[0].edge[0].end_v < 0.1 * 1.8);
+    REQUIRE(points[0].edge[0].others_v.size() == 1);
+    CHECK(points[0].edge[0].others_v[0] > 0.9 * 1.8);
+    CHECK(points[0].edge[0].delay_s > 0);
+}
+
+TEST_CASE("a flipped read fails the point", "[tools][sensing]") {
+    CellInfo cell = salatch();
+    // OUT never falls, so the deck stops at its drive probe, before any point gives a delay
+    CHECK_THROWS_AS(read_zero(cell, root + "/tests/cases/salatch_unbalanced.spice", "salatch_unbalanced"), RunError);
+}
+
+// The aged latch at 398 K and 1.62 V must still resolve a 100 mV read at the largest load of its grid and
+// the slowest enable, with the load on OUT alone, by a deck of the test's own. Smaller reads are printed as margin.
+TEST_CASE("the aged latch resolves 100 mV at its largest load", "[tools][sensing]") {
+    const std::string name = "justa_sc__salatch_1", corner_name = "age1e8_worst_398K_1v62";
+    const Corner &corner = kit().corners.corner(corner_name);
+    std::string netlist = root + "/build/netlist/" + corner_name + "/" + name + ".sp";
+    REQUIRE(std::filesystem::exists(netlist));
+    auto grids = read_grids(root + "/corners/grids/" + name + ".toml");
+    double load_f = grids.at("OUT").load_pf.back() * 1e-12, slew_s = grids.at("OUT").slew_ns.back() * 1e-9;
+    double ramp_s = kit().setup.thresholds.ramp_s(slew_s), vdd = corner.vdd;
+
+    std::string instance = "Xdut";
+    for (auto &port : subckt_ports(netlist, name))
+        instance += " " + std::string(port == "VPWR" || port == "VPB" ? "vpwr" : port == "VGND" || port == "VNB" ? "0" : lower(port));
+    std::string deck = fmt::format(R"deck(* aged sense amplifier against shrinking reads
+.lib "{0}" {1}
+.include "{2}"
+.temp {3:g}
+.option reltol=1e-4
+.param vdd={4:g} low=0 high=0
+Vvpwr vpwr 0 'vdd'
+Vbl bl 0 'vdd-low'
+Vblb blb 0 'vdd-high'
+Vsae sae 0 pwl(0 0 100p 0 {5:g} 'vdd')
+Cout out 0 {6:g}
+{7} justa_sc__salatch_1
+.control
+set num_threads=1
+foreach read 0 1
+  foreach dv 0.1 0.05 0.02 0.01 0.005
+    if $read = 0
+      alterparam low=$dv
+      alterparam high=0
+    else
+      alterparam low=0
+      alterparam high=$dv
+    end
+    reset
+    tran 2p {8:g}
+    meas tran out_end find v(out) at={8:g}
+    meas tran outb_end find v(outb) at={8:g}
+    echo "justa margin $read $dv $&out_end $&outb_end"
+    destroy all
+  end
+end
+.endc
+.end
+)deck",
+                                   expand_path(kit().corners.kit.models), kit().corners.kit.section, netlist, corner.temperature_c(),
+                                   vdd, 100e-12 + ramp_s, load_f, instance, 100e-12 + ramp_s + 10e-9);
+    std::string folder = scratch("sense_margin");
+    auto run = run_deck(deck, folder, "margin");
+
+    std::map<int, double> smallest{{0, 1.0}, {1, 1.0}};
+    size_t found = 0;
+    for (auto &record : run.records) {
+        if (record.size() != 5 || record[0] != "margin")
+            continue;
+        ++found;
+        int read = std::stoi(record[1]);
+        double dv = std::stod(record[2]), out = std::stod(record[3]), outb = std::stod(record[4]);
+        bool resolved = read == 0 ? (out < 0.1 * vdd && outb > 0.9 * vdd) : (outb < 0.1 * vdd && out > 0.9 * vdd);
+        if (dv == 0.1)
+            CHECK(resolved);
+        if (resolved)
+            smallest[read] = std::min(smallest[read], dv);
+        UNSCOPED_INFO(fmt::format("read {} of {:g} mV: OUT {:.3f} V, OUTB {:.3f} V", read, dv * 1e3, out, outb));
+    }
+    REQUIRE(found == 10);
+    WARN(fmt::format("aged latch at {}, {:g} pF on OUT, {:g} ns enable: smallest read resolved {:g} mV (read 0), {:g} mV (read 1)",
+                     corner_name, load_f * 1e12, slew_s * 1e9, smallest[0] * 1e3, smallest[1] * 1e3));
 }

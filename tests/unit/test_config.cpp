@@ -1,6 +1,7 @@
 #include "common/config.h"
 #include "common/error.h"
 
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -115,6 +116,67 @@ TEST_CASE("garbled workloads files name the file and the line", "[config]") {
     }
 }
 
+TEST_CASE("read cycles in a workloads file", "[config]") {
+    auto file = read_workloads(cases + "workloads_read.toml");
+
+    REQUIRE(file.reads.count("test_salatch_1"));
+    auto &read = file.reads.at("test_salatch_1");
+    CHECK(read.enable == "SAE");
+    CHECK(read.enable_share == 0.48);
+    CHECK(read.cycles == std::vector<std::string>{"BL=0 BLB=1", "BL=1 BLB=0"});
+    CHECK(file.idle_vectors.at("test_salatch_1") == "BL=1 BLB=1");
+    CHECK(read_workloads(cases + "workloads_small.toml").reads.empty());
+}
+
+TEST_CASE("garbled read tables name the file and the line", "[config]") {
+    std::string file, expected;
+    int line = 0;
+
+    SECTION("no enable") {
+        file = "workloads_read_no_enable.toml";
+        line = 10;
+        expected = "'enable' is missing";
+    }
+    SECTION("a share of 0") {
+        file = "workloads_read_share_zero.toml";
+        line = 10;
+        expected = "enable_share";
+    }
+    SECTION("a share of 1") {
+        file = "workloads_read_share_one.toml";
+        line = 10;
+        expected = "enable_share";
+    }
+    SECTION("a share just past 1") {
+        file = "workloads_read_share_past_one.toml";
+        line = 10;
+        expected = "enable_share";
+    }
+    SECTION("an empty list of reads") {
+        file = "workloads_read_no_cycle.toml";
+        line = 10;
+        expected = "one read or more";
+    }
+    SECTION("a read that names the enable") {
+        file = "workloads_read_names_enable.toml";
+        line = 15;
+        expected = "names the enable SAE";
+    }
+    SECTION("a garbled PIN=level item") {
+        file = "workloads_read_garbled_item.toml";
+        line = 14;
+        expected = "item 'BLB'";
+    }
+    SECTION("a cell's read table that is not a table") {
+        file = "workloads_read_not_table.toml";
+        line = 11;
+        expected = "[read.test_salatch_1] must be a table";
+    }
+
+    CHECK_THROWS_MATCHES(read_workloads(cases + file), InputError,
+                         MessageMatches(ContainsSubstring(place(file, line)) && ContainsSubstring(expected)));
+}
+
 // CELLS
 
 TEST_CASE("a cells file", "[config]") {
@@ -155,4 +217,37 @@ TEST_CASE("environment names in paths", "[config]") {
     CHECK(expand_path("$JUSTA_TEST_ROOT}/sky130A") == "/kits}/sky130A");
     CHECK_THROWS_MATCHES(expand_path("$JUSTA_TEST_UNSET/sky130A"), std::invalid_argument,
                          MessageMatches(ContainsSubstring("JUSTA_TEST_UNSET")));
+}
+
+// LEVELS
+
+TEST_CASE("input levels", "[config][levels]") {
+    CHECK(level_volts("vdd", 1.62) == 1.62);
+    CHECK(level_volts("vdd - 0.1", 1.8) == Catch::Approx(1.7));
+    CHECK(level_volts("vdd+0.05", 1.8) == Catch::Approx(1.85));
+    CHECK(level_volts("0.9", 1.8) == 0.9);
+    CHECK(level_volts(" 1e-1 ", 1.8) == Catch::Approx(0.1));
+    for (auto garbled : {"", "vdd -", "vdd 0.1", "-0.1", "vdd - x", "gnd", "vdd - 0.1 - 0.1", "0.1 - vdd"})
+        CHECK_THROWS_AS(level_volts(garbled, 1.8), std::invalid_argument);
+
+    CellSource cell;
+    cell.levels["BL"] = {"vdd - 0.1", "vdd"};
+    CHECK(input_volts(cell, "BL", false, 1.62) == Catch::Approx(1.52));
+    CHECK(input_volts(cell, "BL", true, 1.62) == 1.62);
+    CHECK(input_volts(cell, "SAE", false, 1.62) == 0.0);
+    CHECK(input_volts(cell, "SAE", true, 1.62) == 1.62);
+}
+
+TEST_CASE("levels and legal vectors of an own cell", "[config][levels]") {
+    auto file = read_cells(cases + "cells_levels.toml");
+    auto &cell = file.cell("test_latch_1");
+    CHECK(cell.legal == "BL ^ BLB");
+    REQUIRE(cell.levels.size() == 2);
+    CHECK(cell.levels.at("BLB") == std::array<std::string, 2>{"vdd - 0.1", "vdd"});
+
+    for (auto [file_name, expected] : {std::pair{"cells_levels_upside_down.toml", "its 0 is not below its 1"},
+                                       std::pair{"cells_levels_one_value.toml", "must be two strings"},
+                                       std::pair{"cells_levels_garbled.toml", "is not vdd, a number"}})
+        CHECK_THROWS_MATCHES(read_cells(cases + file_name), InputError,
+                             MessageMatches(ContainsSubstring(file_name) && ContainsSubstring(expected)));
 }

@@ -55,3 +55,17 @@ TEST_CASE("a long run that lacks a workload or a device fails", "[duty]") {
     CHECK_THROWS_AS(check_duties(one_cycle(), {{"worst", {{"MP", 0.5}, {"MX", 0.0}}}}, worst_only(), "stress_check"), InputError);
     CHECK_THROWS_AS(check_duties(StressResult{}, {{"worst", {}}}, worst_only(), "stress_check"), InputError);
 }
+
+TEST_CASE("a read cell's weighted duty counts R0 41 times and R1 40 times under worst", "[duty]") {
+    // MP is stressed in R0 only: 0.81 * 41/81 * 0.4 + 0.19 * 1 = 0.354, where a plain mean gives 0.352
+    auto result = one_cycle();
+    result.reads = {"R0", "R1"};
+    result.devices[0].active = {0.4, 0.0};
+    auto checks = check_duties(result, {{"worst", {{"MP", 0.354}, {"MN", 0.0}}}}, worst_only(), "stress_check");
+    CHECK_THAT(checks[0].weighted, WithinAbs(0.81 * 41.0 / 81.0 * 0.4 + 0.19, 1e-12));
+    CHECK(checks[0].pass);
+
+    result.devices[0].active = {0.0, 0.4};
+    checks = check_duties(result, {{"worst", {{"MP", 0.354}, {"MN", 0.0}}}}, worst_only(), "stress_check");
+    CHECK_THAT(checks[0].weighted, WithinAbs(0.81 * 40.0 / 81.0 * 0.4 + 0.19, 1e-12));
+}

@@ -724,3 +724,95 @@ TEST_CASE("a non-unate pin takes two timing groups and one internal_power of the
     CHECK(number_list(rise.at(0), "rise_power").at(1) == Catch::Approx(0.5012));
     CHECK(unquoted(powers[1]->simple("related_pin")) == "B");
 }
+
+// CLOCKED CELLS
+namespace {
+
+CellInfo latch_definition(const std::string &name) {
+    return read_cell(read_liberty(cases + "latch_definition.lib"), name, cases + "latch_definition.lib");
+}
+
+CellResult latch_result() {
+    CellResult result;
+    result.cell = "test_latch_1";
+    result.corner = "age0_298K_1v80";
+    result.capacitance_pf = {{"BL", {0.0038, 0.0039}}, {"BLB", {0.0038, 0.0039}}, {"SAE", {0.0036, 0.0035}}};
+    result.leakage_nw = {{"BL&!BLB&!SAE", 0.24}, {"!BL&BLB&!SAE", 0.24}};
+    for (auto output : {"OUT", "OUTB"}) {
+        ArcResult arc;
+        arc.output = output;
+        arc.related = "SAE";
+        arc.type = "rising_edge";
+        arc.cell_fall = hand_table(0.1);
+        arc.fall_transition = hand_table(0.05);
+        arc.rise_power = hand_table(0.02);
+        arc.fall_power = hand_table(0.01);
+        result.arcs.push_back(arc);
+    }
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE("a clocked cell definition is read", "[liberty][edge]") {
+    auto cell = latch_definition("test_latch_1");
+    REQUIRE(cell.ff);
+    CHECK(cell.ff->iq == "IQ");
+    CHECK(cell.ff->iqn == "IQN");
+    CHECK(cell.ff->clocked_on == "SAE");
+    CHECK(cell.ff->next_state == "BL");
+    CHECK(cell.pin("SAE").clock);
+    REQUIRE(cell.arcs.size() == 2);
+    CHECK(cell.arcs[0].type == "rising_edge");
+    CHECK(cell.arcs[0].sense.empty());
+
+    SECTION("a rising_edge arc from a pin that clocks nothing") {
+        CHECK_THROWS_MATCHES(latch_definition("test_unclocked_1"), InputError,
+                             MessageMatches(ContainsSubstring("rising_edge from D, which clocks no ff")));
+    }
+}
+
+TEST_CASE("an edge arc is written with the tables of its output edge", "[liberty][edge]") {
+    auto cell = latch_definition("test_latch_1");
+    auto result = latch_result();
+    std::string text = cell_text(cell, result);
+    auto library = parse_liberty("library (part) {\n" + text + "}\n", "written");
+    auto written = library.named("cell", "test_latch_1");
+    REQUIRE(written);
+
+    auto ff = written->first("ff");
+    REQUIRE(ff);
+    CHECK(ff->names == std::vector<std::string>{"\"IQ\"", "\"IQN\""});
+    CHECK(unquoted(ff->simple("clocked_on")) == "SAE");
+    CHECK(unquoted(ff->simple("next_state")) == "BL");
+    CHECK(unquoted(written->named("pin", "SAE")->simple("clock")) == "true");
+    CHECK(std::stod(written->named("pin", "BL")->simple("fall_capacitance")) == 0.0039);
+
+    auto out = written->named("pin", "OUT");
+    auto timing = out->first("timing");
+    CHECK(unquoted(timing->simple("timing_type")) == "rising_edge");
+    CHECK_FALSE(timing->attribute("timing_sense"));
+    CHECK(timing->first("cell_fall"));
+    CHECK(timing->first("fall_transition"));
+    CHECK_FALSE(timing->first("cell_rise"));
+    CHECK_FALSE(timing->first("rise_transition"));
+    auto power = out->first("internal_power");
+    CHECK(power->first("rise_power"));
+    CHECK(power->first("fall_power"));
+
+    SECTION("a delay without its transition") {
+        result.arcs[1].fall_transition = Table{};
+        CHECK_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("SAE to OUTB lacks a delay or its transition")));
+    }
+    SECTION("an edge arc without energy") {
+        result.arcs[0].rise_power = Table{};
+        CHECK_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+    }
+    SECTION("a combinational arc without cell_rise") {
+        auto inverter = hand_result();
+        inverter.arcs[0].cell_rise = Table{};
+        inverter.arcs[0].rise_transition = Table{};
+        CHECK_THROWS_AS(cell_text(hand_inverter(), inverter), std::invalid_argument);
+    }
+}

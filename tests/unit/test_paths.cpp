@@ -1,5 +1,8 @@
+#include "common/config.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "liberty/kit.h"
+#include "liberty/parser.h"
 #include "spice/ngspice.h"
 #include "verify/paths.h"
 
@@ -7,6 +10,9 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
+#include <cmath>
 
 using namespace justa;
 using Catch::Matchers::ContainsSubstring;
@@ -18,9 +24,50 @@ namespace {
 const std::string source = JUSTA_SOURCE_DIR;
 const std::string cases = source + "/tests/cases/";
 
-const PathSpec &committed_path() {
-    static const PathSpec spec = read_paths(source + "/sta/paths.toml").at(0);
-    return spec;
+// Own cells from their skeletons with the levels and legal vectors of cells.toml. Kit cells are bare: no path here
+// starts at a kit clock pin or holds a kit pin off the rails.
+const std::map<std::string, CellInfo> &known_cells() {
+    static const std::map<std::string, CellInfo> cells = [] {
+        std::map<std::string, CellInfo> made;
+        for (auto &entry : read_cells(source + "/cells/cells.toml").cells) {
+            CellInfo cell;
+            cell.name = entry.name;
+            if (!entry.from_kit()) {
+                std::string definition = source + "/" + entry.definition;
+                cell = read_cell(read_liberty(definition), entry.name, definition);
+                cell.levels = entry.levels;
+                cell.legal = entry.legal;
+            }
+            made[entry.name] = cell;
+        }
+        for (std::string name : {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor2_1"})
+            made[name].name = name;
+        return made;
+    }();
+    return cells;
+}
+
+std::vector<PathSpec> paths_of(const std::string &file) { return read_paths(file, known_cells()); }
+
+const PathSpec &committed(const std::string &name) {
+    static const std::vector<PathSpec> specs = paths_of(source + "/sta/paths.toml");
+    auto found = std::find_if(specs.begin(), specs.end(), [&](const PathSpec &spec) { return spec.name == name; });
+    REQUIRE(found != specs.end());
+    return *found;
+}
+
+const PathSpec &committed_path() { return committed("addrsel5_clkinv8_clkinv8"); }
+
+const PathSpec &sense_path() { return committed("salatch_clkinv8_nand2"); }
+
+Setup deck_setup() {
+    Setup setup;
+    setup.root = source;
+    setup.kit.models = "/pdk/sky130.lib.spice";
+    setup.kit.section = "tt";
+    setup.reltol = 1e-4;
+    setup.thresholds.slew_derate = 0.5;
+    return setup;
 }
 
 std::string replaced(std::string text, const std::string &from, const std::string &to) {
@@ -31,7 +78,9 @@ std::string replaced(std::string text, const std::string &from, const std::strin
 
 PathDelays sta_log(const std::string &text) { return sta_delays_of(text, committed_path(), "path.sta.log"); }
 
-PathDelays spice_log(const std::string &text) { return spice_delays_of(records_of(text), committed_path(), "path.sp"); }
+PathDelays spice_log(const std::string &text) { return spice_delays_of(records_of(text), committed_path(), 1.62, "path.sp"); }
+
+PathDelays sense_spice_log(const std::string &text) { return spice_delays_of(records_of(text), sense_path(), 1.8, "path.sp"); }
 
 PathDelays arrivals(double wordline_ns, double out_ns) { return {out_ns, out_ns, {{"wordline", wordline_ns, 0}, {"OUT", out_ns, 0}}}; }
 
@@ -40,12 +89,7 @@ PathDelays arrivals(double wordline_ns, double out_ns) { return {out_ns, out_ns,
 // DECK
 
 TEST_CASE("path deck runs each edge from its own operating point", "[paths]") {
-    Setup setup;
-    setup.root = source;
-    setup.kit.models = "/pdk/sky130.lib.spice";
-    setup.kit.section = "tt";
-    setup.reltol = 1e-4;
-    setup.thresholds.slew_derate = 0.5;
+    Setup setup = deck_setup();
     Corner corner{"age1e8_worst_398K_1v62", "1e8 s", 1e8, "worst", 398, 1.62};
     std::map<std::string, std::string> netlists = {{"justa_sc__addrsel5_1", "addrsel5.sp"},
                                                    {"sky130_fd_sc_hd__clkinv_8", "clkinv_8.sp"}};
@@ -68,6 +112,8 @@ TEST_CASE("path deck runs each edge from its own operating point", "[paths]") {
     CHECK(start == "Vfrom s0 0 pwl(0 'before' 1e-10 'before' '1e-10+5e-10' 'after')");
     CHECK_THAT(deck, ContainsSubstring("justa stage $rising wordline") && ContainsSubstring("justa stage $rising middle") &&
                          ContainsSubstring("justa stage $rising out") && ContainsSubstring("justa path $rising"));
+    CHECK_THAT(deck, ContainsSubstring("justa level $rising wordline $&first0 $&last0") &&
+                         ContainsSubstring("justa level $rising out $&first2 $&last2"));
 }
 
 // PIN TO NET
@@ -174,7 +220,7 @@ TEST_CASE("an OpenSTA log with a garbled line fails", "[paths]") {
 }
 
 TEST_CASE("ngspice stage reader", "[paths]") {
-    std::string log = read_text(cases + "path_spice_log.txt");
+    std::string log = read_text(cases + "path_spice_levels_log.txt");
 
     SECTION("good") {
         auto delays = spice_log(log);
@@ -194,10 +240,28 @@ TEST_CASE("ngspice stage reader", "[paths]") {
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa stage 0 out 3.9e-10\n", "")), RunError,
                              MessageMatches(ContainsSubstring("arrival at OUT") && ContainsSubstring("falling")));
     }
+    SECTION("a log without levels") {
+        CHECK_THROWS_MATCHES(spice_log(read_text(cases + "path_spice_log.txt")), RunError,
+                             MessageMatches(ContainsSubstring("no levels of")));
+    }
+    SECTION("a net that crossed but did not stay") {
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 0 middle 0.0001 1.6199", "justa level 0 middle 0.0001 0.2")),
+                             RunError, MessageMatches(ContainsSubstring("middle went from 0.000 V to 0.200 V on the falling edge")));
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 1 wordline 0.0001", "justa level 1 wordline 0.9")), RunError,
+                             MessageMatches(ContainsSubstring("not from rail to rail")));
+    }
+    SECTION("garbled levels") {
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 1 out 0.0001 1.6199", "justa level 1 out 1.6199")), RunError,
+                             MessageMatches(ContainsSubstring("garbled")));
+        CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 1 out 0.0001", "justa level 1 out x")), RunError,
+                             MessageMatches(ContainsSubstring("garbled")));
+        CHECK_THROWS_MATCHES(spice_log(log + "justa level 1 out 0.0001 1.6199\n"), RunError,
+                             MessageMatches(ContainsSubstring("comes twice")));
+    }
 }
 
 TEST_CASE("a paths file is read back", "[paths]") {
-    auto specs = read_paths(cases + "paths_small.toml");
+    auto specs = paths_of(cases + "paths_small.toml");
     REQUIRE(specs.size() == 2);
 
     auto &first = specs[0];
@@ -239,27 +303,32 @@ TEST_CASE("garbled paths files name the file and the line", "[paths]") {
         {"paths_side_input_free.toml", ":1: every input but from must be held"},
         {"paths_no_instance.toml", ":1: path nand2_inv has no [[path.instance]]"},
         {"paths_instance_without_cell.toml", ":10: an instance needs name, cell and pins"},
-        {"paths_pin_net_number.toml", ":15: net of pin Y must be a string"}};
+        {"paths_pin_net_number.toml", ":15: net of pin Y must be a string"},
+        {"paths_edge_unknown.toml", ":1: edge up is neither rise nor fall"},
+        {"paths_edges_empty.toml", ":1: edges names no edge"},
+        {"paths_open_connected.toml", ":12: pin OUT of latch is both connected and open"},
+        {"paths_open_input.toml", ":1: open pin BLB of instance latch is not an output"},
+        {"paths_unknown_cell.toml", ":1: cell sky130_fd_sc_hd__nand2_8 of instance gate is not in the cells file"}};
     for (auto [file, message] : files) {
         DYNAMIC_SECTION(file) {
-            REQUIRE_THROWS_MATCHES(read_paths(cases + file), InputError,
+            REQUIRE_THROWS_MATCHES(paths_of(cases + file), InputError,
                                    MessageMatches(ContainsSubstring(cases + file + message)));
         }
     }
 }
 
 TEST_CASE("a path instance on a net nothing drives is refused", "[paths]") {
-    REQUIRE_THROWS_MATCHES(read_paths(cases + "paths_undriven_net.toml"), InputError,
+    REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_undriven_net.toml"), InputError,
                            MessageMatches(ContainsSubstring(cases + "paths_undriven_net.toml:")));
 }
 
 TEST_CASE("a side input held twice is refused", "[paths]") {
-    REQUIRE_THROWS_MATCHES(read_paths(cases + "paths_held_twice.toml"), InputError,
+    REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_held_twice.toml"), InputError,
                            MessageMatches(ContainsSubstring(cases + "paths_held_twice.toml:")));
 }
 
 TEST_CASE("a path that does not end at its to port is refused", "[paths]") {
-    REQUIRE_THROWS_MATCHES(read_paths(cases + "paths_wrong_end.toml"), InputError,
+    REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_wrong_end.toml"), InputError,
                            MessageMatches(ContainsSubstring(cases + "paths_wrong_end.toml:")));
 }
 
@@ -283,7 +352,7 @@ TEST_CASE("stage and path errors", "[paths]") {
 // HELD LOW, AND CORNERS
 
 TEST_CASE("side inputs held low, and a path timed at named corners", "[paths]") {
-    auto specs = read_paths(cases + "paths_low_held.toml");
+    auto specs = paths_of(cases + "paths_low_held.toml");
     REQUIRE(specs.size() == 1);
     CHECK(specs[0].high == std::vector<std::string>{"C"});
     CHECK(specs[0].low == std::vector<std::string>{"B"});
@@ -303,8 +372,110 @@ TEST_CASE("side inputs held low, and a path timed at named corners", "[paths]") 
     CHECK_THAT(deck, ContainsSubstring("Vc c 0 'vdd'\n"));
     CHECK_THAT(deck, ContainsSubstring("Vb b 0 0\n"));
 
-    CHECK_THROWS_MATCHES(read_paths(cases + "paths_held_high_and_low.toml"), InputError,
+    CHECK_THROWS_MATCHES(paths_of(cases + "paths_held_high_and_low.toml"), InputError,
                          MessageMatches(ContainsSubstring("named twice")));
-    CHECK_THROWS_MATCHES(read_paths(cases + "paths_no_corner.toml"), InputError,
+    CHECK_THROWS_MATCHES(paths_of(cases + "paths_no_corner.toml"), InputError,
                          MessageMatches(ContainsSubstring("corners names no corner")));
+}
+
+// CLOCKED START
+
+TEST_CASE("a start on a rising_edge clock pin is timed rising only", "[paths]") {
+    auto &spec = sense_path();
+    CHECK(spec.from == "SAE");
+    CHECK(spec.edges == std::vector<std::string>{"rise"});
+    CHECK(spec.clocked);
+    REQUIRE(spec.instances.size() == 3);
+    CHECK(spec.instances[0].open == std::vector<std::string>{"OUTB"});
+    CHECK(stage_nets(spec) == std::vector<std::string>{"sensed", "inverted", "OUT"});
+
+    CHECK(committed_path().edges == std::vector<std::string>{"rise", "fall"});
+    CHECK_FALSE(committed_path().clocked);
+    CHECK(committed_path().levels.empty());
+
+    auto specs = paths_of(cases + "paths_clocked_rise.toml");
+    REQUIRE(specs.size() == 1);
+    CHECK(specs[0].clocked);
+    CHECK(specs[0].edges == std::vector<std::string>{"rise"});
+
+    for (auto file : {"paths_clocked_fall.toml", "paths_clocked_no_edges.toml"}) {
+        DYNAMIC_SECTION(file) {
+            REQUIRE_THROWS_MATCHES(paths_of(cases + file), InputError,
+                                   MessageMatches(ContainsSubstring(cases + file + ":1: start SAE clocks a rising_edge arc") &&
+                                                  ContainsSubstring("edges = [\"rise\"]")));
+        }
+    }
+}
+
+TEST_CASE("a held bitline takes its cell's level, not the rail", "[paths]") {
+    auto &spec = sense_path();
+    CHECK(spec.levels == std::map<std::string, std::string>{{"BL", "vdd - 0.1"}});
+
+    std::map<std::string, std::string> netlists = {{"justa_sc__salatch_1", "salatch.sp"},
+                                                   {"sky130_fd_sc_hd__clkinv_8", "clkinv_8.sp"},
+                                                   {"sky130_fd_sc_hd__nand2_1", "nand2.sp"}};
+    std::map<std::string, std::vector<std::string>> ports = {
+        {"justa_sc__salatch_1", {"BL", "BLB", "OUT", "OUTB", "SAE", "VGND", "VNB", "VPB", "VPWR"}},
+        {"sky130_fd_sc_hd__clkinv_8", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}},
+        {"sky130_fd_sc_hd__nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}}};
+    for (auto [name, vdd, low] : {std::tuple{"age0_298K_1v80", 1.8, "1.7"}, std::tuple{"age1e8_worst_398K_1v62", 1.62, "1.52"}}) {
+        DYNAMIC_SECTION(name) {
+            Corner corner{name, "", 0, "", 298, vdd};
+            std::string deck = path_deck_text(deck_setup(), corner, spec, netlists, ports);
+            CHECK_THAT(deck, ContainsSubstring(std::string("Vbl bl 0 ") + low + "\n"));
+            CHECK_THAT(deck, ContainsSubstring("Vblb blb 0 'vdd'\n") && ContainsSubstring("Ven en 0 'vdd'\n"));
+            CHECK_THAT(deck, ContainsSubstring("Xlatch bl blb sensed open_latch_outb sae 0 0 vpwr vpwr justa_sc__salatch_1\n"));
+            CHECK_THAT(deck, ContainsSubstring("foreach rising 1\n") && ContainsSubstring("justa level $rising out $&first2 $&last2"));
+            CHECK_THAT(deck, ContainsSubstring("Vfrom sae 0 pwl(0 'before'"));
+        }
+    }
+
+    std::pair<const char *, const char *> files[] = {
+        {"paths_level_clash.toml", ":1: held input BL meets pins of differing levels: 0, vdd - 0.1"},
+        {"paths_start_with_levels.toml", ":1: start BL drives latch/BL, whose levels are not the rails"},
+        {"paths_sense_illegal.toml", ":1: held inputs of latch are not a legal vector (BL ^ BLB)"}};
+    for (auto [file, message] : files) {
+        DYNAMIC_SECTION(file) {
+            REQUIRE_THROWS_MATCHES(paths_of(cases + file), InputError, MessageMatches(ContainsSubstring(cases + file + message)));
+        }
+    }
+}
+
+TEST_CASE("a clocked path's logs hold the rising edge only", "[paths]") {
+    std::string sta = read_text(cases + "path_sense_sta_log.txt");
+    auto timed = sta_delays_of(sta, sense_path(), "path.sta.log");
+    CHECK_THAT(timed.rise_ns, WithinAbs(0.367575, 1e-12));
+    CHECK(std::isnan(timed.fall_ns));
+    REQUIRE(timed.stages.size() == 3);
+    CHECK(timed.stages[0].net == "sensed");
+    CHECK_THAT(timed.stages[0].rise_ns, WithinAbs(0.161439, 1e-12));
+    CHECK_THAT(timed.stages[1].rise_ns, WithinAbs(0.190728, 1e-12));
+    CHECK_THROWS_MATCHES(sta_delays_of(sta + "justa path fall 0.3\n", sense_path(), "path.sta.log"), RunError,
+                         MessageMatches(ContainsSubstring("for an edge path salatch_clkinv8_nand2 does not time")));
+
+    std::string spice = read_text(cases + "path_sense_spice_log.txt");
+    auto run = sense_spice_log(spice);
+    CHECK_THAT(run.rise_ns, WithinAbs(0.37, 1e-12));
+    CHECK(std::isnan(run.fall_ns));
+    CHECK_THAT(run.stages[2].rise_ns, WithinAbs(0.37, 1e-12));
+
+    auto checks = compare_stages(timed, run, true);
+    REQUIRE(checks.size() == 3);
+    CHECK_THAT(checks[2].arrival_error_pct, WithinAbs(100 * (0.367575 - 0.37) / 0.37, 1e-9));
+
+    SECTION("a wrong read, with OUT left high, fails") {
+        std::string wrong = replaced(replaced(replaced(spice, "sensed 1.7999 0.0001", "sensed 1.7999 1.7999"),
+                                              "inverted 0.0001 1.7999", "inverted 0.0001 0.0001"),
+                                     "out 1.7999 0.0001", "out 1.7999 1.7999");
+        CHECK_THROWS_MATCHES(sense_spice_log(wrong), RunError,
+                             MessageMatches(ContainsSubstring("sensed went from 1.800 V to 1.800 V on the rising edge at SAE")));
+    }
+    SECTION("a falling record") {
+        CHECK_THROWS_MATCHES(sense_spice_log(spice + "justa stage 0 sensed 1.6e-10\n"), RunError,
+                             MessageMatches(ContainsSubstring("does not time")));
+    }
+    SECTION("a missing level") {
+        CHECK_THROWS_MATCHES(sense_spice_log(replaced(spice, "justa level 1 inverted 0.0001 1.7999\n", "")), RunError,
+                             MessageMatches(ContainsSubstring("no levels of inverted for the rising edge at SAE")));
+    }
 }

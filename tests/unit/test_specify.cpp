@@ -95,3 +95,52 @@ TEST_CASE("a cell with no arc passes nothing", "[specify]") {
     auto report = check_specify({}, *library.named("cell", "tie"), 0.1, 0.01, "tie.lib");
     CHECK_FALSE(report.pass());
 }
+
+// EDGE-SENSITIVE PATHS
+
+namespace {
+
+// A rising_edge group with cell_fall only, the interp_inv table (0.057 ns at 0.1 ns and 0.01 pF)
+LibGroup edge_cell() {
+    auto library = read_liberty(std::string(JUSTA_SOURCE_DIR) + "/tests/cases/interpolation.lib");
+    LibGroup cell = *library.named("cell", "interp_inv");
+    for (auto &pin : cell.groups)
+        for (auto &timing : pin.groups) {
+            if (timing.type != "timing")
+                continue;
+            for (auto &attribute : timing.attributes)
+                if (attribute.name == "timing_type")
+                    attribute.values = {"rising_edge"};
+            std::vector<LibGroup> kept;
+            for (auto &table : timing.groups)
+                if (table.type != "cell_rise" && table.type != "rise_transition")
+                    kept.push_back(table);
+            timing.groups = kept;
+        }
+    return cell;
+}
+
+}  // namespace
+
+TEST_CASE("an edge-sensitive path is read and checked against its one table", "[specify][edge]") {
+    auto delays = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.057);\n"), "latch.v");
+    REQUIRE(delays.size() == 1);
+    CHECK(delays.at({"A", "Y"}).edge == "posedge");
+    auto report = check_specify(delays, edge_cell(), 0.1, 0.01, "latch.lib");
+    REQUIRE(report.checks.size() == 1);
+    CHECK(report.checks[0].table == "cell_fall");
+    CHECK(report.pass());
+
+    auto off = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.0576);\n"), "latch.v");
+    CHECK_FALSE(check_specify(off, edge_cell(), 0.1, 0.01, "latch.lib").pass());
+
+    SECTION("a plain path against an edge group, and an edge path against a plain one") {
+        auto plain = specify_delays(module_with("    (A => Y) = (0.057, 0.057);\n"), "latch.v");
+        CHECK_FALSE(check_specify(plain, edge_cell(), 0.1, 0.01, "latch.lib").pass());
+        CHECK_FALSE(check_specify(delays, interp_inv(), 0.1, 0.01, "interpolation.lib").pass());
+    }
+    SECTION("a garbled edge path") {
+        CHECK_THROWS_AS(specify_delays(module_with("    (posedge A => (Y +: )) = (1, 2);\n"), "latch.v"), InputError);
+        CHECK_THROWS_AS(specify_delays(module_with("    (posedge => (Y +: D)) = (1, 2);\n"), "latch.v"), InputError);
+    }
+}

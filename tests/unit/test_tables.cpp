@@ -1,6 +1,7 @@
 #include "char/arcs.h"
 #include "char/characterise.h"
 #include "common/error.h"
+#include "liberty/kit.h"
 #include "liberty/parser.h"
 
 #include <catch2/catch_test_macros.hpp>
@@ -566,4 +567,113 @@ TEST_CASE("a slew entry is the largest slew of any state, in both orders and wit
 
     auto lone = point_of(two[0].mask, 50, 50);
     CHECK_THROWS_AS(largest_slew_s(arc, {&lone}, true), std::invalid_argument);
+}
+
+// EDGE ARCS
+namespace {
+
+CellInfo sense_latch(const std::string &legal) {
+    std::string path = std::string(JUSTA_SOURCE_DIR) + "/tests/cases/latch_definition.lib";
+    CellInfo cell = read_cell(read_liberty(path), "test_latch_1", path);
+    cell.legal = legal;
+    cell.levels = {{"BL", {"vdd - 0.1", "vdd"}}, {"BLB", {"vdd - 0.1", "vdd"}}};
+    return cell;
+}
+
+}  // namespace
+
+TEST_CASE("edge states of a sense latch", "[tables][edge]") {
+    SECTION("one legal read lowers each output") {
+        auto cell = sense_latch("BL ^ BLB");
+        auto out = arc_states(cell, cell.arcs.at(0));
+        REQUIRE(out.size() == 1);
+        CHECK(out[0].levels == std::map<std::string, bool>{{"BL", false}, {"BLB", true}});
+        CHECK_FALSE(out[0].positive);
+        REQUIRE(out[0].others.size() == 1);
+        CHECK(out[0].others[0].first == "OUTB");
+        CHECK(out[0].others[0].second == std::array<bool, 2>{true, true});
+
+        auto outb = arc_states(cell, cell.arcs.at(1));
+        REQUIRE(outb.size() == 1);
+        CHECK(outb[0].levels == std::map<std::string, bool>{{"BL", true}, {"BLB", false}});
+        CHECK(outb[0].others[0].first == "OUT");
+    }
+    SECTION("without legal, both bitlines low is a state too") {
+        auto cell = sense_latch("");
+        auto out = arc_states(cell, cell.arcs.at(0));
+        REQUIRE(out.size() == 2);
+        CHECK(out[0].levels == std::map<std::string, bool>{{"BL", false}, {"BLB", false}});
+        CHECK(out[1].levels == std::map<std::string, bool>{{"BL", false}, {"BLB", true}});
+    }
+    SECTION("an output that shows the stored state while the clock is low") {
+        std::string path = std::string(JUSTA_SOURCE_DIR) + "/tests/cases/latch_definition.lib";
+        CellInfo cell = read_cell(read_liberty(path), "test_stored_1", path);
+        CHECK_THROWS_MATCHES(arc_states(cell, cell.arcs.at(0)), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("depends on the stored state")));
+    }
+    SECTION("a bitline's levels at the corner's supply") {
+        auto cell = sense_latch("BL ^ BLB");
+        auto bitline = side_volts(cell, "BL", 1.62);
+        CHECK_THAT(bitline[0], WithinAbs(1.52, 1e-12));
+        CHECK_THAT(bitline[1], WithinAbs(1.62, 1e-12));
+        CHECK(side_volts(cell, "SAE", 1.62) == std::array<double, 2>{0.0, 1.62});
+    }
+}
+
+TEST_CASE("an edge point also holds the other output", "[tables][edge]") {
+    auto cell = sense_latch("BL ^ BLB");
+    ArcDeck arc{&cell, "OUT", "SAE", arc_states(cell, cell.arcs.at(0)), true};
+    unsigned state = arc.states.at(0).mask;
+    std::vector<Sweep> sweeps{{{state}, {1e-11}, {1e-15}}};
+    Thresholds thresholds;
+    // OUT falls as SAE rises and comes back as it falls; OUTB stays high through both
+    auto records = records_of(state, 1e-11, 1e-15, false);
+    records[0].push_back("1.79");
+    records[1].push_back("1.78");
+
+    SECTION("a read that resolves") {
+        auto points = read_points(records, arc, sweeps, vdd, thresholds, "sense.sp");
+        REQUIRE(points.size() == 1);
+        CHECK(points[0].edge[0].others_v == std::vector<double>{1.79});
+        CHECK(points[0].edge[1].others_v == std::vector<double>{1.78});
+    }
+    SECTION("the other output fell too") {
+        records[0].back() = "0.02";
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"), RunError,
+                             MessageMatches(ContainsSubstring("OUTB ended at 0.020 V after the rising edge")));
+    }
+    SECTION("the other output sat just past a tenth of vdd from its rail") {
+        records[1].back() = "1.619";
+        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"), RunError);
+        records[1].back() = "1.621";
+        CHECK_NOTHROW(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"));
+    }
+    SECTION("the other output's level is missing") {
+        records[1].pop_back();
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"), RunError,
+                             MessageMatches(ContainsSubstring("a measurement is missing")));
+    }
+}
+
+TEST_CASE("an edge arc keeps its falling tables and both energies", "[tables][edge]") {
+    auto cell = sense_latch("BL ^ BLB");
+    ArcDeck arc{&cell, "OUT", "SAE", arc_states(cell, cell.arcs.at(0)), true};
+    std::vector<PointMeasure> points;
+    for (size_t i = 0; i < 2; ++i)
+        for (size_t j = 0; j < 2; ++j)
+            points.push_back(point_of(arc.states[0].mask, 40 + 10 * double(i) + double(j), 70 + double(j)));
+    auto result = assemble(arc, grid, points, vdd);
+    CHECK(result.type == "rising_edge");
+    CHECK(result.sense.empty());
+    CHECK(absent(result.cell_rise));
+    CHECK(absent(result.rise_transition));
+    CHECK_THAT(result.cell_fall.values[1][0], WithinAbs(0.050, 1e-12));
+    CHECK_THAT(result.fall_power.values[0][1], WithinAbs(energy_pj(edge_of(41).supply_c, grid.load_pf[1]), 1e-9));
+    CHECK_THAT(result.rise_power.values[0][1], WithinAbs(energy_pj(edge_of(71).supply_c, grid.load_pf[1]), 1e-9));
+
+    SECTION("a rising output on the clock edge is refused") {
+        arc.states[0].positive = true;
+        CHECK_THROWS_MATCHES(assemble(arc, grid, points, vdd), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("rises on the clock edge")));
+    }
 }

@@ -251,3 +251,40 @@ TEST_CASE("the reference transition is the largest of any run, in both orders an
     CHECK(largest_transition_ns(runs, 1, true) == 0.070);
     CHECK_THROWS_AS(largest_transition_ns(runs, 1, false), std::invalid_argument);
 }
+
+// CLOCKED CELLS
+
+TEST_CASE("direct states of a rising clock from the written ff", "[unseen][edge]") {
+    ClockedCell latch{"IQ", "IQN", "SAE", "BL", "BL ^ BLB", {{"BL", {1.52, 1.62}}, {"BLB", {1.52, 1.62}}}};
+    std::vector<std::string> inputs{"BL", "BLB", "SAE"};
+
+    SECTION("a read 0 lowers OUT, at the bitlines' own levels") {
+        auto states = clocked_states(inputs, "(IQ | !SAE)", latch, 1.62);
+        REQUIRE(states.size() == 1);
+        CHECK(states[0].side_volts == std::vector<std::pair<std::string, double>>{{"BL", 1.52}, {"BLB", 1.62}});
+        CHECK_FALSE(states[0].follows);
+    }
+    SECTION("a read 1 lowers OUTB") {
+        auto states = clocked_states(inputs, "(IQN | !SAE)", latch, 1.62);
+        REQUIRE(states.size() == 1);
+        CHECK(states[0].side_volts == std::vector<std::pair<std::string, double>>{{"BL", 1.62}, {"BLB", 1.52}});
+    }
+    SECTION("without legal vectors both bitlines low is a state too") {
+        latch.legal.clear();
+        CHECK(clocked_states(inputs, "(IQ | !SAE)", latch, 1.62).size() == 2);
+    }
+    SECTION("a pin without levels is driven rail to rail") {
+        latch.side_levels.erase("BLB");
+        auto states = clocked_states(inputs, "(IQ | !SAE)", latch, 1.62);
+        CHECK(states[0].side_volts == std::vector<std::pair<std::string, double>>{{"BL", 1.52}, {"BLB", 1.62}});
+        latch.legal.clear();
+        CHECK(clocked_states(inputs, "(IQ | !SAE)", latch, 1.62)[0].side_volts ==
+              std::vector<std::pair<std::string, double>>{{"BL", 1.52}, {"BLB", 0.0}});
+    }
+    SECTION("an output that shows the stored state with the clock low, or never moves, fails") {
+        CHECK_THROWS_AS(clocked_states(inputs, "IQ", latch, 1.62), std::invalid_argument);
+        CHECK_THROWS_AS(clocked_states(inputs, "(!SAE | SAE)", latch, 1.62), std::invalid_argument);
+        latch.clocked_on = "CLK";
+        CHECK_THROWS_AS(clocked_states(inputs, "(IQ | !SAE)", latch, 1.62), std::invalid_argument);
+    }
+}

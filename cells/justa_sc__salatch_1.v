@@ -1,0 +1,20 @@
+// Standard latch-type sense amplifier: both outputs are high while SAE is low. SAE rising samples the
+// read, and the output of the lower bitline falls (a read 0 lowers BL and OUT). BL and BLB are never low together.
+`timescale 1ns/1ps
+module justa_sc__salatch_1 (OUT, OUTB, BL, BLB, SAE);
+  output OUT, OUTB;
+  input BL, BLB, SAE;
+
+  reg IQ;
+  always @(posedge SAE) IQ <= BL;
+
+  assign OUT = IQ | ~SAE;
+  assign OUTB = ~IQ | ~SAE;
+
+  // The age0_298K_1v80 cell_fall at 0.122474 ns and 0.00897616 pF; an output never rises on SAE rising,
+  // so the rise takes the same figure. make check compares both with the built library.
+  specify
+    (posedge SAE => (OUT +: BL)) = (0.149, 0.149);
+    (posedge SAE => (OUTB -: BL)) = (0.149, 0.149);
+  endspecify
+endmodule
