@@ -1,5 +1,6 @@
 /* Pins, function and arcs of justa_sc__salatch_1. The tables are characterised by justa.
-   Both outputs are high while SAE is low; SAE rising samples the read, and the output of the lower bitline falls. */
+   Both outputs are high while SAE is low; SAE rising samples the read, and the output of the lower bitline falls.
+   It rises again when SAE falls, which the combinational_rise groups time. */
 library (justa_sc_definitions) {
     cell ("justa_sc__salatch_1") {
         /* 10 sites of the hd row (0.46 um by 2.72 um); the cell is not drawn */
@@ -40,6 +41,7 @@ library (justa_sc_definitions) {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () { related_pin : "SAE"; timing_type : "rising_edge"; }
+            timing () { related_pin : "SAE"; timing_sense : "negative_unate"; timing_type : "combinational_rise"; }
         }
         pin ("OUTB") {
             direction : "output";
@@ -48,6 +50,7 @@ library (justa_sc_definitions) {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () { related_pin : "SAE"; timing_type : "rising_edge"; }
+            timing () { related_pin : "SAE"; timing_sense : "negative_unate"; timing_type : "combinational_rise"; }
         }
     }
 }

@@ -11,10 +11,10 @@ module justa_sc__salatch_1 (OUT, OUTB, BL, BLB, SAE);
   assign OUT = IQ | ~SAE;
   assign OUTB = ~IQ | ~SAE;
 
-  // The age0_298K_1v80 cell_fall at 0.122474 ns and 0.00897616 pF; an output never rises on SAE rising,
-  // so the rise takes the same figure. make check compares both with the built library.
+  // The age0_298K_1v80 tables at 0.122474 ns and 0.00897616 pF: the fall after SAE rises, and the rise
+  // after it falls again. make check compares both with the built library.
   specify
-    (posedge SAE => (OUT +: BL)) = (0.149, 0.149);
-    (posedge SAE => (OUTB -: BL)) = (0.149, 0.149);
+    (SAE => OUT) = (0.247, 0.149);
+    (SAE => OUTB) = (0.247, 0.149);
   endspecify
 endmodule

@@ -93,9 +93,10 @@ and Outbar do. The netlist is ``cells/justa_sc__salatch_1.spice`` and the Verilo
      - as the kit's cells
 
 Both outputs are high while SAE is low and after it falls again, and the Liberty function and the
-Verilog model say so. The one timing group of each output is a ``rising_edge`` arc from SAE with
-``cell_fall`` and ``fall_transition`` only, taken at the fixed 100 mV read. The outputs' return when SAE
-falls is measured for ``rise_power`` but not written as an arc, and BL and BLB have no setup or hold.
+Verilog model say so. Each output has two timing groups from SAE, both taken at the fixed 100 mV read: a
+``rising_edge`` group with ``cell_fall`` and ``fall_transition`` (the sensing delay), and a
+``combinational_rise`` group, ``negative_unate``, with ``cell_rise`` and ``rise_transition`` for the
+output's return when SAE falls. BL and BLB have no setup or hold.
 
 .. list-table::
    :header-rows: 1

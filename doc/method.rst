@@ -141,8 +141,10 @@ low must not depend on the stored state, or the arc stops.
 A point of an edge arc is one transient from the DC operating point with the clock low. The clock rises,
 and once the output has settled it falls again, so that the second edge starts from the state that the
 first one sampled. A DC operating point with SAE high would leave the latch undecided. The first edge
-gives ``cell_fall``, ``fall_transition`` and ``fall_power``, and the return gives ``rise_power``; the
-output's return is not written as a delay. Each edge also measures the other outputs at its end, and a
+gives the ``rising_edge`` group's ``cell_fall``, ``fall_transition`` and ``fall_power``, and the return
+gives ``rise_power`` and, where the cell declares a ``combinational_rise`` group for the output, that
+group's ``cell_rise`` and ``rise_transition``. The unseen-point check times such a group with a pulse of
+its own, held high for at least 2 ns. Each edge also measures the other outputs at its end, and a
 point in which the wrong output fell, or the other did not stay within a tenth of VDD of its rail,
 fails instead of giving a delay. The clock's rise and fall capacitance come from the same two edges.
 

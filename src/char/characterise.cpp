@@ -381,11 +381,30 @@ ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<Point
                 (rise ? result.rise_state : result.fall_state)[i][j] = state;
             }
         }
-
-    // An edge arc's output falls on the clock edge; its rise on the clock's return is energy only
-    if (arc.edge)
-        result.cell_rise = result.rise_transition = Table{};
     return result;
+}
+
+bool declares_return(const CellInfo &cell, const std::string &output, const std::string &related) {
+    for (auto &info : cell.arcs)
+        if (info.output == output && info.related == related && info.type == "combinational_rise")
+            return true;
+    return false;
+}
+
+std::vector<ArcResult> edge_groups(const CellInfo &cell, const ArcResult &measured) {
+    if (measured.type != "rising_edge")
+        throw std::invalid_argument(measured.related + " to " + measured.output + " is not an edge arc");
+    ArcResult edge = measured;
+    edge.cell_rise = edge.rise_transition = Table{};
+    std::vector<ArcResult> groups{edge};
+    if (declares_return(cell, measured.output, measured.related)) {
+        ArcResult back = measured;
+        back.type = "combinational_rise";
+        back.sense = "negative_unate";
+        back.cell_fall = back.fall_transition = Table{};
+        groups.push_back(back);
+    }
+    return groups;
 }
 
 // SCREENING
@@ -473,6 +492,9 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
     };
     std::vector<Planned> planned;
     for (auto &info : cell.arcs) {
+        // The return of an edge arc's output comes from the edge arc's own transients
+        if (info.type == "combinational_rise")
+            continue;
         auto grid = grids.find(info.output);
         if (grid == grids.end())
             throw std::invalid_argument("no grid for " + cell.name + " pin " + info.output);
@@ -527,7 +549,12 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
 
     for (size_t a = 0; a < planned.size(); ++a) {
         auto &plan = planned[a];
-        result.arcs.push_back(assemble(plan.arc, *plan.grid, points[a], corner.vdd));
+        auto tables = assemble(plan.arc, *plan.grid, points[a], corner.vdd);
+        if (plan.arc.edge)
+            for (auto &group : edge_groups(cell, tables))
+                result.arcs.push_back(group);
+        else
+            result.arcs.push_back(tables);
 
         size_t at = capacitance_slew_index(plan.grid->slew_ns) * plan.loads.size();
         std::vector<const PointMeasure *> by_state;

@@ -87,8 +87,16 @@ std::pair<unsigned, const EdgeMeasure *> choose(const ArcDeck &arc, const std::v
 // The largest slew of any state, for an output rise or fall
 double largest_slew_s(const ArcDeck &arc, const std::vector<const PointMeasure *> &by_state, bool rise);
 
-// Each entry's delay and energy from the slowest sensitising state, and its slew the largest of any state
+// Each entry's delay and energy from the slowest sensitising state, and its slew the largest of any state.
+// An edge arc's cell_rise and rise_transition are those of the output's return as the clock falls.
 ArcResult assemble(const ArcDeck &arc, const Grid &grid, const std::vector<PointMeasure> &points, double vdd);
+
+// The cell has a combinational_rise group for the output's return
+bool declares_return(const CellInfo &cell, const std::string &output, const std::string &related);
+
+// The written groups of a measured edge arc: the rising_edge group with the tables of the clock's rise,
+// and, where the cell declares it, the combinational_rise group with those of the output's return
+std::vector<ArcResult> edge_groups(const CellInfo &cell, const ArcResult &measured);
 
 std::vector<unsigned> masks_of(const std::vector<SideState> &states);
 

@@ -52,6 +52,8 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
             std::vector<std::string> names;
             std::vector<ArcRun> screens;
             for (auto &info : cell.arcs) {
+                if (info.type == "combinational_rise")
+                    continue;
                 const Grid &grid = grids.at(info.output);
                 arcs.push_back({&gridded, info.output, info.related, arc_states(cell, info), info.type == "rising_edge"});
                 names.push_back(info.output + "_" + info.related + "_" + (info.sense.empty() ? info.type : info.sense));
@@ -103,7 +105,7 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
                                 by_state.push_back(&probed[at + (k * sweep.slews_s.size() + i) * sweep.loads_f.size() + j]);
                             double slew_ns = sweep.slews_s[i] * 1e9, load_pf = sweep.loads_f[j] * 1e12;
                             for (bool rise : {true, false}) {
-                                if (absent(rise ? tables.cell_rise : tables.cell_fall))
+                                if (rise && arc.edge && !declares_return(cell, arc.output, arc.related))
                                     continue;
                                 auto [state, edge] = choose(arc, by_state, rise);
                                 std::pair<const char *, std::pair<const Table *, double>> checks[] = {

@@ -26,7 +26,7 @@ struct PinInfo {
 struct ArcInfo {
     std::string output, related;
     std::string sense;  // positive_unate, negative_unate, non_unate; empty on an edge arc
-    std::string type;   // combinational, rising_edge
+    std::string type;   // combinational, rising_edge, or combinational_rise for the output's return as its clock falls
 };
 
 // Liberty's ff group: the state variables and what loads them

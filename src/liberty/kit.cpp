@@ -142,13 +142,23 @@ CellInfo read_cell(const LibGroup &library, const std::string &name, const std::
             arc.type = unquoted(timing->simple("timing_type"));
             if (arc.type.empty())
                 arc.type = "combinational";
-            bool edge = arc.type == "rising_edge";
+            bool edge = arc.type == "rising_edge", back = arc.type == "combinational_rise";
             if (arc.related.empty() || (arc.sense.empty() && !edge))
                 throw InputError(path, timing->line, "timing of " + pin.name + " lacks related_pin or timing_sense");
-            if (arc.type != "combinational" && !edge)
+            if (arc.type != "combinational" && !edge && !back)
                 throw InputError(path, timing->line, "timing_type " + arc.type + " is not characterised yet");
-            if (edge && (!cell.ff || cell.ff->clocked_on != arc.related))
-                throw InputError(path, timing->line, "rising_edge from " + arc.related + ", which clocks no ff of the cell");
+            if ((edge || back) && (!cell.ff || cell.ff->clocked_on != arc.related))
+                throw InputError(path, timing->line, arc.type + " from " + arc.related + ", which clocks no ff of the cell");
+
+            // combinational_rise is only the return of an edge arc's output as the clock falls
+            if (back) {
+                bool after_edge = false;
+                for (auto &earlier : cell.arcs)
+                    after_edge = after_edge || (earlier.output == pin.name && earlier.related == arc.related && earlier.type == "rising_edge");
+                if (!after_edge || arc.sense != "negative_unate")
+                    throw InputError(path, timing->line, "combinational_rise of " + pin.name +
+                                                             " must be negative_unate and follow its rising_edge group");
+            }
             if (timing->attribute("when"))
                 throw InputError(path, timing->line, "timing with when is not characterised yet");
             cell.arcs.push_back(arc);

@@ -198,7 +198,7 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
                                    std::pair{"rise_transition", &arc.rise_transition}, std::pair{"fall_transition", &arc.fall_transition},
                                    std::pair{"rise_power", &arc.rise_power}, std::pair{"fall_power", &arc.fall_power}}) {
             // Only an edge arc may lack the tables of one output edge, and never its power
-            bool optional = arc.type == "rising_edge" && std::string(kind).find("power") == std::string::npos;
+            bool optional = arc.type != "combinational" && std::string(kind).find("power") == std::string::npos;
             if (!(optional && absent(*table)))
                 check_table(*table, cell.name + " " + arc.related + " to " + arc.output + " " + kind);
         }

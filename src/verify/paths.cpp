@@ -224,7 +224,7 @@ std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::st
             throw InputError(path, line, error.what());
         }
 
-        // A rising_edge arc has no falling edge to time
+        // A falling clock would start the ngspice run from a latch that a DC operating point leaves undecided
         if (spec.clocked && spec.edges != std::vector<std::string>{"rise"})
             throw InputError(path, line,
                              "start " + spec.from + " clocks a rising_edge arc and is timed rising only: edges = [\"rise\"]");

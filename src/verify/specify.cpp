@@ -75,18 +75,15 @@ SpecifyReport check_specify(const std::map<std::pair<std::string, std::string>, 
                 report.problems.push_back("no specify path " + related + " => " + output);
                 continue;
             }
-            // An edge arc whose output moves one way only has that one table
-            bool edge = unquoted(timing->simple("timing_type")) == "rising_edge";
-            if (found->second.edge != (edge ? "posedge" : "")) {
-                report.problems.push_back("specify path " + related + " => " + output + (edge ? " is not" : " is") +
-                                          " edge-sensitive, against its timing group");
-                continue;
-            }
-            if (edge && !timing->first("cell_rise") && !timing->first("cell_fall"))
+            // A clocked group whose output moves one way holds that one table: a rising_edge group the
+            // clock's fall of the output, a combinational_rise group its return
+            std::string type = unquoted(timing->simple("timing_type"));
+            bool clocked = type == "rising_edge" || type == "combinational_rise";
+            if (clocked && !timing->first("cell_rise") && !timing->first("cell_fall"))
                 throw InputError(where, related + " => " + output + " has no delay table");
             for (auto [kind, stated] : {std::pair{"cell_rise", found->second.rise_ns}, std::pair{"cell_fall", found->second.fall_ns}}) {
                 auto group = timing->first(kind);
-                if (!group && edge)
+                if (!group && clocked)
                     continue;
                 if (!group)
                     throw InputError(where, related + " => " + output + " has no " + kind);

@@ -23,6 +23,7 @@ constexpr double lead_s = 100e-12;
 constexpr double step_s = 1e-12;
 constexpr double settle_share = 4;      // stop time in delays plus slews of the table under test
 constexpr double settle_margin_s = 100e-12;
+constexpr double return_hold_s = 2e-9;  // least time a clock stays high before a return run's fall
 const char *delay_tables[] = {"cell_rise", "cell_fall"};
 const char *slew_tables[] = {"rise_transition", "fall_transition"};
 
@@ -310,11 +311,12 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
             std::string related = unquoted(timing->simple("related_pin"));
             std::string where = fmt::format("{}: {} to {}", liberty, related, output);
             std::string type = unquoted(timing->simple("timing_type"));
-            bool clocked = type == "rising_edge";
+            bool back = type == "combinational_rise", clocked = type == "rising_edge" || back;
             if (!clocked && !type.empty() && type != "combinational")
                 throw std::invalid_argument(where + ": timing_type " + type + " has no direct runs");
 
-            // A rising_edge group holds the tables of the output edges that the clock makes
+            // A clocked group holds the tables of the output edges that the clock makes: its rise for a
+            // rising_edge group, its fall back to the rail for a combinational_rise group
             std::map<std::string, Table> tables;
             for (auto kinds : {delay_tables, slew_tables})
                 for (size_t e = 0; e < 2; ++e)
@@ -343,10 +345,12 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                 for (auto &[pin_name, texts] : source.levels)
                     written.side_levels[pin_name] = {level_volts(texts[0], vdd), level_volts(texts[1], vdd)};
                 states = clocked_states(inputs, function, written, vdd);
-                for (auto &state : states)
-                    if (!tables.count(delay_tables[state.follows ? 0 : 1]))
-                        throw std::invalid_argument(where + ": the clock moves the output " + (state.follows ? "up" : "down") +
+                for (auto &state : states) {
+                    bool up = state.follows != back;
+                    if (!tables.count(delay_tables[up ? 0 : 1]))
+                        throw std::invalid_argument(where + ": the clock moves the output " + (up ? "up" : "down") +
                                                     ", and the group has no table for it");
+                }
             } else {
                 states = states_of_sense(direct_states(inputs, related, function, vdd), unquoted(timing->simple("timing_sense")),
                                          where);
@@ -363,35 +367,44 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                         std::max(kind.find("transition") == std::string::npos ? longest : slowest,
                                  std::abs(interpolate(table, slew_ns, load_pf)));
                 double ramp = direct_ramp_s(th, slew_ns);
-                double end = lead_s + ramp + settle_share * (longest + slowest) * 1e-9 + settle_margin_s;
+                double settle = settle_share * (longest + slowest) * 1e-9 + settle_margin_s;
+                // A clock that falls back starts from what its rise sampled, held long enough to settle
+                double fall_at = back ? lead_s + ramp + std::max(return_hold_s, settle) : lead_s;
+                double end = fall_at + ramp + settle;
 
-                // A clock is run rising only: falling, it starts from a latch that a DC operating point leaves undecided
+                // A clock is run rising, and falling only as the second edge of a pulse, because a DC operating
+                // point with the clock high leaves the latch undecided
                 for (size_t s = 0; s < states.size(); ++s)
                     for (bool rises : {true, false}) {
-                        if (clocked && !rises)
+                        if (clocked && rises == back)
                             continue;
                         DirectRun run;
                         run.point = p;
                         run.state = s;
                         run.related_rises = rises;
-                        run.output_rises = rises == states[s].follows;
+                        run.output_rises = back ? !states[s].follows : rises == states[s].follows;
                         text += fmt::format("\n* run {}: {:.6g} ns, {:.6g} pF, state {}, {} {}\n", runs.size(), slew_ns,
                                             load_pf, s, related, rises ? "rising" : "falling");
                         text += fmt::format("alterparam ramp={}\nalterparam load={}\n", spice_number(ramp),
                                             spice_number(load_pf * 1e-12));
-                        text += fmt::format("alterparam before={}\nalterparam after={}\n", rises ? 0.0 : vdd, rises ? vdd : 0.0);
+                        if (back)
+                            text += fmt::format("alterparam before=0\nalterparam after={}\nalterparam back={}\n", vdd,
+                                                spice_number(fall_at));
+                        else
+                            text += fmt::format("alterparam before={}\nalterparam after={}\n", rises ? 0.0 : vdd, rises ? vdd : 0.0);
                         for (auto &[side, volts] : states[s].side_volts)
                             text += fmt::format("alterparam side_{}={}\n", lower(side), volts);
                         text += fmt::format("reset\ntran {0} {1} 0 {0}\n", spice_number(step_s), spice_number(end + 10e-12));
                         std::string in = lower(related), out = lower(output);
-                        text += fmt::format("meas tran t_in when v({})={} cross=1\n", in, spice_number(vdd * th.input / 100));
+                        std::string from = spice_number(fall_at);
+                        text += fmt::format("meas tran t_in when v({})={} cross=1 td={}\n", in, spice_number(vdd * th.input / 100), from);
                         text += fmt::format("meas tran t_out when v({})={} cross=1 td={}\n", out,
-                                            spice_number(vdd * th.output / 100), spice_number(lead_s));
+                                            spice_number(vdd * th.output / 100), from);
                         text += fmt::format("meas tran t_low when v({})={} cross=1 td={}\n", out,
-                                            spice_number(vdd * th.slew_lower / 100), spice_number(lead_s));
+                                            spice_number(vdd * th.slew_lower / 100), from);
                         text += fmt::format("meas tran t_high when v({})={} cross=1 td={}\n", out,
-                                            spice_number(vdd * th.slew_upper / 100), spice_number(lead_s));
-                        text += fmt::format("meas tran v_start find v({}) at={}\n", out, spice_number(lead_s));
+                                            spice_number(vdd * th.slew_upper / 100), from);
+                        text += fmt::format("meas tran v_start find v({}) at={}\n", out, from);
                         text += fmt::format("meas tran v_end find v({}) at={}\n", out, spice_number(end));
                         text += "let delay = t_out - t_in\nlet transition = abs(t_high - t_low)\n";
                         text += fmt::format("echo \"justa run {} $&delay $&transition $&v_start $&v_end\"\ndestroy all\n", runs.size());

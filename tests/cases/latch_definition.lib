@@ -40,4 +40,40 @@ library (test_definitions) {
             timing () { related_pin : "D"; timing_type : "rising_edge"; }
         }
     }
+    cell ("test_return_1") {
+        area : 12.5;
+        ff ("IQ", "IQN") { clocked_on : "SAE"; next_state : "BL"; }
+        pin ("BL") { direction : "input"; }
+        pin ("SAE") { direction : "input"; clock : "true"; }
+        pin ("OUT") {
+            direction : "output";
+            function : "(IQ | !SAE)";
+            timing () { related_pin : "SAE"; timing_type : "rising_edge"; }
+            timing () { related_pin : "SAE"; timing_sense : "negative_unate"; timing_type : "combinational_rise"; }
+        }
+    }
+    cell ("test_return_first_1") {
+        area : 12.5;
+        ff ("IQ", "IQN") { clocked_on : "SAE"; next_state : "BL"; }
+        pin ("BL") { direction : "input"; }
+        pin ("SAE") { direction : "input"; clock : "true"; }
+        pin ("OUT") {
+            direction : "output";
+            function : "(IQ | !SAE)";
+            timing () { related_pin : "SAE"; timing_sense : "negative_unate"; timing_type : "combinational_rise"; }
+            timing () { related_pin : "SAE"; timing_type : "rising_edge"; }
+        }
+    }
+    cell ("test_return_positive_1") {
+        area : 12.5;
+        ff ("IQ", "IQN") { clocked_on : "SAE"; next_state : "BL"; }
+        pin ("BL") { direction : "input"; }
+        pin ("SAE") { direction : "input"; clock : "true"; }
+        pin ("OUT") {
+            direction : "output";
+            function : "(IQ | !SAE)";
+            timing () { related_pin : "SAE"; timing_type : "rising_edge"; }
+            timing () { related_pin : "SAE"; timing_sense : "positive_unate"; timing_type : "combinational_rise"; }
+        }
+    }
 }

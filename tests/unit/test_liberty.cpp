@@ -770,6 +770,15 @@ TEST_CASE("a clocked cell definition is read", "[liberty][edge]") {
         CHECK_THROWS_MATCHES(latch_definition("test_unclocked_1"), InputError,
                              MessageMatches(ContainsSubstring("rising_edge from D, which clocks no ff")));
     }
+    SECTION("the output's return as the clock falls") {
+        auto with_return = latch_definition("test_return_1");
+        REQUIRE(with_return.arcs.size() == 2);
+        CHECK(with_return.arcs[1].type == "combinational_rise");
+        CHECK(with_return.arcs[1].sense == "negative_unate");
+        for (auto name : {"test_return_first_1", "test_return_positive_1"})
+            CHECK_THROWS_MATCHES(latch_definition(name), InputError,
+                                 MessageMatches(ContainsSubstring("must be negative_unate and follow its rising_edge group")));
+    }
 }
 
 TEST_CASE("an edge arc is written with the tables of its output edge", "[liberty][edge]") {

@@ -96,48 +96,67 @@ TEST_CASE("a cell with no arc passes nothing", "[specify]") {
     CHECK_FALSE(report.pass());
 }
 
-// EDGE-SENSITIVE PATHS
+// CLOCKED GROUPS
 
 namespace {
 
-// A rising_edge group with cell_fall only, the interp_inv table (0.057 ns at 0.1 ns and 0.01 pF)
-LibGroup edge_cell() {
+// interp_inv's one group made a rising_edge group with cell_fall only (0.057 ns at 0.1 ns and 0.01 pF),
+// and with a return, a combinational_rise group beside it with cell_rise only (0.052 ns)
+LibGroup clocked_cell(bool with_return) {
     auto library = read_liberty(std::string(JUSTA_SOURCE_DIR) + "/tests/cases/interpolation.lib");
     LibGroup cell = *library.named("cell", "interp_inv");
-    for (auto &pin : cell.groups)
-        for (auto &timing : pin.groups) {
-            if (timing.type != "timing")
+    auto only = [](LibGroup timing, const std::string &type, const std::string &dropped) {
+        for (auto &attribute : timing.attributes)
+            if (attribute.name == "timing_type")
+                attribute.values = {type};
+        std::vector<LibGroup> kept;
+        for (auto &table : timing.groups)
+            if (table.type.find(dropped) == std::string::npos)
+                kept.push_back(table);
+        timing.groups = kept;
+        return timing;
+    };
+    for (auto &pin : cell.groups) {
+        std::vector<LibGroup> groups;
+        for (auto &group : pin.groups) {
+            if (group.type != "timing") {
+                groups.push_back(group);
                 continue;
-            for (auto &attribute : timing.attributes)
-                if (attribute.name == "timing_type")
-                    attribute.values = {"rising_edge"};
-            std::vector<LibGroup> kept;
-            for (auto &table : timing.groups)
-                if (table.type != "cell_rise" && table.type != "rise_transition")
-                    kept.push_back(table);
-            timing.groups = kept;
+            }
+            groups.push_back(only(group, "rising_edge", "rise"));
+            if (with_return)
+                groups.push_back(only(group, "combinational_rise", "fall"));
         }
+        pin.groups = groups;
+    }
     return cell;
 }
 
 }  // namespace
 
-TEST_CASE("an edge-sensitive path is read and checked against its one table", "[specify][edge]") {
-    auto delays = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.057);\n"), "latch.v");
-    REQUIRE(delays.size() == 1);
-    CHECK(delays.at({"A", "Y"}).edge == "posedge");
-    auto report = check_specify(delays, edge_cell(), 0.1, 0.01, "latch.lib");
-    REQUIRE(report.checks.size() == 1);
-    CHECK(report.checks[0].table == "cell_fall");
-    CHECK(report.pass());
+TEST_CASE("a clocked cell's path is checked against the table of each group", "[specify][edge]") {
+    SECTION("an edge-sensitive path against a rising_edge group's one table") {
+        auto delays = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.057);\n"), "latch.v");
+        REQUIRE(delays.size() == 1);
+        CHECK(delays.at({"A", "Y"}).edge == "posedge");
+        auto report = check_specify(delays, clocked_cell(false), 0.1, 0.01, "latch.lib");
+        REQUIRE(report.checks.size() == 1);
+        CHECK(report.checks[0].table == "cell_fall");
+        CHECK(report.pass());
 
-    auto off = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.0576);\n"), "latch.v");
-    CHECK_FALSE(check_specify(off, edge_cell(), 0.1, 0.01, "latch.lib").pass());
+        auto off = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.0576);\n"), "latch.v");
+        CHECK_FALSE(check_specify(off, clocked_cell(false), 0.1, 0.01, "latch.lib").pass());
+    }
+    SECTION("one plain path against the clock's fall and the return's rise") {
+        auto delays = specify_delays(module_with("    (A => Y) = (0.052, 0.057);\n"), "latch.v");
+        auto report = check_specify(delays, clocked_cell(true), 0.1, 0.01, "latch.lib");
+        REQUIRE(report.checks.size() == 2);
+        CHECK(report.checks[0].table == "cell_fall");
+        CHECK(report.checks[1].table == "cell_rise");
+        CHECK(report.pass());
 
-    SECTION("a plain path against an edge group, and an edge path against a plain one") {
-        auto plain = specify_delays(module_with("    (A => Y) = (0.057, 0.057);\n"), "latch.v");
-        CHECK_FALSE(check_specify(plain, edge_cell(), 0.1, 0.01, "latch.lib").pass());
-        CHECK_FALSE(check_specify(delays, interp_inv(), 0.1, 0.01, "interpolation.lib").pass());
+        auto swapped = specify_delays(module_with("    (A => Y) = (0.057, 0.052);\n"), "latch.v");
+        CHECK_FALSE(check_specify(swapped, clocked_cell(true), 0.1, 0.01, "latch.lib").pass());
     }
     SECTION("a garbled edge path") {
         CHECK_THROWS_AS(specify_delays(module_with("    (posedge A => (Y +: )) = (1, 2);\n"), "latch.v"), InputError);

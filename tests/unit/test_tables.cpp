@@ -655,22 +655,41 @@ TEST_CASE("an edge point also holds the other output", "[tables][edge]") {
     }
 }
 
-TEST_CASE("an edge arc keeps its falling tables and both energies", "[tables][edge]") {
+TEST_CASE("an edge arc is written as the clock's group and the return's group", "[tables][edge]") {
     auto cell = sense_latch("BL ^ BLB");
     ArcDeck arc{&cell, "OUT", "SAE", arc_states(cell, cell.arcs.at(0)), true};
     std::vector<PointMeasure> points;
     for (size_t i = 0; i < 2; ++i)
         for (size_t j = 0; j < 2; ++j)
             points.push_back(point_of(arc.states[0].mask, 40 + 10 * double(i) + double(j), 70 + double(j)));
-    auto result = assemble(arc, grid, points, vdd);
-    CHECK(result.type == "rising_edge");
-    CHECK(result.sense.empty());
-    CHECK(absent(result.cell_rise));
-    CHECK(absent(result.rise_transition));
-    CHECK_THAT(result.cell_fall.values[1][0], WithinAbs(0.050, 1e-12));
-    CHECK_THAT(result.fall_power.values[0][1], WithinAbs(energy_pj(edge_of(41).supply_c, grid.load_pf[1]), 1e-9));
-    CHECK_THAT(result.rise_power.values[0][1], WithinAbs(energy_pj(edge_of(71).supply_c, grid.load_pf[1]), 1e-9));
+    auto measured = assemble(arc, grid, points, vdd);
+    CHECK(measured.type == "rising_edge");
+    CHECK(measured.sense.empty());
+    CHECK_THAT(measured.cell_fall.values[1][0], WithinAbs(0.050, 1e-12));
+    CHECK_THAT(measured.cell_rise.values[1][1], WithinAbs(0.071, 1e-12));
+    CHECK_THAT(measured.fall_power.values[0][1], WithinAbs(energy_pj(edge_of(41).supply_c, grid.load_pf[1]), 1e-9));
+    CHECK_THAT(measured.rise_power.values[0][1], WithinAbs(energy_pj(edge_of(71).supply_c, grid.load_pf[1]), 1e-9));
 
+    SECTION("without a declared return, the clock's group alone and no rising tables") {
+        auto groups = edge_groups(cell, measured);
+        REQUIRE(groups.size() == 1);
+        CHECK(absent(groups[0].cell_rise));
+        CHECK(absent(groups[0].rise_transition));
+        CHECK(groups[0].cell_fall.values == measured.cell_fall.values);
+        CHECK(groups[0].rise_power.values == measured.rise_power.values);
+    }
+    SECTION("with a combinational_rise group, the return's tables go to it") {
+        cell.arcs.push_back({"OUT", "SAE", "negative_unate", "combinational_rise"});
+        auto groups = edge_groups(cell, measured);
+        REQUIRE(groups.size() == 2);
+        CHECK(groups[1].type == "combinational_rise");
+        CHECK(groups[1].sense == "negative_unate");
+        CHECK(groups[1].cell_rise.values == measured.cell_rise.values);
+        CHECK(absent(groups[1].cell_fall));
+        CHECK(absent(groups[1].fall_transition));
+        CHECK(absent(groups[0].cell_rise));
+        CHECK_FALSE(declares_return(cell, "OUTB", "SAE"));
+    }
     SECTION("a rising output on the clock edge is refused") {
         arc.states[0].positive = true;
         CHECK_THROWS_MATCHES(assemble(arc, grid, points, vdd), std::invalid_argument,

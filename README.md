@@ -38,7 +38,7 @@ and OUTB fall on a read and the output load never reaches the latch.
 | justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | both |
 | sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | both |
 | sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | both |
-| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB, rising_edge, fall only | both |
+| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | both |
 | sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | age0_298K_1v80 |
 | sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | age0_298K_1v80 |
 | sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | age0_298K_1v80 |
