@@ -12,10 +12,12 @@ JUSTA := $(CMAKE_BUILD)/justa
 
 # Every corner holds CELLS; the fresh sample corner adds the kit cells that are not yet aged in CI
 CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 justa_sc__salatch_1
-FRESH_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nor4b_2
+FRESH_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nor4b_2
+# fa_1 would take the sample past 60 minutes on 2 cores; make lib MORE_CELLS=sky130_fd_sc_hd__fa_1 adds it
+MORE_CELLS :=
 FRESH_CORNER := age0_298K_1v80
-cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(FRESH_CELLS))
-ALL_CELLS := $(CELLS) $(FRESH_CELLS)
+cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(FRESH_CELLS) $(MORE_CELLS))
+ALL_CELLS := $(CELLS) $(FRESH_CELLS) sky130_fd_sc_hd__fa_1
 # make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
 GRID_CELLS ?= $(ALL_CELLS)
 DEFAULT_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
@@ -178,7 +180,7 @@ synth: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).
 own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth
 
 # The README's figures, read from what this build has made
-figures: ci-sample paths pin-loads sensing
+figures: ci-sample paths pin-loads
 	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(FRESH_CELLS)
 
 sensing: $(JUSTA) tools $(foreach corner,$(SENSE_CORNERS),build/netlist/$(corner)/$(SENSE_CELL).sp)

@@ -41,7 +41,7 @@ and OUTB fall on a read and the output load never reaches the latch.
 | justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | both |
 | sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | age0_298K_1v80 |
 | sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | age0_298K_1v80 |
-| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | age0_298K_1v80 |
+| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | age0_298K_1v80 with `make lib MORE_CELLS=sky130_fd_sc_hd__fa_1`, not in CI |
 | sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | age0_298K_1v80 |
 
 buf_1 and nand2_1 are at both corners because ABC maps nothing without a buffer and a two-input gate.
