@@ -58,7 +58,7 @@ The workloads best, mid and worst are the cases of the sense-amplifier ageing pa
 stress fractions of 0.01, 0.25 and 0.81. A logic cell's active cycles walk its input vectors in Gray
 order; the sense amplifier's are reads, R0 and R1 in turn, with SAE high for 48% of each 10 ns read.
 The corners named in `SENSE_CORNERS` of the Makefile (fresh and aged at 298 K and 398 K, 1.80 V) are
-built for the sense amplifier alone, for its sensing-delay figures.
+built for the sense amplifier alone, for its sensing-delay figures (`make sensing`).
 
 Both corners are the default set of `make lib` and the CI sample of `make check`. Any other corner of
 `corners/corners.toml` is built with `make lib DEFAULT_CORNERS="NAME ..."`. The libraries are
@@ -102,8 +102,8 @@ from the tt Liberty. Work folders hold the decks and logs of each run.
 `make lib` runs stress (aged corners only), shift, netlist, characterise, liberty, header and unseen for
 every cell and corner, then merges `build/lib/CORNER/header.lib` with every cell that verdict passes into
 `build/lib/CORNER/justa_CORNER.lib`. `make check` adds paths and figures at the CI corners, pin-load,
-stress-check, specify, gate, the Yosys mapping and sensing (`make sensing`, the sense amplifier at
-`SENSE_CORNERS`). `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
+stress-check, specify, gate and the Yosys mapping. `make sensing` reports the sense amplifier fresh and
+aged at `SENSE_CORNERS`, outside `make check`. `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
 `make bench` measures one corner twice into a cache of its own, and `make unseen-check CELL=... CORNER=...`
 runs unseen and verdict on one built cell.
 
@@ -147,7 +147,9 @@ plain kit netlist, which is faster.
 | sky130_fd_sc_hd__fa_1 | 10,776 | 19.9% | 2,694 | 1,696.4 |
 | sky130_fd_sc_hd__nor4b_2 | 4,704 | 13.7% | 1,176 | 353.7 |
 
-justa_sc__addrsel5_1 has no kit table. The refined grids (`make grids`, two passes) are 11 by 11 for
+Since commit 54440af fa_1 is out of the CI sample (`signoff/pending` says why), and signoff's kit median
+over the other kit cells at age0_298K_1v80 is 14.91% (`.ci/run` of 54440af). justa_sc__addrsel5_1 and
+justa_sc__salatch_1 have no kit table. The refined grids (`make grids`, two passes) are 11 by 11 for
 buf_1, 13 by 17 for nand2_1, 14 by 21 for nor4b_2, 12 by 18 for mux2i_2, 18 by 20 for a221oi_1, and 21 by
 12 (COUT) and 19 by 17 (SUM) for fa_1. fa_1 takes half of the sample's characterisation time: it has nine
 timing groups, two states in most of them, and SUM settles through an inner stage, so its edges run
@@ -285,6 +287,85 @@ transition at 1.5 ns input slew reaches 1.5 ns, where the kit's fresh figure was
 `[max-capacitance]` loads the aged cell with that figure in a deck of its own and finds the slower output
 edge at 1.496 ns (run by hand with `-s` on the build above).
 
+### Sense amplifier
+
+justa_sc__salatch_1 is built at both CI corners on its refined 9 by 11 grid (`make grids`, two passes
+from buf_1's grid). The figures of this subsection come from `.ci/run` on a clean clone of commit 54440af with an empty HOME,
+on 2 cores (`taskset -c 0,1`), whose signoff runs ended `SIGNOFF PASS justa: 5 passed; not applicable:
+lock, spec, goals, faults` and `SIGNOFF PASS justa_aged: 4 passed; not applicable: lock, reference, spec,
+rebuilt, goals`, except the sensing delays, which come from `make sensing` on the same commit.
+
+signoff judges it whole at both corners, with its [[cell]] entry (levels on BL and BLB, `legal = "BL ^
+BLB"`, `precharge = "!SAE"`): logic, liberty and arcs pass, and the arcs check re-simulates both timing
+groups of each output on and off the grid, the `rising_edge` sensing delay and the `combinational_rise`
+return as SAE falls. The only arcs that signoff notes as left out are the setup and hold of BL, which
+are not built. It compares no kit table, since the kit has none of this cell.
+
+Worst unseen-point error of the sensing tables (14 points each, every slew and load interval and the
+four corner cells, from our own deck; the return is timed by a pulse held high for at least 2 ns):
+
+| corner | cell_fall | fall_transition | cell_rise (return) | rise_transition (return) |
+|---|---|---|---|---|
+| age0_298K_1v80 | -0.85% (-0.79 ps), cell 7,0 | +0.36% (+0.27 ps), cell 5,7 | -0.40% (-1.44 ps), cell 4,5 | +0.25% (+0.12 ps), cell 3,4 |
+| age1e8_worst_398K_1v62 | -0.83% (-1.59 ps), cell 3,4 | +0.33% (+0.17 ps), cell 4,5 | -0.40% (-3.19 ps), cell 6,8 | +0.27% (+0.16 ps), cell 3,4 |
+
+OUT and OUTB give the same figures to 0.01 ps, as the cell is symmetric and each output's read is run.
+The timed path salatch_clkinv8_nand2 starts at SAE (0.15 ns, rising only, BL held at VDD - 0.1 V) and ends at nand2_1
+with 30 fF. OpenSTA finds it only from a clock on SAE, propagated so that the port's slew is used. It is
+0.3707 ns in OpenSTA against 0.3821 ns in ngspice (-2.98%) at age0_298K_1v80, and 0.5245 against 0.5397 ns
+(-2.82%) at age1e8_worst_398K_1v62. The salatch stage alone is within 0.6% and 0.8%.
+
+Sensing delay from SAE at 50% to the falling output at 50%, at 0.05 ns and 2 fF (`make sensing`, at
+1.80 V), reported and not gated:
+
+| workload | 298 K | 398 K |
+|---|---|---|
+| fresh | 111.38 ps | 113.10 ps |
+| best | 112.90 ps, +1.37% | 116.39 ps, +2.91% |
+| mid | | 119.86 ps, +5.97% |
+| worst | 115.56 ps, +3.76% | 122.17 ps, +8.02% |
+
+The paper's trends hold: the higher temperature ages more, and the best workload ages least (the
+sense-amplifier ageing paper, Sections IV.C and IV.D with Figs. 8 and 9, where best and worst at 45 nm,
+nominal VDD and 298 K give 1.8% and 6.7%). The figures are ours and not the paper's. Our model is calibrated to
+the decoder paper's 70 mV, and the two output inverters add a delay that ages with them.
+
+Duty and threshold shift of every device at 1e8 s, 398 K and 1.80 V, from the one-cycle runs R0, R1 and
+idle weighted by their counts:
+
+| device | best | mid | worst |
+|---|---|---|---|
+| XMpass | 0.9952, 148.2 mV | 0.8799, 122.4 mV | 0.6108, 99.5 mV |
+| XMpassBar | 0.9952, 148.2 mV | 0.8799, 122.4 mV | 0.6108, 99.5 mV |
+| XMup | 0.0024, 33.5 mV | 0.0610, 57.9 mV | 0.1952, 72.5 mV |
+| XMupBar | 0.0024, 33.5 mV | 0.0610, 57.9 mV | 0.2001, 72.9 mV |
+| XMdown | 0.0025, 16.8 mV | 0.0615, 29.0 mV | 0.2017, 36.5 mV |
+| XMdownBar | 0.0025, 16.8 mV | 0.0615, 29.0 mV | 0.1968, 36.3 mV |
+| XMtop | 0.0048, 37.5 mV | 0.1200, 65.7 mV | 0.3888, 85.6 mV |
+| XMbottom | 0.0048, 18.7 mV | 0.1200, 32.9 mV | 0.3888, 42.8 mV |
+| XMenP | 0.9952, 148.3 mV | 0.8800, 122.4 mV | 0.6112, 99.5 mV |
+| XMenN | 0.0048, 18.7 mV | 0.1200, 32.9 mV | 0.3888, 42.8 mV |
+| XMs1P | 0.0024, 33.4 mV | 0.0607, 57.9 mV | 0.1993, 72.9 mV |
+| XMs1N | 0.9976, 75.2 mV | 0.9394, 65.6 mV | 0.8012, 57.0 mV |
+| XMs2P | 0.9976, 150.3 mV | 0.9393, 131.2 mV | 0.8007, 114.0 mV |
+| XMs2N | 0.0024, 16.7 mV | 0.0607, 29.0 mV | 0.1993, 36.4 mV |
+| XMb1P | 0.0024, 33.4 mV | 0.0608, 57.9 mV | 0.1944, 72.5 mV |
+| XMb1N | 0.9976, 75.2 mV | 0.9394, 65.6 mV | 0.8060, 57.2 mV |
+| XMb2P | 0.9976, 150.3 mV | 0.9392, 131.2 mV | 0.8056, 114.4 mV |
+| XMb2N | 0.0024, 16.7 mV | 0.0608, 29.0 mV | 0.1944, 36.2 mV |
+
+The pass devices, the enable inverter's PFET and the output PFETs are on through every idle cycle, so
+they age most under best, whose cycles are nearly all idle. The devices of the sensing edge (the latch
+pair, the head and foot, and XMs1P and XMs2N, which lower OUT) conduct only in reads and age most under
+worst, so best still ages the sensing delay least. R0 and R1 alternate, so each half of the latch ages
+alike; the long runs of all three workloads agree with the
+weighted duties within 0.001 (`make stress-checks`).
+
+The delay-matched pin check holds SAE within +0.72% to +1.63% (inv_1 and inv_2, both edges), and BL and
+BLB at -0.29% rising and -0.25% falling under a 0.3 uA current (3.006 fF and 3.042 fF written). SAE takes
+3.636 fF rising and 3.488 fF falling. Both the written bitline value and its check move the pin at a
+bitline's 0.1 V/ns, because the latch node behind the pass device lags a faster edge.
+
 ### Job pool, cache and bench
 
 `make bench` on commit 73e3765, 8 cores, characterising the eight cells of age0_298K_1v80 one after
@@ -307,6 +388,12 @@ time give a mean of 4.9 busy cores.
 CI wall time of `.ci/run` on a clean clone of commit 73e3765 with an empty HOME: 885 s on 8 cores and
 2,661 s on 2 (`taskset -c 0,1`), within the 60-minute limit. signoff's faults check took 180 s and 275 s
 of those. The characterisation of the sample is about 3,200 CPU-s, half of it fa_1.
+
+Commit 54440af, with the sense amplifier at both corners and fa_1 out of the sample, took 3,260 s on 2
+cores (`taskset -c 0,1`) on a slower machine, where clkinv_8 at age0_298K_1v80 took 155.7 ngspice CPU-s
+against 95.1 for the run above, and the faults check 586 s. With fa_1 still in the sample, `.ci/run` of
+commit b1c8c59 on 2 cores of the same machine was 32 minutes in with 888 of fa_1's 5,388 points done and
+the aged corner, the checks and signoff still to run, so it was stopped.
 
 ## Repository
 
