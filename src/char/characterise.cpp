@@ -576,7 +576,10 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
                 throw std::invalid_argument(cell.name + " input " + pin + " has no arc, so no capacitance was measured");
             data_pins.push_back(pin);
         }
-    for (auto &pin : data_pins) {
+    // Checks run on the pool's workers, so each writes its own slot and the map is filled after the pool
+    std::vector<std::array<double, 2>> data_pf(data_pins.size());
+    for (size_t d = 0; d < data_pins.size(); ++d) {
+        const std::string &pin = data_pins[d];
         auto fields = circuit_fields(setup, corner, cell.name + " " + pin + " capacitance at " + corner.name, netlist,
                                      instance_line(ports, cell.name));
         auto volts = side_volts(cell, pin, corner.vdd);
@@ -596,7 +599,7 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
         fields["STOP"] = spice_number(lead_s + ramp + data_settle_s);
         std::string where = folder + "/pin_" + pin + ".sp";
         DeckJob job{"pin_" + pin, fill_template(read_template(setup.root, "data_pin.sp"), fields, setup.root + "/decks/data_pin.sp"), 0,
-                    [&result, pin, volts, where](const RunResult &run) {
+                    [slot = &data_pf[d], volts, where](const RunResult &run) {
                         std::vector<double> charge;
                         for (auto &record : run.records)
                             if (record.size() == 3 && record[0] == "pin") {
@@ -613,7 +616,7 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
                         if (!(rising > 0) || !(falling > 0))
                             throw RunError(fmt::format("{}: input charge has the wrong sign ({:g} C rising, {:g} C falling)",
                                                        where, charge[0], charge[1]));
-                        result.capacitance_pf[pin] = {rising * 1e12, falling * 1e12};
+                        *slot = {rising * 1e12, falling * 1e12};
                     }};
         jobs.push_back(job);
     }
@@ -672,6 +675,8 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
     jobs.push_back({"leakage", fill_template(read_template(setup.root, leakage_deck), fields, setup.root + "/decks/" + leakage_deck), 0,
                     [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }});
     run_jobs(jobs, pool_options(setup, folder, label));
+    for (size_t d = 0; d < data_pins.size(); ++d)
+        result.capacitance_pf[data_pins[d]] = data_pf[d];
     return result;
 }
 
