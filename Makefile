@@ -70,7 +70,7 @@ tools:
 # BUILD
 build: $(JUSTA)
 
-$(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp) | deps
+$(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp) tests/synth/CMakeLists.txt | deps
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 	@touch $@
@@ -166,14 +166,19 @@ specify: build/lib/age0_298K_1v80/justa_age0_298K_1v80.lib
 	done
 
 pending-check: $(JUSTA) $(UNSEEN) $(PIN_LOADS)
-	$(JUSTA) gate --pending signoff/pending --unseen $(UNSEEN) --pin-load $(PIN_LOADS)
+	$(JUSTA) gate --pending signoff/pending --configs $(wildcard signoff/*.toml) --unseen $(UNSEEN) --pin-load $(PIN_LOADS)
 
 # SYNTHESIS
-# Every sample library alone maps the decoder and the adder, and each netlist is proved equal to its RTL
+# Every sample library alone maps the decoder and the adder, and each netlist is proved equal to its RTL.
+# synth.tcl bounds each of its stages; SYNTH_SECONDS bounds the whole run of one library.
+SYNTH_SECONDS := 1500
 synth: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
 	@status=0; \
 	for corner in $(CI_CORNERS); do \
-	  yosys -q -p "tcl synth/synth.tcl build/lib/$$corner/justa_$$corner.lib build/synth/$$corner" || status=1; \
+	  timeout --kill-after=10 $(SYNTH_SECONDS) yosys -q -p "tcl synth/synth.tcl build/lib/$$corner/justa_$$corner.lib build/synth/$$corner"; \
+	  code=$$?; \
+	  if [ $$code -eq 124 ] || [ $$code -eq 137 ]; then echo "error: mapping $$corner stopped after $(SYNTH_SECONDS) s without finishing" >&2; fi; \
+	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	exit $$status
 

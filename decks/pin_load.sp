@@ -14,6 +14,6 @@ Vvpwr vpwr 0 'vdd'
 set num_threads=1
 
 * Every run is its own transient from the DC operating point of its bench and edge, with the
-* bench, edge, side levels and plain capacitor set by hand before the reset.
+* bench, edge, side levels and plain capacitor set by alterparam before the reset.
 {{RUNS}}.endc
 .end

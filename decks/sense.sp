@@ -32,19 +32,19 @@ foreach heavy 1 0
   end
   reset
   tran 2p {{PROBE_STOP}} 0 2p
-  meas tran up_lo when v({{OUTPUT}})={{SLEW_LO_V}} cross=1 td={{LEAD}}
-  meas tran up_hi when v({{OUTPUT}})={{SLEW_HI_V}} cross=1 td={{LEAD}}
-  meas tran up_in when v({{RELATED}})={{INPUT_V}} cross=1
-  meas tran up_out when v({{OUTPUT}})={{OUTPUT_V}} cross=1 td={{LEAD}}
-  meas tran down_lo when v({{OUTPUT}})={{SLEW_LO_V}} cross=1 td=$fall_at
-  meas tran down_hi when v({{OUTPUT}})={{SLEW_HI_V}} cross=1 td=$fall_at
-  meas tran down_in when v({{RELATED}})={{INPUT_V}} cross=1 td=$fall_at
-  meas tran down_out when v({{OUTPUT}})={{OUTPUT_V}} cross=1 td=$fall_at
-  let first = abs(up_hi - up_lo)
-  let second = abs(down_hi - down_lo)
+  meas tran probe_up_lo when v({{OUTPUT}})={{SLEW_LO_V}} cross=1 td={{LEAD}}
+  meas tran probe_up_hi when v({{OUTPUT}})={{SLEW_HI_V}} cross=1 td={{LEAD}}
+  meas tran probe_up_in when v({{RELATED}})={{INPUT_V}} cross=1
+  meas tran probe_up_out when v({{OUTPUT}})={{OUTPUT_V}} cross=1 td={{LEAD}}
+  meas tran probe_down_lo when v({{OUTPUT}})={{SLEW_LO_V}} cross=1 td=$fall_at
+  meas tran probe_down_hi when v({{OUTPUT}})={{SLEW_HI_V}} cross=1 td=$fall_at
+  meas tran probe_down_in when v({{RELATED}})={{INPUT_V}} cross=1 td=$fall_at
+  meas tran probe_down_out when v({{OUTPUT}})={{OUTPUT_V}} cross=1 td=$fall_at
+  let first = abs(probe_up_hi - probe_up_lo)
+  let second = abs(probe_down_hi - probe_down_lo)
   let fast = min(first, second)
   let slow = max(first, second)
-  let late = max(up_out - up_in, down_out - down_in)
+  let late = max(probe_up_out - probe_up_in, probe_down_out - probe_down_in)
   if $heavy = 1
     set heavy_fast = "$&fast"
     set heavy_slow = "$&slow"

@@ -148,11 +148,12 @@ finding). The output inverters have the widths of
 sky130_fd_sc_hd__inv_1, close to the output stage of sky130_fd_sc_hd__buf_1, whose index grid the cell
 takes. The area of 12.512 um2 is ten sites of the hd row; the cell is not drawn.
 
-The deck test ``[sensing]`` "the aged latch resolves 100 mV at its largest load" runs the aged netlist of
-age1e8_worst_398K_1v62 with the grid's largest load (0.130 pF) on OUT alone and the slowest enable (1.5 ns)
-in a deck of its own, and requires both reads of 100 mV to resolve. Both still resolve at 5 mV, the
-smallest read it tries, because R0 and R1 alternate and age the two halves of the latch almost alike:
-XMdown and XMdownBar shift by 36.5 and 36.3 mV at age1e8_worst_398K_1v80. No device mismatch is modelled,
-so this margin says nothing of offset. The test ``[sensing]`` "a flipped read fails the point" runs
-``tests/cases/salatch_unbalanced.spice``, in which XMdownBar is ten times as wide as XMdown, and its deck
-must fail instead of giving a delay.
+The deck test ``[sensing]`` "the aged latch resolves 100 mV to 5 mV at its largest load" runs the aged
+netlist of age1e8_worst_398K_1v62 with the grid's largest load (0.130 pF) on OUT alone and the slowest
+enable (1.5 ns) in a deck of its own. It requires both reads to resolve at 100, 50, 20, 10 and 5 mV. They
+do, because R0 and R1 alternate and age the two halves of the latch almost alike: XMdown and XMdownBar
+shift by 36.5 and 36.3 mV at age1e8_worst_398K_1v80. No device mismatch is modelled, so this margin says
+nothing of offset. The test ``[sensing]`` "a flipped read fails the point" runs the balanced cell and
+``tests/cases/salatch_unbalanced.spice``, in which XMdownBar is ten times as wide as XMdown, through the
+same call. The unbalanced deck must fail at the first measure of its drive probe (``probe_up_lo``, OUT
+falling after SAE rises) instead of giving a delay.

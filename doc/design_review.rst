@@ -5,8 +5,9 @@ This table keeps the faults found in the plan before design work, and in a secon
 and the specification. Each row gives the failing case, its severity, the fix or the reason there is
 none yet, and the test or run that covers it. Rows 11 to 18 come from the second reading, which measured
 the first landing against decks of its own. Rows 19 and 20 come from a reading of the code, and from unit
-tests written for parts that had none. Row 21 comes from the unseen-point check of the kit cells. A fix whose part is not built yet is carried as a row of
-``signoff/pending`` that states the rule.
+tests written for parts that had none. Row 21 comes from the unseen-point check of the kit cells. Rows
+22 and 23 come from ``.ci/run`` on a clean clone of ec939fb and a reading of the changes before it. A fix
+whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,9 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
      - A two-inverter buffer on each latch node, final levels measured at every sensing point, and widths
        chosen so that the aged latch resolves 100 mV at 398 K and 1.62 V (100 mV is the differential
        input of the sense-amplifier ageing paper, Section IV.A). Built with justa_sc__salatch_1.
-     - The deck tests ``[sensing]``: the aged latch at age1e8_worst_398K_1v62 resolves 100 mV (and down
-       to 5 mV) with 0.130 pF on OUT alone, and a deliberately unbalanced latch in ``tests/cases/`` fails
-       its deck; the unit test "an edge point also holds the other output".
+     - The deck tests ``[sensing]``: the aged latch at age1e8_worst_398K_1v62 resolves every read from
+       100 mV down to 5 mV with 0.130 pF on OUT alone, and a deliberately unbalanced latch in
+       ``tests/cases/`` fails its drive probe; the unit test "an edge point also holds the other output".
    * - 2
      - signoff would drive the bitlines rail to rail, so OUT sits at 0.35 V before SAE rises, and a plain
        rising_edge model does not say that OUT returns high after a read.
@@ -49,8 +50,10 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
      - With the idle vector low, PFETs at the best workload have a duty near 0.995 and relaxation removes
        only 5% of their shift, so the relaxation fault moved clkinv_8 rise by 1% at most.
      - high
-     - The named arc is the one that the patched build moves most, read from a measured run. The faults
-       are not built yet.
+     - The named arc is fixed before the run: clkinv_8 A to Y cell_fall at the slowest slew under the best
+       workload, whose NFETs have a duty near 0.005. The rise arc stays as a second check, listed as a
+       miss with its shift while it moves less than the bound. Choosing the arc that a patched build
+       moves most would swap a failing case for a passing one. The faults are not built yet.
      - ``brief:fault-relaxation``.
    * - 5
      - Operating conditions and voltage_map came from the tt header, so a 398 K, 1.62 V library said 25 degC
@@ -85,16 +88,20 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
      - signoff plants a fault in a copy of the project; a copied CMake tree compiles the original
        sources, so the fault is not planted.
      - high
-     - Each fault's build configures a fresh tree inside the copy by a relative path. The faults are not
-       built yet.
-     - ``brief:fault-relaxation``, ``brief:fault-hours``, ``brief:fault-chi``.
+     - Each fault's build (``make fault-cell``) configures a fresh tree, ``build/fault_cmake``, inside the
+       copy by a relative path and remakes the named cell at the named corner with it.
+     - signoff's faults check on ``tests/faults/shared_transient.patch`` (``signoff/justa_aged.toml``). The
+       three faults of the specification are not built yet (``brief:fault-relaxation``,
+       ``brief:fault-hours``, ``brief:fault-chi``).
    * - 10
      - The full library takes more than one session on 2 cores, and a cache under ``build/`` is lost with
        a fresh work tree.
      - medium
-     - ``make lib`` works corner by corner through make's own targets, so a stopped run resumes. The cache
-       outside the work tree is not built yet.
-     - ``brief:cache``.
+     - ``make lib`` works corner by corner through make's own targets, so a stopped run resumes. Deck
+       results are cached outside the work tree, under ``JUSTA_CACHE``, ``XDG_CACHE_HOME/justa`` or
+       ``~/.cache/justa``, keyed by a hash of the deck and the model files.
+     - ``[cache]`` and ``[pool]`` unit tests and ``make bench``. A measured run of the full corner set is not
+       made yet (``brief:corner-set``).
    * - 11
      - ``make lib`` wrote every corner, but the unseen-point check ran only in ``make check`` on a sample,
        so an aged table that missed between grid points could be merged. On the kit grids (commit
@@ -125,8 +132,9 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
        signoff starts a combinational edge. The table entry above is now 0.1475 ns (``.ci/run`` at commit
        ee7a3ec).
      - Deck tests ``[settled]``: the written addrsel5 entries at 0.5 and 0.9 fF, and the characteriser's
-       nor4b_2 point at age0_398K_1v62, each against a one-edge deck of the test's own within 0.5%. The
-       written nor4b_2 table waits for the cell (``brief:nor4b_2``).
+       nor4b_2 point at age0_398K_1v62, each against a one-edge deck of the test's own within 0.5%.
+       nor4b_2 is written at age0_298K_1v80 only, so its point stands in for a table at
+       age0_398K_1v62 until an aged corner holds the cell (``brief:aged-kit-cells``).
    * - 14
      - The unseen-point check ran the characteriser's own deck, parser and side-state choice, so it could
        never see row 13, and its anti-diagonal skipped addrsel5's first two load intervals, where the aged
@@ -197,3 +205,23 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
      - A slew entry is the largest slew of any sensitising state, and the unseen-point check takes the
        largest of its own runs. Screening keeps the state of the largest slew at each grid corner too.
      - ``[tables]`` and ``[unseen]`` unit tests; the unseen-point check on a221oi_1 at age0_298K_1v80.
+   * - 22
+     - With TERM unset or ``dumb``, yosys-abc never returned, so ``make check`` waited forever in
+       ``make synth``. Yosys waits for readline's echo of each ``source`` command, and readline without a
+       terminal type scrolls a line wider than 80 columns sideways, so the echo loses its start. The
+       temporary folder under ``build/synth`` makes that line 80 columns or more.
+     - high
+     - ``synth/map.tcl`` sets COLUMNS to 4096 and INPUTRC to ``/dev/null`` (a user's key bindings can
+       swallow the newline too). Every yosys stage of ``synth/synth.tcl`` is stopped after 300 s and
+       fails with a message, and ``make synth`` bounds each library's run.
+     - Synth tests under TERM unset and TERM=dumb in folders whose temporary path passes 80 columns; a
+       stage past its bound; ``.ci/run`` with TERM unset.
+   * - 23
+     - The gate keyed a cell left out of a library as ``justa:liberty:...`` at every corner, but signoff
+       judges the aged corner under ``justa_aged``, so a left-out aged cell could be listed for the gate or
+       for signoff, never for both.
+     - high
+     - The gate reads every signoff configuration and keys the cell once under the name of each one that
+       judges the corner. A corner that none judges fails the gate.
+     - ``[gate]`` tests with an aged left-out cell under its own key, under the other configuration's key,
+       and under two configurations that judge one corner.

@@ -241,6 +241,9 @@ probe of ``make grids``: a walk from the first cell of the grid to the last visi
 load interval, and each of the four corner cells holds the point nearest the grid's own corner. The
 worst error of every delay and slew table must be within 5% or 2 ps, whichever is larger. ``make lib``
 runs it on every corner before the merge, and a cell that misses is left out of the merged library.
+Such a cell must stand in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` under every signoff
+configuration NAME that judges the corner, and the gate in ``make check`` reads the configurations for
+their names.
 
 The timed paths (addrsel5, clkinv_8, clkinv_8 at both sample corners, and a221oi_1, nor4b_2, mux2i_2 at
 age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on the same subckts, each edge

@@ -245,9 +245,12 @@ int pin_load(Project &project, const std::string &cell_name, const std::string &
 }
 
 // GATE
-int gate(const std::string &pending_path, const std::vector<std::string> &unseen_reports,
-         const std::vector<std::string> &pin_load_reports) {
+int gate(const std::string &pending_path, const std::vector<std::string> &configuration_paths,
+         const std::vector<std::string> &unseen_reports, const std::vector<std::string> &pin_load_reports) {
     auto rows = read_pending_text(read_text(pending_path), pending_path);
+    std::vector<Configuration> configurations;
+    for (auto &path : configuration_paths)
+        configurations.push_back(read_configuration(path));
     std::cout << "Open items in " << pending_path << ":\n";
     for (auto &row : rows)
         std::cout << "  " << row.key << "  " << row.reason << "\n";
@@ -262,7 +265,8 @@ int gate(const std::string &pending_path, const std::vector<std::string> &unseen
         if (cell.empty() || corner.empty())
             throw InputError(path, "names no cell or corner");
         std::cout << cell << " at " << corner << " is left out of the library: " << verdict.summary << "\n";
-        left_out.push_back({left_out_key(cell, corner), verdict.summary});
+        for (auto &key : left_out_keys(cell, corner, configurations))
+            left_out.push_back({key, verdict.summary});
     }
 
     std::vector<Miss> misses;
@@ -639,7 +643,8 @@ int main(int argc, char **argv) {
 
     auto *gate_command = app.add_subcommand("gate", "print the open items; fail on a miss that is not listed");
     gate_command->add_option("--pending", input)->required();
-    std::vector<std::string> unseen_reports, pin_load_reports;
+    std::vector<std::string> unseen_reports, pin_load_reports, configurations;
+    gate_command->add_option("--configs", configurations, "signoff configurations, which name the left-out keys")->required();
     gate_command->add_option("--unseen", unseen_reports, "unseen-point reports")->required();
     gate_command->add_option("--pin-load", pin_load_reports, "delay-matched pin check reports")->required();
 
@@ -651,7 +656,7 @@ int main(int argc, char **argv) {
     // gate and verdict read only build/ and signoff/, so they run before the kit is loaded
     try {
         if (gate_command->parsed())
-            return gate(input, unseen_reports, pin_load_reports);
+            return gate(input, configurations, unseen_reports, pin_load_reports);
         if (verdict_command->parsed())
             return unseen_verdict(read_json(input), input).pass ? 0 : 1;
         project.load();

@@ -6,20 +6,10 @@ foreach path [list $liberty $rtl $netlist] {
     if {![file isfile $path]} { error "no such file: $path" }
 }
 
-proc lines_of {args} {
-    set lines {}
-    foreach line [split [yosys tee -q -s result.string {*}$args] "\n"] {
-        if {[string trim $line] ne ""} { lappend lines $line }
-    }
-    return $lines
-}
-
-proc modules {} {
-    return [lines_of select -list-mod =*]
-}
+source [file join [file dirname [file normalize [info script]]] lists.tcl]
 
 # LIBRARY CELLS
-puts "stage: cell check"
+stage "cell check"
 yosys read_liberty -lib $liberty
 set library_cells [modules]
 if {[llength $library_cells] == 0} { error "no cells in $liberty" }
@@ -52,7 +42,7 @@ if {[llength $foreign] > 0} {
 yosys design -reset
 
 # PROOF
-puts "stage: proof of equivalence with the RTL"
+stage "proof of equivalence with the RTL"
 yosys read_verilog $rtl
 yosys prep -top $top
 yosys rename $top gold

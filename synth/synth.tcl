@@ -16,12 +16,25 @@ if {![file isfile $liberty]} { error "no such file: $liberty" }
 if {$argc == 4 && ![file isfile $netlist]} { error "no such file: $netlist" }
 file mkdir $outdir
 
+# Seconds a stage may take before it is stopped and fails; mapping and proof take a few seconds
+set stage_seconds 300
+if {[info exists ::env(SYNTH_STAGE_SECONDS)]} { set stage_seconds $::env(SYNTH_STAGE_SECONDS) }
+if {![string is double -strict $stage_seconds] || $stage_seconds <= 0} {
+    error "SYNTH_STAGE_SECONDS must be a positive number of seconds, not '$stage_seconds'"
+}
+
 # Every stage runs in a yosys of its own, because a failing yosys command ends the process.
+# timeout stops yosys-abc with it, since both are in the process group that timeout signals.
 proc run_stage {script log arguments} {
-    set command [list yosys -q -l $log -p "tcl $script [join $arguments]"]
+    global stage_seconds
+    set command [list timeout --kill-after=10 $stage_seconds yosys -q -l $log -p "tcl $script [join $arguments]"]
     if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code ne "CHILDSTATUS"} { append output "\nERROR: yosys did not run to the end ($code)" }
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] in {124 137}} {
+            append output "\nERROR: stopped after $stage_seconds s without finishing"
+        } elseif {[lindex $code 0] ne "CHILDSTATUS"} {
+            append output "\nERROR: yosys did not run to the end ([lindex $code 0])"
+        }
         return [list 1 $output]
     }
     return [list 0 $output]

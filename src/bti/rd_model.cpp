@@ -1,5 +1,7 @@
 #include "bti/rd_model.h"
 
+#include <fmt/format.h>
+
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -20,7 +22,7 @@ double RdModel::survival(double duty) const { return 1.0 / (1.0 + std::sqrt(xi *
 
 double RdModel::shift(Carrier carrier, double duty, double age_s, double temperature_k) const {
     if (!(duty >= 0.0 && duty <= 1.0))
-        throw std::invalid_argument("duty " + std::to_string(duty) + " is outside 0 to 1");
+        throw std::invalid_argument(fmt::format("duty {:.17g} is outside 0 to 1", duty));
     if (!(age_s >= 0.0))
         throw std::invalid_argument("age must not be negative");
     if (duty == 0.0 || age_s == 0.0)

@@ -10,14 +10,14 @@
 namespace justa {
 
 void check_grid(const Grid &grid, const std::string &where) {
-    for (auto *axis : {&grid.slew_ns, &grid.load_pf}) {
+    for (auto [axis, name] : {std::pair{&grid.slew_ns, "slew_ns"}, std::pair{&grid.load_pf, "load_pf"}}) {
         if (axis->size() < 2)
-            throw std::invalid_argument(where + ": a grid axis needs two points or more");
+            throw std::invalid_argument(where + ": " + name + " needs two points or more");
         for (size_t i = 0; i < axis->size(); ++i) {
             if (!((*axis)[i] > 0))
-                throw std::invalid_argument(where + ": grid values must be positive");
+                throw std::invalid_argument(where + ": " + name + " values must be positive");
             if (i > 0 && !((*axis)[i] > (*axis)[i - 1]))
-                throw std::invalid_argument(where + ": grid values must rise");
+                throw std::invalid_argument(where + ": " + name + " values must rise");
         }
     }
 }

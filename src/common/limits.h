@@ -27,4 +27,9 @@ constexpr double pin_load_limit = 0.03;        // |plain - real| / real of the d
 // MEASUREMENT VALIDITY
 constexpr double rail_share = 0.1;  // a settled node lies within this share of vdd of its rail
 
+// A pin held by a current (a bitline) starts within this share of its own swing of its level, which is
+// 10 mV on a bitline's 100 mV, and its measured current lies within the second share of the planned one
+constexpr double held_start_share = 0.1;
+constexpr double held_current_share = 0.01;
+
 }  // namespace justa

@@ -76,8 +76,10 @@ Device read_device(const Card &card, const std::string &path) {
 
     static const std::regex size(R"((^|\s)w=\S+)", std::regex::icase);
     static const std::regex length(R"((^|\s)l=\S+)", std::regex::icase);
-    if (!std::regex_search(parameters, size) || !std::regex_search(parameters, length))
-        throw InputError(path, card.line, words[0] + " has no w= and l=");
+    if (!std::regex_search(parameters, size))
+        throw InputError(path, card.line, words[0] + " has no w=");
+    if (!std::regex_search(parameters, length))
+        throw InputError(path, card.line, words[0] + " has no l=");
     return device;
 }
 

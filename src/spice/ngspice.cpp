@@ -50,20 +50,33 @@ int run_process(const std::vector<std::string> &command, const std::string &fold
 
 }  // namespace
 
+namespace {
+
+// A failed measure names its command, so it is preferred over ngspice's own error line before it
+std::string first_failure(const std::string &log) {
+    std::string error;
+    for (auto &line : split_lines(log)) {
+        std::string text = trim(line);
+        if (text.find("failed!") != std::string::npos && lower(text).find("meas") != std::string::npos)
+            return text;
+        bool failed = starts_with(text, "Error") || starts_with(text, "ERROR") || text.find("Timestep too small") != std::string::npos ||
+                      text.find("simulation(s) aborted") != std::string::npos;
+        if (failed && error.empty())
+            error = text;
+    }
+    return error;
+}
+
+}  // namespace
+
 void check_log(const std::string &log, int exit_code, const std::string &where) {
     if (exit_code == 127)
         throw RunError(where + ": ngspice was not found on PATH");
+    std::string failure = first_failure(log);
     if (exit_code != 0)
-        throw RunError(where + ": ngspice exited with code " + std::to_string(exit_code));
-    for (auto &line : split_lines(log)) {
-        std::string text = trim(line);
-        if (starts_with(text, "Error") || starts_with(text, "ERROR"))
-            throw RunError(where + ": " + text);
-        if (text.find("failed!") != std::string::npos && lower(text).find("meas") != std::string::npos)
-            throw RunError(where + ": " + text);
-        if (text.find("Timestep too small") != std::string::npos || text.find("simulation(s) aborted") != std::string::npos)
-            throw RunError(where + ": " + text);
-    }
+        throw RunError(where + ": ngspice exited with code " + std::to_string(exit_code) + (failure.empty() ? "" : ", first at: " + failure));
+    if (!failure.empty())
+        throw RunError(where + ": " + failure);
 }
 
 std::vector<std::vector<std::string>> records_of(const std::string &log) {

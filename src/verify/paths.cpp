@@ -183,8 +183,12 @@ std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::st
                 throw InputError(path, line, "held input " + name + " is not a side input");
         if (std::set<std::string>(spec.inputs.begin(), spec.inputs.end()).size() != spec.inputs.size())
             throw InputError(path, line, "an input is named twice");
-        if (std::set<std::string>(held.begin(), held.end()).size() != held.size())
-            throw InputError(path, line, "a held input is named twice");
+        for (auto list : {&spec.high, &spec.low})
+            if (std::set<std::string>(list->begin(), list->end()).size() != list->size())
+                throw InputError(path, line, std::string("a held input is named twice in ") + (list == &spec.high ? "high" : "low"));
+        for (auto &name : spec.high)
+            if (std::find(spec.low.begin(), spec.low.end(), name) != spec.low.end())
+                throw InputError(path, line, "held input " + name + " is named in both high and low");
         if (held.size() + 1 != spec.inputs.size())
             throw InputError(path, line, "every input but from must be held");
 

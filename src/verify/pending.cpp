@@ -2,7 +2,9 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/toml_file.h"
 
+#include <filesystem>
 #include <regex>
 
 namespace justa {
@@ -40,12 +42,25 @@ std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow> &rows) {
     return found;
 }
 
+bool key_matches(const std::string &pattern, const std::string &key) {
+    size_t star = pattern.find('*');
+    if (star == std::string::npos)
+        return pattern == key;
+    if (key.compare(0, star, pattern, 0, star) != 0)
+        return false;
+    std::string rest = pattern.substr(star + 1);
+    for (size_t start = star; start <= key.size(); ++start)
+        if (key_matches(rest, key.substr(start)))
+            return true;
+    return false;
+}
+
 std::vector<Miss> unlisted(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses) {
     std::vector<Miss> found;
     for (auto &miss : misses) {
         bool listed = false;
         for (auto &row : rows)
-            listed = listed || row.key == miss.key;
+            listed = listed || key_matches(row.key, miss.key);
         if (!listed)
             found.push_back(miss);
     }
@@ -66,8 +81,40 @@ std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::ve
     return found;
 }
 
-std::string left_out_key(const std::string &cell, const std::string &corner) {
-    return "justa:liberty:" + cell + "/" + corner + "/present";
+Configuration read_configuration(const std::string &path) {
+    auto table = parse_toml(path);
+    Configuration configuration;
+    configuration.path = path;
+    configuration.name = std::filesystem::path(path).stem().string();
+    if (auto name = table["name"]) {
+        auto text = name.value<std::string>();
+        if (!text || text->empty())
+            throw InputError(path, line_of(*name.node()), "name must be a word");
+        configuration.name = *text;
+    }
+    auto corners = table["corner"].as_array();
+    if (!corners || corners->empty())
+        throw InputError(path, "has no [[corner]]");
+    for (auto &entry : *corners) {
+        auto corner = entry.as_table();
+        auto name = corner ? (*corner)["name"].value<std::string>() : std::nullopt;
+        if (!name)
+            throw InputError(path, line_of(entry), "a [[corner]] without a name");
+        configuration.corners.push_back(*name);
+    }
+    return configuration;
+}
+
+std::vector<std::string> left_out_keys(const std::string &cell, const std::string &corner,
+                                       const std::vector<Configuration> &configurations) {
+    std::vector<std::string> keys;
+    for (auto &configuration : configurations)
+        for (auto &judged : configuration.corners)
+            if (judged == corner)
+                keys.push_back(configuration.name + ":liberty:" + cell + "/" + corner + "/present");
+    if (keys.empty())
+        throw InputError(corner, "no signoff configuration judges this corner, so a cell left out of it has no key");
+    return keys;
 }
 
 std::vector<std::string> gate_errors(const std::vector<PendingRow> &rows, const std::vector<Miss> &left_out,

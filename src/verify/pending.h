@@ -26,9 +26,23 @@ std::vector<Miss> unlisted(const std::vector<PendingRow> &rows, const std::vecto
 // Rows under a prefix that list no miss, so must be removed
 std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses, const std::string &prefix);
 
+// A row key with * matches any run of characters, as signoff reads it
+bool key_matches(const std::string &pattern, const std::string &key);
+
+// SIGNOFF CONFIGURATIONS
+// A configuration's name (its 'name' key, or the file's name) and the corners that it judges
+struct Configuration {
+    std::string name, path;
+    std::vector<std::string> corners;
+};
+
+Configuration read_configuration(const std::string &path);
+
 // GATE
-// A cell that missed its unseen points is left out of its corner's library and listed as not present
-std::string left_out_key(const std::string &cell, const std::string &corner);
+// A cell that missed its unseen points is left out of its corner's library and listed as not present,
+// once under the name of every configuration that judges the corner. A corner that none judges fails.
+std::vector<std::string> left_out_keys(const std::string &cell, const std::string &corner,
+                                       const std::vector<Configuration> &configurations);
 
 // What the list fails to answer for: an accuracy row, a left-out cell or a pin-load miss that no row lists,
 // and a pin-load row that no longer misses. Empty when the gate passes.

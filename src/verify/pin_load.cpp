@@ -30,7 +30,6 @@ constexpr size_t record_words = 7;
 constexpr double hold_s = 2e-9;           // a raised clock's wait for the latch and outputs
 constexpr double current_step_s = 1e-12;  // the current's turn-on, and the hold switch's release
 constexpr double current_swings = 3;      // a held pin runs for the time of this many written swings
-constexpr double current_share = 0.01;    // the measured current lies within this share of the planned one
 
 bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
 
@@ -512,12 +511,12 @@ std::vector<RunMeasure> read_runs(const std::vector<std::vector<std::string>> &r
             auto volts = pin_volts(cell, run.pin, vdd);
             double start = volts[run.pin_rises ? 0 : 1], swing = volts[1] - volts[0];
             bool past = run.pin_rises ? measure.pin_end_v >= volts[1] : measure.pin_end_v <= volts[0];
-            if (std::abs(measure.pin_start_v - start) > rail_share * swing || !past)
+            if (std::abs(measure.pin_start_v - start) > held_start_share * swing || !past)
                 throw RunError(fmt::format("{}: the pin went from {:.3f} V to {:.3f} V, where {:.3f} V to past {:.3f} V was due", at,
                                            measure.pin_start_v, measure.pin_end_v, start, volts[run.pin_rises ? 1 : 0]));
             double amps = run.pin_rises ? -hold_current_a : hold_current_a;
-            if (std::abs(measure.input_start_v) > current_share * hold_current_a ||
-                std::abs(measure.input_end_v - amps) > current_share * hold_current_a)
+            if (std::abs(measure.input_start_v) > held_current_share * hold_current_a ||
+                std::abs(measure.input_end_v - amps) > held_current_share * hold_current_a)
                 throw RunError(fmt::format("{}: the current went from {:g} A to {:g} A", at, measure.input_start_v, measure.input_end_v));
         } else {
             if (!near_rail(measure.pin_start_v, !run.pin_rises, vdd) || !near_rail(measure.pin_end_v, run.pin_rises, vdd))

@@ -18,12 +18,13 @@ std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const st
         R"(^\s*\(\s*posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*[+-]?:\s*\w+\s*\)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)\s*;\s*$)");
     std::map<std::pair<std::string, std::string>, PathDelay> delays;
     bool inside = false, seen = false;
-    int number = 0;
+    int number = 0, opened = 0;
     for (auto &line : split_lines(text)) {
         ++number;
         std::string stripped = trim(line);
         if (stripped == "specify") {
             inside = seen = true;
+            opened = number;
             continue;
         }
         if (stripped == "endspecify") {
@@ -32,6 +33,8 @@ std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const st
         }
         if (!inside || stripped.empty() || starts_with(stripped, "//"))
             continue;
+        if (starts_with(stripped, "endmodule"))
+            throw InputError(where, number, "endmodule inside the specify block of line " + std::to_string(opened) + ", which has no endspecify");
         std::smatch match;
         PathDelay delay;
         if (std::regex_match(line, match, edge_path))
@@ -43,8 +46,10 @@ std::map<std::pair<std::string, std::string>, PathDelay> specify_delays(const st
         if (!delays.emplace(std::make_pair(match[1].str(), match[2].str()), delay).second)
             throw InputError(where, number, "path " + match[1].str() + " => " + match[2].str() + " is given twice");
     }
-    if (!seen || inside)
-        throw InputError(where, "has no whole specify block");
+    if (!seen)
+        throw InputError(where, "has no specify block");
+    if (inside)
+        throw InputError(where, "the specify block of line " + std::to_string(opened) + " has no endspecify");
     return delays;
 }
 

@@ -268,7 +268,8 @@ double TableCheck::excess(const Bound &bound) const {
 }
 
 LibGroup read_cell_liberty(const std::string &path) {
-    return parse_liberty("library (part) {\n" + read_text(path) + "\n}\n", path);
+    // The wrapper shares the file's first line, so errors keep the file's own line numbers
+    return parse_liberty("library (part) {" + read_text(path) + "\n}\n", path);
 }
 
 // DIRECT RUNS

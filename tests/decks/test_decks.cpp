@@ -10,11 +10,15 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 #include <cstdio>
 #include <filesystem>
 #include <fmt/format.h>
 
 using namespace justa;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 
 namespace {
 
@@ -68,7 +72,7 @@ Vgp_aged gp_aged 0 {8}
 Vdn dn_aged 0 0.9
 Vdp dp_aged 0 0.9
 Xaged gn_aged dn_aged gp_aged dp_aged 0 vdd aged_pair
-* the plain devices, gates moved by hand in the sense that raises |Vth|
+* the plain devices, each gate moved by dVth in the sense that raises |Vth|
 Vgn gn 0 {4}
 Vgp gp 0 {5}
 Vpdn dn_plain 0 0.9
@@ -261,7 +265,7 @@ TEST_CASE("written addrsel5 S4 cell_fall agrees with a settled edge", "[tools][s
     }
 }
 
-// nor4b_2 is not in the library yet, so the characteriser's own point stands in for its table
+// nor4b_2 has no library at age0_398K_1v62, so the characteriser's own point stands in for its table
 TEST_CASE("nor4b_2 A falling agrees with a settled edge", "[tools][settled]") {
     const std::string name = "sky130_fd_sc_hd__nor4b_2";
     const Corner &corner = kit().corners.corner("age0_398K_1v62");
@@ -385,13 +389,16 @@ TEST_CASE("a read 0 resolves in the sense amplifier", "[tools][sensing]") {
 
 TEST_CASE("a flipped read fails the point", "[tools][sensing]") {
     CellInfo cell = salatch();
-    // OUT never falls, so the deck stops at its drive probe, before any point gives a delay
-    CHECK_THROWS_AS(read_zero(cell, root + "/tests/cases/salatch_unbalanced.spice", "salatch_unbalanced"), RunError);
+    // OUT never falls, so the drive probe's first measure, OUT falling after SAE rises, fails
+    auto points = read_zero(cell, root + "/cells/justa_sc__salatch_1.spice", "salatch_balanced");
+    CHECK(points.size() == 1);
+    CHECK_THROWS_MATCHES(read_zero(cell, root + "/tests/cases/salatch_unbalanced.spice", "salatch_unbalanced"), RunError,
+                         MessageMatches(ContainsSubstring("ngspice exited with code 1, first at: meas tran probe_up_lo when v(out)=")));
 }
 
-// The aged latch at 398 K and 1.62 V must still resolve a 100 mV read at the largest load of its grid and
-// the slowest enable, with the load on OUT alone, by a deck of the test's own. Smaller reads are printed as margin.
-TEST_CASE("the aged latch resolves 100 mV at its largest load", "[tools][sensing]") {
+// The aged latch at 398 K and 1.62 V must still resolve every read from 100 mV down to 5 mV at the largest
+// load of its grid and the slowest enable, with the load on OUT alone, by a deck of the test's own
+TEST_CASE("the aged latch resolves 100 mV to 5 mV at its largest load", "[tools][sensing]") {
     const std::string name = "justa_sc__salatch_1", corner_name = "age1e8_worst_398K_1v62";
     const Corner &corner = kit().corners.corner(corner_name);
     std::string netlist = root + "/build/netlist/" + corner_name + "/" + name + ".sp";
@@ -451,11 +458,10 @@ end
         int read = std::stoi(record[1]);
         double dv = std::stod(record[2]), out = std::stod(record[3]), outb = std::stod(record[4]);
         bool resolved = read == 0 ? (out < 0.1 * vdd && outb > 0.9 * vdd) : (outb < 0.1 * vdd && out > 0.9 * vdd);
-        if (dv == 0.1)
-            CHECK(resolved);
+        INFO(fmt::format("read {} of {:g} mV: OUT {:.3f} V, OUTB {:.3f} V", read, dv * 1e3, out, outb));
+        CHECK(resolved);
         if (resolved)
             smallest[read] = std::min(smallest[read], dv);
-        UNSCOPED_INFO(fmt::format("read {} of {:g} mV: OUT {:.3f} V, OUTB {:.3f} V", read, dv * 1e3, out, outb));
     }
     REQUIRE(found == 10);
     WARN(fmt::format("aged latch at {}, {:g} pF on OUT, {:g} ns enable: smallest read resolved {:g} mV (read 0), {:g} mV (read 1)",

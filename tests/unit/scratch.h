@@ -2,6 +2,8 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -22,4 +24,19 @@ public:
     Scratch &operator=(const Scratch &) = delete;
 
     std::filesystem::path path;
+};
+
+// Collects std::cerr while in scope
+class ErrorCapture {
+public:
+    ErrorCapture() : saved_(std::cerr.rdbuf(text_.rdbuf())) {}
+    ~ErrorCapture() { std::cerr.rdbuf(saved_); }
+    ErrorCapture(const ErrorCapture &) = delete;
+    ErrorCapture &operator=(const ErrorCapture &) = delete;
+
+    std::string text() const { return text_.str(); }
+
+private:
+    std::ostringstream text_;
+    std::streambuf *saved_;
 };

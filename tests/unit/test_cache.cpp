@@ -8,7 +8,9 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
 #include <map>
+#include <sstream>
 
 using namespace justa;
 using Catch::Matchers::ContainsSubstring;
@@ -107,17 +109,19 @@ TEST_CASE("the key holds across checkouts and run folders but not across netlist
 TEST_CASE("a file that an include names must exist", "[cache]") {
     Scratch scratch{"justa-cache"};
     copy_cases(scratch.path);
+    REQUIRE_NOTHROW(cache_key(deck_in(scratch.path), version));
 
     SECTION("the netlist") {
         fs::remove(scratch.path / "cache_inverter.spice");
+        std::string netlist = (scratch.path / "cache_inverter.spice").string();
         CHECK_THROWS_MATCHES(cache_key(deck_in(scratch.path), version), InputError,
-                             MessageMatches(ContainsSubstring("cache_inverter.spice")));
+                             MessageMatches(ContainsSubstring("includes " + netlist + ", which does not exist")));
     }
     SECTION("a file reached through the model library") {
         fs::remove(scratch.path / "cache_corners" / "cache_models_fet.spice");
         CHECK_THROWS_MATCHES(cache_key(deck_in(scratch.path), version), InputError,
-                             MessageMatches(ContainsSubstring("cache_models_fet.spice") &&
-                                            ContainsSubstring("cache_models_tt.spice")));
+                             MessageMatches(ContainsSubstring("cache_models_tt.spice: includes") &&
+                                            ContainsSubstring("cache_models_fet.spice, which does not exist")));
     }
     SECTION("a .lib line with one word is a section, not a file") {
         CHECK_NOTHROW(cache_key("* title\n.lib tt\n.endl tt\n.end\n", version));
@@ -152,25 +156,39 @@ TEST_CASE("a torn or garbled entry is a miss, never an error", "[cache]") {
     cache_store(folder, key, log);
     std::string path = cache_path(folder, key);
     std::string good = read_text(path);
+    REQUIRE(cache_load(folder, key) == log);
+    std::string problem;
 
     SECTION("cut short") {
         write_atomic(path, good.substr(0, good.size() - 10));
+        problem = "does not match its checksum";
     }
     SECTION("cut inside the first line") {
         write_atomic(path, good.substr(0, 20));
+        problem = "has no header line";
     }
     SECTION("a body that does not match its checksum") {
         std::string garbled = good;
         garbled[garbled.find("1e-11")] = '2';
         write_atomic(path, garbled);
+        problem = "does not match its checksum";
     }
     SECTION("a first line that does not parse") {
         write_atomic(path, "justa-cache 2 " + std::string(32, '0') + "\n" + log);
+        problem = "has a header that does not parse";
     }
     SECTION("an empty file") {
         write_atomic(path, "");
+        problem = "has no header line";
     }
-    CHECK_FALSE(cache_load(folder, key).has_value());
+
+    std::string errors;
+    {
+        ErrorCapture capture;
+        CHECK_FALSE(cache_load(folder, key).has_value());
+        errors = capture.text();
+    }
+    CHECK_THAT(errors, ContainsSubstring("justa: cache entry " + path + " " + problem + "; the deck runs again"));
 }
 
 // FOLDER

@@ -45,7 +45,8 @@ TEST_CASE("a corners file", "[config]") {
 
     CHECK(file.sets.at("both") == std::vector<std::string>{"age0_298K_1v80", "age10y_mid_348K_1v80"});
     CHECK(file.grid_corners == std::vector<std::string>{"age10y_mid_348K_1v80"});
-    CHECK_THROWS_AS(file.corner("age0_298K_nokit"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(file.corner("age0_298K_nokit"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no corner 'age0_298K_nokit' is defined")));
 }
 
 TEST_CASE("garbled corners files name the file and the line", "[config]") {
@@ -55,31 +56,32 @@ TEST_CASE("garbled corners files name the file and the line", "[config]") {
     SECTION("an aged corner without workload") {
         file = "corners_aged_without_workload.toml";
         line = 14;
-        expected = "workload";
+        expected = "'workload' is missing";
     }
     SECTION("a fresh corner with a workload") {
         file = "corners_age0_with_workload.toml";
         line = 8;
-        expected = "age zero";
+        expected = "age0_298K_1v80 is at age zero and takes no workload";
     }
     SECTION("an age in days") {
         file = "corners_age_in_days.toml";
         line = 14;
-        expected = "1e8 d";
+        expected = "age '1e8 d' has unit 'd'";
     }
     SECTION("a corner defined twice") {
         file = "corners_duplicate_name.toml";
         line = 14;
-        expected = "twice";
+        expected = "corner age0_298K_1v80 is defined twice";
     }
     SECTION("a set naming an unknown corner") {
         file = "corners_set_unknown_corner.toml";
         line = 15;
-        expected = "age1e8_worst_398K_1v62";
+        expected = "set default names unknown corner age1e8_worst_398K_1v62";
     }
     SECTION("TOML syntax") {
         file = "corners_syntax_error.toml";
         line = 12;
+        expected = "while parsing floating-point";
     }
 
     CHECK_THROWS_MATCHES(read_corners(cases + file), InputError,
@@ -100,19 +102,22 @@ TEST_CASE("a workloads file", "[config]") {
     CHECK(worst.stress_fraction() == 0.81);
     CHECK(file.workload("mid").stress_fraction() == 0.25);
     CHECK(file.idle_vectors.at("test_nand2_1") == "A=1 B=1");
-    CHECK_THROWS_AS(file.workload("best"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(file.workload("best"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no workload 'best' is defined")));
 }
 
 TEST_CASE("garbled workloads files name the file and the line", "[config]") {
     SECTION("stress_fraction unlike active / (active + idle)") {
         std::string file = "workloads_fraction_mismatch.toml";
         CHECK_THROWS_MATCHES(read_workloads(cases + file), InputError,
-                             MessageMatches(ContainsSubstring(place(file, 4)) && ContainsSubstring("stress_fraction")));
+                             MessageMatches(ContainsSubstring(place(file, 4)) &&
+                                            ContainsSubstring("stress_fraction does not equal active / (active + idle)")));
     }
     SECTION("no active cycle") {
         std::string file = "workloads_active_zero.toml";
         CHECK_THROWS_MATCHES(read_workloads(cases + file), InputError,
-                             MessageMatches(ContainsSubstring(place(file, 4)) && ContainsSubstring("active")));
+                             MessageMatches(ContainsSubstring(place(file, 4)) &&
+                                            ContainsSubstring("workload never needs active >= 1")));
     }
 }
 
@@ -135,37 +140,37 @@ TEST_CASE("garbled read tables name the file and the line", "[config]") {
     SECTION("no enable") {
         file = "workloads_read_no_enable.toml";
         line = 10;
-        expected = "'enable' is missing";
+        expected = "'enable' is missing or not a string";
     }
     SECTION("a share of 0") {
         file = "workloads_read_share_zero.toml";
         line = 10;
-        expected = "enable_share";
+        expected = "enable_share of test_salatch_1 must lie between 0 and 1";
     }
     SECTION("a share of 1") {
         file = "workloads_read_share_one.toml";
         line = 10;
-        expected = "enable_share";
+        expected = "enable_share of test_salatch_1 must lie between 0 and 1";
     }
     SECTION("a share just past 1") {
         file = "workloads_read_share_past_one.toml";
         line = 10;
-        expected = "enable_share";
+        expected = "enable_share of test_salatch_1 must lie between 0 and 1";
     }
     SECTION("an empty list of reads") {
         file = "workloads_read_no_cycle.toml";
         line = 10;
-        expected = "one read or more";
+        expected = "cycles of test_salatch_1 must be a list of one read or more";
     }
     SECTION("a read that names the enable") {
         file = "workloads_read_names_enable.toml";
         line = 15;
-        expected = "names the enable SAE";
+        expected = "of test_salatch_1 names the enable SAE";
     }
     SECTION("a garbled PIN=level item") {
         file = "workloads_read_garbled_item.toml";
         line = 14;
-        expected = "item 'BLB'";
+        expected = "item 'BLB' is not PIN=0 or PIN=1";
     }
     SECTION("a cell's read table that is not a table") {
         file = "workloads_read_not_table.toml";
@@ -196,13 +201,15 @@ TEST_CASE("a cells file", "[config]") {
 TEST_CASE("a cell listed twice", "[config]") {
     std::string file = "cells_listed_twice.toml";
     CHECK_THROWS_MATCHES(read_cells(cases + file), InputError,
-                         MessageMatches(ContainsSubstring(place(file, 4)) && ContainsSubstring("twice")));
+                         MessageMatches(ContainsSubstring(place(file, 4)) &&
+                                        ContainsSubstring("cell sky130_fd_sc_hd__inv_1 is listed twice")));
 }
 
 TEST_CASE("an own cell needs its definition", "[config]") {
     std::string file = "cells_own_without_definition.toml";
     CHECK_THROWS_MATCHES(read_cells(cases + file), InputError,
-                         MessageMatches(ContainsSubstring(place(file, 1)) && ContainsSubstring("definition")));
+                         MessageMatches(ContainsSubstring(place(file, 1)) &&
+                                        ContainsSubstring("'definition' is missing or not a string")));
 }
 
 // PATHS
@@ -216,7 +223,7 @@ TEST_CASE("environment names in paths", "[config]") {
     CHECK(expand_path("/plain/path") == "/plain/path");
     CHECK(expand_path("$JUSTA_TEST_ROOT}/sky130A") == "/kits}/sky130A");
     CHECK_THROWS_MATCHES(expand_path("$JUSTA_TEST_UNSET/sky130A"), std::invalid_argument,
-                         MessageMatches(ContainsSubstring("JUSTA_TEST_UNSET")));
+                         MessageMatches(ContainsSubstring("uses $JUSTA_TEST_UNSET, which is not set")));
 }
 
 // LEVELS
@@ -228,7 +235,8 @@ TEST_CASE("input levels", "[config][levels]") {
     CHECK(level_volts("0.9", 1.8) == 0.9);
     CHECK(level_volts(" 1e-1 ", 1.8) == Catch::Approx(0.1));
     for (auto garbled : {"", "vdd -", "vdd 0.1", "-0.1", "vdd - x", "gnd", "vdd - 0.1 - 0.1", "0.1 - vdd"})
-        CHECK_THROWS_AS(level_volts(garbled, 1.8), std::invalid_argument);
+        CHECK_THROWS_MATCHES(level_volts(garbled, 1.8), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("level '" + std::string(garbled) + "' is not vdd, a number, or vdd - X")));
 
     CellSource cell;
     cell.levels["BL"] = {"vdd - 0.1", "vdd"};
@@ -245,9 +253,10 @@ TEST_CASE("levels and legal vectors of an own cell", "[config][levels]") {
     REQUIRE(cell.levels.size() == 2);
     CHECK(cell.levels.at("BLB") == std::array<std::string, 2>{"vdd - 0.1", "vdd"});
 
-    for (auto [file_name, expected] : {std::pair{"cells_levels_upside_down.toml", "its 0 is not below its 1"},
-                                       std::pair{"cells_levels_one_value.toml", "must be two strings"},
-                                       std::pair{"cells_levels_garbled.toml", "is not vdd, a number"}})
+    for (auto [file_name, expected] :
+         {std::pair{"cells_levels_upside_down.toml", "levels of test_latch_1 pin BL: its 0 is not below its 1"},
+          std::pair{"cells_levels_one_value.toml", "levels of test_latch_1 pin BL must be two strings"},
+          std::pair{"cells_levels_garbled.toml", "level 'vdd minus 0.1' is not vdd, a number"}})
         CHECK_THROWS_MATCHES(read_cells(cases + file_name), InputError,
-                             MessageMatches(ContainsSubstring(file_name) && ContainsSubstring(expected)));
+                             MessageMatches(ContainsSubstring(place(file_name, 6)) && ContainsSubstring(expected)));
 }

@@ -2,9 +2,13 @@
 #include "verify/duty.h"
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 using namespace justa;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 using Catch::Matchers::WithinAbs;
 
 namespace {
@@ -50,10 +54,15 @@ TEST_CASE("weighted duty against the long run, just past 0.01 in both directions
 }
 
 TEST_CASE("a long run that lacks a workload or a device fails", "[duty]") {
-    CHECK_THROWS_AS(check_duties(one_cycle(), {{"mid", {{"MP", 0.5}, {"MN", 0.0}}}}, worst_only(), "stress_check"), InputError);
-    CHECK_THROWS_AS(check_duties(one_cycle(), {{"worst", {{"MP", 0.5}}}}, worst_only(), "stress_check"), InputError);
-    CHECK_THROWS_AS(check_duties(one_cycle(), {{"worst", {{"MP", 0.5}, {"MX", 0.0}}}}, worst_only(), "stress_check"), InputError);
-    CHECK_THROWS_AS(check_duties(StressResult{}, {{"worst", {}}}, worst_only(), "stress_check"), InputError);
+    CHECK(against(0.5, 0.0).size() == 2);
+    CHECK_THROWS_MATCHES(check_duties(one_cycle(), {{"mid", {{"MP", 0.5}, {"MN", 0.0}}}}, worst_only(), "stress_check"),
+                         InputError, MessageMatches(ContainsSubstring("stress_check: no long run of workload worst")));
+    CHECK_THROWS_MATCHES(check_duties(one_cycle(), {{"worst", {{"MP", 0.5}}}}, worst_only(), "stress_check"), InputError,
+                         MessageMatches(ContainsSubstring("stress_check: the long run of worst holds another set of devices")));
+    CHECK_THROWS_MATCHES(check_duties(one_cycle(), {{"worst", {{"MP", 0.5}, {"MX", 0.0}}}}, worst_only(), "stress_check"),
+                         InputError, MessageMatches(ContainsSubstring("stress_check: the long run of worst has no device MN")));
+    CHECK_THROWS_MATCHES(check_duties(StressResult{}, {{"worst", {}}}, worst_only(), "stress_check"), InputError,
+                         MessageMatches(ContainsSubstring("stress_check: one-cycle runs hold no device")));
 }
 
 TEST_CASE("a read cell's weighted duty counts R0 41 times and R1 40 times under worst", "[duty]") {

@@ -6,10 +6,14 @@
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
 
 using namespace justa;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 using Catch::Matchers::WithinAbs;
 using nlohmann::json;
 
@@ -65,14 +69,17 @@ TEST_CASE("a passing unseen report, and garbled ones that fail", "[gate]") {
     CHECK(good.pass);
     CHECK(good.summary == "pass");
 
-    CHECK_THROWS_AS(unseen_verdict(report({}), "r.json"), InputError);
-    CHECK_THROWS_AS(unseen_verdict(json{{"pass", true}}, "r.json"), InputError);
+    CHECK_THROWS_MATCHES(unseen_verdict(report({}), "r.json"), InputError, MessageMatches(ContainsSubstring("r.json: holds no table")));
+    CHECK_THROWS_MATCHES(unseen_verdict(json{{"pass", true}}, "r.json"), InputError,
+                         MessageMatches(ContainsSubstring("r.json: ") && ContainsSubstring("'tables' not found")));
     auto torn = report({table("cell_rise", 1.0, 2.0, true)});
     torn["tables"][0].erase("worst_error_pct");
-    CHECK_THROWS_AS(unseen_verdict(torn, "r.json"), InputError);
+    CHECK_THROWS_MATCHES(unseen_verdict(torn, "r.json"), InputError,
+                         MessageMatches(ContainsSubstring("r.json: ") && ContainsSubstring("'worst_error_pct' not found")));
     auto contradicts = report({table("cell_rise", 9.0, 18.0, false)});
     contradicts["pass"] = true;
-    CHECK_THROWS_AS(unseen_verdict(contradicts, "r.json"), InputError);
+    CHECK_THROWS_MATCHES(unseen_verdict(contradicts, "r.json"), InputError,
+                         MessageMatches(ContainsSubstring("r.json: says pass is true against its tables")));
 }
 
 // PIN-LOAD MISSES
@@ -87,19 +94,24 @@ TEST_CASE("pin-load misses by their pending keys", "[gate]") {
     CHECK(misses[0].summary == "-3.24%");
 
     json empty{{"cell", "cell_a"}, {"pass", true}, {"checks", json::array()}};
-    CHECK_THROWS_AS(pin_load_misses(empty, "p.json"), InputError);
+    CHECK_THROWS_MATCHES(pin_load_misses(empty, "p.json"), InputError, MessageMatches(ContainsSubstring("p.json: holds no pin")));
     json contradicts = pins;
     contradicts["pass"] = true;
-    CHECK_THROWS_AS(pin_load_misses(contradicts, "p.json"), InputError);
+    CHECK_THROWS_MATCHES(pin_load_misses(contradicts, "p.json"), InputError,
+                         MessageMatches(ContainsSubstring("p.json: says pass against its checks")));
     json torn = pins;
     torn["checks"][0].erase("edge");
-    CHECK_THROWS_AS(pin_load_misses(torn, "p.json"), InputError);
+    CHECK_THROWS_MATCHES(pin_load_misses(torn, "p.json"), InputError,
+                         MessageMatches(ContainsSubstring("p.json: ") && ContainsSubstring("'edge' not found")));
 }
 
 // GATE
 
 TEST_CASE("the gate over the pending list", "[gate]") {
-    std::vector<Miss> left_out = {{left_out_key("cell_a", "corner_a"), "worst unseen-point error 7.0% in A->Y cell_fall"}};
+    Configuration fresh{"justa", "justa.toml", {"corner_a"}};
+    std::vector<Miss> left_out;
+    for (auto &key : left_out_keys("cell_a", "corner_a", {fresh}))
+        left_out.push_back({key, "worst unseen-point error 7.0% in A->Y cell_fall"});
     std::vector<Miss> misses = {{"brief:pin-load:cell_a/A/rise/inv_1", "-3.24%"}};
 
     SECTION("every miss listed") {
@@ -129,6 +141,73 @@ TEST_CASE("the gate over the pending list", "[gate]") {
     }
 }
 
+// LEFT-OUT KEYS
+
+TEST_CASE("a left-out cell is keyed by the configuration that judges its corner", "[gate]") {
+    auto fresh = read_configuration("signoff/justa.toml"), aged = read_configuration("signoff/justa_aged.toml");
+    REQUIRE(fresh.name == "justa");
+    REQUIRE(aged.name == "justa_aged");
+    const std::string cell = "sky130_fd_sc_hd__clkinv_8", corner = "age1e8_worst_398K_1v62";
+    REQUIRE(std::find(aged.corners.begin(), aged.corners.end(), corner) != aged.corners.end());
+
+    auto keys = left_out_keys(cell, corner, {fresh, aged});
+    REQUIRE(keys == std::vector<std::string>{"justa_aged:liberty:" + cell + "/" + corner + "/present"});
+    std::vector<Miss> left_out{{keys[0], "worst unseen-point error 7.0% in A->Y cell_fall"}};
+
+    SECTION("listed under its own configuration") {
+        CHECK(gate_errors(rows_of({"justa_aged:liberty:" + cell + "/" + corner + "/present"}), left_out, {}, "pending").empty());
+    }
+    SECTION("listed under the other configuration") {
+        auto errors = gate_errors(rows_of({"justa:liberty:" + cell + "/" + corner + "/present"}), left_out, {}, "pending");
+        REQUIRE(errors.size() == 1);
+        CHECK_THAT(errors[0], ContainsSubstring("justa_aged:liberty:" + cell + "/" + corner + "/present (worst unseen-point"));
+    }
+    SECTION("listed under a pattern that covers both") {
+        CHECK(gate_errors(rows_of({"justa*:liberty:" + cell + "/*/present"}), left_out, {}, "pending").empty());
+    }
+}
+
+TEST_CASE("a corner judged by two configurations needs a row under each", "[gate]") {
+    Configuration sample{"justa_aged", "justa_aged.toml", {"corner_b"}};
+    auto full = read_configuration("tests/cases/signoff_named.toml");
+    REQUIRE(full.name == "justa_slow");
+    REQUIRE(full.corners == std::vector<std::string>{"corner_a", "corner_b"});
+
+    auto keys = left_out_keys("cell_a", "corner_b", {sample, full});
+    REQUIRE(keys == std::vector<std::string>{"justa_aged:liberty:cell_a/corner_b/present", "justa_slow:liberty:cell_a/corner_b/present"});
+    std::vector<Miss> left_out;
+    for (auto &key : keys)
+        left_out.push_back({key, "worst unseen-point error 7.0% in A->Y cell_fall"});
+
+    auto errors = gate_errors(rows_of({"justa_aged:liberty:cell_a/corner_b/present"}), left_out, {}, "pending");
+    REQUIRE(errors.size() == 1);
+    CHECK_THAT(errors[0], ContainsSubstring("justa_slow:liberty:cell_a/corner_b/present"));
+    CHECK(gate_errors(rows_of({"justa_slow:liberty:cell_a/corner_b/present", "justa_aged:liberty:cell_a/corner_b/present"}),
+                      left_out, {}, "pending")
+              .empty());
+}
+
+TEST_CASE("a corner that no configuration judges, and garbled configurations, fail", "[gate]") {
+    Configuration fresh{"justa", "justa.toml", {"corner_a"}};
+    CHECK_THROWS_MATCHES(left_out_keys("cell_a", "corner_c", {fresh}), InputError,
+                         MessageMatches(ContainsSubstring("corner_c: no signoff configuration judges this corner")));
+    CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_no_corner.toml"), InputError,
+                         MessageMatches(ContainsSubstring("signoff_no_corner.toml: has no [[corner]]")));
+    CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_corner_unnamed.toml"), InputError,
+                         MessageMatches(ContainsSubstring("signoff_corner_unnamed.toml:4: a [[corner]] without a name")));
+    CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_missing.toml"), InputError,
+                         MessageMatches(ContainsSubstring("signoff_missing.toml")));
+}
+
+TEST_CASE("row keys with a star", "[gate]") {
+    CHECK(key_matches("justa*:liberty:cell_a/*/present", "justa_aged:liberty:cell_a/corner_b/present"));
+    CHECK(key_matches("justa*:liberty:cell_a/*/present", "justa:liberty:cell_a/corner_b/present"));
+    CHECK(key_matches("brief:pin-load:cell_a/A/rise/inv_1", "brief:pin-load:cell_a/A/rise/inv_1"));
+    CHECK_FALSE(key_matches("justa:liberty:cell_a/*/present", "justa_aged:liberty:cell_a/corner_b/present"));
+    CHECK_FALSE(key_matches("justa*:liberty:cell_a/*/present", "justa:liberty:cell_b/corner_b/present"));
+    CHECK_FALSE(key_matches("justa:liberty:cell_a", "justa:liberty:cell_a/corner_b/present"));
+}
+
 // FIGURES
 
 TEST_CASE("the worst unseen table of each kind is ranked by its error over the bound, in both orders", "[gate]") {
@@ -148,6 +227,8 @@ TEST_CASE("the worst unseen table of each kind is ranked by its error over the b
 TEST_CASE("a garbled unseen report stops the figures", "[gate]") {
     json torn = report({table("cell_rise", 6.0, 6.0, false)});
     torn["tables"][0].erase("worst_error_ps");
-    CHECK_THROWS_AS(worst_by_table({{"corner_a", "cell_a", torn}}, Bound{}), InputError);
-    CHECK_THROWS_AS(worst_by_table({{"corner_a", "cell_a", report({})}}, Bound{}), InputError);
+    CHECK_THROWS_MATCHES(worst_by_table({{"corner_a", "cell_a", torn}}, Bound{}), InputError,
+                         MessageMatches(ContainsSubstring("corner_a/cell_a: ") && ContainsSubstring("'worst_error_ps' not found")));
+    CHECK_THROWS_MATCHES(worst_by_table({{"corner_a", "cell_a", report({})}}, Bound{}), InputError,
+                         MessageMatches(ContainsSubstring("corner_a/cell_a: unseen report holds no table")));
 }

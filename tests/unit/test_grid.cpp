@@ -35,17 +35,22 @@ TEST_CASE("a share of an interval", "[grid]") {
     CHECK_THAT(along(axis, 1, 0.3), WithinAbs(0.095, 1e-15));
     CHECK(along(axis, 1, 0.0) == 0.05);
     CHECK(along(axis, 1, 1.0) == 0.2);
-    CHECK_THROWS_AS(along(axis, 2, 0.5), std::out_of_range);
+    CHECK_THROWS_MATCHES(along(axis, 2, 0.5), std::out_of_range, MessageMatches(ContainsSubstring("no interval 2 on this axis")));
 }
 
 TEST_CASE("grid checks", "[grid]") {
     CHECK_NOTHROW(check_grid({{0.01, 0.1}, {0.001, 0.01}}, "test"));
 
-    for (auto grid : {Grid{{0.01, 0.1, 0.1}, {0.001, 0.01}}, Grid{{0.01, 0.1}, {0.01, 0.001}}, Grid{{0.0, 0.1}, {0.001, 0.01}},
-                      Grid{{0.01, 0.1}, {-0.001, 0.01}}, Grid{{0.01}, {0.001, 0.01}}, Grid{{0.01, 0.1}, {0.001}},
-                      Grid{{0.01, 0.1}, {}}}) {
+    const std::pair<Grid, const char *> faults[] = {{{{0.01, 0.1, 0.1}, {0.001, 0.01}}, "test: slew_ns values must rise"},
+                                                    {{{0.01, 0.1}, {0.01, 0.001}}, "test: load_pf values must rise"},
+                                                    {{{0.0, 0.1}, {0.001, 0.01}}, "test: slew_ns values must be positive"},
+                                                    {{{0.01, 0.1}, {-0.001, 0.01}}, "test: load_pf values must be positive"},
+                                                    {{{0.01}, {0.001, 0.01}}, "test: slew_ns needs two points or more"},
+                                                    {{{0.01, 0.1}, {0.001}}, "test: load_pf needs two points or more"},
+                                                    {{{0.01, 0.1}, {}}, "test: load_pf needs two points or more"}};
+    for (auto &[grid, message] : faults) {
         INFO(grid.slew_ns.size() << " slews, " << grid.load_pf.size() << " loads");
-        CHECK_THROWS_AS(check_grid(grid, "test"), std::invalid_argument);
+        CHECK_THROWS_MATCHES(check_grid(grid, "test"), std::invalid_argument, MessageMatches(ContainsSubstring(message)));
     }
 }
 
@@ -60,10 +65,14 @@ TEST_CASE("a grids file", "[grid]") {
 }
 
 TEST_CASE("garbled grids files name the file", "[grid]") {
-    for (auto file : {"grids_missing_load.toml", "grids_string_in_slew.toml", "grids_not_rising.toml"}) {
+    const std::pair<const char *, const char *> faults[] = {
+        {"grids_missing_load.toml", ":3: load_pf of pin Y is missing"},
+        {"grids_string_in_slew.toml", ":4: slew_ns holds a value that is not a number"},
+        {"grids_not_rising.toml", ":3: pin Y: load_pf values must rise"}};
+    for (auto [file, message] : faults) {
         INFO(file);
         CHECK_THROWS_MATCHES(read_grids(cases + file), InputError,
-                             MessageMatches(ContainsSubstring(cases + file + ":")));
+                             MessageMatches(ContainsSubstring(cases + file + message)));
     }
 }
 
@@ -120,6 +129,8 @@ TEST_CASE("no mark leaves the grid alone", "[grid]") {
 }
 
 TEST_CASE("a mark past the last interval throws", "[grid]") {
-    REQUIRE_THROWS_AS(split_marked(before, {{3}, {}}), std::out_of_range);
-    REQUIRE_THROWS_AS(split_marked(before, {{}, {2}}), std::out_of_range);
+    REQUIRE_THROWS_MATCHES(split_marked(before, {{3}, {}}), std::out_of_range,
+                           MessageMatches(ContainsSubstring("no interval 3 on this axis")));
+    REQUIRE_THROWS_MATCHES(split_marked(before, {{}, {2}}), std::out_of_range,
+                           MessageMatches(ContainsSubstring("no interval 2 on this axis")));
 }

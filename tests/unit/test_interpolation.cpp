@@ -4,13 +4,17 @@
 #include "verify/unseen.h"
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 #include <cmath>
 #include <set>
 #include <tuple>
 #include <stdexcept>
 
 using namespace justa;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 using Catch::Matchers::WithinAbs;
 
 namespace {
@@ -89,7 +93,8 @@ TEST_CASE("a table group read back", "[interpolation]") {
                              "  }\n"
                              "}\n";
     auto garbled = parse_liberty(short_rows, "table.lib");
-    CHECK_THROWS_AS(table_of(*garbled.first("cell_rise"), "table.lib"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(table_of(*garbled.first("cell_rise"), "table.lib"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("table.lib: cell_rise has a row count unlike index_1")));
 }
 
 // BOUND
@@ -138,5 +143,5 @@ TEST_CASE("the worst point against the bound", "[interpolation][unseen]") {
     CHECK(worst_point({wide, narrow}, bound) == 1);
     CHECK(worst_point({narrow, wide}, bound) == 0);
     CHECK(worst_point({wide, wide}, bound) == 0);
-    CHECK_THROWS_AS(worst_point({}, bound), std::invalid_argument);
+    CHECK_THROWS_MATCHES(worst_point({}, bound), std::invalid_argument, MessageMatches(ContainsSubstring("no point to judge")));
 }

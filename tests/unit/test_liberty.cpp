@@ -118,7 +118,8 @@ TEST_CASE("a small library is parsed", "[liberty]") {
 TEST_CASE("number lists", "[liberty]") {
     CHECK(number_list("0.1, 0.2", "test") == std::vector<double>{0.1, 0.2});
     CHECK(number_list("\"0.1, 0.2\"", "test") == std::vector<double>{0.1, 0.2});
-    CHECK_THROWS_AS(number_list("0.1, 0.2x", "test"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(number_list("0.1, 0.2x", "test"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("test: '0.2x' is not a number")));
 }
 
 TEST_CASE("garbled Liberty names the line", "[liberty]") {
@@ -135,13 +136,17 @@ TEST_CASE("garbled Liberty names the line", "[liberty]") {
         } catch (const InputError &error) {
             CHECK(error.file() == path);
             CHECK(error.line() == 1);
+            CHECK_THAT(error.what(), ContainsSubstring("group library is not closed"));
         }
+        CHECK_NOTHROW(parse_liberty(text + "}\n", path));
     }
     SECTION("':' without a value") {
         std::string text = "library (x) {\n"
                            "    area : ;\n"
                            "}\n";
-        CHECK_THROWS_MATCHES(parse_liberty(text, path), InputError, MessageMatches(ContainsSubstring("garbled.lib:2:")));
+        CHECK_THROWS_MATCHES(parse_liberty(text, path), InputError,
+                             MessageMatches(ContainsSubstring("garbled.lib:2: attribute area has no value")));
+        CHECK_NOTHROW(parse_liberty(replaced(text, "area : ;", "area : 1;"), path));
     }
     SECTION("unclosed string") {
         std::string text = "library (x) {\n"
@@ -149,7 +154,9 @@ TEST_CASE("garbled Liberty names the line", "[liberty]") {
                            "    comment : \"open;\n"
                            "    area : 1;\n"
                            "}\n";
-        CHECK_THROWS_MATCHES(parse_liberty(text, path), InputError, MessageMatches(ContainsSubstring("garbled.lib:3:")));
+        CHECK_THROWS_MATCHES(parse_liberty(text, path), InputError,
+                             MessageMatches(ContainsSubstring("garbled.lib:3: string is not closed")));
+        CHECK_NOTHROW(parse_liberty(replaced(text, "\"open;", "\"open\";"), path));
     }
 }
 
@@ -223,12 +230,18 @@ TEST_CASE("Liberty functions", "[liberty][function]") {
     }
     SECTION("a pin with no level") {
         BoolFunction function("A&B");
-        CHECK_THROWS_AS(evaluate(function, {{"A", true}}), std::invalid_argument);
+        CHECK_THROWS_MATCHES(evaluate(function, {{"A", true}}), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("no level for pin B")));
     }
     SECTION("malformed functions") {
-        for (const char *text : {"A &", "(A", "A)", "", "A | | B"}) {
+        const std::pair<const char *, const char *> faults[] = {{"A &", "function \"A &\": ends early"},
+                                                                {"(A", "function \"(A\": ')' is missing"},
+                                                                {"A)", "function \"A)\": unexpected ')'"},
+                                                                {"", "function \"\": ends early"},
+                                                                {"A | | B", "function \"A | | B\": a name is expected"}};
+        for (auto [text, message] : faults) {
             INFO("function '" << text << "'");
-            CHECK_THROWS_AS(BoolFunction(text), std::invalid_argument);
+            CHECK_THROWS_MATCHES(BoolFunction(text), std::invalid_argument, MessageMatches(ContainsSubstring(message)));
         }
     }
 }
@@ -260,7 +273,8 @@ TEST_CASE("rise and fall thresholds must agree", "[liberty]") {
     std::string path = cases + "header_tt.lib";
     std::string text = replaced(read_text(path), "input_threshold_pct_fall : 45", "input_threshold_pct_fall : 40");
     CHECK_THROWS_MATCHES(read_header(parse_liberty(text, path), path), InputError,
-                         MessageMatches(ContainsSubstring("input_threshold_pct_rise")));
+                         MessageMatches(ContainsSubstring(path + ":") &&
+                                        ContainsSubstring("input_threshold_pct_rise differs from input_threshold_pct_fall")));
 }
 
 TEST_CASE("the header at 398 K and 1.62 V", "[liberty]") {
@@ -327,7 +341,8 @@ TEST_CASE("the header must count time in ns", "[liberty]") {
     std::string text = replaced(read_text(path), "time_unit : \"1ns\"", "time_unit : \"1ps\"");
     auto header = read_header(parse_liberty(text, path), path);
     Corner corner{"age0_298K_1v80", "0 s", 0, "", 298, 1.8};
-    CHECK_THROWS_AS(header_text(header, corner, {{2, 3}}, "test header"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(header_text(header, corner, {{2, 3}}, "test header"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring(path + ": time_unit is not \"1ns\"")));
 }
 
 // CELLS
@@ -348,7 +363,8 @@ TEST_CASE("a cell definition is read", "[liberty]") {
     CHECK(cell.arcs[0].related == "A");
     CHECK(cell.arcs[0].sense == "negative_unate");
     CHECK(cell.arcs[0].type == "combinational");
-    CHECK_THROWS_AS(read_cell(read_liberty(path), "test_buf_1", path), InputError);
+    CHECK_THROWS_MATCHES(read_cell(read_liberty(path), "test_buf_1", path), InputError,
+                         MessageMatches(ContainsSubstring(path + ": has no cell test_buf_1")));
 }
 
 namespace {
@@ -477,7 +493,8 @@ TEST_CASE("max_capacitance from the transition at the largest input slew", "[lib
     }
     SECTION("a miss at the lightest load fails") {
         CHECK_NOTHROW(max_capacitance_pf(rise, 0.2));
-        CHECK_THROWS_AS(max_capacitance_pf(rise, 0.1999), std::invalid_argument);
+        CHECK_THROWS_MATCHES(max_capacitance_pf(rise, 0.1999), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("at the lightest load is past max_transition 0.1999 ns")));
     }
     SECTION("rows of the quickest slew do not count") {
         Table quick = rise;
@@ -486,10 +503,12 @@ TEST_CASE("max_capacitance from the transition at the largest input slew", "[lib
     }
     SECTION("a garbled table fails") {
         Table empty;
-        CHECK_THROWS_AS(max_capacitance_pf(empty, 1.5), std::invalid_argument);
+        CHECK_THROWS_MATCHES(max_capacitance_pf(empty, 1.5), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("a transition table without rows")));
         Table ragged = rise;
         ragged.values.back().pop_back();
-        CHECK_THROWS_AS(max_capacitance_pf(ragged, 1.5), std::invalid_argument);
+        CHECK_THROWS_MATCHES(max_capacitance_pf(ragged, 1.5), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("a transition table without rows")));
     }
 }
 
@@ -541,23 +560,29 @@ TEST_CASE("the writer refuses a garbled transition table", "[liberty]") {
         Table &table = result.arcs[0].*kind;
         std::string name = kind == &ArcResult::rise_transition ? "rise_transition" : "fall_transition";
 
+        std::string where = "test_inv_1 A to Y " + name + ": ";
+
         DYNAMIC_SECTION(name << " with a short last row") {
             table.values.back().pop_back();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "a row of 2 values for 3 of index_2")));
         }
         DYNAMIC_SECTION(name << " with a long last row") {
             table.values.back().push_back(0.9);
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "a row of 4 values for 3 of index_2")));
         }
         DYNAMIC_SECTION(name << " without rows") {
             table.values.clear();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "0 rows for 2 values of index_1")));
         }
         DYNAMIC_SECTION(name << " with an empty index_2") {
             table.index_2.clear();
             for (auto &row : table.values)
                 row.clear();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "index_2 is empty or not finite")));
         }
         DYNAMIC_SECTION(name << " past max_transition at the lightest load") {
             table.values.back()[0] = 0.5001;
@@ -582,7 +607,8 @@ TEST_CASE("the writer refuses results that do not fit the cell", "[liberty]") {
     }
     SECTION("no leakage") {
         result.leakage_nw.clear();
-        REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                               MessageMatches(ContainsSubstring("test_inv_1 has no leakage")));
     }
     SECTION("an input without capacitance") {
         result.capacitance_pf.clear();
@@ -602,13 +628,17 @@ TEST_CASE("a written table with rows unlike index_1 is refused", "[liberty]") {
         auto result = hand_result();
         Table &table = result.arcs[0].*kind;
 
+        std::string where = std::string("test_inv_1 A to Y ") + name + ": ";
+
         DYNAMIC_SECTION(name << " with a row more") {
             table.values.push_back(table.values.back());
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "3 rows for 2 values of index_1")));
         }
         DYNAMIC_SECTION(name << " with a row less") {
             table.values.pop_back();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "1 rows for 2 values of index_1")));
         }
     }
 }
@@ -619,13 +649,17 @@ TEST_CASE("a written row unlike index_2 is refused", "[liberty]") {
         auto result = hand_result();
         Table &table = result.arcs[0].*kind;
 
+        std::string where = std::string("test_inv_1 A to Y ") + name + ": ";
+
         DYNAMIC_SECTION(name << " with a short first row") {
             table.values.front().pop_back();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "a row of 2 values for 3 of index_2")));
         }
         DYNAMIC_SECTION(name << " with a long first row") {
             table.values.front().push_back(0.9);
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "a row of 4 values for 3 of index_2")));
         }
     }
 }
@@ -636,16 +670,20 @@ TEST_CASE("a written table with an empty index is refused", "[liberty]") {
         auto result = hand_result();
         Table &table = result.arcs[0].*kind;
 
+        std::string where = std::string("test_inv_1 A to Y ") + name + ": ";
+
         DYNAMIC_SECTION(name << " with an empty index_1") {
             table.index_1 = std::vector<double>();
             table.values.clear();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "index_1 is empty or not finite")));
         }
         DYNAMIC_SECTION(name << " with an empty index_2") {
             table.index_2.clear();
             for (auto &row : table.values)
                 row.clear();
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "index_2 is empty or not finite")));
         }
     }
 }
@@ -656,13 +694,17 @@ TEST_CASE("a written index that does not rise is refused", "[liberty]") {
         auto result = hand_result();
         Table &table = result.arcs[0].*kind;
 
+        std::string where = std::string("test_inv_1 A to Y ") + name + ": ";
+
         DYNAMIC_SECTION(name << " with index_1 falling") {
             std::swap(table.index_1[0], table.index_1[1]);
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "index_1 does not rise")));
         }
         DYNAMIC_SECTION(name << " with index_2 falling") {
             std::swap(table.index_2[0], table.index_2[1]);
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "index_2 does not rise")));
         }
     }
 }
@@ -673,13 +715,17 @@ TEST_CASE("a written value that is not a number is refused", "[liberty]") {
         auto result = hand_result();
         Table &table = result.arcs[0].*kind;
 
+        std::string where = std::string("test_inv_1 A to Y ") + name + ": ";
+
         DYNAMIC_SECTION(name << " holding nan") {
             table.values[0][1] = std::nan("");
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "a value is not finite")));
         }
         DYNAMIC_SECTION(name << " holding inf") {
             table.values[0][1] = HUGE_VAL;
-            REQUIRE_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+            REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                                   MessageMatches(ContainsSubstring(where + "a value is not finite")));
         }
     }
 }
@@ -816,12 +862,14 @@ TEST_CASE("an edge arc is written with the tables of its output edge", "[liberty
     }
     SECTION("an edge arc without energy") {
         result.arcs[0].rise_power = Table{};
-        CHECK_THROWS_AS(cell_text(cell, result), std::invalid_argument);
+        CHECK_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("test_latch_1 SAE to OUT rise_power: index_1 is empty or not finite")));
     }
     SECTION("a combinational arc without cell_rise") {
         auto inverter = hand_result();
         inverter.arcs[0].cell_rise = Table{};
         inverter.arcs[0].rise_transition = Table{};
-        CHECK_THROWS_AS(cell_text(hand_inverter(), inverter), std::invalid_argument);
+        CHECK_THROWS_MATCHES(cell_text(hand_inverter(), inverter), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("test_inv_1 A to Y cell_rise: index_1 is empty or not finite")));
     }
 }

@@ -89,19 +89,25 @@ TEST_CASE("every cell of a netlist is read, keyed by lower-case name", "[netlist
 TEST_CASE("a missing cell names the file", "[netlist]") {
     std::string path = cases + "inverter_and_buffer.spice";
     CHECK_THROWS_MATCHES(find_subckt(path, "test_nand2_1"), InputError,
-                         MessageMatches(ContainsSubstring(path) && ContainsSubstring("test_nand2_1")));
+                         MessageMatches(ContainsSubstring(path + ": has no .subckt test_nand2_1")));
 }
 
 TEST_CASE("garbled netlists name the file and the line", "[netlist]") {
     const std::string path = "garbled.spice";
-    std::string text;
+    std::string text, expected;
     int line = 0;
+
+    const std::string clean = ".subckt good Y A VGND VNB VPB VPWR\n"
+                              "XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                              ".ends\n";
+    CHECK(read_netlist_text(clean, path, "").count("good") == 1);
 
     SECTION(".subckt without .ends") {
         text = "* no end\n"
                ".subckt bad Y A VGND VNB VPB VPWR\n"
                "XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n";
         line = 2;
+        expected = ".subckt bad has no .ends";
     }
     SECTION(".ends without .subckt") {
         text = ".subckt bad Y A VGND VNB VPB VPWR\n"
@@ -110,6 +116,7 @@ TEST_CASE("garbled netlists name the file and the line", "[netlist]") {
                "\n"
                ".ends\n";
         line = 5;
+        expected = ".ends without .subckt";
     }
     SECTION("too few nodes") {
         text = ".subckt bad Y A VGND VNB VPB VPWR\n"
@@ -117,12 +124,14 @@ TEST_CASE("garbled netlists name the file and the line", "[netlist]") {
                "XN0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                ".ends\n";
         line = 3;
+        expected = "XN0 needs drain, gate, source, bulk and a model";
     }
     SECTION("a model that is not a sky130_fd_pr FET") {
         text = ".subckt bad Y A VGND VNB VPB VPWR\n"
                "XN0 Y A VGND VNB nokit__nfet_01v8 w=0.65 l=0.15\n"
                ".ends\n";
         line = 2;
+        expected = "XN0 is not a sky130_fd_pr FET (nokit__nfet_01v8)";
     }
     SECTION("no w=") {
         text = ".subckt bad Y A VGND VNB VPB VPWR\n"
@@ -130,12 +139,14 @@ TEST_CASE("garbled netlists name the file and the line", "[netlist]") {
                "XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15\n"
                ".ends\n";
         line = 3;
+        expected = "XN0 has no w=";
     }
     SECTION("no l=") {
         text = ".subckt bad Y A VGND VNB VPB VPWR\n"
                "XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65\n"
                ".ends\n";
         line = 2;
+        expected = "XN0 has no l=";
     }
     SECTION("a resistor inside the cell") {
         text = ".subckt bad Y A VGND VNB VPB VPWR\n"
@@ -144,16 +155,18 @@ TEST_CASE("garbled netlists name the file and the line", "[netlist]") {
                "R0 Y VGND 1k\n"
                ".ends\n";
         line = 4;
+        expected = "only FET instances are read inside a cell: R0";
     }
 
-    std::string place = path + ":" + std::to_string(line) + ":";
-    CHECK_THROWS_MATCHES(read_netlist_text(text, path, ""), InputError, MessageMatches(ContainsSubstring(place)));
+    std::string place = path + ":" + std::to_string(line) + ": ";
+    CHECK_THROWS_MATCHES(read_netlist_text(text, path, ""), InputError, MessageMatches(ContainsSubstring(place + expected)));
 }
 
 TEST_CASE("ports of a netlist that holds gate sources", "[netlist]") {
     std::string path = cases + "inverter_aged.spice";
     CHECK(subckt_ports(path, "test_inv_1") == std::vector<std::string>{"Y", "A", "VPWR", "VGND", "VNB", "VPB"});
-    CHECK_THROWS_AS(subckt_ports(path, "test_buf_1"), InputError);
+    CHECK_THROWS_MATCHES(subckt_ports(path, "test_buf_1"), InputError,
+                         MessageMatches(ContainsSubstring(path + ": has no .subckt test_buf_1")));
 }
 
 TEST_CASE("kit node names are made legal", "[netlist]") {
@@ -191,7 +204,9 @@ TEST_CASE("a supply port the decks do not drive is refused", "[netlist]") {
 
 TEST_CASE("a LOWLVPWR supply port is refused", "[netlist]") {
     std::vector<std::string> ports{"A", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "X"};
-    REQUIRE_THROWS_AS(instance_nodes(ports, "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"), std::invalid_argument);
+    REQUIRE_THROWS_MATCHES(instance_nodes(ports, "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"), std::invalid_argument,
+                           MessageMatches(ContainsSubstring("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 has supply port LOWLVPWR, "
+                                                            "which the decks do not drive")));
 }
 
 // AGED NETLISTS
@@ -237,12 +252,15 @@ TEST_CASE("shifts that do not fit the cell throw", "[netlist]") {
     auto cell = find_subckt(cases + "inverter_and_buffer.spice", "test_inv_1");
 
     SECTION("a device without a shift") {
-        CHECK_THROWS_AS(write_aged(cell, {{"XP0", 0.03}}, "aged"), std::invalid_argument);
+        CHECK_THROWS_MATCHES(write_aged(cell, {{"XP0", 0.03}}, "aged"), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("no threshold shift for test_inv_1 XN0")));
     }
     SECTION("a shift for a device the cell lacks") {
-        CHECK_THROWS_AS(write_aged(cell, {{"XP0", 0.03}, {"XN0", 0.01}, {"XN9", 0.01}}, "aged"), std::invalid_argument);
+        CHECK_THROWS_MATCHES(write_aged(cell, {{"XP0", 0.03}, {"XN0", 0.01}, {"XN9", 0.01}}, "aged"), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("threshold shift for XN9, which test_inv_1 does not have")));
     }
     SECTION("a negative shift") {
-        CHECK_THROWS_AS(write_aged(cell, {{"XP0", -0.001}, {"XN0", 0.01}}, "aged"), std::invalid_argument);
+        CHECK_THROWS_MATCHES(write_aged(cell, {{"XP0", -0.001}, {"XN0", 0.01}}, "aged"), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("negative threshold shift for test_inv_1 XP0")));
     }
 }

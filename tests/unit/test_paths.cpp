@@ -148,21 +148,23 @@ TEST_CASE("OpenSTA stage reader", "[paths]") {
     }
     SECTION("a Warning line") {
         CHECK_THROWS_MATCHES(sta_log(log + "Warning: path.v line 3, module sky130_fd_sc_hd__clkinv_8 not found.\n"), RunError,
-                             MessageMatches(ContainsSubstring("Warning")));
+                             MessageMatches(ContainsSubstring(
+                                 "path.sta.log: Warning: path.v line 3, module sky130_fd_sc_hd__clkinv_8 not found.")));
     }
     SECTION("garbled") {
         CHECK_THROWS_MATCHES(sta_log(replaced(log, "justa path fall 0.380000", "justa path fall 0.38 ns")), RunError,
-                             MessageMatches(ContainsSubstring("garbled")));
+                             MessageMatches(ContainsSubstring("path.sta.log: garbled line 'justa path fall 0.38 ns'")));
         CHECK_THROWS_MATCHES(sta_log(replaced(log, "first/Y 0.300000", "first/Y 0.3x")), RunError,
-                             MessageMatches(ContainsSubstring("garbled")));
+                             MessageMatches(ContainsSubstring("path.sta.log: garbled line 'justa stage rise first/Y 0.3x'")));
     }
     SECTION("a missing stage") {
         std::string cut = replaced(replaced(log, "justa stage fall first/Y 0.320000\n", ""), "justa stage fall second/A 0.320000\n", "");
-        CHECK_THROWS_MATCHES(sta_log(cut), RunError, MessageMatches(ContainsSubstring("arrival at middle")));
+        CHECK_THROWS_MATCHES(sta_log(cut), RunError,
+                             MessageMatches(ContainsSubstring("path.sta.log: no arrival at middle for the falling edge at S0")));
     }
     SECTION("a missing edge") {
         CHECK_THROWS_MATCHES(sta_log(log.substr(0, log.find("justa stage fall"))), RunError,
-                             MessageMatches(ContainsSubstring("falling")));
+                             MessageMatches(ContainsSubstring("path.sta.log: no path delay for the falling edge at S0")));
     }
 }
 
@@ -176,7 +178,7 @@ TEST_CASE("an OpenSTA log with a warning or an error line fails", "[paths]") {
             REQUIRE_THROWS_MATCHES(sta_log(line + "\n" + log), RunError,
                                    MessageMatches(ContainsSubstring("path.sta.log: " + trim(line))));
             std::string inside = replaced(log, "justa path rise 0.400000\n", "justa path rise 0.400000\n" + line + "\n");
-            REQUIRE_THROWS_MATCHES(sta_log(inside), RunError, MessageMatches(ContainsSubstring(trim(line))));
+            REQUIRE_THROWS_MATCHES(sta_log(inside), RunError, MessageMatches(ContainsSubstring("path.sta.log: " + trim(line))));
         }
     }
 }
@@ -200,22 +202,25 @@ TEST_CASE("an OpenSTA log with a garbled line fails", "[paths]") {
 
     SECTION("an unknown edge") {
         REQUIRE_THROWS_MATCHES(sta_log(replaced(log, "justa path rise 0.400000", "justa path up 0.400000")), RunError,
-                               MessageMatches(ContainsSubstring("garbled")));
+                               MessageMatches(ContainsSubstring("garbled line 'justa path up 0.400000'")));
     }
     SECTION("a log cut before its last line") {
         REQUIRE_THROWS_MATCHES(sta_log(log.substr(0, log.find("justa path fall"))), RunError,
-                               MessageMatches(ContainsSubstring("no path delay for the falling edge")));
+                               MessageMatches(ContainsSubstring("path.sta.log: no path delay for the falling edge at S0")));
     }
     SECTION("an empty log") {
-        REQUIRE_THROWS_AS(sta_log(""), RunError);
+        REQUIRE_THROWS_MATCHES(sta_log(""), RunError,
+                               MessageMatches(ContainsSubstring("path.sta.log: no path delay for the rising edge at S0")));
     }
     for (std::string line : {"justa", "justa stag rise select/WL 0.27", "justa paths rise 0.4"}) {
         DYNAMIC_SECTION("an unknown record '" << line << "'") {
-            REQUIRE_THROWS_MATCHES(sta_log(log + line + "\n"), RunError, MessageMatches(ContainsSubstring("garbled line")));
+            REQUIRE_THROWS_MATCHES(sta_log(log + line + "\n"), RunError,
+                                   MessageMatches(ContainsSubstring("garbled line '" + line + "'")));
         }
     }
     SECTION("a path delay printed twice") {
-        REQUIRE_THROWS_MATCHES(sta_log(log + "justa path rise 0.41\n"), RunError, MessageMatches(ContainsSubstring("printed twice")));
+        REQUIRE_THROWS_MATCHES(sta_log(log + "justa path rise 0.41\n"), RunError,
+                               MessageMatches(ContainsSubstring("path.sta.log: the path delay on rise is printed twice")));
     }
 }
 
@@ -232,31 +237,34 @@ TEST_CASE("ngspice stage reader", "[paths]") {
     }
     SECTION("garbled") {
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "middle 3.1e-10", "middle")), RunError,
-                             MessageMatches(ContainsSubstring("garbled")));
+                             MessageMatches(ContainsSubstring("path.sp: garbled record 'justa stage 1 middle'")));
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa path 0 3.9e-10", "justa path 0 nan(ind)")), RunError,
-                             MessageMatches(ContainsSubstring("garbled")));
+                             MessageMatches(ContainsSubstring("path.sp: garbled record 'justa path 0 nan(ind)'")));
     }
     SECTION("missing") {
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa stage 0 out 3.9e-10\n", "")), RunError,
-                             MessageMatches(ContainsSubstring("arrival at OUT") && ContainsSubstring("falling")));
+                             MessageMatches(ContainsSubstring("path.sp: no arrival at OUT for the falling edge at S0")));
     }
     SECTION("a log without levels") {
-        CHECK_THROWS_MATCHES(spice_log(read_text(cases + "path_spice_log.txt")), RunError,
-                             MessageMatches(ContainsSubstring("no levels of")));
+        std::string bare = read_text(cases + "path_spice_log.txt");
+        CHECK_THROWS_MATCHES(spice_log(bare), RunError,
+                             MessageMatches(ContainsSubstring("path.sp: no levels of wordline for the rising edge at S0")));
     }
     SECTION("a net that crossed but did not stay") {
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 0 middle 0.0001 1.6199", "justa level 0 middle 0.0001 0.2")),
-                             RunError, MessageMatches(ContainsSubstring("middle went from 0.000 V to 0.200 V on the falling edge")));
+                             RunError,
+                             MessageMatches(ContainsSubstring("path.sp: middle went from 0.000 V to 0.200 V on the falling edge at S0")));
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 1 wordline 0.0001", "justa level 1 wordline 0.9")), RunError,
-                             MessageMatches(ContainsSubstring("not from rail to rail")));
+                             MessageMatches(ContainsSubstring(
+                                 "path.sp: wordline went from 0.900 V to 1.620 V on the rising edge at S0, not from rail to rail")));
     }
     SECTION("garbled levels") {
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 1 out 0.0001 1.6199", "justa level 1 out 1.6199")), RunError,
-                             MessageMatches(ContainsSubstring("garbled")));
+                             MessageMatches(ContainsSubstring("path.sp: garbled record 'justa level 1 out 1.6199'")));
         CHECK_THROWS_MATCHES(spice_log(replaced(log, "justa level 1 out 0.0001", "justa level 1 out x")), RunError,
-                             MessageMatches(ContainsSubstring("garbled")));
+                             MessageMatches(ContainsSubstring("path.sp: garbled record 'justa level 1 out x 1.6199'")));
         CHECK_THROWS_MATCHES(spice_log(log + "justa level 1 out 0.0001 1.6199\n"), RunError,
-                             MessageMatches(ContainsSubstring("comes twice")));
+                             MessageMatches(ContainsSubstring("path.sp: record 'justa level 1 out 0.0001 1.6199' comes twice")));
     }
 }
 
@@ -319,17 +327,18 @@ TEST_CASE("garbled paths files name the file and the line", "[paths]") {
 
 TEST_CASE("a path instance on a net nothing drives is refused", "[paths]") {
     REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_undriven_net.toml"), InputError,
-                           MessageMatches(ContainsSubstring(cases + "paths_undriven_net.toml:")));
+                           MessageMatches(ContainsSubstring(cases + "paths_undriven_net.toml:1: path nand2_inv: instance out "
+                                                                    "brings 2 new nets, not one")));
 }
 
 TEST_CASE("a side input held twice is refused", "[paths]") {
     REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_held_twice.toml"), InputError,
-                           MessageMatches(ContainsSubstring(cases + "paths_held_twice.toml:")));
+                           MessageMatches(ContainsSubstring(cases + "paths_held_twice.toml:1: a held input is named twice in high")));
 }
 
 TEST_CASE("a path that does not end at its to port is refused", "[paths]") {
     REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_wrong_end.toml"), InputError,
-                           MessageMatches(ContainsSubstring(cases + "paths_wrong_end.toml:")));
+                           MessageMatches(ContainsSubstring(cases + "paths_wrong_end.toml:1: path nand2_inv ends at Z, not at Y")));
 }
 
 // ERRORS
@@ -373,9 +382,9 @@ TEST_CASE("side inputs held low, and a path timed at named corners", "[paths]") 
     CHECK_THAT(deck, ContainsSubstring("Vb b 0 0\n"));
 
     CHECK_THROWS_MATCHES(paths_of(cases + "paths_held_high_and_low.toml"), InputError,
-                         MessageMatches(ContainsSubstring("named twice")));
+                         MessageMatches(ContainsSubstring(cases + "paths_held_high_and_low.toml:1: held input C is named in both high and low")));
     CHECK_THROWS_MATCHES(paths_of(cases + "paths_no_corner.toml"), InputError,
-                         MessageMatches(ContainsSubstring("corners names no corner")));
+                         MessageMatches(ContainsSubstring(cases + "paths_no_corner.toml:1: corners names no corner")));
 }
 
 // CLOCKED START
@@ -451,7 +460,8 @@ TEST_CASE("a clocked path's logs hold the rising edge only", "[paths]") {
     CHECK_THAT(timed.stages[0].rise_ns, WithinAbs(0.161439, 1e-12));
     CHECK_THAT(timed.stages[1].rise_ns, WithinAbs(0.190728, 1e-12));
     CHECK_THROWS_MATCHES(sta_delays_of(sta + "justa path fall 0.3\n", sense_path(), "path.sta.log"), RunError,
-                         MessageMatches(ContainsSubstring("for an edge path salatch_clkinv8_nand2 does not time")));
+                         MessageMatches(ContainsSubstring(
+                             "path.sta.log: line 'justa path fall 0.3' is for an edge path salatch_clkinv8_nand2 does not time")));
 
     std::string spice = read_text(cases + "path_sense_spice_log.txt");
     auto run = sense_spice_log(spice);
@@ -468,14 +478,17 @@ TEST_CASE("a clocked path's logs hold the rising edge only", "[paths]") {
                                               "inverted 0.0001 1.7999", "inverted 0.0001 0.0001"),
                                      "out 1.7999 0.0001", "out 1.7999 1.7999");
         CHECK_THROWS_MATCHES(sense_spice_log(wrong), RunError,
-                             MessageMatches(ContainsSubstring("sensed went from 1.800 V to 1.800 V on the rising edge at SAE")));
+                             MessageMatches(ContainsSubstring(
+                                 "path.sp: sensed went from 1.800 V to 1.800 V on the rising edge at SAE")));
     }
     SECTION("a falling record") {
         CHECK_THROWS_MATCHES(sense_spice_log(spice + "justa stage 0 sensed 1.6e-10\n"), RunError,
-                             MessageMatches(ContainsSubstring("does not time")));
+                             MessageMatches(ContainsSubstring(
+                                 "path.sp: record 'justa stage 0 sensed 1.6e-10' is for an edge path salatch_clkinv8_nand2 "
+                                 "does not time")));
     }
     SECTION("a missing level") {
         CHECK_THROWS_MATCHES(sense_spice_log(replaced(spice, "justa level 1 inverted 0.0001 1.7999\n", "")), RunError,
-                             MessageMatches(ContainsSubstring("no levels of inverted for the rising edge at SAE")));
+                             MessageMatches(ContainsSubstring("path.sp: no levels of inverted for the rising edge at SAE")));
     }
 }

@@ -48,9 +48,11 @@ TEST_CASE("a pending row needs a reason of three words", "[pending]") {
     std::string text = "# open items\n"
                        "brief:salatch  the latch is not drawn\n"
                        "brief:kit-median  not yet\n";
+    CHECK(read_pending_text("brief:kit-median  not yet drawn\n", "pending.txt").size() == 1);
     CHECK_THROWS_MATCHES(read_pending_text(text, "pending.txt"), InputError,
-                         MessageMatches(ContainsSubstring("pending.txt:3:") && ContainsSubstring("brief:kit-median")));
-    CHECK_THROWS_AS(read_pending_text("brief:salatch\n", "pending.txt"), InputError);
+                         MessageMatches(ContainsSubstring("pending.txt:3: row brief:kit-median needs a reason of three words or more")));
+    CHECK_THROWS_MATCHES(read_pending_text("brief:salatch\n", "pending.txt"), InputError,
+                         MessageMatches(ContainsSubstring("pending.txt:1: row brief:salatch needs a reason of three words or more")));
 }
 
 TEST_CASE("accuracy checks may not stand on the list", "[pending]") {

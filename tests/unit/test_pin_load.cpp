@@ -7,6 +7,7 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <fmt/format.h>
+#include <tuple>
 
 using namespace justa;
 using Catch::Matchers::ContainsSubstring;
@@ -69,14 +70,14 @@ TEST_CASE("plain capacitor delay against the 3% limit", "[pin-load]") {
     CHECK(load_pass(102.99e-12, real));
     CHECK_FALSE(load_pass(96.99e-12, real));
     CHECK(load_pass(97.01e-12, real));
-    CHECK_THROWS_AS(load_pass(100e-12, 0.0), RunError);
+    CHECK_THROWS_MATCHES(load_pass(100e-12, 0.0), RunError, MessageMatches(ContainsSubstring("real pin delay 0 s is not positive")));
 }
 
 TEST_CASE("slowest side state, the first of equals", "[pin-load]") {
     CHECK(slowest_state({{1, 90e-12}, {3, 120e-12}}) == 1);
     CHECK(slowest_state({{1, 120e-12}, {3, 90e-12}}) == 0);
     CHECK(slowest_state({{1, 100e-12}, {3, 100e-12}}) == 0);
-    CHECK_THROWS(slowest_state({}));
+    CHECK_THROWS_MATCHES(slowest_state({}), std::invalid_argument, MessageMatches(ContainsSubstring("no side state to choose from")));
 }
 
 TEST_CASE("side states that move an output", "[pin-load]") {
@@ -133,26 +134,33 @@ TEST_CASE("run records: good, missing and garbled", "[pin-load]") {
     auto missing = good;
     missing.pop_back();
     CHECK_THROWS_MATCHES(read_runs(missing, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("1 runs were measured of 2")));
+                         MessageMatches(ContainsSubstring("pin_load.sp: 1 runs were measured of 2")));
 
     auto garbled = good;
     garbled[1][2] = "8.5e-1l";
     CHECK_THROWS_MATCHES(read_runs(garbled, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("is not a number")));
+                         MessageMatches(ContainsSubstring(
+                             "pin_load.sp: run 1 (A fall from sky130_fd_sc_hd__inv_1): '8.5e-1l' is not a number")));
     garbled = good;
     garbled[0].pop_back();
     CHECK_THROWS_MATCHES(read_runs(garbled, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("missing or out of order")));
+                         MessageMatches(ContainsSubstring(
+                             "pin_load.sp: run 0 (A rise from sky130_fd_sc_hd__inv_1): the record is missing or out of order")));
 
     auto stuck = good;
     stuck[0][4] = "1.2";
     CHECK_THROWS_MATCHES(read_runs(stuck, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("the pin went from")));
+                         MessageMatches(ContainsSubstring(
+                             "pin_load.sp: run 0 (A rise from sky130_fd_sc_hd__inv_1): the pin went from 0.000 V to 1.200 V")));
 }
 
 TEST_CASE("written cell without fall_capacitance fails", "[pin-load]") {
+    auto cell = read_written_cell(cases + "pin_load_nand2.lib", "test_nand2");
+    REQUIRE(cell.inputs.size() == 2);
+    CHECK(cell.inputs[0].fall_pf == 0.0014);
+
     CHECK_THROWS_MATCHES(read_written_cell(cases + "pin_load_no_fall.lib", "test_nand2"), InputError,
-                         MessageMatches(ContainsSubstring("pin A has no fall_capacitance")));
+                         MessageMatches(ContainsSubstring(cases + "pin_load_no_fall.lib:2: pin A has no fall_capacitance")));
 }
 
 TEST_CASE("a driver is labelled by its name after the library prefix", "[pin-load]") {
@@ -181,9 +189,12 @@ TEST_CASE("written sense amplifier: its ff and the levels from cells.toml", "[pi
     CHECK(pin_volts(cell, "BLB", 1.8)[0] == 0.0);
 
     source.levels = {{"WL", {"0", "vdd"}}};
-    CHECK_THROWS_WITH(read_written_cell(cases + "pin_load_salatch.lib", source), ContainsSubstring("WL, which is not an input"));
+    CHECK_THROWS_MATCHES(read_written_cell(cases + "pin_load_salatch.lib", source), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("test_salatch states levels for WL, which is not an input of " + cases +
+                                                          "pin_load_salatch.lib")));
     CHECK_THROWS_MATCHES(read_written_cell(cases + "pin_load_clocked_on_output.lib", "test_latch"), InputError,
-                         MessageMatches(ContainsSubstring("clocked on 'Q', which is not an input")));
+                         MessageMatches(ContainsSubstring(cases + "pin_load_clocked_on_output.lib:2: ff of test_latch is "
+                                                                  "clocked on 'Q', which is not an input")));
 }
 
 TEST_CASE("clocked cell plan: the clock in legal states, the bitlines held by a current", "[pin-load]") {
@@ -191,7 +202,8 @@ TEST_CASE("clocked cell plan: the clock in legal states, the bitlines held by a 
     CHECK(moving_states(cell, "SAE") == std::vector<unsigned>{1, 2});
     CHECK(held_state(cell, "BL") == 1);   // BLB at its 1, SAE low
     CHECK(held_state(cell, "BLB") == 1);  // BL at its 1, SAE low
-    CHECK_THROWS_WITH(moving_states(cell, "BL"), ContainsSubstring("data input"));
+    CHECK_THROWS_MATCHES(moving_states(cell, "BL"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("test_salatch BL is a data input, which moves no output by itself")));
 
     auto runs = plan_runs(cell);
     REQUIRE(runs.size() == 20);
@@ -229,10 +241,13 @@ TEST_CASE("clocked cell plan: the clock in legal states, the bitlines held by a 
     CHECK(checks[4].states.size() == 2);
 
     cell.levels.erase("BLB");
-    CHECK_THROWS_WITH(plan_runs(cell), ContainsSubstring("BLB is a data input"));
+    CHECK_THROWS_MATCHES(plan_runs(cell), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("test_salatch BLB is a data input, which moves no output by itself")));
     cell = sense_latch();
     cell.levels["SAE"] = {"0", "vdd"};
-    CHECK_THROWS_WITH(plan_runs(cell), ContainsSubstring("only the data input of a clocked cell is held by a current"));
+    CHECK_THROWS_MATCHES(plan_runs(cell), std::invalid_argument,
+                         MessageMatches(ContainsSubstring(
+                             "test_salatch SAE has stated levels; only the data input of a clocked cell is held by a current")));
 }
 
 TEST_CASE("clocked cell deck: the clock's pulse and the bitline's current", "[pin-load]") {
@@ -325,20 +340,50 @@ TEST_CASE("clocked cell records: a held pin past its far level, outputs settled"
     backwards[1][6] = "3e-07";
     CHECK_THROWS_MATCHES(read_runs(backwards, runs, cell, 1.8, "pin_load.sp"), RunError,
                          MessageMatches(ContainsSubstring("the current went from")));
+    // Just inside and just past the held pin's 10 mV start window, from both sides of its level
+    for (auto [start, inside] : std::vector<std::pair<const char *, bool>>{
+             {"1.7901", true}, {"1.7899", false}, {"1.8099", true}, {"1.8101", false}}) {
+        INFO("BL starts at " << start << " V");
+        auto shifted = good;
+        shifted[0][3] = start;
+        if (inside)
+            CHECK_NOTHROW(read_runs(shifted, runs, cell, 1.8, "pin_load.sp"));
+        else
+            CHECK_THROWS_MATCHES(read_runs(shifted, runs, cell, 1.8, "pin_load.sp"), RunError,
+                                 MessageMatches(ContainsSubstring("run 0 (BL fall from current_300nA): the pin went from") &&
+                                                ContainsSubstring("where 1.800 V to past 1.700 V was due")));
+    }
+
+    // Just inside and just past 1% of the 300 nA current, at its start and at its end
+    for (auto [field, value, inside] : std::vector<std::tuple<size_t, const char *, bool>>{
+             {5, "2.9e-09", true}, {5, "-3.1e-09", false}, {6, "3.029e-07", true}, {6, "2.969e-07", false}}) {
+        INFO("field " << field << " is " << value << " A");
+        auto drifted = good;
+        drifted[0][field] = value;
+        if (inside)
+            CHECK_NOTHROW(read_runs(drifted, runs, cell, 1.8, "pin_load.sp"));
+        else
+            CHECK_THROWS_MATCHES(read_runs(drifted, runs, cell, 1.8, "pin_load.sp"), RunError,
+                                 MessageMatches(ContainsSubstring("run 0 (BL fall from current_300nA): the current went from")));
+    }
+
     auto undecided = good;
     undecided[2][7] = "0.9";
     CHECK_THROWS_MATCHES(read_runs(undecided, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("OUT settled at 0.900 V where it should be low")));
+                         MessageMatches(ContainsSubstring(
+                             "pin_load.sp: run 2 (SAE fall from sky130_fd_sc_hd__inv_1): OUT settled at 0.900 V "
+                             "where it should be low")));
     auto torn = good;
     torn[2].pop_back();
     CHECK_THROWS_MATCHES(read_runs(torn, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("missing or out of order")));
+                         MessageMatches(ContainsSubstring(
+                             "pin_load.sp: run 2 (SAE fall from sky130_fd_sc_hd__inv_1): the record is missing or out of order")));
     auto garbled = good;
     garbled[0][8] = "l.8";
     CHECK_THROWS_MATCHES(read_runs(garbled, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("is not a number")));
+                         MessageMatches(ContainsSubstring("pin_load.sp: run 0 (BL fall from current_300nA): 'l.8' is not a number")));
     auto lost = good;
     lost.erase(lost.begin() + 1);
     CHECK_THROWS_MATCHES(read_runs(lost, runs, cell, 1.8, "pin_load.sp"), RunError,
-                         MessageMatches(ContainsSubstring("2 runs were measured of 3")));
+                         MessageMatches(ContainsSubstring("pin_load.sp: 2 runs were measured of 3")));
 }

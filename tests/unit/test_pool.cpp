@@ -13,6 +13,7 @@
 #include <cstdlib>
 #include <fcntl.h>
 #include <filesystem>
+#include <iostream>
 #include <map>
 #include <mutex>
 #include <set>
@@ -257,7 +258,8 @@ TEST_CASE("under a jobserver fifo at most one job more than the tokens runs", "[
     SECTION("some jobs fail") {
         jobs[3].deck = "* job 3 where ngspice fails\n.end\n";
         jobs[17].deck = "* job 17 where ngspice fails\n.end\n";
-        CHECK_THROWS_MATCHES(run_jobs(jobs, options), RunError, MessageMatches(ContainsSubstring("point_3.sp")));
+        CHECK_THROWS_MATCHES(run_jobs(jobs, options), RunError,
+                             MessageMatches(ContainsSubstring("/point_3.sp: ngspice exited with code 1")));
     }
     CHECK(spice.calls() == 24);
     CHECK(spice.met());
@@ -359,13 +361,22 @@ TEST_CASE("a torn or garbled entry is run again and written anew", "[pool][cache
     write_atomic(paths[1], garbled);
     write_atomic(paths[2], "justa-cache one\n" + read_text(paths[2]));
 
-    auto results = run_jobs(jobs, options);
+    std::vector<JobResult> results;
+    std::string errors;
+    {
+        ErrorCapture capture;
+        results = run_jobs(jobs, options);
+        errors = capture.text();
+    }
     check_order(results, 4);
     CHECK(spice.calls() == 7);
     CHECK_FALSE(results[0].cached);
     CHECK_FALSE(results[1].cached);
     CHECK_FALSE(results[2].cached);
     CHECK(results[3].cached);
+    CHECK_THAT(errors, ContainsSubstring(paths[0] + " does not match its checksum"));
+    CHECK_THAT(errors, ContainsSubstring(paths[1] + " does not match its checksum"));
+    CHECK_THAT(errors, ContainsSubstring(paths[2] + " has a header that does not parse"));
     for (auto &job : jobs)
         CHECK(cache_load(options.cache, cache_key(job.deck, version)).has_value());
 

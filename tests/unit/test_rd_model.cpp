@@ -1,12 +1,16 @@
 #include "bti/rd_model.h"
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 #include <cmath>
 #include <stdexcept>
 
 using justa::Carrier;
 using justa::RdModel;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
 using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 
@@ -71,10 +75,13 @@ TEST_CASE("limits of duty and age", "[rd_model]") {
         CHECK(model.shift(Carrier::pfet, 0.81, 0.0, 398) == 0.0);
     }
     SECTION("duty just outside 0 to 1") {
-        CHECK_THROWS_AS(model.shift(Carrier::pfet, -1e-12, 1e8, 398), std::invalid_argument);
-        CHECK_THROWS_AS(model.shift(Carrier::pfet, 1.0 + 1e-12, 1e8, 398), std::invalid_argument);
+        CHECK_THROWS_MATCHES(model.shift(Carrier::pfet, -1e-12, 1e8, 398), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("duty -9.9999999999999998e-13 is outside 0 to 1")));
+        CHECK_THROWS_MATCHES(model.shift(Carrier::pfet, 1.0 + 1e-12, 1e8, 398), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("duty 1.0000000000010001 is outside 0 to 1")));
     }
     SECTION("negative age") {
-        CHECK_THROWS_AS(model.shift(Carrier::pfet, 0.5, -1.0, 398), std::invalid_argument);
+        CHECK_THROWS_MATCHES(model.shift(Carrier::pfet, 0.5, -1.0, 398), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("age must not be negative")));
     }
 }

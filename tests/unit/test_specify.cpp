@@ -31,6 +31,22 @@ SpecifyReport checked(double rise_ns, double fall_ns) {
     return check_specify(specify_delays(text, "interp_inv.v"), interp_inv(), 0.1, 0.01, "interpolation.lib");
 }
 
+// Problems and failed tables of a report, or "pass"
+std::string faults(const SpecifyReport &report) {
+    if (report.pass())
+        return "pass";
+    std::vector<std::string> found = report.problems;
+    for (auto &check : report.checks)
+        if (!check.pass)
+            found.push_back(check.related + " => " + check.output + " " + check.table);
+    if (report.checks.empty())
+        found.push_back("no check");
+    std::string text;
+    for (auto &fault : found)
+        text += (text.empty() ? "" : "; ") + fault;
+    return text;
+}
+
 }  // namespace
 
 // SPECIFY BLOCK
@@ -45,13 +61,17 @@ TEST_CASE("specify paths are read by input and output", "[specify]") {
 
 TEST_CASE("a garbled specify block fails and names its line", "[specify]") {
     CHECK_THROWS_MATCHES(specify_delays(module_with("    (A => Y) = (0.052);\n"), "cell.v"), InputError,
-                         MessageMatches(ContainsSubstring("cell.v:6")));
+                         MessageMatches(ContainsSubstring("cell.v:6: specify line is not")));
     CHECK_THROWS_MATCHES(specify_delays(module_with("    (A => Y) = (0.052, fast);\n"), "cell.v"), InputError,
-                         MessageMatches(ContainsSubstring("cell.v:6")));
+                         MessageMatches(ContainsSubstring("cell.v:6: specify line is not")));
     CHECK_THROWS_MATCHES(specify_delays(module_with("    (A => Y) = (1, 2);\n    (A => Y) = (1, 2);\n"), "cell.v"),
-                         InputError, MessageMatches(ContainsSubstring("given twice")));
-    CHECK_THROWS_AS(specify_delays("module m (A);\nendmodule\n", "cell.v"), InputError);
-    CHECK_THROWS_AS(specify_delays("module m (A);\n  specify\n    (A => Y) = (1, 2);\nendmodule\n", "cell.v"), InputError);
+                         InputError, MessageMatches(ContainsSubstring("cell.v:7: path A => Y is given twice")));
+    CHECK_THROWS_MATCHES(specify_delays("module m (A);\nendmodule\n", "cell.v"), InputError,
+                         MessageMatches(ContainsSubstring("cell.v: has no specify block")));
+    CHECK_THROWS_MATCHES(specify_delays("module m (A);\n  specify\n    (A => Y) = (1, 2);\n", "cell.v"), InputError,
+                         MessageMatches(ContainsSubstring("cell.v: the specify block of line 2 has no endspecify")));
+    CHECK_THROWS_MATCHES(specify_delays("module m (A);\n  specify\n    (A => Y) = (1, 2);\nendmodule\n", "cell.v"), InputError,
+                         MessageMatches(ContainsSubstring("cell.v:4: endmodule inside the specify block of line 2, which has no endspecify")));
 }
 
 // AGAINST THE TABLE
@@ -66,10 +86,10 @@ TEST_CASE("specify delays within half a picosecond of the table, just past it in
 
     CHECK(checked(0.0525, 0.057).pass());
     CHECK(checked(0.0515, 0.057).pass());
-    CHECK_FALSE(checked(0.052501, 0.057).pass());
-    CHECK_FALSE(checked(0.051499, 0.057).pass());
-    CHECK_FALSE(checked(0.052, 0.057501).pass());
-    CHECK_FALSE(checked(0.052, 0.056499).pass());
+    CHECK(faults(checked(0.052501, 0.057)) == "A => Y cell_rise");
+    CHECK(faults(checked(0.051499, 0.057)) == "A => Y cell_rise");
+    CHECK(faults(checked(0.052, 0.057501)) == "A => Y cell_fall");
+    CHECK(faults(checked(0.052, 0.056499)) == "A => Y cell_fall");
 
     CHECK(specify_holds(1.0005, 1.0));
     CHECK_FALSE(specify_holds(1.000501, 1.0));
@@ -87,13 +107,13 @@ TEST_CASE("an arc without a specify path, or a path without an arc, fails", "[sp
     auto extra = check_specify(specify_delays(module_with("    (A => Y) = (0.052, 0.057);\n    (B => Y) = (1, 1);\n"), "cell.v"),
                                interp_inv(), 0.1, 0.01, "interpolation.lib");
     CHECK(extra.checks.size() == 2);
-    CHECK_FALSE(extra.pass());
+    CHECK(faults(extra) == "specify path B => Y has no timing arc");
 }
 
 TEST_CASE("a cell with no arc passes nothing", "[specify]") {
     auto library = parse_liberty("library (x) { cell (tie) { pin (Y) { direction : output; function : \"1\"; } } }", "tie.lib");
     auto report = check_specify({}, *library.named("cell", "tie"), 0.1, 0.01, "tie.lib");
-    CHECK_FALSE(report.pass());
+    CHECK(faults(report) == "no check");
 }
 
 // CLOCKED GROUPS
@@ -145,7 +165,7 @@ TEST_CASE("a clocked cell's path is checked against the table of each group", "[
         CHECK(report.pass());
 
         auto off = specify_delays(module_with("    (posedge A => (Y +: D)) = (0.057, 0.0576);\n"), "latch.v");
-        CHECK_FALSE(check_specify(off, clocked_cell(false), 0.1, 0.01, "latch.lib").pass());
+        CHECK(faults(check_specify(off, clocked_cell(false), 0.1, 0.01, "latch.lib")) == "A => Y cell_fall");
     }
     SECTION("one plain path against the clock's fall and the return's rise") {
         auto delays = specify_delays(module_with("    (A => Y) = (0.052, 0.057);\n"), "latch.v");
@@ -156,10 +176,12 @@ TEST_CASE("a clocked cell's path is checked against the table of each group", "[
         CHECK(report.pass());
 
         auto swapped = specify_delays(module_with("    (A => Y) = (0.057, 0.052);\n"), "latch.v");
-        CHECK_FALSE(check_specify(swapped, clocked_cell(true), 0.1, 0.01, "latch.lib").pass());
+        CHECK(faults(check_specify(swapped, clocked_cell(true), 0.1, 0.01, "latch.lib")) == "A => Y cell_fall; A => Y cell_rise");
     }
     SECTION("a garbled edge path") {
-        CHECK_THROWS_AS(specify_delays(module_with("    (posedge A => (Y +: )) = (1, 2);\n"), "latch.v"), InputError);
-        CHECK_THROWS_AS(specify_delays(module_with("    (posedge => (Y +: D)) = (1, 2);\n"), "latch.v"), InputError);
+        CHECK_THROWS_MATCHES(specify_delays(module_with("    (posedge A => (Y +: )) = (1, 2);\n"), "latch.v"), InputError,
+                             MessageMatches(ContainsSubstring("latch.v:6: specify line is not")));
+        CHECK_THROWS_MATCHES(specify_delays(module_with("    (posedge => (Y +: D)) = (1, 2);\n"), "latch.v"), InputError,
+                             MessageMatches(ContainsSubstring("latch.v:6: specify line is not")));
     }
 }

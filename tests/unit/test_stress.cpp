@@ -84,7 +84,7 @@ TEST_CASE("the Gray walk over three inputs", "[stress]") {
 }
 
 TEST_CASE("a walk over no input throws", "[stress]") {
-    CHECK_THROWS_AS(gray_walk(0), std::invalid_argument);
+    CHECK_THROWS_MATCHES(gray_walk(0), std::invalid_argument, MessageMatches(ContainsSubstring("a walk needs 1 to 16 inputs")));
 }
 
 TEST_CASE("a walk takes 1 to 16 inputs", "[stress]") {
@@ -116,17 +116,21 @@ TEST_CASE("idle vectors", "[stress]") {
     CHECK(idle_vector(inputs, "S1=0", "idle") == 0u);
     CHECK(idle_vector(inputs, "", "idle") == 0u);
 
-    CHECK_THROWS_AS(idle_vector(inputs, "S0=1 S7=1", "idle"), std::invalid_argument);
-    CHECK_THROWS_AS(idle_vector(inputs, "S0=2", "idle"), std::invalid_argument);
-    CHECK_THROWS_AS(idle_vector(inputs, "S0=1 S2", "idle"), std::invalid_argument);
-    CHECK_THROWS_AS(idle_vector(inputs, "S0=1 S0=0", "idle"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(idle_vector(inputs, "S0=1 S7=1", "idle"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("idle: idle vector names S7, which is not an input")));
+    CHECK_THROWS_MATCHES(idle_vector(inputs, "S0=2", "idle"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("idle: idle level of S0 is '2'")));
+    CHECK_THROWS_MATCHES(idle_vector(inputs, "S0=1 S2", "idle"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("idle: idle vector item 'S2' is not PIN=0 or PIN=1")));
+    CHECK_THROWS_MATCHES(idle_vector(inputs, "S0=1 S0=0", "idle"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("idle: idle vector names S0 twice")));
 }
 
 TEST_CASE("every input must toggle", "[stress]") {
     std::vector<std::string> inputs{"A", "B"};
 
     CHECK_THROWS_MATCHES(check_toggles(rail_drive(inputs, 1.8), {0b00, 0b01, 0b00, 0b01}, "test_nand2_1"),
-                         std::invalid_argument, MessageMatches(ContainsSubstring("input B")));
+                         std::invalid_argument, MessageMatches(ContainsSubstring("test_nand2_1: input B never toggles")));
     CHECK_NOTHROW(check_toggles(rail_drive(inputs, 1.8), {0b00, 0b01, 0b11, 0b10}, "test_nand2_1"));
 }
 
@@ -137,10 +141,10 @@ TEST_CASE("a bitline that moves by 0.1 V toggles; an enable that never rises doe
 
     CHECK_NOTHROW(check_toggles(drive, {idle_bitlines, read0, read1, idle_bitlines}, "test_salatch_1"));
     CHECK_THROWS_MATCHES(check_toggles(drive, {idle_bitlines, read0 & ~enable_bit, read1 & ~enable_bit}, "test_salatch_1"),
-                         std::invalid_argument, MessageMatches(ContainsSubstring("input SAE")));
+                         std::invalid_argument, MessageMatches(ContainsSubstring("test_salatch_1: input SAE never toggles")));
     // R0 alone never lowers BLB
     CHECK_THROWS_MATCHES(check_toggles(drive, {idle_bitlines, read0, idle_bitlines}, "test_salatch_1"),
-                         std::invalid_argument, MessageMatches(ContainsSubstring("input BLB")));
+                         std::invalid_argument, MessageMatches(ContainsSubstring("test_salatch_1: input BLB never toggles")));
 }
 
 // SEQUENCES
@@ -176,7 +180,8 @@ TEST_CASE("a period of reads restarts with R0", "[stress]") {
     CHECK(read_weights(2, {"best", 2, 198}) == std::vector<int>{1, 1});
     CHECK(read_weights(2, {"mid", 2, 6}) == std::vector<int>{1, 1});
     CHECK(read_weights(2, {"worst", 81, 19}) == std::vector<int>{41, 40});
-    CHECK_THROWS_AS(read_weights(0, {"worst", 81, 19}), std::invalid_argument);
+    CHECK_THROWS_MATCHES(read_weights(0, {"worst", 81, 19}), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("a read cell needs a read")));
 
     auto cycles = read_period({read0, read1}, idle_bitlines, {"worst", 81, 19});
     REQUIRE(cycles.size() == 100);
@@ -214,7 +219,7 @@ TEST_CASE("the waves of a read cycle", "[stress]") {
     // A share that leaves no room for the enable's edges
     drive.enable_share = 0.99;
     CHECK_THROWS_MATCHES(input_wave(drive, 2, cycles, 10e-9, 0.1e-9), std::invalid_argument,
-                         MessageMatches(ContainsSubstring("SAE")));
+                         MessageMatches(ContainsSubstring("an enable share of 0.99 leaves no room for the edges of SAE")));
 }
 
 TEST_CASE("a read deck measures each toggle at the middle of the input's levels", "[stress]") {
@@ -250,22 +255,27 @@ TEST_CASE("a read table must name the cell's inputs", "[stress]") {
 
     SECTION("an enable that is not an input") {
         workloads.reads["test_salatch_1"].enable = "EN";
-        CHECK_THROWS_MATCHES(stress(), std::invalid_argument, MessageMatches(ContainsSubstring("enable EN")));
+        CHECK_THROWS_MATCHES(stress(), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("read cycles of test_salatch_1: enable EN is not an input")));
     }
     SECTION("a read that names a pin that is not an input") {
         workloads.reads["test_salatch_1"].cycles[1] = "BL=1 WL=0";
-        CHECK_THROWS_MATCHES(stress(), std::invalid_argument, MessageMatches(ContainsSubstring("WL")));
+        CHECK_THROWS_MATCHES(stress(), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("read 'BL=1 WL=0' of test_salatch_1: idle vector names WL, "
+                                                              "which is not an input")));
     }
     SECTION("an idle vector with the enable high") {
         workloads.idle_vectors["test_salatch_1"] = "BL=1 BLB=1 SAE=1";
-        CHECK_THROWS_MATCHES(stress(), std::invalid_argument, MessageMatches(ContainsSubstring("enable SAE high")));
+        CHECK_THROWS_MATCHES(stress(), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("idle vector of test_salatch_1 holds the enable SAE high")));
     }
     SECTION("no read table for a cell that allows only some vectors") {
         workloads.reads.clear();
         CellSource source = sense_amplifier();
         source.legal = "BL ^ BLB";
         CHECK_THROWS_MATCHES(stress_drive(source, workloads, inputs, 1.8), std::invalid_argument,
-                             MessageMatches(ContainsSubstring("[read]")));
+                             MessageMatches(ContainsSubstring("test_salatch_1 allows only the input vectors of BL ^ BLB") &&
+                                            ContainsSubstring("give it read cycles under [read]")));
         source.legal.clear();
         CHECK_FALSE(stress_drive(source, workloads, inputs, 1.8).reads());
     }
@@ -273,7 +283,7 @@ TEST_CASE("a read table must name the cell's inputs", "[stress]") {
         CellSource source = sense_amplifier();
         source.levels["WL"] = {"0", "vdd"};
         CHECK_THROWS_MATCHES(stress_drive(source, workloads, inputs, 1.8), std::invalid_argument,
-                             MessageMatches(ContainsSubstring("WL")));
+                             MessageMatches(ContainsSubstring("levels of test_salatch_1 name WL, which is not an input")));
     }
 }
 
@@ -281,9 +291,12 @@ TEST_CASE("a read table must name the cell's inputs", "[stress]") {
 
 TEST_CASE("weighted duty", "[stress]") {
     CHECK_THAT(weighted_duty({0.2, 0.4}, 0.9, 0.25), WithinAbs(0.25 * 0.3 + 0.75 * 0.9, 1e-12));
-    CHECK_THROWS_AS(weighted_duty({0.2, 0.4}, 0.9, -0.01), std::invalid_argument);
-    CHECK_THROWS_AS(weighted_duty({0.2, 0.4}, 0.9, 1.01), std::invalid_argument);
-    CHECK_THROWS_AS(weighted_duty({}, 0.9, 0.25), std::invalid_argument);
+    CHECK_THROWS_MATCHES(weighted_duty({0.2, 0.4}, 0.9, -0.01), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("stress fraction outside 0 to 1")));
+    CHECK_THROWS_MATCHES(weighted_duty({0.2, 0.4}, 0.9, 1.01), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("stress fraction outside 0 to 1")));
+    CHECK_THROWS_MATCHES(weighted_duty({}, 0.9, 0.25), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no active cycle to weigh")));
 }
 
 TEST_CASE("weighted duty of unequal reads, in both orders", "[stress]") {
@@ -295,10 +308,14 @@ TEST_CASE("weighted duty of unequal reads, in both orders", "[stress]") {
     CHECK(r0_high - r0_low > 0.005);
     CHECK_THAT(weighted_duty({0.2, 0.8}, {1, 1}, 0.5, 0.25), WithinAbs(weighted_duty({0.2, 0.8}, 0.5, 0.25), 1e-15));
 
-    CHECK_THROWS_AS(weighted_duty({0.2, 0.8}, {41}, 0.5, 0.81), std::invalid_argument);
-    CHECK_THROWS_AS(weighted_duty({0.2, 0.8}, {0, 0}, 0.5, 0.81), std::invalid_argument);
-    CHECK_THROWS_AS(weighted_duty({0.2, 0.8}, {41, -1}, 0.5, 0.81), std::invalid_argument);
-    CHECK_THROWS_AS(weighted_duty({0.2, 0.8}, {41, 40}, 0.5, 1.01), std::invalid_argument);
+    CHECK_THROWS_MATCHES(weighted_duty({0.2, 0.8}, {41}, 0.5, 0.81), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("1 weights for 2 active duties")));
+    CHECK_THROWS_MATCHES(weighted_duty({0.2, 0.8}, {0, 0}, 0.5, 0.81), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("every weight is zero")));
+    CHECK_THROWS_MATCHES(weighted_duty({0.2, 0.8}, {41, -1}, 0.5, 0.81), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("a negative weight")));
+    CHECK_THROWS_MATCHES(weighted_duty({0.2, 0.8}, {41, 40}, 0.5, 1.01), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("stress fraction outside 0 to 1")));
 }
 
 TEST_CASE("a device's duty under each workload: reads by their counts, a walk alike", "[stress]") {
@@ -330,25 +347,32 @@ TEST_CASE("a read cell's weights survive JSON; a logic cell's JSON has none", "[
     CHECK(stress_from(to_json(two_devices()), "stress.json").reads.empty());
 
     json["read_weights"] = {41};
-    CHECK_THROWS_MATCHES(stress_from(json, "stress.json"), InputError, MessageMatches(ContainsSubstring("read_weights")));
+    CHECK_THROWS_MATCHES(stress_from(json, "stress.json"), InputError,
+                         MessageMatches(ContainsSubstring("stress.json: reads, read_weights and walk differ in length")));
     json.erase("reads");
-    CHECK_THROWS_AS(stress_from(json, "stress.json"), InputError);
+    CHECK_THROWS_MATCHES(stress_from(json, "stress.json"), InputError,
+                         MessageMatches(ContainsSubstring("stress.json: ") && ContainsSubstring("key 'reads' not found")));
 }
 
 TEST_CASE("garbled stress JSON throws", "[stress]") {
     auto json = to_json(two_devices());
+    std::string expected;
 
     SECTION("missing key") {
         json.erase("walk");
+        expected = "key 'walk' not found";
     }
     SECTION("duty past 1") {
         json["devices"][0]["duty"] = 1.5;
+        expected = "duty of XP0 is outside 0 to 1";
     }
     SECTION("unknown carrier") {
         json["devices"][1]["carrier"] = "xfet";
+        expected = "carrier 'xfet'";
     }
 
-    CHECK_THROWS_MATCHES(stress_from(json, "stress.json"), InputError, MessageMatches(ContainsSubstring("stress.json")));
+    CHECK_THROWS_MATCHES(stress_from(json, "stress.json"), InputError,
+                         MessageMatches(ContainsSubstring("stress.json: ") && ContainsSubstring(expected)));
 }
 
 // LONG-RUN DECK

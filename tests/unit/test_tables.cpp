@@ -112,7 +112,7 @@ TEST_CASE("the slowest candidate", "[tables]") {
     CHECK(slowest({{0, 1e-10}, {1, 1e-10}}) == 0);
     CHECK(slowest({{0, -0.1e-9}, {1, -0.3e-9}}) == 0);
     CHECK(slowest({{0, -0.3e-9}, {1, -0.1e-9}}) == 1);
-    CHECK_THROWS_AS(slowest({}), std::invalid_argument);
+    CHECK_THROWS_MATCHES(slowest({}), std::invalid_argument, MessageMatches(ContainsSubstring("no side state to choose from")));
 }
 
 TEST_CASE("the edge of one state of a NAND", "[tables]") {
@@ -156,7 +156,8 @@ TEST_CASE("the slower of two XOR states, in both orders", "[tables]") {
     }
     SECTION("points out of the order of the states") {
         ArcDeck arc{&cell, "Y", "A", states};
-        CHECK_THROWS_AS(choose(arc, {&opposes, &follows}, true), std::invalid_argument);
+        CHECK_THROWS_MATCHES(choose(arc, {&opposes, &follows}, true), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("points are not in the order of the side states")));
     }
 }
 
@@ -211,7 +212,8 @@ TEST_CASE("a NAND arc takes its one state", "[tables]") {
     CHECK_THAT(result.cell_rise.values[1][0], WithinAbs(0.033, 1e-12));
     CHECK_THAT(result.cell_fall.values[1][0], WithinAbs(0.023, 1e-12));
     CHECK_THAT(result.fall_power.values[0][1], WithinAbs(energy_pj(-(200 - 22) * 1e-16, 0.01), 1e-12));
-    CHECK_THROWS_AS(assemble(arc, grid, {points.begin(), points.end() - 1}, vdd), std::invalid_argument);
+    CHECK_THROWS_MATCHES(assemble(arc, grid, {points.begin(), points.end() - 1}, vdd), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("points do not cover the grid in every state")));
 }
 
 // RECORDS
@@ -277,38 +279,41 @@ TEST_CASE("arc records back into points", "[tables]") {
     }
     SECTION("an edge is missing") {
         records.pop_back();
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError);
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
+                             MessageMatches(ContainsSubstring("arc.sp: 7 edges were measured of 8")));
     }
     SECTION("a value is missing") {
         records[2].pop_back();
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError);
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
+                             MessageMatches(ContainsSubstring("state 0 slew 1e-11 s load 1e-15 F: a measurement is missing")));
     }
     SECTION("a value is garbled") {
         records[2][6] = "2.0e-1x";
         CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
-                             MessageMatches(ContainsSubstring("is not a number")));
+                             MessageMatches(ContainsSubstring("state 0 slew 1e-11 s load 1e-15 F: '2.0e-1x' is not a number")));
     }
     SECTION("a rise that ends low") {
         auto bad = records_of(0, 1e-11, 1e-15, true, 0.01, 0.3);
         records[1] = bad[0];
         CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
-                             MessageMatches(ContainsSubstring("rise was due")));
+                             MessageMatches(ContainsSubstring("from 0.010 V to 0.300 V where a rise was due")));
     }
     SECTION("a fall that ends high") {
         auto bad = records_of(1, 1e-10, 1e-15, false, 1.5, 1.79);
         records[7] = bad[0];
         CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
-                             MessageMatches(ContainsSubstring("fall was due")));
+                             MessageMatches(ContainsSubstring("from 1.790 V to 1.500 V where a fall was due")));
     }
     SECTION("edges out of order") {
         std::swap(records[1], records[2]);
         CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
-                             MessageMatches(ContainsSubstring("out of order")));
+                             MessageMatches(ContainsSubstring("state 0 slew 1e-11 s load 1e-15 F: records are out of order")));
     }
     SECTION("points out of order") {
         std::swap(records[1], records[3]);
         std::swap(records[2], records[4]);
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError);
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "arc.sp"), RunError,
+                             MessageMatches(ContainsSubstring("state 0 slew 1e-11 s load 1e-15 F: records are out of order")));
     }
 }
 
@@ -395,7 +400,8 @@ TEST_CASE("the capacitance slew is the grid slew nearest 0.1 ns", "[tables]") {
     CHECK(capacitance_slew_index({0.01, 0.08, 0.13}) == 1);
     CHECK(capacitance_slew_index({0.01, 0.07, 0.12}) == 2);
     CHECK(capacitance_slew_index({0.5, 1.5}) == 0);
-    CHECK_THROWS_AS(capacitance_slew_index({}), std::invalid_argument);
+    CHECK_THROWS_MATCHES(capacitance_slew_index({}), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no slew to measure capacitance at")));
 }
 
 TEST_CASE("rise and fall capacitance by charge up to the delay threshold", "[tables]") {
@@ -432,12 +438,15 @@ TEST_CASE("rise and fall capacitance by charge up to the delay threshold", "[tab
     }
     SECTION("charge of the wrong sign fails") {
         auto point = point_with(1, 16.2e-15, 11.7e-15);
-        CHECK_THROWS_AS(pin_capacitance_pf({&point}, 1.8, thresholds), RunError);
+        CHECK_THROWS_MATCHES(pin_capacitance_pf({&point}, 1.8, thresholds), RunError,
+                             MessageMatches(ContainsSubstring("state 1: input charge has the wrong sign (1.62e-14 C rising")));
         point = point_with(1, -16.2e-15, -11.7e-15);
-        CHECK_THROWS_AS(pin_capacitance_pf({&point}, 1.8, thresholds), RunError);
+        CHECK_THROWS_MATCHES(pin_capacitance_pf({&point}, 1.8, thresholds), RunError,
+                             MessageMatches(ContainsSubstring("state 1: input charge has the wrong sign (-1.62e-14 C rising, -1.17e-14 C falling)")));
     }
     SECTION("no state fails") {
-        CHECK_THROWS_AS(pin_capacitance_pf({}, 1.8, thresholds), std::invalid_argument);
+        CHECK_THROWS_MATCHES(pin_capacitance_pf({}, 1.8, thresholds), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("no side state to measure capacitance in")));
     }
 }
 
@@ -470,11 +479,13 @@ TEST_CASE("cell results survive JSON", "[tables]") {
     }
     SECTION("rows unlike index_1") {
         json["arcs"][0]["cell_fall"]["values"].push_back({0.1, 0.2});
-        CHECK_THROWS_MATCHES(cell_result_from(json, "cell.json"), InputError, MessageMatches(ContainsSubstring("cell.json")));
+        CHECK_THROWS_MATCHES(cell_result_from(json, "cell.json"), InputError,
+                             MessageMatches(ContainsSubstring("cell.json: A to Y cell_fall: 3 rows for 2 values of index_1")));
     }
     SECTION("a missing table") {
         json["arcs"][0].erase("rise_transition");
-        CHECK_THROWS_AS(cell_result_from(json, "cell.json"), InputError);
+        CHECK_THROWS_MATCHES(cell_result_from(json, "cell.json"), InputError,
+                             MessageMatches(ContainsSubstring("key 'rise_transition' not found")));
     }
 }
 
@@ -542,9 +553,11 @@ TEST_CASE("screening keeps the slowest and the slowest-slewing state at each cor
                                         point(two[1].mask, 60, 30)};
     CHECK(screened_states(arc, points, 2) == std::vector<size_t>{0, 1});
 
-    CHECK_THROWS_AS(screened_states(arc, {points[0]}, 1), std::invalid_argument);
+    CHECK_THROWS_MATCHES(screened_states(arc, {points[0]}, 1), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("screening points do not cover every state")));
     std::vector<PointMeasure> swapped = {point(two[1].mask, 100, 50), point(two[0].mask, 90, 40)};
-    CHECK_THROWS_AS(screened_states(arc, swapped, 1), std::invalid_argument);
+    CHECK_THROWS_MATCHES(screened_states(arc, swapped, 1), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("screening points are not in the order of the side states")));
 }
 
 // SLEW OF ANY STATE
@@ -566,7 +579,8 @@ TEST_CASE("a slew entry is the largest slew of any state, in both orders and wit
     CHECK_THAT(slew_ps(50, 40, false), WithinAbs(20, 1e-9));
 
     auto lone = point_of(two[0].mask, 50, 50);
-    CHECK_THROWS_AS(largest_slew_s(arc, {&lone}, true), std::invalid_argument);
+    CHECK_THROWS_MATCHES(largest_slew_s(arc, {&lone}, true), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("one point per side state is needed")));
 }
 
 // EDGE ARCS
@@ -644,14 +658,16 @@ TEST_CASE("an edge point also holds the other output", "[tables][edge]") {
     }
     SECTION("the other output sat just past a tenth of vdd from its rail") {
         records[1].back() = "1.619";
-        CHECK_THROWS_AS(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"), RunError);
+        CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"), RunError,
+                             MessageMatches(ContainsSubstring("OUTB ended at 1.619 V after the falling edge where it should be high")));
         records[1].back() = "1.621";
         CHECK_NOTHROW(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"));
     }
     SECTION("the other output's level is missing") {
         records[1].pop_back();
         CHECK_THROWS_MATCHES(read_points(records, arc, sweeps, vdd, thresholds, "sense.sp"), RunError,
-                             MessageMatches(ContainsSubstring("a measurement is missing")));
+                             MessageMatches(ContainsSubstring(
+                                 fmt::format("sense.sp: state {} slew 1e-11 s load 1e-15 F: a measurement is missing", state))));
     }
 }
 

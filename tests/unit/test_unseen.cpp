@@ -99,7 +99,8 @@ TEST_CASE("unseen points of the first cell lie where the kit grid puts them", "[
 }
 
 TEST_CASE("a grid of one point on an axis has no unseen point", "[unseen]") {
-    CHECK_THROWS_AS(unseen_points(Grid{{0.01}, {0.001, 0.002}}), std::invalid_argument);
+    CHECK_THROWS_MATCHES(unseen_points(Grid{{0.01}, {0.001, 0.002}}), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("unseen points: slew_ns needs two points or more")));
 }
 
 // RAMP
@@ -141,9 +142,12 @@ TEST_CASE("direct states from the written function", "[unseen]") {
         CHECK(states[0].follows);
     }
     SECTION("a pin that is not an input, or moves nothing, fails") {
-        CHECK_THROWS_AS(direct_states({"A", "B"}, "C", "(A&B)", 1.8), std::invalid_argument);
-        CHECK_THROWS_AS(direct_states({"A", "B"}, "B", "(A)", 1.8), std::invalid_argument);
-        CHECK_THROWS_AS(direct_states({"A", "B"}, "A", "(A&&B", 1.8), std::invalid_argument);
+        CHECK_THROWS_MATCHES(direct_states({"A", "B"}, "C", "(A&B)", 1.8), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("related pin C is not an input")));
+        CHECK_THROWS_MATCHES(direct_states({"A", "B"}, "B", "(A)", 1.8), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("B moves no output of \"(A)\"")));
+        CHECK_THROWS_MATCHES(direct_states({"A", "B"}, "A", "(A&&B", 1.8), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("function \"(A&&B\": a name is expected")));
     }
 }
 
@@ -158,9 +162,12 @@ TEST_CASE("the states of one timing group by its sense", "[unseen]") {
     CHECK(states_of_sense(states, "non_unate", "xor").size() == 2);
 
     auto nand = direct_states({"A", "B"}, "A", "(!(A&B))", 1.8);
-    CHECK_THROWS_AS(states_of_sense(nand, "positive_unate", "nand"), std::invalid_argument);
-    CHECK_THROWS_AS(states_of_sense(nand, "", "nand"), std::invalid_argument);
-    CHECK_THROWS_AS(states_of_sense(nand, "negative", "nand"), std::invalid_argument);
+    CHECK_THROWS_MATCHES(states_of_sense(nand, "positive_unate", "nand"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("nand: no side state gives the written positive_unate")));
+    CHECK_THROWS_MATCHES(states_of_sense(nand, "", "nand"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("nand: timing_sense '' is not a sense")));
+    CHECK_THROWS_MATCHES(states_of_sense(nand, "negative", "nand"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("nand: timing_sense 'negative' is not a sense")));
 }
 
 // THE SLOWEST RUN
@@ -185,8 +192,10 @@ TEST_CASE("the slowest run of a point, in both orders and with equals", "[unseen
     std::vector<DirectRun> early = {run_of(0, 0, true, -0.020), run_of(0, 1, true, -0.010)};
     CHECK(slowest_run(early, 0, true) == 1);
 
-    CHECK_THROWS_AS(slowest_run(runs, 1, false), std::invalid_argument);
-    CHECK_THROWS_AS(slowest_run(runs, 7, true), std::invalid_argument);
+    CHECK_THROWS_MATCHES(slowest_run(runs, 1, false), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no run moves the output down at point 1")));
+    CHECK_THROWS_MATCHES(slowest_run(runs, 7, true), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no run moves the output up at point 7")));
 }
 
 // RECORDS
@@ -204,30 +213,34 @@ TEST_CASE("direct run records", "[unseen]") {
     SECTION("a run is missing") {
         records.pop_back();
         CHECK_THROWS_MATCHES(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError,
-                             MessageMatches(ContainsSubstring("1 runs were measured of 2")));
+                             MessageMatches(ContainsSubstring("unseen.sp: 1 runs were measured of 2")));
     }
     SECTION("a value is missing") {
         records[2].pop_back();
-        CHECK_THROWS_AS(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError);
+        CHECK_THROWS_MATCHES(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError,
+                             MessageMatches(ContainsSubstring("unseen.sp: run 1: a measurement is missing")));
     }
     SECTION("a value is garbled") {
         records[1][2] = "2e-11ps";
         CHECK_THROWS_MATCHES(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError,
-                             MessageMatches(ContainsSubstring("is not a number")));
+                             MessageMatches(ContainsSubstring("unseen.sp: run 0: '2e-11ps' is not a number")));
     }
     SECTION("runs out of order") {
         std::swap(records[1], records[2]);
-        CHECK_THROWS_AS(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError);
+        CHECK_THROWS_MATCHES(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError,
+                             MessageMatches(ContainsSubstring("unseen.sp: run 0: runs are out of order or too many")));
     }
     SECTION("a rise that stops short of the rail") {
         records[1] = record_of(0, 2e-11, 0.01, 1.61);
         CHECK_THROWS_MATCHES(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError,
-                             MessageMatches(ContainsSubstring("rise was due")));
+                             MessageMatches(ContainsSubstring(
+                                 "unseen.sp: run 0: output went from 0.010 V to 1.610 V where a rise was due")));
     }
     SECTION("a fall that starts low") {
         records[2] = record_of(1, 2e-11, 0.2, 0.0);
         CHECK_THROWS_MATCHES(read_direct_runs(records, runs, 1.8, 1, "unseen.sp"), RunError,
-                             MessageMatches(ContainsSubstring("fall was due")));
+                             MessageMatches(ContainsSubstring(
+                                 "unseen.sp: run 1: output went from 0.200 V to 0.000 V where a fall was due")));
     }
     SECTION("an output just inside 10% of vdd of its rail is settled") {
         records[1] = record_of(0, 2e-11, 0.179, 1.621);
@@ -249,7 +262,8 @@ TEST_CASE("the reference transition is the largest of any run, in both orders an
     CHECK(largest_transition_ns(runs, 0, true) == 0.030);
     CHECK(largest_transition_ns(runs, 0, false) == 0.060);
     CHECK(largest_transition_ns(runs, 1, true) == 0.070);
-    CHECK_THROWS_AS(largest_transition_ns(runs, 1, false), std::invalid_argument);
+    CHECK_THROWS_MATCHES(largest_transition_ns(runs, 1, false), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no run moves the output down at point 1")));
 }
 
 // CLOCKED CELLS
@@ -282,9 +296,12 @@ TEST_CASE("direct states of a rising clock from the written ff", "[unseen][edge]
               std::vector<std::pair<std::string, double>>{{"BL", 1.52}, {"BLB", 0.0}});
     }
     SECTION("an output that shows the stored state with the clock low, or never moves, fails") {
-        CHECK_THROWS_AS(clocked_states(inputs, "IQ", latch, 1.62), std::invalid_argument);
-        CHECK_THROWS_AS(clocked_states(inputs, "(!SAE | SAE)", latch, 1.62), std::invalid_argument);
+        CHECK_THROWS_MATCHES(clocked_states(inputs, "IQ", latch, 1.62), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("\"IQ\" with the clock low depends on the stored state")));
+        CHECK_THROWS_MATCHES(clocked_states(inputs, "(!SAE | SAE)", latch, 1.62), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("the rising clock SAE moves no output of \"(!SAE | SAE)\"")));
         latch.clocked_on = "CLK";
-        CHECK_THROWS_AS(clocked_states(inputs, "(IQ | !SAE)", latch, 1.62), std::invalid_argument);
+        CHECK_THROWS_MATCHES(clocked_states(inputs, "(IQ | !SAE)", latch, 1.62), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("clock CLK is not an input")));
     }
 }

@@ -1,0 +1,5 @@
+kind = "models"
+kit = "sky130hd"
+
+[[corner]]
+vdd = 1.8

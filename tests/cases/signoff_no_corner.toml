@@ -1,0 +1,5 @@
+kind = "models"
+kit = "sky130hd"
+
+[library]
+cells = ["cell_a"]

@@ -47,7 +47,9 @@ and OUTB fall on a read and the output load never reaches the latch.
 buf_1 and nand2_1 are at both corners because ABC maps nothing without a buffer and a two-input gate.
 A non-unate pin is written as the kit writes it, with one positive_unate and one negative_unate timing
 group. Every written library maps a 5-to-32 wordline decoder and a 4-bit adder in Yosys (`make synth`),
-and each mapped netlist is proved equal to its RTL.
+and each mapped netlist is proved equal to its RTL. Mapping works with TERM unset or `dumb`. Each Yosys
+stage is stopped after 300 s (`SYNTH_STAGE_SECONDS`) and fails with a message, so a hang never stalls
+`make check`.
 
 | corner | age | workload | T | VDD |
 |---|---|---|---|---|
@@ -94,7 +96,7 @@ from the tt Liberty. Work folders hold the decks and logs of each run.
 | figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json`; the cells of `--fresh-cells` at the first corner only | nothing, the figures go to standard output |
 | sensing | `build/netlist/CORNER/CELL.sp` and `build/shift/CORNER/CELL.json` of each corner given, `decks/sense.sp`, `decks/sense_point.sp` | nothing, each device's duty and dVth and the delay at one point go to standard output; work folder `build/run/sensing` |
 | verdict | `build/verify/CORNER/CELL.unseen.json` | nothing, exit status 0 where the cell passed |
-| gate | `signoff/pending`, the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status |
+| gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status |
 
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
 `make -j`, whose jobserver they share), and `--no-cache` runs every deck and keeps nothing.
@@ -198,7 +200,8 @@ subsection come from the CI run of that commit. addrsel5 S4 to WL cell_fall at a
 | 0.9 fF | 0.1446 ns | 0.1527 ns | +5.5% |
 
 The deck test `[settled]` holds both entries within 0.5% of a one-edge deck of the test's own, which gave
-0.1476 ns and 0.1527 ns (-0.05% and -0.06% for the table), run by hand with `-s` on the build above. It
+0.1476 ns and 0.1527 ns (-0.05% and -0.06% for the table), printed by `justa_deck_tests "[settled]" -s` on the
+build above. It
 also holds nor4b_2's A-falling point (10 ps, 1 fF, age0_398K_1v62) as the characteriser measures it,
 170.20 ps against the test deck's 170.23 ps, since no library of that corner is built. `justa grids`,
 as `make grids` runs it, with the characteriser of commit ee7a3ec (both cells, two passes) gave back both
@@ -285,7 +288,7 @@ commit, so that the last column is the ageing alone:
 At age1e8_worst_398K_1v62 clkinv_8 Y now has a max_capacitance of 1.284 pF, the load at which its output
 transition at 1.5 ns input slew reaches 1.5 ns, where the kit's fresh figure was 1.382 pF. The deck test
 `[max-capacitance]` loads the aged cell with that figure in a deck of its own and finds the slower output
-edge at 1.496 ns (run by hand with `-s` on the build above).
+edge at 1.496 ns (printed by `justa_deck_tests "[max-capacitance]" -s` on the build above).
 
 ### Sense amplifier
 
@@ -326,7 +329,7 @@ Sensing delay from SAE at 50% to the falling output at 50%, at 0.05 ns and 2 fF 
 | worst | 115.56 ps, +3.76% | 122.17 ps, +8.02% |
 
 The paper's trends hold: the higher temperature ages more, and the best workload ages least (the
-sense-amplifier ageing paper, Sections IV.C and IV.D with Figs. 8 and 9, where best and worst at 45 nm,
+sense-amplifier ageing paper, Sections IV.C and IV.D with Figs. 8 and 9, where best and worst in the paper's technology,
 nominal VDD and 298 K give 1.8% and 6.7%). The figures are ours and not the paper's. Our model is calibrated to
 the decoder paper's 70 mV, and the two output inverters add a delay that ages with them.
 
