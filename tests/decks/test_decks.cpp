@@ -13,7 +13,9 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
+#include <stdexcept>
 #include <fmt/format.h>
 
 using namespace justa;
@@ -24,8 +26,16 @@ namespace {
 
 const std::string root = JUSTA_SOURCE_DIR;
 
+// One folder a test process, so that two builds on one machine never share a run folder. It is kept
+// after the run for its decks and logs.
 std::string scratch(const std::string &name) {
-    auto folder = std::filesystem::temp_directory_path() / ("justa-deck-" + name);
+    static const std::filesystem::path root = [] {
+        std::string pattern = (std::filesystem::temp_directory_path() / "justa-deck-XXXXXX").string();
+        if (::mkdtemp(pattern.data()) == nullptr)
+            throw std::runtime_error("mkdtemp failed for the deck tests' scratch folder");
+        return std::filesystem::path(pattern);
+    }();
+    auto folder = root / name;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder.string();
