@@ -84,7 +84,6 @@ std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::ve
 Configuration read_configuration(const std::string &path) {
     auto table = parse_toml(path);
     Configuration configuration;
-    configuration.path = path;
     configuration.name = std::filesystem::path(path).stem().string();
     if (auto name = table["name"]) {
         auto text = name.value<std::string>();

@@ -32,7 +32,7 @@ bool key_matches(const std::string &pattern, const std::string &key);
 // SIGNOFF CONFIGURATIONS
 // A configuration's name (its 'name' key, or the file's name) and the corners that it judges
 struct Configuration {
-    std::string name, path;
+    std::string name;
     std::vector<std::string> corners;
 };
 

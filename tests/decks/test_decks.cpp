@@ -29,13 +29,13 @@ const std::string root = JUSTA_SOURCE_DIR;
 // One folder a test process, so that two builds on one machine never share a run folder. It is kept
 // after the run for its decks and logs.
 std::string scratch(const std::string &name) {
-    static const std::filesystem::path root = [] {
+    static const std::filesystem::path process_folder = [] {
         std::string pattern = (std::filesystem::temp_directory_path() / "justa-deck-XXXXXX").string();
         if (::mkdtemp(pattern.data()) == nullptr)
             throw std::runtime_error("mkdtemp failed for the deck tests' scratch folder");
         return std::filesystem::path(pattern);
     }();
-    auto folder = root / name;
+    auto folder = process_folder / name;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder.string();

@@ -108,7 +108,7 @@ TEST_CASE("pin-load misses by their pending keys", "[gate]") {
 // GATE
 
 TEST_CASE("the gate over the pending list", "[gate]") {
-    Configuration fresh{"justa", "justa.toml", {"corner_a"}};
+    Configuration fresh{"justa", {"corner_a"}};
     std::vector<Miss> left_out;
     for (auto &key : left_out_keys("cell_a", "corner_a", {fresh}))
         left_out.push_back({key, "worst unseen-point error 7.0% in A->Y cell_fall"});
@@ -168,7 +168,7 @@ TEST_CASE("a left-out cell is keyed by the configuration that judges its corner"
 }
 
 TEST_CASE("a corner judged by two configurations needs a row under each", "[gate]") {
-    Configuration sample{"justa_aged", "justa_aged.toml", {"corner_b"}};
+    Configuration sample{"justa_aged", {"corner_b"}};
     auto full = read_configuration("tests/cases/signoff_named.toml");
     REQUIRE(full.name == "justa_slow");
     REQUIRE(full.corners == std::vector<std::string>{"corner_a", "corner_b"});
@@ -188,7 +188,7 @@ TEST_CASE("a corner judged by two configurations needs a row under each", "[gate
 }
 
 TEST_CASE("a corner that no configuration judges, and garbled configurations, fail", "[gate]") {
-    Configuration fresh{"justa", "justa.toml", {"corner_a"}};
+    Configuration fresh{"justa", {"corner_a"}};
     CHECK_THROWS_MATCHES(left_out_keys("cell_a", "corner_c", {fresh}), InputError,
                          MessageMatches(ContainsSubstring("corner_c: no signoff configuration judges this corner")));
     CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_no_corner.toml"), InputError,
