@@ -43,13 +43,13 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-cell unseen-check synth bench
+.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
 
 all: lib
 
 # DEBIAN PACKAGES
 # Everything that the build and the tests use from Debian. The EDA tools come from elsewhere and are only checked.
-PACKAGES := cmake g++ make libcatch2-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libfmt-dev libxxhash-dev
+PACKAGES := cmake g++ make ccache libcatch2-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libfmt-dev libxxhash-dev
 
 deps:
 	@missing=$$(for package in $(PACKAGES); do \
@@ -68,10 +68,16 @@ tools:
 	done
 
 # BUILD
+# Every tree compiles through ccache with paths relative to the project root, so that a fault's copy
+# of the project at another path finds the objects of the sources that its patch left alone.
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=RelWithDebInfo -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+
 build: $(JUSTA)
 
 $(JUSTA): $(SOURCES) $(wildcard tests/unit/*.cpp tests/decks/*.cpp) tests/synth/CMakeLists.txt | deps
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	$(call CMAKE_CONFIGURE,$(CMAKE_BUILD))
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 	@touch $@
 
@@ -199,49 +205,61 @@ signoff: ci-sample
 check: deps tools build unit ci-sample own-checks figures signoff
 
 # BENCH
-# Characterises every cell of one sample corner twice into an empty cache of its own. The second run
-# must simulate nothing. Prints figures; nothing here is a timed test.
-BENCH_CORNER := age0_298K_1v80
-bench: $(JUSTA) tools $(foreach cell,$(call cells_at,$(BENCH_CORNER)),build/netlist/$(BENCH_CORNER)/$(cell).sp corners/grids/$(cell).toml)
+# Characterises the CI sample twice into an empty cache of its own; the second run must simulate nothing.
+# Prints CPU-s per table entry, the share spent before the first point of each deck, and the parts of
+# the profiled cells. a221oi_1, which CI builds fresh only, is profiled at the aged corner too.
+# Nothing here is a timed test.
+PROFILE_CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__a221oi_1 justa_sc__salatch_1
+PROFILE_EXTRA := sky130_fd_sc_hd__a221oi_1@age1e8_worst_398K_1v62
+bench_cell = JUSTA_CACHE=$(CURDIR)/build/bench/cache $(JUSTA) characterise --cell $(2) --corner $(1) \
+  --netlist build/netlist/$(1)/$(2).sp --out build/bench/$(3)/$(1)/$(2).json --work build/bench/$(3)/run/$(1)/$(2)
+bench: $(JUSTA) tools $(foreach corner,$(CI_CORNERS),$(foreach cell,$(call cells_at,$(corner)),build/netlist/$(corner)/$(cell).sp)) \
+  $(foreach pair,$(PROFILE_EXTRA),build/netlist/$(lastword $(subst @, ,$(pair)))/$(firstword $(subst @, ,$(pair))).sp)
 	@rm -rf build/bench; mkdir -p build/bench; \
 	for run in first second; do \
 	  start=$$(date +%s.%N); \
-	  for cell in $(call cells_at,$(BENCH_CORNER)); do \
-	    JUSTA_CACHE=$(CURDIR)/build/bench/cache $(JUSTA) characterise --cell $$cell --corner $(BENCH_CORNER) \
-	      --netlist build/netlist/$(BENCH_CORNER)/$$cell.sp --out build/bench/$$run/$$cell.json \
-	      --work build/bench/$$run/run/$$cell 2>> build/bench/$$run.log || exit 1; \
-	  done; \
+	  $(foreach corner,$(CI_CORNERS),for cell in $(call cells_at,$(corner)); do \
+	    $(call bench_cell,$(corner),$$cell,$$run) 2>> build/bench/$$run.log || exit 1; \
+	  done;) \
 	  echo "$$run $$start $$(date +%s.%N)" >> build/bench/wall.txt; \
 	done; \
 	if grep -E ' of [0-9]+ points$$' build/bench/second.log; then echo "error: the second run simulated the decks above" >&2; exit 1; fi; \
-	awk -v cores=$$(nproc) -f bench/summary.awk build/bench/wall.txt build/bench/first.log
+	awk -v cores=$$(nproc) -f bench/summary.awk build/bench/wall.txt build/bench/first.log || exit 1; \
+	$(JUSTA) profile --label "CI sample" build/bench/first/run || exit 1; \
+	$(foreach corner,$(CI_CORNERS),$(foreach cell,$(filter $(PROFILE_CELLS),$(call cells_at,$(corner))), \
+	  $(JUSTA) profile --label "$(corner) $(cell)" build/bench/first/run/$(corner)/$(cell) || exit 1;)) \
+	$(foreach pair,$(PROFILE_EXTRA),$(call bench_cell,$(lastword $(subst @, ,$(pair))),$(firstword $(subst @, ,$(pair))),extra) \
+	  2>> build/bench/extra.log || exit 1; \
+	  $(JUSTA) profile --label "$(lastword $(subst @, ,$(pair))) $(firstword $(subst @, ,$(pair)))" \
+	    build/bench/extra/run/$(lastword $(subst @, ,$(pair)))/$(firstword $(subst @, ,$(pair))) || exit 1;)
 
 # PLANTED FAULTS
 # signoff plants each fault in a copy of the project. A copied CMake tree still points at the original
-# sources, so the copy compiles a fresh tree of its own by a relative path and remakes one cell with it.
+# sources, so the copy configures a tree of its own by a relative path, which ccache mostly fills.
+# A fault then remakes one arc of one cell at one corner and checks that arc alone.
 FAULT_CMAKE := build/fault_cmake
 FAULT_JUSTA := $(FAULT_CMAKE)/justa
 
 fault-justa:
 	rm -rf $(FAULT_CMAKE)
-	cmake -S . -B $(FAULT_CMAKE) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	$(call CMAKE_CONFIGURE,$(FAULT_CMAKE))
 	cmake --build $(FAULT_CMAKE) -j $(JOBS) --target justa
 
-fault-cell: fault-justa
-	$(FAULT_JUSTA) characterise --cell $(CELL) --corner $(CORNER) --netlist build/netlist/$(CORNER)/$(CELL).sp \
-	  --out build/tables/$(CORNER)/$(CELL).json --work build/run/$(CORNER)/$(CELL)/char
+fault-arc: fault-justa
+	$(FAULT_JUSTA) characterise --cell $(CELL) --corner $(CORNER) --arc $(ARC) --netlist build/netlist/$(CORNER)/$(CELL).sp \
+	  --into build/tables/$(CORNER)/$(CELL).json --out build/tables/$(CORNER)/$(CELL).json --work build/run/$(CORNER)/$(CELL)/fault
 	$(FAULT_JUSTA) liberty --cell $(CELL) --tables build/tables/$(CORNER)/$(CELL).json --out build/lib/$(CORNER)/cells/$(CELL).lib
 
-# The unseen-point check of one built cell, with nothing remade first. It runs the fault tree's justa
-# where a fault has built one, and the main build's otherwise.
+# The unseen-point check of one built cell, or of its arc ARC (RELATED:OUTPUT), with nothing remade
+# first. It runs the fault tree's justa where a fault has built one, and the main build's otherwise.
 unseen-check:
 	@justa=$(FAULT_JUSTA); test -x $$justa || justa=$(JUSTA); \
 	test -x $$justa || { echo "error: no justa is built" >&2; exit 1; }; \
-	$$justa unseen --cell $(CELL) --corner $(CORNER) --liberty build/lib/$(CORNER)/cells/$(CELL).lib \
+	$$justa unseen --cell $(CELL) --corner $(CORNER) --liberty build/lib/$(CORNER)/cells/$(CELL).lib $(if $(ARC),--arc $(ARC)) \
 	  --netlist build/netlist/$(CORNER)/$(CELL).sp --out build/verify/$(CORNER)/$(CELL).unseen.json \
 	  --work build/run/$(CORNER)/$(CELL)/unseen || { echo "error: the unseen-point runs did not finish" >&2; exit 2; }; \
 	$$justa verdict build/verify/$(CORNER)/$(CELL).unseen.json || \
-	  { echo "unseen-point check failed: $(CELL) at $(CORNER)"; exit 1; }
+	  { echo "unseen-point check failed: $(CELL) $(ARC) at $(CORNER)"; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,6 +1,4 @@
-alterparam side=$state
-alterparam slew=$slew
-alterparam load=$load
+{{SIDE_ALTERS}}alter cload $load
 
 * The step is a tenth of the expected output slew and never above the cap (10 ps), because ngspice
 * otherwise steps at the print step and a slow ramp then moves the output slew by over 10%.
@@ -26,10 +24,13 @@ set tend = "$&tend"
 set tstop = "$&tstop"
 
 * Each edge is a transient of its own from the DC operating point of its input state, because
-* stack nodes left over from an earlier edge creep on subthreshold current for over 100 ns.
-foreach rising 1 0
-  alterparam rising=$rising
-  reset
+* stack nodes left over from an earlier edge creep on subthreshold current for over 100 ns. The
+* sources and the load are altered in place, because alterparam needs a reset, and a reset expands
+* the models again (30 ms an edge of clkinv_8).
+foreach rising {{RISING}}
+  let before = {{VDD}} * (1 - $rising)
+  let after = {{VDD}} * $rising
+  alter @vrel[pwl] = [ 0 $&before {{LEAD}} $&before $ramp_end $&after ]
   tran $tmax $tstop 0 $tmax
   meas tran tin when v({{RELATED}})={{INPUT_V}} cross=1
   meas tran tout when v({{OUTPUT}})={{OUTPUT_V}} cross=1 td={{LEAD}}

@@ -25,5 +25,7 @@ foreach vector {{VECTORS}}
   echo "justa leakage $vector $&power"
   destroy all
 end
+* CPU mark for make bench
+rusage totalcputime
 .endc
 .end

@@ -33,5 +33,7 @@ foreach rising 1 0
   echo "justa pin $rising $&charge"
   destroy all
 end
+* CPU mark for make bench
+rusage totalcputime
 .endc
 .end

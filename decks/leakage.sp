@@ -21,5 +21,7 @@ foreach vector {{VECTORS}}
   let power = -{{VDD}} * i(vvpwr)
   echo "justa leakage $vector $&power"
 end
+* CPU mark for make bench
+rusage totalcputime
 .endc
 .end

@@ -56,4 +56,5 @@ meas tran input_f integ i(vrel) from=$rise_end to=$crossing
 let delay_f = tout_f - tin_f
 let transition_f = abs(hi_f - lo_f)
 echo "justa edge $state $slew $load 0 $&delay_f $&transition_f $&start_f $&end_f $&supply_f $&input_f $tmax{{OTHERS_FALL_ECHO}}"
+rusage time trantime
 destroy all

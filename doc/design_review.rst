@@ -6,7 +6,8 @@ and the specification. Each row gives the failing case, its severity, the fix or
 none yet, and the test or run that covers it. Rows 11 to 18 come from the second reading, which measured
 the first landing against decks of its own. Rows 19 and 20 come from a reading of the code, and from unit
 tests written for parts that had none. Row 21 comes from the unseen-point check of the kit cells. Rows
-22 and 23 come from ``.ci/run`` on a clean clone of ec939fb and a reading of the changes before it. A fix
+22 and 23 come from ``.ci/run`` on a clean clone of ec939fb and a reading of the changes before it. Rows
+24 to 26 come from the cost profile of the CI sample at ec939fb and the changes made to cut it. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -72,24 +73,27 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - With one deck per side state, probes in every build, power decks and fault builds, CI came to about
        925 CPU-minutes.
      - high
-     - One deck per related pin sweeps every side state and the grid on one model load. Power, pin
-       capacitance and delays come from the same transients. Grids are refined by ``make grids`` and
-       committed, so CI never probes.
+     - Decks sweep side states and the grid on one model load, cut at 50 points and probed once a timing
+       group (row 25). Power, pin capacitance and delays come from the same transients. Grids are refined
+       by ``make grids`` and committed, so CI never probes.
      - The CI wall time on 2 cores in the README.
    * - 8
      - A print step tied to the slew caps ngspice's time step, and a 75 ps step moved a 1.5 ns-slew
        output slew by 13%.
      - high
      - The step is given explicitly as a tenth of the expected output slew and never above 10 ps. The
-       expected slew comes from two probe runs at the start of each deck.
+       expected slew comes from probe runs of both edges, once a timing group. A fifth of the expected
+       slew was tried and moved energy entries by up to 0.6 fJ, so the tenth stays (Method, section
+       Run cost).
      - Deck test: clkinv_8 at 1.5 ns and the heaviest load, at the chosen 10 ps step against a 1 ps
        step, within 0.5%.
    * - 9
      - signoff plants a fault in a copy of the project; a copied CMake tree compiles the original
        sources, so the fault is not planted.
      - high
-     - Each fault's build (``make fault-cell``) configures a fresh tree, ``build/fault_cmake``, inside the
-       copy by a relative path and remakes the named cell at the named corner with it.
+     - Each fault's build (``make fault-arc``) configures a fresh tree, ``build/fault_cmake``, inside the
+       copy by a relative path, which ccache fills for every source the patch left alone, and remakes the
+       named arc of the named cell at the named corner with it. Its command checks that arc.
      - signoff's faults check on ``tests/faults/shared_transient.patch`` (``signoff/justa_aged.toml``). The
        three faults of the specification are not built yet (``brief:fault-relaxation``,
        ``brief:fault-hours``, ``brief:fault-chi``).
@@ -225,3 +229,33 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
        judges the corner. A corner that none judges fails the gate.
      - ``[gate]`` tests with an aged left-out cell under its own key, under the other configuration's key,
        and under two configurations that judge one corner.
+   * - 24
+     - Characterisation decks load a cut-down copy of the kit's ``tt`` section that holds only the
+       devices of the cell, because loading the whole section took 18% of the sample's ngspice CPU. A
+       cut that dropped a parameter, or kept a stale copy, would move every table, and checks that
+       loaded the same cut would agree with it.
+     - high
+     - The cut keeps every top-level ``.param`` and ``.option`` line of every file the section reaches,
+       in order, and the ``.subckt`` and ``.model`` definitions the netlist names, with those they name.
+       A name it cannot find fails. Its file is named by a digest of its text. The unseen-point check,
+       the timed paths, the pin-load check and signoff load the whole section.
+     - ``[models]`` unit tests; the deck test that runs one a221oi_1 point on both; the unseen-point
+       gate at both CI corners; ``justa compare`` of the CI sample against ec939fb.
+   * - 25
+     - Cutting sweeps by the number of workers, as first planned, gives other decks and other cache
+       keys on 2 cores than on 8. ngspice's supply-charge integral moved by 0.17% between two decks that
+       held the same point of clkinv_8 (whole ``tt`` section, run here), so power tables could differ by
+       machine.
+     - medium
+     - Decks are cut at a fixed 50 points, in whole rows of loads. Each timing group is probed once and
+       its sweep decks take the probe's figures, so a deck costs about 0.2 CPU-s more than its points.
+     - ``[sweeps]`` unit tests; ``make bench``, whose profile gives the CPU before the first point.
+   * - 26
+     - Each edge ran ``alterparam`` and ``reset``, and a reset expands the models again (30 ms an edge
+       of clkinv_8). Altering the sources in place instead starts each DC operating point from the last
+       solution, which moves results within the solver's tolerance.
+     - low
+     - Sources and the load are altered in place. Delay, slew, capacitance and leakage came out equal to
+       ec939fb at every entry; 5 of about 14,000 energy entries moved by 0.50% to 0.78% (at most 0.014 fJ),
+       which stand as a listed miss in the README.
+     - ``justa compare`` of the CI sample against ec939fb, run at this change.

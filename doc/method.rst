@@ -89,8 +89,9 @@ Characterisation
 
 A deck holds one cell at one corner for one timing group. Its ``.control`` block sweeps side states
 and grid points on one model load, with the lists written literally into ``foreach``, because vectors
-made with ``let`` vanish when ``tran`` makes a new plot. A sweep larger than 200 points is cut into
-decks of one state and a band of slews each, and the decks of a cell run together on the job pool. The input is the
+made with ``let`` vanish when ``tran`` makes a new plot. The sweep of a timing group is cut into decks
+of at most 50 points, in whole rows of loads and as even as the rows allow, and one deck may hold the
+rows of two side states. The decks of a cell run together on the job pool. The input is the
 header's straight ramp. Its 0 to 100% time is the index slew divided by ``slew_derate_from_library``
 and by the share of the swing between the slew thresholds (0.6 in sky130, whose derate is 1), and every
 measured slew is multiplied by the derate before it is written. Delays are measured at 50% and slews
@@ -101,9 +102,11 @@ is also where signoff starts a combinational edge. An edge that follows another 
 sees stack nodes that have not settled. In aged addrsel5 node X was still near 0.11 V when S4 fell 10 ns
 after rising, and the stack nodes of nor4b_2 still creep after a 100 ns hold.
 
-Each deck starts with probe runs of both edges at the lightest and heaviest load. Their output slews set
-the time step of every point to a tenth of the expected output slew, never above 10 ps, and the stop
-time of each edge. Every edge measures the output at its start and end, and an edge whose output does
+Each timing group is first probed on both edges at the lightest and heaviest load, in a deck that
+runs before its sweep. The probe's output slews set the time step of every point to a tenth of the
+expected output slew, never above 10 ps, and the stop time of each edge. The probe runs in the first
+side state that is swept, and every sweep deck of the group takes its six figures as ngspice printed
+them, so a point steps exactly as it would after a probe of its own. Every edge measures the output at its start and end, and an edge whose output does
 not reach the rail that its state calls for fails. A job fails on a non-zero exit, on any line that
 starts with ``Error`` and on a missing measurement.
 
@@ -117,7 +120,9 @@ taken together still jumped at the edge of the tie (14%). The largest slew is co
 grid and never optimistic. The unseen-point check takes its reference slew by the same rule, from its
 own runs of every state. An arc with more than one state first runs every state at the grid's four corner entries, and only
 the states that have the largest delay or the largest slew at one of them, for either output edge, are
-swept over the whole grid.
+swept over the whole grid. A state kept for one output edge only runs only the related-pin edge that
+makes it (a221oi_1 A1 to Y sweeps the state with B1 low for the output fall only), and the entries and the
+pin capacitance of that edge are taken over the states that ran it.
 A margin of 2% around the slowest, as first planned, kept every state of a221oi_1 C1. Its falling
 output goes through the C1 NFET alone, so all nine states lie within 1% of each other at the four
 corners (0.1706 to 0.1720 ns at 10 ps and 55 fF, age0_298K_1v98, the first pass of ``make grids``). The unseen-point check still runs every state, so a dropped state that turns out slower between
@@ -174,6 +179,190 @@ and renamed, and its first line holds a checksum of the log. A torn or garbled e
 the deck runs again. A log from the cache still passes the log check and the record reader before it
 counts. The cache lies in ``JUSTA_CACHE``, else ``XDG_CACHE_HOME/justa``, else ``~/.cache/justa``, and
 ``--no-cache`` turns it off. CI runs with an empty HOME, so it simulates every deck.
+
+Run cost
+--------
+
+Every arc deck prints its CPU time with ``rusage`` after loading, after its probe and at its end, and
+the analysis and transient times of its swept points. ``justa profile`` splits the CPU of the logs under
+a run folder into model loading, probe, DC operating points, transients, and measurement and control
+(everything else that ngspice does between analyses), and ``make bench`` prints it for the CI sample and
+for four cells at both CI corners. The profile below compares the decks of commit ec939fb, run again 8
+at a time with the same ``rusage`` lines added, with ``make bench`` of this commit, both on 8 cores of
+one machine. a221oi_1 is not in ec939fb's sample at the aged corner, so its decks there were made by
+ec939fb's ``justa characterise`` for this table.
+
+.. list-table:: CPU-s per part, before (ec939fb) and after
+   :header-rows: 1
+
+   * - corner, cell
+     - load
+     - probe
+     - DC op.
+     - transients
+     - meas. and control
+     - leakage and pins
+     - in all
+   * - age0_298K_1v80 clkinv_8, ec939fb
+     - 16.9
+     - 6.8
+     - 0.7
+     - 95.9
+     - 27.3
+     - 9.0
+     - 156.6
+   * - age0_298K_1v80 clkinv_8, after
+     - 1.9
+     - 2.4
+     - 0.6
+     - 104.8
+     - 1.5
+     - 0.3
+     - 111.5
+   * - age0_298K_1v80 addrsel5_1, ec939fb
+     - 30.9
+     - 7.7
+     - 0.9
+     - 55.4
+     - 28.7
+     - 6.6
+     - 130.1
+   * - age0_298K_1v80 addrsel5_1, after
+     - 3.3
+     - 9.4
+     - 0.8
+     - 65.5
+     - 2.6
+     - 1.1
+     - 82.7
+   * - age0_298K_1v80 a221oi_1, ec939fb
+     - 126.6
+     - 33.2
+     - 5.6
+     - 299.1
+     - 166.5
+     - 7.5
+     - 638.4
+   * - age0_298K_1v80 a221oi_1, after
+     - 10.4
+     - 13.4
+     - 3.6
+     - 227.4
+     - 11.4
+     - 0.9
+     - 267.1
+   * - age0_298K_1v80 salatch_1, ec939fb
+     - 13.5
+     - 4.2
+     - 0.3
+     - 39.8
+     - 7.7
+     - 22.5
+     - 88.0
+   * - age0_298K_1v80 salatch_1, after
+     - 1.5
+     - 4.4
+     - 0.2
+     - 40.1
+     - 6.3
+     - 2.8
+     - 55.4
+   * - age1e8_worst_398K_1v62 clkinv_8, ec939fb
+     - 9.1
+     - 4.4
+     - 0.5
+     - 58.1
+     - 18.6
+     - 4.1
+     - 94.7
+   * - age1e8_worst_398K_1v62 clkinv_8, after
+     - 1.7
+     - 3.5
+     - 0.5
+     - 74.5
+     - 1.3
+     - 0.2
+     - 81.8
+   * - age1e8_worst_398K_1v62 addrsel5_1, ec939fb
+     - 23.6
+     - 6.8
+     - 0.6
+     - 37.5
+     - 22.7
+     - 6.0
+     - 97.2
+   * - age1e8_worst_398K_1v62 addrsel5_1, after
+     - 3.2
+     - 8.3
+     - 0.7
+     - 50.1
+     - 2.5
+     - 1.0
+     - 65.8
+   * - age1e8_worst_398K_1v62 a221oi_1, ec939fb
+     - 160.1
+     - 40.8
+     - 5.7
+     - 279.1
+     - 184.6
+     - 9.0
+     - 679.2
+   * - age1e8_worst_398K_1v62 a221oi_1, after
+     - 10.2
+     - 11.2
+     - 3.1
+     - 187.2
+     - 11.0
+     - 0.9
+     - 223.6
+   * - age1e8_worst_398K_1v62 salatch_1, ec939fb
+     - 11.7
+     - 4.0
+     - 0.2
+     - 26.1
+     - 5.8
+     - 17.8
+     - 65.6
+   * - age1e8_worst_398K_1v62 salatch_1, after
+     - 1.4
+     - 4.9
+     - 0.2
+     - 30.2
+     - 5.6
+     - 3.0
+     - 45.2
+
+The levers, in the order they were taken, and what each did:
+
+- **Models of the cell only.** Loading the whole ``tt`` section took about 6 CPU-s an arc deck, 18% of
+  the sample. Characterisation decks now load a cut holding every top-level ``.param`` and ``.option`` line
+  of the section and only the subcircuits and models that the netlist names (0.2 CPU-s for clkinv_8).
+  The gates' direct runs and signoff still load the whole section.
+- **One probe a timing group.** The drive probe ran in every deck. It now runs once, in the group's
+  screening deck or a deck of its own, and again only where screening dropped the first state, because
+  the step of every point comes from a probe of the first swept state.
+- **Decks of 50 points.** With loading and probing out of the sweep decks, a deck costs little more than
+  its points, so sweeps are cut at a fixed 50 points rather than by the number of workers. The decks,
+  and so the cache keys, are then the same on 2 cores as on 8, and ngspice's supply-charge integral,
+  which moved by 0.17% between two decks holding the same point of clkinv_8 on the whole section, has
+  no cause to differ between machines.
+- **Only the edge a state is kept for.** A state kept for one output edge runs only the related-pin
+  edge that makes it (36 of the 126 slew rows that a221oi_1 sweeps at age0_298K_1v80).
+- **No reset per edge.** Each edge set its sources with ``alterparam``, which needs a ``reset``, and a
+  reset expands the models again (30 ms an edge of clkinv_8, which is most of the measurement and
+  control share before). Sources and the load are now altered in place. The DC operating point of
+  each edge then starts from the last solution, which moved 5 of 14,720 energy entries of the sample by
+  0.50% to 0.78% (at most 0.014 fJ) against ec939fb. Delay, slew, capacitance and leakage came out
+  equal at every entry.
+
+The step rule was weighed and kept. A step of a fifth of the expected output slew, instead of a tenth,
+cut the sample's ngspice CPU by 19% and kept every delay and slew within 0.07 ps, but moved 1,061
+entries past 0.5%, among them a221oi_1 A2 to Y ``fall_power`` at 0.01 ns and 1.09 fF from 0.615 fJ
+to 0.013 fJ. The energy integral needs the finer step.
+
+After these, transients take 87% of the sample's ngspice CPU, and a point of clkinv_8 costs two
+transients of about 0.17 CPU-s each. The CPU per table entry fell from 0.325 s to 0.198 s (``make
+bench`` figures in the README), short of half.
 
 Pin capacitance
 ---------------

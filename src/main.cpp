@@ -9,6 +9,8 @@
 #include "spice/netlist.h"
 #include "spice/cache.h"
 #include "spice/ngspice.h"
+#include "spice/profile.h"
+#include "verify/compare.h"
 #include "verify/duty.h"
 #include "verify/figures.h"
 #include "verify/paths.h"
@@ -157,12 +159,35 @@ void netlist(Project &project, const std::string &cell_name, const std::string &
     write_atomic(out, write_aged(cell, volts, cell_name + " at " + corner_name + ", written by justa netlist"));
 }
 
+// RELATED:OUTPUT
+ArcName arc_name(const std::string &text) {
+    auto colon = text.find(':');
+    if (colon == std::string::npos || colon == 0 || colon + 1 == text.size() || text.find(':', colon + 1) != std::string::npos)
+        throw InputError("--arc", "'" + text + "' is not RELATED:OUTPUT");
+    return {text.substr(0, colon), text.substr(colon + 1)};
+}
+
 void characterise_cell(Project &project, const std::string &cell_name, const std::string &corner_name,
-                       const std::string &netlist_path, const std::string &out, const std::string &work) {
+                       const std::string &netlist_path, const std::string &out, const std::string &work,
+                       const std::string &only_arc, const std::string &into) {
     auto &corner = project.corners.corner(corner_name);
     CellInfo cell = project.cell(cell_name);
     auto grids = committed_grids(project, cell_name);
-    auto result = characterise(project.setup, corner, cell, grids, netlist_path, work);
+    std::optional<ArcName> only;
+    if (!only_arc.empty()) {
+        if (into.empty())
+            throw InputError("--arc", "needs --into, the tables of the whole cell that the arc is put in");
+        only = arc_name(only_arc);
+    }
+    auto result = characterise(project.setup, corner, cell, grids, netlist_path, work, only);
+    if (only) {
+        auto measured = result;
+        result = cell_result_from(read_json(into), into);
+        if (result.cell != cell_name || result.corner != corner_name)
+            throw InputError(into, "holds " + result.cell + " at " + result.corner + ", not " + cell_name + " at " + corner_name);
+        result.arcs = replace_arcs(result.arcs, measured.arcs, into);
+        result.capacitance_pf[only->related] = measured.capacitance_pf.at(only->related);
+    }
     write_json(out, to_json(result));
 
     // CPU figures for make bench: ngspice runs as this process's children
@@ -198,10 +223,13 @@ void header(Project &project, const std::string &corner_name, const std::vector<
 }
 
 int unseen(Project &project, const std::string &cell_name, const std::string &corner_name, const std::string &liberty_path,
-           const std::string &netlist_path, const std::string &out, const std::string &work) {
+           const std::string &netlist_path, const std::string &out, const std::string &work, const std::string &only_arc) {
     auto &corner = project.corners.corner(corner_name);
+    std::optional<ArcName> only;
+    if (!only_arc.empty())
+        only = arc_name(only_arc);
     auto checks = check_unseen(project.setup, corner, project.cells.cell(cell_name), committed_grids(project, cell_name), liberty_path,
-                               netlist_path, work);
+                               netlist_path, work, only);
     Bound bound;
     json report = json::array();
     int failed = 0;
@@ -328,7 +356,7 @@ int sensing(Project &project, const std::string &cell_name, const std::vector<st
                 continue;
             ArcDeck arc{&cell, info.output, info.related, arc_states(cell, info), true};
             Sweep point{masks_of(arc.states), {slew_ns * 1e-9}, {load_pf * 1e-12}};
-            runs.push_back({arc, {point}, info.output + "_" + info.related});
+            runs.push_back({arc, {point}, info.output + "_" + info.related, std::nullopt});
         }
         if (runs.empty())
             throw std::invalid_argument(cell_name + " has no rising_edge arc");
@@ -535,6 +563,46 @@ int grids(Project &project, const std::string &cell_name, const std::string &net
     return 0;
 }
 
+// Every tables file under before against its twin under after
+int compare_tables(const std::string &before, const std::string &after) {
+    namespace fs = std::filesystem;
+    if (!fs::is_directory(before) || !fs::is_directory(after))
+        throw InputError(before + " and " + after, "must both be folders");
+    std::vector<std::string> files;
+    for (auto &entry : fs::recursive_directory_iterator(before))
+        if (entry.is_regular_file() && entry.path().extension() == ".json")
+            files.push_back(fs::relative(entry.path(), before).string());
+    if (files.empty())
+        throw InputError(before, "holds no tables");
+    std::sort(files.begin(), files.end());
+
+    std::vector<EntryMove> moves;
+    for (auto &file : files) {
+        std::string old_path = before + "/" + file, new_path = after + "/" + file;
+        if (!fs::exists(new_path))
+            throw InputError(new_path, "is missing");
+        auto found = entry_moves(cell_result_from(read_json(old_path), old_path), cell_result_from(read_json(new_path), new_path),
+                                 file);
+        moves.insert(moves.end(), found.begin(), found.end());
+    }
+    size_t outside = 0;
+    for (auto &move : moves)
+        if (!within_bound(move)) {
+            ++outside;
+            std::cout << fmt::format("moved {}: {:.6g} to {:.6g} ({:+.3f}%, {:+.4g})\n", move.where, move.before, move.after,
+                                     move.percent(), move.absolute());
+        }
+    const std::map<std::string, std::string> units = {{"timing", "ps"}, {"power", "fJ"}, {"capacitance", "fF"}, {"leakage", "nW"}};
+    for (auto &[kind, unit] : units) {
+        auto largest = largest_move(moves, kind);
+        std::cout << fmt::format("largest {} move {:+.4f}% ({:+.4g} {}) at {}\n", kind, largest.percent(), largest.absolute(), unit,
+                                 largest.where);
+    }
+    std::cout << fmt::format("{} files, {} entries, {} past 0.5% (and 0.5 ps for delay and slew)\n", files.size(), moves.size(),
+                             outside);
+    return outside == 0 ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -574,6 +642,9 @@ int main(int argc, char **argv) {
     common(char_command, true, true);
     char_command->add_option("--netlist", input)->required();
     char_command->add_option("--work", work)->required();
+    std::string only_arc, into;
+    char_command->add_option("--arc", only_arc, "RELATED:OUTPUT, to measure that arc alone");
+    char_command->add_option("--into", into, "with --arc, the cell's tables that the arc replaces its own in");
 
     auto *liberty_command = app.add_subcommand("liberty", "cell group of one cell");
     common(liberty_command, true, false);
@@ -589,6 +660,7 @@ int main(int argc, char **argv) {
     unseen_command->add_option("--liberty", input)->required();
     unseen_command->add_option("--netlist", extra)->required();
     unseen_command->add_option("--work", work)->required();
+    unseen_command->add_option("--arc", only_arc, "RELATED:OUTPUT, to check that arc alone");
 
     auto *pin_load_command = app.add_subcommand("pin-load", "written pin capacitance against the real pin under two drivers");
     common(pin_load_command, true, true);
@@ -648,15 +720,30 @@ int main(int argc, char **argv) {
     gate_command->add_option("--unseen", unseen_reports, "unseen-point reports")->required();
     gate_command->add_option("--pin-load", pin_load_reports, "delay-matched pin check reports")->required();
 
+    auto *profile_command = app.add_subcommand("profile", "CPU-s per part of the ngspice runs under run folders");
+    std::vector<std::string> run_folders;
+    profile_command->add_option("--label", listing, "name of the figures")->required();
+    profile_command->add_option("folders", run_folders, "run folders")->required();
+
+    auto *compare_command = app.add_subcommand("compare", "every table entry of two builds, CORNER/CELL.json under each folder");
+    compare_command->add_option("--before", input)->required();
+    compare_command->add_option("--after", extra)->required();
+
     CLI11_PARSE(app, argc, argv);
     if (!no_cache)
         project.setup.cache = cache_folder();
 
     // DISPATCH
-    // gate and verdict read only build/ and signoff/, so they run before the kit is loaded
+    // gate, verdict, compare and profile read only what they are given, so they run before the kit is loaded
     try {
         if (gate_command->parsed())
             return gate(input, configurations, unseen_reports, pin_load_reports);
+        if (compare_command->parsed())
+            return compare_tables(input, extra);
+        if (profile_command->parsed()) {
+            std::cout << profile_text(listing, profile_of_folders(run_folders));
+            return 0;
+        }
         if (verdict_command->parsed())
             return unseen_verdict(read_json(input), input).pass ? 0 : 1;
         project.load();
@@ -667,13 +754,13 @@ int main(int argc, char **argv) {
         else if (netlist_command->parsed())
             netlist(project, cell, corner, input, out);
         else if (char_command->parsed())
-            characterise_cell(project, cell, corner, input, out, work);
+            characterise_cell(project, cell, corner, input, out, work, only_arc, into);
         else if (liberty_command->parsed())
             liberty(project, cell, input, out);
         else if (header_command->parsed())
             header(project, corner, cell_list, out);
         else if (unseen_command->parsed())
-            return unseen(project, cell, corner, input, extra, out, work);
+            return unseen(project, cell, corner, input, extra, out, work, only_arc);
         else if (pin_load_command->parsed())
             return pin_load(project, cell, corner, input, extra, out, work);
         else if (paths_command->parsed())

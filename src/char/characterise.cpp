@@ -5,6 +5,7 @@
 #include "common/limits.h"
 #include "liberty/function.h"
 #include "spice/deck.h"
+#include "spice/models.h"
 #include "spice/ngspice.h"
 #include "spice/pool.h"
 #include "spice/netlist.h"
@@ -13,6 +14,7 @@
 #include <cmath>
 #include <filesystem>
 #include <optional>
+#include <set>
 #include <fmt/format.h>
 #include <stdexcept>
 
@@ -91,7 +93,8 @@ std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, c
 }
 
 std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,
-                          const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps) {
+                          const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
+                          const std::optional<Probe> &probe) {
     const CellInfo &cell = *arc.cell;
     const Grid &grid = cell.grids.at(arc.output);
     const Thresholds &th = setup.thresholds;
@@ -104,6 +107,17 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     for (size_t k = 0; k < sides.size(); ++k)
         side_sources += fmt::format("V{} {} 0 {}\n", lower(sides[k]), lower(sides[k]),
                                     bit_of("side", k, stated_volts(cell, sides[k], vdd)));
+
+    // Each point sets the side inputs of its state in place
+    std::string side_alters;
+    for (size_t k = 0; k < sides.size(); ++k) {
+        std::string node = lower(sides[k]);
+        auto volts = stated_volts(cell, sides[k], vdd).value_or(std::array<double, 2>{0.0, vdd});
+        side_alters += fmt::format("let side_{0} = {1} + {2} * (floor($state/{3:g}) - 2*floor($state/{4:g}))\n"
+                                   "alter v{0} dc = $&side_{0}\n",
+                                   node, spice_number(volts[0]), spice_number(volts[1] - volts[0]), std::pow(2.0, double(k)),
+                                   std::pow(2.0, double(k + 1)));
+    }
 
     auto fields = circuit_fields(setup, corner,
                                  fmt::format("{} {} to {} at {}", cell.name, arc.related, arc.output, corner.name), netlist,
@@ -138,39 +152,105 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
         point_fields["OTHERS_RISE_ECHO"] = rise_echo;
         point_fields["OTHERS_FALL_ECHO"] = fall_echo;
     }
-    std::string body = fill_template(read_template(setup.root, point_deck), point_fields, setup.root + "/decks/" + point_deck);
-    for (auto key : {"OTHERS_RISE", "OTHERS_FALL", "OTHERS_RISE_ECHO", "OTHERS_FALL_ECHO"})
-        point_fields.erase(key);
+    std::string point_template = read_template(setup.root, point_deck);
 
     // SWEEPS
     std::string sweep_text;
     for (auto &sweep : sweeps) {
-        std::string states;
+        std::string states, rising;
         for (unsigned state : sweep.states)
             states += " " + std::to_string(state);
-        sweep_text += "foreach state" + states + "\nforeach slew" + list_of(sweep.slews_s) + "\nforeach load" +
-                      list_of(sweep.loads_f) + "\n" + body + "end\nend\nend\n";
+        for (int edge : sweep.rising)
+            rising += (rising.empty() ? "" : " ") + std::to_string(edge);
+        bool both = sweep.rising == std::vector<int>{1, 0};
+        if (!both && (arc.edge || (sweep.rising != std::vector<int>{1} && sweep.rising != std::vector<int>{0})))
+            throw std::invalid_argument(fmt::format("{} to {}: related-pin edges '{}' cannot be swept", arc.related,
+                                                    arc.output, rising));
+        auto fields_of_sweep = point_fields;
+        if (!arc.edge) {
+            fields_of_sweep["RISING"] = rising;
+            fields_of_sweep["SIDE_ALTERS"] = side_alters;
+            fields_of_sweep["VDD"] = spice_number(vdd);
+        }
+        std::string body = fill_template(point_template, fields_of_sweep, setup.root + "/decks/" + point_deck);
+
+        // Slews are written out one by one with the end of their ramp, which ngspice would print to six
+        // digits only
+        sweep_text += "foreach state" + states + "\n";
+        for (double slew : sweep.slews_s) {
+            std::string written = spice_number(slew);
+            double parsed = 0, lead = 0, share = 0;
+            if (!parse_number(written, parsed) || !parse_number(spice_number(lead_s), lead) || !parse_number(ramp_share, share))
+                throw std::invalid_argument("slew " + written + " does not read back as a number");
+            sweep_text += fmt::format("set slew = \"{}\"\nset ramp_end = \"{:.17g}\"\nforeach load{}\n{}end\n", written,
+                                      lead + parsed / share, list_of(sweep.loads_f), body);
+        }
+        sweep_text += "end\n";
+    }
+
+    // DRIVE PROBE
+    // A deck either probes the drive itself or takes the figures that an earlier probe printed
+    std::string probe_deck = arc.edge ? "sense_probe.sp" : "arc_probe.sp";
+    std::map<std::string, std::string> probe_fields = {
+        {"OUTPUT", output},
+        {"RELATED", related},
+        {"INPUT_V", point_fields.at("INPUT_V")},
+        {"OUTPUT_V", point_fields.at("OUTPUT_V")},
+        {"SLEW_LO_V", point_fields.at("SLEW_LO_V")},
+        {"SLEW_HI_V", point_fields.at("SLEW_HI_V")},
+        {"LEAD", spice_number(lead_s)},
+        {"PROBE_LOAD_MIN", spice_number(grid.load_pf.front() * 1e-12)},
+        {"PROBE_LOAD_MAX", spice_number(grid.load_pf.back() * 1e-12)},
+        {"PROBE_STOP", spice_number(lead_s + probe_gap_s)}};
+    if (arc.edge) {
+        // The probe's clock stays high for one gap and is low for another
+        probe_fields["PROBE_FALL"] = spice_number(lead_s + probe_gap_s);
+        probe_fields["PROBE_STOP"] = spice_number(lead_s + 2 * probe_gap_s);
+    }
+    std::string probe_text;
+    if (probe) {
+        probe_text = "* DRIVE PROBE FIGURES\n";
+        for (size_t k = 0; k < probe_names.size(); ++k)
+            probe_text += fmt::format("set {} = {}\n", probe_names[k], (*probe)[k]);
+    } else {
+        probe_text = fill_template(read_template(setup.root, probe_deck), probe_fields, setup.root + "/decks/" + probe_deck);
     }
 
     // WHOLE DECK
-    fields.insert(point_fields.begin(), point_fields.end());
-    fields.erase("SETTLE");
-    fields.erase("STEP_CAP");
+    fields["RAMP_SHARE"] = ramp_share;
+    fields["LEAD"] = spice_number(lead_s);
+    fields["RELATED"] = related;
     fields["SIDE_SOURCES"] = side_sources;
     fields["LOADS"] = "Cload " + output + " 0 'load'";
     fields["PROBE_SLEW"] = spice_number(grid.slew_ns.front() * 1e-9);
-    fields["PROBE_LOAD_MIN"] = spice_number(grid.load_pf.front() * 1e-12);
-    fields["PROBE_LOAD_MAX"] = spice_number(grid.load_pf.back() * 1e-12);
+    fields["PROBE_LOAD_MAX"] = probe_fields.at("PROBE_LOAD_MAX");
     fields["PROBE_STATE"] = std::to_string(arc.states.at(0).mask);
-    fields["PROBE_STOP"] = spice_number(lead_s + probe_gap_s);
+    fields["PROBE"] = probe_text;
     fields["SWEEPS"] = sweep_text;
     if (!arc.edge)
         return fill_template(read_template(setup.root, "arc.sp"), fields, where);
-    // The probe's clock stays high for one gap and is low for another
     fields["PROBE_HOLD"] = spice_number(probe_gap_s);
-    fields["PROBE_FALL"] = spice_number(lead_s + probe_gap_s);
-    fields["PROBE_STOP"] = spice_number(lead_s + 2 * probe_gap_s);
     return fill_template(read_template(setup.root, "sense.sp"), fields, setup.root + "/decks/sense.sp");
+}
+
+Probe read_probe(const std::vector<std::vector<std::string>> &records, const std::string &where) {
+    std::vector<const std::vector<std::string> *> found;
+    for (auto &record : records)
+        if (!record.empty() && record[0] == "probe")
+            found.push_back(&record);
+    if (found.size() != 1)
+        throw RunError(fmt::format("{}: the drive probe printed {} lines of figures, not one", where, found.size()));
+    auto &words = *found[0];
+    if (words.size() != 1 + probe_names.size())
+        throw RunError(fmt::format("{}: the drive probe printed {} figures of {}", where, words.size() - 1, probe_names.size()));
+    Probe probe;
+    for (size_t k = 0; k < probe_names.size(); ++k) {
+        double value = 0;
+        if (!parse_number(words[k + 1], value) || !(value > 0))
+            throw RunError(fmt::format("{}: the drive probe's {} is '{}', not a positive number", where, probe_names[k], words[k + 1]));
+        probe[k] = words[k + 1];
+    }
+    return probe;
 }
 
 std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>> &records, const ArcDeck &arc,
@@ -184,6 +264,7 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
     }
 
     std::vector<PointMeasure> expected;
+    size_t edges_due = 0;
     for (auto &sweep : sweeps)
         for (unsigned state : sweep.states)
             for (double slew : sweep.slews_s)
@@ -192,6 +273,10 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
                     point.state = state;
                     point.slew_s = slew;
                     point.load_f = load;
+                    point.measured[0] = point.measured[1] = false;
+                    for (int rising : sweep.rising)
+                        point.measured[rising ? 0 : 1] = true;
+                    edges_due += sweep.rising.size();
                     expected.push_back(point);
                 }
 
@@ -199,9 +284,10 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
     for (auto &record : records)
         if (!record.empty() && record[0] == "edge")
             found.push_back(&record);
-    if (found.size() != 2 * expected.size())
-        throw RunError(fmt::format("{}: {} edges were measured of {}", where, found.size(), 2 * expected.size()));
+    if (found.size() != edges_due)
+        throw RunError(fmt::format("{}: {} edges were measured of {}", where, found.size(), edges_due));
 
+    size_t next = 0;
     for (size_t n = 0; n < expected.size(); ++n) {
         auto &point = expected[n];
         std::string at = fmt::format("{}: state {} slew {:g} s load {:g} F", where, point.state, point.slew_s, point.load_f);
@@ -210,7 +296,9 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
             throw RunError(at + ": state is not sensitising");
 
         for (int edge = 0; edge < 2; ++edge) {
-            auto &words = *found[2 * n + size_t(edge)];
+            if (!point.measured[edge])
+                continue;
+            auto &words = *found[next++];
             const auto &others = by_mask.at(point.state)->others;
             if (words.size() != 12 + others.size())
                 throw RunError(at + ": a measurement is missing");
@@ -254,7 +342,7 @@ std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>
 std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,
                                   const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
                                   const std::string &folder) {
-    return run_arcs(setup, corner, {{arc, sweeps, "arc"}}, netlist, ports, folder, corner.name).at(0);
+    return run_arcs(setup, corner, {{arc, sweeps, "arc", std::nullopt}}, netlist, ports, folder, corner.name).at(0);
 }
 
 PoolOptions pool_options(const Setup &setup, const std::string &folder, const std::string &label) {
@@ -267,43 +355,76 @@ PoolOptions pool_options(const Setup &setup, const std::string &folder, const st
     return options;
 }
 
-std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
-                                                const std::string &netlist, const std::vector<std::string> &ports,
-                                                const std::string &folder, const std::string &label) {
+std::vector<DeckJob> arc_jobs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
+                              const std::string &netlist, const std::vector<std::string> &ports, const std::string &folder,
+                              std::vector<std::vector<PointMeasure>> &points, std::vector<Probe> &probes) {
     // Each job's check reads its points into its own slot, so a log is read once when it passes
-    std::vector<std::vector<PointMeasure>> points(runs.size());
+    points.assign(runs.size(), {});
+    probes.assign(runs.size(), {});
     std::vector<DeckJob> jobs;
     for (size_t k = 0; k < runs.size(); ++k) {
         auto &run = runs[k];
         DeckJob job;
         job.name = run.name;
-        job.deck = arc_deck_text(setup, corner, run.arc, netlist, ports, run.sweeps);
+        job.deck = arc_deck_text(setup, corner, run.arc, netlist, ports, run.sweeps, run.probe);
         for (auto &sweep : run.sweeps)
             job.points += sweep.states.size() * sweep.slews_s.size() * sweep.loads_f.size();
         std::string where = folder + "/" + run.name + ".sp";
-        job.check = [&setup, &corner, &run, where, slot = &points[k]](const RunResult &result) {
+        job.check = [&setup, &corner, &run, where, slot = &points[k], probe = &probes[k]](const RunResult &result) {
             *slot = read_points(result.records, run.arc, run.sweeps, corner.vdd, setup.thresholds, where);
+            *probe = run.probe ? *run.probe : read_probe(result.records, where);
         };
         jobs.push_back(job);
     }
-    run_jobs(jobs, pool_options(setup, folder, label));
+    return jobs;
+}
+
+std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
+                                                const std::string &netlist, const std::vector<std::string> &ports,
+                                                const std::string &folder, const std::string &label,
+                                                std::vector<Probe> *probes) {
+    std::vector<std::vector<PointMeasure>> points;
+    std::vector<Probe> probed;
+    run_jobs(arc_jobs(setup, corner, runs, netlist, ports, folder, points, probed), pool_options(setup, folder, label));
+    if (probes)
+        *probes = probed;
     return points;
 }
 
-std::vector<Sweep> deck_sweeps(const Sweep &whole, size_t max_points) {
+std::vector<std::vector<Sweep>> deck_sweeps(const Sweep &whole, size_t max_points,
+                                            const std::map<unsigned, std::vector<int>> &rising) {
     size_t loads = whole.loads_f.size();
     if (whole.states.empty() || whole.slews_s.empty() || loads == 0 || max_points == 0)
         throw std::invalid_argument("an empty sweep");
-    size_t rows = std::max<size_t>(1, max_points / loads);
-    size_t decks = (whole.slews_s.size() + rows - 1) / rows;
-    size_t per_deck = (whole.slews_s.size() + decks - 1) / decks;
-    std::vector<Sweep> out;
-    for (unsigned state : whole.states)
-        for (size_t first = 0; first < whole.slews_s.size(); first += per_deck) {
-            size_t last = std::min(whole.slews_s.size(), first + per_deck);
-            out.push_back({{state}, {whole.slews_s.begin() + long(first), whole.slews_s.begin() + long(last)}, whole.loads_f});
+    size_t rows = whole.states.size() * whole.slews_s.size();
+    size_t rows_per_deck = std::max<size_t>(1, max_points / loads);
+    size_t decks = (rows + rows_per_deck - 1) / rows_per_deck;
+
+    std::vector<std::vector<Sweep>> out;
+    size_t row = 0;
+    for (size_t d = 0; d < decks; ++d) {
+        size_t last = rows * (d + 1) / decks;
+        std::vector<Sweep> deck;
+        while (row < last) {
+            size_t state = row / whole.slews_s.size(), first = row % whole.slews_s.size();
+            size_t stop = std::min(whole.slews_s.size(), first + (last - row));
+            auto edges = rising.find(whole.states[state]);
+            deck.push_back({{whole.states[state]},
+                            {whole.slews_s.begin() + long(first), whole.slews_s.begin() + long(stop)},
+                            whole.loads_f,
+                            edges == rising.end() ? whole.rising : edges->second});
+            row += stop - first;
         }
+        out.push_back(deck);
+    }
     return out;
+}
+
+Setup with_cell_models(const Setup &setup, const std::string &netlist) {
+    std::string folder = setup.cache.empty() ? (std::filesystem::temp_directory_path() / "justa").string() : setup.cache;
+    Setup cut = setup;
+    cut.kit.models = model_subset_file(expand_path(setup.kit.models), setup.kit.section, netlist, folder);
+    return cut;
 }
 
 size_t slowest(const std::vector<Candidate> &candidates) {
@@ -326,9 +447,13 @@ std::pair<unsigned, const EdgeMeasure *> choose(const ArcDeck &arc, const std::v
         if (by_state[s]->state != arc.states[s].mask)
             throw std::invalid_argument("points are not in the order of the side states");
         int edge = arc.states[s].positive == rise ? 0 : 1;
+        if (!by_state[s]->measured[edge])
+            continue;
         candidates.push_back({by_state[s]->state, by_state[s]->edge[edge].delay_s});
         edges.push_back(&by_state[s]->edge[edge]);
     }
+    if (candidates.empty())
+        throw std::invalid_argument(std::string("no side state was run for the output ") + (rise ? "rise" : "fall"));
     size_t pick = slowest(candidates);
     return {candidates[pick].state, edges[pick]};
 }
@@ -337,8 +462,16 @@ double largest_slew_s(const ArcDeck &arc, const std::vector<const PointMeasure *
     if (by_state.size() != arc.states.size() || by_state.empty())
         throw std::invalid_argument("one point per side state is needed");
     double slew = 0;
-    for (size_t s = 0; s < arc.states.size(); ++s)
-        slew = std::max(slew, by_state[s]->edge[arc.states[s].positive == rise ? 0 : 1].slew_s);
+    bool any = false;
+    for (size_t s = 0; s < arc.states.size(); ++s) {
+        int edge = arc.states[s].positive == rise ? 0 : 1;
+        if (!by_state[s]->measured[edge])
+            continue;
+        slew = std::max(slew, by_state[s]->edge[edge].slew_s);
+        any = true;
+    }
+    if (!any)
+        throw std::invalid_argument(std::string("no side state was run for the output ") + (rise ? "rise" : "fall"));
     return slew;
 }
 
@@ -416,11 +549,11 @@ std::vector<unsigned> masks_of(const std::vector<SideState> &states) {
     return masks;
 }
 
-std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state) {
+std::vector<std::vector<int>> needed_edges(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state) {
     size_t states = arc.states.size();
     if (states == 0 || per_state == 0 || points.size() != states * per_state)
         throw std::invalid_argument("screening points do not cover every state");
-    std::vector<bool> keep(states, false);
+    std::vector<std::array<bool, 2>> keep(states, {false, false});
     for (size_t n = 0; n < per_state; ++n)
         for (bool rise : {true, false}) {
             std::vector<Candidate> delays, slews;
@@ -432,12 +565,26 @@ std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointM
                 delays.push_back({point.state, edge.delay_s});
                 slews.push_back({point.state, edge.slew_s});
             }
-            keep[slowest(delays)] = true;
-            keep[slowest(slews)] = true;
+            for (size_t s : {slowest(delays), slowest(slews)})
+                keep[s][arc.states[s].positive == rise ? 0 : 1] = true;
         }
+    std::vector<std::vector<int>> edges(states);
+    for (size_t s = 0; s < states; ++s) {
+        if (arc.edge && (keep[s][0] || keep[s][1]))
+            keep[s] = {true, true};
+        if (keep[s][0])
+            edges[s].push_back(1);
+        if (keep[s][1])
+            edges[s].push_back(0);
+    }
+    return edges;
+}
+
+std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state) {
+    auto edges = needed_edges(arc, points, per_state);
     std::vector<size_t> kept;
-    for (size_t s = 0; s < states; ++s)
-        if (keep[s])
+    for (size_t s = 0; s < edges.size(); ++s)
+        if (!edges[s].empty())
             kept.push_back(s);
     return kept;
 }
@@ -463,17 +610,23 @@ std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *>
     for (auto *point : by_state) {
         // The rising input draws charge from its source, which ngspice counts as negative current
         double rising = -point->edge[0].input_c / swing, falling = point->edge[1].input_c / (vdd - swing);
-        if (!(rising > 0) || !(falling > 0))
+        if ((point->measured[0] && !(rising > 0)) || (point->measured[1] && !(falling > 0)))
             throw RunError(fmt::format("state {}: input charge has the wrong sign ({:g} C rising, {:g} C falling)",
                                        point->state, point->edge[0].input_c, point->edge[1].input_c));
-        farads[0] = std::max(farads[0], rising);
-        farads[1] = std::max(farads[1], falling);
+        if (point->measured[0])
+            farads[0] = std::max(farads[0], rising);
+        if (point->measured[1])
+            farads[1] = std::max(farads[1], falling);
     }
+    if (!(farads[0] > 0) || !(farads[1] > 0))
+        throw std::invalid_argument(std::string("no side state was run with the input ") + (farads[0] > 0 ? "falling" : "rising"));
     return {farads[0] * 1e12, farads[1] * 1e12};
 }
 
-CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo &cell,
-                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder) {
+CellResult characterise(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
+                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
+                        const std::optional<ArcName> &only) {
+    Setup setup = with_cell_models(kit_setup, netlist);
     CellInfo gridded = cell;
     gridded.grids = grids;
     auto ports = subckt_ports(netlist, cell.name);
@@ -493,7 +646,7 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
     std::vector<Planned> planned;
     for (auto &info : cell.arcs) {
         // The return of an edge arc's output comes from the edge arc's own transients
-        if (info.type == "combinational_rise")
+        if (info.type == "combinational_rise" || (only && (info.related != only->related || info.output != only->output)))
             continue;
         auto grid = grids.find(info.output);
         if (grid == grids.end())
@@ -508,70 +661,20 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
             plan.loads.push_back(load * 1e-12);
         planned.push_back(plan);
     }
+    if (only && planned.empty())
+        throw std::invalid_argument(cell.name + " has no arc from " + only->related + " to " + only->output);
 
-    // SCREENING
-    // Every state runs at the grid's four corners, and only those that are the slowest at one of them
-    // are swept over the whole grid
-    std::vector<ArcRun> screens;
-    std::vector<size_t> screened;
-    for (size_t a = 0; a < planned.size(); ++a) {
-        auto &plan = planned[a];
-        if (plan.arc.states.size() < 2)
-            continue;
-        Sweep corners{masks_of(plan.arc.states), {plan.slews.front(), plan.slews.back()}, {plan.loads.front(), plan.loads.back()}};
-        screens.push_back({plan.arc, {corners}, plan.name + "_screen"});
-        screened.push_back(a);
-    }
-    auto screen_points = run_arcs(setup, corner, screens, netlist, ports, folder, label);
-    for (size_t k = 0; k < screened.size(); ++k) {
-        auto &arc = planned[screened[k]].arc;
-        std::vector<SideState> kept;
-        for (size_t s : screened_states(arc, screen_points[k], 4))
-            kept.push_back(arc.states[s]);
-        arc.states = kept;
-    }
-
-    // WHOLE GRID
-    std::vector<ArcRun> decks;
-    std::vector<size_t> owner;
-    for (size_t a = 0; a < planned.size(); ++a) {
-        auto &plan = planned[a];
-        auto parts = deck_sweeps({masks_of(plan.arc.states), plan.slews, plan.loads}, deck_points);
-        for (size_t d = 0; d < parts.size(); ++d) {
-            decks.push_back({plan.arc, {parts[d]}, plan.name + "_" + std::to_string(d)});
-            owner.push_back(a);
-        }
-    }
-    auto deck_points_found = run_arcs(setup, corner, decks, netlist, ports, folder, label);
-    std::vector<std::vector<PointMeasure>> points(planned.size());
-    for (size_t d = 0; d < decks.size(); ++d)
-        points[owner[d]].insert(points[owner[d]].end(), deck_points_found[d].begin(), deck_points_found[d].end());
-
-    for (size_t a = 0; a < planned.size(); ++a) {
-        auto &plan = planned[a];
-        auto tables = assemble(plan.arc, *plan.grid, points[a], corner.vdd);
-        if (plan.arc.edge)
-            for (auto &group : edge_groups(cell, tables))
-                result.arcs.push_back(group);
-        else
-            result.arcs.push_back(tables);
-
-        size_t at = capacitance_slew_index(plan.grid->slew_ns) * plan.loads.size();
-        std::vector<const PointMeasure *> by_state;
-        for (size_t s = 0; s < plan.arc.states.size(); ++s)
-            by_state.push_back(&points[a][s * plan.slews.size() * plan.loads.size() + at]);
-        auto measured = pin_capacitance_pf(by_state, corner.vdd, setup.thresholds);
-        auto &pin = result.capacitance_pf[plan.arc.related];
-        pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
-    }
     std::vector<DeckJob> jobs;
 
     // DATA PINS
     // A data input of a clocked cell has no arc of its own. It is measured as a read moves it: the clock
     // low, other data inputs at their 1, the charge up to the midpoint of a ramp at a bitline's rate.
+    std::set<std::string> related;
+    for (auto &info : cell.arcs)
+        related.insert(info.related);
     std::vector<std::string> data_pins;
     for (auto &pin : cell.inputs())
-        if (!result.capacitance_pf.count(pin)) {
+        if (!related.count(pin) && !only) {
             if (!cell.ff)
                 throw std::invalid_argument(cell.name + " input " + pin + " has no arc, so no capacitance was measured");
             data_pins.push_back(pin);
@@ -672,11 +775,93 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
         }
         return states;
     };
-    jobs.push_back({"leakage", fill_template(read_template(setup.root, leakage_deck), fields, setup.root + "/decks/" + leakage_deck), 0,
-                    [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }});
+    if (!only)
+        jobs.push_back({"leakage", fill_template(read_template(setup.root, leakage_deck), fields, setup.root + "/decks/" + leakage_deck), 0,
+                        [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }});
+
+    // SCREENING AND DRIVE PROBES
+    // Every state of a multi-state arc runs at the grid's four corners, and only those that are the
+    // slowest at one of them are swept over the whole grid. Each arc's drive is probed once here, in
+    // its screening deck or a deck of its own, and every sweep deck below takes the figures.
+    std::vector<ArcRun> first;
+    for (auto &plan : planned) {
+        std::vector<Sweep> sweeps;
+        if (plan.arc.states.size() >= 2)
+            sweeps.push_back({masks_of(plan.arc.states), {plan.slews.front(), plan.slews.back()},
+                              {plan.loads.front(), plan.loads.back()}});
+        first.push_back({plan.arc, sweeps, plan.name + (sweeps.empty() ? "_probe" : "_screen"), std::nullopt});
+    }
+    std::vector<std::vector<PointMeasure>> screen_points(first.size());
+    std::vector<Probe> probes(first.size());
+    auto first_jobs = arc_jobs(setup, corner, first, netlist, ports, folder, screen_points, probes);
+    jobs.insert(jobs.begin(), first_jobs.begin(), first_jobs.end());
     run_jobs(jobs, pool_options(setup, folder, label));
     for (size_t d = 0; d < data_pins.size(); ++d)
         result.capacitance_pf[data_pins[d]] = data_pf[d];
+    std::vector<std::map<unsigned, std::vector<int>>> rising(planned.size());
+    for (size_t a = 0; a < planned.size(); ++a) {
+        auto &arc = planned[a].arc;
+        if (arc.states.size() < 2)
+            continue;
+        auto edges = needed_edges(arc, screen_points[a], 4);
+        std::vector<SideState> kept;
+        for (size_t s = 0; s < arc.states.size(); ++s)
+            if (!edges[s].empty()) {
+                kept.push_back(arc.states[s]);
+                rising[a][arc.states[s].mask] = edges[s];
+            }
+        arc.states = kept;
+    }
+
+    // The points are stepped from a probe of the first kept state, so an arc whose first state was
+    // screened out is probed again
+    std::vector<ArcRun> again;
+    std::vector<size_t> again_of;
+    for (size_t a = 0; a < planned.size(); ++a)
+        if (planned[a].arc.states.at(0).mask != first[a].arc.states.at(0).mask) {
+            again.push_back({planned[a].arc, {}, planned[a].name + "_probe", std::nullopt});
+            again_of.push_back(a);
+        }
+    if (!again.empty()) {
+        std::vector<Probe> figures;
+        run_arcs(setup, corner, again, netlist, ports, folder, label, &figures);
+        for (size_t k = 0; k < again.size(); ++k)
+            probes[again_of[k]] = figures[k];
+    }
+
+    // WHOLE GRID
+    std::vector<ArcRun> decks;
+    std::vector<size_t> owner;
+    for (size_t a = 0; a < planned.size(); ++a) {
+        auto &plan = planned[a];
+        auto parts = deck_sweeps({masks_of(plan.arc.states), plan.slews, plan.loads}, deck_points, rising[a]);
+        for (size_t d = 0; d < parts.size(); ++d) {
+            decks.push_back({plan.arc, parts[d], plan.name + "_" + std::to_string(d), probes[a]});
+            owner.push_back(a);
+        }
+    }
+    auto deck_points_found = run_arcs(setup, corner, decks, netlist, ports, folder, label);
+    std::vector<std::vector<PointMeasure>> points(planned.size());
+    for (size_t d = 0; d < decks.size(); ++d)
+        points[owner[d]].insert(points[owner[d]].end(), deck_points_found[d].begin(), deck_points_found[d].end());
+
+    for (size_t a = 0; a < planned.size(); ++a) {
+        auto &plan = planned[a];
+        auto tables = assemble(plan.arc, *plan.grid, points[a], corner.vdd);
+        if (plan.arc.edge)
+            for (auto &group : edge_groups(cell, tables))
+                result.arcs.push_back(group);
+        else
+            result.arcs.push_back(tables);
+
+        size_t at = capacitance_slew_index(plan.grid->slew_ns) * plan.loads.size();
+        std::vector<const PointMeasure *> by_state;
+        for (size_t s = 0; s < plan.arc.states.size(); ++s)
+            by_state.push_back(&points[a][s * plan.slews.size() * plan.loads.size() + at]);
+        auto measured = pin_capacitance_pf(by_state, corner.vdd, setup.thresholds);
+        auto &pin = result.capacitance_pf[plan.arc.related];
+        pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
+    }
     return result;
 }
 

@@ -6,8 +6,10 @@
 #include "common/setup.h"
 #include "common/table.h"
 #include "liberty/kit.h"
+#include "spice/pool.h"
 
 #include <array>
+#include <optional>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -18,6 +20,7 @@ struct Sweep {
     std::vector<unsigned> states;
     std::vector<double> slews_s;
     std::vector<double> loads_f;
+    std::vector<int> rising{1, 0};  // related-pin edges run at every point, 1 for a rise
 };
 
 struct EdgeMeasure {
@@ -33,6 +36,7 @@ struct PointMeasure {
     unsigned state = 0;
     double slew_s = 0, load_f = 0;
     EdgeMeasure edge[2];
+    bool measured[2] = {true, true};  // a side state kept for one output edge runs only the input edge that makes it
     double step_s = 0;
 };
 
@@ -44,8 +48,19 @@ struct ArcDeck {
     bool edge = false;
 };
 
+// The drive figures that a probe prints and every point's step and stop are set from, kept as ngspice
+// printed them so that a deck given them runs exactly as the deck that probed
+inline const std::array<std::string, 6> probe_names = {"light_fast", "light_slow", "drive_fast",
+                                                       "drive_slow", "light_late", "drive_late"};
+using Probe = std::array<std::string, 6>;
+
+// Without figures the deck probes the drive of its first side state before its sweeps
 std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDeck &arc, const std::string &netlist,
-                          const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps);
+                          const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
+                          const std::optional<Probe> &probe = std::nullopt);
+
+// The one line of probe figures, each a positive number
+Probe read_probe(const std::vector<std::vector<std::string>> &records, const std::string &where);
 
 // Records back into points; every edge of every point must be there, at the rails its state calls for
 std::vector<PointMeasure> read_points(const std::vector<std::vector<std::string>> &records, const ArcDeck &arc,
@@ -61,16 +76,31 @@ struct ArcRun {
     ArcDeck arc;
     std::vector<Sweep> sweeps;
     std::string name;  // deck name, unique within one call
+    std::optional<Probe> probe;
 };
 
+// The pool's jobs of a set of arc runs; their checks fill points and probes, one slot a run
+std::vector<DeckJob> arc_jobs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
+                              const std::string &netlist, const std::vector<std::string> &ports, const std::string &folder,
+                              std::vector<std::vector<PointMeasure>> &points, std::vector<Probe> &probes);
+
+// Where probes is given, it receives each run's probe figures, its own or those it was given
 std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
                                                 const std::string &netlist, const std::vector<std::string> &ports,
-                                                const std::string &folder, const std::string &label);
+                                                const std::string &folder, const std::string &label,
+                                                std::vector<Probe> *probes = nullptr);
 
-// One sweep over a grid cut into decks of at most max_points, state by state, so that the points of the
-// decks in order are the points of the whole sweep
-constexpr size_t deck_points = 200;
-std::vector<Sweep> deck_sweeps(const Sweep &whole, size_t max_points);
+// One sweep over a grid cut into decks of at most max_points and as even as whole slew rows allow, so
+// that the points of the decks in order are the points of the whole sweep. A deck may hold rows of
+// several side states, one sweep each.
+constexpr size_t deck_points = 50;
+// Where rising names a state, its sweeps run those related-pin edges only.
+std::vector<std::vector<Sweep>> deck_sweeps(const Sweep &whole, size_t max_points,
+                                            const std::map<unsigned, std::vector<int>> &rising = {});
+
+// The kit's model section cut down to the devices of the netlist, under the cache folder or else the
+// system's temporary folder
+Setup with_cell_models(const Setup &setup, const std::string &netlist);
 
 struct Candidate {
     unsigned state;
@@ -105,6 +135,11 @@ std::vector<unsigned> masks_of(const std::vector<SideState> &states);
 // points run state by state, as a sweep gives them
 std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state);
 
+// For each state, the related-pin edges (1 rising, 0 falling) whose output edge it has the largest delay
+// or slew for at one of per_state points; empty where it has neither. An edge arc's point is one
+// transient, so a kept state of it runs both.
+std::vector<std::vector<int>> needed_edges(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state);
+
 // Pin capacitance is the charge drawn up to the input's delay threshold over that share of the swing,
 // at the grid slew nearest this one and the lightest load
 constexpr double capacitance_slew_ns = 0.1;
@@ -116,7 +151,9 @@ std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *>
 
 std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, const std::string &cell);
 
+// Every arc, pin and leakage state of the cell; with only set, that one arc and its pin's capacitance
 CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo &cell,
-                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder);
+                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
+                        const std::optional<ArcName> &only = std::nullopt);
 
 }  // namespace justa

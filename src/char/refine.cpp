@@ -61,7 +61,7 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
                     screens.push_back({arcs.back(),
                                        {{masks_of(arcs.back().states), {grid.slew_ns.front() * 1e-9, grid.slew_ns.back() * 1e-9},
                                          {grid.load_pf.front() * 1e-12, grid.load_pf.back() * 1e-12}}},
-                                       names.back() + "_screen"});
+                                       names.back() + "_screen", std::nullopt});
             }
             auto screened = run_arcs(setup, *probe.corner, screens, probe.netlist, ports, where, label);
             for (size_t a = 0, k = 0; a < arcs.size(); ++a) {
@@ -80,9 +80,9 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
                 auto masks = masks_of(arcs[a].states);
                 auto slews = scaled(grid.slew_ns, 1e-9), loads = scaled(grid.load_pf, 1e-12);
                 auto mid_slews = scaled(midpoints(grid.slew_ns), 1e-9), mid_loads = scaled(midpoints(grid.load_pf), 1e-12);
-                runs.push_back({arcs[a], {{masks, slews, loads}}, names[a] + "_grid"});
+                runs.push_back({arcs[a], {{masks, slews, loads}}, names[a] + "_grid", std::nullopt});
                 runs.push_back({arcs[a], {{masks, mid_slews, loads}, {masks, slews, mid_loads}, {masks, mid_slews, mid_loads}},
-                                names[a] + "_probe"});
+                                names[a] + "_probe", std::nullopt});
             }
             auto found = run_arcs(setup, *probe.corner, runs, probe.netlist, ports, where, label);
 

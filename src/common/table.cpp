@@ -3,6 +3,7 @@
 #include "common/error.h"
 
 #include <cmath>
+#include <fmt/format.h>
 #include <stdexcept>
 
 namespace justa {
@@ -134,6 +135,22 @@ CellResult cell_result_from(const nlohmann::json &json, const std::string &where
     } catch (const std::invalid_argument &error) {
         throw InputError(where, error.what());
     }
+}
+
+std::vector<ArcResult> replace_arcs(const std::vector<ArcResult> &whole, const std::vector<ArcResult> &measured,
+                                    const std::string &where) {
+    std::vector<ArcResult> out = whole;
+    for (auto &arc : measured) {
+        std::vector<size_t> same;
+        for (size_t k = 0; k < out.size(); ++k)
+            if (out[k].related == arc.related && out[k].output == arc.output && out[k].type == arc.type && out[k].sense == arc.sense)
+                same.push_back(k);
+        if (same.size() != 1)
+            throw InputError(where, fmt::format("holds {} {} groups from {} to {}{}, where one was measured", same.size(),
+                                                arc.type, arc.related, arc.output, arc.sense.empty() ? "" : " " + arc.sense));
+        out[same[0]] = arc;
+    }
+    return out;
 }
 
 }  // namespace justa

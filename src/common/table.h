@@ -14,6 +14,11 @@ struct Table {
     std::vector<std::vector<double>> values;
 };
 
+// One arc by its pins, to measure or check it alone
+struct ArcName {
+    std::string related, output;
+};
+
 struct ArcResult {
     std::string output, related, sense, type;
     Table cell_rise, cell_fall, rise_transition, fall_transition;  // ns
@@ -39,5 +44,10 @@ struct CellResult {
 
 nlohmann::json to_json(const CellResult &result);
 CellResult cell_result_from(const nlohmann::json &json, const std::string &where);
+
+// Each measured group in place of the group of whole with the same pins, type and sense, which must
+// be there exactly once
+std::vector<ArcResult> replace_arcs(const std::vector<ArcResult> &whole, const std::vector<ArcResult> &measured,
+                                    const std::string &where);
 
 }  // namespace justa

@@ -276,7 +276,8 @@ LibGroup read_cell_liberty(const std::string &path) {
 
 std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellSource &source,
                                      const std::map<std::string, Grid> &grids, const std::string &liberty,
-                                     const std::string &netlist, const std::string &folder) {
+                                     const std::string &netlist, const std::string &folder,
+                                     const std::optional<ArcName> &only) {
     const std::string &cell_name = source.name;
     auto library = read_cell_liberty(liberty);
     auto cell = library.named("cell", cell_name);
@@ -310,6 +311,8 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
 
         for (auto timing : pin->all("timing")) {
             std::string related = unquoted(timing->simple("related_pin"));
+            if (only && (only->related != related || only->output != output))
+                continue;
             std::string where = fmt::format("{}: {} to {}", liberty, related, output);
             std::string type = unquoted(timing->simple("timing_type"));
             bool back = type == "combinational_rise", clocked = type == "rising_edge" || back;
@@ -440,6 +443,8 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
             jobs.push_back({name, deck, points.size(), {}});
         }
     }
+    if (groups.empty() && only)
+        throw std::invalid_argument(liberty + ": " + cell_name + " has no timing arc from " + only->related + " to " + only->output);
     if (groups.empty())
         throw std::invalid_argument(liberty + ": " + cell_name + " has no timing arc");
 

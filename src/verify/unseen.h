@@ -11,6 +11,7 @@
 #include <array>
 #include <map>
 #include <nlohmann/json.hpp>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -94,9 +95,11 @@ size_t worst_point(const std::vector<PointError> &points, const Bound &bound);
 LibGroup read_cell_liberty(const std::string &path);
 
 // source: the cell's levels and legal vectors, which a clocked cell's direct runs need
+// With only set, the groups of that arc alone
 std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellSource &source,
                                      const std::map<std::string, Grid> &grids, const std::string &liberty,
-                                     const std::string &netlist, const std::string &folder);
+                                     const std::string &netlist, const std::string &folder,
+                                     const std::optional<ArcName> &only = std::nullopt);
 
 nlohmann::json to_json(const TableCheck &check, const Bound &bound);
 

@@ -62,6 +62,16 @@ const Kit &kit() {
     return loaded;
 }
 
+// The kit cell with every gate-series source at 0 V, as the age-zero corners write it
+std::string fresh_netlist(const Subckt &fresh, const std::string &folder) {
+    std::map<std::string, double> zero;
+    for (auto &device : fresh.devices)
+        zero[device.name] = 0.0;
+    std::string netlist = folder + "/cell.sp";
+    write_atomic(netlist, write_aged(fresh, zero, "fresh"));
+    return netlist;
+}
+
 }  // namespace
 
 // GATE-SERIES SOURCES
@@ -134,12 +144,8 @@ TEST_CASE("slow-slew point at the chosen step agrees with a 1 ps step", "[tools]
     const Corner &corner = kit().corners.corner("age0_298K_1v80");
     CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
     Subckt fresh = find_subckt(expand_path(kit().corners.kit.netlists), name);
-    std::map<std::string, double> zero;
-    for (auto &device : fresh.devices)
-        zero[device.name] = 0.0;
     std::string folder = scratch("step");
-    std::string netlist = folder + "/cell.sp";
-    write_atomic(netlist, write_aged(fresh, zero, "fresh"));
+    std::string netlist = fresh_netlist(fresh, folder);
 
     const Grid &grid = cell.grids.at("Y");
     ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
@@ -156,6 +162,32 @@ TEST_CASE("slow-slew point at the chosen step agrees with a 1 ps step", "[tools]
         CHECK(coarse_point.step_s <= 0.1 * coarse_point.edge[edge].slew_s);
         CHECK(coarse_point.edge[edge].delay_s == Catch::Approx(fine_point.edge[edge].delay_s).epsilon(0.005));
         CHECK(coarse_point.edge[edge].slew_s == Catch::Approx(fine_point.edge[edge].slew_s).epsilon(0.005));
+    }
+}
+
+// MODEL SUBSET
+// Characterisation loads only the kit models that the cell uses; a point must come out as with the
+// whole section, which the gates' direct runs load.
+TEST_CASE("a point on the cell's model subset equals the point on the whole section", "[tools]") {
+    const std::string name = "sky130_fd_sc_hd__a221oi_1";
+    const Corner &corner = kit().corners.corner("age0_298K_1v80");
+    CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
+    Subckt fresh = find_subckt(expand_path(kit().corners.kit.netlists), name);
+    std::string folder = scratch("subset");
+    std::string netlist = fresh_netlist(fresh, folder);
+
+    ArcDeck arc{&cell, "Y", "A1", sensitising_states(cell, "Y", "A1")};
+    std::vector<Sweep> sweep = {{{arc.states[0].mask}, {0.05e-9}, {0.005e-12}}};
+    Setup whole = kit().setup;
+    Setup cut = with_cell_models(whole, netlist);
+    REQUIRE(cut.kit.models != whole.kit.models);
+    auto whole_point = run_arc(whole, corner, arc, netlist, fresh.ports, sweep, folder + "/whole").at(0);
+    auto cut_point = run_arc(cut, corner, arc, netlist, fresh.ports, sweep, folder + "/cut").at(0);
+    for (int edge = 0; edge < 2; ++edge) {
+        CHECK(cut_point.edge[edge].delay_s == Catch::Approx(whole_point.edge[edge].delay_s).epsilon(1e-6));
+        CHECK(cut_point.edge[edge].slew_s == Catch::Approx(whole_point.edge[edge].slew_s).epsilon(1e-6));
+        CHECK(cut_point.edge[edge].supply_c == Catch::Approx(whole_point.edge[edge].supply_c).epsilon(1e-3));
+        CHECK(cut_point.edge[edge].input_c == Catch::Approx(whole_point.edge[edge].input_c).epsilon(1e-3));
     }
 }
 
@@ -281,12 +313,8 @@ TEST_CASE("nor4b_2 A falling agrees with a settled edge", "[tools][settled]") {
     const Corner &corner = kit().corners.corner("age0_398K_1v62");
     CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
     Subckt fresh = find_subckt(expand_path(kit().corners.kit.netlists), name);
-    std::map<std::string, double> zero;
-    for (auto &device : fresh.devices)
-        zero[device.name] = 0.0;
     std::string folder = scratch("settled_nor4b");
-    std::string netlist = folder + "/cell.sp";
-    write_atomic(netlist, write_aged(fresh, zero, "fresh"));
+    std::string netlist = fresh_netlist(fresh, folder);
 
     ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
     REQUIRE(arc.states.size() == 1);
@@ -373,12 +401,8 @@ CellInfo salatch() {
 std::vector<PointMeasure> read_zero(const CellInfo &cell, const std::string &spice, const std::string &name) {
     const Corner &corner = kit().corners.corner("age0_298K_1v80");
     Subckt fresh = find_subckt(spice, cell.name);
-    std::map<std::string, double> zero;
-    for (auto &device : fresh.devices)
-        zero[device.name] = 0.0;
     std::string folder = scratch(name);
-    std::string netlist = folder + "/cell.sp";
-    write_atomic(netlist, write_aged(fresh, zero, "fresh"));
+    std::string netlist = fresh_netlist(fresh, folder);
     ArcInfo info{"OUT", "SAE", "", "rising_edge"};
     ArcDeck arc{&cell, "OUT", "SAE", arc_states(cell, info), true};
     return run_arc(kit().setup, corner, arc, netlist, fresh.ports, {{{arc.states.at(0).mask}, {50e-12}, {5e-15}}},

@@ -1,6 +1,7 @@
 #include "char/arcs.h"
 #include "char/characterise.h"
 #include "common/error.h"
+#include "logic_cell.h"
 #include "liberty/kit.h"
 #include "liberty/parser.h"
 
@@ -17,15 +18,6 @@ using Catch::Matchers::MessageMatches;
 using Catch::Matchers::WithinAbs;
 
 namespace {
-
-CellInfo logic_cell(const std::string &name, const std::vector<std::string> &inputs, const std::string &function) {
-    CellInfo cell;
-    cell.name = name;
-    for (auto &pin : inputs)
-        cell.pins.push_back({pin, "input", "", "VPWR", "VGND", "", false});
-    cell.pins.push_back({"Y", "output", function, "VPWR", "VGND", "", false});
-    return cell;
-}
 
 // The slower an edge, the quicker its slew and the less charge it draws, so that delay and energy taken
 // from another state than the slowest, or a slew taken from the slowest state, show

@@ -13,10 +13,12 @@ characterised again in ngspice, and the result is written as Liberty that OpenST
 
 JUSTA needs ngspice, OpenSTA (`sta`), Yosys and `signoff` on the PATH, and `PDK_ROOT` pointing at a
 folder that holds sky130A. These come from outside Debian, and `make` stops with a message when one of
-them is missing. The build and the tests use Debian's cmake, g++, make, libcatch2-dev, libtomlplusplus-dev,
-nlohmann-json3-dev, libcli11-dev, libfmt-dev and libxxhash-dev. Both `make lib` and `make check` first run `make deps`,
-which installs whichever of them is missing with apt-get (through sudo when not run as root). `.ci/run`
-calls `make check`.
+them is missing. The build and the tests use Debian's cmake, g++, make, ccache, libcatch2-dev,
+libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libfmt-dev and libxxhash-dev. Both `make lib` and
+`make check` first run `make deps`, which installs whichever of them is missing with apt-get (through sudo
+when not run as root). Every CMake tree compiles through ccache with paths relative to the project root,
+so that a planted fault's copy of the project, which signoff makes elsewhere, compiles only the sources
+that its patch changes. `.ci/run` calls `make check`.
 
 `signoff` is the project's sign-off. `make check` ends with `signoff run signoff/justa.toml` (the fresh
 corner, every cell) and `signoff run signoff/justa_aged.toml` (the aged corner) on what it has just
@@ -71,23 +73,25 @@ written to `build/lib/CORNER/justa_CORNER.lib`, and copies are committed in `lib
 ## Subcommands
 
 `make` runs `build/cmake/justa` once per step, with the paths below. CORNER is a corner of
-`corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict and gate
+`corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict, gate, profile and compare
 also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
 (`sky130_fd_sc_hd__tt_025C_1v80.lib`), and every one that runs ngspice loads the kit's models
 (`sky130.lib.spice`, section `tt`). The fresh netlist of a kit cell is taken from the kit's
 `sky130_fd_sc_hd.spice`, and that of an own cell from `cells/CELL.spice`. Where a subcommand needs a
 cell's pins and function, an own cell's come from its Liberty skeleton `cells/CELL.lib` and a kit cell's
-from the tt Liberty. Work folders hold the decks and logs of each run.
+from the tt Liberty. characterise loads only the devices that the cell's netlist uses, cut from that
+section into `models/tt-DIGEST.spice` under the result cache (or the system's temporary folder without
+one), and every other subcommand loads the whole section. Work folders hold the decks and logs of each run.
 
 | subcommand | reads | writes |
 |---|---|---|
 | stress | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/stress/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/stress` |
 | shift | the fresh netlist, `build/stress/CORNER/CELL.json` (aged corners only) | `build/shift/CORNER/CELL.json` |
 | netlist | the fresh netlist, `build/shift/CORNER/CELL.json` | `build/netlist/CORNER/CELL.sp` |
-| characterise | `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `cells/CELL.lib` (own cell), `decks/arc.sp`, `decks/arc_point.sp`, `decks/leakage.sp`; for a clocked cell `decks/sense.sp`, `decks/sense_point.sp`, `decks/data_pin.sp` and `decks/clocked_leakage.sp`; the result cache | `build/tables/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/char` (one folder a worker), cache entries; its CPU figures on standard error |
+| characterise | `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `cells/CELL.lib` (own cell), `decks/arc.sp`, `decks/arc_probe.sp`, `decks/arc_point.sp`, `decks/leakage.sp`; for a clocked cell `decks/sense.sp`, `decks/sense_probe.sp`, `decks/sense_point.sp`, `decks/data_pin.sp` and `decks/clocked_leakage.sp`; the result cache; with `--arc RELATED:OUTPUT`, the cell's tables given by `--into` | `build/tables/CORNER/CELL.json` (with `--arc`, the tables of `--into` with that arc and its pin's capacitance measured again), work folder `build/run/CORNER/CELL/char` (one folder a worker), cache entries; its CPU figures on standard error |
 | liberty | `build/tables/CORNER/CELL.json`, `cells/CELL.lib` (own cell) | `build/lib/CORNER/cells/CELL.lib` |
 | header | `corners/grids/CELL.toml` of every cell | `build/lib/CORNER/header.lib` |
-| unseen | `build/lib/CORNER/cells/CELL.lib`, `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `decks/unseen.sp`, the cell's levels and legal vectors in `cells/cells.toml` | `build/verify/CORNER/CELL.unseen.json`, work folder `build/run/CORNER/CELL/unseen` |
+| unseen | `build/lib/CORNER/cells/CELL.lib`, `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `decks/unseen.sp`, the cell's levels and legal vectors in `cells/cells.toml`; `--arc RELATED:OUTPUT` checks that arc alone | `build/verify/CORNER/CELL.unseen.json`, work folder `build/run/CORNER/CELL/unseen` |
 | pin-load | `build/lib/age0_298K_1v80/cells/CELL.lib`, `build/netlist/age0_298K_1v80/CELL.sp`, `decks/pin_load.sp`, inv_1 and inv_2 from the kit's netlists, the cell's levels and legal vectors | `build/verify/age0_298K_1v80/CELL.pin_load.json`, work folder `build/run/age0_298K_1v80/CELL/pin_load` |
 | paths | `build/lib/CORNER/justa_CORNER.lib`, `sta/paths.toml`, `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path, the levels and skeletons of own cells on a path | `build/verify/CORNER/paths.json`, work folder `build/run/CORNER/paths` |
 | stress-check | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/verify/age1e8_worst_398K_1v62/CELL.stress.json`, work folder `build/run/age1e8_worst_398K_1v62/CELL/stress_check` |
@@ -96,6 +100,8 @@ from the tt Liberty. Work folders hold the decks and logs of each run.
 | figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json`; the cells of `--fresh-cells` at the first corner only | nothing, the figures go to standard output |
 | sensing | `build/netlist/CORNER/CELL.sp` and `build/shift/CORNER/CELL.json` of each corner given, `decks/sense.sp`, `decks/sense_point.sp` | nothing, each device's duty and dVth and the delay at one point go to standard output; work folder `build/run/sensing` |
 | verdict | `build/verify/CORNER/CELL.unseen.json` | nothing, exit status 0 where the cell passed |
+| profile | the ngspice logs under the run folders given | nothing, the CPU-s of model loading, probes, DC operating points, transients, measurement and control go to standard output |
+| compare | `CORNER/CELL.json` tables under `--before` and `--after` | nothing, every entry past 0.5% (and 0.5 ps for delay and slew) and the largest move of each kind go to standard output, and the exit status |
 | gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status |
 
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
@@ -106,8 +112,8 @@ every cell and corner, then merges `build/lib/CORNER/header.lib` with every cell
 `build/lib/CORNER/justa_CORNER.lib`. `make check` adds paths and figures at the CI corners, pin-load,
 stress-check, specify, gate and the Yosys mapping. `make sensing` reports the sense amplifier fresh and
 aged at `SENSE_CORNERS`, outside `make check`. `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
-`make bench` measures one corner twice into a cache of its own, and `make unseen-check CELL=... CORNER=...`
-runs unseen and verdict on one built cell.
+`make bench` measures the CI sample twice into a cache of its own, and `make unseen-check CELL=... CORNER=...`
+(with `ARC=RELATED:OUTPUT` for one arc) runs unseen and verdict on one built cell.
 
 ## Assumptions
 
