@@ -188,8 +188,8 @@ the analysis and transient times of its swept points. ``justa profile`` splits t
 a run folder into model loading, probe, DC operating points, transients, and measurement and control
 (everything else that ngspice does between analyses), and ``make bench`` prints it for the CI sample and
 for four cells at both CI corners. The profile below compares the decks of commit ec939fb, run again 8
-at a time with the same ``rusage`` lines added, with ``make bench`` of this commit, both on 8 cores of
-one machine. a221oi_1 is not in ec939fb's sample at the aged corner, so its decks there were made by
+at a time with the same ``rusage`` lines added, with ``make bench`` of commit b7e9c17, both on 8 cores
+of one machine. a221oi_1 is not in ec939fb's sample at the aged corner, so its decks there were made by
 ec939fb's ``justa characterise`` for this table.
 
 .. list-table:: CPU-s per part, before (ec939fb) and after
@@ -422,8 +422,8 @@ Every limit of our own checks is defined once in ``src/common/limits.h``, beside
 bound. The checks live in ``src/verify/``, which includes nothing from ``src/char/``.
 
 The unseen-point check runs the aged netlist directly, from a deck template of its own
-(``decks/unseen.sp``), so that a fault of the characteriser's deck, record reader or choice of state
-cannot pass its own proof. Every run is one edge from the DC operating point, with a 1 ps step. The side
+(``decks/unseen.sp``) and on the kit's whole ``tt`` section, so that a fault of the characteriser's
+deck, model cut, record reader or choice of state cannot pass its own proof. Every run is one edge from the DC operating point, with a 1 ps step. The side
 states are taken from the function in the written Liberty, every one is run, and the slowest is picked by
 the check's own code. Points lie at 0.3 and 0.7 of an interval, so never on a grid line or a midpoint
 probe of ``make grids``: a walk from the first cell of the grid to the last visits every slew and every

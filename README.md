@@ -73,15 +73,16 @@ written to `build/lib/CORNER/justa_CORNER.lib`, and copies are committed in `lib
 ## Subcommands
 
 `make` runs `build/cmake/justa` once per step, with the paths below. CORNER is a corner of
-`corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict, gate, profile and compare
-also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
+`corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict, gate,
+profile and compare also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
 (`sky130_fd_sc_hd__tt_025C_1v80.lib`), and every one that runs ngspice loads the kit's models
 (`sky130.lib.spice`, section `tt`). The fresh netlist of a kit cell is taken from the kit's
 `sky130_fd_sc_hd.spice`, and that of an own cell from `cells/CELL.spice`. Where a subcommand needs a
 cell's pins and function, an own cell's come from its Liberty skeleton `cells/CELL.lib` and a kit cell's
 from the tt Liberty. characterise loads only the devices that the cell's netlist uses, cut from that
 section into `models/tt-DIGEST.spice` under the result cache (or the system's temporary folder without
-one), and every other subcommand loads the whole section. Work folders hold the decks and logs of each run.
+one), and every other subcommand loads the whole section. Work folders hold the decks and logs of each
+run.
 
 | subcommand | reads | writes |
 |---|---|---|
@@ -129,13 +130,14 @@ The figures below come from `.ci/run` (which calls `make check`) on a clean clon
 empty HOME, on 8 cores, unless a line or a subsection names another run. `make figures` prints most of
 them again.
 
-signoff's last lines: `SIGNOFF PASS justa: 5 passed; not applicable: lock, spec, goals, faults` (the fresh
-corner, every cell) and `SIGNOFF PASS justa_aged: 4 passed; not applicable: lock, reference, spec,
-rebuilt, goals` (the aged corner). The faults check of the aged configuration planted
-`tests/faults/shared_transient.patch`, which puts back the shared two-edge transient of the first landing,
-and the unseen-point check failed on it as it must: addrsel5 S3 to WL cell_fall at -5.24% and S4 to WL
-cell_fall at -5.76%, both in grid cell 0,0 at age1e8_worst_398K_1v62. The check took 180 s, against 744 s
-before the job pool, because the faulted characterisation now runs its decks together.
+signoff's last lines, in `.ci/run` of commit b7e9c17 on 8 cores as in that of 73e3765: `SIGNOFF PASS
+justa: 5 passed; not applicable: lock, spec, goals, faults` (the fresh corner, every cell) and `SIGNOFF
+PASS justa_aged: 4 passed; not applicable: lock, reference, spec, rebuilt, goals` (the aged corner). The
+faults check of the aged configuration planted `tests/faults/shared_transient.patch`, which puts back
+the shared two-edge transient of the first landing. Built over the whole cell at 73e3765, the
+unseen-point check failed on it as it must: addrsel5 S3 to WL cell_fall at -5.24% and S4 to WL cell_fall
+at -5.76%, both in grid cell 0,0 at age1e8_worst_398K_1v62. Since b7e9c17 the fault rebuilds S4 to WL
+alone, which fails at the same -5.76%, and the check took 48 s in that run, against 180 s at 73e3765.
 
 ### Kit cells
 
@@ -377,32 +379,77 @@ bitline's 0.1 V/ns, because the latch node behind the pass device lags a faster 
 
 ### Job pool, cache and bench
 
-`make bench` on commit 73e3765, 8 cores, characterising the eight cells of age0_298K_1v80 one after
-another, each on the job pool, into an empty cache of its own:
+`make bench` characterises the CI sample (7,360 table entries at the two CI corners) one cell after
+another, each on the job pool, into an empty cache of its own, then once more into the same cache,
+and prints `justa profile` of the first run. Before and after the cost work of commit b7e9c17:
 
-| figure | value |
-|---|---|
-| table entries | 7,898 |
-| first run | 549.5 s wall, 2,786.9 CPU-s |
-| CPU share inside ngspice | 99.8% |
-| CPU-seconds per table entry | 0.353 |
-| second, unchanged run | 2.40 s wall, 0.0044 of the first, no deck simulated |
+| figure | ec939fb | b7e9c17 |
+|---|---|---|
+| ngspice CPU-s | 2,382.8 | 1,446.1 |
+| CPU-s per table entry | 0.325 | 0.198 |
+| share of ngspice CPU before the first point of each deck | 23.2% | 7.7% |
+| model loading | 422.5 | 40.9 |
+| probes | 131.3 | 70.4 |
+| DC operating points | 15.6 | 13.4 |
+| transients | 1,212.6 | 1,261.4 |
+| measurement and control | 491.2 | 48.2 |
+| leakage and pin decks | 109.5 | 11.2 |
 
-Small cells have one or two decks, so they keep few of the eight cores busy, and the first run's wall time
-is set by fa_1 and a221oi_1. The 45 CPU-minutes of the run's user time against its 9.2 minutes of wall
-time give a mean of 4.9 busy cores.
+The b7e9c17 column is `make bench` of that commit on 8 cores: 305 s wall for the first run, and 5.1 s
+for the second, which simulated no deck. ec939fb's bench measured one corner and printed no profile,
+so its column comes from that commit's own decks of the same sample, run again 8 at a time on the same
+machine with the same `rusage` lines added (its justa parse time, about 8 CPU-s, is added for the
+figure per entry). A second bench of the same code before its last change gave 0.179 CPU-s per entry,
+and decks that did not change at all (the sense amplifier's) took 10% more CPU-s in one run than in
+another, so these figures hold to about 10%. The aim of halving was not reached (39% less). What is
+left is 87% transients, and the one lever found for them, a coarser time step, moved tables too far. The
+Run cost section of the method notes has the profile per cell.
+
+Every entry of both CI libraries was compared with ec939fb's by `justa compare` (the tables of
+ec939fb's sample against `build/bench/first` of b7e9c17). Delay, slew, capacitance and leakage are
+equal at every entry. Five of 14,720 energy entries moved past 0.5%, all from altering the sources in
+place instead of resetting the circuit for every edge, and they stand as a listed miss:
+
+| cell, corner | group and entry | ec939fb (fJ) | b7e9c17 (fJ) | move |
+|---|---|---|---|---|
+| a221oi_1, age0_298K_1v80 | A1 to Y `fall_power[2][4]` | 0.532939 | 0.528799 | -0.78% |
+| a221oi_1, age0_298K_1v80 | B2 to Y `fall_power[3][0]` | -0.550294 | -0.553790 | -0.64% |
+| mux2i_2, age0_298K_1v80 | S to Y negative_unate `fall_power[0][10]` | -2.74331 | -2.75765 | -0.52% |
+| mux2i_2, age0_298K_1v80 | S to Y negative_unate `fall_power[4][7]` | 0.127336 | 0.127984 | +0.51% |
+| a221oi_1, age0_298K_1v80 | B1 to Y `fall_power[3][2]` | -1.07236 | -1.06698 | +0.50% |
+
+A planted fault now builds one arc. Its copy compiles through ccache, which the main build has filled,
+so only the sources that the patch changes are compiled, and it characterises only the named arc at the
+named corner into the cell's built tables and checks that arc alone. On a copy of the build of
+b7e9c17's 8-core `.ci/run`, with the shared-transient patch applied, `make fault-arc
+CELL=justa_sc__addrsel5_1 CORNER=age1e8_worst_398K_1v62 ARC=S4:WL` on one core (`taskset -c 7`), with
+every object in ccache and an empty result cache, took 25 s, and its unseen-point check of S4 to WL 18 s,
+which failed as it must (cell_fall -5.76%, -8.68 ps, grid cell 0,0).
 
 ### CI time
 
-CI wall time of `.ci/run` on a clean clone of commit 73e3765 with an empty HOME: 885 s on 8 cores and
-2,661 s on 2 (`taskset -c 0,1`), within the 60-minute limit. signoff's faults check took 180 s and 275 s
-of those. The characterisation of the sample is about 3,200 CPU-s, half of it fa_1.
+`.ci/run` on clean clones of commit b7e9c17 with an empty HOME took 553 s on 8 cores and 1,968 s on 2
+(`taskset -c 0,1`, while other measurements ran on the remaining cores), and signoff's faults check
+took 48 s and 49 s of those. The 2-core run leaves 27 minutes of the 60-minute limit for the sample of
+the full corner set and the three faults of the specification. A fault built as the shared-transient
+fault is costs under a minute of one core, and at the bench's 0.198 CPU-s a table entry and about 1.9
+busy cores, 27 minutes hold about 15,000 table entries, or about 8,000 with their unseen-point checks
+at the fresh corner's ratio of check to characterisation.
 
-Commit 54440af, with the sense amplifier at both corners and fa_1 out of the sample, took 3,260 s on 2
-cores (`taskset -c 0,1`) on a slower machine, where clkinv_8 at age0_298K_1v80 took 155.7 ngspice CPU-s
-against 95.1 for the run above, and the faults check 586 s. With fa_1 still in the sample, `.ci/run` of
-commit b1c8c59 on 2 cores of the same machine was 32 minutes in with 888 of fa_1's 5,388 points done and
-the aged corner, the checks and signoff still to run, so it was stopped.
+Commit 73e3765, whose sample still held fa_1, took 885 s on 8 cores and 2,661 s on 2, with a faults
+check of 180 s and 275 s. Commit 54440af, with the sense amplifier at both corners and fa_1 out of the
+sample, took 3,260 s on 2 cores (`taskset -c 0,1`) on a slower machine, where clkinv_8 at age0_298K_1v80
+took 155.7 ngspice CPU-s against 95.1 for 73e3765's run, and the faults check 586 s. With fa_1 still in
+the sample, `.ci/run` of commit b1c8c59 on 2 cores of the same machine was 32 minutes in with 888 of
+fa_1's 5,388 points done and the aged corner, the checks and signoff still to run, so it was stopped.
+
+The full set of 37 corners is estimated from b7e9c17. At age0_298K_1v80, characterising all nine cells
+takes about 2,655 ngspice CPU-s (the eight of the sample 1,221 in the bench above, fa_1 1,434), their
+unseen-point checks about 1,545 CPU-s (fa_1 765), and stress about 70 CPU-s for the nine cells at an aged
+corner. fa_1 and the unseen-point checks were measured on 6 cores of this machine while the 2-core
+`.ci/run` above ran on the other two. So 37 corners take about 37 x 4,200 + 28 x 70, or 157,000 CPU-s:
+44 CPU-hours, about 5.5 hours on 8 cores and 23 hours on 2. Characterisation alone is 27 CPU-hours. The
+unseen-point checks, whose decks load the whole `tt` section, are now over a third of the total.
 
 ## Repository
 
