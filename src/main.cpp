@@ -569,12 +569,10 @@ int compare_tables(const std::string &before, const std::string &after) {
     if (!fs::is_directory(before) || !fs::is_directory(after))
         throw InputError(before + " and " + after, "must both be folders");
     std::vector<std::string> files;
-    for (auto &entry : fs::recursive_directory_iterator(before))
-        if (entry.is_regular_file() && entry.path().extension() == ".json")
-            files.push_back(fs::relative(entry.path(), before).string());
+    for (auto &path : files_under(before, ".json"))
+        files.push_back(fs::relative(path, before).string());
     if (files.empty())
         throw InputError(before, "holds no tables");
-    std::sort(files.begin(), files.end());
 
     std::vector<EntryMove> moves;
     for (auto &file : files) {

@@ -154,6 +154,11 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
     }
     std::string point_template = read_template(setup.root, point_deck);
 
+    // The end of each ramp is worked from the numbers as the deck writes them, as ngspice would
+    double lead = 0, share = 0;
+    if (!parse_number(spice_number(lead_s), lead) || !parse_number(ramp_share, share))
+        throw std::invalid_argument("the lead or the ramp share does not read back as a number");
+
     // SWEEPS
     std::string sweep_text;
     for (auto &sweep : sweeps) {
@@ -179,8 +184,8 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
         sweep_text += "foreach state" + states + "\n";
         for (double slew : sweep.slews_s) {
             std::string written = spice_number(slew);
-            double parsed = 0, lead = 0, share = 0;
-            if (!parse_number(written, parsed) || !parse_number(spice_number(lead_s), lead) || !parse_number(ramp_share, share))
+            double parsed = 0;
+            if (!parse_number(written, parsed))
                 throw std::invalid_argument("slew " + written + " does not read back as a number");
             sweep_text += fmt::format("set slew = \"{}\"\nset ramp_end = \"{:.17g}\"\nforeach load{}\n{}end\n", written,
                                       lead + parsed / share, list_of(sweep.loads_f), body);
@@ -791,8 +796,8 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
                               {plan.loads.front(), plan.loads.back()}});
         first.push_back({plan.arc, sweeps, plan.name + (sweeps.empty() ? "_probe" : "_screen"), std::nullopt});
     }
-    std::vector<std::vector<PointMeasure>> screen_points(first.size());
-    std::vector<Probe> probes(first.size());
+    std::vector<std::vector<PointMeasure>> screen_points;
+    std::vector<Probe> probes;
     auto first_jobs = arc_jobs(setup, corner, first, netlist, ports, folder, screen_points, probes);
     jobs.insert(jobs.begin(), first_jobs.begin(), first_jobs.end());
     run_jobs(jobs, pool_options(setup, folder, label));

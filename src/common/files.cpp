@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cerrno>
@@ -39,6 +40,15 @@ void write_atomic(const std::string &path, const std::string &text) {
             throw InputError(temporary.string(), "write failed");
     }
     fs::rename(temporary, target);
+}
+
+std::vector<std::string> files_under(const std::string &folder, const std::string &extension) {
+    std::vector<std::string> files;
+    for (auto &entry : std::filesystem::recursive_directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == extension)
+            files.push_back(entry.path().string());
+    std::sort(files.begin(), files.end());
+    return files;
 }
 
 std::vector<std::string> split_lines(const std::string &text) {

@@ -10,6 +10,9 @@ std::string read_text(const std::string &path);
 // Written under a temporary name and renamed, so a failed run leaves nothing half written
 void write_atomic(const std::string &path, const std::string &text);
 
+// Every file under folder, at any depth, whose name ends in extension (".log"), in sorted order
+std::vector<std::string> files_under(const std::string &folder, const std::string &extension);
+
 std::vector<std::string> split_lines(const std::string &text);
 std::vector<std::string> split_words(const std::string &line);
 std::string trim(const std::string &text);

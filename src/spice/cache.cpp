@@ -266,6 +266,12 @@ std::string cache_key(const std::string &deck, const std::string &version) {
 
 // LOAD AND STORE
 
+std::optional<std::string> included_file(const std::string &line) {
+    if (auto file = file_named_by(line))
+        return file->text;
+    return std::nullopt;
+}
+
 std::string cache_path(const std::string &folder, const std::string &key) {
     return folder + "/" + key.substr(0, 2) + "/" + key;
 }

@@ -17,6 +17,10 @@ std::string cache_key(const std::string &deck, const std::string &version);
 
 std::string cache_path(const std::string &folder, const std::string &key);  // FOLDER/XX/KEY
 
+// The file that an .include line or a .lib FILE SECTION line names, without its quotes; nothing for
+// any other line
+std::optional<std::string> included_file(const std::string &line);
+
 // A torn or garbled entry counts as a miss and is reported once on stderr, never thrown
 std::optional<std::string> cache_load(const std::string &folder, const std::string &key);
 void cache_store(const std::string &folder, const std::string &key, const std::string &log);

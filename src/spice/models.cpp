@@ -2,6 +2,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "spice/cache.h"
 
 #include <filesystem>
 #include <map>
@@ -45,12 +46,6 @@ std::vector<std::string> tokens_of(const std::string &text) {
     if (!token.empty())
         tokens.push_back(lower(token));
     return tokens;
-}
-
-std::string unquoted(std::string word) {
-    if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'') && word.back() == word.front())
-        return word.substr(1, word.size() - 2);
-    return word;
 }
 
 // Lines joined with their + continuations; comment lines dropped
@@ -109,13 +104,15 @@ void read_lines(Reader &reader, const std::vector<std::pair<int, std::string>> &
         } else if (starts_with(directive, ".option")) {
             reader.statements.push_back({"option", "", text});
         } else if (starts_with(directive, ".inc")) {
-            if (words.size() < 2)
+            auto file = included_file(text);
+            if (!file)
                 throw InputError(at, ".include names no file");
-            read_file(reader, path.parent_path() / unquoted(words[1]), "");
+            read_file(reader, path.parent_path() / *file, "");
         } else if (directive == ".lib") {
-            if (words.size() < 3)
+            auto file = included_file(text);
+            if (!file)
                 throw InputError(at, ".lib inside a section must name a file and a section");
-            read_file(reader, path.parent_path() / unquoted(words[1]), lower(words[2]));
+            read_file(reader, path.parent_path() / *file, lower(words.back()));
         } else if (directive == ".end") {
             break;
         } else if (directive == ".ends" || directive == ".endl") {
@@ -199,15 +196,16 @@ std::string model_subset(const std::string &library, const std::string &section,
             defined[statement.name] = &statement;
 
     // NAMES THE NETLIST USES
+    auto netlist_lines = logical_lines(netlist_text);
     std::set<std::string> own;
-    for (auto &[number, text] : logical_lines(netlist_text)) {
+    for (auto &[number, text] : netlist_lines) {
         auto words = split_words(text);
         if (lower(words[0]) == ".subckt" && words.size() >= 2)
             own.insert(lower(words[1]));
     }
     std::set<std::string> needed;
     std::vector<std::string> waiting;
-    for (auto &[number, text] : logical_lines(netlist_text)) {
+    for (auto &[number, text] : netlist_lines) {
         std::string name = instanced(text);
         if (!name.empty() && !own.count(name) && !defined.count(name))
             throw InputError(fmt::format("line {} of the netlist", number),

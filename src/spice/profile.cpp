@@ -81,13 +81,9 @@ Profile profile_of_folders(const std::vector<std::string> &folders) {
     for (auto &folder : folders) {
         if (!fs::is_directory(folder))
             throw InputError(folder, "is not a folder");
-        std::vector<std::string> logs;
-        for (auto &entry : fs::recursive_directory_iterator(folder))
-            if (entry.is_regular_file() && entry.path().extension() == ".log")
-                logs.push_back(entry.path().string());
+        auto logs = files_under(folder, ".log");
         if (logs.empty())
             throw InputError(folder, "holds no ngspice log");
-        std::sort(logs.begin(), logs.end());
         for (auto &path : logs) {
             auto deck = profile_of_log(read_text(path), path);
             sum.edges += deck.edges;

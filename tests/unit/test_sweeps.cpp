@@ -62,6 +62,21 @@ Corner fresh_corner() {
 
 const std::vector<std::string> nand_ports{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
 
+// NAND from A on a 2 by 2 grid, with the project's deck templates
+struct NandDeck {
+    NandDeck() : cell(logic_cell("test_nand2_1", {"A", "B"}, "(!(A&B))")) {
+        cell.grids["Y"] = Grid{{0.01, 0.1}, {0.001, 0.01}};
+        arc = ArcDeck{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
+        setup.root = JUSTA_SOURCE_DIR;
+    }
+    NandDeck(const NandDeck &) = delete;
+    NandDeck &operator=(const NandDeck &) = delete;
+
+    CellInfo cell;
+    ArcDeck arc;
+    Setup setup;
+};
+
 }  // namespace
 
 // DECK CUTS
@@ -216,11 +231,9 @@ TEST_CASE("a point that ran one edge is read and chosen from on that edge alone"
 }
 
 TEST_CASE("an edge arc sweeps both edges of a point or none", "[sweeps]") {
-    auto cell = logic_cell("test_nand2_1", {"A", "B"}, "(!(A&B))");
-    cell.grids["Y"] = Grid{{0.01, 0.1}, {0.001, 0.01}};
-    ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
-    Setup setup;
-    setup.root = JUSTA_SOURCE_DIR;
+    NandDeck nand;
+    auto &arc = nand.arc;
+    auto &setup = nand.setup;
     const Corner corner = fresh_corner();
     const std::vector<std::string> ports = nand_ports;
     CHECK_NOTHROW(arc_deck_text(setup, corner, arc, "cell.sp", ports, {{{1}, {1e-11}, {1e-15}, {0}}}));
@@ -234,11 +247,9 @@ TEST_CASE("an edge arc sweeps both edges of a point or none", "[sweeps]") {
 // DRIVE PROBE
 
 TEST_CASE("a deck given probe figures runs no probe of its own", "[sweeps]") {
-    auto cell = logic_cell("test_nand2_1", {"A", "B"}, "(!(A&B))");
-    cell.grids["Y"] = Grid{{0.01, 0.1}, {0.001, 0.01}};
-    ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
-    Setup setup;
-    setup.root = JUSTA_SOURCE_DIR;
+    NandDeck nand;
+    auto &arc = nand.arc;
+    auto &setup = nand.setup;
     const Corner corner = fresh_corner();
     const std::vector<std::string> ports = nand_ports;
     std::vector<Sweep> sweeps{{{1}, {1e-11}, {1e-15}}};
