@@ -10,19 +10,24 @@ JOBS ?= $(shell nproc)
 CMAKE_BUILD := build/cmake
 JUSTA := $(CMAKE_BUILD)/justa
 
-# Every corner holds CELLS; the fresh sample corner adds the kit cells that are not yet aged in CI
+# THE CI SAMPLE
+# Every cell at the kit median; the cells of the timed paths, with the Yosys pair buf_1 and nand2_1, at
+# 398 K and 1.62 V fresh, under each workload and after 87,600 h (the planted faults' corners); and the
+# aged kit cells that the point budget leaves room for, at one aged corner
 CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 justa_sc__salatch_1
-FRESH_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nor4b_2
-# fa_1 would take the sample past 60 minutes on 2 cores; make lib MORE_CELLS=sky130_fd_sc_hd__fa_1 adds it
-MORE_CELLS :=
+KIT_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nor4b_2 sky130_fd_sc_hd__fa_1
+ALL_CELLS := $(CELLS) $(KIT_CELLS)
 FRESH_CORNER := age0_298K_1v80
-cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(FRESH_CELLS) $(MORE_CELLS))
-ALL_CELLS := $(CELLS) $(FRESH_CELLS) sky130_fd_sc_hd__fa_1
+PATH_CORNERS := age0_398K_1v62 age1e8_best_398K_1v62 age1e8_mid_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62
+AGED_KIT_CORNER := age1e8_worst_398K_1v62
+AGED_KIT_CELLS :=
+CI_CORNERS := $(FRESH_CORNER) $(PATH_CORNERS)
+cells_at = $(if $(filter $(FRESH_CORNER),$(1)),$(ALL_CELLS),$(CELLS) $(if $(filter $(AGED_KIT_CORNER),$(1)),$(AGED_KIT_CELLS)))
+DEFAULT_CORNERS := $(CI_CORNERS)
 # make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
 GRID_CELLS ?= $(ALL_CELLS)
-DEFAULT_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
-CI_CORNERS := age0_298K_1v80 age1e8_worst_398K_1v62
-GRID_CORNERS := age0_298K_1v98 age1e8_worst_398K_1v62
+GRID_FRESH := age0_298K_1v98
+GRID_AGED := age1e8_best_398K_1v62 age1e8_mid_398K_1v62 age1e8_worst_398K_1v62
 STRESS_CHECK := sky130_fd_sc_hd__clkinv_8@age1e8_worst_398K_1v62 justa_sc__addrsel5_1@age1e8_worst_398K_1v62 \
   justa_sc__salatch_1@age1e8_worst_398K_1v62
 # The sensing delay is reported fresh and aged at these corners, at one point off the grid
@@ -43,7 +48,7 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all deps lib check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
+.PHONY: all deps lib plan full-plan full-corner full-config full-config-check workloads check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
 
 all: lib
 
@@ -116,37 +121,100 @@ build/verify/$(1)/$(2).pin_load.json: build/lib/$(1)/cells/$(2).lib build/netlis
 endef
 
 # ONE CORNER
-# The merged library holds the cells that passed their unseen points; a cell that missed is left out,
-# and the gate in make check fails unless signoff/pending lists it with its error.
-define corner_rules
-$(foreach cell,$(ALL_CELLS),$(eval $(call cell_rules,$(1),$(cell))))
+# A merged library holds the cells that passed their unseen points; a cell that missed is left out,
+# and the gate in make check fails unless signoff/pending lists it with its error. The CI sample's
+# libraries are merged under build/lib and the full set's, with every cell, under build/full.
+define merge_rules
+$(1)/$(2)/header.lib: $(JUSTA) $(CONFIG) $(foreach cell,$(3),corners/grids/$(cell).toml)
+	$(JUSTA) header --corner $(2) --cells $(3) --out $$@
 
-build/lib/$(1)/header.lib: $(JUSTA) $(CONFIG) $(foreach cell,$(call cells_at,$(1)),corners/grids/$(cell).toml)
-	$(JUSTA) header --corner $(1) --cells $(call cells_at,$(1)) --out $$@
-
-build/lib/$(1)/justa_$(1).lib: build/lib/$(1)/header.lib $(foreach cell,$(call cells_at,$(1)),build/lib/$(1)/cells/$(cell).lib build/verify/$(1)/$(cell).unseen.json)
+$(1)/$(2)/justa_$(2).lib: $(1)/$(2)/header.lib $(foreach cell,$(3),build/lib/$(2)/cells/$(cell).lib build/verify/$(2)/$(cell).unseen.json)
 	{ cat $$<; \
-	  for cell in $(call cells_at,$(1)); do \
-	    if $(JUSTA) verdict build/verify/$(1)/$$$$cell.unseen.json; then cat build/lib/$(1)/cells/$$$$cell.lib; \
-	    else echo "left out of $(1): $$$$cell" >&2; fi; \
+	  for cell in $(3); do \
+	    if $(JUSTA) verdict build/verify/$(2)/$$$$cell.unseen.json; then cat build/lib/$(2)/cells/$$$$cell.lib; \
+	    else echo "left out of $(2): $$$$cell" >&2; fi; \
 	  done; \
 	  echo "}"; } > $$@.tmp
 	mv $$@.tmp $$@
+endef
+
+define corner_rules
+$(foreach cell,$(ALL_CELLS),$(eval $(call cell_rules,$(1),$(cell))))
+$(eval $(call merge_rules,build/lib,$(1),$(call cells_at,$(1))))
 
 build/verify/$(1)/paths.json: build/lib/$(1)/justa_$(1).lib sta/paths.toml sta/path.tcl decks/path.sp $(foreach cell,$(call cells_at,$(1)),build/netlist/$(1)/$(cell).sp)
 	$(JUSTA) paths --corner $(1) --liberty $$< --paths sta/paths.toml --netlists build/netlist/$(1) --out $$@ --work build/run/$(1)/paths
+
+build/plan/$(1)/%.txt: build/netlist/$(1)/%.sp corners/grids/%.toml $(DECKS)
+	$(JUSTA) plan --cell $$* --corner $(1) --netlist $$< --out $$(@:.txt=.json) --work build/run/$(1)/$$*/char > $$@.tmp
+	mv $$@.tmp $$@
 endef
 
-$(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_CORNERS) $(SENSE_CORNERS)),$(eval $(call corner_rules,$(corner))))
+$(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_FRESH) $(GRID_AGED) $(SENSE_CORNERS) $(CORNER)),$(eval $(call corner_rules,$(corner))))
 
+# POINT COUNTS
+# The points that characterisation will run, counted after the screening decks, which characterise then
+# takes from the result cache
+plan_sum = awk '{ points += $$3 } END { printf "%s: %d points\n", "$(1)", points }' $(2)
+plan: $(foreach corner,$(CI_CORNERS),$(foreach cell,$(call cells_at,$(corner)),build/plan/$(corner)/$(cell).txt))
+	@$(foreach corner,$(CI_CORNERS),$(call plan_sum,$(corner),$(foreach cell,$(call cells_at,$(corner)),build/plan/$(corner)/$(cell).txt));)
+	@$(call plan_sum,CI sample,$^)
+
+# THE FULL SET
+# make lib CORNERS=all builds every corner of corners/corners.toml with every cell into build/full, one
+# corner after another, after counting the points of all of them. A stopped run resumes from the files
+# that it has made and from the result cache.
+ifeq ($(CORNERS),all)
+lib: deps tools $(JUSTA)
+	@corners=$$($(JUSTA) corners) || exit 1; total=$$(echo $$corners | wc -w); count=0; \
+	mkdir -p build/full; : > build/full/plan.txt; \
+	for corner in $$corners; do \
+	  count=$$((count + 1)); echo "make lib: counting corner $$count of $$total, $$corner"; \
+	  $(MAKE) --no-print-directory full-plan CORNER=$$corner >> build/full/plan.txt || exit 1; \
+	done; \
+	planned=$$(awk '{ points += $$2 } END { print points }' build/full/plan.txt); count=0; done=0; \
+	for corner in $$corners; do \
+	  count=$$((count + 1)); points=$$(awk -v corner=$$corner '$$1 == corner ":" { print $$2 }' build/full/plan.txt); \
+	  echo "make lib: corner $$count of $$total, $$corner, $$points points; $$done of $$planned points done before it"; \
+	  $(MAKE) --no-print-directory full-corner CORNER=$$corner || exit 1; \
+	  done=$$((done + points)); \
+	done; \
+	echo "make lib: $$total corners, $$planned points"
+else
 lib: deps tools $(foreach corner,$(DEFAULT_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
+endif
+
+ifneq ($(CORNER),)
+$(eval $(call merge_rules,build/full,$(CORNER),$(ALL_CELLS)))
+full-plan: $(foreach cell,$(ALL_CELLS),build/plan/$(CORNER)/$(cell).txt)
+	@$(call plan_sum,$(CORNER),$^)
+full-corner: build/full/$(CORNER)/justa_$(CORNER).lib
+endif
+
+# signoff/justa_full.toml judges every corner of the full set; it is made from signoff/full.in, and
+# make check fails where the committed file is not what the generator makes now
+full_config = $(JUSTA) signoff-config --template signoff/full.in --lib "build/full/{corner}/justa_{corner}.lib" --out $(1)
+full-config: $(JUSTA)
+	$(call full_config,signoff/justa_full.toml)
+
+full-config-check: $(JUSTA)
+	@$(call full_config,build/justa_full.toml)
+	@diff -u signoff/justa_full.toml build/justa_full.toml || \
+	  { echo "error: signoff/justa_full.toml is not what make full-config makes" >&2; exit 1; }
 
 # GRIDS
-# Probes each interval at the fastest fresh corner and the slowest aged one; the result is committed.
-grids: tools $(foreach corner,$(GRID_CORNERS),$(foreach cell,$(GRID_CELLS),build/netlist/$(corner)/$(cell).sp))
+# Each output edge is probed at the fastest fresh corner and at the aged corner that is slowest for it,
+# as justa workloads finds from the tables at GRID_AGED; the result is committed.
+grids: tools $(foreach cell,$(GRID_CELLS),build/netlist/$(GRID_FRESH)/$(cell).sp $(foreach corner,$(GRID_AGED),build/tables/$(corner)/$(cell).json))
 	@for cell in $(GRID_CELLS); do \
-	  $(JUSTA) grids --cell $$cell --netlists build/netlist --work build/run/grids/$$cell --out corners/grids/$$cell.toml \
-	    | tee build/grids_$$cell.log || exit 1; \
+	  $(JUSTA) grids --cell $$cell --netlists build/netlist --tables build/tables --work build/run/grids/$$cell \
+	    --out corners/grids/$$cell.toml | tee build/grids_$$cell.log || exit 1; \
+	done
+
+# The slowest workload of every cell and output edge at 398 K and 1.62 V
+workloads: $(foreach cell,$(ALL_CELLS),$(foreach corner,$(GRID_AGED),build/tables/$(corner)/$(cell).json))
+	@for cell in $(ALL_CELLS); do \
+	  $(JUSTA) workloads --cell $$cell --tables build/tables --corners $(GRID_AGED) || exit 1; \
 	done
 
 # CHECKS
@@ -188,11 +256,11 @@ synth: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).
 	done; \
 	exit $$status
 
-own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth
+own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth full-config-check
 
 # The README's figures, read from what this build has made
 figures: ci-sample paths pin-loads
-	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(FRESH_CELLS)
+	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(KIT_CELLS)
 
 sensing: $(JUSTA) tools $(foreach corner,$(SENSE_CORNERS),build/netlist/$(corner)/$(SENSE_CELL).sp)
 	$(JUSTA) sensing --cell $(SENSE_CELL) --corners $(SENSE_CORNERS) --netlists build/netlist --shifts build/shift \

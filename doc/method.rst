@@ -84,6 +84,181 @@ alternating reads weigh R0 41 times and R1 40 times. The one-cycle runs are R0, 
 long run of each workload is one whole period. The toggle check takes the middle of each input's own
 levels, because BL never crosses VDD/2.
 
+Workload names
+~~~~~~~~~~~~~~
+
+The names best, mid and worst are those of the sense-amplifier ageing paper and follow read activity, not
+ageing. The best workload is idle in 99% of its cycles, and the idle vector holds the inputs low, so a
+PFET whose gate follows an input is under stress almost all the time. At 1e8 s, 398 K and 1.62 V the
+PFETs of clkinv_8 have a duty of 0.995 under best and shift 148 mV, against 0.595 and 98 mV under worst,
+while its NFETs shift 19 mV under best and 43 mV under worst. clkinv_8 A to Y ``cell_rise`` at 0.1225 ns
+and 26.3 fF is 90.7 ps under best and 84.4 ps under worst, and ``cell_fall`` there is 78.2 ps and 81.3
+ps. The corner named worst is therefore optimistic for the output edges that those PFETs drive. Where a
+PFET's gate is an internal node that is high in idle cycles, as in the output stage of buf_1 and
+addrsel5, the order turns round (the output PFET of buf_1 shifts 38 mV under best and 87 mV under worst).
+
+``justa workloads`` finds the slowest corner of each output edge from a cell's tables. It takes
+``cell_rise`` or ``cell_fall`` of every timing group to the output, gives each entry to the corner with
+the largest delay there, and names the corner that takes the most entries. Equal delays and equal
+counts go to the corner given first. For the other corners it reports the slowest corner's excess as
+the median and the largest of ``slowest / other - 1`` over the entries at which both delays are
+positive. The tables must hold the same groups on the same grids at every corner.
+
+The table below is ``justa workloads`` on the tables of commit 14251ae's characteriser, 2026-12-20,
+with the corners given as best, mid, worst. Every delay compared was positive, and mid is never the
+slowest. The largest excess lies at the lightest load (0.5 fF), at the largest slew (1.5 ns) except on
+fa_1 COUT fall and SUM fall (0.01 ns). At 1.5 ns and 0.5 fF the delay is mostly the time that the input
+ramp takes to reach the cell's switching point, which the shifts move (clkinv_8 ``cell_fall`` there is
+15.2 ps under best and 63.6 ps under worst), so the median is the better summary.
+
+.. list-table:: Slowest workload per output edge at 1e8 s, 398 K and 1.62 V
+   :header-rows: 1
+
+   * - cell
+     - edge
+     - slowest
+     - at entries
+     - median excess
+     - largest excess
+   * - addrsel5_1
+     - WL rise
+     - worst
+     - 495 of 495
+     - best +4.17%, mid +1.49%
+     - best +16.65%, mid +6.18%
+   * - addrsel5_1
+     - WL fall
+     - best
+     - 495 of 495
+     - mid +3.65%, worst +6.86%
+     - mid +8.28%, worst +16.28%
+   * - salatch_1
+     - OUT rise
+     - best
+     - 99 of 99
+     - mid +4.03%, worst +7.63%
+     - mid +5.56%, worst +10.85%
+   * - salatch_1
+     - OUT fall
+     - worst
+     - 99 of 99
+     - best +6.53%, mid +2.53%
+     - best +25.43%, mid +9.12%
+   * - salatch_1
+     - OUTB rise
+     - best
+     - 99 of 99
+     - mid +4.03%, worst +7.62%
+     - mid +5.56%, worst +10.84%
+   * - salatch_1
+     - OUTB fall
+     - worst
+     - 99 of 99
+     - best +6.49%, mid +2.49%
+     - best +25.38%, mid +9.07%
+   * - a221oi_1
+     - Y rise
+     - best
+     - 1800 of 1800
+     - mid +6.17%, worst +11.89%
+     - mid +8.80%, worst +17.83%
+   * - a221oi_1
+     - Y fall
+     - worst
+     - 1800 of 1800
+     - best +5.97%, mid +2.52%
+     - best +152.30%, mid +36.36%
+   * - buf_1
+     - X rise
+     - worst
+     - 121 of 121
+     - best +8.81%, mid +3.58%
+     - best +39.65%, mid +13.90%
+   * - buf_1
+     - X fall
+     - best
+     - 121 of 121
+     - mid +4.34%, worst +8.30%
+     - mid +9.91%, worst +20.06%
+   * - clkinv_8
+     - Y rise
+     - best
+     - 306 of 306
+     - mid +4.73%, worst +8.99%
+     - mid +22.47%, worst +51.02%
+   * - clkinv_8
+     - Y fall
+     - worst
+     - 306 of 306
+     - best +4.06%, mid +1.66%
+     - best +317.84%, mid +50.61%
+   * - fa_1
+     - COUT rise
+     - worst
+     - 756 of 756
+     - best +6.55%, mid +2.72%
+     - best +16.26%, mid +6.25%
+   * - fa_1
+     - COUT fall
+     - best
+     - 756 of 756
+     - mid +6.07%, worst +11.59%
+     - mid +7.43%, worst +14.10%
+   * - fa_1
+     - SUM rise
+     - worst
+     - 1065 of 1938
+     - best +4.63%, mid +1.90%
+     - best +15.39%, mid +5.92%
+   * - fa_1
+     - SUM fall
+     - best
+     - 1052 of 1938
+     - mid +2.41%, worst +4.62%
+     - mid +7.95%, worst +15.27%
+   * - mux2i_2
+     - Y rise
+     - best
+     - 739 of 864
+     - mid +4.79%, worst +9.27%
+     - mid +10.06%, worst +20.44%
+   * - mux2i_2
+     - Y fall
+     - worst
+     - 648 of 864
+     - best +4.59%, mid +1.87%
+     - best +40.59%, mid +13.93%
+   * - nand2_1
+     - Y rise
+     - best
+     - 442 of 442
+     - mid +4.59%, worst +8.70%
+     - mid +12.41%, worst +25.34%
+   * - nand2_1
+     - Y fall
+     - worst
+     - 442 of 442
+     - best +3.97%, mid +1.56%
+     - best +154.90%, mid +34.01%
+   * - nor4b_2
+     - Y rise
+     - best
+     - 973 of 1176
+     - mid +2.74%, worst +5.36%
+     - mid +9.67%, worst +19.95%
+   * - nor4b_2
+     - Y fall
+     - worst
+     - 882 of 1176
+     - best +3.79%, mid +1.58%
+     - best +44.52%, mid +15.35%
+
+Where an edge is split, it splits by timing group. On fa_1 SUM the positive_unate groups are slowest
+under worst for rise and under best for fall at every entry, and the negative_unate groups mostly the
+other way round (868 and 804 of 969 entries). mux2i_2 S positive_unate and nor4b_2 D_N are slowest under
+best for fall at every entry and under worst for rise at most entries (116 of 216 and 178 of 294). The
+pick per edge leaves those groups probed at a corner that is not their own slowest (see Grids).
+
 Characterisation
 ----------------
 
@@ -118,15 +293,69 @@ between neighbouring loads there, so a slew taken from it jumps by 25% from entr
 interpolated slew missed the direct run by 17% inside the first grid cell. Slews within 1% of a tie
 taken together still jumped at the edge of the tie (14%). The largest slew is continuous over the
 grid and never optimistic. The unseen-point check takes its reference slew by the same rule, from its
-own runs of every state. An arc with more than one state first runs every state at the grid's four corner entries, and only
-the states that have the largest delay or the largest slew at one of them, for either output edge, are
-swept over the whole grid. A state kept for one output edge only runs only the related-pin edge that
-makes it (a221oi_1 A1 to Y sweeps the state with B1 low for the output fall only), and the entries and the
-pin capacitance of that edge are taken over the states that ran it.
-A margin of 2% around the slowest, as first planned, kept every state of a221oi_1 C1. Its falling
-output goes through the C1 NFET alone, so all nine states lie within 1% of each other at the four
-corners (0.1706 to 0.1720 ns at 10 ps and 55 fF, age0_298K_1v98, the first pass of ``make grids``). The unseen-point check still runs every state, so a dropped state that turns out slower between
-the corners shows as an unseen-point error.
+own runs of every state.
+
+An arc with more than one state first runs every state at the grid's four corner entries. A state is
+swept over the whole grid where, at one of these entries and for one output edge, its delay lies within
+2% of the slowest state's delay or its slew within 2% of the largest slew. The test is written as
+``slowest - delay <= 0.02 |slowest|``, so it also holds for the negative delays of slow ramps. A state
+kept for one output edge runs only the related-pin edge that makes it (a221oi_1 A1 to Y sweeps the
+state with B1 and B2 low for the output fall only), and the entries and the pin capacitance of that edge
+are taken over the states that ran it. The margin is there because the slowest state can change inside
+the grid. In a221oi_1 A1 to Y falling the state with B1 high is the slowest at the two fastest slews of
+the lightest load, and the state with B1 low at every other entry (24.81 against 24.74 ps at 10 ps and
+0.5 fF, 25.91 against 25.94 ps at the next load). Both states are kept by either rule. The unseen-point
+check still runs every state, so a dropped state that turns out slower between the corners shows as an
+unseen-point error.
+
+``justa plan`` runs the screening decks of a cell and counts the points of every deck that
+``justa characterise`` runs after them. The table gives its figures at age0_298K_1v80 on the netlists
+of ``make lib`` (working tree of 2026-12-20). The figures before come from the same code with the rule
+of commit 14251ae, which kept only the state of the largest delay and that of the largest slew at each
+corner. The other six cells have one state an arc and plan the same points under both rules.
+
+.. list-table:: States swept and points run, before and after the 2% margin
+   :header-rows: 1
+
+   * - cell
+     - arcs with more than one state
+     - states
+     - kept before
+     - kept after
+     - points before
+     - points after
+   * - a221oi_1
+     - 5
+     - 21
+     - 7
+     - 21
+     - 2604
+     - 7644
+   * - mux2i_2
+     - 2
+     - 4
+     - 4
+     - 4
+     - 1312
+     - 1312
+   * - fa_1
+     - 9
+     - 18
+     - 18
+     - 18
+     - 5460
+     - 5460
+
+Only a221oi_1 changes, and every one of its states is now swept. The falling output of C1 goes through
+the C1 NFET alone, so at the heaviest load all nine states lie within 0.5% of each other (187.8 to 188.6
+ps at 10 ps and 55 fF). At the slowest ramp and the lightest load their delays are negative (-46.8 to
+-33.4 ps). Its characterisation ran exactly the 7644 planned points. The 153 of its 195 decks that were not in the cache
+from commit 14251ae's own run took 549.5 ngspice CPU-s, against 195.3 CPU-s for that run, whose
+screening decks came from the cache as well (two workers each). No entry
+took its delay or slew from a state that the old rule dropped. B1, B2 and C1 are now probed in their
+first state instead of the one state kept before, so their delays and slews moved with the time step, by
+at most 0.50 ps and at most 0.39%. Pin capacitance is taken over more states and rose by up to 3.0% (C1 rising,
+1.803 to 1.857 fF).
 
 A pin whose function makes it non-unate (mux2i_2 S, fa_1 SUM from each input) is written as the kit's
 tt library writes it: one ``positive_unate`` and one ``negative_unate`` timing group, each from the
@@ -408,11 +637,19 @@ Grids
 -----
 
 Each kit cell keeps its own index grid from the shipped tt library; justa_sc__addrsel5_1 takes the grid
-of sky130_fd_sc_hd__and4_1, whose output stage it shares. ``make grids`` characterises each grid at
-age0_298K_1v98 and age1e8_worst_398K_1v62, probes every interval at its midpoint along each axis and at
-the centre of each cell of the grid, and inserts a point where linear interpolation misses by more than
-half the bound (2.5% or 1 ps), for two passes at most. The grids are committed in ``corners/grids/`` and
-every other build characterises on them without probing.
+of sky130_fd_sc_hd__and4_1, whose output stage it shares. ``make grids`` characterises each grid, probes
+every interval at its midpoint along each axis and at the centre of each cell of the grid, and inserts a
+point where linear interpolation misses by more than half the bound (2.5% or 1 ps), for two passes at
+most. The grids are committed in ``corners/grids/`` and every other build characterises on them without
+probing.
+
+Each output edge is probed at two corners: the fresh corner at 1.98 V (age0_298K_1v98), the fastest, and
+the aged corner that is slowest for that cell and edge among the three at 398 K and 1.62 V (``[grids]``
+in ``corners/corners.toml``). The slowest is picked by ``justa workloads`` from the cell's own tables at
+those corners (``--tables``), as described under Workload names. A probe miss counts only on an edge
+that its corner probes, and an aged corner that is slowest for no edge of the cell is not run. The
+report starts with the pick: the ``justa workloads`` line of each output edge, then each corner and the
+edges it probes.
 
 Verification
 ------------

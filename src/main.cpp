@@ -18,6 +18,7 @@
 #include "verify/pin_load.h"
 #include "verify/specify.h"
 #include "verify/unseen.h"
+#include "verify/workloads.h"
 
 #include <CLI/CLI.hpp>
 #include <algorithm>
@@ -202,6 +203,21 @@ void characterise_cell(Project &project, const std::string &cell_name, const std
     };
     std::cerr << fmt::format("{} {}: {} table entries, ngspice {:.2f} CPU-s, justa {:.2f} CPU-s\n", corner_name, cell_name, entries,
                              seconds(children), seconds(self));
+}
+
+// The points characterise will run, after the screening and probe decks that it runs first
+void plan(Project &project, const std::string &cell_name, const std::string &corner_name, const std::string &netlist_path,
+          const std::string &out, const std::string &work) {
+    auto &corner = project.corners.corner(corner_name);
+    auto found = plan_cell(project.setup, corner, project.cell(cell_name), committed_grids(project, cell_name), netlist_path, work);
+    const PointCount &points = found.points;
+    json arcs = json::array();
+    for (auto &arc : found.arcs)
+        arcs.push_back({{"arc", arc.name}, {"states", arc.states}, {"kept", arc.kept}});
+    write_json(out, {{"cell", cell_name}, {"corner", corner_name}, {"points", points.total()}, {"screen", points.screen},
+                     {"sweep", points.sweep}, {"other", points.other}, {"arcs", arcs}});
+    std::cout << fmt::format("{} {}: {} points (screen {}, sweep {}, other {})\n", corner_name, cell_name, points.total(),
+                             points.screen, points.sweep, points.other);
 }
 
 void liberty(Project &project, const std::string &cell_name, const std::string &tables, const std::string &out) {
@@ -541,14 +557,75 @@ int stress_check(Project &project, const std::string &cell_name, const std::stri
     return failed ? 1 : 0;
 }
 
-int grids(Project &project, const std::string &cell_name, const std::string &netlists, const std::string &out,
-          const std::string &work, int passes) {
+// WORKLOADS
+// A cell's tables at each corner, as FOLDER/CORNER/CELL.json
+std::vector<CellResult> tables_at(const std::string &folder, const std::string &cell, const std::vector<std::string> &corners) {
+    std::vector<CellResult> found;
+    for (auto &corner : corners) {
+        std::string path = folder + "/" + corner + "/" + cell + ".json";
+        if (!std::filesystem::exists(path))
+            throw InputError(path, "is missing");
+        found.push_back(cell_result_from(read_json(path), path));
+        if (found.back().cell != cell || found.back().corner != corner)
+            throw InputError(path, "holds " + found.back().cell + " at " + found.back().corner);
+    }
+    return found;
+}
+
+int workloads(const std::vector<std::string> &cells, const std::string &folder, const std::vector<std::string> &corners,
+              const std::string &out) {
+    json report = json::array();
+    for (auto &cell : cells) {
+        json edges = json::array();
+        for (auto &edge : slowest_edges(tables_at(folder, cell, corners), folder + " " + cell)) {
+            std::cout << edge_text(cell, edge) << "\n";
+            json against = json::array();
+            for (auto &ratio : edge.against)
+                against.push_back({{"corner", ratio.corner}, {"compared", ratio.compared}, {"median_pct", ratio.median_pct},
+                                   {"largest_pct", ratio.largest_pct}, {"arc", ratio.arc}, {"slew_ns", ratio.slew_ns},
+                                   {"load_pf", ratio.load_pf}});
+            edges.push_back({{"output", edge.output}, {"edge", edge.rise ? "rise" : "fall"}, {"slowest", edge.corner},
+                             {"slowest_at", edge.slowest_at}, {"entries", edge.entries}, {"against", against}});
+        }
+        report.push_back({{"cell", cell}, {"corners", corners}, {"edges", edges}});
+    }
+    if (!out.empty())
+        write_json(out, report);
+    return 0;
+}
+
+int grids(Project &project, const std::string &cell_name, const std::string &netlists, const std::string &tables,
+          const std::string &out, const std::string &work, int passes) {
     CellInfo cell = project.cell(cell_name);
-    std::vector<ProbeCorner> corners;
-    for (auto &name : project.corners.grid_corners)
-        corners.push_back({&project.corners.corner(name), netlists + "/" + name + "/" + cell_name + ".sp"});
-    if (corners.empty())
-        throw InputError(project.at(project.corners_path), "[grids] names no corner");
+    const std::string &fresh = project.corners.grid_fresh;
+    const std::vector<std::string> &aged_names = project.corners.grid_aged;
+    if (fresh.empty() || aged_names.empty())
+        throw InputError(project.at(project.corners_path), "[grids] needs a fresh corner and an aged one");
+    auto probe_at = [&](const std::string &name) {
+        return ProbeCorner{&project.corners.corner(name), netlists + "/" + name + "/" + cell_name + ".sp", {}};
+    };
+
+    // Each aged corner probes the output edges at which the cell's own tables are slowest there
+    std::map<OutputEdge, std::string> slowest;
+    for (auto &edge : slowest_edges(tables_at(tables, cell_name, aged_names), tables + " " + cell_name)) {
+        std::cout << edge_text(cell_name, edge) << "\n";
+        slowest[{edge.output, edge.rise}] = edge.corner;
+    }
+    std::vector<ProbeCorner> aged, corners;
+    for (auto &name : aged_names)
+        aged.push_back(probe_at(name));
+    try {
+        corners = probe_corners(cell, probe_at(fresh), aged, slowest);
+    } catch (const std::invalid_argument &error) {
+        throw InputError(tables, error.what());
+    }
+    for (auto &probe : corners) {
+        std::string edges;
+        for (auto &[output, rise] : probe.edges)
+            edges += (edges.empty() ? "" : ", ") + output + (rise ? " rise" : " fall");
+        std::cout << fmt::format("grids {} {} probes {}\n", probe.corner->name, cell_name, edges.empty() ? "nothing" : edges);
+    }
+
     std::vector<ProbeMiss> misses;
     auto refined = refine_grids(project.setup, cell, cell.grids, corners, work, misses, passes);
     for (auto &miss : misses)
@@ -560,6 +637,40 @@ int grids(Project &project, const std::string &cell_name, const std::string &net
                                  "Generated by make grids (justa grids, " + std::to_string(passes) +
                                      " passes): the index grid of " + source +
                                      " in the shipped tt library, refined by midpoint probes. Do not edit."));
+    return 0;
+}
+
+// A signoff configuration over every corner: the template's text, then one [[corner]] per corner. Only a
+// fresh corner at the kit library's own temperature and supply is compared with the kit's tables.
+int signoff_config(Project &project, const std::string &template_path, const std::string &lib_pattern,
+                   const std::string &out) {
+    double kit_celsius = 0, kit_vdd = 0;
+    if (!parse_number(project.kit_library->simple("nom_temperature"), kit_celsius) ||
+        !parse_number(project.kit_library->simple("nom_voltage"), kit_vdd))
+        throw InputError(expand_path(project.corners.kit.liberty), "has no nom_temperature or nom_voltage");
+    auto replaced = [](std::string text, const std::string &name) {
+        for (size_t at; (at = text.find("{corner}")) != std::string::npos;)
+            text.replace(at, 8, name);
+        return text;
+    };
+
+    std::string text = "# Generated by make full-config (justa signoff-config) from " + template_path +
+                       " and corners/corners.toml. Do not edit.\n" + read_text(project.at(template_path));
+    for (auto &corner : project.corners.corners) {
+        text += fmt::format("\n[[corner]]\nname = \"{}\"\nprocess = \"{}\"\nvdd = {:.2f}\ntemp = {:g}\nlib = [\"{}\"]\n",
+                            corner.name, project.corners.kit.section, corner.vdd, corner.temperature_c(),
+                            replaced(lib_pattern, corner.name));
+        bool like_kit = !corner.aged() && std::abs(corner.temperature_c() - kit_celsius) < 1e-9 &&
+                        std::abs(corner.vdd - kit_vdd) < 1e-9;
+        if (corner.aged())
+            text += fmt::format("unlike_kit = \"aged by {} under the {} workload at {:g} K and {:.2f} V; the kit ships no aged "
+                                "corner\"\n",
+                                corner.age_text, corner.workload, corner.temperature_k, corner.vdd);
+        else if (!like_kit)
+            text += fmt::format("unlike_kit = \"fresh at {:g} K and {:.2f} V; the kit's tables are at {:g} degC and {:.2f} V\"\n",
+                                corner.temperature_k, corner.vdd, kit_celsius, kit_vdd);
+    }
+    write_atomic(out, text);
     return 0;
 }
 
@@ -644,6 +755,11 @@ int main(int argc, char **argv) {
     char_command->add_option("--arc", only_arc, "RELATED:OUTPUT, to measure that arc alone");
     char_command->add_option("--into", into, "with --arc, the cell's tables that the arc replaces its own in");
 
+    auto *plan_command = app.add_subcommand("plan", "run the screening decks and count the points characterise will run");
+    common(plan_command, true, true);
+    plan_command->add_option("--netlist", input)->required();
+    plan_command->add_option("--work", work)->required();
+
     auto *liberty_command = app.add_subcommand("liberty", "cell group of one cell");
     common(liberty_command, true, false);
     liberty_command->add_option("--tables", input)->required();
@@ -684,6 +800,14 @@ int main(int argc, char **argv) {
     grids_command->add_option("--work", work)->required();
     int passes = 2;
     grids_command->add_option("--passes", passes, "refinement passes");
+    std::string tables;
+    grids_command->add_option("--tables", tables, "CORNER/CELL.json tables that pick each edge's aged corner")->required();
+
+    auto *workloads_command = app.add_subcommand("workloads", "the slowest of several corners per output edge, entry by entry");
+    workloads_command->add_option("--cell", cell_list)->required();
+    workloads_command->add_option("--tables", tables, "folder of CORNER/CELL.json")->required();
+    workloads_command->add_option("--corners", corner_list, "in order; equal counts go to the first")->required();
+    workloads_command->add_option("--out", out, "the report as JSON");
 
     double slew_ns = 0, load_pf = 0;
     auto *specify_command = app.add_subcommand("specify", "Verilog specify delays against a table entry");
@@ -723,6 +847,13 @@ int main(int argc, char **argv) {
     profile_command->add_option("--label", listing, "name of the figures")->required();
     profile_command->add_option("folders", run_folders, "run folders")->required();
 
+    auto *corners_command = app.add_subcommand("corners", "every corner's name, in the order of the corners file");
+
+    auto *config_command = app.add_subcommand("signoff-config", "a signoff configuration over every corner");
+    config_command->add_option("--template", input, "everything but the corners")->required();
+    config_command->add_option("--lib", extra, "the library of a corner, with {corner} for its name")->required();
+    config_command->add_option("--out", out)->required();
+
     auto *compare_command = app.add_subcommand("compare", "every table entry of two builds, CORNER/CELL.json under each folder");
     compare_command->add_option("--before", input)->required();
     compare_command->add_option("--after", extra)->required();
@@ -732,7 +863,7 @@ int main(int argc, char **argv) {
         project.setup.cache = cache_folder();
 
     // DISPATCH
-    // gate, verdict, compare and profile read only what they are given, so they run before the kit is loaded
+    // gate, verdict, compare, profile, workloads and corners read only what they are given, so they run before the kit is loaded
     try {
         if (gate_command->parsed())
             return gate(input, configurations, unseen_reports, pin_load_reports);
@@ -744,6 +875,13 @@ int main(int argc, char **argv) {
         }
         if (verdict_command->parsed())
             return unseen_verdict(read_json(input), input).pass ? 0 : 1;
+        if (workloads_command->parsed())
+            return workloads(cell_list, tables, corner_list, out);
+        if (corners_command->parsed()) {
+            for (auto &each : read_corners(project.at(project.corners_path)).corners)
+                std::cout << each.name << "\n";
+            return 0;
+        }
         project.load();
         if (stress_command->parsed())
             stress(project, cell, corner, out, work);
@@ -753,6 +891,8 @@ int main(int argc, char **argv) {
             netlist(project, cell, corner, input, out);
         else if (char_command->parsed())
             characterise_cell(project, cell, corner, input, out, work, only_arc, into);
+        else if (plan_command->parsed())
+            plan(project, cell, corner, input, out, work);
         else if (liberty_command->parsed())
             liberty(project, cell, input, out);
         else if (header_command->parsed())
@@ -771,8 +911,10 @@ int main(int argc, char **argv) {
             return sensing(project, cell, corner_list, extra, input, slew_ns, load_pf, work);
         else if (specify_command->parsed())
             return specify(project, cell, input, extra, slew_ns, load_pf);
+        else if (config_command->parsed())
+            return signoff_config(project, input, extra, out);
         else if (grids_command->parsed())
-            return grids(project, cell, extra, out, work, passes);
+            return grids(project, cell, extra, tables, out, work, passes);
     } catch (const std::exception &error) {
         std::cerr << "justa: error: " << error.what() << "\n";
         return 1;

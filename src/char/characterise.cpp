@@ -74,6 +74,10 @@ std::string instance_line(const std::vector<std::string> &ports, const std::stri
 
 bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
 
+// Written as a difference, so that a negative slowest delay (a slow input ramp) works and nothing is
+// divided by a value of the other sign
+bool within_screen(double value, double top) { return top - value <= screen_share * std::abs(top); }
+
 }  // namespace
 
 std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, const std::string &cell) {
@@ -350,6 +354,13 @@ std::vector<PointMeasure> run_arc(const Setup &setup, const Corner &corner, cons
     return run_arcs(setup, corner, {{arc, sweeps, "arc", std::nullopt}}, netlist, ports, folder, corner.name).at(0);
 }
 
+size_t sweep_points(const std::vector<Sweep> &sweeps) {
+    size_t points = 0;
+    for (auto &sweep : sweeps)
+        points += sweep.states.size() * sweep.slews_s.size() * sweep.loads_f.size();
+    return points;
+}
+
 PoolOptions pool_options(const Setup &setup, const std::string &folder, const std::string &label) {
     PoolOptions options;
     options.jobs = setup.jobs;
@@ -372,8 +383,7 @@ std::vector<DeckJob> arc_jobs(const Setup &setup, const Corner &corner, const st
         DeckJob job;
         job.name = run.name;
         job.deck = arc_deck_text(setup, corner, run.arc, netlist, ports, run.sweeps, run.probe);
-        for (auto &sweep : run.sweeps)
-            job.points += sweep.states.size() * sweep.slews_s.size() * sweep.loads_f.size();
+        job.points = sweep_points(run.sweeps);
         std::string where = folder + "/" + run.name + ".sp";
         job.check = [&setup, &corner, &run, where, slot = &points[k], probe = &probes[k]](const RunResult &result) {
             *slot = read_points(result.records, run.arc, run.sweeps, corner.vdd, setup.thresholds, where);
@@ -558,21 +568,32 @@ std::vector<std::vector<int>> needed_edges(const ArcDeck &arc, const std::vector
     size_t states = arc.states.size();
     if (states == 0 || per_state == 0 || points.size() != states * per_state)
         throw std::invalid_argument("screening points do not cover every state");
+    for (size_t s = 0; s < states; ++s)
+        for (size_t n = 0; n < per_state; ++n)
+            if (points[s * per_state + n].state != arc.states[s].mask)
+                throw std::invalid_argument("screening points are not in the order of the side states");
+
     std::vector<std::array<bool, 2>> keep(states, {false, false});
     for (size_t n = 0; n < per_state; ++n)
         for (bool rise : {true, false}) {
-            std::vector<Candidate> delays, slews;
+            std::vector<const EdgeMeasure *> edges;
             for (size_t s = 0; s < states; ++s) {
-                auto &point = points[s * per_state + n];
-                if (point.state != arc.states[s].mask)
-                    throw std::invalid_argument("screening points are not in the order of the side states");
-                auto &edge = point.edge[arc.states[s].positive == rise ? 0 : 1];
-                delays.push_back({point.state, edge.delay_s});
-                slews.push_back({point.state, edge.slew_s});
+                auto &edge = points[s * per_state + n].edge[arc.states[s].positive == rise ? 0 : 1];
+                if (!std::isfinite(edge.delay_s) || !std::isfinite(edge.slew_s))
+                    throw std::invalid_argument(fmt::format("screening point {} of state {} has a delay or slew that is not a number",
+                                                            n, arc.states[s].mask));
+                edges.push_back(&edge);
             }
-            for (size_t s : {slowest(delays), slowest(slews)})
-                keep[s][arc.states[s].positive == rise ? 0 : 1] = true;
+            double slowest = edges[0]->delay_s, largest = edges[0]->slew_s;
+            for (auto *edge : edges) {
+                slowest = std::max(slowest, edge->delay_s);
+                largest = std::max(largest, edge->slew_s);
+            }
+            for (size_t s = 0; s < states; ++s)
+                if (within_screen(edges[s]->delay_s, slowest) || within_screen(edges[s]->slew_s, largest))
+                    keep[s][arc.states[s].positive == rise ? 0 : 1] = true;
         }
+
     std::vector<std::vector<int>> edges(states);
     for (size_t s = 0; s < states; ++s) {
         if (arc.edge && (keep[s][0] || keep[s][1]))
@@ -628,47 +649,165 @@ std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *>
     return {farads[0] * 1e12, farads[1] * 1e12};
 }
 
-CellResult characterise(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
-                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
-                        const std::optional<ArcName> &only) {
-    Setup setup = with_cell_models(kit_setup, netlist);
-    CellInfo gridded = cell;
-    gridded.grids = grids;
-    auto ports = subckt_ports(netlist, cell.name);
-    std::string label = corner.name + " " + cell.name;
+// CELL DECKS
 
-    CellResult result;
-    result.cell = cell.name;
-    result.corner = corner.name;
+namespace {
 
-    // ARCS
-    struct Planned {
-        ArcDeck arc;
-        std::string name;
-        const Grid *grid = nullptr;
-        std::vector<double> slews, loads;
-    };
-    std::vector<Planned> planned;
-    for (auto &info : cell.arcs) {
-        // The return of an edge arc's output comes from the edge arc's own transients
-        if (info.type == "combinational_rise" || (only && (info.related != only->related || info.output != only->output)))
-            continue;
-        auto grid = grids.find(info.output);
-        if (grid == grids.end())
-            throw std::invalid_argument("no grid for " + cell.name + " pin " + info.output);
-        Planned plan{{&gridded, info.output, info.related, arc_states(cell, info), info.type == "rising_edge"},
-                     info.output + "_" + info.related, &grid->second, {}, {}};
-        if (!plan.arc.edge && info.sense != sense_of(sensitising_states(cell, info.output, info.related)))
-            plan.name += info.sense == "positive_unate" ? "_positive" : "_negative";
-        for (double slew : grid->second.slew_ns)
-            plan.slews.push_back(slew * 1e-9);
-        for (double load : grid->second.load_pf)
-            plan.loads.push_back(load * 1e-12);
-        planned.push_back(plan);
+struct PlannedArc {
+    ArcDeck arc;
+    std::string name;
+    const Grid *grid = nullptr;
+    std::vector<double> slews, loads;
+};
+
+// The decks of one cell at one corner, built in the order characterise runs them: screening and
+// probes with leakage and data pins, probes of arcs whose first state was screened out, whole grid.
+// ArcDecks point at the gridded cell held here, so the decks are never copied or moved.
+class CellDecks {
+public:
+    CellDecks(const Setup &kit_setup, const Corner &corner, const CellInfo &cell, const std::map<std::string, Grid> &grids,
+              const std::string &netlist, const std::string &folder, const std::optional<ArcName> &only)
+        : setup_(with_cell_models(kit_setup, netlist)), corner_(corner), cell_(cell), netlist_(netlist), folder_(folder),
+          label_(corner.name + " " + cell.name), only_(only) {
+        gridded_ = cell;
+        gridded_.grids = grids;
+        ports_ = subckt_ports(netlist, cell.name);
+
+        // ARCS
+        for (auto &info : cell.arcs) {
+            // The return of an edge arc's output comes from the edge arc's own transients
+            if (info.type == "combinational_rise" || (only && (info.related != only->related || info.output != only->output)))
+                continue;
+            auto grid = grids.find(info.output);
+            if (grid == grids.end())
+                throw std::invalid_argument("no grid for " + cell.name + " pin " + info.output);
+            PlannedArc plan{{&gridded_, info.output, info.related, arc_states(cell, info), info.type == "rising_edge"},
+                            info.output + "_" + info.related, &grid->second, {}, {}};
+            if (!plan.arc.edge && info.sense != sense_of(sensitising_states(cell, info.output, info.related)))
+                plan.name += info.sense == "positive_unate" ? "_positive" : "_negative";
+            for (double slew : grid->second.slew_ns)
+                plan.slews.push_back(slew * 1e-9);
+            for (double load : grid->second.load_pf)
+                plan.loads.push_back(load * 1e-12);
+            arcs_.push_back(plan);
+        }
+        if (only && arcs_.empty())
+            throw std::invalid_argument(cell.name + " has no arc from " + only->related + " to " + only->output);
+
+        // Every state of a multi-state arc runs at the grid's four corners. Each arc's drive is probed
+        // once here, in its screening deck or a deck of its own, and every sweep deck takes the figures.
+        for (auto &plan : arcs_) {
+            std::vector<Sweep> sweeps;
+            if (plan.arc.states.size() >= 2)
+                sweeps.push_back({masks_of(plan.arc.states), {plan.slews.front(), plan.slews.back()},
+                                  {plan.loads.front(), plan.loads.back()}});
+            first_.push_back({plan.arc, sweeps, plan.name + (sweeps.empty() ? "_probe" : "_screen"), std::nullopt});
+        }
     }
-    if (only && planned.empty())
-        throw std::invalid_argument(cell.name + " has no arc from " + only->related + " to " + only->output);
+    CellDecks(const CellDecks &) = delete;
+    CellDecks &operator=(const CellDecks &) = delete;
 
+    // SCREENING AND DRIVE PROBES
+    std::vector<DeckJob> screen_jobs() { return arc_jobs(setup_, corner_, first_, netlist_, ports_, folder_, screen_points_, probes_); }
+
+    // Only the states within screen_share of the slowest delay or the largest slew at a corner stay
+    void screen() {
+        rising_.assign(arcs_.size(), {});
+        for (size_t a = 0; a < arcs_.size(); ++a) {
+            auto &arc = arcs_[a].arc;
+            if (arc.states.size() < 2)
+                continue;
+            auto edges = needed_edges(arc, screen_points_[a], 4);
+            std::vector<SideState> kept;
+            for (size_t s = 0; s < arc.states.size(); ++s)
+                if (!edges[s].empty()) {
+                    kept.push_back(arc.states[s]);
+                    rising_[a][arc.states[s].mask] = edges[s];
+                }
+            arc.states = kept;
+        }
+    }
+
+    // DATA PINS AND LEAKAGE
+    std::vector<DeckJob> side_jobs();
+
+    void take_side(CellResult &result) const {
+        for (size_t d = 0; d < data_pins_.size(); ++d)
+            result.capacitance_pf[data_pins_[d]] = data_pf_[d];
+        if (!only_)
+            result.leakage_nw = leakage_;
+    }
+
+    // PROBES AGAIN
+    // The points are stepped from a probe of the first kept state, so an arc whose first state was
+    // screened out is probed again
+    std::vector<ArcRun> again_runs() {
+        std::vector<ArcRun> again;
+        again_of_.clear();
+        for (size_t a = 0; a < arcs_.size(); ++a)
+            if (arcs_[a].arc.states.at(0).mask != first_[a].arc.states.at(0).mask) {
+                again.push_back({arcs_[a].arc, {}, arcs_[a].name + "_probe", std::nullopt});
+                again_of_.push_back(a);
+            }
+        return again;
+    }
+
+    void take_again(const std::vector<Probe> &figures) {
+        for (size_t k = 0; k < again_of_.size(); ++k)
+            probes_[again_of_[k]] = figures.at(k);
+    }
+
+    // WHOLE GRID
+    std::vector<ArcRun> sweep_runs() {
+        std::vector<ArcRun> decks;
+        owner_.clear();
+        for (size_t a = 0; a < arcs_.size(); ++a) {
+            auto &plan = arcs_[a];
+            auto parts = deck_sweeps({masks_of(plan.arc.states), plan.slews, plan.loads}, deck_points, rising_.at(a));
+            for (size_t d = 0; d < parts.size(); ++d) {
+                decks.push_back({plan.arc, parts[d], plan.name + "_" + std::to_string(d), probes_[a]});
+                owner_.push_back(a);
+            }
+        }
+        return decks;
+    }
+
+    // Tables and pin capacitance from the points of the sweep runs, in their order
+    void take_sweeps(const std::vector<std::vector<PointMeasure>> &found, CellResult &result) const;
+
+    void run(const std::vector<DeckJob> &jobs) const { run_jobs(jobs, pool_options(setup_, folder_, label_)); }
+
+    std::vector<std::vector<PointMeasure>> run(const std::vector<ArcRun> &runs, std::vector<Probe> *probes = nullptr) const {
+        return run_arcs(setup_, corner_, runs, netlist_, ports_, folder_, label_, probes);
+    }
+
+    const std::vector<PlannedArc> &arcs() const { return arcs_; }
+
+private:
+    Setup setup_;
+    const Corner &corner_;
+    const CellInfo &cell_;
+    std::string netlist_, folder_, label_;
+    std::optional<ArcName> only_;
+    CellInfo gridded_;
+    std::vector<std::string> ports_;
+    std::vector<PlannedArc> arcs_;
+    std::vector<ArcRun> first_;
+    std::vector<std::vector<PointMeasure>> screen_points_;
+    std::vector<Probe> probes_;
+    std::vector<std::map<unsigned, std::vector<int>>> rising_;
+    std::vector<size_t> again_of_, owner_;
+
+    // Checks run on the pool's workers, so each writes its own slot
+    std::vector<std::string> data_pins_;
+    std::vector<std::array<double, 2>> data_pf_;
+    std::vector<std::string> inputs_;
+    std::vector<unsigned> vectors_;
+    std::vector<std::pair<std::string, double>> leakage_;
+};
+
+std::vector<DeckJob> CellDecks::side_jobs() {
+    const CellInfo &cell = cell_;
     std::vector<DeckJob> jobs;
 
     // DATA PINS
@@ -677,25 +816,24 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
     std::set<std::string> related;
     for (auto &info : cell.arcs)
         related.insert(info.related);
-    std::vector<std::string> data_pins;
+    data_pins_.clear();
     for (auto &pin : cell.inputs())
-        if (!related.count(pin) && !only) {
+        if (!related.count(pin) && !only_) {
             if (!cell.ff)
                 throw std::invalid_argument(cell.name + " input " + pin + " has no arc, so no capacitance was measured");
-            data_pins.push_back(pin);
+            data_pins_.push_back(pin);
         }
-    // Checks run on the pool's workers, so each writes its own slot and the map is filled after the pool
-    std::vector<std::array<double, 2>> data_pf(data_pins.size());
-    for (size_t d = 0; d < data_pins.size(); ++d) {
-        const std::string &pin = data_pins[d];
-        auto fields = circuit_fields(setup, corner, cell.name + " " + pin + " capacitance at " + corner.name, netlist,
-                                     instance_line(ports, cell.name));
-        auto volts = side_volts(cell, pin, corner.vdd);
+    data_pf_.assign(data_pins_.size(), {});
+    for (size_t d = 0; d < data_pins_.size(); ++d) {
+        const std::string &pin = data_pins_[d];
+        auto fields = circuit_fields(setup_, corner_, cell.name + " " + pin + " capacitance at " + corner_.name, netlist_,
+                                     instance_line(ports_, cell.name));
+        auto volts = side_volts(cell, pin, corner_.vdd);
         std::string held;
         for (auto &other : cell.inputs())
             if (other != pin)
                 held += fmt::format("V{0} {0} 0 {1}\n", lower(other),
-                                    spice_number(other == cell.ff->clocked_on ? 0.0 : side_volts(cell, other, corner.vdd)[1]));
+                                    spice_number(other == cell.ff->clocked_on ? 0.0 : side_volts(cell, other, corner_.vdd)[1]));
         double ramp = (volts[1] - volts[0]) / bitline_rate_v_per_s;
         fields["PIN"] = lower(pin);
         fields["MID"] = spice_number((volts[0] + volts[1]) / 2);
@@ -705,9 +843,9 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
         fields["LEAD"] = spice_number(lead_s);
         fields["RAMP"] = spice_number(ramp);
         fields["STOP"] = spice_number(lead_s + ramp + data_settle_s);
-        std::string where = folder + "/pin_" + pin + ".sp";
-        DeckJob job{"pin_" + pin, fill_template(read_template(setup.root, "data_pin.sp"), fields, setup.root + "/decks/data_pin.sp"), 0,
-                    [slot = &data_pf[d], volts, where](const RunResult &run) {
+        std::string where = folder_ + "/pin_" + pin + ".sp";
+        DeckJob job{"pin_" + pin, fill_template(read_template(setup_.root, "data_pin.sp"), fields, setup_.root + "/decks/data_pin.sp"), 0,
+                    [slot = &data_pf_[d], volts, where](const RunResult &run) {
                         std::vector<double> charge;
                         for (auto &record : run.records)
                             if (record.size() == 3 && record[0] == "pin") {
@@ -731,31 +869,33 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
 
     // LEAKAGE
     // Every input vector, or every legal one; a clock rises into its state, and the current is read once settled
-    auto inputs = cell.inputs();
+    if (only_)
+        return jobs;
+    inputs_ = cell.inputs();
     std::optional<BoolFunction> legal;
     if (!cell.legal.empty())
         legal.emplace(cell.legal);
-    std::vector<unsigned> vectors;
-    for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector) {
+    vectors_.clear();
+    for (unsigned vector = 0; vector < (1u << inputs_.size()); ++vector) {
         std::map<std::string, bool> levels;
-        for (size_t k = 0; k < inputs.size(); ++k)
-            levels[inputs[k]] = (vector >> k) & 1u;
+        for (size_t k = 0; k < inputs_.size(); ++k)
+            levels[inputs_[k]] = (vector >> k) & 1u;
         if (!legal || (*legal)(levels))
-            vectors.push_back(vector);
+            vectors_.push_back(vector);
     }
     std::string sources, vector_list;
-    for (size_t k = 0; k < inputs.size(); ++k) {
-        std::string node = lower(inputs[k]);
-        if (cell.ff && inputs[k] == cell.ff->clocked_on)
+    for (size_t k = 0; k < inputs_.size(); ++k) {
+        std::string node = lower(inputs_[k]);
+        if (cell.ff && inputs_[k] == cell.ff->clocked_on)
             sources += fmt::format("V{0} {0} 0 pwl(0 0 {1} 0 {2} {3})\n", node, spice_number(lead_s),
-                                   spice_number(lead_s + setup.thresholds.ramp_s(capacitance_slew_ns * 1e-9)),
+                                   spice_number(lead_s + setup_.thresholds.ramp_s(capacitance_slew_ns * 1e-9)),
                                    bit_of("vector", k));
         else
-            sources += fmt::format("V{} {} 0 {}\n", node, node, bit_of("vector", k, stated_volts(cell, inputs[k], corner.vdd)));
+            sources += fmt::format("V{} {} 0 {}\n", node, node, bit_of("vector", k, stated_volts(cell, inputs_[k], corner_.vdd)));
     }
-    for (unsigned vector : vectors)
+    for (unsigned vector : vectors_)
         vector_list += " " + std::to_string(vector);
-    auto fields = circuit_fields(setup, corner, cell.name + " leakage at " + corner.name, netlist, instance_line(ports, cell.name));
+    auto fields = circuit_fields(setup_, corner_, cell.name + " leakage at " + corner_.name, netlist_, instance_line(ports_, cell.name));
     fields["INPUT_SOURCES"] = sources;
     fields["VECTORS"] = vector_list;
     std::string leakage_deck = cell.ff ? "clocked_leakage.sp" : "leakage.sp";
@@ -763,98 +903,40 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
         fields["FROM"] = spice_number(leakage_settle_s);
         fields["STOP"] = spice_number(leakage_settle_s + leakage_window_s);
     }
-    std::string where = folder + "/leakage.sp";
-    auto read_leakage = [&inputs, &vectors, where](const RunResult &run) {
+    std::string where = folder_ + "/leakage.sp";
+    auto read_leakage = [this, where](const RunResult &run) {
         std::vector<std::pair<std::string, double>> states;
         std::vector<std::vector<std::string>> found;
         for (auto &record : run.records)
             if (!record.empty() && record[0] == "leakage")
                 found.push_back(record);
-        if (found.size() != vectors.size())
+        if (found.size() != vectors_.size())
             throw RunError(where + ": " + std::to_string(found.size()) + " leakage states were measured");
         for (size_t n = 0; n < found.size(); ++n) {
             double watts = 0;
-            if (found[n].size() != 3 || found[n][1] != std::to_string(vectors[n]) || !parse_number(found[n][2], watts))
-                throw RunError(where + ": state " + std::to_string(vectors[n]) + " is missing");
-            states.emplace_back(when_of(inputs, vectors[n]), watts * 1e9);
+            if (found[n].size() != 3 || found[n][1] != std::to_string(vectors_[n]) || !parse_number(found[n][2], watts))
+                throw RunError(where + ": state " + std::to_string(vectors_[n]) + " is missing");
+            states.emplace_back(when_of(inputs_, vectors_[n]), watts * 1e9);
         }
-        return states;
+        leakage_ = states;
     };
-    if (!only)
-        jobs.push_back({"leakage", fill_template(read_template(setup.root, leakage_deck), fields, setup.root + "/decks/" + leakage_deck), 0,
-                        [&read_leakage, &result](const RunResult &run) { result.leakage_nw = read_leakage(run); }});
+    jobs.push_back({"leakage", fill_template(read_template(setup_.root, leakage_deck), fields, setup_.root + "/decks/" + leakage_deck), 0,
+                    read_leakage});
+    return jobs;
+}
 
-    // SCREENING AND DRIVE PROBES
-    // Every state of a multi-state arc runs at the grid's four corners, and only those that are the
-    // slowest at one of them are swept over the whole grid. Each arc's drive is probed once here, in
-    // its screening deck or a deck of its own, and every sweep deck below takes the figures.
-    std::vector<ArcRun> first;
-    for (auto &plan : planned) {
-        std::vector<Sweep> sweeps;
-        if (plan.arc.states.size() >= 2)
-            sweeps.push_back({masks_of(plan.arc.states), {plan.slews.front(), plan.slews.back()},
-                              {plan.loads.front(), plan.loads.back()}});
-        first.push_back({plan.arc, sweeps, plan.name + (sweeps.empty() ? "_probe" : "_screen"), std::nullopt});
-    }
-    std::vector<std::vector<PointMeasure>> screen_points;
-    std::vector<Probe> probes;
-    auto first_jobs = arc_jobs(setup, corner, first, netlist, ports, folder, screen_points, probes);
-    jobs.insert(jobs.begin(), first_jobs.begin(), first_jobs.end());
-    run_jobs(jobs, pool_options(setup, folder, label));
-    for (size_t d = 0; d < data_pins.size(); ++d)
-        result.capacitance_pf[data_pins[d]] = data_pf[d];
-    std::vector<std::map<unsigned, std::vector<int>>> rising(planned.size());
-    for (size_t a = 0; a < planned.size(); ++a) {
-        auto &arc = planned[a].arc;
-        if (arc.states.size() < 2)
-            continue;
-        auto edges = needed_edges(arc, screen_points[a], 4);
-        std::vector<SideState> kept;
-        for (size_t s = 0; s < arc.states.size(); ++s)
-            if (!edges[s].empty()) {
-                kept.push_back(arc.states[s]);
-                rising[a][arc.states[s].mask] = edges[s];
-            }
-        arc.states = kept;
-    }
+void CellDecks::take_sweeps(const std::vector<std::vector<PointMeasure>> &found, CellResult &result) const {
+    if (found.size() != owner_.size())
+        throw std::invalid_argument("sweep results do not match the sweep decks");
+    std::vector<std::vector<PointMeasure>> points(arcs_.size());
+    for (size_t d = 0; d < found.size(); ++d)
+        points[owner_[d]].insert(points[owner_[d]].end(), found[d].begin(), found[d].end());
 
-    // The points are stepped from a probe of the first kept state, so an arc whose first state was
-    // screened out is probed again
-    std::vector<ArcRun> again;
-    std::vector<size_t> again_of;
-    for (size_t a = 0; a < planned.size(); ++a)
-        if (planned[a].arc.states.at(0).mask != first[a].arc.states.at(0).mask) {
-            again.push_back({planned[a].arc, {}, planned[a].name + "_probe", std::nullopt});
-            again_of.push_back(a);
-        }
-    if (!again.empty()) {
-        std::vector<Probe> figures;
-        run_arcs(setup, corner, again, netlist, ports, folder, label, &figures);
-        for (size_t k = 0; k < again.size(); ++k)
-            probes[again_of[k]] = figures[k];
-    }
-
-    // WHOLE GRID
-    std::vector<ArcRun> decks;
-    std::vector<size_t> owner;
-    for (size_t a = 0; a < planned.size(); ++a) {
-        auto &plan = planned[a];
-        auto parts = deck_sweeps({masks_of(plan.arc.states), plan.slews, plan.loads}, deck_points, rising[a]);
-        for (size_t d = 0; d < parts.size(); ++d) {
-            decks.push_back({plan.arc, parts[d], plan.name + "_" + std::to_string(d), probes[a]});
-            owner.push_back(a);
-        }
-    }
-    auto deck_points_found = run_arcs(setup, corner, decks, netlist, ports, folder, label);
-    std::vector<std::vector<PointMeasure>> points(planned.size());
-    for (size_t d = 0; d < decks.size(); ++d)
-        points[owner[d]].insert(points[owner[d]].end(), deck_points_found[d].begin(), deck_points_found[d].end());
-
-    for (size_t a = 0; a < planned.size(); ++a) {
-        auto &plan = planned[a];
-        auto tables = assemble(plan.arc, *plan.grid, points[a], corner.vdd);
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+        auto &plan = arcs_[a];
+        auto tables = assemble(plan.arc, *plan.grid, points[a], corner_.vdd);
         if (plan.arc.edge)
-            for (auto &group : edge_groups(cell, tables))
+            for (auto &group : edge_groups(cell_, tables))
                 result.arcs.push_back(group);
         else
             result.arcs.push_back(tables);
@@ -863,11 +945,73 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
         std::vector<const PointMeasure *> by_state;
         for (size_t s = 0; s < plan.arc.states.size(); ++s)
             by_state.push_back(&points[a][s * plan.slews.size() * plan.loads.size() + at]);
-        auto measured = pin_capacitance_pf(by_state, corner.vdd, setup.thresholds);
+        auto measured = pin_capacitance_pf(by_state, corner_.vdd, setup_.thresholds);
         auto &pin = result.capacitance_pf[plan.arc.related];
         pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
     }
+}
+
+size_t job_points(const std::vector<DeckJob> &jobs) {
+    size_t points = 0;
+    for (auto &job : jobs)
+        points += job.points;
+    return points;
+}
+
+}  // namespace
+
+CellResult characterise(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
+                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
+                        const std::optional<ArcName> &only) {
+    CellDecks decks(kit_setup, corner, cell, grids, netlist, folder, only);
+    CellResult result;
+    result.cell = cell.name;
+    result.corner = corner.name;
+
+    // SCREENING, PROBES, LEAKAGE AND DATA PINS
+    auto jobs = decks.screen_jobs();
+    auto side = decks.side_jobs();
+    jobs.insert(jobs.end(), side.begin(), side.end());
+    decks.run(jobs);
+    decks.take_side(result);
+    decks.screen();
+
+    // PROBES AGAIN
+    auto again = decks.again_runs();
+    if (!again.empty()) {
+        std::vector<Probe> figures;
+        decks.run(again, &figures);
+        decks.take_again(figures);
+    }
+
+    // WHOLE GRID
+    decks.take_sweeps(decks.run(decks.sweep_runs()), result);
     return result;
+}
+
+CellPlan plan_cell(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
+                   const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder) {
+    CellDecks decks(kit_setup, corner, cell, grids, netlist, folder, std::nullopt);
+    CellPlan plan;
+
+    // SCREENING AND PROBES
+    auto screens = decks.screen_jobs();
+    decks.run(screens);
+    plan.points.screen = job_points(screens);
+    std::vector<size_t> states;
+    for (auto &arc : decks.arcs())
+        states.push_back(arc.arc.states.size());
+    decks.screen();
+    for (size_t a = 0; a < decks.arcs().size(); ++a)
+        plan.arcs.push_back({decks.arcs()[a].name, states[a], decks.arcs()[a].arc.states.size()});
+
+    // DECKS THAT FOLLOW
+    plan.points.other = job_points(decks.side_jobs());
+    for (auto &run : decks.again_runs())
+        plan.points.other += sweep_points(run.sweeps);
+    for (auto &run : decks.sweep_runs())
+        plan.points.sweep += sweep_points(run.sweeps);
+    return plan;
 }
 
 }  // namespace justa

@@ -84,6 +84,9 @@ std::vector<DeckJob> arc_jobs(const Setup &setup, const Corner &corner, const st
                               const std::string &netlist, const std::vector<std::string> &ports, const std::string &folder,
                               std::vector<std::vector<PointMeasure>> &points, std::vector<Probe> &probes);
 
+// The points of an arc deck's sweeps, as the job pool counts them
+size_t sweep_points(const std::vector<Sweep> &sweeps);
+
 // Where probes is given, it receives each run's probe figures, its own or those it was given
 std::vector<std::vector<PointMeasure>> run_arcs(const Setup &setup, const Corner &corner, const std::vector<ArcRun> &runs,
                                                 const std::string &netlist, const std::vector<std::string> &ports,
@@ -130,14 +133,14 @@ std::vector<ArcResult> edge_groups(const CellInfo &cell, const ArcResult &measur
 
 std::vector<unsigned> masks_of(const std::vector<SideState> &states);
 
-// States that have the largest delay or the largest slew for either output edge at one of per_state points,
-// the first of equals;
-// points run state by state, as a sweep gives them
+// States whose delay lies within screen_share of the slowest, or whose slew lies within it of the
+// largest, for either output edge at one of per_state points; points run state by state, as a sweep
+// gives them
 std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state);
 
-// For each state, the related-pin edges (1 rising, 0 falling) whose output edge it has the largest delay
-// or slew for at one of per_state points; empty where it has neither. An edge arc's point is one
-// transient, so a kept state of it runs both.
+// For each state, the related-pin edges (1 rising, 0 falling) of the output edges it is kept for by
+// that rule; empty where it is kept for neither. An edge arc's point is one transient, so a kept state
+// of it runs both.
 std::vector<std::vector<int>> needed_edges(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state);
 
 // Pin capacitance is the charge drawn up to the input's delay threshold over that share of the swing,
@@ -155,5 +158,28 @@ std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, c
 CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo &cell,
                         const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
                         const std::optional<ArcName> &only = std::nullopt);
+
+// The points that characterise runs for a cell, as its job pools count them
+struct PointCount {
+    size_t screen = 0;  // screening decks
+    size_t sweep = 0;   // whole-grid decks
+    size_t other = 0;   // probes run again, leakage and data pins
+    size_t total() const { return screen + sweep + other; }
+};
+
+struct ArcScreen {
+    std::string name;  // deck stem, such as Y_A1
+    size_t states = 0, kept = 0;
+};
+
+struct CellPlan {
+    std::vector<ArcScreen> arcs;
+    PointCount points;
+};
+
+// Runs the screening and probe decks that characterise runs first, with the same text, so that
+// characterise later takes them from the cache, and counts the points of every deck it would run after
+CellPlan plan_cell(const Setup &setup, const Corner &corner, const CellInfo &cell, const std::map<std::string, Grid> &grids,
+                   const std::string &netlist, const std::string &folder);
 
 }  // namespace justa

@@ -3,7 +3,9 @@
 #include "common/limits.h"
 #include "spice/netlist.h"
 
+#include <algorithm>
 #include <set>
+#include <stdexcept>
 
 namespace justa {
 
@@ -34,6 +36,44 @@ std::vector<double> scaled(const std::vector<double> &values, double factor) {
 
 }  // namespace
 
+std::set<OutputEdge> output_edges(const CellInfo &cell) {
+    std::set<OutputEdge> edges;
+    for (auto &arc : cell.arcs) {
+        if (arc.type != "combinational_rise")
+            edges.insert({arc.output, false});
+        if (arc.type != "rising_edge")
+            edges.insert({arc.output, true});
+    }
+    return edges;
+}
+
+std::vector<ProbeCorner> probe_corners(const CellInfo &cell, ProbeCorner fresh, std::vector<ProbeCorner> aged,
+                                       const std::map<OutputEdge, std::string> &slowest) {
+    fresh.edges = output_edges(cell);
+    for (auto &probe : aged)
+        probe.edges.clear();
+    for (auto &edge : fresh.edges) {
+        std::string name = edge.first + (edge.second ? " rise" : " fall");
+        auto found = slowest.find(edge);
+        if (found == slowest.end())
+            throw std::invalid_argument(cell.name + " " + name + " has no slowest aged corner");
+        auto probe = std::find_if(aged.begin(), aged.end(),
+                                  [&](const ProbeCorner &each) { return each.corner->name == found->second; });
+        if (probe == aged.end())
+            throw std::invalid_argument(cell.name + " " + name + " is slowest at " + found->second +
+                                        ", which is not an aged corner of make grids");
+        probe->edges.insert(edge);
+    }
+    for (auto &[edge, corner] : slowest)
+        if (!fresh.edges.count(edge))
+            throw std::invalid_argument(cell.name + " has no output edge " + edge.first + (edge.second ? " rise" : " fall") +
+                                        ", which is slowest at " + corner);
+
+    std::vector<ProbeCorner> corners{fresh};
+    corners.insert(corners.end(), aged.begin(), aged.end());
+    return corners;
+}
+
 std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cell, std::map<std::string, Grid> grids,
                                          const std::vector<ProbeCorner> &corners, const std::string &folder,
                                          std::vector<ProbeMiss> &misses, int passes) {
@@ -41,6 +81,8 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
     for (int pass = 0; pass < passes; ++pass) {
         std::map<std::string, Marks> marks;
         for (auto &probe : corners) {
+            if (probe.edges.empty())
+                continue;
             auto ports = subckt_ports(probe.netlist, cell.name);
             CellInfo gridded = cell;
             gridded.grids = grids;
@@ -106,6 +148,8 @@ std::map<std::string, Grid> refine_grids(const Setup &setup, const CellInfo &cel
                             double slew_ns = sweep.slews_s[i] * 1e9, load_pf = sweep.loads_f[j] * 1e12;
                             for (bool rise : {true, false}) {
                                 if (rise && arc.edge && !declares_return(cell, arc.output, arc.related))
+                                    continue;
+                                if (!probe.judges(arc.output, rise))
                                     continue;
                                 auto [state, edge] = choose(arc, by_state, rise);
                                 std::pair<const char *, std::pair<const Table *, double>> checks[] = {

@@ -5,6 +5,7 @@
 #include "common/files.h"
 
 #include <cmath>
+#include <fmt/format.h>
 #include <cstdlib>
 #include <regex>
 #include <utility>
@@ -95,6 +96,20 @@ double input_volts(const CellSource &cell, const std::string &pin, bool high, do
     return level_volts(found->second[high ? 1 : 0], vdd);
 }
 
+std::string corner_name(const Corner &corner) {
+    auto words = split_words(corner.age_text);
+    if (words.size() != 2)
+        throw std::invalid_argument("age '" + corner.age_text + "' is not a number and a unit");
+    std::string age = words[0] + (words[1] == "s" ? "" : words[1]);
+    double kelvin = std::round(corner.temperature_k), centivolts = std::round(corner.vdd * 100);
+    if (std::abs(kelvin - corner.temperature_k) > 1e-9 || std::abs(centivolts - corner.vdd * 100) > 1e-6)
+        throw std::invalid_argument(fmt::format("a corner at {} K and {} V cannot be named in whole kelvin and 10 mV",
+                                                corner.temperature_k, corner.vdd));
+    long supply = std::lround(centivolts);
+    return fmt::format("age{}{}_{}K_{}v{:02d}", age, corner.aged() ? "_" + corner.workload : "", std::lround(kelvin),
+                       supply / 100, supply % 100);
+}
+
 CornerFile read_corners(const std::string &path) {
     auto root = parse_toml(path);
     CornerFile file;
@@ -117,7 +132,8 @@ CornerFile read_corners(const std::string &path) {
         if (!table)
             throw InputError(path, line_of(node), "[[corner]] must be a table");
         Corner corner;
-        corner.name = need_string(path, *table, "name");
+        if ((*table)["name"])
+            throw InputError(path, line_of(*table), "a corner takes no name: it is made from age, workload, temperature_k and vdd");
         corner.age_text = need_string(path, *table, "age");
         try {
             corner.age_s = age_seconds(corner.age_text);
@@ -126,34 +142,37 @@ CornerFile read_corners(const std::string &path) {
         }
         corner.temperature_k = need_number(path, *table, "temperature_k");
         corner.vdd = need_number(path, *table, "vdd");
+        if (corner.aged())
+            corner.workload = need_string(path, *table, "workload");
+        else if ((*table)["workload"])
+            throw InputError(path, line_of(*table), "a corner at age zero takes no workload");
+        try {
+            corner.name = corner_name(corner);
+        } catch (const std::invalid_argument &error) {
+            throw InputError(path, line_of(*table), error.what());
+        }
         if (corner.temperature_k < 200 || corner.temperature_k > 500)
             throw InputError(path, line_of(*table), "temperature_k of " + corner.name + " is out of range");
         if (corner.vdd <= 0 || corner.vdd > 2.5)
             throw InputError(path, line_of(*table), "vdd of " + corner.name + " is out of range");
-        if (corner.aged()) {
-            corner.workload = need_string(path, *table, "workload");
-        } else if ((*table)["workload"]) {
-            throw InputError(path, line_of(*table), corner.name + " is at age zero and takes no workload");
-        }
         if (!names.insert(corner.name).second)
             throw InputError(path, line_of(*table), "corner " + corner.name + " is defined twice");
         file.corners.push_back(corner);
     }
 
-    if (auto sets = root["sets"].as_table()) {
-        for (auto &[key, value] : *sets) {
-            auto list = string_list(path, toml::node_view<const toml::node>(value), line_of(value));
-            for (auto &name : list)
-                if (!names.count(name))
-                    throw InputError(path, line_of(value), "set " + std::string(key.str()) + " names unknown corner " + name);
-            file.sets[std::string(key.str())] = list;
-        }
-    }
     if (auto grids = root["grids"].as_table()) {
-        file.grid_corners = string_list(path, toml::node_view<const toml::node>(std::as_const(*grids)["corners"]), line_of(*grids));
-        for (auto &name : file.grid_corners)
+        file.grid_fresh = need_string(path, *grids, "fresh");
+        file.grid_aged = string_list(path, toml::node_view<const toml::node>(std::as_const(*grids)["aged"]), line_of(*grids));
+        auto names_listed = file.grid_aged;
+        names_listed.push_back(file.grid_fresh);
+        for (auto &name : names_listed)
             if (!names.count(name))
                 throw InputError(path, line_of(*grids), "[grids] names unknown corner " + name);
+        if (file.corner(file.grid_fresh).aged())
+            throw InputError(path, line_of(*grids), "[grids] fresh names the aged corner " + file.grid_fresh);
+        for (auto &name : file.grid_aged)
+            if (!file.corner(name).aged())
+                throw InputError(path, line_of(*grids), "[grids] aged names the fresh corner " + name);
     }
     return file;
 }

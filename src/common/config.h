@@ -27,11 +27,15 @@ struct Kit {
     std::string liberty;   // the shipped tt library, source of the header and the grids
 };
 
+// The corner's name from its entries: age0_298K_1v80, age1e8_mid_348K_1v98, age87600h_worst_398K_1v62.
+// The age is its number as written, with the unit's letter unless the unit is seconds.
+std::string corner_name(const Corner &corner);
+
 struct CornerFile {
     Kit kit;
     std::vector<Corner> corners;
-    std::map<std::string, std::vector<std::string>> sets;
-    std::vector<std::string> grid_corners;
+    std::string grid_fresh;               // make grids probes every output edge here
+    std::vector<std::string> grid_aged;   // and each output edge at the slowest of these
     double reltol = 0;
 
     const Corner &corner(const std::string &name) const;

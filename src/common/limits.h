@@ -24,6 +24,11 @@ constexpr double specify_tolerance_ns = 5e-4;  // Verilog specify delays are who
 constexpr double duty_tolerance = 0.01;        // weighted duty against one long run, absolute
 constexpr double pin_load_limit = 0.03;        // |plain - real| / real of the delay-matched pin check
 
+// SIDE-STATE SCREENING
+// A side state is swept over the whole grid where, at one of the grid's four corner entries, its delay
+// lies within this share of the slowest state's or its slew within it of the largest slew
+constexpr double screen_share = 0.02;
+
 // MEASUREMENT VALIDITY
 constexpr double rail_share = 0.1;  // a settled node lies within this share of vdd of its rail
 

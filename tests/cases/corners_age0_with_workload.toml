@@ -6,7 +6,6 @@ liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_02
 reltol = 1e-4
 
 [[corner]]
-name = "age0_298K_1v80"
 age = "0 s"
 workload = "worst"
 temperature_k = 298

@@ -6,13 +6,11 @@ liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_02
 reltol = 1e-4
 
 [[corner]]
-name = "age0_298K_1v80"
 age = "0 s"
 temperature_k = 298
 vdd = 1.80
 
 [[corner]]
-name = "age0_298K_1v80"
 age = "0 s"
 temperature_k = 298
-vdd = 1.98
+vdd = 1.8

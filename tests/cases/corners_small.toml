@@ -6,21 +6,16 @@ liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_02
 reltol = 1e-4
 
 [[corner]]
-name = "age0_298K_1v80"
 age = "0 s"
 temperature_k = 298
 vdd = 1.80
 
 [[corner]]
-name = "age10y_mid_348K_1v80"
 age = "10 y"
 workload = "mid"
 temperature_k = 348
 vdd = 1.80
 
-[sets]
-fresh = ["age0_298K_1v80"]
-both = ["age0_298K_1v80", "age10y_mid_348K_1v80"]
-
 [grids]
-corners = ["age10y_mid_348K_1v80"]
+fresh = "age0_298K_1v80"
+aged = ["age10y_mid_348K_1v80"]

@@ -2,6 +2,7 @@
 #include "common/config.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "common/grid.h"
 #include "liberty/kit.h"
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
@@ -15,6 +16,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <iostream>
+#include <sstream>
 #include <stdexcept>
 #include <fmt/format.h>
 
@@ -189,6 +192,63 @@ TEST_CASE("a point on the cell's model subset equals the point on the whole sect
         CHECK(cut_point.edge[edge].supply_c == Catch::Approx(whole_point.edge[edge].supply_c).epsilon(1e-3));
         CHECK(cut_point.edge[edge].input_c == Catch::Approx(whole_point.edge[edge].input_c).epsilon(1e-3));
     }
+}
+
+// PLANNED POINTS
+// plan runs the decks that characterise runs first, so characterise must find them in the cache, and
+// the points it plans must be the sum of the totals that characterise's pools print
+TEST_CASE("the points planned for nand2_1 are the points its characterisation runs", "[tools][plan]") {
+    const std::string name = "sky130_fd_sc_hd__nand2_1";
+    const Corner &corner = kit().corners.corner("age0_298K_1v80");
+    CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
+    auto grids = read_grids(root + "/corners/grids/" + name + ".toml");
+    Subckt fresh = find_subckt(expand_path(kit().corners.kit.netlists), name);
+    std::string folder = scratch("plan");
+    std::string netlist = fresh_netlist(fresh, folder);
+    Setup setup = kit().setup;
+    setup.cache = folder + "/cache";
+    setup.jobs = 2;
+
+    auto plan = plan_cell(setup, corner, cell, grids, netlist, folder + "/plan");
+    REQUIRE(plan.arcs.size() == 2);
+    CHECK(plan.points.screen == 0);
+    CHECK(plan.points.other == 0);
+
+    std::ostringstream progress;
+    auto *saved = std::cerr.rdbuf(progress.rdbuf());
+    try {
+        characterise(setup, corner, cell, grids, netlist, folder + "/char");
+    } catch (...) {
+        std::cerr.rdbuf(saved);
+        throw;
+    }
+    std::cerr.rdbuf(saved);
+
+    // A pool prints "N of M points" as each deck ends; N restarts and M changes with the next pool
+    std::istringstream lines(progress.str());
+    std::string line;
+    size_t total = 0, done = 0, planned = 0, probes = 0;
+    bool any = false;
+    while (std::getline(lines, line)) {
+        INFO(line);
+        auto of = line.find(" of "), end = line.find(" points");
+        auto start = line.rfind(": ", of);
+        if (of == std::string::npos || end == std::string::npos || start == std::string::npos)
+            continue;
+        size_t now = std::stoul(line.substr(start + 2, of - start - 2)), whole = std::stoul(line.substr(of + 4, end - of - 4));
+        if (!any || whole != planned || now < done)
+            total += whole;
+        any = true;
+        done = now;
+        planned = whole;
+        if (line.find("_probe: ") != std::string::npos) {
+            ++probes;
+            CHECK(line.find("(cached)") != std::string::npos);
+        }
+    }
+    CHECK(probes == 2);
+    CHECK(total > 0);
+    CHECK(plan.points.total() == total);
 }
 
 // INTERPOLATION AGAINST OPENSTA

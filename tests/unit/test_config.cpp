@@ -6,6 +6,7 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <cstdlib>
+#include <map>
 #include <stdexcept>
 
 using namespace justa;
@@ -43,8 +44,8 @@ TEST_CASE("a corners file", "[config]") {
     CHECK(aged.temperature_c() == 75);
     CHECK(aged.vdd == 1.80);
 
-    CHECK(file.sets.at("both") == std::vector<std::string>{"age0_298K_1v80", "age10y_mid_348K_1v80"});
-    CHECK(file.grid_corners == std::vector<std::string>{"age10y_mid_348K_1v80"});
+    CHECK(file.grid_fresh == "age0_298K_1v80");
+    CHECK(file.grid_aged == std::vector<std::string>{"age10y_mid_348K_1v80"});
     CHECK_THROWS_MATCHES(file.corner("age0_298K_nokit"), std::invalid_argument,
                          MessageMatches(ContainsSubstring("no corner 'age0_298K_nokit' is defined")));
 }
@@ -55,37 +56,106 @@ TEST_CASE("garbled corners files name the file and the line", "[config]") {
 
     SECTION("an aged corner without workload") {
         file = "corners_aged_without_workload.toml";
-        line = 14;
+        line = 13;
         expected = "'workload' is missing";
     }
     SECTION("a fresh corner with a workload") {
         file = "corners_age0_with_workload.toml";
         line = 8;
-        expected = "age0_298K_1v80 is at age zero and takes no workload";
+        expected = "a corner at age zero takes no workload";
     }
     SECTION("an age in days") {
         file = "corners_age_in_days.toml";
-        line = 14;
+        line = 13;
         expected = "age '1e8 d' has unit 'd'";
     }
-    SECTION("a corner defined twice") {
+    SECTION("two corners of the same entries") {
         file = "corners_duplicate_name.toml";
-        line = 14;
+        line = 13;
         expected = "corner age0_298K_1v80 is defined twice";
     }
-    SECTION("a set naming an unknown corner") {
-        file = "corners_set_unknown_corner.toml";
-        line = 15;
-        expected = "set default names unknown corner age1e8_worst_398K_1v62";
+    SECTION("a corner given a name of its own") {
+        file = "corners_with_name.toml";
+        line = 8;
+        expected = "a corner takes no name";
+    }
+    SECTION("a supply that 10 mV steps cannot name") {
+        file = "corners_supply_unnamed.toml";
+        line = 8;
+        expected = "cannot be named in whole kelvin and 10 mV";
+    }
+    SECTION("grids naming an unknown corner") {
+        file = "corners_grids_unknown_corner.toml";
+        line = 13;
+        expected = "[grids] names unknown corner age1e8_worst_398K_1v62";
+    }
+    SECTION("grids probing a fresh corner as an aged one") {
+        file = "corners_grids_aged_fresh.toml";
+        line = 19;
+        expected = "[grids] aged names the fresh corner age0_298K_1v80";
     }
     SECTION("TOML syntax") {
         file = "corners_syntax_error.toml";
-        line = 12;
+        line = 11;
         expected = "while parsing floating-point";
     }
 
     CHECK_THROWS_MATCHES(read_corners(cases + file), InputError,
                          MessageMatches(ContainsSubstring(place(file, line)) && ContainsSubstring(expected)));
+}
+
+TEST_CASE("corner names are made from the entries", "[config]") {
+    Corner corner;
+    corner.age_text = "0 s";
+    corner.temperature_k = 298;
+    corner.vdd = 1.80;
+    CHECK(corner_name(corner) == "age0_298K_1v80");
+
+    corner.age_text = "1e8 s";
+    corner.age_s = 1e8;
+    corner.workload = "mid";
+    corner.temperature_k = 348;
+    corner.vdd = 1.98;
+    CHECK(corner_name(corner) == "age1e8_mid_348K_1v98");
+
+    corner.age_text = "87600 h";
+    corner.age_s = 3.1536e8;
+    corner.workload = "worst";
+    corner.temperature_k = 398;
+    corner.vdd = 1.62;
+    CHECK(corner_name(corner) == "age87600h_worst_398K_1v62");
+
+    corner.vdd = 1.05;
+    CHECK(corner_name(corner) == "age87600h_worst_398K_1v05");
+    corner.vdd = 1.625;
+    CHECK_THROWS_AS(corner_name(corner), std::invalid_argument);
+    corner.vdd = 1.62;
+    corner.temperature_k = 398.5;
+    CHECK_THROWS_AS(corner_name(corner), std::invalid_argument);
+    corner.temperature_k = 398;
+    corner.age_text = "87600";
+    CHECK_THROWS_AS(corner_name(corner), std::invalid_argument);
+}
+
+TEST_CASE("the project's corner file holds the 37 corners", "[config]") {
+    auto file = read_corners(std::string(JUSTA_SOURCE_DIR) + "/corners/corners.toml");
+    REQUIRE(file.corners.size() == 37);
+
+    size_t fresh = 0;
+    std::map<std::string, size_t> by_workload;
+    for (auto &corner : file.corners) {
+        if (!corner.aged())
+            ++fresh;
+        else if (corner.age_text == "1e8 s")
+            ++by_workload[corner.workload];
+    }
+    CHECK(fresh == 9);
+    CHECK(by_workload == std::map<std::string, size_t>{{"best", 9}, {"mid", 9}, {"worst", 9}});
+
+    auto &ten_years = file.corner("age87600h_worst_398K_1v62");
+    CHECK(ten_years.age_s == Catch::Approx(3.1536e8).epsilon(1e-12));
+    CHECK(file.corner("age1e8_mid_348K_1v98").vdd == 1.98);
+    CHECK(file.corner("age0_348K_1v62").temperature_c() == 75);
 }
 
 // WORKLOADS

@@ -135,7 +135,7 @@ TEST_CASE("an empty sweep is not cut", "[sweeps]") {
 
 // EDGES A KEPT STATE NEEDS
 
-TEST_CASE("a kept state runs the input edge of each output edge it is slowest for", "[sweeps]") {
+TEST_CASE("a kept state runs the input edge of each output edge it is within 2% of the slowest for", "[sweeps]") {
     // XOR from A: state 0 follows A, state 1 opposes it
     auto cell = logic_cell("test_xor2_1", {"A", "B"}, "(A^B)");
     ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
@@ -166,15 +166,58 @@ TEST_CASE("a kept state runs the input edge of each output edge it is slowest fo
         CHECK(edges[0] == std::vector<int>{1, 0});
         CHECK(edges[1].empty());
     }
-    SECTION("equal values keep the first state") {
+    SECTION("equal values keep both states, where the slowest-only rule kept the first") {
         auto edges = needed_edges(arc, {point(0, 40, 40), point(1, 40, 40)}, 1);
         CHECK(edges[0] == std::vector<int>{1, 0});
+        CHECK(edges[1] == std::vector<int>{1, 0});
+    }
+    SECTION("a state 1.99% behind on the output rise runs that edge alone, in both orders") {
+        auto edges = needed_edges(arc, {point(0, 50, 30), point(1, 20, 49.005)}, 1);
+        CHECK(edges[0] == std::vector<int>{1, 0});
+        CHECK(edges[1] == std::vector<int>{0});
+        edges = needed_edges(arc, {point(0, 49.005, 30), point(1, 20, 50)}, 1);
+        CHECK(edges[0] == std::vector<int>{1, 0});
+        CHECK(edges[1] == std::vector<int>{0});
+    }
+    SECTION("a state 2.01% behind on the output rise is dropped for it, in both orders") {
+        auto edges = needed_edges(arc, {point(0, 50, 30), point(1, 20, 48.995)}, 1);
+        CHECK(edges[0] == std::vector<int>{1, 0});
         CHECK(edges[1].empty());
+        edges = needed_edges(arc, {point(0, 48.995, 30), point(1, 20, 50)}, 1);
+        CHECK(edges[0] == std::vector<int>{0});
+        CHECK(edges[1] == std::vector<int>{0});
     }
     SECTION("a state slower only at a second point is kept for that edge") {
         auto edges = needed_edges(arc, {point(0, 50, 50), point(0, 20, 20), point(1, 20, 20), point(1, 30, 10)}, 2);
         CHECK(edges[0] == std::vector<int>{1, 0});
         CHECK(edges[1] == std::vector<int>{1});
+    }
+}
+
+TEST_CASE("a kept state of an edge arc runs both edges", "[sweeps]") {
+    // Two states of a clocked arc whose output falls on the edge (edge 0) and returns as the clock falls
+    auto cell = logic_cell("test_xor2_1", {"A", "B"}, "(A^B)");
+    ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A"), true};
+    REQUIRE(arc.states.size() == 2);
+    for (auto &state : arc.states)
+        state.positive = false;
+    auto point = [](unsigned state, double fall_ps, double return_ps) {
+        PointMeasure out;
+        out.state = state;
+        out.edge[0].delay_s = out.edge[0].slew_s = fall_ps * 1e-12;
+        out.edge[1].delay_s = out.edge[1].slew_s = return_ps * 1e-12;
+        return out;
+    };
+
+    SECTION("a state behind on both edges is dropped") {
+        auto edges = needed_edges(arc, {point(0, 50, 30), point(1, 40, 20)}, 1);
+        CHECK(edges[0] == std::vector<int>{1, 0});
+        CHECK(edges[1].empty());
+    }
+    SECTION("a state kept for the return alone still runs the clock's rise") {
+        auto edges = needed_edges(arc, {point(0, 50, 30), point(1, 40, 29.5)}, 1);
+        CHECK(edges[0] == std::vector<int>{1, 0});
+        CHECK(edges[1] == std::vector<int>{1, 0});
     }
 }
 

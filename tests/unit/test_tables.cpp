@@ -1,6 +1,7 @@
 #include "char/arcs.h"
 #include "char/characterise.h"
 #include "common/error.h"
+#include "common/limits.h"
 #include "logic_cell.h"
 #include "liberty/kit.h"
 #include "liberty/parser.h"
@@ -9,6 +10,7 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+#include <cmath>
 #include <fmt/format.h>
 #include <stdexcept>
 
@@ -515,12 +517,14 @@ TEST_CASE("a non-unate pin is split into its positive and negative groups", "[ta
 
 // SCREENING
 
-TEST_CASE("screening keeps the slowest and the slowest-slewing state at each corner, in both orders", "[tables]") {
+TEST_CASE("screening keeps every state within 2% of the slowest delay or the largest slew at a corner, in both orders",
+          "[tables]") {
     // A majority gate: A moves Y where B and C differ, so in two states
     auto majority = logic_cell("test_maj3_1", {"A", "B", "C"}, "(A&B) | (A&C) | (B&C)");
     majority.arcs = {{"Y", "A", "positive_unate", "combinational"}};
     auto two = arc_states(majority, majority.arcs[0]);
     REQUIRE(two.size() == 2);
+    REQUIRE(screen_share == 0.02);
     ArcDeck arc{&majority, "Y", "A", two};
     auto point = [](unsigned state, double delay_ps, double slew_ps) {
         PointMeasure out;
@@ -531,25 +535,123 @@ TEST_CASE("screening keeps the slowest and the slowest-slewing state at each cor
         }
         return out;
     };
-    auto screen = [&](PointMeasure first, PointMeasure second) { return screened_states(arc, {first, second}, 1); };
+    auto screen = [&](double first_delay, double first_slew, double second_delay, double second_slew) {
+        return screened_states(arc, {point(two[0].mask, first_delay, first_slew), point(two[1].mask, second_delay, second_slew)}, 1);
+    };
+    const std::vector<size_t> both{0, 1}, first{0}, second{1};
 
-    CHECK(screen(point(two[0].mask, 100, 50), point(two[1].mask, 99.99, 49.99)) == std::vector<size_t>{0});
-    CHECK(screen(point(two[0].mask, 99.99, 49.99), point(two[1].mask, 100, 50)) == std::vector<size_t>{1});
-    CHECK(screen(point(two[0].mask, 100, 50), point(two[1].mask, 100, 50)) == std::vector<size_t>{0});
+    SECTION("a state 0.01% behind, which the slowest-only rule dropped, is kept in both orders") {
+        CHECK(screen(100, 50, 99.99, 49.99) == both);
+        CHECK(screen(99.99, 49.99, 100, 50) == both);
+    }
+    SECTION("equal states are both kept, where the slowest-only rule kept the first") {
+        CHECK(screen(100, 50, 100, 50) == both);
+    }
+    SECTION("a delay 1.99% below the slowest is kept and one 2.01% below is dropped, in both orders") {
+        CHECK(screen(100, 50, 98.01, 10) == both);
+        CHECK(screen(98.01, 10, 100, 50) == both);
+        CHECK(screen(100, 50, 97.99, 10) == first);
+        CHECK(screen(97.99, 10, 100, 50) == second);
+    }
+    SECTION("a slew 1.99% below the largest is kept and one 2.01% below is dropped, in both orders") {
+        CHECK(screen(100, 50, 10, 49.005) == both);
+        CHECK(screen(10, 49.005, 100, 50) == both);
+        CHECK(screen(100, 50, 10, 48.995) == first);
+        CHECK(screen(10, 48.995, 100, 50) == second);
+    }
+    SECTION("a negative slowest delay keeps a state 1.99% below it and drops one 2.01% below") {
+        CHECK(screen(-10, 50, -10.199, 10) == both);
+        CHECK(screen(-10.199, 10, -10, 50) == both);
+        CHECK(screen(-10, 50, -10.201, 10) == first);
+        CHECK(screen(-10.201, 10, -10, 50) == second);
+    }
+    SECTION("a negative delay is dropped against a small positive slowest") {
+        CHECK(screen(0.5, 50, -0.5, 10) == first);
+        CHECK(screen(-0.5, 10, 0.5, 50) == second);
+    }
+    SECTION("the slower state and the one with the larger slew are both kept") {
+        CHECK(screen(100, 40, 90, 50) == both);
+    }
+    SECTION("a state slow at one corner and fast at the other is kept") {
+        std::vector<PointMeasure> points = {point(two[0].mask, 100, 50), point(two[0].mask, 50, 20), point(two[1].mask, 90, 40),
+                                            point(two[1].mask, 60, 30)};
+        CHECK(screened_states(arc, points, 2) == both);
+    }
 
-    // The slower state and the one with the larger slew are both kept
-    CHECK(screen(point(two[0].mask, 100, 40), point(two[1].mask, 99, 50)) == std::vector<size_t>{0, 1});
+    SECTION("garbled points fail") {
+        std::vector<PointMeasure> points = {point(two[0].mask, 100, 50), point(two[0].mask, 50, 20), point(two[1].mask, 90, 40),
+                                            point(two[1].mask, 60, 30)};
+        CHECK_THROWS_MATCHES(screened_states(arc, {points[0]}, 1), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("screening points do not cover every state")));
+        CHECK_THROWS_MATCHES(screened_states(arc, {points[0], points[1], points[2]}, 2), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("screening points do not cover every state")));
+        CHECK_THROWS_MATCHES(screened_states(arc, points, 0), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("screening points do not cover every state")));
+        std::vector<PointMeasure> swapped = {point(two[1].mask, 100, 50), point(two[0].mask, 90, 40)};
+        CHECK_THROWS_MATCHES(screened_states(arc, swapped, 1), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("screening points are not in the order of the side states")));
+        // The second state's first corner among the first state's points
+        std::vector<PointMeasure> interleaved = {points[0], points[2], points[1], points[3]};
+        CHECK_THROWS_MATCHES(screened_states(arc, interleaved, 2), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("screening points are not in the order of the side states")));
+        points[3].edge[0].delay_s = std::nan("");
+        CHECK_THROWS_MATCHES(screened_states(arc, points, 2), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("has a delay or slew that is not a number")));
+    }
+}
 
-    // A state slow at one corner and fast at the other is kept
-    std::vector<PointMeasure> points = {point(two[0].mask, 100, 50), point(two[0].mask, 50, 20), point(two[1].mask, 90, 40),
-                                        point(two[1].mask, 60, 30)};
-    CHECK(screened_states(arc, points, 2) == std::vector<size_t>{0, 1});
+// SLOWEST STATE ACROSS THE GRID
+// State B lies 1% behind state A at the four corner entries, so the rule of the slowest alone would
+// drop it, and it is the slower state at the grid's inner entry.
+TEST_CASE("a state within 2% at every corner is swept and gives the inner entry where it is slowest", "[tables]") {
+    auto majority = logic_cell("test_maj3_1", {"A", "B", "C"}, "(A&B) | (A&C) | (B&C)");
+    majority.arcs = {{"Y", "A", "positive_unate", "combinational"}};
+    auto two = arc_states(majority, majority.arcs[0]);
+    REQUIRE(two.size() == 2);
+    ArcDeck arc{&majority, "Y", "A", two};
+    const Grid wide{{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}};
+    const double a_ps[3][3] = {{20, 30, 60}, {40, 55, 90}, {200, 230, 300}};
+    auto b_ps = [&](size_t i, size_t j) { return i == 1 && j == 1 ? 60.0 : 0.99 * a_ps[i][j]; };
 
-    CHECK_THROWS_MATCHES(screened_states(arc, {points[0]}, 1), std::invalid_argument,
-                         MessageMatches(ContainsSubstring("screening points do not cover every state")));
-    std::vector<PointMeasure> swapped = {point(two[1].mask, 100, 50), point(two[0].mask, 90, 40)};
-    CHECK_THROWS_MATCHES(screened_states(arc, swapped, 1), std::invalid_argument,
-                         MessageMatches(ContainsSubstring("screening points are not in the order of the side states")));
+    // Points state by state, slews outer and loads inner, as a sweep runs them; B's slew is the smaller
+    // everywhere, so that only its delay can keep it
+    auto point = [](unsigned state, double delay_ps, double slew_ps) {
+        PointMeasure out;
+        out.state = state;
+        for (auto &edge : out.edge) {
+            edge.delay_s = delay_ps * 1e-12;
+            edge.slew_s = slew_ps * 1e-12;
+            edge.supply_c = -1e-14;
+        }
+        return out;
+    };
+    std::vector<PointMeasure> grid_points, corner_points;
+    for (size_t s = 0; s < 2; ++s)
+        for (size_t i = 0; i < 3; ++i)
+            for (size_t j = 0; j < 3; ++j) {
+                auto made = s == 0 ? point(two[0].mask, a_ps[i][j], 50) : point(two[1].mask, b_ps(i, j), 30);
+                grid_points.push_back(made);
+                if (i != 1 && j != 1)
+                    corner_points.push_back(made);
+            }
+    REQUIRE(corner_points.size() == 8);
+
+    // A is the slowest at every corner
+    for (size_t n = 0; n < 4; ++n)
+        CHECK(slowest({{two[0].mask, corner_points[n].edge[0].delay_s}, {two[1].mask, corner_points[4 + n].edge[0].delay_s}}) == 0);
+    CHECK(screened_states(arc, corner_points, 4) == std::vector<size_t>{0, 1});
+    auto edges = needed_edges(arc, corner_points, 4);
+    CHECK(edges[1] == std::vector<int>{1, 0});
+
+    auto result = assemble(arc, wide, grid_points, vdd);
+    for (auto *table : {&result.cell_rise, &result.cell_fall}) {
+        CHECK_THAT(table->values[1][1], WithinAbs(0.060, 1e-12));
+        CHECK_THAT(table->values[0][0], WithinAbs(0.020, 1e-12));
+        CHECK_THAT(table->values[2][2], WithinAbs(0.300, 1e-12));
+    }
+    CHECK(result.rise_state[1][1] == two[1].mask);
+    CHECK(result.fall_state[1][1] == two[1].mask);
+    CHECK(result.rise_state[0][2] == two[0].mask);
 }
 
 // SLEW OF ANY STATE
