@@ -48,7 +48,7 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: all deps lib plan full-plan full-corner full-config full-config-check workloads check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
+.PHONY: $(foreach cell,$(GRID_CELLS),grids-$(cell)) all deps lib plan full-plan full-corner full-config full-config-check workloads check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
 
 all: lib
 
@@ -105,7 +105,8 @@ build/shift/$(1)/$(2).json: $(JUSTA) $(CONFIG) $(if $(call aged,$(1)),build/stre
 build/netlist/$(1)/$(2).sp: build/shift/$(1)/$(2).json $(wildcard cells/$(2).spice)
 	$(JUSTA) netlist --cell $(2) --corner $(1) --shift $$< --out $$@
 
-build/tables/$(1)/$(2).json: build/netlist/$(1)/$(2).sp corners/grids/$(2).toml $(DECKS)
+# The count comes first, so characterise takes the screening decks from the cache
+build/tables/$(1)/$(2).json: build/netlist/$(1)/$(2).sp corners/grids/$(2).toml $(DECKS) build/plan/$(1)/$(2).txt
 	$(JUSTA) characterise --cell $(2) --corner $(1) --netlist $$< --out $$@ --work build/run/$(1)/$(2)/char
 
 build/lib/$(1)/cells/$(2).lib: build/tables/$(1)/$(2).json $(wildcard cells/$(2).lib)
@@ -205,11 +206,12 @@ full-config-check: $(JUSTA)
 # GRIDS
 # Each output edge is probed at the fastest fresh corner and at the aged corner that is slowest for it,
 # as justa workloads finds from the tables at GRID_AGED; the result is committed.
-grids: tools $(foreach cell,$(GRID_CELLS),build/netlist/$(GRID_FRESH)/$(cell).sp $(foreach corner,$(GRID_AGED),build/tables/$(corner)/$(cell).json))
-	@for cell in $(GRID_CELLS); do \
-	  $(JUSTA) grids --cell $$cell --netlists build/netlist --tables build/tables --work build/run/grids/$$cell \
-	    --out corners/grids/$$cell.toml | tee build/grids_$$cell.log || exit 1; \
-	done
+# Cells are refined side by side, because one cell's probes at one corner are often only a few decks.
+grids: $(foreach cell,$(GRID_CELLS),grids-$(cell))
+
+$(foreach cell,$(GRID_CELLS),grids-$(cell)): grids-%: tools build/netlist/$(GRID_FRESH)/%.sp $(foreach corner,$(GRID_AGED),build/tables/$(corner)/%.json)
+	$(JUSTA) grids --cell $* --netlists build/netlist --tables build/tables --work build/run/grids/$* \
+	  --out corners/grids/$*.toml > build/grids_$*.log
 
 # The slowest workload of every cell and output edge at 398 K and 1.62 V
 workloads: $(foreach cell,$(ALL_CELLS),$(foreach corner,$(GRID_AGED),build/tables/$(corner)/$(cell).json))
@@ -270,7 +272,7 @@ signoff: ci-sample
 	signoff run signoff/justa.toml
 	signoff run signoff/justa_aged.toml
 
-check: deps tools build unit ci-sample own-checks figures signoff
+check: deps tools build unit plan ci-sample own-checks figures signoff
 
 # BENCH
 # Characterises the CI sample twice into an empty cache of its own; the second run must simulate nothing.

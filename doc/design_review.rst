@@ -7,7 +7,8 @@ none yet, and the test or run that covers it. Rows 11 to 18 come from the second
 the first landing against decks of its own. Rows 19 and 20 come from a reading of the code, and from unit
 tests written for parts that had none. Row 21 comes from the unseen-point check of the kit cells. Rows
 22 and 23 come from ``.ci/run`` on a clean clone of ec939fb and a reading of the changes before it. Rows
-24 to 26 come from the cost profile of the CI sample at ec939fb and the changes made to cut it. A fix
+24 to 26 come from the cost profile of the CI sample at ec939fb and the changes made to cut it. Rows 27
+and 28 come from the second reading again, taken up with the full corner set. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -259,3 +260,18 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
        ec939fb at every entry; 5 of about 14,000 energy entries moved by 0.50% to 0.78% (at most 0.014 fJ),
        which stand as a listed miss in the README.
      - ``justa compare`` of the CI sample against ec939fb, run at this change.
+   * - 27
+     - With the idle vector low, the workload called best stresses PFETs whose gates follow an input
+       almost all the time, so at 1e8 s, 398 K and 1.62 V clkinv_8's PFETs shift 148 mV under best and
+       98 mV under worst, and A to Y ``cell_rise`` at 0.1225 ns and 26.3 fF is 90.7 ps under best against
+       84.4 ps under worst. A sign-off at the corner called worst is optimistic for every such edge.
+     - high
+     - ``justa workloads`` reports the slowest workload of every cell and output edge from the tables at
+       the three corners (``make workloads``). Best is the slowest for 11 of the 22 output edges of the
+       nine cells, worst for the other 11 and mid for none (method notes, Workload names). ``make grids``
+       probes each output edge at its own slowest aged corner. The late SDC that takes the largest factor
+       over the three workloads is ``brief:derate-sdc``.
+     - ``[workloads]`` unit tests (unequal values in both orders of the corners, ties, negative and
+       opposite-sign entries, missing groups); ``make workloads`` on the tables of 14251ae's characteriser;
+       the README table.
+

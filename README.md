@@ -1,7 +1,8 @@
 # JUSTA
 
-    make lib      # characterise the default corner set
-    make check    # build, unit tests, the CI sample, own checks and signoff
+    make lib               # characterise the CI sample's corners
+    make lib CORNERS=all   # characterise every cell at all 37 corners
+    make check             # build, unit tests, the CI sample, own checks and signoff
 
 JUSTA (Joint Use-Stress Timing Ageing) writes aged Liberty corners for sky130. Each transistor of a cell
 gets its own threshold shift from the reaction-diffusion BTI model of "Integral Impact of BTI and Voltage
@@ -20,10 +21,11 @@ when not run as root). Every CMake tree compiles through ccache with paths relat
 so that a planted fault's copy of the project, which signoff makes elsewhere, compiles only the sources
 that its patch changes. `.ci/run` calls `make check`.
 
-`signoff` is the project's sign-off. `make check` ends with `signoff run signoff/justa.toml` (the fresh
-corner, every cell) and `signoff run signoff/justa_aged.toml` (the aged corner) on what it has just
-built, and fails when either fails. Two configurations are needed because signoff judges every cell of
-a configuration at every one of its corners. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`signoff` is the project's sign-off. `make check` ends with `signoff run signoff/justa.toml` (the kit
+median, every cell) and `signoff run signoff/justa_aged.toml` (the five corners at 398 K and 1.62 V) on
+what it has just built, and fails when either fails. Two configurations are needed because signoff
+judges every cell of a configuration at every one of its corners. `signoff/justa_full.toml` judges the
+full set of `make lib CORNERS=all` and is made by `make full-config` from `signoff/full.in`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
 ## What is built
@@ -34,47 +36,69 @@ justa_sc__salatch_1 is the standard latch-type sense amplifier of the sense-ampl
 (Fig. 2, Section II.A), with an enable inverter for Mtop and two inverters on each latch node, so that OUT
 and OUTB fall on a read and the output load never reaches the latch.
 
-| cell | source | arcs | corners |
+| cell | source | arcs | in the CI sample at |
 |---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | both |
-| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | both |
-| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | both |
-| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | both |
-| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | both |
-| sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | age0_298K_1v80 |
-| sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | age0_298K_1v80 |
-| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | age0_298K_1v80 with `make lib MORE_CELLS=sky130_fd_sc_hd__fa_1`, not in CI |
-| sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | age0_298K_1v80 |
+| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | the kit median and 398 K, 1.62 V |
+| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | the kit median and 398 K, 1.62 V |
+| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | the kit median and 398 K, 1.62 V |
+| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | the kit median and 398 K, 1.62 V |
+| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | the kit median and 398 K, 1.62 V |
+| sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | the kit median |
+| sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | the kit median |
+| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | the kit median |
+| sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | the kit median |
 
-buf_1 and nand2_1 are at both corners because ABC maps nothing without a buffer and a two-input gate.
 A non-unate pin is written as the kit writes it, with one positive_unate and one negative_unate timing
-group. Every written library maps a 5-to-32 wordline decoder and a 4-bit adder in Yosys (`make synth`),
-and each mapped netlist is proved equal to its RTL. Mapping works with TERM unset or `dumb`. Each Yosys
-stage is stopped after 300 s (`SYNTH_STAGE_SECONDS`) and fails with a message, so a hang never stalls
-`make check`.
+group. Every library of the CI sample maps a 5-to-32 wordline decoder and a 4-bit adder in Yosys (`make
+synth`), and each mapped netlist is proved equal to its RTL. ABC maps nothing without a buffer and a
+two-input gate, so buf_1 and nand2_1 are in every library of the sample. Mapping works with TERM unset or
+`dumb`. Each Yosys stage is stopped after 300 s (`SYNTH_STAGE_SECONDS`) and fails with a message, so a
+hang never stalls `make check`.
 
-| corner | age | workload | T | VDD |
-|---|---|---|---|---|
-| age0_298K_1v80 | 0 | | 298 K | 1.80 V |
-| age1e8_worst_398K_1v62 | 1e8 s | worst (0.81) | 398 K | 1.62 V |
+### Corners
 
-The workloads best, mid and worst are the cases of the sense-amplifier ageing paper (Section III.A), with
-stress fractions of 0.01, 0.25 and 0.81. A logic cell's active cycles walk its input vectors in Gray
-order; the sense amplifier's are reads, R0 and R1 in turn, with SAE high for 48% of each 10 ns read.
-The corners named in `SENSE_CORNERS` of the Makefile (fresh and aged at 298 K and 398 K, 1.80 V) are
-built for the sense amplifier alone, for its sensing-delay figures (`make sensing`).
+`corners/corners.toml` holds 37 corners: age zero at 298, 348 and 398 K and at 1.62, 1.80 and 1.98 V (9),
+1e8 s under the workloads best, mid and worst at each of those (27), and 87,600 h (3.1536e8 s) under
+worst at 398 K and 1.62 V. A corner's name is made from its entries by one function (`corner_name`):
+age0_298K_1v80, age1e8_mid_348K_1v98, age87600h_worst_398K_1v62. 298, 348 and 398 K are simulated as 25,
+75 and 125 degC. The workloads best, mid and worst are the cases of the sense-amplifier ageing paper
+(Section III.A), with stress fractions of 0.01, 0.25 and 0.81. A logic cell's active cycles walk its input
+vectors in Gray order; the sense amplifier's are reads, R0 and R1 in turn, with SAE high for 48% of each
+10 ns read.
 
-Both corners are the default set of `make lib` and the CI sample of `make check`. Any other corner of
-`corners/corners.toml` is built with `make lib DEFAULT_CORNERS="NAME ..."`. The libraries are
-written to `build/lib/CORNER/justa_CORNER.lib`, and copies are committed in `lib/` (generated by
-`make lib`; signoff's rebuilt check compares them with each build). The method is described in
-`doc/method.rst`, the own cells in `doc/cells.rst`, and the review of the plan in `doc/design_review.rst`.
+The names best, mid and worst follow read activity, not ageing. The idle vector holds the inputs low, so
+under best a PFET whose gate follows an input is stressed almost all the time. At 398 K and 1.62 V best
+is the slowest workload for 11 of the 22 output edges and worst for the other 11 (table under Results),
+so the corner named worst is optimistic for half of them.
+
+| set | corners | cells | built by |
+|---|---|---|---|
+| CI sample | age0_298K_1v80 (the kit median) | all nine | `make lib`, `make check` |
+| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_mid_398K_1v62, age1e8_worst_398K_1v62, age87600h_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
+| full set | all 37 | all nine | `make lib CORNERS=all` |
+
+The timed-path corners at 398 K and 1.62 V are those that the derate check needs, and age1e8_best and
+age87600h_worst are the corners of the planted faults. Every other corner, and the kit cells a221oi_1,
+mux2i_2, nor4b_2 and fa_1 at every corner but the kit median, are checked in `make lib` only, by the
+unseen-point check that runs on every cell and corner before the merge. The corners named in
+`SENSE_CORNERS` of the Makefile (fresh and aged at 298 K and 398 K, 1.80 V) are built for the sense
+amplifier alone, for its sensing-delay figures (`make sensing`).
+
+`make lib` writes the CI sample's libraries to `build/lib/CORNER/justa_CORNER.lib`, and copies are
+committed in `lib/` (generated by `make lib`; signoff's rebuilt check compares them with each build).
+`make lib CORNERS=all` first builds the netlists of every corner and counts its points with `justa plan`,
+then builds the corners one after another into `build/full/CORNER/justa_CORNER.lib`, printing each
+corner, each deck with its points done of those planned, and the points of the set done before each
+corner. It resumes after a stop from the files that it has made and from the result cache, which lives
+outside the work tree. The full set's libraries are not committed. The method is described in
+`doc/method.rst`, the own cells in `doc/cells.rst`, and the review of the plan in
+`doc/design_review.rst`.
 
 ## Subcommands
 
 `make` runs `build/cmake/justa` once per step, with the paths below. CORNER is a corner of
 `corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict, gate,
-profile and compare also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
+profile, compare, corners and workloads also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
 (`sky130_fd_sc_hd__tt_025C_1v80.lib`), and every one that runs ngspice loads the kit's models
 (`sky130.lib.spice`, section `tt`). The fresh netlist of a kit cell is taken from the kit's
 `sky130_fd_sc_hd.spice`, and that of an own cell from `cells/CELL.spice`. Where a subcommand needs a
@@ -86,6 +110,10 @@ run.
 
 | subcommand | reads | writes |
 |---|---|---|
+| corners | `corners/corners.toml` | nothing, every corner's name goes to standard output |
+| plan | as characterise, without `--into` | the screening and probe decks that characterise runs first (into the cache), `build/plan/CORNER/CELL.json`, and a line `CORNER CELL: N points (screen S, sweep W, other O)` on standard output |
+| workloads | `build/tables/CORNER/CELL.json` at each corner of `--corners` | nothing, the slowest corner of each output edge and its excess over the others go to standard output |
+| signoff-config | `signoff/full.in`, `corners/corners.toml`, the kit's tt Liberty (its nominal temperature and supply) | `signoff/justa_full.toml`, a `[[corner]]` per corner after the template's text |
 | stress | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/stress/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/stress` |
 | shift | the fresh netlist, `build/stress/CORNER/CELL.json` (aged corners only) | `build/shift/CORNER/CELL.json` |
 | netlist | the fresh netlist, `build/shift/CORNER/CELL.json` | `build/netlist/CORNER/CELL.sp` |
@@ -96,7 +124,7 @@ run.
 | pin-load | `build/lib/age0_298K_1v80/cells/CELL.lib`, `build/netlist/age0_298K_1v80/CELL.sp`, `decks/pin_load.sp`, inv_1 and inv_2 from the kit's netlists, the cell's levels and legal vectors | `build/verify/age0_298K_1v80/CELL.pin_load.json`, work folder `build/run/age0_298K_1v80/CELL/pin_load` |
 | paths | `build/lib/CORNER/justa_CORNER.lib`, `sta/paths.toml`, `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path, the levels and skeletons of own cells on a path | `build/verify/CORNER/paths.json`, work folder `build/run/CORNER/paths` |
 | stress-check | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/verify/age1e8_worst_398K_1v62/CELL.stress.json`, work folder `build/run/age1e8_worst_398K_1v62/CELL/stress_check` |
-| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at age0_298K_1v98 and age1e8_worst_398K_1v62, `decks/arc.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
+| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at the corners of `[grids]` in `corners/corners.toml`, `build/tables/CORNER/CELL.json` at its aged corners (`--tables`), from which it picks the slowest of each output edge, `decks/arc.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
 | specify | `build/lib/age0_298K_1v80/cells/CELL.lib`, `cells/CELL.v` | nothing, the comparison goes to standard output and the exit status |
 | figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json`; the cells of `--fresh-cells` at the first corner only | nothing, the figures go to standard output |
 | sensing | `build/netlist/CORNER/CELL.sp` and `build/shift/CORNER/CELL.json` of each corner given, `decks/sense.sp`, `decks/sense_point.sp` | nothing, each device's duty and dVth and the delay at one point go to standard output; work folder `build/run/sensing` |
