@@ -147,6 +147,7 @@ build/verify/$(1)/paths.json: build/lib/$(1)/justa_$(1).lib sta/paths.toml sta/p
 	$(JUSTA) paths --corner $(1) --liberty $$< --paths sta/paths.toml --netlists build/netlist/$(1) --out $$@ --work build/run/$(1)/paths
 
 build/plan/$(1)/%.txt: build/netlist/$(1)/%.sp corners/grids/%.toml $(DECKS)
+	@mkdir -p $$(@D)
 	$(JUSTA) plan --cell $$* --corner $(1) --netlist $$< --out $$(@:.txt=.json) --work build/run/$(1)/$$*/char > $$@.tmp
 	mv $$@.tmp $$@
 endef

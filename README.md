@@ -405,6 +405,46 @@ BLB at -0.29% rising and -0.25% falling under a 0.3 uA current (3.006 fF and 3.0
 3.636 fF rising and 3.488 fF falling. Both the written bitline value and its check move the pin at a
 bitline's 0.1 V/ns, because the latch node behind the pass device lags a faster edge.
 
+### Slowest workload
+
+`make workloads` (`justa workloads` on the tables at 1e8 s, 398 K and 1.62 V) gives the slowest workload
+of every cell and output edge. The table is its run on the tables of commit 14251ae's characteriser,
+before the 2% screening margin. An entry goes to the workload with the largest delay there, and the
+slowest workload of an edge is the one with the most entries. Its excess over each other workload is
+`slowest / other - 1` over the entries at which both delays are positive. The largest excess lies at the
+lightest load (0.5 fF) and mostly at the slowest ramp (1.5 ns), where the delay is mainly the time that
+the input takes to reach the cell's switching point.
+
+| cell | output edge | slowest | at entries | median over the other two | largest over the other two |
+|---|---|---|---|---|---|
+| addrsel5_1 | WL rise | worst | 495 of 495 | best +4.2%, mid +1.5% | best +16.6%, mid +6.2% |
+| addrsel5_1 | WL fall | best | 495 of 495 | mid +3.6%, worst +6.9% | mid +8.3%, worst +16.3% |
+| salatch_1 | OUT rise | best | 99 of 99 | mid +4.0%, worst +7.6% | mid +5.6%, worst +10.9% |
+| salatch_1 | OUT fall | worst | 99 of 99 | best +6.5%, mid +2.5% | best +25.4%, mid +9.1% |
+| salatch_1 | OUTB rise | best | 99 of 99 | mid +4.0%, worst +7.6% | mid +5.6%, worst +10.8% |
+| salatch_1 | OUTB fall | worst | 99 of 99 | best +6.5%, mid +2.5% | best +25.4%, mid +9.1% |
+| a221oi_1 | Y rise | best | 1,800 of 1,800 | mid +6.2%, worst +11.9% | mid +8.8%, worst +17.8% |
+| a221oi_1 | Y fall | worst | 1,800 of 1,800 | best +6.0%, mid +2.5% | best +152.3%, mid +36.4% |
+| buf_1 | X rise | worst | 121 of 121 | best +8.8%, mid +3.6% | best +39.7%, mid +13.9% |
+| buf_1 | X fall | best | 121 of 121 | mid +4.3%, worst +8.3% | mid +9.9%, worst +20.1% |
+| clkinv_8 | Y rise | best | 306 of 306 | mid +4.7%, worst +9.0% | mid +22.5%, worst +51.0% |
+| clkinv_8 | Y fall | worst | 306 of 306 | best +4.1%, mid +1.7% | best +317.8%, mid +50.6% |
+| fa_1 | COUT rise | worst | 756 of 756 | best +6.6%, mid +2.7% | best +16.3%, mid +6.3% |
+| fa_1 | COUT fall | best | 756 of 756 | mid +6.1%, worst +11.6% | mid +7.4%, worst +14.1% |
+| fa_1 | SUM rise | worst | 1,065 of 1,938 | best +4.6%, mid +1.9% | best +15.4%, mid +5.9% |
+| fa_1 | SUM fall | best | 1,052 of 1,938 | mid +2.4%, worst +4.6% | mid +7.9%, worst +15.3% |
+| mux2i_2 | Y rise | best | 739 of 864 | mid +4.8%, worst +9.3% | mid +10.1%, worst +20.4% |
+| mux2i_2 | Y fall | worst | 648 of 864 | best +4.6%, mid +1.9% | best +40.6%, mid +13.9% |
+| nand2_1 | Y rise | best | 442 of 442 | mid +4.6%, worst +8.7% | mid +12.4%, worst +25.3% |
+| nand2_1 | Y fall | worst | 442 of 442 | best +4.0%, mid +1.6% | best +154.9%, mid +34.0% |
+| nor4b_2 | Y rise | best | 973 of 1,176 | mid +2.7%, worst +5.4% | mid +9.7%, worst +19.9% |
+| nor4b_2 | Y fall | worst | 882 of 1,176 | best +3.8%, mid +1.6% | best +44.5%, mid +15.4% |
+
+Best is the slowest workload for 11 of the 22 output edges, those driven by PFETs whose gates follow an
+input, and worst for the other 11. Mid is never the slowest. A PFET whose gate is an internal node that
+is high in idle cycles, as in the output stages of buf_1 and addrsel5, ages least under best, so their
+rising outputs are slowest under worst. `make grids` probes each output edge at its slowest aged corner.
+
 ### Job pool, cache and bench
 
 `make bench` characterises the CI sample (7,360 table entries at the two CI corners) one cell after
