@@ -11,18 +11,17 @@ CMAKE_BUILD := build/cmake
 JUSTA := $(CMAKE_BUILD)/justa
 
 # THE CI SAMPLE
-# Every cell at the kit median; the cells of the timed paths, with the Yosys pair buf_1 and nand2_1, at
-# 398 K and 1.62 V fresh, under each workload and after 87,600 h (the planted faults' corners); and the
-# aged kit cells that the point budget leaves room for, at one aged corner
+# The kit median with every cell but fa_1; the cells of the timed paths, with the Yosys pair buf_1 and
+# nand2_1, at 398 K and 1.62 V fresh, under best and worst and after 87,600 h (the planted faults'
+# corners). fa_1, the mid workload and the aged kit cells would take the sample past 60 minutes on 2
+# cores; signoff/pending says so, and make lib CORNERS=all builds and checks them.
 CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 justa_sc__salatch_1
-KIT_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nor4b_2 sky130_fd_sc_hd__fa_1
-ALL_CELLS := $(CELLS) $(KIT_CELLS)
+SAMPLE_KIT_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nor4b_2
+ALL_CELLS := $(CELLS) $(SAMPLE_KIT_CELLS) sky130_fd_sc_hd__fa_1
 FRESH_CORNER := age0_298K_1v80
-PATH_CORNERS := age0_398K_1v62 age1e8_best_398K_1v62 age1e8_mid_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62
-AGED_KIT_CORNER := age1e8_worst_398K_1v62
-AGED_KIT_CELLS :=
+PATH_CORNERS := age0_398K_1v62 age1e8_best_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62
 CI_CORNERS := $(FRESH_CORNER) $(PATH_CORNERS)
-cells_at = $(if $(filter $(FRESH_CORNER),$(1)),$(ALL_CELLS),$(CELLS) $(if $(filter $(AGED_KIT_CORNER),$(1)),$(AGED_KIT_CELLS)))
+cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(SAMPLE_KIT_CELLS))
 DEFAULT_CORNERS := $(CI_CORNERS)
 # make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
 GRID_CELLS ?= $(ALL_CELLS)
@@ -263,7 +262,7 @@ own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth
 
 # The README's figures, read from what this build has made
 figures: ci-sample paths pin-loads
-	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(KIT_CELLS)
+	$(JUSTA) figures --corners $(CI_CORNERS) --cells $(CELLS) --fresh-cells $(SAMPLE_KIT_CELLS)
 
 sensing: $(JUSTA) tools $(foreach corner,$(SENSE_CORNERS),build/netlist/$(corner)/$(SENSE_CELL).sp)
 	$(JUSTA) sensing --cell $(SENSE_CELL) --corners $(SENSE_CORNERS) --netlists build/netlist --shifts build/shift \

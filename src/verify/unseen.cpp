@@ -20,6 +20,7 @@ namespace justa {
 namespace {
 
 constexpr double lead_s = 100e-12;
+constexpr double never_back_s = 1.0;  // a run that is no pulse returns long after its stop
 constexpr double step_s = 1e-12;
 constexpr double settle_share = 4;      // stop time in delays plus slews of the table under test
 constexpr double settle_margin_s = 100e-12;
@@ -389,16 +390,17 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                         run.output_rises = back ? !states[s].follows : rises == states[s].follows;
                         text += fmt::format("\n* run {}: {:.6g} ns, {:.6g} pF, state {}, {} {}\n", runs.size(), slew_ns,
                                             load_pf, s, related, rises ? "rising" : "falling");
-                        text += fmt::format("alterparam ramp={}\nalterparam load={}\n", spice_number(ramp),
-                                            spice_number(load_pf * 1e-12));
-                        if (back)
-                            text += fmt::format("alterparam before=0\nalterparam after={}\nalterparam back={}\n", vdd,
-                                                spice_number(fall_at));
-                        else
-                            text += fmt::format("alterparam before={}\nalterparam after={}\n", rises ? 0.0 : vdd, rises ? vdd : 0.0);
+                        // Sources are altered in place, because a reset expands the whole tt section again
+                        // and took more CPU than the transient of a fast point
+                        double before = back || rises ? 0.0 : vdd, after = back || rises ? vdd : 0.0;
+                        double back_at = back ? fall_at : never_back_s;
+                        text += fmt::format("alter @vdrive[pwl] = [ 0 {0} {1} {0} {2} {3} {4} {3} {5} {0} ]\n", spice_number(before),
+                                            spice_number(lead_s), spice_number(lead_s + ramp), spice_number(after),
+                                            spice_number(back_at), spice_number(back_at + ramp));
+                        text += fmt::format("alter cload = {}\n", spice_number(load_pf * 1e-12));
                         for (auto &[side, volts] : states[s].side_volts)
-                            text += fmt::format("alterparam side_{}={}\n", lower(side), volts);
-                        text += fmt::format("reset\ntran {0} {1} 0 {0}\n", spice_number(step_s), spice_number(end + 10e-12));
+                            text += fmt::format("alter vside_{} = {}\n", lower(side), spice_number(volts));
+                        text += fmt::format("tran {0} {1} 0 {0}\n", spice_number(step_s), spice_number(end + 10e-12));
                         std::string in = lower(related), out = lower(output);
                         std::string from = spice_number(fall_at);
                         text += fmt::format("meas tran t_in when v({})={} cross=1 td={}\n", in, spice_number(vdd * th.input / 100), from);
