@@ -171,7 +171,8 @@ lib: deps tools $(JUSTA)
 	mkdir -p build/full; : > build/full/plan.txt; \
 	for corner in $$corners; do \
 	  count=$$((count + 1)); echo "make lib: counting corner $$count of $$total, $$corner"; \
-	  $(MAKE) --no-print-directory full-plan CORNER=$$corner >> build/full/plan.txt || exit 1; \
+	  $(MAKE) --no-print-directory full-plan CORNER=$$corner || exit 1; \
+	  cat build/full/$$corner/points.txt >> build/full/plan.txt; \
 	done; \
 	planned=$$(awk '{ points += $$2 } END { print points }' build/full/plan.txt); count=0; done=0; \
 	for corner in $$corners; do \
@@ -188,7 +189,8 @@ endif
 ifneq ($(CORNER),)
 $(eval $(call merge_rules,build/full,$(CORNER),$(ALL_CELLS)))
 full-plan: $(foreach cell,$(ALL_CELLS),build/plan/$(CORNER)/$(cell).txt)
-	@$(call plan_sum,$(CORNER),$^)
+	@mkdir -p build/full/$(CORNER)
+	@$(call plan_sum,$(CORNER),$^) | tee build/full/$(CORNER)/points.txt
 full-corner: build/full/$(CORNER)/justa_$(CORNER).lib
 endif
 

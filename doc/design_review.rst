@@ -274,4 +274,20 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - ``[workloads]`` unit tests (unequal values in both orders of the corners, ties, negative and
        opposite-sign entries, missing groups); ``make workloads`` on the tables of 14251ae's characteriser;
        the README table.
-
+   * - 28
+     - At 0.6 CPU-s a point, the first plan's CI sample was 84 to 108 minutes on 2 cores. Measured here,
+       the sample that the corner set asks for (every cell at the kit median, the timed-path cells at
+       398 K and 1.62 V fresh, under each workload and after 87,600 h) took 8,660 CPU-s in ``make
+       check`` of commit 0efc5ec on 8 cores, against the roughly 6,800 CPU-s that 60 minutes give on 2
+       cores. Characterisation was 3,755 CPU-s of it, the unseen-point checks 2,900 and the pin-load check
+       730.
+     - high
+     - ``justa plan`` counts the points of every cell and corner after its screening decks, and ``make
+       check`` prints the count before it characterises. Side states are screened at the grid's corner
+       entries within 2%. The unseen-point decks alter their sources in place (12% less CPU, identical
+       results on four cells). fa_1 (1,791 CPU-s at the kit median) and age1e8_mid_398K_1v62 (about 490)
+       are left out of the sample and listed in ``signoff/pending``, and every corner and cell outside
+       the sample is checked by ``make lib CORNERS=all``.
+     - The point count (15,842) and the CI times in the README: ``.ci/run`` of commit 5dcab8b took
+       2,800 s on 2 cores. The ``[plan]`` deck test, whose planned points equal the points that
+       characterisation runs.

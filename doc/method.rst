@@ -104,7 +104,7 @@ counts go to the corner given first. For the other corners it reports the slowes
 the median and the largest of ``slowest / other - 1`` over the entries at which both delays are
 positive. The tables must hold the same groups on the same grids at every corner.
 
-The table below is ``justa workloads`` on the tables of commit 14251ae's characteriser, 2026-12-20,
+The table below is ``justa workloads`` on the tables of commit 14251ae's characteriser,
 with the corners given as best, mid, worst. Every delay compared was positive, and mid is never the
 slowest. The largest excess lies at the lightest load (0.5 fF), at the largest slew (1.5 ns) except on
 fa_1 COUT fall and SUM fall (0.01 ns). At 1.5 ns and 0.5 fF the delay is mostly the time that the input
@@ -310,7 +310,7 @@ unseen-point error.
 
 ``justa plan`` runs the screening decks of a cell and counts the points of every deck that
 ``justa characterise`` runs after them. The table gives its figures at age0_298K_1v80 on the netlists
-of ``make lib`` (working tree of 2026-12-20). The figures before come from the same code with the rule
+of ``make lib``, on the grids committed before commit 0efc5ec (the code of commit 5d84adc). The figures before come from the same code with the rule
 of commit 14251ae, which kept only the state of the largest delay and that of the largest slew at each
 corner. The other six cells have one state an arc and plan the same points under both rules.
 
@@ -650,6 +650,13 @@ those corners (``--tables``), as described under Workload names. A probe miss co
 that its corner probes, and an aged corner that is slowest for no edge of the cell is not run. The
 report starts with the pick: the ``justa workloads`` line of each output edge, then each corner and the
 edges it probes.
+
+``make grids`` was run with this rule at commit c811be5. Seven grids came out exactly as committed. Those
+of a221oi_1 (18 slews to 13, loads unchanged) and fa_1 (COUT 21 by 12 to 9 by 11, SUM 19 by 17 to 11 by
+12) came out smaller, so fa_1 now plans 2,250 points at age0_298K_1v80 instead of 5,460. The earlier
+grids of these two cells were made with the characteriser of commit 73e3765. On the new grids every
+unseen point of both cells passed at age0_298K_1v80 (worst 2.36%, 0.70 ps, in ``make check`` of commit
+0efc5ec).
 
 Verification
 ------------

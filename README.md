@@ -45,7 +45,7 @@ and OUTB fall on a read and the output load never reaches the latch.
 | justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | the kit median and 398 K, 1.62 V |
 | sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | the kit median |
 | sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | the kit median |
-| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | the kit median |
+| sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | none (`make lib CORNERS=all` only) |
 | sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | the kit median |
 
 A non-unate pin is written as the kit writes it, with one positive_unate and one negative_unate timing
@@ -73,14 +73,16 @@ so the corner named worst is optimistic for half of them.
 
 | set | corners | cells | built by |
 |---|---|---|---|
-| CI sample | age0_298K_1v80 (the kit median) | all nine | `make lib`, `make check` |
-| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_mid_398K_1v62, age1e8_worst_398K_1v62, age87600h_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
+| CI sample | age0_298K_1v80 (the kit median) | all but fa_1 | `make lib`, `make check` |
+| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_worst_398K_1v62, age87600h_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
 | full set | all 37 | all nine | `make lib CORNERS=all` |
 
-The timed-path corners at 398 K and 1.62 V are those that the derate check needs, and age1e8_best and
-age87600h_worst are the corners of the planted faults. Every other corner, and the kit cells a221oi_1,
-mux2i_2, nor4b_2 and fa_1 at every corner but the kit median, are checked in `make lib` only, by the
-unseen-point check that runs on every cell and corner before the merge. The corners named in
+The corners at 398 K and 1.62 V are those that the derate check needs, and age1e8_best and
+age87600h_worst are the corners of the planted faults. The sample is set by its cost on 2 cores (see CI
+time), so it leaves out fa_1, age1e8_mid_398K_1v62 (mid is the slowest workload for no output edge) and
+the kit cells at every aged corner, and `signoff/pending` lists each. Every corner and cell outside the
+sample is checked in `make lib CORNERS=all` only, by the unseen-point check that runs on every cell and
+corner before the merge. The corners named in
 `SENSE_CORNERS` of the Makefile (fresh and aged at 298 K and 398 K, 1.80 V) are built for the sense
 amplifier alone, for its sensing-delay figures (`make sensing`).
 
@@ -136,13 +138,17 @@ run.
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
 `make -j`, whose jobserver they share), and `--no-cache` runs every deck and keeps nothing.
 
-`make lib` runs stress (aged corners only), shift, netlist, characterise, liberty, header and unseen for
-every cell and corner, then merges `build/lib/CORNER/header.lib` with every cell that verdict passes into
-`build/lib/CORNER/justa_CORNER.lib`. `make check` adds paths and figures at the CI corners, pin-load,
-stress-check, specify, gate and the Yosys mapping. `make sensing` reports the sense amplifier fresh and
-aged at `SENSE_CORNERS`, outside `make check`. `make grids` runs grids (`GRID_CELLS=...` for a few cells), `make synth` maps the Yosys designs,
-`make bench` measures the CI sample twice into a cache of its own, and `make unseen-check CELL=... CORNER=...`
-(with `ARC=RELATED:OUTPUT` for one arc) runs unseen and verdict on one built cell.
+`make lib` runs stress (aged corners only), shift, netlist, plan, characterise, liberty, header and unseen
+for every cell and corner of the CI sample, then merges `build/lib/CORNER/header.lib` with every cell that
+verdict passes into `build/lib/CORNER/justa_CORNER.lib`; with `CORNERS=all` it does the same for every
+cell at every corner into `build/full`. `make check` adds paths and figures at the CI corners, pin-load,
+stress-check, specify, gate, the Yosys mapping and a check that `signoff/justa_full.toml` is what
+`make full-config` makes. `make plan` prints the sample's points, and `make workloads` the slowest
+workload of every cell and output edge at 398 K and 1.62 V. `make sensing` reports the sense amplifier
+fresh and aged at `SENSE_CORNERS`, outside `make check`. `make grids` runs grids (`GRID_CELLS=...` for a
+few cells, side by side under `make -j`), `make synth` maps the Yosys designs, `make bench` measures the
+CI sample twice into a cache of its own, and `make unseen-check CELL=... CORNER=...` (with
+`ARC=RELATED:OUTPUT` for one arc) runs unseen and verdict on one built cell.
 
 ## Assumptions
 
@@ -158,9 +164,10 @@ The figures below come from `.ci/run` (which calls `make check`) on a clean clon
 empty HOME, on 8 cores, unless a line or a subsection names another run. `make figures` prints most of
 them again.
 
-signoff's last lines, in `.ci/run` of commit b7e9c17 on 8 cores as in that of 73e3765: `SIGNOFF PASS
-justa: 5 passed; not applicable: lock, spec, goals, faults` (the fresh corner, every cell) and `SIGNOFF
-PASS justa_aged: 4 passed; not applicable: lock, reference, spec, rebuilt, goals` (the aged corner). The
+signoff's last lines, in `.ci/run` of commit 5dcab8b on 2 cores as in those of b7e9c17 and 73e3765:
+`SIGNOFF PASS justa: 5 passed; not applicable: lock, spec, goals, faults` (the kit median, every cell of
+the sample, kit median error 14.37% in that run) and `SIGNOFF PASS justa_aged: 4 passed; not applicable:
+lock, reference, spec, rebuilt, goals` (the four corners at 398 K and 1.62 V). The
 faults check of the aged configuration planted `tests/faults/shared_transient.patch`, which puts back
 the shared two-edge transient of the first landing. Built over the whole cell at 73e3765, the
 unseen-point check failed on it as it must: addrsel5 S3 to WL cell_fall at -5.24% and S4 to WL cell_fall
@@ -248,7 +255,10 @@ committed grids unchanged.
 The unseen-point check runs its own deck at fixed points of each grid (21 points of clkinv_8's 18 by 17
 grid, 14 of addrsel5's 9 by 11, 23 of a221oi_1's 18 by 20), with every slew and load interval and each
 corner cell visited, and every side state run at every point. The worst error per arc class stands
-under Kit cells above.
+under Kit cells above. Over the present CI sample, in `.ci/run` of commit 5dcab8b on 2 cores, the worst
+per table was cell_fall -1.62% (-2.73 ps, addrsel5 S0 to WL), cell_rise -1.50% (-1.06 ps, buf_1),
+fall_transition +3.04% (+0.81 ps, nand2_1 A to Y) and rise_transition +3.15% (+0.74 ps, nand2_1 A to
+Y), all at age0_398K_1v62.
 
 ### Pin capacitance
 
@@ -496,28 +506,43 @@ which failed as it must (cell_fall -5.76%, -8.68 ps, grid cell 0,0).
 
 ### CI time
 
-`.ci/run` on clean clones of commit b7e9c17 with an empty HOME took 553 s on 8 cores and 1,968 s on 2
-(`taskset -c 0,1`, while other measurements ran on the remaining cores), and signoff's faults check
-took 48 s and 49 s of those. The 2-core run leaves 27 minutes of the 60-minute limit for the sample of
-the full corner set and the three faults of the specification. A fault built as the shared-transient
-fault is costs under a minute of one core, and at the bench's 0.198 CPU-s a table entry and about 1.9
-busy cores, 27 minutes hold about 15,000 table entries, or about 8,000 with their unseen-point checks
-at the fresh corner's ratio of check to characterisation.
+The CI sample is 15,842 points: 9,594 at age0_298K_1v80 (a221oi_1 5,544, mux2i_2 1,312, nor4b_2 1,176)
+and 1,562 at each of the four corners at 398 K and 1.62 V (`make plan`, which `make check` runs before it
+characterises, on the grids of commit 0efc5ec). A point costs 0.06 (nand2_1) to 0.35 CPU-s (fa_1) to
+characterise, and its unseen-point check, pin-load check and paths about as much again, so the budget is
+set in CPU-seconds from measured runs rather than by the plan's 0.6 CPU-s a point.
 
-Commit 73e3765, whose sample still held fa_1, took 885 s on 8 cores and 2,661 s on 2, with a faults
-check of 180 s and 275 s. Commit 54440af, with the sense amplifier at both corners and fa_1 out of the
-sample, took 3,260 s on 2 cores (`taskset -c 0,1`) on a slower machine, where clkinv_8 at age0_298K_1v80
-took 155.7 ngspice CPU-s against 95.1 for 73e3765's run, and the faults check 586 s. With fa_1 still in
-the sample, `.ci/run` of commit b1c8c59 on 2 cores of the same machine was 32 minutes in with 888 of
-fa_1's 5,388 points done and the aged corner, the checks and signoff still to run, so it was stopped.
+`make check` of commit 0efc5ec, on 8 cores with an empty HOME and with fa_1 and the mid workload still in
+the sample, took 20 minutes and 8,660 CPU-s (user and system time of make and all it ran). Per step:
 
-The full set of 37 corners is estimated from b7e9c17. At age0_298K_1v80, characterising all nine cells
-takes about 2,655 ngspice CPU-s (the eight of the sample 1,221 in the bench above, fa_1 1,434), their
-unseen-point checks about 1,545 CPU-s (fa_1 765), and stress about 70 CPU-s for the nine cells at an aged
-corner. fa_1 and the unseen-point checks were measured on 6 cores of this machine while the 2-core
-`.ci/run` above ran on the other two. So 37 corners take about 37 x 4,200 + 28 x 70, or 157,000 CPU-s:
-44 CPU-hours, about 5.5 hours on 8 cores and 23 hours on 2. Characterisation alone is 27 CPU-hours. The
-unseen-point checks, whose decks load the whole `tt` section, are now over a third of the total.
+| step | CPU-s |
+|---|---|
+| characterise, with the screening of `justa plan` | 3,755 |
+| unseen-point checks | 2,903 |
+| pin-load checks | 728 |
+| compiling justa and its tests | 509 |
+| stress of the aged corners | 170 |
+| timed paths | 160 |
+| everything else (tests, liberty, merge, signoff, Yosys) | 435 |
+
+fa_1 took 1,791 of those CPU-s at the kit median and the mid corner about 490, and 60 minutes give about
+6,800 CPU-s on 2 cores, so both were left out (`signoff/pending`). The unseen-point decks then changed to
+alter their sources in place instead of a reset per run, which took 12% less CPU on clkinv_8, salatch,
+nor4b_2 and mux2i_2 and gave the same figures (the largest move 7e-6 of a value, on salatch).
+
+`.ci/run` of commit 5dcab8b, with the sample above, on a clean clone with an empty HOME and TERM unset
+took 2,800 s (47 minutes) on 2 cores (`taskset -c 0,1`, while `make lib CORNERS=all` ran on the other
+six), which leaves 13 minutes for the derate check and the three planted faults. signoff's faults check
+took 54 s of it. {EIGHT}
+
+The full set (`make lib CORNERS=all`, 37 corners and nine cells) is 438,228 points, 11,844 at every
+corner, by the count of its first phase. That phase, the stress, netlists and screening decks of all 37
+corners, took 24 minutes on 6 cores. The characterisation was then started on the same 6 cores and had
+not finished when these notes were written. At the per-corner cost of the kit median above (about
+4,200 CPU-s with every cell, its unseen-point checks and stress) the set takes about 43 CPU-hours, or
+about 7 hours on 6 cores, so it runs past one session and resumes from the result cache. Its wall time,
+CPU-hours, signoff's last line for `signoff/justa_full.toml` and its worst unseen-point error per arc
+class stand open in `signoff/pending` (`brief:full-run`).
 
 ## Repository
 
