@@ -533,7 +533,9 @@ nor4b_2 and mux2i_2 and gave the same figures (the largest move 7e-6 of a value,
 `.ci/run` of commit 5dcab8b, with the sample above, on a clean clone with an empty HOME and TERM unset
 took 2,800 s (47 minutes) on 2 cores (`taskset -c 0,1`, while `make lib CORNERS=all` ran on the other
 six), which leaves 13 minutes for the derate check and the three planted faults. signoff's faults check
-took 54 s of it. {EIGHT}
+took 54 s of it. `.ci/run` of commit 54da284 on a clean clone with an empty HOME and TERM unset took
+779 s on 8 cores (with `make lib CORNERS=all` stopped meanwhile), with SIGNOFF PASS for both
+configurations and a faults check of 44 s.
 
 The full set (`make lib CORNERS=all`, 37 corners and nine cells) is 438,228 points, 11,844 at every
 corner, by the count of its first phase. That phase, the stress, netlists and screening decks of all 37
