@@ -217,9 +217,7 @@ $(foreach cell,$(GRID_CELLS),grids-$(cell)): grids-%: tools build/netlist/$(GRID
 
 # The slowest workload of every cell and output edge at 398 K and 1.62 V
 workloads: $(foreach cell,$(ALL_CELLS),$(foreach corner,$(GRID_AGED),build/tables/$(corner)/$(cell).json))
-	@for cell in $(ALL_CELLS); do \
-	  $(JUSTA) workloads --cell $$cell --tables build/tables --corners $(GRID_AGED) || exit 1; \
-	done
+	$(JUSTA) workloads --cell $(ALL_CELLS) --tables build/tables --corners $(GRID_AGED)
 
 # CHECKS
 ci-sample: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
