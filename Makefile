@@ -26,7 +26,8 @@ DEFAULT_CORNERS := $(CI_CORNERS)
 # make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
 GRID_CELLS ?= $(ALL_CELLS)
 GRID_FRESH := age0_298K_1v98
-GRID_AGED := age1e8_best_398K_1v62 age1e8_mid_398K_1v62 age1e8_worst_398K_1v62
+# make workloads reports the slowest of the three workloads at 398 K and 1.62 V
+WORKLOAD_CORNERS := age1e8_best_398K_1v62 age1e8_mid_398K_1v62 age1e8_worst_398K_1v62
 STRESS_CHECK := sky130_fd_sc_hd__clkinv_8@age1e8_worst_398K_1v62 justa_sc__addrsel5_1@age1e8_worst_398K_1v62 \
   justa_sc__salatch_1@age1e8_worst_398K_1v62
 # The sensing delay is reported fresh and aged at these corners, at one point off the grid
@@ -47,7 +48,7 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: $(foreach cell,$(GRID_CELLS),grids-$(cell)) all deps lib plan full-plan full-corner full-config full-config-check workloads check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
+.PHONY: $(foreach cell,$(GRID_CELLS),grids-$(cell)) all deps lib plan full-plan full-corner full-gate full-config full-config-check workloads check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
 
 all: lib
 
@@ -122,20 +123,15 @@ endef
 
 # ONE CORNER
 # A merged library holds the cells that passed their unseen points; a cell that missed is left out,
-# and the gate in make check fails unless signoff/pending lists it with its error. The CI sample's
-# libraries are merged under build/lib and the full set's, with every cell, under build/full.
+# and the gate of make check or of the full run fails unless signoff/pending lists it with its error.
+# A report that cannot be read fails the merge. The CI sample's libraries are merged under build/lib
+# and the full set's, with every cell, under build/full.
 define merge_rules
 $(1)/$(2)/header.lib: $(JUSTA) $(CONFIG) $(foreach cell,$(3),corners/grids/$(cell).toml)
 	$(JUSTA) header --corner $(2) --cells $(3) --out $$@
 
 $(1)/$(2)/justa_$(2).lib: $(1)/$(2)/header.lib $(foreach cell,$(3),build/lib/$(2)/cells/$(cell).lib build/verify/$(2)/$(cell).unseen.json)
-	{ cat $$<; \
-	  for cell in $(3); do \
-	    if $(JUSTA) verdict build/verify/$(2)/$$$$cell.unseen.json; then cat build/lib/$(2)/cells/$$$$cell.lib; \
-	    else echo "left out of $(2): $$$$cell" >&2; fi; \
-	  done; \
-	  echo "}"; } > $$@.tmp
-	mv $$@.tmp $$@
+	$(JUSTA) merge --corner $(2) --header $$< --cells $(3) --libraries build/lib/$(2)/cells --reports build/verify/$(2) --out $$@
 endef
 
 define corner_rules
@@ -151,7 +147,7 @@ build/plan/$(1)/%.txt: build/netlist/$(1)/%.sp corners/grids/%.toml $(DECKS)
 	mv $$@.tmp $$@
 endef
 
-$(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_FRESH) $(GRID_AGED) $(SENSE_CORNERS) $(CORNER)),$(eval $(call corner_rules,$(corner))))
+$(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_FRESH) $(WORKLOAD_CORNERS) $(SENSE_CORNERS) $(CORNER)),$(eval $(call corner_rules,$(corner))))
 
 # POINT COUNTS
 # The points that characterisation will run, counted after the screening decks, which characterise then
@@ -181,7 +177,8 @@ lib: deps tools $(JUSTA)
 	  $(MAKE) --no-print-directory full-corner CORNER=$$corner || exit 1; \
 	  done=$$((done + points)); \
 	done; \
-	echo "make lib: $$total corners, $$planned points"
+	echo "make lib: $$total corners, $$planned points"; \
+	$(MAKE) --no-print-directory full-gate FULL_CORNERS="$$corners"
 else
 lib: deps tools $(foreach corner,$(DEFAULT_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
 endif
@@ -193,6 +190,13 @@ full-plan: $(foreach cell,$(ALL_CELLS),build/plan/$(CORNER)/$(cell).txt)
 	@$(call plan_sum,$(CORNER),$^) | tee build/full/$(CORNER)/points.txt
 full-corner: build/full/$(CORNER)/justa_$(CORNER).lib
 endif
+
+# The full set's gate is make check's over every corner of build/full, and then signoff on the full set
+full-gate: $(JUSTA) tools $(PIN_LOADS)
+	@test -n "$(FULL_CORNERS)" || { echo "error: full-gate needs FULL_CORNERS, as make lib CORNERS=all gives it" >&2; exit 1; }
+	$(JUSTA) gate --pending signoff/pending --configs signoff/justa_full.toml --pin-load $(PIN_LOADS) \
+	  --unseen $(foreach corner,$(FULL_CORNERS),$(foreach cell,$(ALL_CELLS),build/verify/$(corner)/$(cell).unseen.json))
+	signoff run signoff/justa_full.toml
 
 # signoff/justa_full.toml judges every corner of the full set; it is made from signoff/full.in, and
 # make check fails where the committed file is not what the generator makes now
@@ -206,18 +210,22 @@ full-config-check: $(JUSTA)
 	  { echo "error: signoff/justa_full.toml is not what make full-config makes" >&2; exit 1; }
 
 # GRIDS
-# Each output edge is probed at the fastest fresh corner and at the aged corner that is slowest for it,
-# as justa workloads finds from the tables at GRID_AGED; the result is committed.
-# Cells are refined side by side, because one cell's probes at one corner are often only a few decks.
+# Each output edge is probed at the fastest fresh corner and at the aged corner of the whole set that is
+# slowest for it at the grid's corner entries, so the cell's netlist is made at every aged corner first.
+# The result is committed. Cells are refined side by side, because one cell's probes at one corner are
+# often only a few decks.
 grids: $(foreach cell,$(GRID_CELLS),grids-$(cell))
 
-$(foreach cell,$(GRID_CELLS),grids-$(cell)): grids-%: tools build/netlist/$(GRID_FRESH)/%.sp $(foreach corner,$(GRID_AGED),build/tables/$(corner)/%.json)
-	$(JUSTA) grids --cell $* --netlists build/netlist --tables build/tables --work build/run/grids/$* \
-	  --out corners/grids/$*.toml > build/grids_$*.log
+$(foreach cell,$(GRID_CELLS),grids-$(cell)): grids-%: tools $(JUSTA) build/netlist/$(GRID_FRESH)/%.sp
+	@corners=$$($(JUSTA) corners --aged) || exit 1; \
+	for corner in $$corners; do \
+	  $(MAKE) --no-print-directory build/netlist/$$corner/$*.sp CORNER=$$corner || exit 1; \
+	done
+	$(JUSTA) grids --cell $* --netlists build/netlist --work build/run/grids/$* --out corners/grids/$*.toml > build/grids_$*.log
 
 # The slowest workload of every cell and output edge at 398 K and 1.62 V
-workloads: $(foreach cell,$(ALL_CELLS),$(foreach corner,$(GRID_AGED),build/tables/$(corner)/$(cell).json))
-	$(JUSTA) workloads --cell $(ALL_CELLS) --tables build/tables --corners $(GRID_AGED)
+workloads: $(foreach cell,$(ALL_CELLS),$(foreach corner,$(WORKLOAD_CORNERS),build/tables/$(corner)/$(cell).json))
+	$(JUSTA) workloads --cell $(ALL_CELLS) --tables build/tables --corners $(WORKLOAD_CORNERS)
 
 # CHECKS
 ci-sample: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).lib)
@@ -322,14 +330,20 @@ fault-arc: fault-justa
 
 # The unseen-point check of one built cell, or of its arc ARC (RELATED:OUTPUT), with nothing remade
 # first. It runs the fault tree's justa where a fault has built one, and the main build's otherwise.
+# A one-arc report goes to a file of its own, which no merge reads.
+UNSEEN_CHECK_REPORT = build/verify/$(CORNER)/$(CELL).unseen$(if $(ARC),.$(subst :,-,$(ARC))).json
 unseen-check:
 	@justa=$(FAULT_JUSTA); test -x $$justa || justa=$(JUSTA); \
 	test -x $$justa || { echo "error: no justa is built" >&2; exit 1; }; \
 	$$justa unseen --cell $(CELL) --corner $(CORNER) --liberty build/lib/$(CORNER)/cells/$(CELL).lib $(if $(ARC),--arc $(ARC)) \
-	  --netlist build/netlist/$(CORNER)/$(CELL).sp --out build/verify/$(CORNER)/$(CELL).unseen.json \
+	  --netlist build/netlist/$(CORNER)/$(CELL).sp --out $(UNSEEN_CHECK_REPORT) \
 	  --work build/run/$(CORNER)/$(CELL)/unseen || { echo "error: the unseen-point runs did not finish" >&2; exit 2; }; \
-	$$justa verdict build/verify/$(CORNER)/$(CELL).unseen.json || \
-	  { echo "unseen-point check failed: $(CELL) $(ARC) at $(CORNER)"; exit 1; }
+	status=0; $$justa verdict $(if $(ARC),--arc $(ARC)) $(UNSEEN_CHECK_REPORT) || status=$$?; \
+	case $$status in \
+	  0) ;; \
+	  1) echo "unseen-point check failed: $(CELL) $(ARC) at $(CORNER)"; exit 1;; \
+	  *) echo "error: $(UNSEEN_CHECK_REPORT) cannot be read" >&2; exit 2;; \
+	esac
 
 clean:
 	rm -rf build

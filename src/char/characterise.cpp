@@ -783,6 +783,42 @@ public:
 
     const std::vector<PlannedArc> &arcs() const { return arcs_; }
 
+    // CORNER ENTRIES
+    // Every state of every arc at the grid's four corners: a multi-state arc's screening points, and a
+    // deck of the four for an arc of one state, stepped from its probe
+    CellResult corner_entries() {
+        run(screen_jobs());
+        std::vector<ArcRun> singles;
+        std::vector<size_t> single_of;
+        for (size_t a = 0; a < arcs_.size(); ++a)
+            if (arcs_[a].arc.states.size() < 2) {
+                auto &plan = arcs_[a];
+                singles.push_back({plan.arc,
+                                   {{masks_of(plan.arc.states), {plan.slews.front(), plan.slews.back()},
+                                     {plan.loads.front(), plan.loads.back()}}},
+                                   plan.name + "_corners", probes_[a]});
+                single_of.push_back(a);
+            }
+        auto found = run(singles);
+        for (size_t k = 0; k < single_of.size(); ++k)
+            screen_points_[single_of[k]] = found[k];
+
+        CellResult result;
+        result.cell = cell_.name;
+        result.corner = corner_.name;
+        for (size_t a = 0; a < arcs_.size(); ++a) {
+            auto &plan = arcs_[a];
+            Grid corners{{plan.grid->slew_ns.front(), plan.grid->slew_ns.back()}, {plan.grid->load_pf.front(), plan.grid->load_pf.back()}};
+            auto tables = assemble(plan.arc, corners, screen_points_[a], corner_.vdd);
+            if (plan.arc.edge)
+                for (auto &group : edge_groups(cell_, tables))
+                    result.arcs.push_back(group);
+            else
+                result.arcs.push_back(tables);
+        }
+        return result;
+    }
+
 private:
     Setup setup_;
     const Corner &corner_;
@@ -1005,13 +1041,16 @@ CellPlan plan_cell(const Setup &kit_setup, const Corner &corner, const CellInfo 
     for (size_t a = 0; a < decks.arcs().size(); ++a)
         plan.arcs.push_back({decks.arcs()[a].name, states[a], decks.arcs()[a].arc.states.size()});
 
-    // DECKS THAT FOLLOW
-    plan.points.other = job_points(decks.side_jobs());
-    for (auto &run : decks.again_runs())
-        plan.points.other += sweep_points(run.sweeps);
+    // WHOLE GRID
     for (auto &run : decks.sweep_runs())
         plan.points.sweep += sweep_points(run.sweeps);
     return plan;
+}
+
+CellResult corner_entries(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
+                          const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder) {
+    CellDecks decks(kit_setup, corner, cell, grids, netlist, folder, std::nullopt);
+    return decks.corner_entries();
 }
 
 }  // namespace justa

@@ -159,12 +159,12 @@ CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo
                         const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
                         const std::optional<ArcName> &only = std::nullopt);
 
-// The points that characterise runs for a cell, as its job pools count them
+// The points that characterise runs for a cell, as its job pools count them. Probes, leakage and data
+// pins measure no table point, so they count nothing.
 struct PointCount {
     size_t screen = 0;  // screening decks
     size_t sweep = 0;   // whole-grid decks
-    size_t other = 0;   // probes run again, leakage and data pins
-    size_t total() const { return screen + sweep + other; }
+    size_t total() const { return screen + sweep; }
 };
 
 struct ArcScreen {
@@ -176,6 +176,12 @@ struct CellPlan {
     std::vector<ArcScreen> arcs;
     PointCount points;
 };
+
+// Each timing group's tables at the four corner entries of its grid, from the slowest state at each, as
+// the screening decks that characterise runs first give them (an arc of one state runs a deck of the four).
+// Power and capacitance are not taken.
+CellResult corner_entries(const Setup &setup, const Corner &corner, const CellInfo &cell,
+                          const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder);
 
 // Runs the screening and probe decks that characterise runs first, with the same text, so that
 // characterise later takes them from the cache, and counts the points of every deck it would run after

@@ -4,6 +4,7 @@
 #include "common/error.h"
 #include "common/files.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fmt/format.h>
 #include <cstdlib>
@@ -155,24 +156,33 @@ CornerFile read_corners(const std::string &path) {
             throw InputError(path, line_of(*table), "temperature_k of " + corner.name + " is out of range");
         if (corner.vdd <= 0 || corner.vdd > 2.5)
             throw InputError(path, line_of(*table), "vdd of " + corner.name + " is out of range");
-        if (!names.insert(corner.name).second)
-            throw InputError(path, line_of(*table), "corner " + corner.name + " is defined twice");
+
+        // One condition written twice
+        // Ages from other units can land a few ulps apart (1.03 y against 9022.8 h), so they match within a relative 1e-9.
+        for (size_t index = 0; index < file.corners.size(); ++index) {
+            auto &other = file.corners[index];
+            bool same_age = std::abs(other.age_s - corner.age_s) <= 1e-9 * std::max(other.age_s, corner.age_s);
+            if (same_age && other.workload == corner.workload &&
+                std::lround(other.temperature_k) == std::lround(corner.temperature_k) &&
+                std::lround(other.vdd * 100) == std::lround(corner.vdd * 100))
+                throw InputError(path, line_of(*table),
+                                 fmt::format("corner {} is defined twice, at line {} as {} and at line {}", corner.name,
+                                             line_of((*corners)[index]), other.name, line_of(*table)));
+        }
+        names.insert(corner.name);
         file.corners.push_back(corner);
     }
 
     if (auto grids = root["grids"].as_table()) {
         file.grid_fresh = need_string(path, *grids, "fresh");
-        file.grid_aged = string_list(path, toml::node_view<const toml::node>(std::as_const(*grids)["aged"]), line_of(*grids));
-        auto names_listed = file.grid_aged;
-        names_listed.push_back(file.grid_fresh);
-        for (auto &name : names_listed)
-            if (!names.count(name))
-                throw InputError(path, line_of(*grids), "[grids] names unknown corner " + name);
+        if (!names.count(file.grid_fresh))
+            throw InputError(path, line_of(*grids), "[grids] names unknown corner " + file.grid_fresh);
         if (file.corner(file.grid_fresh).aged())
             throw InputError(path, line_of(*grids), "[grids] fresh names the aged corner " + file.grid_fresh);
-        for (auto &name : file.grid_aged)
-            if (!file.corner(name).aged())
-                throw InputError(path, line_of(*grids), "[grids] aged names the fresh corner " + name);
+        // Every aged corner of the file is a candidate for an edge's slowest, so a list of them would leave some out
+        for (auto &[key, value] : *grids)
+            if (key.str() != "fresh")
+                throw InputError(path, line_of(value), "[grids] takes only fresh, not " + std::string(key.str()));
     }
     return file;
 }

@@ -34,8 +34,7 @@ std::string corner_name(const Corner &corner);
 struct CornerFile {
     Kit kit;
     std::vector<Corner> corners;
-    std::string grid_fresh;               // make grids probes every output edge here
-    std::vector<std::string> grid_aged;   // and each output edge at the slowest of these
+    std::string grid_fresh;  // make grids probes every output edge here, and each at its slowest aged corner
     double reltol = 0;
 
     const Corner &corner(const std::string &name) const;

@@ -24,6 +24,12 @@ constexpr double specify_tolerance_ns = 5e-4;  // Verilog specify delays are who
 constexpr double duty_tolerance = 0.01;        // weighted duty against one long run, absolute
 constexpr double pin_load_limit = 0.03;        // |plain - real| / real of the delay-matched pin check
 
+// TABLE MOVES
+// justa compare: two builds of a table agree where an entry moved at most this share, or, for delay
+// and slew, at most this many picoseconds
+constexpr double move_percent = 0.5;
+constexpr double move_ps = 0.5;
+
 // SIDE-STATE SCREENING
 // A side state is swept over the whole grid where, at one of the grid's four corner entries, its delay
 // lies within this share of the slowest state's or its slew within it of the largest slew

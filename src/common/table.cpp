@@ -153,4 +153,11 @@ std::vector<ArcResult> replace_arcs(const std::vector<ArcResult> &whole, const s
     return out;
 }
 
+ArcName arc_name(const std::string &text) {
+    auto colon = text.find(':');
+    if (colon == std::string::npos || colon == 0 || colon + 1 == text.size() || text.find(':', colon + 1) != std::string::npos)
+        throw InputError("--arc", "'" + text + "' is not RELATED:OUTPUT");
+    return {text.substr(0, colon), text.substr(colon + 1)};
+}
+
 }  // namespace justa

@@ -19,6 +19,9 @@ struct ArcName {
     std::string related, output;
 };
 
+// RELATED:OUTPUT, as --arc gives it
+ArcName arc_name(const std::string &text);
+
 struct ArcResult {
     std::string output, related, sense, type;
     Table cell_rise, cell_fall, rise_transition, fall_transition;  // ns

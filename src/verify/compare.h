@@ -1,5 +1,6 @@
 #pragma once
 
+#include "common/limits.h"
 #include "common/table.h"
 
 #include <string>
@@ -17,13 +18,14 @@ struct EntryMove {
     double absolute() const { return after - before; }
 };
 
-// A timing entry stands where it moved at most 0.5% or 0.5 ps; any other entry at most 0.5%
-constexpr double move_percent = 0.5;
-constexpr double move_ps = 0.5;
+// A timing entry stands where it moved at most move_percent or move_ps; any other entry at most move_percent
 bool within_bound(const EntryMove &move);
 
-// Every entry of two tables files of one cell at one corner, which must hold the same groups and grids
-std::vector<EntryMove> entry_moves(const CellResult &before, const CellResult &after, const std::string &where);
+// Every entry of two tables files of one cell at one corner, which must hold the same groups and grids;
+// with shared_points, the grids may differ and the entries at the slews and loads of both are compared.
+// Where says the before build's indexes.
+std::vector<EntryMove> entry_moves(const CellResult &before, const CellResult &after, const std::string &where,
+                                   bool shared_points = false);
 
 // The largest move by percent of one kind, the first of equals; none of that kind fails
 EntryMove largest_move(const std::vector<EntryMove> &moves, const std::string &kind);

@@ -510,8 +510,17 @@ nlohmann::json to_json(const TableCheck &check, const Bound &bound) {
     return json;
 }
 
-UnseenVerdict unseen_verdict(const nlohmann::json &report, const std::string &where) {
+UnseenVerdict unseen_verdict(const nlohmann::json &report, const std::string &where, const std::optional<ArcName> &arc) {
     try {
+        auto &checked = report.at("arc");
+        if (!checked.is_null() && !checked.is_string())
+            throw InputError(where, "arc must be null or RELATED:OUTPUT");
+        std::string wanted = arc ? arc->related + ":" + arc->output : "";
+        if (!arc && checked.is_string())
+            throw InputError(where, "checks " + checked.get<std::string>() + " alone, so it cannot stand for the cell");
+        if (arc && (checked.is_null() || checked.get<std::string>() != wanted))
+            throw InputError(where, "checks " + (checked.is_null() ? std::string("the whole cell") : checked.get<std::string>()) +
+                                        ", not " + wanted + " alone");
         auto &tables = report.at("tables");
         if (tables.empty())
             throw InputError(where, "holds no table");

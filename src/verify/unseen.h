@@ -109,6 +109,10 @@ struct UnseenVerdict {
     std::string summary;
 };
 
-UnseenVerdict unseen_verdict(const nlohmann::json &report, const std::string &where);
+// A report's "arc" is null where it checks the whole cell, or RELATED:OUTPUT where it checks that arc
+// alone. Without arc the report must be a whole cell's, because a one-arc report never stands for a cell;
+// with arc it must be that arc's.
+UnseenVerdict unseen_verdict(const nlohmann::json &report, const std::string &where,
+                             const std::optional<ArcName> &arc = std::nullopt);
 
 }  // namespace justa

@@ -11,5 +11,4 @@ temperature_k = 298
 vdd = 1.80
 
 [grids]
-fresh = "age0_298K_1v80"
-aged = ["age1e8_worst_398K_1v62"]
+fresh = "age0_398K_1v62"

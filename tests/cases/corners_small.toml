@@ -18,4 +18,3 @@ vdd = 1.80
 
 [grids]
 fresh = "age0_298K_1v80"
-aged = ["age10y_mid_348K_1v80"]

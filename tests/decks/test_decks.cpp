@@ -196,9 +196,10 @@ TEST_CASE("a point on the cell's model subset equals the point on the whole sect
 
 // PLANNED POINTS
 // plan runs the decks that characterise runs first, so characterise must find them in the cache, and
-// the points it plans must be the sum of the totals that characterise's pools print
-TEST_CASE("the points planned for nand2_1 are the points its characterisation runs", "[tools][plan]") {
-    const std::string name = "sky130_fd_sc_hd__nand2_1";
+// the points it plans must be the sum of the totals that characterise's pools print. mux2i_2 has two
+// arcs of two side states, which are screened, and two of one, which are only probed.
+TEST_CASE("the points planned for mux2i_2 are the points its characterisation runs", "[tools][plan]") {
+    const std::string name = "sky130_fd_sc_hd__mux2i_2";
     const Corner &corner = kit().corners.corner("age0_298K_1v80");
     CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
     auto grids = read_grids(root + "/corners/grids/" + name + ".toml");
@@ -209,10 +210,29 @@ TEST_CASE("the points planned for nand2_1 are the points its characterisation ru
     setup.cache = folder + "/cache";
     setup.jobs = 2;
 
+    // The corners and middle of the committed grid, to keep the test short. Screening runs at the
+    // corners, so it keeps the states that it keeps on the whole grid.
+    Grid &grid = grids.at("Y");
+    grid.slew_ns = {grid.slew_ns.front(), grid.slew_ns[grid.slew_ns.size() / 2], grid.slew_ns.back()};
+    grid.load_pf = {grid.load_pf.front(), grid.load_pf[grid.load_pf.size() / 2], grid.load_pf.back()};
+    size_t grid_points = grid.slew_ns.size() * grid.load_pf.size();
+
     auto plan = plan_cell(setup, corner, cell, grids, netlist, folder + "/plan");
-    REQUIRE(plan.arcs.size() == 2);
-    CHECK(plan.points.screen == 0);
-    CHECK(plan.points.other == 0);
+    REQUIRE(plan.arcs.size() == 4);
+    size_t screened = 0, every_state = 0, kept = 0;
+    for (auto &arc : plan.arcs) {
+        INFO(arc.name);
+        CHECK(arc.kept >= 1);
+        CHECK(arc.kept <= arc.states);
+        if (arc.states >= 2)
+            screened += arc.states;
+        every_state += arc.states * grid_points;
+        kept += arc.kept * grid_points;
+    }
+    CHECK(screened == 4);
+    CHECK(plan.points.screen == 4 * screened);
+    CHECK(plan.points.sweep == kept);
+    CHECK(plan.points.sweep <= every_state);
 
     std::ostringstream progress;
     auto *saved = std::cerr.rdbuf(progress.rdbuf());
@@ -227,7 +247,7 @@ TEST_CASE("the points planned for nand2_1 are the points its characterisation ru
     // A pool prints "N of M points" as each deck ends; N restarts and M changes with the next pool
     std::istringstream lines(progress.str());
     std::string line;
-    size_t total = 0, done = 0, planned = 0, probes = 0;
+    size_t total = 0, done = 0, planned = 0, probes = 0, screens = 0;
     bool any = false;
     while (std::getline(lines, line)) {
         INFO(line);
@@ -241,12 +261,14 @@ TEST_CASE("the points planned for nand2_1 are the points its characterisation ru
         any = true;
         done = now;
         planned = whole;
-        if (line.find("_probe: ") != std::string::npos) {
-            ++probes;
+        bool probe = line.find("_probe: ") != std::string::npos, screen = line.find("_screen: ") != std::string::npos;
+        probes += probe;
+        screens += screen;
+        if (probe || screen)
             CHECK(line.find("(cached)") != std::string::npos);
-        }
     }
     CHECK(probes == 2);
+    CHECK(screens == 2);
     CHECK(total > 0);
     CHECK(plan.points.total() == total);
 }

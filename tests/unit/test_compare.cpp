@@ -64,6 +64,20 @@ TEST_CASE("a timing entry stands within 0.5% or within 0.5 ps", "[compare]") {
     CHECK(within_bound({"power", "", 0, 0}));
 }
 
+TEST_CASE("a move just inside and just past each limit of justa compare", "[compare][limits]") {
+    double inside = 0.99, past = 1.01;
+    CHECK(within_bound({"power", "", 100, 100 + move_percent * inside}));
+    CHECK_FALSE(within_bound({"power", "", 100, 100 + move_percent * past}));
+    CHECK(within_bound({"leakage", "", 100, 100 - move_percent * inside}));
+    CHECK_FALSE(within_bound({"leakage", "", 100, 100 - move_percent * past}));
+
+    // A timing entry of 1 ps moves 50% at 0.5 ps, and one of 1000 ps moves 5 ps at 0.5%
+    CHECK(within_bound({"timing", "", 1, 1 + move_ps * inside}));
+    CHECK_FALSE(within_bound({"timing", "", 1, 1 + move_ps * past}));
+    CHECK(within_bound({"timing", "", 1000, 1000 + 10 * move_percent * inside}));
+    CHECK_FALSE(within_bound({"timing", "", 1000, 1000 + 10 * move_percent * past}));
+}
+
 TEST_CASE("the largest move of a kind, in both orders and with equals", "[compare]") {
     EntryMove small{"timing", "small", 100, 101}, large{"timing", "large", 100, 98}, power{"power", "power", 1, 2};
     CHECK(largest_move({small, large, power}, "timing").where == "large");
@@ -98,6 +112,39 @@ TEST_CASE("builds of another cell, group or grid are not compared", "[compare]")
     std::swap(reordered.leakage_nw[0], reordered.leakage_nw[1]);
     CHECK_THROWS_MATCHES(entry_moves(inverter(1), reordered, "inv.json"), InputError,
                          MessageMatches(ContainsSubstring("has leakage states in another order in each build")));
+}
+
+TEST_CASE("builds on other grids are compared at the points they share", "[compare]") {
+    // After: a slew inserted between the two, and the last load moved, so one load of two is shared
+    auto after = inverter(1);
+    for (Table *table : {&after.arcs[0].cell_rise, &after.arcs[0].cell_fall, &after.arcs[0].rise_transition,
+                         &after.arcs[0].fall_transition, &after.arcs[0].rise_power, &after.arcs[0].fall_power}) {
+        table->index_1 = {0.01, 0.05, 0.1};
+        table->index_2 = {0.001, 0.02};
+        table->values = {{0.010, 0.5}, {0.9, 0.9}, {0.0303, 0.5}};
+    }
+    CHECK_THROWS_MATCHES(entry_moves(inverter(1), after, "inv.json"), InputError,
+                         MessageMatches(ContainsSubstring("cell_rise: has another grid in each build")));
+    auto moves = entry_moves(inverter(1), after, "inv.json", true);
+    size_t timing = 0;
+    for (auto &move : moves)
+        if (move.kind == "timing") {
+            ++timing;
+            bool first_row = move.where.find("[0][0]") != std::string::npos;
+            CHECK((first_row || move.where.find("[1][0]") != std::string::npos));
+            CHECK_THAT(move.percent(), WithinAbs(first_row ? 0.0 : 1.0, 1e-9));
+        }
+    CHECK(timing == 4 * 2);
+
+    // A grid written and read back may move in the last bit
+    auto nudged = inverter(1);
+    nudged.arcs[0].cell_rise.index_1[1] *= 1 + 1e-12;
+    CHECK(entry_moves(inverter(1), nudged, "inv.json", true).size() == entry_moves(inverter(1), inverter(1), "inv.json").size());
+
+    auto apart = inverter(1);
+    apart.arcs[0].cell_fall.index_2 = {0.002, 0.02};
+    CHECK_THROWS_MATCHES(entry_moves(inverter(1), apart, "inv.json", true), InputError,
+                         MessageMatches(ContainsSubstring("cell_fall: shares no grid point between the builds")));
 }
 
 TEST_CASE("a scaled build moves every entry by its scale", "[compare]") {

@@ -45,7 +45,6 @@ TEST_CASE("a corners file", "[config]") {
     CHECK(aged.vdd == 1.80);
 
     CHECK(file.grid_fresh == "age0_298K_1v80");
-    CHECK(file.grid_aged == std::vector<std::string>{"age10y_mid_348K_1v80"});
     CHECK_THROWS_MATCHES(file.corner("age0_298K_nokit"), std::invalid_argument,
                          MessageMatches(ContainsSubstring("no corner 'age0_298K_nokit' is defined")));
 }
@@ -87,12 +86,12 @@ TEST_CASE("garbled corners files name the file and the line", "[config]") {
     SECTION("grids naming an unknown corner") {
         file = "corners_grids_unknown_corner.toml";
         line = 13;
-        expected = "[grids] names unknown corner age1e8_worst_398K_1v62";
+        expected = "[grids] names unknown corner age0_398K_1v62";
     }
-    SECTION("grids probing a fresh corner as an aged one") {
-        file = "corners_grids_aged_fresh.toml";
-        line = 19;
-        expected = "[grids] aged names the fresh corner age0_298K_1v80";
+    SECTION("grids with a list of aged corners, which would leave the others out") {
+        file = "corners_grids_aged_list.toml";
+        line = 21;
+        expected = "[grids] takes only fresh, not aged";
     }
     SECTION("TOML syntax") {
         file = "corners_syntax_error.toml";
@@ -102,6 +101,46 @@ TEST_CASE("garbled corners files name the file and the line", "[config]") {
 
     CHECK_THROWS_MATCHES(read_corners(cases + file), InputError,
                          MessageMatches(ContainsSubstring(place(file, line)) && ContainsSubstring(expected)));
+}
+
+TEST_CASE("one condition written as two corners", "[config]") {
+    std::string file, first, second;
+
+    SECTION("87600 h beside 10 y") {
+        file = "corners_same_age_hours_years.toml";
+        first = "age87600h_worst_398K_1v62";
+        second = "age10y_worst_398K_1v62";
+    }
+    SECTION("1e8 s beside 100000000 s") {
+        file = "corners_same_age_seconds.toml";
+        first = "age1e8_mid_348K_1v98";
+        second = "age100000000_mid_348K_1v98";
+    }
+    SECTION("1.03 y beside 9022.8 h, which land two ulps apart") {
+        file = "corners_same_age_rounded.toml";
+        first = "age1.03y_best_298K_1v80";
+        second = "age9022.8h_best_298K_1v80";
+    }
+
+    CHECK_THROWS_MATCHES(read_corners(cases + file), InputError,
+                         MessageMatches(ContainsSubstring(place(file, 14)) &&
+                                        ContainsSubstring("corner " + second + " is defined twice") &&
+                                        ContainsSubstring("at line 8 as " + first + " and at line 14")));
+}
+
+TEST_CASE("corners apart in one entry both read", "[config]") {
+    SECTION("supply") {
+        auto file = read_corners(cases + "corners_apart_in_supply.toml");
+        REQUIRE(file.corners.size() == 2);
+        CHECK(file.corner("age10y_worst_398K_1v62").vdd == 1.62);
+        CHECK(file.corner("age87600h_worst_398K_1v80").vdd == 1.80);
+    }
+    SECTION("age, just past the tolerance of 1e-9") {
+        auto file = read_corners(cases + "corners_age_just_apart.toml");
+        REQUIRE(file.corners.size() == 2);
+        CHECK(file.corner("age1e9_worst_398K_1v62").age_s == 1e9);
+        CHECK(file.corner("age1000000002_worst_398K_1v62").age_s == 1000000002.0);
+    }
 }
 
 TEST_CASE("corner names are made from the entries", "[config]") {

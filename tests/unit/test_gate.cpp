@@ -28,7 +28,7 @@ json report(const std::vector<json> &tables) {
     bool pass = true;
     for (auto &entry : tables)
         pass = pass && entry.at("pass").get<bool>();
-    return {{"cell", "cell_a"}, {"corner", "corner_a"}, {"pass", pass}, {"tables", tables}};
+    return {{"cell", "cell_a"}, {"corner", "corner_a"}, {"arc", nullptr}, {"pass", pass}, {"tables", tables}};
 }
 
 json pin_check(const std::string &pin, const std::string &edge, double pct, bool pass) {
@@ -70,7 +70,7 @@ TEST_CASE("a passing unseen report, and garbled ones that fail", "[gate]") {
     CHECK(good.summary == "pass");
 
     CHECK_THROWS_MATCHES(unseen_verdict(report({}), "r.json"), InputError, MessageMatches(ContainsSubstring("r.json: holds no table")));
-    CHECK_THROWS_MATCHES(unseen_verdict(json{{"pass", true}}, "r.json"), InputError,
+    CHECK_THROWS_MATCHES(unseen_verdict(json{{"arc", nullptr}, {"pass", true}}, "r.json"), InputError,
                          MessageMatches(ContainsSubstring("r.json: ") && ContainsSubstring("'tables' not found")));
     auto torn = report({table("cell_rise", 1.0, 2.0, true)});
     torn["tables"][0].erase("worst_error_pct");
@@ -80,6 +80,27 @@ TEST_CASE("a passing unseen report, and garbled ones that fail", "[gate]") {
     contradicts["pass"] = true;
     CHECK_THROWS_MATCHES(unseen_verdict(contradicts, "r.json"), InputError,
                          MessageMatches(ContainsSubstring("r.json: says pass is true against its tables")));
+}
+
+TEST_CASE("a one-arc unseen report never stands for its cell", "[gate]") {
+    auto one_arc = report({table("cell_rise", 1.0, 2.0, true, "S0")});
+    one_arc["arc"] = "S0:Y";
+    CHECK_THROWS_MATCHES(unseen_verdict(one_arc, "r.json"), InputError,
+                         MessageMatches(ContainsSubstring("r.json: checks S0:Y alone, so it cannot stand for the cell")));
+    CHECK(unseen_verdict(one_arc, "r.json", ArcName{"S0", "Y"}).pass);
+    CHECK_THROWS_MATCHES(unseen_verdict(one_arc, "r.json", ArcName{"S4", "Y"}), InputError,
+                         MessageMatches(ContainsSubstring("r.json: checks S0:Y, not S4:Y alone")));
+
+    // A whole cell's report does not answer for one arc, and a report that says neither is garbled
+    auto whole = report({table("cell_rise", 1.0, 2.0, true, "S0")});
+    CHECK_THROWS_MATCHES(unseen_verdict(whole, "r.json", ArcName{"S0", "Y"}), InputError,
+                         MessageMatches(ContainsSubstring("r.json: checks the whole cell, not S0:Y alone")));
+    whole.erase("arc");
+    CHECK_THROWS_MATCHES(unseen_verdict(whole, "r.json"), InputError,
+                         MessageMatches(ContainsSubstring("r.json: ") && ContainsSubstring("'arc' not found")));
+    whole["arc"] = 7;
+    CHECK_THROWS_MATCHES(unseen_verdict(whole, "r.json"), InputError,
+                         MessageMatches(ContainsSubstring("r.json: arc must be null or RELATED:OUTPUT")));
 }
 
 // PIN-LOAD MISSES

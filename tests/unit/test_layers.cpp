@@ -11,7 +11,7 @@ using Catch::Matchers::ContainsSubstring;
 namespace {
 
 // Stage folders of src/ in flow order. A file includes its own folder and those before it, never a later one.
-const std::vector<std::string> stages = {"common", "spice", "bti", "liberty", "char", "verify"};
+const std::vector<std::string> stages = {"common", "spice", "liberty", "bti", "char", "verify"};
 
 int rank_of(const std::string &folder) {
     if (folder == "main")

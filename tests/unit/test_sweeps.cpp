@@ -85,7 +85,7 @@ TEST_CASE("a sweep is cut into even decks of whole slew rows, several states a d
     Sweep whole{{3, 5, 7}, {1e-11, 2e-11, 4e-11, 8e-11, 16e-11}, {1e-15, 2e-15, 4e-15}};
     auto decks = deck_sweeps(whole, 12);
 
-    // 15 rows of 3 loads, at most 4 rows a deck: 4 decks of 4, 4, 4 and 3 rows
+    // 15 rows of 3 loads, at most 4 rows a deck: 4 decks of 3, 4, 4 and 4 rows
     REQUIRE(decks.size() == 4);
     std::vector<size_t> sizes;
     for (auto &deck : decks)

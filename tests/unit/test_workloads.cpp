@@ -1,6 +1,6 @@
 #include "char/refine.h"
 #include "common/error.h"
-#include "verify/workloads.h"
+#include "common/workloads.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>

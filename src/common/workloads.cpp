@@ -1,8 +1,10 @@
-#include "verify/workloads.h"
+#include "common/workloads.h"
 
 #include "common/error.h"
+#include "common/json_file.h"
 
 #include <algorithm>
+#include <filesystem>
 #include <fmt/format.h>
 #include <set>
 #include <stdexcept>
@@ -192,6 +194,19 @@ std::string edge_text(const std::string &cell, const SlowestEdge &edge) {
                                 ratio.median_pct, ratio.corner, ratio.arc, ratio.slew_ns, ratio.load_pf * 1e3);
     }
     return text;
+}
+
+std::vector<CellResult> tables_at(const std::string &folder, const std::string &cell, const std::vector<std::string> &corners) {
+    std::vector<CellResult> found;
+    for (auto &corner : corners) {
+        std::string path = folder + "/" + corner + "/" + cell + ".json";
+        if (!std::filesystem::exists(path))
+            throw InputError(path, "is missing");
+        found.push_back(cell_result_from(read_json(path), path));
+        if (found.back().cell != cell || found.back().corner != corner)
+            throw InputError(path, "holds " + found.back().cell + " at " + found.back().corner);
+    }
+    return found;
 }
 
 }  // namespace justa

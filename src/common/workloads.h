@@ -33,4 +33,7 @@ std::vector<SlowestEdge> slowest_edges(const std::vector<CellResult> &corners, c
 
 std::string edge_text(const std::string &cell, const SlowestEdge &edge);
 
+// A cell's tables at each corner, as FOLDER/CORNER/CELL.json
+std::vector<CellResult> tables_at(const std::string &folder, const std::string &cell, const std::vector<std::string> &corners);
+
 }  // namespace justa

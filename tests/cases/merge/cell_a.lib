@@ -1,0 +1,3 @@
+  cell (cell_a) {
+    area : 1;
+  }

@@ -1,0 +1,3 @@
+  cell (cell_b) {
+    area : 2;
+  }

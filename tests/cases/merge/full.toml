@@ -1,0 +1,4 @@
+name = "justa_full"
+
+[[corner]]
+name = "corner_a"

@@ -1,0 +1,2 @@
+library (justa_corner_a) {
+  time_unit : "1ns";

@@ -82,7 +82,7 @@ age87600h_worst are the corners of the planted faults. The sample is set by its 
 time), so it leaves out fa_1, age1e8_mid_398K_1v62 (mid is the slowest workload for no output edge) and
 the kit cells at every aged corner, and `signoff/pending` lists each. Every corner and cell outside the
 sample is checked in `make lib CORNERS=all` only, by the unseen-point check that runs on every cell and
-corner before the merge. The corners named in
+corner before the merge and by the full run's gate and signoff over every corner. The corners named in
 `SENSE_CORNERS` of the Makefile (fresh and aged at 298 K and 398 K, 1.80 V) are built for the sense
 amplifier alone, for its sensing-delay figures (`make sensing`).
 
@@ -100,7 +100,7 @@ outside the work tree. The full set's libraries are not committed. The method is
 
 `make` runs `build/cmake/justa` once per step, with the paths below. CORNER is a corner of
 `corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict, gate,
-profile, compare, corners and workloads also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
+merge, profile, compare, corners and workloads also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
 (`sky130_fd_sc_hd__tt_025C_1v80.lib`), and every one that runs ngspice loads the kit's models
 (`sky130.lib.spice`, section `tt`). The fresh netlist of a kit cell is taken from the kit's
 `sky130_fd_sc_hd.spice`, and that of an own cell from `cells/CELL.spice`. Where a subcommand needs a
@@ -112,8 +112,8 @@ run.
 
 | subcommand | reads | writes |
 |---|---|---|
-| corners | `corners/corners.toml` | nothing, every corner's name goes to standard output |
-| plan | as characterise, without `--into` | the screening and probe decks that characterise runs first (into the cache), `build/plan/CORNER/CELL.json`, and a line `CORNER CELL: N points (screen S, sweep W, other O)` on standard output |
+| corners | `corners/corners.toml` | nothing, every corner's name (with `--aged`, every aged corner's) goes to standard output |
+| plan | as characterise, without `--into` | the screening and probe decks that characterise runs first (into the cache), `build/plan/CORNER/CELL.json`, and a line `CORNER CELL: N points (screen S, sweep W)` on standard output |
 | workloads | `build/tables/CORNER/CELL.json` at each corner of `--corners` | nothing, the slowest corner of each output edge and its excess over the others go to standard output |
 | signoff-config | `signoff/full.in`, `corners/corners.toml`, the kit's tt Liberty (its nominal temperature and supply) | `signoff/justa_full.toml`, a `[[corner]]` per corner after the template's text |
 | stress | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/stress/CORNER/CELL.json`, work folder `build/run/CORNER/CELL/stress` |
@@ -122,17 +122,18 @@ run.
 | characterise | `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `cells/CELL.lib` (own cell), `decks/arc.sp`, `decks/arc_probe.sp`, `decks/arc_point.sp`, `decks/leakage.sp`; for a clocked cell `decks/sense.sp`, `decks/sense_probe.sp`, `decks/sense_point.sp`, `decks/data_pin.sp` and `decks/clocked_leakage.sp`; the result cache; with `--arc RELATED:OUTPUT`, the cell's tables given by `--into` | `build/tables/CORNER/CELL.json` (with `--arc`, the tables of `--into` with that arc and its pin's capacitance measured again), work folder `build/run/CORNER/CELL/char` (one folder a worker), cache entries; its CPU figures on standard error |
 | liberty | `build/tables/CORNER/CELL.json`, `cells/CELL.lib` (own cell) | `build/lib/CORNER/cells/CELL.lib` |
 | header | `corners/grids/CELL.toml` of every cell | `build/lib/CORNER/header.lib` |
-| unseen | `build/lib/CORNER/cells/CELL.lib`, `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `decks/unseen.sp`, the cell's levels and legal vectors in `cells/cells.toml`; `--arc RELATED:OUTPUT` checks that arc alone | `build/verify/CORNER/CELL.unseen.json`, work folder `build/run/CORNER/CELL/unseen` |
+| unseen | `build/lib/CORNER/cells/CELL.lib`, `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `decks/unseen.sp`, the cell's levels and legal vectors in `cells/cells.toml`; `--arc RELATED:OUTPUT` checks that arc alone | the report given by `--out`, which names the arc it checks (`"arc": null` for the whole cell), `build/verify/CORNER/CELL.unseen.json` under make and `build/verify/CORNER/CELL.unseen.RELATED-OUTPUT.json` for one arc; work folder `build/run/CORNER/CELL/unseen` |
 | pin-load | `build/lib/age0_298K_1v80/cells/CELL.lib`, `build/netlist/age0_298K_1v80/CELL.sp`, `decks/pin_load.sp`, inv_1 and inv_2 from the kit's netlists, the cell's levels and legal vectors | `build/verify/age0_298K_1v80/CELL.pin_load.json`, work folder `build/run/age0_298K_1v80/CELL/pin_load` |
 | paths | `build/lib/CORNER/justa_CORNER.lib`, `sta/paths.toml`, `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path, the levels and skeletons of own cells on a path | `build/verify/CORNER/paths.json`, work folder `build/run/CORNER/paths` |
 | stress-check | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/verify/age1e8_worst_398K_1v62/CELL.stress.json`, work folder `build/run/age1e8_worst_398K_1v62/CELL/stress_check` |
-| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at the corners of `[grids]` in `corners/corners.toml`, `build/tables/CORNER/CELL.json` at its aged corners (`--tables`), from which it picks the slowest of each output edge, `decks/arc.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
+| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at the fresh corner of `[grids]` in `corners/corners.toml` and at every aged corner, where it runs each timing group at the grid's four corner entries to pick the slowest aged corner of each output edge, `decks/arc.sp`, `decks/arc_probe.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
 | specify | `build/lib/age0_298K_1v80/cells/CELL.lib`, `cells/CELL.v` | nothing, the comparison goes to standard output and the exit status |
 | figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json`; the cells of `--fresh-cells` at the first corner only | nothing, the figures go to standard output |
 | sensing | `build/netlist/CORNER/CELL.sp` and `build/shift/CORNER/CELL.json` of each corner given, `decks/sense.sp`, `decks/sense_point.sp` | nothing, each device's duty and dVth and the delay at one point go to standard output; work folder `build/run/sensing` |
-| verdict | `build/verify/CORNER/CELL.unseen.json` | nothing, exit status 0 where the cell passed |
+| verdict | an unseen-point report; with `--arc RELATED:OUTPUT`, a report of that arc alone | nothing, exit status 0 where the cell (or arc) passed, 1 where it missed, and 2 where the report is missing, garbled, or of one arc when the whole cell is asked for |
+| merge | `build/lib/CORNER/header.lib`, then `build/lib/CORNER/cells/CELL.lib` and `build/verify/CORNER/CELL.unseen.json` of every cell of `--cells` | `justa_CORNER.lib` with every cell whose whole-cell report passed, and a line `left out of CORNER: CELL (worst miss)` for each other; a report that cannot be read fails the merge |
 | profile | the ngspice logs under the run folders given | nothing, the CPU-s of model loading, probes, DC operating points, transients, measurement and control go to standard output |
-| compare | `CORNER/CELL.json` tables under `--before` and `--after` | nothing, every entry past 0.5% (and 0.5 ps for delay and slew) and the largest move of each kind go to standard output, and the exit status |
+| compare | `CORNER/CELL.json` tables under `--before` and `--after`, on the same grids, or with `--shared-points` at the slews and loads of both | nothing, every entry past 0.5% (and 0.5 ps for delay and slew) and the largest move of each kind go to standard output, and the exit status |
 | gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status |
 
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
@@ -140,15 +141,20 @@ run.
 
 `make lib` runs stress (aged corners only), shift, netlist, plan, characterise, liberty, header and unseen
 for every cell and corner of the CI sample, then merges `build/lib/CORNER/header.lib` with every cell that
-verdict passes into `build/lib/CORNER/justa_CORNER.lib`; with `CORNERS=all` it does the same for every
-cell at every corner into `build/full`. `make check` adds paths and figures at the CI corners, pin-load,
+passed into `build/lib/CORNER/justa_CORNER.lib` (merge). With `CORNERS=all` it does the same for every
+cell at every corner into `build/full`, and ends with `make full-gate`: the gate of `make check` over the
+unseen-point reports of every cell and corner, under `signoff/justa_full.toml`, and then `signoff run
+signoff/justa_full.toml`. A cell left out of any corner fails the full run unless `signoff/pending` lists
+it as `justa_full:liberty:CELL/CORNER/present` with its measured error. `make check` adds paths and figures at the CI corners, pin-load,
 stress-check, specify, gate, the Yosys mapping and a check that `signoff/justa_full.toml` is what
 `make full-config` makes. `make plan` prints the sample's points, and `make workloads` the slowest
 workload of every cell and output edge at 398 K and 1.62 V. `make sensing` reports the sense amplifier
 fresh and aged at `SENSE_CORNERS`, outside `make check`. `make grids` runs grids (`GRID_CELLS=...` for a
 few cells, side by side under `make -j`), `make synth` maps the Yosys designs, `make bench` measures the
 CI sample twice into a cache of its own, and `make unseen-check CELL=... CORNER=...` (with
-`ARC=RELATED:OUTPUT` for one arc) runs unseen and verdict on one built cell.
+`ARC=RELATED:OUTPUT` for one arc) runs unseen and verdict on one built cell. A one-arc report is written
+beside the cell's own and is refused wherever a whole cell's report is read, so a check of one arc never
+lets a cell into a merged library.
 
 ## Assumptions
 
