@@ -77,6 +77,9 @@ tools:
 # of the project at another path finds the objects of the sources that its patch left alone.
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
+# No recipe gets LC_CTYPE. signoff's Python sets it to C.UTF-8 for a fault's build where the locale is C,
+# as in CI, and ccache hashes it, so the fault tree would miss every object of the main build.
+unexport LC_CTYPE
 CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=RelWithDebInfo -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
 
 build: $(JUSTA)
@@ -279,6 +282,8 @@ sensing: $(JUSTA) tools $(foreach corner,$(SENSE_CORNERS),build/netlist/$(corner
 signoff: ci-sample
 	signoff run signoff/justa.toml
 	signoff run signoff/justa_aged.toml
+	@grep -sH '^fault tree:' build/signoff/justa_aged/faults/*/build.log || \
+	  { echo "error: no fault build in build/signoff/justa_aged/faults printed its ccache count" >&2; exit 1; }
 
 check: deps tools build unit plan ci-sample own-checks figures signoff
 
@@ -317,11 +322,15 @@ bench: $(JUSTA) tools $(foreach corner,$(CI_CORNERS),$(foreach cell,$(call cells
 # A fault then remakes one arc of one cell at one corner and checks that arc alone.
 FAULT_CMAKE := build/fault_cmake
 FAULT_JUSTA := $(FAULT_CMAKE)/justa
+FAULT_CCACHE_LOG := $(FAULT_CMAKE)/ccache_stats.log
 
+# A fault's build log and make check's log show how many objects came from ccache
 fault-justa:
 	rm -rf $(FAULT_CMAKE)
 	$(call CMAKE_CONFIGURE,$(FAULT_CMAKE))
-	cmake --build $(FAULT_CMAKE) -j $(JOBS) --target justa
+	CCACHE_STATSLOG=$(CURDIR)/$(FAULT_CCACHE_LOG) cmake --build $(FAULT_CMAKE) -j $(JOBS) --target justa
+	@awk '/^# / { compiles++ } /^(direct|preprocessed)_cache_hit$$/ { hits++ } \
+	  END { printf "fault tree: %d of %d compiles from ccache\n", hits, compiles }' $(FAULT_CCACHE_LOG)
 
 fault-arc: fault-justa
 	$(FAULT_JUSTA) characterise --cell $(CELL) --corner $(CORNER) --arc $(ARC) --netlist build/netlist/$(CORNER)/$(CELL).sp \

@@ -8,7 +8,9 @@ the first landing against decks of its own. Rows 19 and 20 come from a reading o
 tests written for parts that had none. Row 21 comes from the unseen-point check of the kit cells. Rows
 22 and 23 come from ``.ci/run`` on a clean clone of ec939fb and a reading of the changes before it. Rows
 24 to 26 come from the cost profile of the CI sample at ec939fb and the changes made to cut it. Rows 27
-and 28 come from the second reading again, taken up with the full corner set. A fix
+and 28 come from the second reading again, taken up with the full corner set. Rows 29 to 36 come from a
+fourth reading, which ran ``.ci/run`` on a clean clone of 01c6200, a probe of its own and the changes
+since ec939fb. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -291,3 +293,76 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - The point count (15,842) and the CI times in the README: ``.ci/run`` of commit 5dcab8b took
        2,800 s on 2 cores. The ``[plan]`` deck test, whose planned points equal the points that
        characterisation runs.
+   * - 29
+     - ``make lib CORNERS=all`` printed ``left out of CORNER: CELL`` and went on, and a report that
+       ``justa verdict`` could not read took the same branch. No gate read ``build/full`` and nothing ran
+       ``signoff/justa_full.toml``, so a cell could drop out of the full set without a failure.
+     - high
+     - ``justa merge`` builds each corner's library and fails on a report that is missing, garbled, of
+       one arc, or of another cell or corner; ``justa verdict`` exits 1 for a miss and 2 for a report it
+       cannot read. The full run ends with ``make full-gate``: the gate of ``make check`` over every
+       corner's reports under ``justa_full``, then ``signoff run signoff/justa_full.toml``.
+     - ``[merge]`` unit tests on one corner of two cells (a failed report, a garbled one, a missing one,
+       a one-arc one and one of another corner); ``[gate]`` tests.
+   * - 30
+     - ``justa unseen --arc`` wrote to the cell's own report. After a one-arc check of S0 to WL that
+       report held S0 to WL alone with ``pass`` true, and the next ``make lib`` merged the cell, even
+       where S4 to WL had failed before.
+     - high
+     - Every report names the arc it checks (``"arc": null`` for the whole cell). ``make unseen-check
+       ARC=R:O`` writes ``CELL.unseen.R-O.json``, and ``justa verdict``, the merge and the gate refuse a
+       one-arc report where a cell's is read.
+     - ``[gate]`` test "a one-arc unseen report never stands for its cell"; the ``[merge]`` case of a
+       one-arc report; signoff's faults check, whose command reads its report through ``--arc``.
+   * - 31
+     - ``make grids`` chose each output edge's slowest aged corner among the three 1e8 s corners at 398 K
+       and 1.62 V, so age87600h_worst_398K_1v62, which ages every device more, was never probed, and no
+       corner at 298 or 348 K was ever a candidate.
+     - medium
+     - Every aged corner is a candidate. Each runs every timing group at the four corner entries of the
+       kit's grid, and the pick follows the rule of ``justa workloads``. Rising outputs came out slowest at
+       298 K and 1.62 V and falling outputs at 398 K and 1.62 V, mostly after 87,600 h.
+     - ``make grids`` run again (method notes, Grids); ``[config]`` case of a ``[grids]`` that lists
+       aged corners; ``justa compare --shared-points`` of the CI sample before and after.
+   * - 32
+     - Under ``.ci/run`` the first fault build compiled all 36 objects again (0 ccache hits, 329 s on the
+       faults check), although it only patched one source. signoff, a Python program, sets ``LC_CTYPE``
+       to C.UTF-8 for its children where the locale is C, and ccache hashes ``LC_CTYPE``.
+     - medium
+     - The Makefile keeps ``LC_CTYPE`` out of every recipe. Each fault build prints its ccache hits, and
+       ``make check`` prints them from signoff's build log and fails without them.
+     - A fresh clone built with ``LANG`` unset and its fault tree built under a Python parent: 0 of 36
+       hits before the fix, 36 of 36 after; the faults check of ``.ci/run`` in the README.
+   * - 33
+     - ``main.cpp`` had grown to 923 lines, with every subcommand's options, stage glue and printing, and
+       a ``main()`` of 207 lines.
+     - low
+     - Each stage folder wires its own subcommands (``commands.cpp``), and ``main.cpp`` keeps the
+       program's options and the dispatch (46 lines). The project's files are read in ``liberty/``, so
+       ``bti/`` now comes after ``liberty/`` in the layer order.
+     - ``[layers]`` unit test; ``farm-studio look``, which draws no include that runs back up.
+   * - 34
+     - ``justa plan`` printed an ``other`` count that was 0 for every cell, and its deck test ran nand2_1,
+       whose arcs have one state each, so neither ``other == 0`` nor ``screen == 0`` could fail.
+     - low
+     - ``other`` is gone; the plan counts screening and whole-grid points. The deck test runs mux2i_2,
+       whose A0 and A1 arcs screen two states each. No cell of the set drops a whole state since the 2% margin (a221oi_1
+       keeps 21 of 21 at four aged corners, mux2i_2 4 of 4), so the test holds ``sweep`` equal to the kept
+       states times the grid and at most every state times the grid.
+     - ``[plan]`` deck test.
+   * - 35
+     - A corner's name takes its age as written, so ``87600 h`` beside ``10 y``, or ``1e8 s`` beside
+       ``100000000 s``, made two corners of one condition.
+     - medium
+     - Two corners with equal age in seconds (within a relative 1e-9), workload, whole kelvin and 10 mV
+       supply are refused, naming both lines.
+     - ``[config]`` must-fail cases for both pairs and for two ages written in other units that land two
+       ulps apart; passing cases apart in supply and just past the age tolerance.
+   * - 36
+     - The limits of ``justa compare`` sat in ``compare.h``, two pending rows said a corner in the CI
+       sample was not built, the README gave grid sizes from before commit 0efc5ec, and a test comment gave
+       its deck rows in the wrong order.
+     - low
+     - ``move_percent`` and ``move_ps`` are in ``limits.h``, and ``justa compare`` also compares builds on
+       other grids at their shared points. The rows, sizes and comment are corrected.
+     - ``[compare][limits]`` test just inside and just past each limit; ``[compare]`` test of shared points.

@@ -643,11 +643,15 @@ point where linear interpolation misses by more than half the bound (2.5% or 1 p
 most. The grids are committed in ``corners/grids/`` and every other build characterises on them without
 probing.
 
-Each output edge is probed at two corners: the fresh corner at 1.98 V (age0_298K_1v98), the fastest, and
-the aged corner that is slowest for that cell and edge among the three at 398 K and 1.62 V (``[grids]``
-in ``corners/corners.toml``). The slowest is picked by ``justa workloads`` from the cell's own tables at
-those corners (``--tables``), as described under Workload names. A probe miss counts only on an edge
-that its corner probes, and an aged corner that is slowest for no edge of the cell is not run. The
+Each output edge is probed at two corners: the fresh corner at 1.98 V (age0_298K_1v98, ``[grids]`` in
+``corners/corners.toml``), the fastest, and the aged corner that is slowest for that cell and edge.
+Every one of the 28 aged corners of the set is a candidate. At each of them ``justa grids`` runs every
+timing group at the four corner entries of the kit's grid, every side state, with the screening decks
+that ``justa characterise`` runs first (an arc of one state runs a deck of the four entries). The
+slowest corner of an output edge is then picked from these entries by the rule of ``justa workloads``
+(described under Workload names): each entry goes to the corner with the largest delay, and the edge to
+the corner that takes the most entries, the first in the file of equals. A probe miss counts only on an
+edge that its corner probes, and an aged corner that is slowest for no edge of the cell is not run. The
 report starts with the pick: the ``justa workloads`` line of each output edge, then each corner and the
 edges it probes.
 

@@ -12,6 +12,7 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <cstdio>
 #include <cstdlib>
@@ -24,6 +25,7 @@
 using namespace justa;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
+using Catch::Matchers::WithinRel;
 
 namespace {
 
@@ -274,6 +276,42 @@ TEST_CASE("the points planned for mux2i_2 are the points its characterisation ru
 }
 
 // INTERPOLATION AGAINST OPENSTA
+// make grids picks each edge's slowest aged corner from these entries, so they must be what a
+// characterisation on the grid's four corners gives, for an arc of one state and for screened arcs
+TEST_CASE("mux2i_2's corner entries are its tables on the grid's four corners", "[tools][grids]") {
+    const std::string name = "sky130_fd_sc_hd__mux2i_2";
+    const Corner &corner = kit().corners.corner("age0_298K_1v80");
+    CellInfo cell = read_cell(kit().library, name, expand_path(kit().corners.kit.liberty));
+    Subckt fresh = find_subckt(expand_path(kit().corners.kit.netlists), name);
+    std::string folder = scratch("entries");
+    std::string netlist = fresh_netlist(fresh, folder);
+    Setup setup = kit().setup;
+    setup.cache = folder + "/cache";
+    setup.jobs = 2;
+
+    auto entries = corner_entries(setup, corner, cell, cell.grids, netlist, folder + "/entries");
+    auto corners = cell.grids;
+    for (auto &[output, grid] : corners)
+        grid = {{grid.slew_ns.front(), grid.slew_ns.back()}, {grid.load_pf.front(), grid.load_pf.back()}};
+    auto whole = characterise(setup, corner, cell, corners, netlist, folder + "/char");
+
+    REQUIRE(entries.arcs.size() == 4);
+    REQUIRE(whole.arcs.size() == entries.arcs.size());
+    for (size_t a = 0; a < whole.arcs.size(); ++a) {
+        auto &mine = entries.arcs[a], &theirs = whole.arcs[a];
+        INFO(mine.related << " " << mine.sense);
+        CHECK(mine.related == theirs.related);
+        CHECK(mine.sense == theirs.sense);
+        for (auto [table, other] : {std::pair{&mine.cell_rise, &theirs.cell_rise}, {&mine.cell_fall, &theirs.cell_fall}}) {
+            REQUIRE(table->index_1 == other->index_1);
+            REQUIRE(table->index_2 == other->index_2);
+            for (size_t i = 0; i < 2; ++i)
+                for (size_t j = 0; j < 2; ++j)
+                    CHECK_THAT(table->values[i][j], WithinRel(other->values[i][j], 1e-3));
+        }
+    }
+}
+
 TEST_CASE("interpolation agrees with report_dcalc off the grid in the last interval", "[tools]") {
     const double slew = 0.37, load = 0.047;
     std::string folder = scratch("dcalc");

@@ -19,7 +19,10 @@ libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libfmt-dev and libxxhash-
 `make check` first run `make deps`, which installs whichever of them is missing with apt-get (through sudo
 when not run as root). Every CMake tree compiles through ccache with paths relative to the project root,
 so that a planted fault's copy of the project, which signoff makes elsewhere, compiles only the sources
-that its patch changes. `.ci/run` calls `make check`.
+that its patch changes. ccache hashes `LC_CTYPE` where it is set, and signoff, a Python program, sets it
+to C.UTF-8 for a fault's build when the locale is C, as in CI, so the Makefile keeps `LC_CTYPE` out of
+every recipe. Each fault build prints `fault tree: N of M compiles from ccache`, and `make check` prints
+that line from signoff's build log and fails without it. `.ci/run` calls `make check`.
 
 `signoff` is the project's sign-off. `make check` ends with `signoff run signoff/justa.toml` (the kit
 median, every cell) and `signoff run signoff/justa_aged.toml` (the five corners at 398 K and 1.62 V) on
