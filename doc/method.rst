@@ -662,6 +662,15 @@ grids of these two cells were made with the characteriser of commit 73e3765. On 
 unseen point of both cells passed at age0_298K_1v80 (worst 2.36%, 0.70 ps, in ``make check`` of commit
 0efc5ec).
 
+``make grids`` was run again at commit bdfd906, with every aged corner of the set a candidate, and all
+nine grids came out byte for byte as committed. The pick moved for every output edge. Every rising
+output (11 of 11) is slowest at 298 K and 1.62 V, under best or worst, and every falling output at 398 K
+and 1.62 V, after 87,600 h for 7 of 11 and under best at 1e8 s for the other four (addrsel5 WL, buf_1 X,
+fa_1 COUT and SUM). At 1.62 V the aged pull-ups are slower cold than hot. clkinv_8 Y rise, for example,
+is slower at age1e8_best_298K_1v62 than at age1e8_best_398K_1v62 by a median of 5.4% over the four
+corner entries (59.5% at the slowest slew and lightest load). The tables of the CI sample built on these
+grids equal those of commit 01c6200 at all 69,300 entries (``justa compare``).
+
 Verification
 ------------
 

@@ -205,10 +205,9 @@ int stress_check(Project &project, const std::string &cell_name, const std::stri
     return failed ? 1 : 0;
 }
 
-
 struct Options {
     Target target;
-    std::string liberty, netlist, work, arc, paths, verilog, pending;
+    std::string liberty, netlist, work, arc, paths, verilog, pending, report;
     std::vector<std::string> cells, configurations, unseen_reports, pin_load_reports;
     std::string header, cell_libraries, reports;
     double slew_ns = 0, load_pf = 0;
@@ -234,14 +233,14 @@ void add_check_commands(CLI::App &app, Project &project, Subcommands &commands) 
 
     // 1 is a cell that missed; a report that cannot be read is 2, so that make never takes it for a miss
     auto *verdict_command = app.add_subcommand("verdict", "exit 0 where an unseen-point report passed, 1 where it failed");
-    verdict_command->add_option("report", options->pending)->required();
+    verdict_command->add_option("report", options->report)->required();
     verdict_command->add_option("--arc", options->arc, "RELATED:OUTPUT, for a report of that arc alone");
     commands.push_back({verdict_command, [options] {
                             try {
                                 std::optional<ArcName> arc;
                                 if (!options->arc.empty())
                                     arc = arc_name(options->arc);
-                                return unseen_verdict(read_json(options->pending), options->pending, arc).pass ? 0 : 1;
+                                return unseen_verdict(read_json(options->report), options->report, arc).pass ? 0 : 1;
                             } catch (const std::exception &error) {
                                 std::cerr << "justa: error: " << error.what() << "\n";
                                 return 2;

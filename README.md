@@ -203,9 +203,10 @@ plain kit netlist, which is faster.
 
 Since commit 54440af fa_1 is out of the CI sample (`signoff/pending` says why), and signoff's kit median
 over the other kit cells at age0_298K_1v80 is 14.91% (`.ci/run` of 54440af). justa_sc__addrsel5_1 and
-justa_sc__salatch_1 have no kit table. The refined grids (`make grids`, two passes) are 11 by 11 for
-buf_1, 13 by 17 for nand2_1, 14 by 21 for nor4b_2, 12 by 18 for mux2i_2, 18 by 20 for a221oi_1, and 21 by
-12 (COUT) and 19 by 17 (SUM) for fa_1. fa_1 takes half of the sample's characterisation time: it has nine
+justa_sc__salatch_1 have no kit table. The refined grids (`make grids`, two passes, as committed in
+0efc5ec and made again unchanged at commit bdfd906) are 11 by 11 for buf_1, 13 by 17 for nand2_1, 14 by 21
+for nor4b_2, 12 by 18 for mux2i_2, 13 by 20 for a221oi_1, and 9 by 11 (COUT) and 11 by 12 (SUM) for fa_1.
+fa_1 takes half of the sample's characterisation time: it has nine
 timing groups, two states in most of them, and SUM settles through an inner stage, so its edges run
 longer.
 
@@ -262,7 +263,7 @@ committed grids unchanged.
 ### Unseen points
 
 The unseen-point check runs its own deck at fixed points of each grid (21 points of clkinv_8's 18 by 17
-grid, 14 of addrsel5's 9 by 11, 23 of a221oi_1's 18 by 20), with every slew and load interval and each
+grid, 14 of addrsel5's 9 by 11, 23 of a221oi_1's 13 by 20), with every slew and load interval and each
 corner cell visited, and every side state run at every point. The worst error per arc class stands
 under Kit cells above. Over the present CI sample, in `.ci/run` of commit 5dcab8b on 2 cores, the worst
 per table was cell_fall -1.62% (-2.73 ps, addrsel5 S0 to WL), cell_rise -1.50% (-1.06 ps, buf_1),
