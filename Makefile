@@ -11,16 +11,19 @@ CMAKE_BUILD := build/cmake
 JUSTA := $(CMAKE_BUILD)/justa
 
 # THE CI SAMPLE
-# The kit median with every cell but fa_1; the cells of the timed paths, with the Yosys pair buf_1 and
-# nand2_1, at 398 K and 1.62 V fresh, under best and worst and after 87,600 h (the planted faults'
-# corners). fa_1, the mid workload and the aged kit cells would take the sample past 60 minutes on 2
-# cores; signoff/pending says so, and make lib CORNERS=all builds and checks them.
+# The kit median with the cells of the timed paths, the Yosys pair buf_1 and nand2_1, and mux2i_2; the
+# same five cells but mux2i_2 under the worst workload at 398 K and 1.62 V, the corner of the planted
+# fault and of the deck tests. The sample is set by its measured cost on 2 cores; signoff/pending lists
+# what it leaves out, which make lib CORNERS=all builds and gates.
 CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 justa_sc__salatch_1
-SAMPLE_KIT_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__nor4b_2
-ALL_CELLS := $(CELLS) $(SAMPLE_KIT_CELLS) sky130_fd_sc_hd__fa_1
+SAMPLE_KIT_CELLS := sky130_fd_sc_hd__mux2i_2
+FULL_ONLY_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nor4b_2 sky130_fd_sc_hd__fa_1
+ALL_CELLS := $(CELLS) $(SAMPLE_KIT_CELLS) $(FULL_ONLY_CELLS)
 FRESH_CORNER := age0_298K_1v80
-PATH_CORNERS := age0_398K_1v62 age1e8_best_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62
+PATH_CORNERS := age1e8_worst_398K_1v62
 CI_CORNERS := $(FRESH_CORNER) $(PATH_CORNERS)
+# a221oi_nor4b_mux2i needs cells that only the full set builds
+CI_PATHS := addrsel5_clkinv8_clkinv8 salatch_clkinv8_nand2
 cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(SAMPLE_KIT_CELLS))
 DEFAULT_CORNERS := $(CI_CORNERS)
 # make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
@@ -80,7 +83,7 @@ export CCACHE_NOHASHDIR := 1
 # No recipe gets LC_CTYPE. signoff's Python sets it to C.UTF-8 for a fault's build where the locale is C,
 # as in CI, and ccache hashes it, so the fault tree would miss every object of the main build.
 unexport LC_CTYPE
-CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=RelWithDebInfo -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
 
 build: $(JUSTA)
 
@@ -142,7 +145,8 @@ $(foreach cell,$(ALL_CELLS),$(eval $(call cell_rules,$(1),$(cell))))
 $(eval $(call merge_rules,build/lib,$(1),$(call cells_at,$(1))))
 
 build/verify/$(1)/paths.json: build/lib/$(1)/justa_$(1).lib sta/paths.toml sta/path.tcl decks/path.sp $(foreach cell,$(call cells_at,$(1)),build/netlist/$(1)/$(cell).sp)
-	$(JUSTA) paths --corner $(1) --liberty $$< --paths sta/paths.toml --netlists build/netlist/$(1) --out $$@ --work build/run/$(1)/paths
+	$(JUSTA) paths --corner $(1) --liberty $$< --paths sta/paths.toml --path $(CI_PATHS) --netlists build/netlist/$(1) --out $$@ \
+	  --work build/run/$(1)/paths
 
 build/plan/$(1)/%.txt: build/netlist/$(1)/%.sp corners/grids/%.toml $(DECKS)
 	@mkdir -p $$(@D)
@@ -194,9 +198,16 @@ full-plan: $(foreach cell,$(ALL_CELLS),build/plan/$(CORNER)/$(cell).txt)
 full-corner: build/full/$(CORNER)/justa_$(CORNER).lib
 endif
 
-# The full set's gate is make check's over every corner of build/full, and then signoff on the full set
+# The full set's gate: every timed path at every corner of build/full, make check's gate over the
+# unseen-point reports of every corner, and then signoff on the full set
 full-gate: $(JUSTA) tools $(PIN_LOADS)
 	@test -n "$(FULL_CORNERS)" || { echo "error: full-gate needs FULL_CORNERS, as make lib CORNERS=all gives it" >&2; exit 1; }
+	@status=0; \
+	for corner in $(FULL_CORNERS); do \
+	  $(JUSTA) paths --corner $$corner --liberty build/full/$$corner/justa_$$corner.lib --paths sta/paths.toml \
+	    --netlists build/netlist/$$corner --out build/full/$$corner/paths.json --work build/run/$$corner/full_paths || status=1; \
+	done; \
+	exit $$status
 	$(JUSTA) gate --pending signoff/pending --configs signoff/justa_full.toml --pin-load $(PIN_LOADS) \
 	  --unseen $(foreach corner,$(FULL_CORNERS),$(foreach cell,$(ALL_CELLS),build/verify/$(corner)/$(cell).unseen.json))
 	signoff run signoff/justa_full.toml

@@ -134,16 +134,24 @@ int specify(Project &project, const std::string &cell_name, const std::string &l
 // FIGURES
 
 int paths(Project &project, const std::string &corner_name, const std::string &liberty_path, const std::string &paths_file,
-          const std::string &netlists, const std::string &out, const std::string &work) {
+          const std::vector<std::string> &chosen, const std::string &netlists, const std::string &out, const std::string &work) {
     auto &corner = project.corners.corner(corner_name);
     json report = json::array();
     int failed = 0;
     std::map<std::string, CellInfo> cells;
     for (auto &source : project.cells.cells)
         cells.emplace(source.name, project.cell(source.name));
-    for (auto &spec : read_paths(project.at(paths_file), cells)) {
+    auto specs = read_paths(project.at(paths_file), cells);
+    for (auto &name : chosen)
+        if (std::none_of(specs.begin(), specs.end(), [&](const PathSpec &spec) { return spec.name == name; }))
+            throw InputError(paths_file, "has no path " + name);
+    for (auto &spec : specs) {
         for (auto &name : spec.corners)
             project.corners.corner(name);
+        if (!chosen.empty() && std::find(chosen.begin(), chosen.end(), spec.name) == chosen.end()) {
+            std::cout << fmt::format("path {} is not timed in this run, which names {}\n", spec.name, fmt::join(chosen, ", "));
+            continue;
+        }
         if (!spec.corners.empty() && std::find(spec.corners.begin(), spec.corners.end(), corner_name) == spec.corners.end()) {
             std::cout << fmt::format("path {} is timed at {} only\n", spec.name, fmt::join(spec.corners, ", "));
             continue;
@@ -208,7 +216,7 @@ int stress_check(Project &project, const std::string &cell_name, const std::stri
 struct Options {
     Target target;
     std::string liberty, netlist, work, arc, paths, verilog, pending, report;
-    std::vector<std::string> cells, configurations, unseen_reports, pin_load_reports;
+    std::vector<std::string> cells, configurations, unseen_reports, pin_load_reports, chosen;
     std::string header, cell_libraries, reports;
     double slew_ns = 0, load_pf = 0;
 };
@@ -290,11 +298,12 @@ void add_check_commands(CLI::App &app, Project &project, Subcommands &commands) 
     paths_command->add_option("--liberty", options->liberty)->required();
     paths_command->add_option("--netlists", options->netlist)->required();
     paths_command->add_option("--paths", options->paths)->required();
+    paths_command->add_option("--path", options->chosen, "the paths to time, by name; every path where none is named");
     paths_command->add_option("--work", options->work)->required();
     commands.push_back({paths_command, [&project, options] {
                             project.load();
                             auto &o = *options;
-                            return paths(project, o.target.corner, o.liberty, o.paths, o.netlist, o.target.out, o.work);
+                            return paths(project, o.target.corner, o.liberty, o.paths, o.chosen, o.netlist, o.target.out, o.work);
                         }});
 
     auto *check_command = app.add_subcommand("stress-check", "long runs against the weighted duties");
