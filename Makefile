@@ -156,6 +156,10 @@ endef
 
 $(foreach corner,$(sort $(DEFAULT_CORNERS) $(CI_CORNERS) $(GRID_FRESH) $(WORKLOAD_CORNERS) $(SENSE_CORNERS) $(CORNER)),$(eval $(call corner_rules,$(corner))))
 
+# Pin-load reports of the CI sample, and of every cell for the full set's gate
+PIN_LOADS := $(foreach cell,$(call cells_at,$(PIN_LOAD_CORNER)),build/verify/$(PIN_LOAD_CORNER)/$(cell).pin_load.json)
+FULL_PIN_LOADS := $(foreach cell,$(ALL_CELLS),build/verify/$(PIN_LOAD_CORNER)/$(cell).pin_load.json)
+
 # POINT COUNTS
 # The points that characterisation will run, counted after the screening decks, which characterise then
 # takes from the result cache
@@ -199,8 +203,8 @@ full-corner: build/full/$(CORNER)/justa_$(CORNER).lib
 endif
 
 # The full set's gate: every timed path at every corner of build/full, make check's gate over the
-# unseen-point reports of every corner, and then signoff on the full set
-full-gate: $(JUSTA) tools $(PIN_LOADS)
+# unseen-point reports of every corner and the pin-load reports of every cell, and then signoff
+full-gate: $(JUSTA) tools $(FULL_PIN_LOADS)
 	@test -n "$(FULL_CORNERS)" || { echo "error: full-gate needs FULL_CORNERS, as make lib CORNERS=all gives it" >&2; exit 1; }
 	@status=0; \
 	for corner in $(FULL_CORNERS); do \
@@ -208,7 +212,7 @@ full-gate: $(JUSTA) tools $(PIN_LOADS)
 	    --netlists build/netlist/$$corner --out build/full/$$corner/paths.json --work build/run/$$corner/full_paths || status=1; \
 	done; \
 	exit $$status
-	$(JUSTA) gate --pending signoff/pending --configs signoff/justa_full.toml --pin-load $(PIN_LOADS) \
+	$(JUSTA) gate --pending signoff/pending --configs signoff/justa_full.toml --pin-load $(FULL_PIN_LOADS) \
 	  --unseen $(foreach corner,$(FULL_CORNERS),$(foreach cell,$(ALL_CELLS),build/verify/$(corner)/$(cell).unseen.json))
 	signoff run signoff/justa_full.toml
 
@@ -246,7 +250,6 @@ ci-sample: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corn
 
 paths: $(foreach corner,$(CI_CORNERS),build/verify/$(corner)/paths.json)
 
-PIN_LOADS := $(foreach cell,$(call cells_at,$(PIN_LOAD_CORNER)),build/verify/$(PIN_LOAD_CORNER)/$(cell).pin_load.json)
 UNSEEN := $(foreach corner,$(CI_CORNERS),$(foreach cell,$(call cells_at,$(corner)),build/verify/$(corner)/$(cell).unseen.json))
 
 pin-loads: $(PIN_LOADS)

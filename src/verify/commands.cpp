@@ -17,6 +17,7 @@
 #include <fmt/ranges.h>
 #include <iostream>
 #include <memory>
+#include <set>
 
 namespace justa {
 
@@ -102,14 +103,20 @@ int gate(const std::string &pending_path, const std::vector<std::string> &config
     }
 
     std::vector<Miss> misses;
+    std::set<std::string> checked;
     for (auto &path : pin_load_reports) {
-        auto more = pin_load_misses(read_json(path), path);
+        auto report = read_json(path);
+        auto more = pin_load_misses(report, path);
         misses.insert(misses.end(), more.begin(), more.end());
+        checked.insert(report.at("cell").get<std::string>());
     }
     for (auto &miss : misses)
         std::cout << "listed miss " << miss.key << " " << miss.summary << "\n";
+    for (auto &row : rows)
+        if (starts_with(row.key, "brief:pin-load:") && !checked.count(row_cell(row, "brief:pin-load:")))
+            std::cout << row.key << " is not judged here: no pin-load report of its cell was read\n";
 
-    auto errors = gate_errors(rows, left_out, misses, pending_path);
+    auto errors = gate_errors(rows, left_out, misses, checked, configurations, pending_path);
     for (auto &error : errors)
         std::cerr << "error: " << error << "\n";
     return errors.empty() ? 0 : 1;

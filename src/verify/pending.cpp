@@ -81,6 +81,13 @@ std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::ve
     return found;
 }
 
+std::string row_cell(const PendingRow &row, const std::string &prefix) {
+    if (!starts_with(row.key, prefix))
+        return "";
+    std::string rest = row.key.substr(prefix.size());
+    return rest.substr(0, rest.find('/'));
+}
+
 Configuration read_configuration(const std::string &path) {
     auto table = parse_toml(path);
     Configuration configuration;
@@ -101,6 +108,15 @@ Configuration read_configuration(const std::string &path) {
             throw InputError(path, line_of(entry), "a [[corner]] without a name");
         configuration.corners.push_back(*name);
     }
+    auto cells = table["library"]["cells"].as_array();
+    if (!cells || cells->empty())
+        throw InputError(path, "has no [library] cells");
+    for (auto &entry : *cells) {
+        auto cell = entry.value<std::string>();
+        if (!cell)
+            throw InputError(path, line_of(entry), "a cell of [library] is not a name");
+        configuration.cells.push_back(*cell);
+    }
     return configuration;
 }
 
@@ -117,15 +133,25 @@ std::vector<std::string> left_out_keys(const std::string &cell, const std::strin
 }
 
 std::vector<std::string> gate_errors(const std::vector<PendingRow> &rows, const std::vector<Miss> &left_out,
-                                     const std::vector<Miss> &pin_load_misses, const std::string &where) {
+                                     const std::vector<Miss> &pin_load_misses, const std::set<std::string> &checked,
+                                     const std::vector<Configuration> &configurations, const std::string &where) {
+    const std::string prefix = "brief:pin-load:";
+    std::set<std::string> known;
+    for (auto &configuration : configurations)
+        known.insert(configuration.cells.begin(), configuration.cells.end());
+
     std::vector<std::string> errors;
     for (auto &row : accuracy_rows(rows))
         errors.push_back(where + ":" + std::to_string(row.line) + ": accuracy check " + row.key + " may not stand on the pending list");
     for (auto &misses : {left_out, pin_load_misses})
         for (auto &miss : unlisted(rows, misses))
             errors.push_back(miss.key + " (" + miss.summary + ") is not in " + where);
-    for (auto &row : stale(rows, pin_load_misses, "brief:pin-load:"))
-        errors.push_back(where + ":" + std::to_string(row.line) + ": " + row.key + " no longer misses; remove the row");
+    for (auto &row : stale(rows, pin_load_misses, prefix))
+        if (checked.count(row_cell(row, prefix)))
+            errors.push_back(where + ":" + std::to_string(row.line) + ": " + row.key + " no longer misses; remove the row");
+    for (auto &row : rows)
+        if (starts_with(row.key, prefix) && !known.count(row_cell(row, prefix)))
+            errors.push_back(where + ":" + std::to_string(row.line) + ": " + row.key + " names a cell that no configuration holds");
     return errors;
 }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,9 @@ std::vector<Miss> unlisted(const std::vector<PendingRow> &rows, const std::vecto
 // Rows under a prefix that list no miss, so must be removed
 std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::vector<Miss> &misses, const std::string &prefix);
 
+// The cell of a row under a prefix, the key's part up to its first '/' (brief:pin-load:CELL/PIN/EDGE/DRIVER)
+std::string row_cell(const PendingRow &row, const std::string &prefix);
+
 // A row key with * matches any run of characters, as signoff reads it
 bool key_matches(const std::string &pattern, const std::string &key);
 
@@ -34,6 +38,7 @@ bool key_matches(const std::string &pattern, const std::string &key);
 struct Configuration {
     std::string name;
     std::vector<std::string> corners;
+    std::vector<std::string> cells;  // [library] cells
 };
 
 Configuration read_configuration(const std::string &path);
@@ -45,8 +50,11 @@ std::vector<std::string> left_out_keys(const std::string &cell, const std::strin
                                        const std::vector<Configuration> &configurations);
 
 // What the list fails to answer for: an accuracy row, a left-out cell or a pin-load miss that no row lists,
-// and a pin-load row that no longer misses. Empty when the gate passes.
+// a pin-load row of a cell whose report was read (checked) that no longer misses, and a pin-load row of a
+// cell that no configuration holds. A row of a known cell with no report here is judged where it has one
+// (the full set's gate). Empty when the gate passes.
 std::vector<std::string> gate_errors(const std::vector<PendingRow> &rows, const std::vector<Miss> &left_out,
-                                     const std::vector<Miss> &pin_load_misses, const std::string &where);
+                                     const std::vector<Miss> &pin_load_misses, const std::set<std::string> &checked,
+                                     const std::vector<Configuration> &configurations, const std::string &where);
 
 }  // namespace justa

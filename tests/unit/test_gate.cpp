@@ -129,7 +129,7 @@ TEST_CASE("pin-load misses by their pending keys", "[gate]") {
 // GATE
 
 TEST_CASE("the gate over the pending list", "[gate]") {
-    Configuration fresh{"justa", {"corner_a"}};
+    Configuration fresh{"justa", {"corner_a"}, {"cell_a", "cell_b"}};
     std::vector<Miss> left_out;
     for (auto &key : left_out_keys("cell_a", "corner_a", {fresh}))
         left_out.push_back({key, "worst unseen-point error 7.0% in A->Y cell_fall"});
@@ -137,26 +137,39 @@ TEST_CASE("the gate over the pending list", "[gate]") {
 
     SECTION("every miss listed") {
         auto rows = rows_of({"justa:liberty:cell_a/corner_a/present", "brief:pin-load:cell_a/A/rise/inv_1", "brief:salatch"});
-        CHECK(gate_errors(rows, left_out, misses, "pending").empty());
+        CHECK(gate_errors(rows, left_out, misses, {"cell_a"}, {fresh}, "pending").empty());
     }
     SECTION("a left-out cell not listed") {
-        auto errors = gate_errors(rows_of({"brief:pin-load:cell_a/A/rise/inv_1"}), left_out, misses, "pending");
+        auto errors = gate_errors(rows_of({"brief:pin-load:cell_a/A/rise/inv_1"}), left_out, misses, {"cell_a"}, {fresh}, "pending");
         REQUIRE(errors.size() == 1);
         CHECK_THAT(errors[0], ContainsSubstring("justa:liberty:cell_a/corner_a/present"));
     }
     SECTION("a pin-load miss not listed") {
-        auto errors = gate_errors(rows_of({"justa:liberty:cell_a/corner_a/present"}), left_out, misses, "pending");
+        auto errors = gate_errors(rows_of({"justa:liberty:cell_a/corner_a/present"}), left_out, misses, {"cell_a"}, {fresh}, "pending");
         REQUIRE(errors.size() == 1);
         CHECK_THAT(errors[0], ContainsSubstring("-3.24%"));
     }
     SECTION("a pin-load row that no longer misses") {
         auto rows = rows_of({"brief:pin-load:cell_a/A/rise/inv_1", "brief:pin-load:cell_a/B/fall/inv_2"});
-        auto errors = gate_errors(rows, {}, misses, "pending");
+        auto errors = gate_errors(rows, {}, misses, {"cell_a"}, {fresh}, "pending");
         REQUIRE(errors.size() == 1);
         CHECK_THAT(errors[0], ContainsSubstring("pending:2: brief:pin-load:cell_a/B/fall/inv_2 no longer misses"));
     }
+    SECTION("a pin-load row of a cell with no report here is left to the gate that reads one") {
+        auto rows = rows_of({"brief:pin-load:cell_a/A/rise/inv_1", "brief:pin-load:cell_b/B/fall/inv_2"});
+        CHECK(gate_errors(rows, {}, misses, {"cell_a"}, {fresh}, "pending").empty());
+        auto errors = gate_errors(rows, {}, misses, {"cell_a", "cell_b"}, {fresh}, "pending");
+        REQUIRE(errors.size() == 1);
+        CHECK_THAT(errors[0], ContainsSubstring("pending:2: brief:pin-load:cell_b/B/fall/inv_2 no longer misses"));
+    }
+    SECTION("a pin-load row of a cell that no configuration holds") {
+        auto rows = rows_of({"brief:pin-load:cell_a/A/rise/inv_1", "brief:pin-load:cell_c/B/fall/inv_2"});
+        auto errors = gate_errors(rows, {}, misses, {"cell_a"}, {fresh}, "pending");
+        REQUIRE(errors.size() == 1);
+        CHECK_THAT(errors[0], ContainsSubstring("pending:2: brief:pin-load:cell_c/B/fall/inv_2 names a cell that no configuration holds"));
+    }
     SECTION("an accuracy gate on the list") {
-        auto errors = gate_errors(rows_of({"brief:unseen-points"}), {}, {}, "pending");
+        auto errors = gate_errors(rows_of({"brief:unseen-points"}), {}, {}, {"cell_a"}, {fresh}, "pending");
         REQUIRE(errors.size() == 1);
         CHECK_THAT(errors[0], ContainsSubstring("may not stand on the pending list"));
     }
@@ -176,20 +189,20 @@ TEST_CASE("a left-out cell is keyed by the configuration that judges its corner"
     std::vector<Miss> left_out{{keys[0], "worst unseen-point error 7.0% in A->Y cell_fall"}};
 
     SECTION("listed under its own configuration") {
-        CHECK(gate_errors(rows_of({"justa_aged:liberty:" + cell + "/" + corner + "/present"}), left_out, {}, "pending").empty());
+        CHECK(gate_errors(rows_of({"justa_aged:liberty:" + cell + "/" + corner + "/present"}), left_out, {}, {cell}, {fresh, aged}, "pending").empty());
     }
     SECTION("listed under the other configuration") {
-        auto errors = gate_errors(rows_of({"justa:liberty:" + cell + "/" + corner + "/present"}), left_out, {}, "pending");
+        auto errors = gate_errors(rows_of({"justa:liberty:" + cell + "/" + corner + "/present"}), left_out, {}, {cell}, {fresh, aged}, "pending");
         REQUIRE(errors.size() == 1);
         CHECK_THAT(errors[0], ContainsSubstring("justa_aged:liberty:" + cell + "/" + corner + "/present (worst unseen-point"));
     }
     SECTION("listed under a pattern that covers both") {
-        CHECK(gate_errors(rows_of({"justa*:liberty:" + cell + "/*/present"}), left_out, {}, "pending").empty());
+        CHECK(gate_errors(rows_of({"justa*:liberty:" + cell + "/*/present"}), left_out, {}, {cell}, {fresh, aged}, "pending").empty());
     }
 }
 
 TEST_CASE("a corner judged by two configurations needs a row under each", "[gate]") {
-    Configuration sample{"justa_aged", {"corner_b"}};
+    Configuration sample{"justa_aged", {"corner_b"}, {"cell_a"}};
     auto full = read_configuration("tests/cases/signoff_named.toml");
     REQUIRE(full.name == "justa_slow");
     REQUIRE(full.corners == std::vector<std::string>{"corner_a", "corner_b"});
@@ -200,22 +213,24 @@ TEST_CASE("a corner judged by two configurations needs a row under each", "[gate
     for (auto &key : keys)
         left_out.push_back({key, "worst unseen-point error 7.0% in A->Y cell_fall"});
 
-    auto errors = gate_errors(rows_of({"justa_aged:liberty:cell_a/corner_b/present"}), left_out, {}, "pending");
+    auto errors = gate_errors(rows_of({"justa_aged:liberty:cell_a/corner_b/present"}), left_out, {}, {"cell_a"}, {sample, full}, "pending");
     REQUIRE(errors.size() == 1);
     CHECK_THAT(errors[0], ContainsSubstring("justa_slow:liberty:cell_a/corner_b/present"));
     CHECK(gate_errors(rows_of({"justa_slow:liberty:cell_a/corner_b/present", "justa_aged:liberty:cell_a/corner_b/present"}),
-                      left_out, {}, "pending")
+                      left_out, {}, {"cell_a"}, {sample, full}, "pending")
               .empty());
 }
 
 TEST_CASE("a corner that no configuration judges, and garbled configurations, fail", "[gate]") {
-    Configuration fresh{"justa", {"corner_a"}};
+    Configuration fresh{"justa", {"corner_a"}, {"cell_a", "cell_b"}};
     CHECK_THROWS_MATCHES(left_out_keys("cell_a", "corner_c", {fresh}), InputError,
                          MessageMatches(ContainsSubstring("corner_c: no signoff configuration judges this corner")));
     CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_no_corner.toml"), InputError,
                          MessageMatches(ContainsSubstring("signoff_no_corner.toml: has no [[corner]]")));
     CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_corner_unnamed.toml"), InputError,
                          MessageMatches(ContainsSubstring("signoff_corner_unnamed.toml:4: a [[corner]] without a name")));
+    CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_no_cells.toml"), InputError,
+                         MessageMatches(ContainsSubstring("signoff_no_cells.toml: has no [library] cells")));
     CHECK_THROWS_MATCHES(read_configuration("tests/cases/signoff_missing.toml"), InputError,
                          MessageMatches(ContainsSubstring("signoff_missing.toml")));
 }

@@ -31,15 +31,16 @@ TEST_CASE("a cell that missed its unseen points is left out of the merge and fai
     CHECK(merged.left_out[0].second == "worst unseen-point error 6.3% in B->Y cell_fall");
 
     std::vector<Miss> left_out;
-    for (auto &key : left_out_keys("cell_b", "corner_a", {read_configuration(cases + "full.toml")}))
+    auto full = read_configuration(cases + "full.toml");
+    for (auto &key : left_out_keys("cell_b", "corner_a", {full}))
         left_out.push_back({key, merged.left_out[0].second});
     REQUIRE(left_out.size() == 1);
     CHECK(left_out[0].key == "justa_full:liberty:cell_b/corner_a/present");
-    auto unlisted = gate_errors({}, left_out, {}, "pending");
+    auto unlisted = gate_errors({}, left_out, {}, {}, {full}, "pending");
     REQUIRE(unlisted.size() == 1);
     CHECK_THAT(unlisted[0], ContainsSubstring("justa_full:liberty:cell_b/corner_a/present") && ContainsSubstring("6.3%"));
-    CHECK(gate_errors({{"justa_full:liberty:cell_b/corner_a/present", "misses by 6.3% in B to Y cell_fall", 1}}, left_out, {},
-                      "pending")
+    CHECK(gate_errors({{"justa_full:liberty:cell_b/corner_a/present", "misses by 6.3% in B to Y cell_fall", 1}}, left_out, {}, {},
+                      {full}, "pending")
               .empty());
 }
 
