@@ -10,7 +10,7 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
 24 to 26 come from the cost profile of the CI sample at ec939fb and the changes made to cut it. Rows 27
 and 28 come from the second reading again, taken up with the full corner set. Rows 29 to 36 come from a
 fourth reading, which ran ``.ci/run`` on a clean clone of 01c6200, a probe of its own and the changes
-since ec939fb. A fix
+since ec939fb, and row 37 from the CI time measured on 2 cores after those repairs. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -366,3 +366,14 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - ``move_percent`` and ``move_ps`` are in ``limits.h``, and ``justa compare`` also compares builds on
        other grids at their shared points. The rows, sizes and comment are corrected.
      - ``[compare][limits]`` test just inside and just past each limit; ``[compare]`` test of shared points.
+   * - 37
+     - CI must end within 36 minutes on 2 cores of this machine. ``.ci/run`` of 9dcd1be, with the sample
+       of the corner set, took 4,167 s there, and its ``make check`` took 8,595 CPU-s on 8 cores, of which
+       a221oi_1 and nor4b_2 at the kit median took 2,521 and each corner at 398 K and 1.62 V 659 to 760.
+     - high
+     - The sample keeps the kit median without a221oi_1, nor4b_2 and fa_1, and age1e8_worst_398K_1v62
+       alone of the aged corners. ``make full-gate`` takes over what it leaves out: every timed path at
+       every corner, the pin-load check of every cell and the gate over every corner. CLI11 is compiled
+       once, the product without debug information and the tests without optimisation.
+     - ``.ci/run`` of 1716b53 on a clean clone: 1,578 s on 2 cores; ``brief:ci-sample-cells`` and
+       ``brief:ci-sample-corners``.

@@ -688,12 +688,16 @@ load interval, and each of the four corner cells holds the point nearest the gri
 worst error of every delay and slew table must be within 5% or 2 ps, whichever is larger. ``make lib``
 runs it on every corner before the merge, and a cell that misses is left out of the merged library.
 Such a cell must stand in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present`` under every signoff
-configuration NAME that judges the corner, and the gate in ``make check`` reads the configurations for
-their names.
+configuration NAME that judges the corner, and the gate of ``make check`` (and of ``make full-gate`` for
+the full set, under ``justa_full``) reads the configurations for their names. The merge reads each
+report's verdict, and a report that is missing or garbled, checks one arc only, or names another cell or
+corner fails the merge rather than leaving the cell out. A report says which arc it checks (``"arc":
+null`` for the whole cell), and a check of one arc (``make unseen-check ARC=``) writes a file of its own.
 
-The timed paths (addrsel5, clkinv_8, clkinv_8 at both sample corners, and a221oi_1, nor4b_2, mux2i_2 at
-age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on the same subckts, each edge
-from the DC operating point. The whole path must agree within 10%, and the arrival at every net of the
+The timed paths (addrsel5, clkinv_8, clkinv_8 and salatch, clkinv_8, nand2_1 at every corner, and
+a221oi_1, nor4b_2, mux2i_2 at age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on
+the same subckts, each edge from the DC operating point. ``make check`` times the first two at both CI
+corners, and ``make full-gate`` times all three at every corner of the full set. The whole path must agree within 10%, and the arrival at every net of the
 path is printed beside ngspice's. A path holds its side inputs in the state that the written tables
 take for its arcs. With a221oi_1's B1 low instead, ngspice's falling path was 13% faster than
 OpenSTA's, because that state is not the slowest one and the table is.

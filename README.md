@@ -41,15 +41,15 @@ and OUTB fall on a read and the output load never reaches the latch.
 
 | cell | source | arcs | in the CI sample at |
 |---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | the kit median and 398 K, 1.62 V |
-| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | the kit median and 398 K, 1.62 V |
-| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | the kit median and 398 K, 1.62 V |
-| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | the kit median and 398 K, 1.62 V |
-| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | the kit median and 398 K, 1.62 V |
-| sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | the kit median |
+| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | the kit median and age1e8_worst_398K_1v62 |
+| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | the kit median and age1e8_worst_398K_1v62 |
+| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | the kit median and age1e8_worst_398K_1v62 |
+| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | the kit median and age1e8_worst_398K_1v62 |
+| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | the kit median and age1e8_worst_398K_1v62 |
+| sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | none (`make lib CORNERS=all` only) |
 | sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | the kit median |
 | sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | none (`make lib CORNERS=all` only) |
-| sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | the kit median |
+| sky130_fd_sc_hd__nor4b_2 | kit netlist | A, B, C to Y negative unate; D_N to Y positive unate | none (`make lib CORNERS=all` only) |
 
 A non-unate pin is written as the kit writes it, with one positive_unate and one negative_unate timing
 group. Every library of the CI sample maps a 5-to-32 wordline decoder and a 4-bit adder in Yosys (`make
@@ -76,16 +76,18 @@ so the corner named worst is optimistic for half of them.
 
 | set | corners | cells | built by |
 |---|---|---|---|
-| CI sample | age0_298K_1v80 (the kit median) | all but fa_1 | `make lib`, `make check` |
-| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_worst_398K_1v62, age87600h_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
+| CI sample | age0_298K_1v80 (the kit median) | clkinv_8, addrsel5, buf_1, nand2_1, salatch and mux2i_2 | `make lib`, `make check` |
+| CI sample | age1e8_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
 | full set | all 37 | all nine | `make lib CORNERS=all` |
 
-The corners at 398 K and 1.62 V are those that the derate check needs, and age1e8_best and
-age87600h_worst are the corners of the planted faults. The sample is set by its cost on 2 cores (see CI
-time), so it leaves out fa_1, age1e8_mid_398K_1v62 (mid is the slowest workload for no output edge) and
-the kit cells at every aged corner, and `signoff/pending` lists each. Every corner and cell outside the
+age1e8_worst_398K_1v62 is the corner of the planted fault that is built, of the deck tests of aged cells
+and of the long-run duty check. The sample is set by its cost on 2 cores (see CI time), so it leaves out
+a221oi_1, nor4b_2 and fa_1, the timed path through a221oi_1 and nor4b_2, and every other aged and hot
+corner, and `signoff/pending` lists them with their measured cost. Every corner and cell outside the
 sample is checked in `make lib CORNERS=all` only, by the unseen-point check that runs on every cell and
-corner before the merge and by the full run's gate and signoff over every corner. The corners named in
+corner before the merge, and by `make full-gate`, which times every path at every corner, runs the
+pin-load check of every cell, applies the gate of `make check` to every corner's reports and runs signoff
+on the full set. The corners named in
 `SENSE_CORNERS` of the Makefile (fresh and aged at 298 K and 398 K, 1.80 V) are built for the sense
 amplifier alone, for its sensing-delay figures (`make sensing`).
 
@@ -127,7 +129,7 @@ run.
 | header | `corners/grids/CELL.toml` of every cell | `build/lib/CORNER/header.lib` |
 | unseen | `build/lib/CORNER/cells/CELL.lib`, `build/netlist/CORNER/CELL.sp`, `corners/grids/CELL.toml`, `decks/unseen.sp`, the cell's levels and legal vectors in `cells/cells.toml`; `--arc RELATED:OUTPUT` checks that arc alone | the report given by `--out`, which names the arc it checks (`"arc": null` for the whole cell), `build/verify/CORNER/CELL.unseen.json` under make and `build/verify/CORNER/CELL.unseen.RELATED-OUTPUT.json` for one arc; work folder `build/run/CORNER/CELL/unseen` |
 | pin-load | `build/lib/age0_298K_1v80/cells/CELL.lib`, `build/netlist/age0_298K_1v80/CELL.sp`, `decks/pin_load.sp`, inv_1 and inv_2 from the kit's netlists, the cell's levels and legal vectors | `build/verify/age0_298K_1v80/CELL.pin_load.json`, work folder `build/run/age0_298K_1v80/CELL/pin_load` |
-| paths | `build/lib/CORNER/justa_CORNER.lib`, `sta/paths.toml`, `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path, the levels and skeletons of own cells on a path | `build/verify/CORNER/paths.json`, work folder `build/run/CORNER/paths` |
+| paths | `build/lib/CORNER/justa_CORNER.lib` (`build/full/CORNER/justa_CORNER.lib` in the full set), `sta/paths.toml` (with `--path NAME`, the paths named alone), `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path, the levels and skeletons of own cells on a path | `build/verify/CORNER/paths.json` (`build/full/CORNER/paths.json`), work folder `build/run/CORNER/paths` |
 | stress-check | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/verify/age1e8_worst_398K_1v62/CELL.stress.json`, work folder `build/run/age1e8_worst_398K_1v62/CELL/stress_check` |
 | grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at the fresh corner of `[grids]` in `corners/corners.toml` and at every aged corner, where it runs each timing group at the grid's four corner entries to pick the slowest aged corner of each output edge, `decks/arc.sp`, `decks/arc_probe.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
 | specify | `build/lib/age0_298K_1v80/cells/CELL.lib`, `cells/CELL.v` | nothing, the comparison goes to standard output and the exit status |
@@ -137,7 +139,7 @@ run.
 | merge | `build/lib/CORNER/header.lib`, then `build/lib/CORNER/cells/CELL.lib` and `build/verify/CORNER/CELL.unseen.json` of every cell of `--cells` | `justa_CORNER.lib` with every cell whose whole-cell report passed, and a line `left out of CORNER: CELL (worst miss)` for each other; a report that cannot be read fails the merge |
 | profile | the ngspice logs under the run folders given | nothing, the CPU-s of model loading, probes, DC operating points, transients, measurement and control go to standard output |
 | compare | `CORNER/CELL.json` tables under `--before` and `--after`, on the same grids, or with `--shared-points` at the slews and loads of both | nothing, every entry past 0.5% (and 0.5 ps for delay and slew) and the largest move of each kind go to standard output, and the exit status |
-| gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status |
+| gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key and the cells a row may name), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status; a pin-load row is judged only where its cell's report is read |
 
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
 `make -j`, whose jobserver they share), and `--no-cache` runs every deck and keeps nothing.
@@ -202,7 +204,9 @@ plain kit netlist, which is faster.
 | sky130_fd_sc_hd__nor4b_2 | 4,704 | 13.7% | 1,176 | 353.7 |
 
 Since commit 54440af fa_1 is out of the CI sample (`signoff/pending` says why), and signoff's kit median
-over the other kit cells at age0_298K_1v80 is 14.91% (`.ci/run` of 54440af). justa_sc__addrsel5_1 and
+over the other kit cells at age0_298K_1v80 was 14.91% (`.ci/run` of 54440af). Since commit 1716b53 the
+sample also leaves out a221oi_1 and nor4b_2, and the kit median over clkinv_8, buf_1, nand2_1 and mux2i_2
+is 16.34% (`.ci/run` of 1716b53). justa_sc__addrsel5_1 and
 justa_sc__salatch_1 have no kit table. The refined grids (`make grids`, two passes, as committed in
 0efc5ec and made again unchanged at commit bdfd906) are 11 by 11 for buf_1, 13 by 17 for nand2_1, 14 by 21
 for nor4b_2, 12 by 18 for mux2i_2, 13 by 20 for a221oi_1, and 9 by 11 (COUT) and 11 by 12 (SUM) for fa_1.
@@ -222,15 +226,22 @@ or 2 ps, whichever is larger). A non-unate pin counts as non-unate although it i
 | non-unate | delay | -1.10% (-1.21 ps) | mux2i_2 S to Y cell_fall, age0_298K_1v80 | 6,10 |
 | non-unate | slew | +2.13% (+0.39 ps) | mux2i_2 S to Y fall_transition, age0_298K_1v80 | 1,2 |
 
+That table is from the sample before commit 1716b53, when nor4b_2 was in it. On today's sample
+(`.ci/run` of 1716b53, `justa figures`) the worst per table is cell_fall -1.57% (-2.51 ps) and cell_rise
+-1.47% (-2.14 ps), both addrsel5 S0 to WL at age0_298K_1v80, and fall_transition +3.09% (+0.70 ps) and
+rise_transition +2.93% (+0.73 ps), both nand2_1 A to Y at age1e8_worst_398K_1v62.
+
 Every input pin of the fresh corner passes the delay-matched check within 2.5%, but for clkinv_8 A
 driven by inv_1, the listed miss below. Yosys maps the wordline decoder and the adder with each library
 alone, and both netlists are proved equal to their RTL. At age0_298K_1v80 the decoder takes 32 addrsel5,
-8 clkinv_8 and 3 nand2_1, and the adder 1 a221oi_1, 21 clkinv_8 and 27 nand2_1.
+7 clkinv_8 and 2 nand2_1, and the adder 20 clkinv_8 and 28 nand2_1 (`.ci/run` of 1716b53; with a221oi_1
+in the library the adder took one of it).
 
 ### Timed path through the kit cells
 
 a221oi_1 from A1 (A2 and B1 high), nor4b_2 from A (D_N high) and mux2i_2 from A0 (S and A1 low), with
-0.15 ns at A1 and 30 fF at the end, at age0_298K_1v80:
+0.15 ns at A1 and 30 fF at the end, at age0_298K_1v80. The figures are from a CI run before commit
+1716b53, since which the path is timed by `make full-gate` only:
 
 | edge at A1 | path, OpenSTA against ngspice | first | second | OUT |
 |---|---|---|---|---|
@@ -516,36 +527,44 @@ which failed as it must (cell_fall -5.76%, -8.68 ps, grid cell 0,0).
 
 ### CI time
 
-The CI sample is 15,842 points: 9,594 at age0_298K_1v80 (a221oi_1 5,544, mux2i_2 1,312, nor4b_2 1,176)
-and 1,562 at each of the four corners at 398 K and 1.62 V (`make plan`, which `make check` runs before it
-characterises, on the grids of commit 0efc5ec). A point costs 0.06 (nand2_1) to 0.35 CPU-s (fa_1) to
-characterise, and its unseen-point check, pin-load check and paths about as much again, so the budget is
-set in CPU-seconds from measured runs rather than by the plan's 0.6 CPU-s a point.
-
-`make check` of commit 0efc5ec, on 8 cores with an empty HOME and with fa_1 and the mid workload still in
-the sample, took 20 minutes and 8,660 CPU-s (user and system time of make and all it ran). Per step:
+CI must end within 36 minutes on 2 cores of this machine (60 minutes on a machine 1.5 times slower per
+CPU-second). `make check` of commit 9dcd1be, with the sample of the corner set (every cell but fa_1 at
+age0_298K_1v80, and the five cells of the timed paths at age0_398K_1v62, age1e8_best, age1e8_worst and
+age87600h_worst at 398 K and 1.62 V, 15,842 points), took 4,167 s on 2 cores (`.ci/run` on a clean clone
+with an empty HOME and TERM and LANG unset, `taskset -c 0,1`, while `make grids` ran on the other six)
+and 8,595 CPU-s on 8 cores (1,340 s, a clean clone with every recipe timed through make's SHELL). Per
+step of the 8-core run:
 
 | step | CPU-s |
 |---|---|
-| characterise, with the screening of `justa plan` | 3,755 |
-| unseen-point checks | 2,903 |
-| pin-load checks | 728 |
-| compiling justa and its tests | 509 |
-| stress of the aged corners | 170 |
-| timed paths | 160 |
-| everything else (tests, liberty, merge, signoff, Yosys) | 435 |
+| characterise | 3,294 |
+| unseen-point checks | 2,461 |
+| pin-load checks | 850 |
+| compiling justa and its tests | 679 |
+| long-run duty check | 253 |
+| unit and deck tests | 256 |
+| screening decks of `justa plan` | 237 |
+| signoff | 205 |
+| stress of the aged corners | 165 |
+| timed paths | 147 |
+| everything else | 48 |
 
-fa_1 took 1,791 of those CPU-s at the kit median and the mid corner about 490, and 60 minutes give about
-6,800 CPU-s on 2 cores, so both were left out (`signoff/pending`). The unseen-point decks then changed to
-alter their sources in place instead of a reset per run, which took 12% less CPU on clkinv_8, salatch,
-nor4b_2 and mux2i_2 and gave the same figures (the largest move 7e-6 of a value, on salatch).
+a221oi_1 took 1,666 CPU-s at the kit median, nor4b_2 855 and mux2i_2 703 (characterise, screening, unseen
+points and pin-load), and each aged or hot corner with its five cells 659 to 760. The sample was cut to
+the kit median without a221oi_1 and nor4b_2 and the one aged corner age1e8_worst_398K_1v62, which the
+built fault, the deck tests of aged cells and the duty check need: 4,436 points, 2,874 at
+age0_298K_1v80 and 1,562 at age1e8_worst_398K_1v62 (`make plan`). The compile was cut as well. CLI11 is
+compiled once instead of in every file of subcommands, the product is built at -O2 without debug
+information (its tables are unchanged), and the tests are built without optimisation. The compile
+took 679 CPU-s in the timed run of 9dcd1be and 461 CPU-s at commit 1716b53 (8 cores, ccache off).
 
-`.ci/run` of commit 5dcab8b, with the sample above, on a clean clone with an empty HOME and TERM unset
-took 2,800 s (47 minutes) on 2 cores (`taskset -c 0,1`, while `make lib CORNERS=all` ran on the other
-six), which leaves 13 minutes for the derate check and the three planted faults. signoff's faults check
-took 54 s of it. `.ci/run` of commit 54da284 on a clean clone with an empty HOME and TERM unset took
-779 s on 8 cores (with `make lib CORNERS=all` stopped meanwhile), with SIGNOFF PASS for both
-configurations and a faults check of 44 s.
+`.ci/run` of commit 1716b53 on a clean clone with an empty HOME and TERM and LANG unset took 1,578 s
+(26 minutes) on 2 cores (`taskset -c 0,1`, the machine otherwise idle), with SIGNOFF PASS for both
+configurations, signoff's kit median at 16.34% over clkinv_8, buf_1, nand2_1 and mux2i_2, and a faults
+check of 63 s in which the fault tree took 46 of 46 objects from ccache. The 10 minutes left are for the
+derate check and the planted faults, which need age0_398K_1v62, age1e8_best_398K_1v62 and
+age87600h_worst_398K_1v62 back. What the sample leaves out stands in `signoff/pending`
+(`brief:ci-sample-cells`, `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
 
 The full set (`make lib CORNERS=all`, 37 corners and nine cells) is 438,228 points, 11,844 at every
 corner, by the count of its first phase. That phase, the stress, netlists and screening decks of all 37
@@ -565,24 +584,26 @@ class stand open in `signoff/pending` (`brief:full-run`).
 | decks/ | SPICE deck templates |
 | corners/ | `corners.toml`, `workloads.toml`, and the refined grids in `grids/` (generated by `make grids`) |
 | sta/ | Tcl for OpenSTA and the timed paths |
-| signoff/ | `justa.toml` (the fresh corner of the CI sample), `justa_aged.toml` (its aged corner) and `pending` |
+| signoff/ | `justa.toml` (the fresh corner of the CI sample), `justa_aged.toml` (its aged corner), `justa_full.toml` (the full set, made from `full.in`) and `pending` |
 | lib/ | committed Liberty samples |
 | tests/ | unit tests, deck tests, `cases/` (own inputs), `faults/` (patches that plant a deliberate bug in signoff's copy) |
 | synth/ | the Yosys mapping flow and its two designs (a 5-to-32 wordline decoder, a 4-bit adder) |
 | bench/ | the summary of `make bench` |
 | doc/ | method, own cells, design review |
 
-The stage folders of `src/` are layered in flow order, and a file includes only its own folder and
-those above it in this table. The unit test `[layers]` fails on an include from a later stage.
+The stage folders of `src/` are layered, and a file includes only its own folder and those above it in
+this table. The unit test `[layers]` fails on an include from a later stage. Each stage declares its own
+subcommands and their options in `commands.cpp`, and `main.cpp` holds only the program's options and the
+dispatch.
 
 | folder | contents |
 |---|---|
-| common/ | configuration, ages, files, and the shared types: the cell (CellInfo), the grid, the table and its interpolation, Setup with the thresholds, and every check's limit beside Bound in `limits.h` |
-| spice/ | netlist reading, aged netlists with gate-series sources, deck templates and ngspice runs |
+| common/ | configuration, ages, files, JSON files, the subcommand type, and the shared types: the cell (CellInfo), the grid, the table and its interpolation, the slowest-corner pick over tables, Setup with the thresholds, and every check's limit beside Bound in `limits.h` |
+| spice/ | netlist reading, aged netlists with gate-series sources, deck templates, ngspice runs and their profile |
+| liberty/ | Liberty reading, the kit's header and cells, Boolean functions, the writer, and the project (the corner and cell files with the kit's Liberty) that every later stage's subcommands read |
 | bti/ | the reaction-diffusion model and per-device stress extraction |
-| liberty/ | Liberty reading, the kit's header and cells, Boolean functions, the writer |
-| char/ | sensitising states, the arc decks and their tables, grid refinement |
-| verify/ | the own checks: unseen points, timed paths, pin load, specify, duty, the pending gate and the figures' ranking |
+| char/ | sensitising states, the arc decks and their tables, the corner entries and grid refinement |
+| verify/ | the own checks: unseen points, the merge, timed paths, pin load, specify, duty, the pending gate, the figures and the table comparison |
 
 verify/ includes nothing from char/, so that a check never shares the characteriser's deck, reader or
 side-state pick.
