@@ -179,7 +179,7 @@ struct CellPlan {
 
 // Each timing group's tables at the four corner entries of its grid, from the slowest state at each, as
 // the screening decks that characterise runs first give them (an arc of one state runs a deck of the four).
-// Power and capacitance are not taken.
+// Pin capacitance and leakage are not measured.
 CellResult corner_entries(const Setup &setup, const Corner &corner, const CellInfo &cell,
                           const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder);
 

@@ -561,7 +561,8 @@ took 679 CPU-s in the timed run of 9dcd1be and 461 CPU-s at commit 1716b53 (8 co
 `.ci/run` of commit 1716b53 on a clean clone with an empty HOME and TERM and LANG unset took 1,578 s
 (26 minutes) on 2 cores (`taskset -c 0,1`, the machine otherwise idle), with SIGNOFF PASS for both
 configurations, signoff's kit median at 16.34% over clkinv_8, buf_1, nand2_1 and mux2i_2, and a faults
-check of 63 s in which the fault tree took 46 of 46 objects from ccache. The 10 minutes left are for the
+check of 63 s in which the fault tree took 46 of 46 objects from ccache. On 8 cores `.ci/run` of commit
+eb13963 took 531 s, with a faults check of 72 s and the same 46 hits. The 10 minutes left are for the
 derate check and the planted faults, which need age0_398K_1v62, age1e8_best_398K_1v62 and
 age87600h_worst_398K_1v62 back. What the sample leaves out stands in `signoff/pending`
 (`brief:ci-sample-cells`, `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
