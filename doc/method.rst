@@ -663,7 +663,7 @@ unseen point of both cells passed at age0_298K_1v80 (worst 2.36%, 0.70 ps, in ``
 0efc5ec).
 
 ``make grids`` was run again at commit bdfd906, with every aged corner of the set a candidate, and all
-nine grids came out byte for byte as committed. The pick moved for every output edge. Every rising
+nine grids came out byte for byte as committed. The pick moved for 18 of the 22 output edges. Every rising
 output (11 of 11) is slowest at 298 K and 1.62 V, under best or worst, and every falling output at 398 K
 and 1.62 V, after 87,600 h for 7 of 11 and under best at 1e8 s for the other four (addrsel5 WL, buf_1 X,
 fa_1 COUT and SUM). At 1.62 V the aged pull-ups are slower cold than hot. clkinv_8 Y rise, for example,
