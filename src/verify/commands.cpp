@@ -112,9 +112,8 @@ int gate(const std::string &pending_path, const std::vector<std::string> &config
     }
     for (auto &miss : misses)
         std::cout << "listed miss " << miss.key << " " << miss.summary << "\n";
-    for (auto &row : rows)
-        if (starts_with(row.key, "brief:pin-load:") && !checked.count(row_cell(row, "brief:pin-load:")))
-            std::cout << row.key << " is not judged here: no pin-load report of its cell was read\n";
+    for (auto &row : unjudged_pin_load_rows(rows, checked))
+        std::cout << row.key << " is not judged here: no pin-load report of its cell was read\n";
 
     auto errors = gate_errors(rows, left_out, misses, checked, configurations, pending_path);
     for (auto &error : errors)

@@ -88,6 +88,14 @@ std::string row_cell(const PendingRow &row, const std::string &prefix) {
     return rest.substr(0, rest.find('/'));
 }
 
+std::vector<PendingRow> unjudged_pin_load_rows(const std::vector<PendingRow> &rows, const std::set<std::string> &checked) {
+    std::vector<PendingRow> found;
+    for (auto &row : rows)
+        if (starts_with(row.key, pin_load_prefix) && !checked.count(row_cell(row, pin_load_prefix)))
+            found.push_back(row);
+    return found;
+}
+
 Configuration read_configuration(const std::string &path) {
     auto table = parse_toml(path);
     Configuration configuration;
@@ -135,7 +143,7 @@ std::vector<std::string> left_out_keys(const std::string &cell, const std::strin
 std::vector<std::string> gate_errors(const std::vector<PendingRow> &rows, const std::vector<Miss> &left_out,
                                      const std::vector<Miss> &pin_load_misses, const std::set<std::string> &checked,
                                      const std::vector<Configuration> &configurations, const std::string &where) {
-    const std::string prefix = "brief:pin-load:";
+    const std::string &prefix = pin_load_prefix;
     std::set<std::string> known;
     for (auto &configuration : configurations)
         known.insert(configuration.cells.begin(), configuration.cells.end());

@@ -30,6 +30,10 @@ std::vector<PendingRow> stale(const std::vector<PendingRow> &rows, const std::ve
 // The cell of a row under a prefix, the key's part up to its first '/' (brief:pin-load:CELL/PIN/EDGE/DRIVER)
 std::string row_cell(const PendingRow &row, const std::string &prefix);
 
+// Rows of the delay-matched pin check, and those whose cell has no report among the checked cells
+inline const std::string pin_load_prefix = "brief:pin-load:";
+std::vector<PendingRow> unjudged_pin_load_rows(const std::vector<PendingRow> &rows, const std::set<std::string> &checked);
+
 // A row key with * matches any run of characters, as signoff reads it
 bool key_matches(const std::string &pattern, const std::string &key);
 

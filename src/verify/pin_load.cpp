@@ -628,7 +628,7 @@ std::vector<Miss> pin_load_misses(const nlohmann::json &report, const std::strin
             if (check.at("pass").get<bool>())
                 continue;
             every = false;
-            std::string key = fmt::format("brief:pin-load:{}/{}/{}/{}", cell, check.at("pin").get<std::string>(),
+            std::string key = fmt::format("{}{}/{}/{}/{}", pin_load_prefix, cell, check.at("pin").get<std::string>(),
                                           check.at("edge").get<std::string>(), driver_label(check.at("driver").get<std::string>()));
             misses.push_back({key, fmt::format("{:+.2f}%", check.at("error_pct").get<double>())});
         }
