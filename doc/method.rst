@@ -598,8 +598,11 @@ Pin capacitance
 
 rise_capacitance and fall_capacitance are the charge that the input's source delivers from the start
 of its edge up to the input's 50% crossing, divided by the voltage swung to that crossing (VDD/2). They
-are measured at the grid slew nearest 0.1 ns (0.122474 ns on every kit grid) and the lightest load, and
-the larger over the pin's sensitising side states is written. ``capacitance`` is their mean.
+are measured at 0.122474 ns, a slew point of every kit grid and so of every refined grid, and the
+lightest load, and the larger over the pin's sensitising side states and the outputs it drives is
+written. ``capacitance`` is their mean. A grid without that slew fails the characterisation. Until
+commit 35f9527 the slew was the grid point nearest 0.1 ns, which refinement had moved to 0.0878 ns on
+five of the nine grids.
 
 Charge over the whole swing depends only on the end states, so it gives one figure for both edges, while
 a driver sees the pin up to the 50% crossing that ends its delay. clkinv_8 A takes 18.43 fF rising and
@@ -636,12 +639,30 @@ max_transition.
 Grids
 -----
 
-Each kit cell keeps its own index grid from the shipped tt library; justa_sc__addrsel5_1 takes the grid
-of sky130_fd_sc_hd__and4_1, whose output stage it shares. ``make grids`` characterises each grid, probes
-every interval at its midpoint along each axis and at the centre of each cell of the grid, and inserts a
-point where linear interpolation misses by more than half the bound (2.5% or 1 ps), for two passes at
-most. The grids are committed in ``corners/grids/`` and every other build characterises on them without
-probing.
+Each timing group has its own grid, set by its output pin and its related pin. The related pin decides
+which slews need more points and the output which loads, and the kit gives fa_1's COUT and SUM slightly
+different loads (1.3029 against 1.3017 fF at the second point), so a related pin that drives two outputs
+has a grid for each. Both groups of a non-unate pin, and a clock's ``rising_edge`` group with its
+``combinational_rise`` return, share one grid, so the ``internal_power`` table of that pin and output
+holds the transients of every state on the same points as its timing tables. Each kit cell's groups
+start from their index in the shipped tt library. justa_sc__addrsel5_1 takes the one grid of
+sky130_fd_sc_hd__and4_1, whose output stage it shares, and justa_sc__salatch_1 that of
+sky130_fd_sc_hd__buf_1, an inverter output stage of like drive. Every
+table is written under a ``lu_table_template`` or ``power_lut_template`` of its own size, because
+Yosys's ABC aborts on a table whose index differs in size from its template.
+
+``make grids`` characterises each grid, probes every interval at its midpoint along slew on every load
+line, along load on every slew line and at the centre of each cell of the grid, and inserts a line where
+linear interpolation misses by more than half the bound (2.5% or 1 ps), for two passes at most. A miss on
+a slew midpoint marks that slew interval and a miss on a load midpoint that load interval. A miss at a
+centre is marked once every edge probe of the pass has been read. A slew line through the centre would
+put grid points on both of its load lines, so the centre would then be interpolated halfway between the
+two measured slew-midpoint probes, and a load line likewise between the two load-midpoint probes. The
+centre marks the one axis whose line would bring it within half the bound, nothing more where an edge
+probe has marked such an axis already, the axis leaving the smaller error where both would (slew on a
+tie), and both only where neither would. Until commit 35f9527 every centre miss marked both axes,
+which added a whole line in each. The grids are committed in ``corners/grids/`` and every other build
+characterises on them without probing.
 
 Each output edge is probed at two corners: the fresh corner at 1.98 V (age0_298K_1v98, ``[grids]`` in
 ``corners/corners.toml``), the fastest, and the aged corner that is slowest for that cell and edge.

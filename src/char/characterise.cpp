@@ -100,7 +100,7 @@ std::string arc_deck_text(const Setup &setup, const Corner &corner, const ArcDec
                           const std::vector<std::string> &ports, const std::vector<Sweep> &sweeps,
                           const std::optional<Probe> &probe) {
     const CellInfo &cell = *arc.cell;
-    const Grid &grid = cell.grids.at(arc.output);
+    const Grid &grid = grid_of(cell.grids, arc.output, arc.related, cell.name);
     const Thresholds &th = setup.thresholds;
     std::string where = setup.root + "/decks/arc.sp";
     double vdd = corner.vdd;
@@ -618,13 +618,10 @@ std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointM
 // PIN CAPACITANCE
 
 size_t capacitance_slew_index(const std::vector<double> &slews_ns) {
-    if (slews_ns.empty())
-        throw std::invalid_argument("no slew to measure capacitance at");
-    size_t nearest = 0;
-    for (size_t i = 1; i < slews_ns.size(); ++i)
-        if (std::abs(slews_ns[i] - capacitance_slew_ns) < std::abs(slews_ns[nearest] - capacitance_slew_ns))
-            nearest = i;
-    return nearest;
+    for (size_t i = 0; i < slews_ns.size(); ++i)
+        if (std::abs(slews_ns[i] - capacitance_slew_ns) <= 1e-5 * capacitance_slew_ns)
+            return i;
+    throw std::invalid_argument(fmt::format("the grid has no slew at {:g} ns, where pin capacitance is measured", capacitance_slew_ns));
 }
 
 std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
@@ -665,7 +662,7 @@ struct PlannedArc {
 // ArcDecks point at the gridded cell held here, so the decks are never copied or moved.
 class CellDecks {
 public:
-    CellDecks(const Setup &kit_setup, const Corner &corner, const CellInfo &cell, const std::map<std::string, Grid> &grids,
+    CellDecks(const Setup &kit_setup, const Corner &corner, const CellInfo &cell, const Grids &grids,
               const std::string &netlist, const std::string &folder, const std::optional<ArcName> &only)
         : setup_(with_cell_models(kit_setup, netlist)), corner_(corner), cell_(cell), netlist_(netlist), folder_(folder),
           label_(corner.name + " " + cell.name), only_(only) {
@@ -678,16 +675,14 @@ public:
             // The return of an edge arc's output comes from the edge arc's own transients
             if (info.type == "combinational_rise" || (only && (info.related != only->related || info.output != only->output)))
                 continue;
-            auto grid = grids.find(info.output);
-            if (grid == grids.end())
-                throw std::invalid_argument("no grid for " + cell.name + " pin " + info.output);
+            const Grid &grid = grid_of(grids, info.output, info.related, cell.name);
             PlannedArc plan{{&gridded_, info.output, info.related, arc_states(cell, info), info.type == "rising_edge"},
-                            info.output + "_" + info.related, &grid->second, {}, {}};
+                            info.output + "_" + info.related, &grid, {}, {}};
             if (!plan.arc.edge && info.sense != sense_of(sensitising_states(cell, info.output, info.related)))
                 plan.name += info.sense == "positive_unate" ? "_positive" : "_negative";
-            for (double slew : grid->second.slew_ns)
+            for (double slew : grid.slew_ns)
                 plan.slews.push_back(slew * 1e-9);
-            for (double load : grid->second.load_pf)
+            for (double load : grid.load_pf)
                 plan.loads.push_back(load * 1e-12);
             arcs_.push_back(plan);
         }
@@ -924,7 +919,7 @@ std::vector<DeckJob> CellDecks::side_jobs() {
         std::string node = lower(inputs_[k]);
         if (cell.ff && inputs_[k] == cell.ff->clocked_on)
             sources += fmt::format("V{0} {0} 0 pwl(0 0 {1} 0 {2} {3})\n", node, spice_number(lead_s),
-                                   spice_number(lead_s + setup_.thresholds.ramp_s(capacitance_slew_ns * 1e-9)),
+                                   spice_number(lead_s + setup_.thresholds.ramp_s(leakage_clock_slew_ns * 1e-9)),
                                    bit_of("vector", k));
         else
             sources += fmt::format("V{} {} 0 {}\n", node, node, bit_of("vector", k, stated_volts(cell, inputs_[k], corner_.vdd)));
@@ -997,7 +992,7 @@ size_t job_points(const std::vector<DeckJob> &jobs) {
 }  // namespace
 
 CellResult characterise(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
-                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
+                        const Grids &grids, const std::string &netlist, const std::string &folder,
                         const std::optional<ArcName> &only) {
     CellDecks decks(kit_setup, corner, cell, grids, netlist, folder, only);
     CellResult result;
@@ -1026,7 +1021,7 @@ CellResult characterise(const Setup &kit_setup, const Corner &corner, const Cell
 }
 
 CellPlan plan_cell(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
-                   const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder) {
+                   const Grids &grids, const std::string &netlist, const std::string &folder) {
     CellDecks decks(kit_setup, corner, cell, grids, netlist, folder, std::nullopt);
     CellPlan plan;
 
@@ -1048,7 +1043,7 @@ CellPlan plan_cell(const Setup &kit_setup, const Corner &corner, const CellInfo 
 }
 
 CellResult corner_entries(const Setup &kit_setup, const Corner &corner, const CellInfo &cell,
-                          const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder) {
+                          const Grids &grids, const std::string &netlist, const std::string &folder) {
     CellDecks decks(kit_setup, corner, cell, grids, netlist, folder, std::nullopt);
     return decks.corner_entries();
 }

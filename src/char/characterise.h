@@ -144,9 +144,13 @@ std::vector<size_t> screened_states(const ArcDeck &arc, const std::vector<PointM
 std::vector<std::vector<int>> needed_edges(const ArcDeck &arc, const std::vector<PointMeasure> &points, size_t per_state);
 
 // Pin capacitance is the charge drawn up to the input's delay threshold over that share of the swing,
-// at the grid slew nearest this one and the lightest load
-constexpr double capacitance_slew_ns = 0.1;
+// at this slew and the lightest load. It is one of the kit's slew points, so it is in every grid, and
+// a grid without it fails. Points that the kit's files print to six or seven digits count as the same.
+constexpr double capacitance_slew_ns = 0.122474;
 size_t capacitance_slew_index(const std::vector<double> &slews_ns);
+
+// The clock's rise into a state before leakage is read
+constexpr double leakage_clock_slew_ns = 0.1;
 
 // Rise and fall capacitance of the related pin in pF from one point of each side state, the larger of each
 std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
@@ -156,7 +160,7 @@ std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, c
 
 // Every arc, pin and leakage state of the cell; with only set, that one arc and its pin's capacitance
 CellResult characterise(const Setup &setup, const Corner &corner, const CellInfo &cell,
-                        const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder,
+                        const Grids &grids, const std::string &netlist, const std::string &folder,
                         const std::optional<ArcName> &only = std::nullopt);
 
 // The points that characterise runs for a cell, as its job pools count them. Probes, leakage and data
@@ -181,11 +185,11 @@ struct CellPlan {
 // the screening decks that characterise runs first give them (an arc of one state runs a deck of the four).
 // Pin capacitance and leakage are not measured.
 CellResult corner_entries(const Setup &setup, const Corner &corner, const CellInfo &cell,
-                          const std::map<std::string, Grid> &grids, const std::string &netlist, const std::string &folder);
+                          const Grids &grids, const std::string &netlist, const std::string &folder);
 
 // Runs the screening and probe decks that characterise runs first, with the same text, so that
 // characterise later takes them from the cache, and counts the points of every deck it would run after
-CellPlan plan_cell(const Setup &setup, const Corner &corner, const CellInfo &cell, const std::map<std::string, Grid> &grids,
+CellPlan plan_cell(const Setup &setup, const Corner &corner, const CellInfo &cell, const Grids &grids,
                    const std::string &netlist, const std::string &folder);
 
 }  // namespace justa

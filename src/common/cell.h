@@ -42,7 +42,7 @@ struct CellInfo {
     std::vector<PgPin> pg_pins;
     std::vector<PinInfo> pins;
     std::vector<ArcInfo> arcs;
-    std::map<std::string, Grid> grids;  // the library's own, per output pin
+    Grids grids;  // the library's own, per output and related pin
     std::optional<FlipFlop> ff;
     // Inputs not driven rail to rail, and the vectors that may occur (cells.toml of an own cell)
     std::map<std::string, std::array<std::string, 2>> levels;

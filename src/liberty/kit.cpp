@@ -19,7 +19,7 @@ double number_of(const LibGroup &group, const std::string &name, const std::stri
     return value;
 }
 
-Grid grid_of(const LibGroup &table, const std::string &path) {
+Grid index_grid(const LibGroup &table, const std::string &path) {
     auto index_1 = table.attribute("index_1");
     auto index_2 = table.attribute("index_2");
     if (!index_1 || !index_2 || index_1->values.size() != 1 || index_2->values.size() != 1)
@@ -133,7 +133,6 @@ CellInfo read_cell(const LibGroup &library, const std::string &name, const std::
         if (pin.direction == "output" && pin.function.empty())
             throw InputError(path, found->line, "output " + pin.name + " has no function");
 
-        bool first = true;
         for (auto timing : found->all("timing")) {
             ArcInfo arc;
             arc.output = pin.name;
@@ -167,13 +166,10 @@ CellInfo read_cell(const LibGroup &library, const std::string &name, const std::
                 auto table = timing->first(kind);
                 if (!table)
                     continue;
-                Grid grid = grid_of(*table, path);
-                if (first) {
-                    cell.grids[pin.name] = grid;
-                    first = false;
-                } else if (grid.slew_ns != cell.grids[pin.name].slew_ns || grid.load_pf != cell.grids[pin.name].load_pf) {
-                    throw InputError(path, table->line, "tables of " + pin.name + " do not share one grid");
-                }
+                Grid grid = index_grid(*table, path);
+                auto [known, first] = cell.grids.insert({{pin.name, arc.related}, grid});
+                if (!first && (grid.slew_ns != known->second.slew_ns || grid.load_pf != known->second.load_pf))
+                    throw InputError(path, table->line, "tables of " + pin.name + " related to " + arc.related + " do not share one grid");
             }
         }
         cell.pins.push_back(pin);

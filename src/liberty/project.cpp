@@ -41,10 +41,14 @@ CellInfo Project::cell(const std::string &name) const {
     auto own = read_liberty(definition);
     CellInfo info = read_cell(own, name, definition);
     CellInfo donor = read_cell(*kit_library, source.grid_from, liberty);
-    if (donor.grids.size() != 1)
-        throw InputError(definition, "grid_from " + source.grid_from + " must have one output");
-    for (auto &output : info.outputs())
-        info.grids[output] = donor.grids.begin()->second;
+    // Every timing group of the donor must share one grid, which each of the own cell's groups then takes
+    const Grid &shared = donor.grids.begin()->second;
+    for (auto &[key, grid] : donor.grids)
+        if (grid.slew_ns != shared.slew_ns || grid.load_pf != shared.load_pf)
+            throw InputError(definition, "grid_from " + source.grid_from + " must have one grid, and " + key.output +
+                                             " related to " + key.related + " has another");
+    for (auto &arc : info.arcs)
+        info.grids[{arc.output, arc.related}] = shared;
     info.levels = source.levels;
     info.legal = source.legal;
     return info;
@@ -55,6 +59,6 @@ Subckt Project::fresh(const std::string &name) const {
     return find_subckt(source.from_kit() ? expand_path(corners.kit.netlists) : at(source.netlist), name);
 }
 
-std::map<std::string, Grid> Project::grids(const std::string &cell) const { return read_grids(at("corners/grids/" + cell + ".toml")); }
+Grids Project::grids(const std::string &cell) const { return read_grids(at("corners/grids/" + cell + ".toml")); }
 
 }  // namespace justa

@@ -36,7 +36,7 @@ struct Project {
     Subckt fresh(const std::string &name) const;
 
     // corners/grids/CELL.toml
-    std::map<std::string, Grid> grids(const std::string &cell) const;
+    Grids grids(const std::string &cell) const;
 };
 
 }  // namespace justa

@@ -103,7 +103,7 @@ double max_capacitance_pf(const Table &transition, double max_transition_ns) {
     return loads.back();
 }
 
-std::set<TableSize> sizes_of(const std::map<std::string, Grid> &grids) {
+std::set<TableSize> sizes_of(const Grids &grids) {
     std::set<TableSize> sizes;
     for (auto &[pin, grid] : grids)
         sizes.insert({grid.slew_ns.size(), grid.load_pf.size()});

@@ -24,6 +24,6 @@ std::string cell_text(const CellInfo &cell, const CellResult &result);
 // load has no max_capacitance and fails.
 double max_capacitance_pf(const Table &transition, double max_transition_ns);
 
-std::set<TableSize> sizes_of(const std::map<std::string, Grid> &grids);
+std::set<TableSize> sizes_of(const Grids &grids);
 
 }  // namespace justa

@@ -48,7 +48,7 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
                 continue;
             auto other = cell_result_from(read_json("build/tables/" + corner + "/" + cell + ".json"), corner);
             for (size_t a = 0; a < base.arcs.size(); ++a) {
-                const Grid &grid = info.grids.at(base.arcs[a].output);
+                const Grid &grid = grid_of(info.grids, base.arcs[a].output, base.arcs[a].related, cell);
                 double slew = grid.slew_ns.at(3), load = grid.load_pf.at(3);
                 for (auto [name, before, after] : {std::tuple{"rise", &base.arcs[a].cell_rise, &other.arcs[a].cell_rise},
                                                    std::tuple{"fall", &base.arcs[a].cell_fall, &other.arcs[a].cell_fall}}) {

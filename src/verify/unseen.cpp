@@ -276,7 +276,7 @@ LibGroup read_cell_liberty(const std::string &path) {
 // DIRECT RUNS
 
 std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellSource &source,
-                                     const std::map<std::string, Grid> &grids, const std::string &liberty,
+                                     const Grids &grids, const std::string &liberty,
                                      const std::string &netlist, const std::string &folder,
                                      const std::optional<ArcName> &only) {
     const std::string &cell_name = source.name;
@@ -336,8 +336,12 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
             for (auto &[kind, table] : tables)
                 if (table.index_1 != grid.slew_ns || table.index_2 != grid.load_pf)
                     throw std::invalid_argument(where + ": " + kind + " has indices unlike cell_rise");
-            if (grids.count(output) && (grids.at(output).slew_ns != grid.slew_ns || grids.at(output).load_pf != grid.load_pf))
-                throw std::invalid_argument(where + ": the table's indices are not the committed grid of " + output);
+            // The points come from the written table's own grid, which must be the committed grid of its pins
+            auto committed = grids.find({output, related});
+            if (committed == grids.end())
+                throw std::invalid_argument(where + ": no committed grid of " + output + " related to " + related);
+            if (committed->second.slew_ns != grid.slew_ns || committed->second.load_pf != grid.load_pf)
+                throw std::invalid_argument(where + ": the table's indices are not the committed grid of " + output + " related to " + related);
 
             auto points = unseen_points(grid);
             std::vector<DirectState> states;

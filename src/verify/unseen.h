@@ -97,7 +97,7 @@ LibGroup read_cell_liberty(const std::string &path);
 // source: the cell's levels and legal vectors, which a clocked cell's direct runs need
 // With only set, the groups of that arc alone
 std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, const CellSource &source,
-                                     const std::map<std::string, Grid> &grids, const std::string &liberty,
+                                     const Grids &grids, const std::string &liberty,
                                      const std::string &netlist, const std::string &folder,
                                      const std::optional<ArcName> &only = std::nullopt);
 

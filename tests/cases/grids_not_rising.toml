@@ -1,5 +1,5 @@
 cell = "test_inv_1"
 
-[pin.Y]
+[pin.Y.related_pin.A]
 slew_ns = [0.01, 0.05, 0.2, 1.5]
 load_pf = [0.0005, 0.05, 0.005]

@@ -152,7 +152,7 @@ TEST_CASE("slow-slew point at the chosen step agrees with a 1 ps step", "[tools]
     std::string folder = scratch("step");
     std::string netlist = fresh_netlist(fresh, folder);
 
-    const Grid &grid = cell.grids.at("Y");
+    const Grid &grid = cell.grids.at({"Y", "A"});
     ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
     std::vector<Sweep> sweep = {{{arc.states[0].mask}, {grid.slew_ns.back() * 1e-9}, {grid.load_pf.back() * 1e-12}}};
 
@@ -212,12 +212,15 @@ TEST_CASE("the points planned for mux2i_2 are the points its characterisation ru
     setup.cache = folder + "/cache";
     setup.jobs = 2;
 
-    // The corners and middle of the committed grid, to keep the test short. Screening runs at the
-    // corners, so it keeps the states that it keeps on the whole grid.
-    Grid &grid = grids.at("Y");
-    grid.slew_ns = {grid.slew_ns.front(), grid.slew_ns[grid.slew_ns.size() / 2], grid.slew_ns.back()};
-    grid.load_pf = {grid.load_pf.front(), grid.load_pf[grid.load_pf.size() / 2], grid.load_pf.back()};
-    size_t grid_points = grid.slew_ns.size() * grid.load_pf.size();
+    // The corners of each committed grid, with the slew at which pin capacitance is measured and the
+    // middle load, to keep the test short. Screening runs at the corners, so it keeps the states that it
+    // keeps on the whole grid.
+    REQUIRE(grids.size() == 3);
+    for (auto &[key, grid] : grids) {
+        grid.slew_ns = {grid.slew_ns.front(), grid.slew_ns[capacitance_slew_index(grid.slew_ns)], grid.slew_ns.back()};
+        grid.load_pf = {grid.load_pf.front(), grid.load_pf[grid.load_pf.size() / 2], grid.load_pf.back()};
+    }
+    const size_t grid_points = 9;
 
     auto plan = plan_cell(setup, corner, cell, grids, netlist, folder + "/plan");
     REQUIRE(plan.arcs.size() == 4);
@@ -290,9 +293,11 @@ TEST_CASE("mux2i_2's corner entries are its tables on the grid's four corners", 
     setup.jobs = 2;
 
     auto entries = corner_entries(setup, corner, cell, cell.grids, netlist, folder + "/entries");
+    // The four corners, and the slew at which pin capacitance is measured, which characterise needs
     auto corners = cell.grids;
-    for (auto &[output, grid] : corners)
-        grid = {{grid.slew_ns.front(), grid.slew_ns.back()}, {grid.load_pf.front(), grid.load_pf.back()}};
+    for (auto &[key, grid] : corners)
+        grid = {{grid.slew_ns.front(), grid.slew_ns[capacitance_slew_index(grid.slew_ns)], grid.slew_ns.back()},
+                {grid.load_pf.front(), grid.load_pf.back()}};
     auto whole = characterise(setup, corner, cell, corners, netlist, folder + "/char");
 
     REQUIRE(entries.arcs.size() == 4);
@@ -303,11 +308,13 @@ TEST_CASE("mux2i_2's corner entries are its tables on the grid's four corners", 
         CHECK(mine.related == theirs.related);
         CHECK(mine.sense == theirs.sense);
         for (auto [table, other] : {std::pair{&mine.cell_rise, &theirs.cell_rise}, {&mine.cell_fall, &theirs.cell_fall}}) {
-            REQUIRE(table->index_1 == other->index_1);
+            REQUIRE(table->index_1 == std::vector<double>{other->index_1.front(), other->index_1.back()});
             REQUIRE(table->index_2 == other->index_2);
+            REQUIRE(table->index_1.size() == 2);
+            REQUIRE(other->index_1.size() == 3);
             for (size_t i = 0; i < 2; ++i)
                 for (size_t j = 0; j < 2; ++j)
-                    CHECK_THAT(table->values[i][j], WithinRel(other->values[i][j], 1e-3));
+                    CHECK_THAT(table->values[i][j], WithinRel(other->values[2 * i][j], 1e-3));
         }
     }
 }
@@ -514,7 +521,7 @@ CellInfo salatch() {
     CellInfo cell = read_cell(read_liberty(root + "/" + source.definition), source.name, source.definition);
     cell.levels = source.levels;
     cell.legal = source.legal;
-    cell.grids["OUT"] = Grid{{0.01, 1.5}, {0.0005, 0.13}};
+    cell.grids[{"OUT", "SAE"}] = Grid{{0.01, 1.5}, {0.0005, 0.13}};
     return cell;
 }
 
@@ -558,7 +565,7 @@ TEST_CASE("the aged latch resolves 100 mV to 5 mV at its largest load", "[tools]
     std::string netlist = root + "/build/netlist/" + corner_name + "/" + name + ".sp";
     REQUIRE(std::filesystem::exists(netlist));
     auto grids = read_grids(root + "/corners/grids/" + name + ".toml");
-    double load_f = grids.at("OUT").load_pf.back() * 1e-12, slew_s = grids.at("OUT").slew_ns.back() * 1e-9;
+    double load_f = grids.at({"OUT", "SAE"}).load_pf.back() * 1e-12, slew_s = grids.at({"OUT", "SAE"}).slew_ns.back() * 1e-9;
     double ramp_s = kit().setup.thresholds.ramp_s(slew_s), vdd = corner.vdd;
 
     std::string instance = "Xdut";

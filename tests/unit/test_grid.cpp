@@ -1,6 +1,8 @@
 #include "char/refine.h"
 #include "common/error.h"
+#include "common/files.h"
 #include "common/grid.h"
+#include "scratch.h"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
@@ -54,21 +56,27 @@ TEST_CASE("grid checks", "[grid]") {
     }
 }
 
-TEST_CASE("a grids file", "[grid]") {
+TEST_CASE("a grids file holds one grid per output and related pin", "[grid]") {
     auto grids = read_grids(cases + "grids_two_pins.toml");
 
-    REQUIRE(grids.size() == 2);
-    CHECK(grids.at("COUT").slew_ns == std::vector<double>{0.01, 0.05, 0.2, 1.5});
-    CHECK(grids.at("COUT").load_pf == std::vector<double>{0.0005, 0.005, 0.05});
-    CHECK(grids.at("SUM").slew_ns == std::vector<double>{0.01, 1.5});
-    CHECK(grids.at("SUM").load_pf.size() == 4);
+    REQUIRE(grids.size() == 3);
+    CHECK(grids.at({"COUT", "A"}).slew_ns == std::vector<double>{0.01, 0.05, 0.2, 1.5});
+    CHECK(grids.at({"COUT", "A"}).load_pf == std::vector<double>{0.0005, 0.005, 0.05});
+    CHECK(grids.at({"COUT", "B"}).slew_ns == std::vector<double>{0.01, 0.2, 1.5});
+    CHECK(grids.at({"SUM", "A"}).slew_ns == std::vector<double>{0.01, 1.5});
+    CHECK(grids.at({"SUM", "A"}).load_pf.size() == 4);
+    CHECK(&grid_of(grids, "COUT", "B", "test_half_adder_1") == &grids.at({"COUT", "B"}));
+    CHECK_THROWS_MATCHES(grid_of(grids, "SUM", "B", "test_half_adder_1"), std::invalid_argument,
+                         MessageMatches(ContainsSubstring("no grid for test_half_adder_1 pin SUM related to B")));
 }
 
 TEST_CASE("garbled grids files name the file", "[grid]") {
     const std::pair<const char *, const char *> faults[] = {
-        {"grids_missing_load.toml", ":3: load_pf of pin Y is missing"},
+        {"grids_missing_load.toml", ":3: load_pf of pin Y related to A is missing"},
         {"grids_string_in_slew.toml", ":4: slew_ns holds a value that is not a number"},
-        {"grids_not_rising.toml", ":3: pin Y: load_pf values must rise"}};
+        {"grids_not_rising.toml", ":3: pin Y related to A: load_pf values must rise"},
+        {"grids_unknown_key.toml", ":6: pin Y related to A takes slew_ns and load_pf, not slews_ns"},
+        {"grids_output_without_related.toml", ":5: pin Y holds one grid per related pin, under related_pin, not load_pf"}};
     for (auto [file, message] : faults) {
         INFO(file);
         CHECK_THROWS_MATCHES(read_grids(cases + file), InputError,
@@ -79,8 +87,18 @@ TEST_CASE("garbled grids files name the file", "[grid]") {
 TEST_CASE("grids written and read again", "[grid]") {
     auto grids = read_grids(cases + "grids_two_pins.toml");
     std::string text = grids_text("test_half_adder_1", grids, "written by the grid test");
-    CHECK(text.find("[pin.COUT]") != std::string::npos);
-    CHECK(text.find("load_pf = [0.0005, 0.002, 0.01, 0.1]") != std::string::npos);
+    CHECK(text.find("[pin.COUT.related_pin.B]\nslew_ns = [0.01, 0.2, 1.5]") != std::string::npos);
+    CHECK(text.find("[pin.SUM.related_pin.A]\nslew_ns = [0.01, 1.5]\nload_pf = [0.0005, 0.002, 0.01, 0.1]") != std::string::npos);
+    Scratch folder("justa-grids");
+    std::string path = (folder.path / "grids.toml").string();
+    write_atomic(path, text);
+    auto again = read_grids(path);
+    REQUIRE(again.size() == grids.size());
+    for (auto &[key, grid] : grids) {
+        INFO(key.output << " " << key.related);
+        CHECK(again.at(key).slew_ns == grid.slew_ns);
+        CHECK(again.at(key).load_pf == grid.load_pf);
+    }
 }
 
 // SPLITS
@@ -133,4 +151,112 @@ TEST_CASE("a mark past the last interval throws", "[grid]") {
                            MessageMatches(ContainsSubstring("no interval 3 on this axis")));
     REQUIRE_THROWS_MATCHES(split_marked(before, {{}, {2}}), std::out_of_range,
                            MessageMatches(ContainsSubstring("no interval 2 on this axis")));
+}
+
+// CENTRE MISSES
+
+namespace {
+
+// Half the bound: 2.5% or 1 ps. A centre measured at 1.000 ns misses where the model is off by more than 25 ps.
+const Bound half = Bound{}.halved();
+
+CentreMiss centre_miss(double slew_low, double slew_high, double load_low, double load_high) {
+    CentreMiss miss;
+    miss.slew = 2;
+    miss.load = 1;
+    miss.centre = 1.0;
+    miss.slew_edges[0] = slew_low;
+    miss.slew_edges[1] = slew_high;
+    miss.load_edges[0] = load_low;
+    miss.load_edges[1] = load_high;
+    return miss;
+}
+
+}  // namespace
+
+TEST_CASE("the old rule marks both axes for every centre miss", "[grid][refine]") {
+    Marks marks;
+    mark_centre(centre_miss(1.0, 1.0, 1.0, 1.0), half, CentreRule::both, marks);
+    CHECK(marks.slew == std::set<size_t>{2});
+    CHECK(marks.load == std::set<size_t>{1});
+}
+
+TEST_CASE("a centre miss marks the one axis whose line brings it within half the bound", "[grid][refine]") {
+    // Halfway between the slew-edge points is 0.97 (3.0% off, past 2.5%) or 0.976 (2.4%, within)
+    SECTION("the slew line alone would do") {
+        Marks marks;
+        mark_centre(centre_miss(0.97, 0.982, 0.94, 0.94), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load.empty());
+    }
+    SECTION("the load line alone would do") {
+        Marks marks;
+        mark_centre(centre_miss(0.94, 0.94, 0.97, 0.982), half, CentreRule::axis, marks);
+        CHECK(marks.slew.empty());
+        CHECK(marks.load == std::set<size_t>{1});
+    }
+    SECTION("just past the bound on both (2.51%), so both") {
+        Marks marks;
+        mark_centre(centre_miss(0.9749, 0.9749, 0.9749, 0.9749), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load == std::set<size_t>{1});
+    }
+    SECTION("just within the bound on the slew line (2.45%)") {
+        Marks marks;
+        mark_centre(centre_miss(0.9755, 0.9755, 0.9, 0.9), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load.empty());
+    }
+}
+
+TEST_CASE("where both lines would do, the smaller error wins, in both orders, and slew on a tie", "[grid][refine]") {
+    SECTION("slew leaves less") {
+        Marks marks;
+        mark_centre(centre_miss(0.99, 0.99, 0.98, 0.98), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load.empty());
+    }
+    SECTION("load leaves less") {
+        Marks marks;
+        mark_centre(centre_miss(0.98, 0.98, 0.99, 0.99), half, CentreRule::axis, marks);
+        CHECK(marks.slew.empty());
+        CHECK(marks.load == std::set<size_t>{1});
+    }
+    SECTION("equal errors") {
+        Marks marks;
+        mark_centre(centre_miss(0.98, 0.98, 0.98, 0.98), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load.empty());
+    }
+}
+
+TEST_CASE("a centre miss that an edge probe's mark explains marks nothing more", "[grid][refine]") {
+    SECTION("the load edge missed, and its line brings the centre within the bound, though slew leaves less") {
+        Marks marks;
+        marks.load = {1};
+        mark_centre(centre_miss(0.99, 0.99, 0.98, 0.98), half, CentreRule::axis, marks);
+        CHECK(marks.slew.empty());
+        CHECK(marks.load == std::set<size_t>{1});
+    }
+    SECTION("the slew edge of another interval missed, which does not explain this one") {
+        Marks marks;
+        marks.slew = {0};
+        mark_centre(centre_miss(0.94, 0.94, 0.99, 0.99), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{0});
+        CHECK(marks.load == std::set<size_t>{1});
+    }
+    SECTION("the slew edge missed, but its line leaves the centre past the bound, so the load line is added") {
+        Marks marks;
+        marks.slew = {2};
+        mark_centre(centre_miss(0.94, 0.94, 0.99, 0.99), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load == std::set<size_t>{1});
+    }
+    SECTION("the slew edge missed and neither line alone would do, so both") {
+        Marks marks;
+        marks.slew = {2};
+        mark_centre(centre_miss(0.94, 0.94, 0.94, 0.94), half, CentreRule::axis, marks);
+        CHECK(marks.slew == std::set<size_t>{2});
+        CHECK(marks.load == std::set<size_t>{1});
+    }
 }

@@ -12,7 +12,10 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <cmath>
+#include <map>
+#include <set>
 #include <stdexcept>
+#include <tuple>
 
 using namespace justa;
 using Catch::Matchers::ContainsSubstring;
@@ -769,6 +772,174 @@ TEST_CASE("a non-unate pin takes two timing groups and one internal_power of the
     CHECK(number_list(rise.at(1), "rise_power").at(2) == Catch::Approx(0.95));
     CHECK(number_list(rise.at(0), "rise_power").at(1) == Catch::Approx(0.5012));
     CHECK(unquoted(powers[1]->simple("related_pin")) == "B");
+}
+
+// TABLE SIZES
+
+namespace {
+
+std::vector<double> spread(double first, double last, size_t count) {
+    std::vector<double> axis;
+    for (size_t step = 0; step < count; ++step)
+        axis.push_back(first * std::pow(last / first, double(step) / double(count - 1)));
+    return axis;
+}
+
+Table grid_table(const Grid &grid, double base) {
+    Table table{grid.slew_ns, grid.load_pf, {}};
+    for (double slew : grid.slew_ns) {
+        table.values.emplace_back();
+        for (double load : grid.load_pf)
+            table.values.back().push_back(base + 0.2 * slew + 5 * load);
+    }
+    return table;
+}
+
+struct SizedCell {
+    CellInfo cell;
+    CellResult result;
+    Grids grids;
+};
+
+// A nand2 whose timing groups each have a grid of their own size
+SizedCell two_size_nand(TableSize from_a, TableSize from_b) {
+    SizedCell sized;
+    sized.cell = hand_inverter();
+    sized.cell.name = "test_nand2_1";
+    sized.cell.pins = {{"A", "input", "", "VPWR", "VGND", "", false},
+                       {"B", "input", "", "VPWR", "VGND", "", false},
+                       {"Y", "output", "!(A&B)", "VPWR", "VGND", "", false}};
+    sized.cell.arcs = {{"Y", "A", "negative_unate", "combinational"}, {"Y", "B", "negative_unate", "combinational"}};
+    sized.result = hand_result();
+    sized.result.cell = "test_nand2_1";
+    sized.result.capacitance_pf["B"] = {0.0022, 0.0024};
+    sized.result.arcs.clear();
+
+    for (auto [related, size] : {std::pair{"A", from_a}, std::pair{"B", from_b}}) {
+        Grid grid{spread(0.01, 1.5, size.first), spread(0.0005, 0.2, size.second)};
+        sized.grids[{"Y", related}] = grid;
+        ArcResult arc;
+        arc.output = "Y";
+        arc.related = related;
+        arc.sense = "negative_unate";
+        arc.type = "combinational";
+        double base = 0;
+        for (auto [name, kind] : arc_tables)
+            arc.*kind = grid_table(grid, base += 0.01);
+        sized.result.arcs.push_back(arc);
+    }
+    return sized;
+}
+
+std::string size_name(TableSize size) { return std::to_string(size.first) + "_" + std::to_string(size.second); }
+
+size_t count_of(const LibGroup &group, const std::string &name) {
+    auto attribute = group.attribute(name);
+    INFO(group.type << " " << name);
+    REQUIRE(attribute);
+    return number_list(attribute->values.at(0), name).size();
+}
+
+}  // namespace
+
+TEST_CASE("each table of a cell of two sizes names the template of its own size", "[liberty]") {
+    std::string path = cases + "header_tt.lib";
+    auto header = read_header(read_liberty(path), path);
+    Corner corner{"age0_298K_1v80", "0 s", 0, "", 298, 1.8};
+
+    for (auto [from_a, from_b] : {std::pair{TableSize{9, 11}, TableSize{13, 8}}, std::pair{TableSize{13, 8}, TableSize{9, 11}}}) {
+        DYNAMIC_SECTION("A " << size_name(from_a) << ", B " << size_name(from_b)) {
+            auto sized = two_size_nand(from_a, from_b);
+            auto sizes = sizes_of(sized.grids);
+            REQUIRE(sizes == std::set<TableSize>{{9, 11}, {13, 8}});
+            std::string text = header_text(header, corner, sizes, "test header") + cell_text(sized.cell, sized.result) + "}\n";
+            auto library = parse_liberty(text, "written.lib");
+
+            // Templates of the header
+            std::set<std::string> delay, power;
+            for (auto *group : library.all("lu_table_template"))
+                delay.insert(unquoted(group->names.at(0)));
+            for (auto *group : library.all("power_lut_template"))
+                power.insert(unquoted(group->names.at(0)));
+            CHECK(delay == std::set<std::string>{"del_1_9_11", "del_1_13_8", "test_driver_ramp"});
+            CHECK(power == std::set<std::string>{"power_outputs_9_11", "power_outputs_13_8"});
+            for (auto size : sizes) {
+                INFO(size_name(size));
+                auto delay_shape = library.named("lu_table_template", "del_1_" + size_name(size));
+                auto power_shape = library.named("power_lut_template", "power_outputs_" + size_name(size));
+                REQUIRE(delay_shape);
+                REQUIRE(power_shape);
+                CHECK(unquoted(delay_shape->simple("variable_1")) == "input_net_transition");
+                CHECK(unquoted(power_shape->simple("variable_1")) == "input_transition_time");
+                for (auto *shape : {delay_shape, power_shape}) {
+                    CHECK(unquoted(shape->simple("variable_2")) == "total_output_net_capacitance");
+                    CHECK(count_of(*shape, "index_1") == size.first);
+                    CHECK(count_of(*shape, "index_2") == size.second);
+                }
+            }
+
+            // Tables of the cell
+            auto output = library.named("cell", "test_nand2_1")->named("pin", "Y");
+            REQUIRE(output);
+            std::map<std::string, TableSize> own = {{"A", from_a}, {"B", from_b}};
+            size_t tables = 0;
+            for (auto [type, shape_type, prefix] : {std::tuple{"timing", "lu_table_template", "del_1_"},
+                                                    std::tuple{"internal_power", "power_lut_template", "power_outputs_"}})
+                for (auto *group : output->all(type)) {
+                    std::string related = unquoted(group->simple("related_pin"));
+                    TableSize size = own.at(related);
+                    for (auto &table : group->groups) {
+                        INFO(type << " " << related << " " << table.type);
+                        std::string name = unquoted(table.names.at(0));
+                        CHECK(name == prefix + size_name(size));
+                        auto shape = library.named(shape_type, name);
+                        REQUIRE(shape);
+                        Table read = table_of(table, "written.lib");
+                        CHECK(read.index_1.size() == size.first);
+                        CHECK(read.index_2.size() == size.second);
+                        CHECK(count_of(*shape, "index_1") == read.index_1.size());
+                        CHECK(count_of(*shape, "index_2") == read.index_2.size());
+                        ++tables;
+                    }
+                }
+            CHECK(tables == 12);
+        }
+    }
+}
+
+TEST_CASE("a cell of two sizes refuses a table unlike its index and power groups apart", "[liberty]") {
+    auto sized = two_size_nand({9, 11}, {13, 8});
+    ArcResult &from_a = sized.result.arcs[0], &from_b = sized.result.arcs[1];
+    REQUIRE_NOTHROW(cell_text(sized.cell, sized.result));
+
+    SECTION("a 13 by 8 table with a short last row") {
+        from_b.cell_rise.values.back().pop_back();
+        CHECK_THROWS_MATCHES(cell_text(sized.cell, sized.result), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("test_nand2_1 B to Y cell_rise: a row of 7 values for 8 of index_2")));
+    }
+    SECTION("a 9 by 11 table with a row more") {
+        from_a.fall_power.values.push_back(from_a.fall_power.values.back());
+        CHECK_THROWS_MATCHES(cell_text(sized.cell, sized.result), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("test_nand2_1 A to Y fall_power: 10 rows for 9 values of index_1")));
+    }
+    SECTION("a 9 by 11 table on the 13 by 8 index_2") {
+        from_a.rise_transition.index_2 = from_b.rise_transition.index_2;
+        CHECK_THROWS_MATCHES(cell_text(sized.cell, sized.result), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("test_nand2_1 A to Y rise_transition: a row of 11 values for 8 of index_2")));
+    }
+
+    // A non-unate pin's two groups share the grid of their output and related pin, and so their power tables
+    SECTION("two groups of one related pin on one grid") {
+        from_b = from_a;
+        from_b.sense = "positive_unate";
+        CHECK_NOTHROW(cell_text(sized.cell, sized.result));
+    }
+    SECTION("two groups of one related pin on grids of two sizes") {
+        from_b.related = "A";
+        from_b.sense = "positive_unate";
+        CHECK_THROWS_MATCHES(cell_text(sized.cell, sized.result), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("power tables of one pin do not share a grid")));
+    }
 }
 
 // CLOCKED CELLS

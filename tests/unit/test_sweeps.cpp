@@ -65,7 +65,7 @@ const std::vector<std::string> nand_ports{"A", "B", "VGND", "VNB", "VPB", "VPWR"
 // NAND from A on a 2 by 2 grid, with the project's deck templates
 struct NandDeck {
     NandDeck() : cell(logic_cell("test_nand2_1", {"A", "B"}, "(!(A&B))")) {
-        cell.grids["Y"] = Grid{{0.01, 0.1}, {0.001, 0.01}};
+        cell.grids[{"Y", "A"}] = Grid{{0.01, 0.1}, {0.001, 0.01}};
         arc = ArcDeck{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
         setup.root = JUSTA_SOURCE_DIR;
     }

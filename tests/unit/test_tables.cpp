@@ -371,7 +371,7 @@ TEST_CASE("a derate of 0.5 stretches the arc deck's input ramp", "[tables]") {
     REQUIRE(setup.thresholds.slew_derate == 0.5);
 
     auto cell = logic_cell("test_nand2_1", {"A", "B"}, "(!(A&B))");
-    cell.grids["Y"] = grid;
+    cell.grids[{"Y", "A"}] = grid;
     ArcDeck arc{&cell, "Y", "A", sensitising_states(cell, "Y", "A")};
     Corner corner;
     corner.name = "age0_298K_1v80";
@@ -389,13 +389,18 @@ TEST_CASE("a derate of 0.5 stretches the arc deck's input ramp", "[tables]") {
 
 // PIN CAPACITANCE
 
-TEST_CASE("the capacitance slew is the grid slew nearest 0.1 ns", "[tables]") {
+TEST_CASE("pin capacitance is measured at the kit's slew point of 0.122474 ns, which every grid holds", "[tables]") {
     CHECK(capacitance_slew_index({0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5}) == 3);
-    CHECK(capacitance_slew_index({0.01, 0.08, 0.13}) == 1);
-    CHECK(capacitance_slew_index({0.01, 0.07, 0.12}) == 2);
-    CHECK(capacitance_slew_index({0.5, 1.5}) == 0);
-    CHECK_THROWS_MATCHES(capacitance_slew_index({}), std::invalid_argument,
-                         MessageMatches(ContainsSubstring("no slew to measure capacitance at")));
+    // The kit's files print the point as 0.1224745 and as 0.122474
+    CHECK(capacitance_slew_index({0.01, 0.0230506, 0.0531329, 0.1224745, 0.282311}) == 3);
+    // A point nearer 0.1 ns does not take its place
+    CHECK(capacitance_slew_index({0.01, 0.0531329, 0.08780345, 0.122474, 1.5}) == 3);
+    CHECK(capacitance_slew_index({0.122474, 1.5}) == 0);
+    for (std::vector<double> slews : {std::vector<double>{}, {0.01, 0.1, 0.13}, {0.01, 0.12248, 1.5}, {0.01, 0.122468, 1.5}}) {
+        INFO(slews.size() << " slews");
+        CHECK_THROWS_MATCHES(capacitance_slew_index(slews), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("the grid has no slew at 0.122474 ns")));
+    }
 }
 
 TEST_CASE("rise and fall capacitance by charge up to the delay threshold", "[tables]") {

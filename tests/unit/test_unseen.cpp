@@ -305,3 +305,27 @@ TEST_CASE("direct states of a rising clock from the written ff", "[unseen][edge]
                              MessageMatches(ContainsSubstring("clock CLK is not an input")));
     }
 }
+
+// COMMITTED GRIDS
+// The check takes its points from each written table's own index, which must be the committed grid of
+// its output and related pin. These cases fail before any run.
+TEST_CASE("unseen points come only from a table on its pins' committed grid", "[unseen][grid]") {
+    const std::string cases = std::string(JUSTA_SOURCE_DIR) + "/tests/cases/";
+    Corner corner{"age0_298K_1v80", "0 s", 0, "", 298, 1.8};
+    CellSource source;
+    source.name = "test_inv_1";
+    const Grid written{{0.01, 1.5}, {0.0005, 0.005, 0.05}};
+    auto run = [&](const Grids &grids) {
+        return check_unseen(Setup{}, corner, source, grids, cases + "unseen_written_inverter.lib",
+                            cases + "inverter_and_buffer.spice", "/nonexistent/unseen", std::nullopt);
+    };
+    const std::pair<Grids, const char *> faults[] = {
+        {{}, "A to Y: no committed grid of Y related to A"},
+        {{{{"Y", "B"}, written}}, "A to Y: no committed grid of Y related to A"},
+        {{{{"Y", "A"}, {{0.01, 0.5, 1.5}, {0.0005, 0.005, 0.05}}}}, "A to Y: the table's indices are not the committed grid of Y related to A"},
+        {{{{"Y", "A"}, {{0.01, 1.5}, {0.0005, 0.05}}}}, "A to Y: the table's indices are not the committed grid of Y related to A"}};
+    for (auto &[grids, message] : faults) {
+        INFO(message);
+        CHECK_THROWS_MATCHES(run(grids), std::invalid_argument, MessageMatches(ContainsSubstring(message)));
+    }
+}

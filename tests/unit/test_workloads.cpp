@@ -330,10 +330,11 @@ TEST_CASE("a corner that judges no edge is not run", "[workloads][grid]") {
     // Its netlist does not exist, so a run would fail
     Corner aged = corner_named(worst, true);
     CellInfo cell = inverter_info();
-    cell.grids["Y"] = {{0.01, 0.1}, {0.001, 0.01}};
+    cell.grids[{"Y", "A"}] = {{0.01, 0.1}, {0.001, 0.01}};
     std::vector<ProbeMiss> misses;
-    auto grids = refine_grids(Setup{}, cell, cell.grids, {{&aged, "/nonexistent/worst.sp", {}}}, "/nonexistent", misses);
-    CHECK(grids.at("Y").slew_ns == cell.grids.at("Y").slew_ns);
-    CHECK(grids.at("Y").load_pf == cell.grids.at("Y").load_pf);
+    auto grids = refine_grids(Setup{}, cell, cell.grids, {{&aged, "/nonexistent/worst.sp", {}}}, "/nonexistent", misses,
+                              CentreRule::axis);
+    CHECK(grids.at({"Y", "A"}).slew_ns == cell.grids.at({"Y", "A"}).slew_ns);
+    CHECK(grids.at({"Y", "A"}).load_pf == cell.grids.at({"Y", "A"}).load_pf);
     CHECK(misses.empty());
 }
