@@ -10,7 +10,8 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
 24 to 26 come from the cost profile of the CI sample at ec939fb and the changes made to cut it. Rows 27
 and 28 come from the second reading again, taken up with the full corner set. Rows 29 to 36 come from a
 fourth reading, which ran ``.ci/run`` on a clean clone of 01c6200, a probe of its own and the changes
-since ec939fb, and row 37 from the CI time measured on 2 cores after those repairs. A fix
+since ec939fb, and row 37 from the CI time measured on 2 cores after those repairs. Rows 38 to 40 come
+from a fifth reading, which counted the points that each related pin's tables need. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -377,3 +378,43 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
        once, the product without debug information and the tests without optimisation.
      - ``.ci/run`` of 1716b53 on a clean clone: 1,578 s on 2 cores; ``brief:ci-sample-cells`` and
        ``brief:ci-sample-corners``.
+   * - 38
+     - Every cell had one grid per output pin, the union of what each of its related pins needed, and a
+       centre miss of ``make grids`` added a whole line in both axes. a221oi_1 swept 13 by 20 from every
+       pin, where a reading of its tables said that A1 needs about two slew lines beyond the kit's 7 by 7.
+       With a grid per timing group instead, the two groups of a non-unate pin would sit on two grids under
+       one ``internal_power`` table.
+     - high
+     - One grid per output and related pin, which the groups of both senses, a clock's ``rising_edge`` and
+       its return, and the pin's ``internal_power`` share; fa_1 keeps a grid for each output of a pin,
+       because the kit gives COUT and SUM different loads. A centre miss marks the axis whose line alone
+       would bring it within half the bound, and both only where neither would. The CI sample fell from
+       4,436 to 2,986 points and its 2-core ``.ci/run`` from 1,578 to 1,418 s; the aged kit cells stay out
+       of CI, because at the two corners of the planted faults they would add 10,334 points.
+     - ``[grid]`` cases of the grids file (one grid per output and related pin, garbled files) and
+       ``[liberty][grid]`` case of the kit's tables of one pin on two grids, ``[grid][refine]`` cases of the centre rule (each axis alone, both orders of the errors, a tie,
+       just past the bound, a mark already made by an edge probe), ``[unseen][grid]`` case of a table off its
+       committed grid; ``make grids`` with the sources of 6bf086b; ``justa compare --shared-points`` of the CI tables against
+       01c6200's, in which all 16,458 entries compared are equal but pin capacitance (row 39).
+   * - 39
+     - Pin capacitance was measured at the grid slew nearest 0.1 ns. Refinement had put 0.0878 ns into
+       five grids, so those cells were measured there rather than at the 0.122474 ns that the documents
+       gave, and clkinv_8 A missed the delay-matched check by -3.24% from inv_1 (a listed miss). With a
+       grid per related pin the slew would move from pin to pin.
+     - medium
+     - Pin capacitance is measured at 0.122474 ns, a slew point of every kit grid and so of every refined
+       grid, and a grid without it fails. clkinv_8 A rises to 18.819 fF, and its check passes at -1.79%.
+       Capacitance moved by up to +3.12% (mux2i_2 A1 rising), the only entries of the CI libraries to move.
+     - ``[tables]`` case of the capacitance slew (the kit's two spellings, a nearer point ignored, just off
+       on each side, no such point); the pin-load check of ``make check``.
+   * - 40
+     - A table written on its own index under a template of another size makes Yosys's ABC abort (status
+       6, an assertion in ``sclLiberty.c``), while OpenSTA reads it silently, and a cell now carries tables
+       of several sizes.
+     - high
+     - Every table is written under a template of its own size. A writer test writes one cell with
+       tables of 9 by 11 and 13 by 8 in both orders, and a synth test maps a library that the writer
+       made, with two sizes in one cell, in Yosys.
+     - ``[liberty]`` cases "each table of a cell of two sizes names the template of its own size" and "a
+       cell of two sizes refuses a table unlike its index and power groups apart"; the synth test
+       ``synth_written_large_tables``; ``make synth`` on both CI libraries.

@@ -692,6 +692,14 @@ is slower at age1e8_best_298K_1v62 than at age1e8_best_398K_1v62 by a median of 
 corner entries (59.5% at the slowest slew and lightest load). The tables of the CI sample built on these
 grids equal those of commit 01c6200 at all 69,300 entries (``justa compare``).
 
+``make grids``, with the sources of commit 6bf086b, made one grid per output and related pin under the
+one-axis rule for centre misses. The nine cells' grids fell from 5,379 points summed over their timing groups to 2,878,
+and the CI sample from 4,436 points to 2,986 (``make plan``). At every point that the old and new grids
+share, every delay, slew, power and leakage entry of the CI sample's tables equals that of commit
+01c6200 (``justa compare --shared-points``, 16,458 entries). Only pin capacitance moved, by up to
++3.12%, because it is now measured at the stated slew. Every unseen point of the CI sample passed on the
+new grids, and so did signoff's check between points.
+
 Verification
 ------------
 

@@ -42,6 +42,8 @@ CellInfo Project::cell(const std::string &name) const {
     CellInfo info = read_cell(own, name, definition);
     CellInfo donor = read_cell(*kit_library, source.grid_from, liberty);
     // Every timing group of the donor must share one grid, which each of the own cell's groups then takes
+    if (donor.grids.empty())
+        throw InputError(definition, "grid_from " + source.grid_from + " has no timing table");
     const Grid &shared = donor.grids.begin()->second;
     for (auto &[key, grid] : donor.grids)
         if (grid.slew_ns != shared.slew_ns || grid.load_pf != shared.load_pf)

@@ -370,6 +370,18 @@ TEST_CASE("a cell definition is read", "[liberty]") {
                          MessageMatches(ContainsSubstring(path + ": has no cell test_buf_1")));
 }
 
+TEST_CASE("a kit cell has a grid for each output and related pin, which its tables must share", "[liberty][grid]") {
+    std::string path = cases + "grids_by_related_pin.lib";
+    auto cell = read_cell(read_liberty(path), "test_nand2_1", path);
+    REQUIRE(cell.grids.size() == 2);
+    CHECK(cell.grids.at({"Y", "A"}).slew_ns == std::vector<double>{0.01, 1.5});
+    CHECK(cell.grids.at({"Y", "A"}).load_pf == std::vector<double>{0.0005, 0.05});
+    CHECK(cell.grids.at({"Y", "B"}).slew_ns == std::vector<double>{0.01, 0.2, 1.5});
+    CHECK(cell.grids.at({"Y", "B"}).load_pf == std::vector<double>{0.0005, 0.06});
+    CHECK_THROWS_MATCHES(read_cell(read_liberty(path), "test_nand2_2", path), InputError,
+                         MessageMatches(ContainsSubstring(path + ":41: tables of Y related to A do not share one grid")));
+}
+
 namespace {
 
 CellInfo hand_inverter() {

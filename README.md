@@ -131,7 +131,7 @@ run.
 | pin-load | `build/lib/age0_298K_1v80/cells/CELL.lib`, `build/netlist/age0_298K_1v80/CELL.sp`, `decks/pin_load.sp`, inv_1 and inv_2 from the kit's netlists, the cell's levels and legal vectors | `build/verify/age0_298K_1v80/CELL.pin_load.json`, work folder `build/run/age0_298K_1v80/CELL/pin_load` |
 | paths | `build/lib/CORNER/justa_CORNER.lib` (`build/full/CORNER/justa_CORNER.lib` in the full set), `sta/paths.toml` (with `--path NAME`, the paths named alone), `sta/path.tcl`, `decks/path.sp`, `build/netlist/CORNER/CELL.sp` of every cell on a path, the levels and skeletons of own cells on a path | `build/verify/CORNER/paths.json` (`build/full/CORNER/paths.json`), work folder `build/run/CORNER/paths` |
 | stress-check | `corners/workloads.toml`, the fresh netlist, `cells/CELL.lib` (own cell), `decks/stress.sp` | `build/verify/age1e8_worst_398K_1v62/CELL.stress.json`, work folder `build/run/age1e8_worst_398K_1v62/CELL/stress_check` |
-| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at the fresh corner of `[grids]` in `corners/corners.toml` and at every aged corner, where it runs each timing group at the grid's four corner entries to pick the slowest aged corner of each output edge, `decks/arc.sp`, `decks/arc_probe.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
+| grids | the cell's index grid in the kit's tt Liberty (for an own cell, that of its `grid_from` cell), `cells/CELL.lib` (own cell), `build/netlist/CORNER/CELL.sp` at the fresh corner of `[grids]` in `corners/corners.toml` and at every aged corner, where it runs each timing group at the grid's four corner entries to pick the slowest aged corner of each output edge, `decks/arc.sp`, `decks/arc_probe.sp`, `decks/arc_point.sp`, the result cache | `corners/grids/CELL.toml`, one grid per output and related pin (`--centre both` marks both axes for every centre miss, for a count of points only), work folder `build/run/grids/CELL`, and its report, which make copies to `build/grids_CELL.log` |
 | specify | `build/lib/age0_298K_1v80/cells/CELL.lib`, `cells/CELL.v` | nothing, the comparison goes to standard output and the exit status |
 | figures | `cells/CELL.lib` (own cell), `build/shift/CORNER/CELL.json` (aged corners), `build/tables/CORNER/CELL.json`, `build/verify/CORNER/CELL.unseen.json`, `build/verify/CORNER/paths.json`, `build/verify/age0_298K_1v80/CELL.pin_load.json`; the cells of `--fresh-cells` at the first corner only | nothing, the figures go to standard output |
 | sensing | `build/netlist/CORNER/CELL.sp` and `build/shift/CORNER/CELL.json` of each corner given, `decks/sense.sp`, `decks/sense_point.sp` | nothing, each device's duty and dVth and the delay at one point go to standard output; work folder `build/run/sensing` |
@@ -206,13 +206,13 @@ plain kit netlist, which is faster.
 Since commit 54440af fa_1 is out of the CI sample (`signoff/pending` says why), and signoff's kit median
 over the other kit cells at age0_298K_1v80 was 14.91% (`.ci/run` of 54440af). Since commit 1716b53 the
 sample also leaves out a221oi_1 and nor4b_2, and the kit median over clkinv_8, buf_1, nand2_1 and mux2i_2
-is 16.34% (`.ci/run` of 1716b53). justa_sc__addrsel5_1 and
-justa_sc__salatch_1 have no kit table. The refined grids (`make grids`, two passes, as committed in
-0efc5ec and made again unchanged at commit bdfd906) are 11 by 11 for buf_1, 13 by 17 for nand2_1, 14 by 21
-for nor4b_2, 12 by 18 for mux2i_2, 13 by 20 for a221oi_1, and 9 by 11 (COUT) and 11 by 12 (SUM) for fa_1.
-fa_1 takes half of the sample's characterisation time: it has nine
-timing groups, two states in most of them, and SUM settles through an inner stage, so its edges run
-longer.
+is 16.34% (`.ci/run` of 1716b53). On the grids of commit 6bf086b the same four cells give 14.35% over
+4,604 entries (`.ci/run` of 6bf086b on 2 cores), since signoff compares the entries of our own grid,
+which now holds fewer points. justa_sc__addrsel5_1 and
+justa_sc__salatch_1 have no kit table. The table above was measured on the grids of commit 0efc5ec,
+one per output pin; the grids of each timing group that replaced them stand under Grids below. fa_1 took
+half of that sample's characterisation time: it has nine timing groups, two states in most of them, and
+SUM settles through an inner stage, so its edges run longer.
 
 Worst unseen-point error per arc class, over every cell and both corners, ranked against the bound (5%
 or 2 ps, whichever is larger). A non-unate pin counts as non-unate although it is written as two groups:
@@ -229,7 +229,10 @@ or 2 ps, whichever is larger). A non-unate pin counts as non-unate although it i
 That table is from the sample before commit 1716b53, when nor4b_2 was in it. On today's sample
 (`.ci/run` of 1716b53, `justa figures`) the worst per table is cell_fall -1.57% (-2.51 ps) and cell_rise
 -1.47% (-2.14 ps), both addrsel5 S0 to WL at age0_298K_1v80, and fall_transition +3.09% (+0.70 ps) and
-rise_transition +2.93% (+0.73 ps), both nand2_1 A to Y at age1e8_worst_398K_1v62.
+rise_transition +2.93% (+0.73 ps), both nand2_1 A to Y at age1e8_worst_398K_1v62. On the grids of each
+related pin (`.ci/run` of 6bf086b on 2 cores) the worst cell_fall is -1.70% (-3.34 ps, nand2_1 A to Y at
+age0_298K_1v80) and the worst cell_rise -1.60% (-3.16 ps, addrsel5 S0 to WL at age1e8_worst_398K_1v62),
+and the two transition figures are unchanged.
 
 Every input pin of the fresh corner passes the delay-matched check within 2.5%, but for clkinv_8 A
 driven by inv_1, the listed miss below. Yosys maps the wordline decoder and the adder with each library
@@ -271,11 +274,75 @@ also holds nor4b_2's A-falling point (10 ps, 1 fF, age0_398K_1v62) as the charac
 as `make grids` runs it, with the characteriser of commit ee7a3ec (both cells, two passes) gave back both
 committed grids unchanged.
 
+### Grids
+
+Each timing group is characterised on a grid of its own output and related pin (`doc/method.rst`,
+Grids). `make grids` made them with the sources of commit 6bf086b, which committed them, in 53 minutes
+on 7 cores, with most of the first pass served by the result cache of the run at bdfd906. Sizes are slews by loads. Before, every related pin of
+an output shared the output's grid (commit 35f9527):
+
+| cell | related pin | output | before | after |
+|---|---|---|---|---|
+| clkinv_8 | A | Y | 18 by 17 | 11 by 16 |
+| addrsel5 | S0, S1, S2, S3, S4 | WL | 9 by 11 | 9 by 7 |
+| buf_1 | A | X | 11 by 11 | 11 by 9 |
+| nand2_1 | A | Y | 13 by 17 | 12 by 15 |
+| nand2_1 | B | Y | 13 by 17 | 12 by 14 |
+| salatch | SAE | OUT | 9 by 11 | 10 by 7 |
+| salatch | SAE | OUTB | 9 by 11 | 10 by 7 |
+| a221oi_1 | A1 | Y | 13 by 20 | 11 by 9 |
+| a221oi_1 | A2 | Y | 13 by 20 | 11 by 7 |
+| a221oi_1 | B1 | Y | 13 by 20 | 13 by 8 |
+| a221oi_1 | B2 | Y | 13 by 20 | 12 by 7 |
+| a221oi_1 | C1 | Y | 13 by 20 | 14 by 11 |
+| mux2i_2 | A0, A1 | Y | 12 by 18 | 13 by 11 |
+| mux2i_2 | S | Y | 12 by 18 | 11 by 11 |
+| nor4b_2 | A | Y | 14 by 21 | 13 by 9 |
+| nor4b_2 | B | Y | 14 by 21 | 13 by 10 |
+| nor4b_2 | C | Y | 14 by 21 | 13 by 11 |
+| nor4b_2 | D_N | Y | 14 by 21 | 11 by 7 |
+| fa_1 | A, B | COUT | 9 by 11 | 9 by 7 |
+| fa_1 | CIN | COUT | 9 by 11 | 9 by 8 |
+| fa_1 | A | SUM | 11 by 12 | 9 by 7 |
+| fa_1 | B | SUM | 11 by 12 | 11 by 7 |
+| fa_1 | CIN | SUM | 11 by 12 | 10 by 7 |
+
+Points of each cell's grids summed over its timing groups, before, under the new grids had every centre
+miss marked both axes (`justa grids --centre both`, run here for the count only), and as committed:
+
+| cell | one grid per output (35f9527) | per related pin, both axes | per related pin, one axis (committed) |
+|---|---|---|---|
+| clkinv_8 | 306 | 306 | 176 |
+| addrsel5 | 495 | 477 | 315 |
+| buf_1 | 121 | 121 | 99 |
+| nand2_1 | 442 | 442 | 348 |
+| salatch | 198 | 198 | 140 |
+| a221oi_1 | 1,300 | 850 | 518 |
+| mux2i_2 | 648 | 597 | 407 |
+| nor4b_2 | 1,176 | 861 | 467 |
+| fa_1 | 693 | 599 | 408 |
+| all nine | 5,379 | 4,451 | 2,878 |
+
+The grid per related pin alone takes off a sixth, and the one-axis rule a further third. clkinv_8,
+buf_1, nand2_1 and salatch come out of the both-axes run exactly as before, since a single related pin or
+two alike pins need what the output needed. A characterisation sweeps each grid once for every side state
+that screening keeps, so the CI sample (`make plan`) fell from 4,436 points (2,874 at age0_298K_1v80 and
+1,562 at age1e8_worst_398K_1v62, commit 1716b53) to 2,986 (1,908 and 1,078), and the full set from
+11,844 points a corner to 6,245, or from 438,228 to 231,065 over 37 corners (`make full-plan` of every
+corner on the grids of 6bf086b, as `make lib CORNERS=all` counts them).
+
+At every slew and load that the old and new grids share, every delay, slew, power and leakage entry of
+the CI sample's tables equals that of commit 01c6200 (`justa compare --shared-points`, 16,458 entries,
+largest timing move 0.0000%). Pin capacitance moved by up to +3.12% (mux2i_2 A1 rising, 3.650 to 3.764
+fF), because it is now measured at its stated slew (Pin capacitance below). Every unseen point and
+signoff's check between points passed on the new grids.
+
 ### Unseen points
 
-The unseen-point check runs its own deck at fixed points of each grid (21 points of clkinv_8's 18 by 17
-grid, 14 of addrsel5's 9 by 11, 23 of a221oi_1's 13 by 20), with every slew and load interval and each
-corner cell visited, and every side state run at every point. The worst error per arc class stands
+The unseen-point check runs its own deck at fixed points of each timing group's grid (19 points of
+clkinv_8's 11 by 16 grid and 12 of each 9 by 7 grid of addrsel5; on the grids of commit 0efc5ec, 21 of
+clkinv_8's 18 by 17 and 23 of a221oi_1's 13 by 20), with every slew and load interval and each corner
+cell visited, and every side state run at every point. The worst error per arc class stands
 under Kit cells above. Over the present CI sample, in `.ci/run` of commit 5dcab8b on 2 cores, the worst
 per table was cell_fall -1.62% (-2.73 ps, addrsel5 S0 to WL), cell_rise -1.50% (-1.06 ps, buf_1),
 fall_transition +3.04% (+0.81 ps, nand2_1 A to Y) and rise_transition +3.15% (+0.74 ps, nand2_1 A to
@@ -283,25 +350,28 @@ Y), all at age0_398K_1v62.
 
 ### Pin capacitance
 
-rise_capacitance and fall_capacitance are the charge up to the input's 50% crossing over VDD/2
-(`doc/method.rst`). clkinv_8 A takes 18.430 fF rising and 12.987 fF falling, against 17.98 fF for both
-under the old charge over the whole swing and the kit's 21.6 and 18.8 fF. addrsel5's inputs take 1.150
-to 1.207 fF rising and 1.245 to 1.281 fF falling.
+rise_capacitance and fall_capacitance are the charge up to the input's 50% crossing over VDD/2, at
+0.122474 ns and the lightest load (`doc/method.rst`). clkinv_8 A takes 18.819 fF rising and 13.052 fF
+falling, against 17.98 fF for both under the old charge over the whole swing and the kit's 21.6 and 18.8
+fF. addrsel5's inputs take 1.150 to 1.207 fF rising and 1.245 to 1.281 fF falling.
 
 The delay-matched check drives every input pin of the CI sample at age0_298K_1v80 from inv_1 and inv_2
 (0.1 ns at the driver's input, 5 fF on each output of the cell), into the real pin and into a plain
-capacitor of the written value:
+capacitor of the written value (`.ci/run` of commit 6bf086b):
 
 | pin | edge | inv_1 | inv_2 |
 |---|---|---|---|
-| clkinv_8 A | rise | 199.2 ps real, 192.7 ps plain, -3.24% (listed miss) | 124.8 ps, 124.3 ps, -0.45% |
-| clkinv_8 A | fall | 85.5 ps, 85.5 ps, -0.02% | 61.1 ps, 61.2 ps, +0.24% |
+| clkinv_8 A | rise | 199.2 ps real, 195.6 ps plain, -1.79% | 124.8 ps, 125.7 ps, +0.71% |
+| clkinv_8 A | fall | 85.5 ps, 85.7 ps, +0.23% | 61.1 ps, 61.4 ps, +0.48% |
 | addrsel5 S0 to S4 | rise | +0.90% to +1.57% | +0.75% to +1.29% |
 | addrsel5 S0 to S4 | fall | +0.49% to +2.50% | +0.48% to +2.24% |
 
-The pins of buf_1, nand2_1, a221oi_1, mux2i_2, fa_1 and nor4b_2 lie between -0.35% and +1.73% under
-both drivers (the largest is buf_1 A rising from inv_1). The one miss stands in `signoff/pending`. The charge up to 50% grows with the slew at the pin, and inv_1
-gives clkinv_8 A a slower edge than the 0.122 ns at which the capacitance is measured.
+The pins of buf_1, nand2_1, mux2i_2 and salatch lie between -0.29% and +1.73% in the same run (the
+largest is buf_1 A rising from inv_1). The pins of a221oi_1, fa_1 and nor4b_2 are checked by `make
+full-gate` only, which has not run on this commit's capacitance. Until commit 35f9527 the capacitance was measured at the grid slew
+nearest 0.1 ns, which refinement had moved to 0.0878 ns on five grids. clkinv_8 A then took 18.430 fF
+rising, and inv_1 into that capacitor missed the real pin by -3.24%, a listed miss that the measurement
+at the stated slew removed.
 
 ### Timed paths
 
@@ -448,12 +518,12 @@ the input takes to reach the cell's switching point.
 
 | cell | output edge | slowest | at entries | median over the other two | largest over the other two |
 |---|---|---|---|---|---|
-| addrsel5_1 | WL rise | worst | 495 of 495 | best +4.2%, mid +1.5% | best +16.6%, mid +6.2% |
-| addrsel5_1 | WL fall | best | 495 of 495 | mid +3.6%, worst +6.9% | mid +8.3%, worst +16.3% |
-| salatch_1 | OUT rise | best | 99 of 99 | mid +4.0%, worst +7.6% | mid +5.6%, worst +10.9% |
-| salatch_1 | OUT fall | worst | 99 of 99 | best +6.5%, mid +2.5% | best +25.4%, mid +9.1% |
-| salatch_1 | OUTB rise | best | 99 of 99 | mid +4.0%, worst +7.6% | mid +5.6%, worst +10.8% |
-| salatch_1 | OUTB fall | worst | 99 of 99 | best +6.5%, mid +2.5% | best +25.4%, mid +9.1% |
+| addrsel5 | WL rise | worst | 495 of 495 | best +4.2%, mid +1.5% | best +16.6%, mid +6.2% |
+| addrsel5 | WL fall | best | 495 of 495 | mid +3.6%, worst +6.9% | mid +8.3%, worst +16.3% |
+| salatch | OUT rise | best | 99 of 99 | mid +4.0%, worst +7.6% | mid +5.6%, worst +10.9% |
+| salatch | OUT fall | worst | 99 of 99 | best +6.5%, mid +2.5% | best +25.4%, mid +9.1% |
+| salatch | OUTB rise | best | 99 of 99 | mid +4.0%, worst +7.6% | mid +5.6%, worst +10.8% |
+| salatch | OUTB fall | worst | 99 of 99 | best +6.5%, mid +2.5% | best +25.4%, mid +9.1% |
 | a221oi_1 | Y rise | best | 1,800 of 1,800 | mid +6.2%, worst +11.9% | mid +8.8%, worst +17.8% |
 | a221oi_1 | Y fall | worst | 1,800 of 1,800 | best +6.0%, mid +2.5% | best +152.3%, mid +36.4% |
 | buf_1 | X rise | worst | 121 of 121 | best +8.8%, mid +3.6% | best +39.7%, mid +13.9% |
@@ -562,17 +632,34 @@ took 679 CPU-s in the timed run of 9dcd1be and 461 CPU-s at commit 1716b53 (8 co
 (26 minutes) on 2 cores (`taskset -c 0,1`, the machine otherwise idle), with SIGNOFF PASS for both
 configurations, signoff's kit median at 16.34% over clkinv_8, buf_1, nand2_1 and mux2i_2, and a faults
 check of 63 s in which the fault tree took 46 of 46 objects from ccache. On 8 cores `.ci/run` of commit
-eb13963 took 531 s, with a faults check of 72 s and the same 46 hits. The 10 minutes left are for the
-derate check and the planted faults, which need age0_398K_1v62, age1e8_best_398K_1v62 and
-age87600h_worst_398K_1v62 back. What the sample leaves out stands in `signoff/pending`
-(`brief:ci-sample-cells`, `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
+eb13963 took 531 s, with a faults check of 72 s and the same 46 hits.
 
-The full set (`make lib CORNERS=all`, 37 corners and nine cells) is 438,228 points, 11,844 at every
-corner, by the count of its first phase. That phase, the stress, netlists and screening decks of all 37
-corners, took 24 minutes on 6 cores. The characterisation was then started on the same 6 cores and had
-not finished when these notes were written. At the per-corner cost of the kit median above (about
-4,200 CPU-s with every cell, its unseen-point checks and stress) the set takes about 43 CPU-hours, or
-about 7 hours on 6 cores, so it runs past one session and resumes from the result cache. Its wall time,
+On the grids of each related pin (commit 6bf086b) the same sample is 2,986 points instead of 4,436, and
+`.ci/run` of 6bf086b on a clean clone, under the same conditions on 2 cores while the other six cores
+characterised a full corner, took 1,418 s (24 minutes), with SIGNOFF PASS for both configurations, a kit
+median of 14.35% and a faults check of 58 s with 46 of 46 objects from ccache. On 8 cores it took
+409 s. A third fewer points saved only 160 s on 2 cores, because compiling, the unit and deck tests,
+the stress and duty checks, the timed paths and signoff do not scale with the grid.
+
+The 12 minutes left are kept for the derate check and the planted faults, which need age0_398K_1v62,
+age1e8_best_398K_1v62, age1e8_mid_398K_1v62 and age87600h_worst_398K_1v62 back with the cells of the
+timed paths, 1,078 points a corner. The aged kit cells do not return: a221oi_1, mux2i_2, nor4b_2 and fa_1
+take 2,562, 830, 467 and 1,308 points at every corner, 5,167 together, and at age0_298K_1v80 ngspice
+took 302, 204, 177 and 554 CPU-s to characterise them (`make full-corner` of 6bf086b with an empty
+result cache). At the two corners of the planted faults they would add 10,334 points, more than three
+times the whole sample. What the sample leaves out stands in `signoff/pending` (`brief:ci-sample-cells`,
+`brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
+
+The full set (`make lib CORNERS=all`, 37 corners and nine cells) was 438,228 points on the grids of one
+output pin, 11,844 at every corner, by the count of its first phase. That phase, the stress, netlists
+and screening decks of all 37 corners, took 24 minutes on 6 cores. On the grids of commit 6bf086b the
+count is 231,065 points, 6,245 at every corner. `make full-corner CORNER=age0_298K_1v80` of 6bf086b, the
+nine cells with their unseen-point checks and an empty result cache, took 3,377 CPU-s (933 s on 6
+cores). Every unseen point passed; the worst was a221oi_1 B1 to Y cell_fall at -2.08% (-12.16 ps), and
+those of nor4b_2 and fa_1 were -1.51% and -1.79%. At that cost a corner, plus the stress of the 28 aged
+corners (about 300 CPU-s each for nine cells, scaled from the 165 CPU-s of five cells in the timed run of
+9dcd1be), the set is an estimate of about 37 CPU-hours, or about 4.6 hours on 8 cores, against about 43
+CPU-hours on the grids of one output pin. The full run has not been made to its end, so its wall time,
 CPU-hours, signoff's last line for `signoff/justa_full.toml` and its worst unseen-point error per arc
 class stand open in `signoff/pending` (`brief:full-run`).
 
