@@ -12,15 +12,17 @@ JUSTA := $(CMAKE_BUILD)/justa
 
 # THE CI SAMPLE
 # The kit median with the cells of the timed paths, the Yosys pair buf_1 and nand2_1, and mux2i_2; the
-# same five cells but mux2i_2 under the worst workload at 398 K and 1.62 V, the corner of the planted
-# fault and of the deck tests. The sample is set by its measured cost on 2 cores; signoff/pending lists
-# what it leaves out, which make lib CORNERS=all builds and gates.
+# same five cells but mux2i_2 at 398 K and 1.62 V fresh, under the best workload and under the worst,
+# which give the derate SDCs of best and worst and their check. age1e8_worst_398K_1v62 is also the
+# corner of the planted fault and of the deck tests of aged cells. The sample is set by its measured
+# cost on 2 cores; signoff/pending lists what it leaves out, which make lib CORNERS=all builds and gates.
+# PATH_CORNERS may be given on the command line, as in make derates PATH_CORNERS="...".
 CELLS := sky130_fd_sc_hd__clkinv_8 justa_sc__addrsel5_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 justa_sc__salatch_1
 SAMPLE_KIT_CELLS := sky130_fd_sc_hd__mux2i_2
 FULL_ONLY_CELLS := sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nor4b_2 sky130_fd_sc_hd__fa_1
 ALL_CELLS := $(CELLS) $(SAMPLE_KIT_CELLS) $(FULL_ONLY_CELLS)
 FRESH_CORNER := age0_298K_1v80
-PATH_CORNERS := age1e8_worst_398K_1v62
+PATH_CORNERS := age0_398K_1v62 age1e8_best_398K_1v62 age1e8_worst_398K_1v62
 CI_CORNERS := $(FRESH_CORNER) $(PATH_CORNERS)
 # a221oi_nor4b_mux2i needs cells that only the full set builds
 CI_PATHS := addrsel5_clkinv8_clkinv8 salatch_clkinv8_nand2
@@ -51,7 +53,7 @@ CONFIG := corners/corners.toml corners/workloads.toml cells/cells.toml
 
 aged = $(if $(filter age0_%,$(1)),,1)
 
-.PHONY: $(foreach cell,$(GRID_CELLS),grids-$(cell)) all deps lib plan full-plan full-corner full-gate full-config full-config-check workloads check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
+.PHONY: $(foreach cell,$(GRID_CELLS),grids-$(cell)) all deps lib plan full-plan full-corner full-gate full-config full-config-check workloads derates check tools build unit deck-tests ci-sample own-checks paths stress-checks pin-loads specify pending-check figures sensing signoff grids clean fault-justa fault-arc unseen-check synth bench
 
 all: lib
 
@@ -202,7 +204,19 @@ full-plan: $(foreach cell,$(ALL_CELLS),build/plan/$(CORNER)/$(cell).txt)
 full-corner: build/full/$(CORNER)/justa_$(CORNER).lib
 endif
 
-# The full set's gate: every timed path at every corner of build/full, make check's gate over the
+# The derate SDC of an SDC name ($(1)) from the aged libraries ($(2)), read with the fresh library of
+# $$fresh, and its check against the library of each corner of $(3)
+full_derate = (mkdir -p build/full/$(1) && \
+  $(JUSTA) derate --name $(1) --fresh build/full/$$fresh/justa_$$fresh.lib $(2) --slew $(DERATE_SLEW) \
+    --out build/full/$(1)/justa_$(1)_derate.sdc --report build/full/$(1)/derate.json && \
+  for checked in $(3); do \
+    $(JUSTA) derate-check --corner $$checked --fresh build/full/$$fresh/justa_$$fresh.lib \
+      --aged build/full/$$checked/justa_$$checked.lib --sdc build/full/$(1)/justa_$(1)_derate.sdc \
+      $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) \
+      --out build/full/$(1)/derate.$$checked.json --work build/run/$(1)/full_derate_$$checked || exit 1; \
+  done)
+
+# The full set's gate: every timed path at every corner of build/full, every derate SDC, make check's gate over the
 # unseen-point reports of every corner and the pin-load reports of every cell, and then signoff
 full-gate: $(JUSTA) tools $(FULL_PIN_LOADS)
 	@test -n "$(FULL_CORNERS)" || { echo "error: full-gate needs FULL_CORNERS, as make lib CORNERS=all gives it" >&2; exit 1; }
@@ -210,6 +224,21 @@ full-gate: $(JUSTA) tools $(FULL_PIN_LOADS)
 	for corner in $(FULL_CORNERS); do \
 	  $(JUSTA) paths --corner $$corner --liberty build/full/$$corner/justa_$$corner.lib --paths sta/paths.toml \
 	    --netlists build/netlist/$$corner --out build/full/$$corner/paths.json --work build/run/$$corner/full_paths || status=1; \
+	done; \
+	exit $$status
+	@status=0; \
+	for corner in $(FULL_CORNERS); do \
+	  case $$corner in age0_*) continue;; esac; \
+	  fresh=$$(echo $$corner | awk -F_ '{ print "age0_" $$3 "_" $$4 }'); \
+	  $(call full_derate,$${corner},--aged build/full/$${corner}/justa_$${corner}.lib,$${corner}) || status=1; \
+	done; \
+	for late in $$(printf '%s\n' $(FULL_CORNERS) | sed -n -E 's/^(age1e8)_(best|mid|worst)_(.*)$$/\1_late_\3/p' | sort -u); do \
+	  fresh=$$(echo $$late | awk -F_ '{ print "age0_" $$3 "_" $$4 }'); aged=""; workloads=""; \
+	  for workload in best mid worst; do \
+	    corner=$$(echo $$late | sed "s/_late_/_$${workload}_/"); workloads="$$workloads $$corner"; \
+	    aged="$$aged --aged build/full/$$corner/justa_$$corner.lib"; \
+	  done; \
+	  $(call full_derate,$${late},$$aged,$$workloads) || status=1; \
 	done; \
 	exit $$status
 	$(JUSTA) gate --pending signoff/pending --configs signoff/justa_full.toml --pin-load $(FULL_PIN_LOADS) \
@@ -266,6 +295,62 @@ specify: build/lib/age0_298K_1v80/justa_age0_298K_1v80.lib
 	  $(JUSTA) specify --cell $$cell --liberty build/lib/age0_298K_1v80/cells/$$cell.lib --verilog cells/$$cell.v $(SPECIFY_POINT) || exit 1; \
 	done
 
+# THE DERATE SDC
+# Each aged corner of the sample whose fresh corner, age0 at its temperature and supply, is also in the
+# sample has build/lib/CORNER/justa_CORNER_derate.sdc, read with that fresh library; the three workloads
+# at 398 K and 1.62 V also give DERATE_LATE, whose factors are the worst over them. Factors are taken up
+# to DERATE_SLEW (ns), a kit slew point and so a point of every grid, which each SDC states with
+# set_max_transition. Each SDC is checked by OpenSTA on every timed path and on sta/derate_paths.toml.
+DERATE_SLEW := 0.282311
+DERATE_LATE := age1e8_late_398K_1v62
+DERATE_WORKLOADS := $(WORKLOAD_CORNERS)
+fresh_of = age0_$(word 3,$(subst _, ,$(1)))_$(word 4,$(subst _, ,$(1)))
+DERATE_CORNERS := $(foreach corner,$(CI_CORNERS),$(if $(call aged,$(corner)),$(if $(filter $(call fresh_of,$(corner)),$(CI_CORNERS)),$(corner))))
+DERATE_PATHS := sta/paths.toml sta/derate_paths.toml
+derate_inputs = $(JUSTA) sta/path.tcl $(DERATE_PATHS) build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib
+
+define derate_rules
+build/lib/$(1)/justa_$(1)_derate.sdc: $(call derate_inputs,$(1)) build/lib/$(1)/justa_$(1).lib
+	$(JUSTA) derate --name $(1) --fresh build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib \
+	  --aged build/lib/$(1)/justa_$(1).lib --slew $(DERATE_SLEW) --out $$@ --report build/lib/$(1)/derate.json
+
+build/verify/$(1)/derate.json: build/lib/$(1)/justa_$(1)_derate.sdc
+	$(JUSTA) derate-check --corner $(1) --fresh build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib \
+	  --aged build/lib/$(1)/justa_$(1).lib --sdc $$< $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) \
+	  --out $$@ --work build/run/$(1)/derate
+endef
+$(foreach corner,$(DERATE_CORNERS),$(eval $(call derate_rules,$(corner))))
+
+LATE_SDC := build/lib/$(DERATE_LATE)/justa_$(DERATE_LATE)_derate.sdc
+$(LATE_SDC): $(call derate_inputs,$(firstword $(DERATE_WORKLOADS))) \
+  $(foreach corner,$(DERATE_WORKLOADS),build/lib/$(corner)/justa_$(corner).lib)
+	@mkdir -p $(@D)
+	$(JUSTA) derate --name $(DERATE_LATE) --fresh build/lib/$(call fresh_of,$(firstword $(DERATE_WORKLOADS)))/justa_$(call fresh_of,$(firstword $(DERATE_WORKLOADS))).lib \
+	  $(foreach corner,$(DERATE_WORKLOADS),--aged build/lib/$(corner)/justa_$(corner).lib) --slew $(DERATE_SLEW) \
+	  --out $@ --report build/lib/$(DERATE_LATE)/derate.json
+
+# The late SDC against each workload's library
+define late_check_rules
+build/verify/$(DERATE_LATE)/derate.$(1).json: $(LATE_SDC) build/lib/$(1)/justa_$(1).lib
+	$(JUSTA) derate-check --corner $(1) --fresh build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib \
+	  --aged build/lib/$(1)/justa_$(1).lib --sdc $$< $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) \
+	  --out $$@ --work build/run/$(DERATE_LATE)/derate_$(1)
+endef
+$(foreach corner,$(DERATE_WORKLOADS),$(eval $(call late_check_rules,$(corner))))
+
+DERATE_SDCS := $(foreach corner,$(DERATE_CORNERS),build/lib/$(corner)/justa_$(corner)_derate.sdc) \
+  $(if $(filter-out $(CI_CORNERS),$(DERATE_WORKLOADS) $(call fresh_of,$(firstword $(DERATE_WORKLOADS)))),,$(LATE_SDC))
+DERATE_CHECKS := $(foreach corner,$(DERATE_CORNERS),build/verify/$(corner)/derate.json) \
+  $(if $(filter $(LATE_SDC),$(DERATE_SDCS)),$(foreach corner,$(DERATE_WORKLOADS),build/verify/$(DERATE_LATE)/derate.$(corner).json))
+
+ifneq ($(CORNERS),all)
+lib: $(DERATE_SDCS)
+endif
+
+# signoff's rebuilt check holds the committed SDCs in lib/ to those that this build writes
+derates: $(DERATE_CHECKS)
+	@test -n "$(strip $(DERATE_SDCS))" || { echo "error: the sample holds no aged corner with its fresh corner, so no derate SDC is checked" >&2; exit 1; }
+
 pending-check: $(JUSTA) $(UNSEEN) $(PIN_LOADS)
 	$(JUSTA) gate --pending signoff/pending --configs $(wildcard signoff/*.toml) --unseen $(UNSEEN) --pin-load $(PIN_LOADS)
 
@@ -283,7 +368,7 @@ synth: tools $(foreach corner,$(CI_CORNERS),build/lib/$(corner)/justa_$(corner).
 	done; \
 	exit $$status
 
-own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth full-config-check
+own-checks: paths stress-checks pin-loads specify deck-tests pending-check synth full-config-check derates
 
 # The README's figures, read from what this build has made
 figures: ci-sample paths pin-loads
@@ -293,7 +378,7 @@ sensing: $(JUSTA) tools $(foreach corner,$(SENSE_CORNERS),build/netlist/$(corner
 	$(JUSTA) sensing --cell $(SENSE_CELL) --corners $(SENSE_CORNERS) --netlists build/netlist --shifts build/shift \
 	  $(SENSE_POINT) --work build/run/sensing
 
-signoff: ci-sample
+signoff: ci-sample $(DERATE_SDCS)
 	signoff run signoff/justa.toml
 	signoff run signoff/justa_aged.toml
 	@grep -sH '^fault tree:' build/signoff/justa_aged/faults/*/build.log || \

@@ -174,6 +174,17 @@ std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::st
         }
         spec.slew_ns = number("slew_ns");
         spec.load_pf = number("load_pf");
+        if ((*table)["loads"]) {
+            auto loads = (*table)["loads"].as_table();
+            if (!loads || loads->empty())
+                throw InputError(path, line, "loads must be a table of nets and pF");
+            for (auto &[net, value] : *loads) {
+                auto pf = value.value<double>();
+                if (!pf || !(*pf > 0))
+                    throw InputError(path, line, "load of net " + std::string(net.str()) + " is missing or not positive");
+                spec.net_loads_pf[std::string(net.str())] = *pf;
+            }
+        }
         if (spec.inputs.empty() || spec.inputs[0] != spec.from)
             throw InputError(path, line, "inputs must start with from");
         std::vector<std::string> held = spec.high;
@@ -222,7 +233,11 @@ std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::st
             spec.instances.push_back(instance);
         }
         try {
-            stage_nets(spec);
+            auto nets = stage_nets(spec);
+            for (auto &[net, pf] : spec.net_loads_pf)
+                if (net == spec.to || std::find(nets.begin(), nets.end(), net) == nets.end())
+                    throw std::invalid_argument("loads names " + net + ", which is not a net inside the path (load_pf loads " +
+                                                spec.to + ")");
             bind_cells(spec, cells);
         } catch (const std::invalid_argument &error) {
             throw InputError(path, line, error.what());
@@ -269,6 +284,20 @@ std::optional<std::string> net_of_pin(const PathSpec &spec, const std::string &p
                 return found->second;
         }
     return std::nullopt;
+}
+
+bool is_input_pin(const PathSpec &spec, const std::string &pin) {
+    auto slash = pin.rfind('/');
+    if (slash == std::string::npos)
+        return pin != spec.to && std::find(spec.inputs.begin(), spec.inputs.end(), pin) != spec.inputs.end();
+    std::string name = pin.substr(0, slash), port = pin.substr(slash + 1);
+    auto nets = stage_nets(spec);
+    for (size_t k = 0; k < spec.instances.size(); ++k)
+        if (spec.instances[k].name == name) {
+            auto found = spec.instances[k].pins.find(port);
+            return found != spec.instances[k].pins.end() && found->second != nets[k];
+        }
+    return false;
 }
 
 std::string path_verilog(const PathSpec &spec) {
@@ -324,6 +353,8 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
         }
         instances += line + " " + instance.cell + "\n";
     }
+    for (auto &[net, pf] : spec.net_loads_pf)
+        instances += "Cload_" + lower(net) + " " + lower(net) + " 0 " + spice_number(pf * 1e-12) + "\n";
     auto level = [&](const std::string &held, const std::string &rail) {
         auto stated = spec.levels.find(held);
         return stated == spec.levels.end() ? rail : fmt::format("{:g}", level_volts(stated->second, corner.vdd));
@@ -437,6 +468,9 @@ PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &
 
 PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std::string &where) {
     Arrivals found;
+    std::map<std::string, std::set<std::string>> slewed;  // edge -> pins that printed a slew
+    std::map<std::string, double> largest_slew;           // edge -> ns
+    std::map<std::string, std::set<std::string>> staged;  // edge -> pins that printed an arrival
     for (auto &line : split_lines(log)) {
         std::string text = trim(line);
         if (starts_with(text, "Error") || starts_with(text, "Warning"))
@@ -444,10 +478,10 @@ PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std
         auto words = split_words(text);
         if (words.empty() || words[0] != "justa")
             continue;
-        bool stage = words.size() > 1 && words[1] == "stage";
-        bool whole = words.size() > 1 && words[1] == "path";
+        std::string kind = words.size() > 1 ? words[1] : "";
+        bool stage = kind == "stage", slew = kind == "slew", whole = kind == "path";
         double value = 0;
-        if ((!stage && !whole) || words.size() != (stage ? 5u : 4u) || (words[2] != "rise" && words[2] != "fall") ||
+        if ((!stage && !slew && !whole) || words.size() != (whole ? 4u : 5u) || (words[2] != "rise" && words[2] != "fall") ||
             !parse_number(words.back(), value))
             throw RunError(where + ": garbled line '" + text + "'");
         if (!contains(spec.edges, words[2]))
@@ -455,30 +489,55 @@ PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std
         if (whole && found.count({words[2], ""}))
             throw RunError(where + ": the path delay on " + words[2] + " is printed twice");
         std::string net;
-        if (stage) {
+        if (stage || slew) {
             auto on = net_of_pin(spec, words[3]);
             if (!on)
                 throw RunError(where + ": pin " + words[3] + " is not on path " + spec.name);
             net = *on;
         }
+        if (slew) {
+            if (!(value >= 0))
+                throw RunError(where + ": line '" + text + "' gives a negative slew");
+            slewed[words[2]].insert(words[3]);
+            auto &largest = largest_slew.emplace(words[2], 0.0).first->second;
+            if (is_input_pin(spec, words[3]))
+                largest = std::max(largest, value);
+            continue;
+        }
+        if (stage)
+            staged[words[2]].insert(words[3]);
         // The last pin printed on a net is its load pin
         found[{words[2], net}] = value;
     }
-    return delays_from(found, spec, "rise", "fall", 1, where);
+    PathDelays delays = delays_from(found, spec, "rise", "fall", 1, where);
+    for (auto &edge : spec.edges) {
+        if (slewed[edge] != staged[edge])
+            throw RunError(where + ": the pins that print a slew on the " + edge + " edge are not those that print an arrival");
+        (edge == "rise" ? delays.rise_slew_ns : delays.fall_slew_ns) = largest_slew.at(edge);
+    }
+    return delays;
 }
 
-PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder) {
+PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder,
+                    const StaRun &run) {
     std::filesystem::create_directories(folder);
     std::string verilog = folder + "/" + spec.name + ".v";
     write_atomic(verilog, path_verilog(spec));
-    std::string script = folder + "/" + spec.name + ".tcl";
+    std::string base = folder + "/" + spec.name + (run.label.empty() ? "" : "." + run.label);
+    std::string script = base + ".tcl";
+    std::string loads;
+    for (auto &[net, pf] : spec.net_loads_pf)
+        loads += fmt::format(" {} {:.10g}", net, pf);
     write_atomic(script, fmt::format("set liberty {{{}}}\nset verilog {{{}}}\nset top {}\nset from {}\nset to {}\n"
                                      "set edges {{{}}}\nset clocked {}\nset slew {:.10g}\nset load {:.10g}\n"
+                                     "set net_loads {{{}}}\nset sdc {{{}}}\nset delay {}\n"
                                      "source {{{}/sta/path.tcl}}\n",
                                      std::filesystem::absolute(liberty).string(), std::filesystem::absolute(verilog).string(),
                                      spec.name, spec.from, spec.to, fmt::join(spec.edges, " "), spec.clocked ? 1 : 0,
-                                     spec.slew_ns, spec.load_pf, std::filesystem::absolute(root).string()));
-    std::string log = folder + "/" + spec.name + ".sta.log";
+                                     spec.slew_ns, spec.load_pf, trim(loads),
+                                     run.sdc.empty() ? "" : std::filesystem::absolute(run.sdc).string(),
+                                     run.earliest ? "min" : "max", std::filesystem::absolute(root).string()));
+    std::string log = base + ".sta.log";
     std::string command = "sta -no_init -exit '" + script + "' > '" + log + "' 2>&1";
     int status = std::system(command.c_str());
     if (status != 0)

@@ -29,6 +29,7 @@ struct PathSpec {
     bool clocked = false;              // from clocks a rising_edge arc
     std::map<std::string, std::string> levels;  // held input -> its cell's stated level, as "vdd - 0.1"
     double slew_ns = 0, load_pf = 0;
+    std::map<std::string, double> net_loads_pf;  // a capacitor on a net inside the path, as loads = { net = pf }
     std::vector<PathInstance> instances;
 };
 
@@ -41,6 +42,10 @@ std::vector<std::string> stage_nets(const PathSpec &spec);
 
 // OpenSTA pin (port S0 or instance pin select/WL) to its net; none for a pin not on the path
 std::optional<std::string> net_of_pin(const PathSpec &spec, const std::string &pin);
+
+// The start, a held input, or an instance's pin on a net that another instance or a port drives: where
+// a cell's arc starts
+bool is_input_pin(const PathSpec &spec, const std::string &pin);
 
 std::string path_verilog(const PathSpec &spec);
 
@@ -59,6 +64,8 @@ struct StageArrival {
 struct PathDelays {
     double rise_ns = untimed, fall_ns = untimed;  // from a rising and a falling edge at the start
     std::vector<StageArrival> stages;             // arrival at each net of stage_nets
+    // OpenSTA only: the largest slew at the start and at any cell input on the path timed from each edge
+    double rise_slew_ns = untimed, fall_slew_ns = untimed;
 };
 
 // "justa stage 1 wordline 1.2e-10", "justa level 1 wordline 0 1.8" (volts before the edge and at the
@@ -69,11 +76,20 @@ PathDelays spice_delays_of(const std::vector<std::vector<std::string>> &records,
 PathDelays spice_path(const Setup &setup, const Corner &corner, const PathSpec &spec,
                       const std::map<std::string, std::string> &netlists, const std::string &folder);
 
-// "justa stage rise select/WL 0.27" and "justa path rise 0.41" lines of an OpenSTA log, ns
+// "justa stage rise select/WL 0.27", "justa slew rise select/WL 0.18" and "justa path rise 0.41" lines
+// of an OpenSTA log, ns; every pin of the path must print its slew
 PathDelays sta_delays_of(const std::string &log, const PathSpec &spec, const std::string &where);
 
+// How OpenSTA times a path: the latest or the earliest arrival, after an SDC where one is named
+struct StaRun {
+    std::string sdc;
+    bool earliest = false;
+    std::string label;  // names the run's files apart where one path is timed several ways
+};
+
 // OpenSTA on the merged library; any warning or error fails
-PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder);
+PathDelays sta_path(const std::string &root, const PathSpec &spec, const std::string &liberty, const std::string &folder,
+                    const StaRun &run = {});
 
 // ACCURACY
 

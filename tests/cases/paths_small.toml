@@ -6,6 +6,7 @@ inputs = ["A", "B"]
 high = ["B"]
 slew_ns = 0.2
 load_pf = 0.005
+loads = { inner = 0.05 }
 
 [[path.instance]]
 name = "gate"

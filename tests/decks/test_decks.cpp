@@ -7,6 +7,7 @@
 #include "spice/netlist.h"
 #include "spice/ngspice.h"
 #include "verify/table.h"
+#include "verify/paths.h"
 #include "verify/unseen.h"
 
 #include <catch2/catch_approx.hpp>
@@ -348,6 +349,57 @@ TEST_CASE("interpolation agrees with report_dcalc off the grid in the last inter
     double rise = interpolate(table_of(*timing->first("cell_rise"), "cell_rise"), slew, load);
     CHECK(delays[0] == Catch::Approx(fall).epsilon(1e-5));
     CHECK(delays[2] == Catch::Approx(rise).epsilon(1e-5));
+}
+
+// DERATE BY INPUT EDGE
+// OpenSTA applies set_timing_derate -rise and -fall by the edge at an arc's input pin, so the derate SDC
+// writes one class per cell and input edge. Two inverters in a chain, with rise and fall factors that
+// differ by a factor of 2, show which stage each factor reaches.
+TEST_CASE("a derate by input edge reaches the stage whose input takes that edge", "[tools][derate]") {
+    std::string folder = scratch("derate_edges");
+    std::string liberty = root + "/lib/justa_age0_298K_1v80.lib";
+    std::string cells = "[get_lib_cells {justa_age0_298K_1v80/sky130_fd_sc_hd__clkinv_8}]";
+    std::string sdc = folder + "/edges.sdc";
+    write_atomic(sdc, "set_timing_derate -cell_delay -late -rise 2.0 " + cells + "\n" +
+                          "set_timing_derate -cell_delay -late -fall 1.0 " + cells + "\n" +
+                          "set_timing_derate -cell_delay -early -rise 1.0 " + cells + "\n" +
+                          "set_timing_derate -cell_delay -early -fall 0.5 " + cells + "\n");
+    PathSpec chain;
+    chain.name = "two_clkinv8";
+    chain.from = "IN";
+    chain.to = "OUT";
+    chain.inputs = {"IN"};
+    chain.edges = {"rise", "fall"};
+    chain.slew_ns = 0.15;
+    chain.load_pf = 0.03;
+    chain.instances = {{"first", "sky130_fd_sc_hd__clkinv_8", {{"A", "IN"}, {"Y", "middle"}}, {}},
+                       {"second", "sky130_fd_sc_hd__clkinv_8", {{"A", "middle"}, {"Y", "OUT"}}, {}}};
+
+    auto stages = [](const PathDelays &delays, bool rise) {
+        double first = rise ? delays.stages[0].rise_ns : delays.stages[0].fall_ns;
+        double out = rise ? delays.stages[1].rise_ns : delays.stages[1].fall_ns;
+        return std::pair{first, out - first};
+    };
+    auto plain_late = sta_path(root, chain, liberty, folder, {"", false, "plain_late"});
+    auto plain_early = sta_path(root, chain, liberty, folder, {"", true, "plain_early"});
+    auto late = sta_path(root, chain, liberty, folder, {sdc, false, "late"});
+    auto early = sta_path(root, chain, liberty, folder, {sdc, true, "early"});
+
+    // IN rising: first's A rises, second's A falls
+    auto [plain_first_r, plain_second_r] = stages(plain_late, true);
+    auto [late_first_r, late_second_r] = stages(late, true);
+    CHECK_THAT(late_first_r, WithinRel(2 * plain_first_r, 1e-4));
+    CHECK_THAT(late_second_r, WithinRel(plain_second_r, 1e-4));
+    // IN falling: first's A falls, second's A rises
+    auto [plain_first_f, plain_second_f] = stages(plain_late, false);
+    auto [late_first_f, late_second_f] = stages(late, false);
+    CHECK_THAT(late_first_f, WithinRel(plain_first_f, 1e-4));
+    CHECK_THAT(late_second_f, WithinRel(2 * plain_second_f, 1e-4));
+    // The early factors: 0.5 on a falling input
+    auto [early_plain_first_r, early_plain_second_r] = stages(plain_early, true);
+    auto [early_first_r, early_second_r] = stages(early, true);
+    CHECK_THAT(early_first_r, WithinRel(early_plain_first_r, 1e-4));
+    CHECK_THAT(early_second_r, WithinRel(0.5 * early_plain_second_r, 1e-4));
 }
 
 // SETTLED EDGES

@@ -116,6 +116,20 @@ TEST_CASE("path deck runs each edge from its own operating point", "[paths]") {
                          ContainsSubstring("justa level $rising out $&first2 $&last2"));
 }
 
+TEST_CASE("a load inside the path is a capacitor on its net", "[paths]") {
+    Setup setup = deck_setup();
+    Corner corner{"age0_298K_1v80", "0", 0, "", 298, 1.8};
+    auto spec = paths_of(cases + "paths_small.toml").at(0);
+    std::map<std::string, std::string> netlists = {{"sky130_fd_sc_hd__nand2_1", "nand2_1.sp"},
+                                                   {"sky130_fd_sc_hd__inv_1", "inv_1.sp"}};
+    std::map<std::string, std::vector<std::string>> ports = {{"sky130_fd_sc_hd__nand2_1", {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}},
+                                                             {"sky130_fd_sc_hd__inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}}};
+    std::string deck = path_deck_text(setup, corner, spec, netlists, ports);
+    CHECK_THAT(deck, ContainsSubstring("Cload_inner inner 0 5e-14\n"));
+    spec.net_loads_pf.clear();
+    CHECK_THAT(path_deck_text(setup, corner, spec, netlists, ports), !ContainsSubstring("Cload_"));
+}
+
 // PIN TO NET
 
 TEST_CASE("OpenSTA pins map to nets of the path", "[paths]") {
@@ -129,6 +143,14 @@ TEST_CASE("OpenSTA pins map to nets of the path", "[paths]") {
     CHECK_FALSE(net_of_pin(spec, "third/A"));
     CHECK_FALSE(net_of_pin(spec, "select/Q"));
     CHECK_FALSE(net_of_pin(spec, "middle"));
+}
+
+TEST_CASE("a pin is an input where a cell's arc starts", "[paths]") {
+    auto &spec = committed_path();
+    for (std::string pin : {"S0", "S1", "select/S0", "select/S4", "first/A", "second/A"})
+        CHECK(is_input_pin(spec, pin));
+    for (std::string pin : {"OUT", "select/WL", "first/Y", "second/Y", "third/A", "select/Q", "middle"})
+        CHECK_FALSE(is_input_pin(spec, pin));
 }
 
 // READERS
@@ -145,6 +167,8 @@ TEST_CASE("OpenSTA stage reader", "[paths]") {
         CHECK_THAT(delays.stages[0].rise_ns, WithinAbs(0.21, 1e-12));  // last pin on the net
         CHECK_THAT(delays.stages[1].fall_ns, WithinAbs(0.32, 1e-12));
         CHECK_THAT(delays.stages[2].rise_ns, WithinAbs(0.40, 1e-12));
+        CHECK_THAT(delays.rise_slew_ns, WithinAbs(0.182502, 1e-12));  // first/A
+        CHECK_THAT(delays.fall_slew_ns, WithinAbs(0.15, 1e-12));      // the start
     }
     SECTION("a Warning line") {
         CHECK_THROWS_MATCHES(sta_log(log + "Warning: path.v line 3, module sky130_fd_sc_hd__clkinv_8 not found.\n"), RunError,
@@ -165,6 +189,47 @@ TEST_CASE("OpenSTA stage reader", "[paths]") {
     SECTION("a missing edge") {
         CHECK_THROWS_MATCHES(sta_log(log.substr(0, log.find("justa stage fall"))), RunError,
                              MessageMatches(ContainsSubstring("path.sta.log: no path delay for the falling edge at S0")));
+    }
+}
+
+TEST_CASE("the largest slew on a path", "[paths]") {
+    std::string log = read_text(cases + "path_sta_log.txt");
+
+    SECTION("unequal values in both orders") {
+        // The largest moves from first/A to second/A and back with the values given
+        std::string later = replaced(log, "justa slew rise second/A 0.046629", "justa slew rise second/A 0.190000");
+        CHECK_THAT(sta_log(later).rise_slew_ns, WithinAbs(0.19, 1e-12));
+        std::string earlier = replaced(log, "justa slew rise second/A 0.046629", "justa slew rise second/A 0.182501");
+        CHECK_THAT(sta_log(earlier).rise_slew_ns, WithinAbs(0.182502, 1e-12));
+        std::string first = replaced(log, "justa slew fall S0 0.150000", "justa slew fall S0 0.010000");
+        CHECK_THAT(sta_log(first).fall_slew_ns, WithinAbs(0.150000, 1e-12));  // select/S0
+    }
+    SECTION("equal values") {
+        std::string equal = replaced(log, "justa slew rise second/A 0.046629", "justa slew rise second/A 0.182502");
+        CHECK_THAT(sta_log(equal).rise_slew_ns, WithinAbs(0.182502, 1e-12));
+    }
+    SECTION("an output's slew starts no arc on the path") {
+        std::string end = replaced(log, "justa slew rise OUT 0.040004", "justa slew rise OUT 0.900000");
+        CHECK_THAT(sta_log(end).rise_slew_ns, WithinAbs(0.182502, 1e-12));
+        std::string driver = replaced(log, "justa slew rise second/Y 0.040004", "justa slew rise second/Y 0.900000");
+        CHECK_THAT(sta_log(driver).rise_slew_ns, WithinAbs(0.182502, 1e-12));
+    }
+    SECTION("a pin without its slew") {
+        CHECK_THROWS_MATCHES(sta_log(replaced(log, "justa slew fall first/Y 0.046629\n", "")), RunError,
+                             MessageMatches(ContainsSubstring(
+                                 "path.sta.log: the pins that print a slew on the fall edge are not those that print an arrival")));
+    }
+    SECTION("a slew of a pin off the path") {
+        CHECK_THROWS_MATCHES(sta_log(log + "justa slew rise third/A 0.1\n"), RunError,
+                             MessageMatches(ContainsSubstring("path.sta.log: pin third/A is not on path addrsel5_clkinv8_clkinv8")));
+    }
+    SECTION("garbled or negative") {
+        CHECK_THROWS_MATCHES(sta_log(replaced(log, "justa slew rise OUT 0.040004", "justa slew rise OUT")), RunError,
+                             MessageMatches(ContainsSubstring("path.sta.log: garbled line 'justa slew rise OUT'")));
+        CHECK_THROWS_MATCHES(sta_log(replaced(log, "justa slew rise OUT 0.040004", "justa slew rise OUT 0.04x")), RunError,
+                             MessageMatches(ContainsSubstring("path.sta.log: garbled line 'justa slew rise OUT 0.04x'")));
+        CHECK_THROWS_MATCHES(sta_log(replaced(log, "justa slew rise OUT 0.040004", "justa slew rise OUT -0.04")), RunError,
+                             MessageMatches(ContainsSubstring("path.sta.log: line 'justa slew rise OUT -0.04' gives a negative slew")));
     }
 }
 
@@ -288,6 +353,7 @@ TEST_CASE("a paths file is read back", "[paths]") {
     CHECK(first.instances[1].cell == "sky130_fd_sc_hd__inv_1");
     CHECK(first.instances[1].pins == std::map<std::string, std::string>{{"A", "inner"}, {"Y", "Y"}});
     CHECK(stage_nets(first) == std::vector<std::string>{"inner", "Y"});
+    CHECK(first.net_loads_pf == std::map<std::string, double>{{"inner", 0.05}});
 
     auto &second = specs[1];
     CHECK(second.name == "inv");
@@ -298,6 +364,7 @@ TEST_CASE("a paths file is read back", "[paths]") {
     REQUIRE(second.instances.size() == 1);
     CHECK(second.instances[0].pins == std::map<std::string, std::string>{{"A", "IN"}, {"Y", "OUT"}});
     CHECK(stage_nets(second) == std::vector<std::string>{"OUT"});
+    CHECK(second.net_loads_pf.empty());
 }
 
 TEST_CASE("garbled paths files name the file and the line", "[paths]") {
@@ -316,7 +383,10 @@ TEST_CASE("garbled paths files name the file and the line", "[paths]") {
         {"paths_edges_empty.toml", ":1: edges names no edge"},
         {"paths_open_connected.toml", ":12: pin OUT of latch is both connected and open"},
         {"paths_open_input.toml", ":1: open pin BLB of instance latch is not an output"},
-        {"paths_unknown_cell.toml", ":1: cell sky130_fd_sc_hd__nand2_8 of instance gate is not in the cells file"}};
+        {"paths_unknown_cell.toml", ":1: cell sky130_fd_sc_hd__nand2_8 of instance gate is not in the cells file"},
+        {"paths_loads_output.toml", ":1: loads names Y, which is not a net inside the path (load_pf loads Y)"},
+        {"paths_loads_unknown.toml", ":1: loads names B, which is not a net inside the path (load_pf loads Y)"},
+        {"paths_loads_zero.toml", ":1: load of net inner is missing or not positive"}};
     for (auto [file, message] : files) {
         DYNAMIC_SECTION(file) {
             REQUIRE_THROWS_MATCHES(paths_of(cases + file), InputError,
@@ -459,6 +529,7 @@ TEST_CASE("a clocked path's logs hold the rising edge only", "[paths]") {
     CHECK(timed.stages[0].net == "sensed");
     CHECK_THAT(timed.stages[0].rise_ns, WithinAbs(0.161439, 1e-12));
     CHECK_THAT(timed.stages[1].rise_ns, WithinAbs(0.190728, 1e-12));
+    CHECK_THAT(timed.rise_slew_ns, WithinAbs(0.061234, 1e-12));  // first/A; gate/Y and OUT start no arc
     CHECK_THROWS_MATCHES(sta_delays_of(sta + "justa path fall 0.3\n", sense_path(), "path.sta.log"), RunError,
                          MessageMatches(ContainsSubstring(
                              "path.sta.log: line 'justa path fall 0.3' is for an edge path salatch_clkinv8_nand2 does not time")));
