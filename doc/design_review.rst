@@ -11,7 +11,8 @@ tests written for parts that had none. Row 21 comes from the unseen-point check 
 and 28 come from the second reading again, taken up with the full corner set. Rows 29 to 36 come from a
 fourth reading, which ran ``.ci/run`` on a clean clone of 01c6200, a probe of its own and the changes
 since ec939fb, and row 37 from the CI time measured on 2 cores after those repairs. Rows 38 to 40 come
-from a fifth reading, which counted the points that each related pin's tables need. A fix
+from a fifth reading, which counted the points that each related pin's tables need. Rows 41 and 42
+come from the second reading again, taken up with the derate SDC. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -71,8 +72,8 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - The derate factor came from the largest ratio over the table, which sits at slow slew and light
        load (2.2 to 3.2 on clkinv_8 rise against 1.25 elsewhere), and the only gate was one-sided.
      - medium
-     - Superseded by row 12. The SDC is not built yet.
-     - ``brief:derate-sdc``.
+     - Superseded by row 12, whose fix is built.
+     - Rows 12, 41 and 42.
    * - 7
      - With one deck per side state, probes in every build, power decks and fault builds, CI came to about
        925 CPU-minutes.
@@ -125,10 +126,12 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
        1.5 ns and 0.5 fF ages by a factor 2.05, against 1.12 to 1.35 on the drive-set entries, so the
        derated fresh library would be about 40 ps early there.
      - high
-     - The factor must cover every positive-delay entry up to a stated input slew, which the SDC sets as
-       ``set_max_transition``, and the derate gate must hold a lightly loaded path at that slew. Not
-       built yet.
-     - ``brief:derate-sdc``.
+     - The factor covers every positive-delay entry up to a stated input slew, 0.282311 ns (a kit slew
+       point, so a point of every grid), which the SDC sets as ``set_max_transition``; where the stated
+       slew lies between two points the point above is taken too, because OpenSTA interpolates between
+       them. The derate check holds a path from the stated slew at 0.5 fF.
+     - ``[derate]`` unit tests of the stated slew (on a point, between points, below and above the grid);
+       ``make derates`` (path ``light_clkinv8_nand2``).
    * - 13
      - Both edges of a point shared one transient, and the falling edge started after a gap sized from the
        output slew. In aged addrsel5 (age1e8_worst_398K_1v62, S4 to WL, 0.01 ns, 0.5 fF) node X still sat
@@ -272,11 +275,12 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - ``justa workloads`` reports the slowest workload of every cell and output edge from the tables at
        the three corners (``make workloads``). Best is the slowest for 11 of the 22 output edges of the
        nine cells, worst for the other 11 and mid for none (method notes, Workload names). ``make grids``
-       probes each output edge at its own slowest aged corner. The late SDC that takes the largest factor
-       over the three workloads is ``brief:derate-sdc``.
+       probes each output edge at its own slowest aged corner. The late SDC of each age, temperature and
+       supply takes the largest late factor over the three workloads and the least early one.
      - ``[workloads]`` unit tests (unequal values in both orders of the corners, ties, negative and
        opposite-sign entries, missing groups); ``make workloads`` on the tables of 14251ae's characteriser;
-       the README table.
+       the README table; ``[derate]`` unit tests of the pick over workloads (both orders, ties, a
+       negative entry).
    * - 28
      - At 0.6 CPU-s a point, the first plan's CI sample was 84 to 108 minutes on 2 cores. Measured here,
        the sample that the corner set asks for (every cell at the kit median, the timed-path cells at
@@ -418,3 +422,29 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - ``[liberty]`` cases "each table of a cell of two sizes names the template of its own size" and "a
        cell of two sizes refuses a table unlike its index and power groups apart"; the synth test
        ``synth_written_large_tables``; ``make synth`` on both CI libraries.
+   * - 41
+     - OpenSTA applies ``set_timing_derate -rise`` and ``-fall`` by the edge at an arc's input pin. On the
+       committed age0_298K_1v80 library, ``-late -rise 2.0`` on clkinv_8 doubled the stage whose A rises and
+       Y falls and left the other alone, so factors written per output edge would land on the wrong stage
+       of every negative-unate arc.
+     - high
+     - A class is one cell and one input edge, and its factors are taken over the delay tables that the
+       edge drives in the cell: the other edge of a negative_unate group, the same edge of a
+       positive_unate group, both of a non_unate group and both of a clock's ``rising_edge`` group.
+     - ``[derate]`` unit tests of the tables each edge drives and of classes from two small libraries; the
+       deck test "a derate by input edge reaches the stage whose input takes that edge" (two clkinv_8 in
+       OpenSTA with late ``-rise 2.0`` and ``-fall 1.0`` and early ``-fall 0.5``, each stage apart).
+   * - 42
+     - One factor cannot follow the ratio of aged to fresh delay over a class (clkinv_8's falling input runs
+       from 1.18 to 1.86 under best at 398 K and 1.62 V, the largest at the stated slew and 0.5 fF), so a
+       factor that is never optimistic is pessimistic elsewhere, and a band of 0 to +10% cannot hold.
+       OpenSTA derates delays and not slews, so a heavily loaded aged driver hands the next cell a slower
+       slew than the fresh library gives it.
+     - medium
+     - The check is one-sided: with the fresh library and the SDC, OpenSTA's latest arrival is never
+       earlier than with the aged library, its earliest never later, and no slew at the start or a cell
+       input passes the stated slew. The pessimism is printed per path and edge.
+     - ``make derates`` on both timed paths, a path from the stated slew at 0.5 fF and a clkinv_8 loaded
+       with 0.15 pF, in CI at age1e8_best and age1e8_worst, and for all four aged corners and the late
+       SDC in the run named in the README. The heavy path held; its late pessimism reached +42% (falling
+       input, late SDC against age1e8_worst).

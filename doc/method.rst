@@ -700,6 +700,59 @@ share, every delay, slew, power and leakage entry of the CI sample's tables equa
 +3.12%, because it is now measured at the stated slew. Every unseen point of the CI sample passed on the
 new grids, and so did signoff's check between points.
 
+Derate SDC
+----------
+
+``justa derate`` writes ``build/lib/CORNER/justa_CORNER_derate.sdc`` for an aged corner, to be read with the
+fresh library of the same temperature and supply (``justa_age0_TK_V.lib``), so that a team can time with a
+fresh library and a derate. It reads both merged libraries as OpenSTA does and holds one ``set_timing_derate
+-cell_delay`` per class, with a late and an early factor, on the fresh library's cells.
+
+OpenSTA applies ``-rise`` and ``-fall`` by the edge at an arc's input pin: a deck test times two clkinv_8 in
+a chain with late factors of 2.0 on a rising and 1.0 on a falling input, and only the stage whose A rises
+doubles. A class is therefore one cell and one input edge, and its factors are taken over every delay table
+that the edge drives in the cell: the other edge of a negative_unate group, the same edge of a
+positive_unate group, both of a non_unate group, and both of a clock's ``rising_edge`` group (salatch's SAE
+rising; SAE falling drives its ``combinational_rise`` return). A group of another type fails.
+
+The late factor is the largest ratio of aged to fresh delay over the class's entries whose fresh delay is
+positive and whose input slew is at most the stated slew; the early factor is the least. An entry whose aged
+delay is zero or negative where the fresh one is positive is counted and never divided. Where the stated
+slew lies between two slew points the point above it is taken too, because OpenSTA interpolates between
+them, and a ratio of two interpolations lies between the ratios at the points. A tie keeps the entry met
+first. Late factors are written rounded up and early ones rounded down to 1e-4, and the SDC comments give
+each factor unrounded with the entry that sets it. A class whose edge drives a table but has no entry to
+divide fails, so no cell is left at OpenSTA's default of 1.
+
+The stated slew is 0.282311 ns, a kit slew point and so a point of every grid, and each SDC states it with
+``set_max_transition``. It bounds the output pins as well, which a design meets by sizing its drivers. The
+factors climb with the input slew at light load, where the delay is mostly the time that the input ramp takes
+to reach the switching point that the shifts move: at 0.650743 ns, the next kit point, clkinv_8's falling
+input would take a late factor of 2.2935 under best instead of 1.8586 (``justa derate --slew 0.650743`` on
+the libraries of the run below).
+
+For each age, temperature and supply of three workloads a late SDC, ``justa_age1e8_late_TK_V_derate.sdc``,
+takes each class's late factor as the largest over the three workloads and its early factor as the least,
+a tie going to the workload given first (best, mid, worst). At 398 K and 1.62 V best sets the late factor
+of five of the ten classes of the five cells (every falling input) and worst the other five, and mid sets
+none; the early factors fall the other way round.
+
+``justa derate-check`` runs OpenSTA four times on each path, with the aged library and with the fresh
+library and the SDC, each for the latest and the earliest arrival. The derated latest arrival must never be
+earlier than the aged one and the derated earliest never later, on every timed edge, and no slew at the
+start or at a cell input on the path may pass the stated slew; any OpenSTA warning fails. The paths are the
+timed paths of ``sta/paths.toml`` and two of ``sta/derate_paths.toml``: clkinv_8 and nand2_1 from the stated
+slew at 0.5 fF (``light_clkinv8_nand2``), and clkinv_8 loaded with 0.15 pF into nand2_1
+(``heavy_clkinv8_nand2``). OpenSTA derates delays and not slews, so the heavy path's NAND sees the fresh
+driver's slew; its own factor covers the slower aged slew there, since the factors are the largest ratios
+over the whole class.
+
+A single factor cannot follow the ratio over a class, so the pessimism is reported, not bounded. In the run
+named in the README it was +7% to +22% late on the timed paths, and it was largest where a factor set at
+light load meets a heavy one: +42% late on the heavy path from a falling input, under the late SDC against
+age1e8_worst_398K_1v62; clkinv_8's falling-input factor there is 1.8586, set by best at the stated slew and
+0.5 fF. Early pessimism reached 28%, on the light path from a falling input.
+
 Verification
 ------------
 
@@ -725,8 +778,8 @@ null`` for the whole cell), and a check of one arc (``make unseen-check ARC=``) 
 
 The timed paths (addrsel5, clkinv_8, clkinv_8 and salatch, clkinv_8, nand2_1 at every corner, and
 a221oi_1, nor4b_2, mux2i_2 at age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on
-the same subckts, each edge from the DC operating point. ``make check`` times the first two at both CI
-corners, and ``make full-gate`` times all three at every corner of the full set. The whole path must agree within 10%, and the arrival at every net of the
+the same subckts, each edge from the DC operating point. ``make check`` times the first two at every CI
+corner, and ``make full-gate`` times all three at every corner of the full set. The whole path must agree within 10%, and the arrival at every net of the
 path is printed beside ngspice's. A path holds its side inputs in the state that the written tables
 take for its arcs. With a221oi_1's B1 low instead, ngspice's falling path was 13% faster than
 OpenSTA's, because that state is not the slowest one and the table is.

@@ -41,11 +41,11 @@ and OUTB fall on a read and the output load never reaches the latch.
 
 | cell | source | arcs | in the CI sample at |
 |---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | the kit median and age1e8_worst_398K_1v62 |
-| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | the kit median and age1e8_worst_398K_1v62 |
-| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | the kit median and age1e8_worst_398K_1v62 |
-| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | the kit median and age1e8_worst_398K_1v62 |
-| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | the kit median and age1e8_worst_398K_1v62 |
+| sky130_fd_sc_hd__clkinv_8 | kit netlist | A to Y, negative unate | the kit median, and at 398 K and 1.62 V fresh, under best and under worst |
+| justa_sc__addrsel5_1 | `cells/`, the decoder paper, Fig. 1(b) | S0..S4 to WL, positive unate | the kit median, and at 398 K and 1.62 V fresh, under best and under worst |
+| sky130_fd_sc_hd__buf_1 | kit netlist | A to X, positive unate | the kit median, and at 398 K and 1.62 V fresh, under best and under worst |
+| sky130_fd_sc_hd__nand2_1 | kit netlist | A, B to Y, negative unate | the kit median, and at 398 K and 1.62 V fresh, under best and under worst |
+| justa_sc__salatch_1 | `cells/`, the sense-amplifier ageing paper, Fig. 2 | SAE to OUT and OUTB: rising_edge (fall), and combinational_rise (the return as SAE falls) | the kit median, and at 398 K and 1.62 V fresh, under best and under worst |
 | sky130_fd_sc_hd__a221oi_1 | kit netlist | A1, A2, B1, B2, C1 to Y, negative unate | none (`make lib CORNERS=all` only) |
 | sky130_fd_sc_hd__mux2i_2 | kit netlist | A0, A1 to Y negative unate; S to Y non-unate | the kit median |
 | sky130_fd_sc_hd__fa_1 | kit netlist | A, B, CIN to COUT positive unate; to SUM non-unate | none (`make lib CORNERS=all` only) |
@@ -77,12 +77,15 @@ so the corner named worst is optimistic for half of them.
 | set | corners | cells | built by |
 |---|---|---|---|
 | CI sample | age0_298K_1v80 (the kit median) | clkinv_8, addrsel5, buf_1, nand2_1, salatch and mux2i_2 | `make lib`, `make check` |
-| CI sample | age1e8_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
+| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
 | full set | all 37 | all nine | `make lib CORNERS=all` |
 
-age1e8_worst_398K_1v62 is the corner of the planted fault that is built, of the deck tests of aged cells
-and of the long-run duty check. The sample is set by its cost on 2 cores (see CI time), so it leaves out
-a221oi_1, nor4b_2 and fa_1, the timed path through a221oi_1 and nor4b_2, and every other aged and hot
+The three corners at 398 K and 1.62 V give the derate SDCs of best and worst, read with the fresh
+library of age0_398K_1v62, and their check (see Derate SDC). age1e8_best_398K_1v62 is the corner of the
+planted relaxation fault, and age1e8_worst_398K_1v62 that of the planted fault that is built, of the deck
+tests of aged cells and of the long-run duty check. The sample is set by its cost on 2 cores (see CI
+time), so it leaves out a221oi_1, nor4b_2 and fa_1, the timed path through a221oi_1 and nor4b_2,
+age1e8_mid_398K_1v62 with the late SDC over the three workloads, age87600h_worst_398K_1v62 and every other
 corner, and `signoff/pending` lists them with their measured cost. Every corner and cell outside the
 sample is checked in `make lib CORNERS=all` only, by the unseen-point check that runs on every cell and
 corner before the merge, and by `make full-gate`, which times every path at every corner, runs the
@@ -105,7 +108,7 @@ outside the work tree. The full set's libraries are not committed. The method is
 
 `make` runs `build/cmake/justa` once per step, with the paths below. CORNER is a corner of
 `corners/corners.toml` and CELL a cell of `cells/cells.toml`. Every subcommand except verdict, gate,
-merge, profile, compare, corners and workloads also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
+merge, profile, compare, corners, workloads and derate also reads `corners/corners.toml`, `cells/cells.toml` and the kit's tt Liberty
 (`sky130_fd_sc_hd__tt_025C_1v80.lib`), and every one that runs ngspice loads the kit's models
 (`sky130.lib.spice`, section `tt`). The fresh netlist of a kit cell is taken from the kit's
 `sky130_fd_sc_hd.spice`, and that of an own cell from `cells/CELL.spice`. Where a subcommand needs a
@@ -139,6 +142,8 @@ run.
 | merge | `build/lib/CORNER/header.lib`, then `build/lib/CORNER/cells/CELL.lib` and `build/verify/CORNER/CELL.unseen.json` of every cell of `--cells` | `justa_CORNER.lib` with every cell whose whole-cell report passed, and a line `left out of CORNER: CELL (worst miss)` for each other; a report that cannot be read fails the merge |
 | profile | the ngspice logs under the run folders given | nothing, the CPU-s of model loading, probes, DC operating points, transients, measurement and control go to standard output |
 | compare | `CORNER/CELL.json` tables under `--before` and `--after`, on the same grids, or with `--shared-points` at the slews and loads of both | nothing, every entry past 0.5% (and 0.5 ps for delay and slew) and the largest move of each kind go to standard output, and the exit status |
+| derate | the fresh library given by `--fresh` and one aged library or several given by `--aged`, merged (`build/lib/CORNER/justa_CORNER.lib`, or `build/full/...`), `--slew` the stated slew in ns | the SDC given by `--out` (`build/lib/CORNER/justa_CORNER_derate.sdc`, and `build/lib/age1e8_late_TK_V/justa_age1e8_late_TK_V_derate.sdc` over several), and the factors with the entry that sets each, `--report` (`derate.json` beside it) |
+| derate-check | `--fresh`, `--aged` and `--sdc`, the paths files given by `--paths` (`sta/paths.toml`, `sta/derate_paths.toml`), `sta/path.tcl`, the levels and skeletons of own cells on a path | `build/verify/CORNER/derate.json` (`build/verify/age1e8_late_TK_V/derate.CORNER.json` for a late SDC against each workload), work folder `build/run/CORNER/derate`; each path's four arrivals and its pessimism go to standard output |
 | gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key and the cells a row may name), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status; a pin-load row is judged only where its cell's report is read |
 
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
@@ -152,7 +157,10 @@ unseen-point reports of every cell and corner, under `signoff/justa_full.toml`, 
 signoff/justa_full.toml`. A cell left out of any corner fails the full run unless `signoff/pending` lists
 it as `justa_full:liberty:CELL/CORNER/present` with its measured error. `make check` adds paths and figures at the CI corners, pin-load,
 stress-check, specify, gate, the Yosys mapping and a check that `signoff/justa_full.toml` is what
-`make full-config` makes. `make plan` prints the sample's points, and `make workloads` the slowest
+`make full-config` makes, and `make derates`: the derate SDC of every aged corner of the sample whose fresh
+corner is in it too, each checked by derate-check. `make lib` writes those SDCs beside the libraries, and
+with `CORNERS=all` `make full-gate` writes and checks the SDC of every aged corner and the late SDC of each
+temperature and supply. `make plan` prints the sample's points, and `make workloads` the slowest
 workload of every cell and output edge at 398 K and 1.62 V. `make sensing` reports the sense amplifier
 fresh and aged at `SENSE_CORNERS`, outside `make check`. `make grids` runs grids (`GRID_CELLS=...` for a
 few cells, side by side under `make -j`), `make synth` maps the Yosys designs, `make bench` measures the
@@ -429,8 +437,8 @@ edge at 1.496 ns (printed by `justa_deck_tests "[max-capacitance]" -s` on the bu
 
 ### Sense amplifier
 
-justa_sc__salatch_1 is built at both CI corners on its refined 9 by 11 grid (`make grids`, two passes
-from buf_1's grid). The figures of this subsection come from `.ci/run` on a clean clone of commit 54440af with an empty HOME,
+justa_sc__salatch_1 is built at every corner of the CI sample, on a grid refined from buf_1's by `make
+grids` (9 by 11 at commit 54440af, 10 by 7 since 6bf086b). The figures of this subsection come from `.ci/run` on a clean clone of commit 54440af with an empty HOME,
 on 2 cores (`taskset -c 0,1`), whose signoff runs ended `SIGNOFF PASS justa: 5 passed; not applicable:
 lock, spec, goals, faults` and `SIGNOFF PASS justa_aged: 4 passed; not applicable: lock, reference, spec,
 rebuilt, goals`, except the sensing delays, which come from `make sensing` on the same commit.
@@ -546,9 +554,86 @@ input, and worst for the other 11. Mid is never the slowest. A PFET whose gate i
 is high in idle cycles, as in the output stages of buf_1 and addrsel5, ages least under best, so their
 rising outputs are slowest under worst. `make grids` probes each output edge at its slowest aged corner.
 
+### Derate SDC
+
+`make lib` writes `build/lib/CORNER/justa_CORNER_derate.sdc` beside each aged library whose fresh corner
+is built too, to be read with `justa_age0_TK_V.lib` of the same temperature and supply: one
+`set_timing_derate -cell_delay` with a late and an early factor per cell and input edge, and
+`set_max_transition` at the stated slew, 0.282311 ns. The committed samples are
+`lib/justa_age1e8_best_398K_1v62_derate.sdc` and `lib/justa_age1e8_worst_398K_1v62_derate.sdc` (generated
+by `make lib`; signoff's rebuilt check compares them with each build). The late SDC of each age,
+temperature and supply, `justa_age1e8_late_TK_V_derate.sdc`, takes each class's largest late and least
+early factor over best, mid and worst; `make lib CORNERS=all` writes and checks it (see method notes,
+Derate SDC).
+
+The figures here come from `make ci-sample derates PATH_CORNERS="age0_398K_1v62 age1e8_best_398K_1v62
+age1e8_mid_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62"` on 5 cores, on the sources
+committed as 12f2d37, which built the derate SDC of every aged corner at 398 K and 1.62 V and the late SDC
+`justa_age1e8_late_398K_1v62_derate.sdc`, and checked each. The late SDC's factors, and the workload and
+entry that set each:
+
+| cell | input edge | late | set by | at | early | set by | at |
+|---|---|---|---|---|---|---|---|
+| addrsel5_1 | rise | 1.0980 | worst | S4 to WL cell_rise, 0.282311 ns, 0.5 fF | 1.0008 | best | S0 to WL cell_rise, 0.282311 ns, 0.5 fF |
+| addrsel5_1 | fall | 1.2740 | best | S0 to WL cell_fall, 0.282311 ns, 0.5 fF | 1.1026 | worst | S0 to WL cell_fall, 0.122474 ns, 161.143 fF |
+| salatch_1 | rise | 1.1484 | worst | SAE to OUT cell_fall, 0.282311 ns, 0.5 fF | 1.0228 | best | SAE to OUT cell_fall, 0.0230506 ns, 130.015 fF |
+| salatch_1 | fall | 1.2731 | best | SAE to OUT cell_rise, 0.01 ns, 0.5 fF | 1.1322 | worst | SAE to OUT cell_rise, 0.282311 ns, 1.26321 fF |
+| buf_1 | rise | 1.1457 | worst | A to X cell_rise, 0.282311 ns, 130.015 fF | 1.0363 | best | A to X cell_rise, 0.0531329 ns, 0.5 fF |
+| buf_1 | fall | 1.3232 | best | A to X cell_fall, 0.282311 ns, 0.5 fF | 1.0709 | worst | A to X cell_fall, 0.01 ns, 130.015 fF |
+| clkinv_8 | rise | 1.1360 | worst | A to Y cell_fall, 0.282311 ns, 0.5 fF | 0.9565 | best | A to Y cell_fall, 0.282311 ns, 0.5 fF |
+| clkinv_8 | fall | 1.8586 | best | A to Y cell_rise, 0.282311 ns, 0.5 fF | 1.1175 | worst | A to Y cell_rise, 0.0230506 ns, 4.44459 fF |
+| nand2_1 | rise | 1.1904 | worst | B to Y cell_fall, 0.282311 ns, 0.5 fF | 1.0088 | best | A to Y cell_fall, 0.282311 ns, 0.5 fF |
+| nand2_1 | fall | 1.4734 | best | A to Y cell_rise, 0.282311 ns, 0.5 fF | 1.1223 | worst | A to Y cell_rise, 0.0531329 ns, 1.31655 fF |
+
+Best sets the late factor of every falling input and worst that of every rising one; mid sets none. The
+largest ratios lie at the stated slew and 0.5 fF, where the delay is mostly the input ramp reaching the
+switching point. clkinv_8's early factor for a rising input is below 1: under best its falling output at
+0.282311 ns and 0.5 fF is 4% faster than fresh.
+
+A factor by hand: clkinv_8 A to Y `cell_fall` at 0.282311 ns and 0.5 fF is 0.0500167 ns in
+`lib/justa_age1e8_worst_398K_1v62.lib` and 0.0440313 ns in `lib/justa_age0_398K_1v62.lib`, and
+0.0500167 / 0.0440313 = 1.13594. A rising A drives `cell_fall` of this negative-unate arc, so this is the
+late `-rise` factor of clkinv_8 in `lib/justa_age1e8_worst_398K_1v62_derate.sdc`, written rounded up as
+1.1360. A hand figure cannot tell an edge applied the wrong way round, so the deck test "a derate by input
+edge reaches the stage whose input takes that edge" times two clkinv_8 in OpenSTA with factors of 2.0 and
+1.0 and checks each stage apart.
+
+`justa derate-check` times each path with the aged library and with the fresh library and the SDC. Every
+check held: the derated latest arrival was never earlier than the aged one, the derated earliest never
+later, and no cell input passed the stated slew (the largest was the light path's start). OpenSTA read
+every SDC with no warning. The pessimism, `derated / aged - 1` late and `1 - derated / aged` early, for the
+SDC of each corner and for the late SDC against each workload's library:
+
+| path | edge | best | mid | worst | 87600h | late vs best | late vs mid | late vs worst |
+|---|---|---|---|---|---|---|---|---|
+| addrsel5_clkinv8_clkinv8 | rise | +11.3% | +9.9% | +9.3% | +11.4% | +17.1% | +14.8% | +13.4% |
+| addrsel5_clkinv8_clkinv8 | fall | +16.1% | +13.3% | +11.1% | +13.4% | +17.6% | +20.0% | +22.1% |
+| salatch_clkinv8_nand2 | rise | +7.2% | +9.1% | +10.3% | +12.5% | +16.4% | +13.9% | +12.3% |
+| light_clkinv8_nand2 | rise | +12.4% | +7.4% | +5.2% | +6.3% | +18.4% | +14.0% | +11.2% |
+| light_clkinv8_nand2 | fall | +3.9% | +4.6% | +5.1% | +6.1% | +7.1% | +13.8% | +20.6% |
+| heavy_clkinv8_nand2 | rise | +9.0% | +8.3% | +9.0% | +11.3% | +14.9% | +14.9% | +15.2% |
+| heavy_clkinv8_nand2 | fall | +32.0% | +27.4% | +23.0% | +27.7% | +35.7% | +38.9% | +42.0% |
+
+Early:
+
+| path | edge | best | mid | worst | 87600h | late vs best | late vs mid | late vs worst |
+|---|---|---|---|---|---|---|---|---|
+| addrsel5_clkinv8_clkinv8 | rise | 1.1% | 0.3% | 0.5% | 0.5% | 1.9% | 3.9% | 5.0% |
+| addrsel5_clkinv8_clkinv8 | fall | 3.9% | 2.2% | 1.4% | 1.6% | 6.1% | 4.2% | 2.7% |
+| salatch_clkinv8_nand2 | rise | 1.6% | 2.0% | 2.4% | 2.9% | 2.0% | 4.2% | 5.5% |
+| light_clkinv8_nand2 | rise | 2.1% | 3.0% | 5.7% | 7.1% | 4.6% | 8.1% | 10.4% |
+| light_clkinv8_nand2 | fall | 25.0% | 21.1% | 17.3% | 20.3% | 27.6% | 23.1% | 18.5% |
+| heavy_clkinv8_nand2 | rise | 5.0% | 2.3% | 2.3% | 2.8% | 7.4% | 7.4% | 7.2% |
+| heavy_clkinv8_nand2 | fall | 5.8% | 4.6% | 3.7% | 4.6% | 9.2% | 7.0% | 5.0% |
+
+The heavy path (clkinv_8 loaded with 0.15 pF into nand2_1) is the most pessimistic late, because
+clkinv_8's falling-input factor is set at 0.5 fF and applied at 150 fF. The light path (clkinv_8 and
+nand2_1 from the stated slew at 0.5 fF) is the most pessimistic early. `make check` builds and checks the
+SDCs of best and worst alone (see CI time).
+
 ### Job pool, cache and bench
 
-`make bench` characterises the CI sample (7,360 table entries at the two CI corners) one cell after
+`make bench` characterises the CI sample (7,360 table entries at the two CI corners of commit b7e9c17) one cell after
 another, each on the job pool, into an empty cache of its own, then once more into the same cache,
 and prints `justa profile` of the first run. Before and after the cost work of commit b7e9c17:
 
@@ -641,13 +726,19 @@ median of 14.35% and a faults check of 58 s with 46 of 46 objects from ccache. O
 409 s. A third fewer points saved only 160 s on 2 cores, because compiling, the unit and deck tests,
 the stress and duty checks, the timed paths and signoff do not scale with the grid.
 
-The 12 minutes left are kept for the derate check and the planted faults, which need age0_398K_1v62,
-age1e8_best_398K_1v62, age1e8_mid_398K_1v62 and age87600h_worst_398K_1v62 back with the cells of the
-timed paths, 1,078 points a corner. The aged kit cells do not return: a221oi_1, mux2i_2, nor4b_2 and fa_1
-take 2,562, 830, 467 and 1,308 points at every corner, 5,167 together, and at age0_298K_1v80 ngspice
-took 302, 204, 177 and 554 CPU-s to characterise them (`make full-corner` of 6bf086b with an empty
-result cache). At the two corners of the planted faults they would add 10,334 points, more than three
-times the whole sample. What the sample leaves out stands in `signoff/pending` (`brief:ci-sample-cells`,
+Commit 12f2d37 brought back age0_398K_1v62 and age1e8_best_398K_1v62 with the five cells of the timed
+paths, for the derate SDCs of best and worst and their check: 5,142 points, 1,908 at age0_298K_1v80 and
+1,078 at each corner at 398 K and 1.62 V (`make plan`). `.ci/run` of 12f2d37 on a clean clone, under the
+same conditions on 2 cores while the other five cores ran `make lib CORNERS=all`, took 2,040 s (34
+minutes), with SIGNOFF PASS for both configurations, a kit median of 14.35% and a faults check of 79 s
+with 48 of 48 objects from ccache. Each of the two corners cost about 290 s there, more than the grids
+had saved, so 2 minutes are left. age1e8_mid_398K_1v62, whose late SDC over the three workloads needs it,
+and age87600h_worst_398K_1v62, the corner of two planted faults, stay out: an aged corner of the five
+cells took 585 CPU-s in `make check` of 0a29f82 on 2 cores (stress 59, screening 32, characterise 198,
+unseen points 296). The aged kit cells do not return either: a221oi_1, mux2i_2, nor4b_2 and fa_1 take
+2,562, 830, 467 and 1,308 points at every corner, 5,167 together, and at age0_298K_1v80 ngspice took 302,
+204, 177 and 554 CPU-s to characterise them (`make full-corner` of 6bf086b with an empty result cache).
+What the sample leaves out stands in `signoff/pending` (`brief:ci-sample-cells`,
 `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
 
 The full set (`make lib CORNERS=all`, 37 corners and nine cells) was 438,228 points on the grids of one
