@@ -731,8 +731,9 @@ paths, for the derate SDCs of best and worst and their check: 5,142 points, 1,90
 1,078 at each corner at 398 K and 1.62 V (`make plan`). `.ci/run` of 12f2d37 on a clean clone, under the
 same conditions on 2 cores while the other five cores ran `make lib CORNERS=all`, took 2,040 s (34
 minutes), with SIGNOFF PASS for both configurations, a kit median of 14.35% and a faults check of 79 s
-with 48 of 48 objects from ccache. Each of the two corners cost about 290 s there, more than the grids
-had saved, so 2 minutes are left. age1e8_mid_398K_1v62, whose late SDC over the three workloads needs it,
+with 48 of 48 objects from ccache. On 8 cores `.ci/run` of 8c14454, the same sources with these
+documents, took 605 s on a clean clone with the machine otherwise idle, and passed. On 2 cores the two
+corners added 622 s to the 1,418 s of 6bf086b, where the grids had saved 160 s, so 2 minutes are left. age1e8_mid_398K_1v62, whose late SDC over the three workloads needs it,
 and age87600h_worst_398K_1v62, the corner of two planted faults, stay out: an aged corner of the five
 cells took 585 CPU-s in `make check` of 0a29f82 on 2 cores (stress 59, screening 32, characterise 198,
 unseen points 296). The aged kit cells do not return either: a221oi_1, mux2i_2, nor4b_2 and fa_1 take
