@@ -207,13 +207,9 @@ endif
 # The derate SDC of an SDC name ($(1)) from the aged libraries ($(2)), read with the fresh library of
 # $$fresh, and its check against the library of each corner of $(3)
 full_derate = (mkdir -p build/full/$(1) && \
-  $(JUSTA) derate --name $(1) --fresh build/full/$$fresh/justa_$$fresh.lib $(2) --slew $(DERATE_SLEW) \
-    --out build/full/$(1)/justa_$(1)_derate.sdc --report build/full/$(1)/derate.json && \
+  $(call derate_sdc,$(1),build/full/$$fresh/justa_$$fresh.lib,$(2),build/full/$(1)/justa_$(1)_derate.sdc,build/full/$(1)/derate.json) && \
   for checked in $(3); do \
-    $(JUSTA) derate-check --corner $$checked --fresh build/full/$$fresh/justa_$$fresh.lib \
-      --aged build/full/$$checked/justa_$$checked.lib --sdc build/full/$(1)/justa_$(1)_derate.sdc \
-      $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) \
-      --out build/full/$(1)/derate.$$checked.json --work build/run/$(1)/full_derate_$$checked || exit 1; \
+    $(call derate_check,$$checked,build/full/$$fresh/justa_$$fresh.lib,build/full/$$checked/justa_$$checked.lib,build/full/$(1)/justa_$(1)_derate.sdc,build/full/$(1)/derate.$$checked.json,build/run/$(1)/full_derate_$$checked) || exit 1; \
   done)
 
 # The full set's gate: every timed path at every corner of build/full, every derate SDC, make check's gate over the
@@ -308,33 +304,33 @@ fresh_of = age0_$(word 3,$(subst _, ,$(1)))_$(word 4,$(subst _, ,$(1)))
 DERATE_CORNERS := $(foreach corner,$(CI_CORNERS),$(if $(call aged,$(corner)),$(if $(filter $(call fresh_of,$(corner)),$(CI_CORNERS)),$(corner))))
 DERATE_PATHS := sta/paths.toml sta/derate_paths.toml
 derate_inputs = $(JUSTA) sta/path.tcl $(DERATE_PATHS) build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib
+sample_lib = build/lib/$(1)/justa_$(1).lib
+# The SDC named $(1) from the fresh library $(2) and the aged libraries given as --aged options ($(3)), to
+# the SDC $(4) and the report $(5)
+derate_sdc = $(JUSTA) derate --name $(1) --fresh $(2) $(3) --slew $(DERATE_SLEW) --out $(4) --report $(5)
+# The check at corner $(1) of the SDC $(4), read with the fresh library $(2), against the aged library $(3),
+# to the report $(5) with the work folder $(6)
+derate_check = $(JUSTA) derate-check --corner $(1) --fresh $(2) --aged $(3) --sdc $(4) \
+  $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) --out $(5) --work $(6)
 
 define derate_rules
-build/lib/$(1)/justa_$(1)_derate.sdc: $(call derate_inputs,$(1)) build/lib/$(1)/justa_$(1).lib
-	$(JUSTA) derate --name $(1) --fresh build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib \
-	  --aged build/lib/$(1)/justa_$(1).lib --slew $(DERATE_SLEW) --out $$@ --report build/lib/$(1)/derate.json
+build/lib/$(1)/justa_$(1)_derate.sdc: $(call derate_inputs,$(1)) $(call sample_lib,$(1))
+	$(call derate_sdc,$(1),$(call sample_lib,$(call fresh_of,$(1))),--aged $(call sample_lib,$(1)),$$@,build/lib/$(1)/derate.json)
 
 build/verify/$(1)/derate.json: build/lib/$(1)/justa_$(1)_derate.sdc
-	$(JUSTA) derate-check --corner $(1) --fresh build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib \
-	  --aged build/lib/$(1)/justa_$(1).lib --sdc $$< $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) \
-	  --out $$@ --work build/run/$(1)/derate
+	$(call derate_check,$(1),$(call sample_lib,$(call fresh_of,$(1))),$(call sample_lib,$(1)),$$<,$$@,build/run/$(1)/derate)
 endef
 $(foreach corner,$(DERATE_CORNERS),$(eval $(call derate_rules,$(corner))))
 
 LATE_SDC := build/lib/$(DERATE_LATE)/justa_$(DERATE_LATE)_derate.sdc
-$(LATE_SDC): $(call derate_inputs,$(firstword $(DERATE_WORKLOADS))) \
-  $(foreach corner,$(DERATE_WORKLOADS),build/lib/$(corner)/justa_$(corner).lib)
+$(LATE_SDC): $(call derate_inputs,$(firstword $(DERATE_WORKLOADS))) $(foreach corner,$(DERATE_WORKLOADS),$(call sample_lib,$(corner)))
 	@mkdir -p $(@D)
-	$(JUSTA) derate --name $(DERATE_LATE) --fresh build/lib/$(call fresh_of,$(firstword $(DERATE_WORKLOADS)))/justa_$(call fresh_of,$(firstword $(DERATE_WORKLOADS))).lib \
-	  $(foreach corner,$(DERATE_WORKLOADS),--aged build/lib/$(corner)/justa_$(corner).lib) --slew $(DERATE_SLEW) \
-	  --out $@ --report build/lib/$(DERATE_LATE)/derate.json
+	$(call derate_sdc,$(DERATE_LATE),$(call sample_lib,$(call fresh_of,$(firstword $(DERATE_WORKLOADS)))),$(foreach corner,$(DERATE_WORKLOADS),--aged $(call sample_lib,$(corner))),$@,build/lib/$(DERATE_LATE)/derate.json)
 
 # The late SDC against each workload's library
 define late_check_rules
-build/verify/$(DERATE_LATE)/derate.$(1).json: $(LATE_SDC) build/lib/$(1)/justa_$(1).lib
-	$(JUSTA) derate-check --corner $(1) --fresh build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib \
-	  --aged build/lib/$(1)/justa_$(1).lib --sdc $$< $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) \
-	  --out $$@ --work build/run/$(DERATE_LATE)/derate_$(1)
+build/verify/$(DERATE_LATE)/derate.$(1).json: $(LATE_SDC) $(call sample_lib,$(1))
+	$(call derate_check,$(1),$(call sample_lib,$(call fresh_of,$(1))),$(call sample_lib,$(1)),$$<,$$@,build/run/$(DERATE_LATE)/derate_$(1))
 endef
 $(foreach corner,$(DERATE_WORKLOADS),$(eval $(call late_check_rules,$(corner))))
 

@@ -201,10 +201,10 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
 
 // The corner of a library named justa_CORNER
 std::string library_corner(const LibGroup &file, const std::string &path) {
-    auto library = file.type == "library" ? &file : file.first("library");
-    if (!library || library->names.empty())
+    const LibGroup &library = library_of(file, path);
+    if (library.names.empty())
         throw InputError(path, "holds no named library");
-    std::string name = unquoted(library->names[0]);
+    std::string name = unquoted(library.names[0]);
     if (name.rfind("justa_", 0) != 0)
         throw InputError(path, "library " + name + " is not named justa_CORNER");
     return name.substr(6);

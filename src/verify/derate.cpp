@@ -23,13 +23,6 @@ std::string library_name(const LibGroup &library, const std::string &where) {
     return unquoted(library.names[0]);
 }
 
-const LibGroup &library_of(const LibGroup &file, const std::string &where) {
-    auto library = file.type == "library" ? &file : file.first("library");
-    if (!library)
-        throw InputError(where, "holds no library group");
-    return *library;
-}
-
 // A delay table's template must index input slew first and load second, as every table is read here
 void check_template(const LibGroup &library, const LibGroup &table, const std::string &where) {
     if (table.names.empty())
@@ -80,6 +73,12 @@ void keep_extreme(DerateFactor &factor, const DerateFactor &other, bool largest)
 }
 
 }  // namespace
+
+const LibGroup &library_of(const LibGroup &file, const std::string &where) {
+    if (file.type != "library")
+        throw InputError(where, "holds a " + file.type + " group where a library is expected");
+    return file;
+}
 
 std::vector<std::string> driven_tables(const std::string &timing_type, const std::string &timing_sense, bool input_rise,
                                        const std::string &where) {
@@ -162,18 +161,18 @@ std::vector<DerateClass> derate_classes(const LibGroup &fresh_file, const LibGro
         for (auto &[key, group] : aged_groups)
             if (!fresh_groups.count(key))
                 throw InputError(where, fmt::format("{} {} has group {}, which {} does not", aged_name, name, key_text(key), fresh_name));
+        for (auto &[key, group] : fresh_groups)
+            if (!aged_groups.count(key))
+                throw InputError(where, fmt::format("{} {} has group {}, which {} does not", fresh_name, name, key_text(key), aged_name));
 
         for (bool rise : {true, false}) {
             std::vector<DerateEntry> entries;
             bool driven = false;  // the edge drives a table, so the class must have entries
             for (auto &[key, fresh_group] : fresh_groups) {
-                auto other = aged_groups.find(key);
-                if (other == aged_groups.end())
-                    throw InputError(where, fmt::format("{} {} has group {}, which {} does not", fresh_name, name, key_text(key),
-                                                        aged_name));
+                const LibGroup *aged_group = aged_groups.at(key);
                 std::string what = fmt::format("{} {}", name, key_text(key));
                 for (auto &table_name : driven_tables(std::get<2>(key), std::get<3>(key), rise, where + ": " + what)) {
-                    auto fresh_table = fresh_group->first(table_name), aged_table = other->second->first(table_name);
+                    auto fresh_table = fresh_group->first(table_name), aged_table = aged_group->first(table_name);
                     if (!fresh_table && !aged_table)
                         continue;
                     if (!fresh_table || !aged_table)

@@ -12,6 +12,9 @@ namespace justa {
 // OpenSTA applies -rise and -fall by the edge at an arc's input pin, so a class is one cell and one
 // input edge, and its factors are taken over every delay table that the edge drives in the cell.
 
+// A file's top group, which must be its library
+const LibGroup &library_of(const LibGroup &file, const std::string &where);
+
 // The delay tables ("cell_rise", "cell_fall") that an edge at the related pin drives in one timing group:
 // the same edge for positive_unate, the other for negative_unate, both for non_unate, and both for the
 // clock edge of a rising_edge or falling_edge group. A group that is not a delay arc fails.

@@ -292,6 +292,10 @@ TEST_CASE("libraries that cannot be compared fail", "[derate]") {
                                         "\"0.031, 0.041\"", "\"-0.031, -0.041\"");
         fails(negative, aged, "inv rising input: no entry up to the stated slew has a positive fresh and aged delay");
     }
+    SECTION("a file whose top group is not a library") {
+        CHECK_THROWS_MATCHES(derate_classes(parsed("cell (\"inv\") {\n}\n"), aged_lib(), aged_corner, 0.1, "derate"), InputError,
+                             MessageMatches(ContainsSubstring("derate: holds a cell group where a library is expected")));
+    }
     SECTION("no stated slew") {
         CHECK_THROWS_MATCHES(derate_classes(fresh_lib(), aged_lib(), aged_corner, 0, "derate"), InputError,
                              MessageMatches(ContainsSubstring("the stated slew must be positive")));
