@@ -25,7 +25,7 @@ FRESH_CORNER := age0_298K_1v80
 PATH_CORNERS := age0_398K_1v62 age1e8_best_398K_1v62 age1e8_worst_398K_1v62
 CI_CORNERS := $(FRESH_CORNER) $(PATH_CORNERS)
 # a221oi_nor4b_mux2i needs cells that only the full set builds
-CI_PATHS := addrsel5_clkinv8_clkinv8 salatch_clkinv8_nand2
+CI_PATHS := addrsel5_clkinv8_clkinv8 salatch_clkinv8_nand2 buf1_clkinv8x4_nand2_buf1
 cells_at = $(CELLS) $(if $(filter $(FRESH_CORNER),$(1)),$(SAMPLE_KIT_CELLS))
 DEFAULT_CORNERS := $(CI_CORNERS)
 # make grids GRID_CELLS=... refines a few cells and leaves the other committed grids alone
@@ -303,6 +303,9 @@ DERATE_WORKLOADS := $(WORKLOAD_CORNERS)
 fresh_of = age0_$(word 3,$(subst _, ,$(1)))_$(word 4,$(subst _, ,$(1)))
 DERATE_CORNERS := $(foreach corner,$(CI_CORNERS),$(if $(call aged,$(corner)),$(if $(filter $(call fresh_of,$(corner)),$(CI_CORNERS)),$(corner))))
 DERATE_PATHS := sta/paths.toml sta/derate_paths.toml
+# buf_1 into four clkinv_8 hands each clkinv_8 an edge of about 0.9 ns, past the stated slew, which the
+# SDC's set_max_transition flags in a design, so its factors are not claimed there
+DERATE_LEFT_OUT := buf1_clkinv8x4_nand2_buf1
 derate_inputs = $(JUSTA) sta/path.tcl $(DERATE_PATHS) build/lib/$(call fresh_of,$(1))/justa_$(call fresh_of,$(1)).lib
 sample_lib = build/lib/$(1)/justa_$(1).lib
 # The SDC named $(1) from the fresh library $(2) and the aged libraries given as --aged options ($(3)), to
@@ -311,7 +314,8 @@ derate_sdc = $(JUSTA) derate --name $(1) --fresh $(2) $(3) --slew $(DERATE_SLEW)
 # The check at corner $(1) of the SDC $(4), read with the fresh library $(2), against the aged library $(3),
 # to the report $(5) with the work folder $(6)
 derate_check = $(JUSTA) derate-check --corner $(1) --fresh $(2) --aged $(3) --sdc $(4) \
-  $(foreach file,$(DERATE_PATHS),--paths $(file)) --slew $(DERATE_SLEW) --out $(5) --work $(6)
+  $(foreach file,$(DERATE_PATHS),--paths $(file)) $(foreach name,$(DERATE_LEFT_OUT),--leave-out $(name)) \
+  --slew $(DERATE_SLEW) --out $(5) --work $(6)
 
 define derate_rules
 build/lib/$(1)/justa_$(1)_derate.sdc: $(call derate_inputs,$(1)) $(call sample_lib,$(1))

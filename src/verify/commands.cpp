@@ -150,9 +150,7 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
     for (auto &source : project.cells.cells)
         cells.emplace(source.name, project.cell(source.name));
     auto specs = read_paths(project.at(paths_file), cells);
-    for (auto &name : chosen)
-        if (std::none_of(specs.begin(), specs.end(), [&](const PathSpec &spec) { return spec.name == name; }))
-            throw InputError(paths_file, "has no path " + name);
+    require_paths(specs, chosen, paths_file);
     for (auto &spec : specs) {
         for (auto &name : spec.corners)
             project.corners.corner(name);
@@ -245,42 +243,51 @@ int derate(const std::string &name, const std::string &fresh_path, const std::ve
 }
 
 int derate_check(Project &project, const std::string &corner_name, const std::string &fresh, const std::string &aged,
-                 const std::string &sdc, const std::vector<std::string> &paths_files, double stated_ns, const std::string &out,
-                 const std::string &work) {
+                 const std::string &sdc, const std::vector<std::string> &paths_files, const std::vector<std::string> &left_out,
+                 double stated_ns, const std::string &out, const std::string &work) {
     project.corners.corner(corner_name);
     std::map<std::string, CellInfo> cells;
     for (auto &source : project.cells.cells)
         cells.emplace(source.name, project.cell(source.name));
+    std::vector<PathSpec> specs;
+    for (auto &file : paths_files)
+        for (auto &spec : read_paths(project.at(file), cells))
+            specs.push_back(spec);
+    require_paths(specs, left_out, fmt::format("{}", fmt::join(paths_files, ", ")));
+
     json report = json::array();
     int failed = 0;
-    for (auto &file : paths_files)
-        for (auto &spec : read_paths(project.at(file), cells)) {
-            if (!spec.corners.empty() && std::find(spec.corners.begin(), spec.corners.end(), corner_name) == spec.corners.end()) {
-                std::cout << fmt::format("path {} is timed at {} only\n", spec.name, fmt::join(spec.corners, ", "));
-                continue;
-            }
-            std::vector<DeratedPath> checks;
-            try {
-                checks = check_derated_path(project.root, spec, fresh, aged, sdc, stated_ns, work + "/" + spec.name);
-            } catch (const std::invalid_argument &error) {
-                throw RunError(error.what());
-            }
-            for (auto &check : checks) {
-                failed += !check.pass();
-                std::cout << fmt::format("derate {} {} {}: latest {:.4f} ns derated against {:.4f} ns aged ({:+.2f}%) {}, "
-                                         "earliest {:.4f} against {:.4f} ({:+.2f}%) {}, largest slew {:.4f} ns {}\n",
-                                         corner_name, spec.name, check.edge, check.derated_latest_ns, check.aged_latest_ns,
-                                         check.late_pessimism_pct, check.late_pass ? "pass" : "FAIL", check.derated_earliest_ns,
-                                         check.aged_earliest_ns, check.early_pessimism_pct, check.early_pass ? "pass" : "FAIL",
-                                         check.largest_slew_ns, check.slew_pass ? "pass" : "FAIL (past the stated slew)");
-                report.push_back({{"path", spec.name}, {"corner", corner_name}, {"edge", check.edge},
-                                  {"aged_latest_ns", check.aged_latest_ns}, {"derated_latest_ns", check.derated_latest_ns},
-                                  {"aged_earliest_ns", check.aged_earliest_ns}, {"derated_earliest_ns", check.derated_earliest_ns},
-                                  {"late_pessimism_pct", check.late_pessimism_pct},
-                                  {"early_pessimism_pct", check.early_pessimism_pct}, {"largest_slew_ns", check.largest_slew_ns},
-                                  {"pass", check.pass()}});
-            }
+    for (auto &spec : specs) {
+        if (std::find(left_out.begin(), left_out.end(), spec.name) != left_out.end()) {
+            std::cout << fmt::format("path {} is left out of the derate check\n", spec.name);
+            continue;
         }
+        if (!spec.corners.empty() && std::find(spec.corners.begin(), spec.corners.end(), corner_name) == spec.corners.end()) {
+            std::cout << fmt::format("path {} is timed at {} only\n", spec.name, fmt::join(spec.corners, ", "));
+            continue;
+        }
+        std::vector<DeratedPath> checks;
+        try {
+            checks = check_derated_path(project.root, spec, fresh, aged, sdc, stated_ns, work + "/" + spec.name);
+        } catch (const std::invalid_argument &error) {
+            throw RunError(error.what());
+        }
+        for (auto &check : checks) {
+            failed += !check.pass();
+            std::cout << fmt::format("derate {} {} {}: latest {:.4f} ns derated against {:.4f} ns aged ({:+.2f}%) {}, "
+                                     "earliest {:.4f} against {:.4f} ({:+.2f}%) {}, largest slew {:.4f} ns {}\n",
+                                     corner_name, spec.name, check.edge, check.derated_latest_ns, check.aged_latest_ns,
+                                     check.late_pessimism_pct, check.late_pass ? "pass" : "FAIL", check.derated_earliest_ns,
+                                     check.aged_earliest_ns, check.early_pessimism_pct, check.early_pass ? "pass" : "FAIL",
+                                     check.largest_slew_ns, check.slew_pass ? "pass" : "FAIL (past the stated slew)");
+            report.push_back({{"path", spec.name}, {"corner", corner_name}, {"edge", check.edge},
+                              {"aged_latest_ns", check.aged_latest_ns}, {"derated_latest_ns", check.derated_latest_ns},
+                              {"aged_earliest_ns", check.aged_earliest_ns}, {"derated_earliest_ns", check.derated_earliest_ns},
+                              {"late_pessimism_pct", check.late_pessimism_pct},
+                              {"early_pessimism_pct", check.early_pessimism_pct}, {"largest_slew_ns", check.largest_slew_ns},
+                              {"pass", check.pass()}});
+        }
+    }
     if (report.empty())
         throw InputError(corner_name, "no path is timed at this corner");
     write_json(out, report);
@@ -314,7 +321,7 @@ int stress_check(Project &project, const std::string &cell_name, const std::stri
 struct Options {
     Target target;
     std::string liberty, netlist, work, arc, paths, verilog, pending, report;
-    std::vector<std::string> cells, configurations, unseen_reports, pin_load_reports, chosen;
+    std::vector<std::string> cells, configurations, unseen_reports, pin_load_reports, chosen, left_out;
     std::string header, cell_libraries, reports, fresh, sdc, name;
     std::vector<std::string> aged, paths_files;
     double slew_ns = 0, load_pf = 0;
@@ -423,13 +430,14 @@ void add_check_commands(CLI::App &app, Project &project, Subcommands &commands) 
     derate_check_command->add_option("--aged", options->liberty)->required();
     derate_check_command->add_option("--sdc", options->sdc)->required();
     derate_check_command->add_option("--paths", options->paths_files, "paths files")->required();
+    derate_check_command->add_option("--leave-out", options->left_out, "paths of the files that this check does not time, by name");
     derate_check_command->add_option("--slew", options->slew_ns, "the stated input slew, ns")->required();
     derate_check_command->add_option("--work", options->work)->required();
     commands.push_back({derate_check_command, [&project, options] {
                             project.load();
                             auto &o = *options;
-                            return derate_check(project, o.target.corner, o.fresh, o.liberty, o.sdc, o.paths_files, o.slew_ns,
-                                                o.target.out, o.work);
+                            return derate_check(project, o.target.corner, o.fresh, o.liberty, o.sdc, o.paths_files, o.left_out,
+                                                o.slew_ns, o.target.out, o.work);
                         }});
 
     auto *check_command = app.add_subcommand("stress-check", "long runs against the weighted duties");

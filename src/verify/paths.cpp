@@ -26,6 +26,7 @@ namespace {
 constexpr double path_gap_s = 5e-9;
 constexpr double path_step_s = 1e-12;
 constexpr double path_lead_s = 100e-12;
+constexpr double path_tail_s = 10e-12;  // past the end levels, which ngspice cannot always find at the stop time itself
 
 using Arrivals = std::map<std::pair<std::string, std::string>, double>;  // (edge, net) -> arrival; net "" is the whole path
 
@@ -34,6 +35,27 @@ bool contains(const std::vector<std::string> &names, const std::string &name) {
 }
 
 bool near_rail(double volts, bool high, double vdd) { return std::abs(volts - (high ? vdd : 0.0)) <= rail_share * vdd; }
+
+// Per instance; none for a fan-out load
+std::vector<std::optional<std::string>> driven_nets(const PathSpec &spec) {
+    std::set<std::string> seen(spec.inputs.begin(), spec.inputs.end());
+    std::vector<std::optional<std::string>> nets;
+    for (auto &instance : spec.instances) {
+        std::vector<std::string> driven;
+        for (auto &[pin, net] : instance.pins)
+            if (seen.insert(net).second)
+                driven.push_back(net);
+        if (driven.empty() && !instance.open.empty()) {
+            nets.emplace_back();
+            continue;
+        }
+        if (driven.size() != 1)
+            throw std::invalid_argument(fmt::format("path {}: instance {} brings {} new nets, not one", spec.name, instance.name,
+                                                    driven.size()));
+        nets.emplace_back(driven[0]);
+    }
+    return nets;
+}
 
 // Every net of the path and the whole path, on each edge the path times
 PathDelays delays_from(const Arrivals &found, const PathSpec &spec, const std::string &rise, const std::string &fall,
@@ -65,7 +87,9 @@ PathDelays delays_from(const Arrivals &found, const PathSpec &spec, const std::s
 // Stated levels and legality of the held inputs, and whether the start clocks a rising_edge arc
 void bind_cells(PathSpec &spec, const std::map<std::string, CellInfo> &cells) {
     std::map<std::string, std::set<std::string>> met;  // held input -> the level each pin on it takes
-    for (auto &instance : spec.instances) {
+    auto driven = driven_nets(spec);
+    for (size_t k = 0; k < spec.instances.size(); ++k) {
+        auto &instance = spec.instances[k];
         auto found = cells.find(instance.cell);
         if (found == cells.end())
             throw std::invalid_argument("cell " + instance.cell + " of instance " + instance.name + " is not in the cells file");
@@ -73,6 +97,11 @@ void bind_cells(PathSpec &spec, const std::map<std::string, CellInfo> &cells) {
         for (auto &pin : instance.open)
             if (cell.pin(pin).direction != "output")
                 throw std::invalid_argument("open pin " + pin + " of instance " + instance.name + " is not an output");
+        if (!driven[k])
+            for (auto &[pin, net] : instance.pins)
+                if (cell.pin(pin).direction == "output")
+                    throw std::invalid_argument("fan-out load " + instance.name + " connects its output " + pin + " to " + net +
+                                                ", which another instance drives");
 
         for (auto &[pin, net] : instance.pins) {
             auto stated = cell.levels.find(pin);
@@ -252,21 +281,15 @@ std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::st
     return specs;
 }
 
+
 std::vector<std::string> stage_nets(const PathSpec &spec) {
-    std::set<std::string> seen(spec.inputs.begin(), spec.inputs.end());
     std::vector<std::string> nets;
-    for (auto &instance : spec.instances) {
-        std::vector<std::string> driven;
-        for (auto &[pin, net] : instance.pins)
-            if (seen.insert(net).second)
-                driven.push_back(net);
-        if (driven.size() != 1)
-            throw std::invalid_argument(fmt::format("path {}: instance {} brings {} new nets, not one", spec.name, instance.name,
-                                                    driven.size()));
-        nets.push_back(driven[0]);
-    }
-    if (nets.back() != spec.to)
-        throw std::invalid_argument("path " + spec.name + " ends at " + nets.back() + ", not at " + spec.to);
+    for (auto &net : driven_nets(spec))
+        if (net)
+            nets.push_back(*net);
+    if (nets.empty() || nets.back() != spec.to)
+        throw std::invalid_argument("path " + spec.name + " ends at " + (nets.empty() ? "no net" : nets.back()) + ", not at " +
+                                    spec.to);
     return nets;
 }
 
@@ -291,13 +314,19 @@ bool is_input_pin(const PathSpec &spec, const std::string &pin) {
     if (slash == std::string::npos)
         return pin != spec.to && std::find(spec.inputs.begin(), spec.inputs.end(), pin) != spec.inputs.end();
     std::string name = pin.substr(0, slash), port = pin.substr(slash + 1);
-    auto nets = stage_nets(spec);
+    auto nets = driven_nets(spec);
     for (size_t k = 0; k < spec.instances.size(); ++k)
         if (spec.instances[k].name == name) {
             auto found = spec.instances[k].pins.find(port);
             return found != spec.instances[k].pins.end() && found->second != nets[k];
         }
     return false;
+}
+
+void require_paths(const std::vector<PathSpec> &specs, const std::vector<std::string> &names, const std::string &where) {
+    for (auto &name : names)
+        if (std::none_of(specs.begin(), specs.end(), [&](const PathSpec &spec) { return spec.name == name; }))
+            throw InputError(where, "has no path " + name);
 }
 
 std::string path_verilog(const PathSpec &spec) {
@@ -369,6 +398,7 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
     auto nets = stage_nets(spec);
     double ramp = setup.thresholds.ramp_s(spec.slew_ns * 1e-9);
     std::string lead = spice_number(path_lead_s), stop = spice_number(path_lead_s + ramp + path_gap_s);
+    std::string end = spice_number(path_lead_s + ramp + path_gap_s + path_tail_s);
     std::string output_v = spice_number(corner.vdd * setup.thresholds.output / 100.0);
     std::string stages;
     for (size_t k = 0; k < nets.size(); ++k)
@@ -396,7 +426,7 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
         {"TO", lower(spec.to)},
         {"RAMP", spice_number(ramp)},
         {"LEAD", lead},
-        {"STOP", stop},
+        {"STOP", end},
         {"EDGES", edges},
         {"STEP", spice_number(path_step_s)},
         {"INPUT_V", spice_number(corner.vdd * setup.thresholds.input / 100.0)},

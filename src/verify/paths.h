@@ -37,7 +37,8 @@ struct PathSpec {
 // rising_edge arc must state edges = ["rise"]; other paths are timed on both edges unless they say.
 std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::string, CellInfo> &cells);
 
-// Nets after the start, in path order: the one new net each instance drives
+// Nets after the start, in path order: the one new net each instance drives. An instance that brings no
+// new net and leaves an output open is a fan-out load on a net of the path, and drives none.
 std::vector<std::string> stage_nets(const PathSpec &spec);
 
 // OpenSTA pin (port S0 or instance pin select/WL) to its net; none for a pin not on the path
@@ -46,6 +47,9 @@ std::optional<std::string> net_of_pin(const PathSpec &spec, const std::string &p
 // The start, a held input, or an instance's pin on a net that another instance or a port drives: where
 // a cell's arc starts
 bool is_input_pin(const PathSpec &spec, const std::string &pin);
+
+// Every name must be that of a path of specs, read from where
+void require_paths(const std::vector<PathSpec> &specs, const std::vector<std::string> &names, const std::string &where);
 
 std::string path_verilog(const PathSpec &spec);
 

@@ -24,8 +24,8 @@ namespace {
 const std::string source = JUSTA_SOURCE_DIR;
 const std::string cases = source + "/tests/cases/";
 
-// Own cells from their skeletons with the levels and legal vectors of cells.toml. Kit cells are bare: no path here
-// starts at a kit clock pin or holds a kit pin off the rails.
+// Own cells from their skeletons with the levels and legal vectors of cells.toml. Kit cells have only their pins'
+// directions: no path here starts at a kit clock pin or holds a kit pin off the rails.
 const std::map<std::string, CellInfo> &known_cells() {
     static const std::map<std::string, CellInfo> cells = [] {
         std::map<std::string, CellInfo> made;
@@ -40,8 +40,18 @@ const std::map<std::string, CellInfo> &known_cells() {
             }
             made[entry.name] = cell;
         }
-        for (std::string name : {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor2_1"})
+        std::map<std::string, std::pair<std::vector<std::string>, std::vector<std::string>>> pins = {
+            {"sky130_fd_sc_hd__clkinv_8", {{"A"}, {"Y"}}},     {"sky130_fd_sc_hd__buf_1", {{"A"}, {"X"}}},
+            {"sky130_fd_sc_hd__nand2_1", {{"A", "B"}, {"Y"}}}, {"sky130_fd_sc_hd__inv_1", {{"A"}, {"Y"}}},
+            {"sky130_fd_sc_hd__inv_2", {{"A"}, {"Y"}}},        {"sky130_fd_sc_hd__nor2_1", {{"A", "B"}, {"Y"}}},
+            {"sky130_fd_sc_hd__fa_1", {{"A", "B", "CIN"}, {"COUT", "SUM"}}}};
+        for (auto &[name, directions] : pins) {
             made[name].name = name;
+            for (auto &pin : directions.first)
+                made[name].pins.push_back({pin, "input"});
+            for (auto &pin : directions.second)
+                made[name].pins.push_back({pin, "output"});
+        }
         return made;
     }();
     return cells;
@@ -151,6 +161,47 @@ TEST_CASE("a pin is an input where a cell's arc starts", "[paths]") {
         CHECK(is_input_pin(spec, pin));
     for (std::string pin : {"OUT", "select/WL", "first/Y", "second/Y", "third/A", "select/Q", "middle"})
         CHECK_FALSE(is_input_pin(spec, pin));
+}
+
+// FAN-OUT LOADS
+
+TEST_CASE("a fan-out load hangs on a net of the path and drives none", "[paths]") {
+    auto spec = paths_of(cases + "paths_fanout.toml").at(0);
+    CHECK(stage_nets(spec) == std::vector<std::string>{"fanned", "OUT"});
+    CHECK(net_of_pin(spec, "spare/A") == "fanned");
+    for (std::string pin : {"IN", "spare/A", "first/A", "driver/A"})
+        CHECK(is_input_pin(spec, pin));
+    for (std::string pin : {"driver/X", "first/Y", "spare/Y", "OUT"})
+        CHECK_FALSE(is_input_pin(spec, pin));
+
+    CHECK_THAT(path_verilog(spec), ContainsSubstring("  sky130_fd_sc_hd__clkinv_8 spare (.A(fanned));\n"));
+    Setup setup = deck_setup();
+    Corner corner{"age0_298K_1v80", "0", 0, "", 298, 1.8};
+    std::map<std::string, std::string> netlists = {{"sky130_fd_sc_hd__buf_1", "buf_1.sp"}, {"sky130_fd_sc_hd__clkinv_8", "clkinv_8.sp"}};
+    std::map<std::string, std::vector<std::string>> ports = {{"sky130_fd_sc_hd__buf_1", {"A", "VGND", "VNB", "VPB", "VPWR", "X"}},
+                                                             {"sky130_fd_sc_hd__clkinv_8", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}}};
+    std::string deck = path_deck_text(setup, corner, spec, netlists, ports);
+    CHECK_THAT(deck, ContainsSubstring("Xspare fanned 0 0 vpwr vpwr open_spare_y sky130_fd_sc_hd__clkinv_8\n"));
+    CHECK_THAT(deck, ContainsSubstring("justa stage $rising fanned") && ContainsSubstring("justa stage $rising out") &&
+                         !ContainsSubstring("justa stage $rising open_spare_y"));
+
+    SECTION("an output of a fan-out load on a driven net") {
+        REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_fanout_output.toml"), InputError,
+                               MessageMatches(ContainsSubstring(cases + "paths_fanout_output.toml:1: fan-out load adder connects its "
+                                                                        "output COUT to OUT, which another instance drives")));
+    }
+    SECTION("a path of fan-out loads alone") {
+        REQUIRE_THROWS_MATCHES(paths_of(cases + "paths_fanout_only.toml"), InputError,
+                               MessageMatches(ContainsSubstring(cases + "paths_fanout_only.toml:1: path spare_only ends at no net, not at OUT")));
+    }
+}
+
+TEST_CASE("paths named by a command must be in its files", "[paths]") {
+    auto specs = paths_of(cases + "paths_small.toml");
+    REQUIRE_NOTHROW(require_paths(specs, {}, "paths_small.toml"));
+    REQUIRE_NOTHROW(require_paths(specs, {"inv", "nand2_inv"}, "paths_small.toml"));
+    REQUIRE_THROWS_MATCHES(require_paths(specs, {"inv", "nand2_in"}, "paths_small.toml"), InputError,
+                           MessageMatches(ContainsSubstring("paths_small.toml: has no path nand2_in")));
 }
 
 // READERS

@@ -1,0 +1,24 @@
+[[path]]
+name = "buf1_fanout"
+from = "IN"
+to = "OUT"
+inputs = ["IN", "EN"]
+high = ["EN"]
+slew_ns = 0.1
+load_pf = 0.005
+
+[[path.instance]]
+name = "driver"
+cell = "sky130_fd_sc_hd__buf_1"
+pins = { A = "IN", X = "fanned" }
+
+[[path.instance]]
+name = "first"
+cell = "sky130_fd_sc_hd__clkinv_8"
+pins = { A = "fanned", Y = "OUT" }
+
+[[path.instance]]
+name = "adder"
+cell = "sky130_fd_sc_hd__fa_1"
+pins = { A = "fanned", B = "EN", CIN = "EN", COUT = "OUT" }
+open = ["SUM"]
