@@ -296,7 +296,8 @@ specify: build/lib/age0_298K_1v80/justa_age0_298K_1v80.lib
 # sample has build/lib/CORNER/justa_CORNER_derate.sdc, read with that fresh library; the three workloads
 # at 398 K and 1.62 V also give DERATE_LATE, whose factors are the worst over them. Factors are taken up
 # to DERATE_SLEW (ns), a kit slew point and so a point of every grid, which each SDC states with
-# set_max_transition. Each SDC is checked by OpenSTA on every timed path and on sta/derate_paths.toml.
+# set_max_transition. Each SDC is checked by OpenSTA on every timed path but those of DERATE_LEFT_OUT, and
+# on sta/derate_paths.toml.
 DERATE_SLEW := 0.282311
 DERATE_LATE := age1e8_late_398K_1v62
 DERATE_WORKLOADS := $(WORKLOAD_CORNERS)

@@ -13,6 +13,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <limits>
 #include <optional>
 #include <set>
 #include <fmt/format.h>
@@ -624,26 +625,64 @@ size_t capacitance_slew_index(const std::vector<double> &slews_ns) {
     throw std::invalid_argument(fmt::format("the grid has no slew at {:g} ns, where pin capacitance is measured", capacitance_slew_ns));
 }
 
+namespace {
+
+// Farads of each edge that the point ran, NaN for the other
+std::array<double, 2> input_farads(const PointMeasure &point, double vdd, const Thresholds &thresholds) {
+    double swing = vdd * thresholds.input / 100.0;
+    // The rising input draws charge from its source, which ngspice counts as negative current
+    double rising = -point.edge[0].input_c / swing, falling = point.edge[1].input_c / (vdd - swing);
+    if ((point.measured[0] && !(rising > 0)) || (point.measured[1] && !(falling > 0)))
+        throw RunError(fmt::format("state {} at {:g} ns, {:g} pF: input charge has the wrong sign ({:g} C rising, {:g} C falling)",
+                                   point.state, point.slew_s * 1e9, point.load_f * 1e12, point.edge[0].input_c,
+                                   point.edge[1].input_c));
+    double none = std::numeric_limits<double>::quiet_NaN();
+    return {point.measured[0] ? rising : none, point.measured[1] ? falling : none};
+}
+
+void no_edge_missing(const std::array<double, 2> &farads) {
+    if (!(farads[0] > 0) || !(farads[1] > 0))
+        throw std::invalid_argument(std::string("no side state was run with the input ") + (farads[0] > 0 ? "falling" : "rising"));
+}
+
+}  // namespace
+
 std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
                                          const Thresholds &thresholds) {
     if (by_state.empty())
         throw std::invalid_argument("no side state to measure capacitance in");
-    double swing = vdd * thresholds.input / 100.0;
     std::array<double, 2> farads{0, 0};
     for (auto *point : by_state) {
-        // The rising input draws charge from its source, which ngspice counts as negative current
-        double rising = -point->edge[0].input_c / swing, falling = point->edge[1].input_c / (vdd - swing);
-        if ((point->measured[0] && !(rising > 0)) || (point->measured[1] && !(falling > 0)))
-            throw RunError(fmt::format("state {}: input charge has the wrong sign ({:g} C rising, {:g} C falling)",
-                                       point->state, point->edge[0].input_c, point->edge[1].input_c));
-        if (point->measured[0])
-            farads[0] = std::max(farads[0], rising);
-        if (point->measured[1])
-            farads[1] = std::max(farads[1], falling);
+        auto measured = input_farads(*point, vdd, thresholds);
+        for (int edge : {0, 1})
+            if (measured[edge] > farads[edge])
+                farads[edge] = measured[edge];
     }
-    if (!(farads[0] > 0) || !(farads[1] > 0))
-        throw std::invalid_argument(std::string("no side state was run with the input ") + (farads[0] > 0 ? "falling" : "rising"));
+    no_edge_missing(farads);
     return {farads[0] * 1e12, farads[1] * 1e12};
+}
+
+CapacitanceRange capacitance_range_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds) {
+    if (points.empty())
+        throw std::invalid_argument("no point to take a capacitance range from");
+    double infinite = std::numeric_limits<double>::infinity();
+    std::array<double, 2> least{infinite, infinite}, largest{0, 0};
+    for (auto &point : points) {
+        auto measured = input_farads(point, vdd, thresholds);
+        for (int edge : {0, 1}) {
+            if (!(measured[edge] > 0))
+                continue;
+            least[edge] = std::min(least[edge], measured[edge]);
+            largest[edge] = std::max(largest[edge], measured[edge]);
+        }
+    }
+    no_edge_missing(largest);
+    return {{least[0] * 1e12, largest[0] * 1e12}, {least[1] * 1e12, largest[1] * 1e12}};
+}
+
+void widen(CapacitanceRange &range, const CapacitanceRange &more) {
+    for (auto [into, from] : {std::pair{&range.rise, &more.rise}, std::pair{&range.fall, &more.fall}})
+        *into = {std::min((*into)[0], (*from)[0]), std::max((*into)[1], (*from)[1])};
 }
 
 // CELL DECKS
@@ -979,6 +1018,11 @@ void CellDecks::take_sweeps(const std::vector<std::vector<PointMeasure>> &found,
         auto measured = pin_capacitance_pf(by_state, corner_.vdd, setup_.thresholds);
         auto &pin = result.capacitance_pf[plan.arc.related];
         pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
+
+        auto range = capacitance_range_pf(points[a], corner_.vdd, setup_.thresholds);
+        auto [known, fresh] = result.capacitance_range_pf.emplace(plan.arc.related, range);
+        if (!fresh)
+            widen(known->second, range);
     }
 }
 

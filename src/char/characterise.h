@@ -156,6 +156,14 @@ constexpr double leakage_clock_slew_ns = 0.1;
 std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
                                          const Thresholds &thresholds);
 
+// The least and largest rise and fall capacitance in pF over every point of an arc's sweeps, by the same
+// charge, which late and early analysis read from rise_capacitance_range and fall_capacitance_range.
+// The grid's slews end at the pin's max_transition, so the range covers every slew that the pin may take.
+CapacitanceRange capacitance_range_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds);
+
+// The range over both, as for a pin that relates to several outputs
+void widen(CapacitanceRange &range, const CapacitanceRange &more);
+
 std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, const std::string &cell);
 
 // Every arc, pin and leakage state of the cell; with only set, that one arc and its pin's capacitance

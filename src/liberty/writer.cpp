@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <numeric>
 #include <stdexcept>
+#include <tuple>
 
 namespace justa {
 
@@ -264,6 +265,19 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
             out += indent(3) + "capacitance : " + number((rise + fall) / 2) + ";\n";
             out += indent(3) + "rise_capacitance : " + number(rise) + ";\n";
             out += indent(3) + "fall_capacitance : " + number(fall) + ";\n";
+
+            // Late analysis takes the largest, early the least
+            bool timed = std::any_of(result.arcs.begin(), result.arcs.end(), [&](auto &arc) { return arc.related == pin.name; });
+            auto range = result.capacitance_range_pf.find(pin.name);
+            if (timed && range == result.capacitance_range_pf.end())
+                throw std::invalid_argument(cell.name + " pin " + pin.name + " has arcs but no capacitance range");
+            if (range != result.capacitance_range_pf.end())
+                for (auto [kind, value, ends] : {std::tuple{"rise", rise, range->second.rise}, std::tuple{"fall", fall, range->second.fall}}) {
+                    if (!(ends[0] > 0) || !(ends[0] <= value) || !(value <= ends[1]))
+                        throw std::invalid_argument(fmt::format("{} pin {} {}_capacitance {} lies outside its range {} to {}", cell.name,
+                                                                pin.name, kind, value, ends[0], ends[1]));
+                    out += indent(3) + kind + "_capacitance_range (" + number(ends[0]) + ", " + number(ends[1]) + ");\n";
+                }
             out += indent(3) + "clock : " + quoted(pin.clock ? "true" : "false") + ";\n";
             double slowest = 0;
             for (auto &arc : result.arcs)

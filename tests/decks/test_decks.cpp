@@ -15,10 +15,13 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+#include <algorithm>
+#include <array>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 #include <fmt/format.h>
@@ -509,14 +512,33 @@ TEST_CASE("nor4b_2 A falling agrees with a settled edge", "[tools][settled]") {
 // MAX CAPACITANCE
 // At the written max_capacitance and the largest input slew, the slower output edge of the aged
 // clkinv_8 must take max_transition, by a deck of the test's own
+namespace {
+
+// Aged clkinv_8 as make builds it for the deck tests
+struct BuiltCell {
+    std::string name = "sky130_fd_sc_hd__clkinv_8", liberty, netlist;
+    const Corner *corner = nullptr;
+    LibGroup library;
+};
+
+BuiltCell aged_clkinv8() {
+    BuiltCell built;
+    std::string corner_name = "age1e8_worst_398K_1v62";
+    built.liberty = root + "/build/lib/" + corner_name + "/cells/" + built.name + ".lib";
+    built.netlist = root + "/build/netlist/" + corner_name + "/" + built.name + ".sp";
+    REQUIRE(std::filesystem::exists(built.liberty));
+    built.corner = &kit().corners.corner(corner_name);
+    built.library = read_cell_liberty(built.liberty);
+    return built;
+}
+
+}  // namespace
+
 TEST_CASE("aged clkinv_8 at its max_capacitance reaches max_transition", "[tools][max-capacitance]") {
-    const std::string name = "sky130_fd_sc_hd__clkinv_8", corner_name = "age1e8_worst_398K_1v62";
-    std::string liberty = root + "/build/lib/" + corner_name + "/cells/" + name + ".lib";
-    std::string netlist = root + "/build/netlist/" + corner_name + "/" + name + ".sp";
-    REQUIRE(std::filesystem::exists(liberty));
-    const Corner &corner = kit().corners.corner(corner_name);
-    auto library = read_cell_liberty(liberty);
-    auto cell = library.named("cell", name);
+    auto built = aged_clkinv8();
+    const std::string &name = built.name, &netlist = built.netlist;
+    const Corner &corner = *built.corner;
+    auto cell = built.library.named("cell", name);
     double load_pf = 0, limit_ns = 0;
     REQUIRE(parse_number(cell->named("pin", "Y")->simple("max_capacitance"), load_pf));
     REQUIRE(parse_number(cell->named("pin", "A")->simple("max_transition"), limit_ns));
@@ -560,6 +582,82 @@ end
     }
     INFO("max_capacitance " << load_pf << " pF, slower output transition " << slowest << " ns");
     CHECK(slowest == Catch::Approx(limit_ns).epsilon(0.05));
+}
+
+// CAPACITANCE RANGE
+// The written range of aged clkinv_8 A against the charge up to A's 50% crossing at the four corner
+// entries of its grid, by a deck of the test's own. The least lies at the fastest slew and the largest
+// at the slowest, both at the lightest load, where the output swings furthest before A's crossing.
+TEST_CASE("aged clkinv_8 A's capacitance range agrees with its grid's corner entries", "[tools][capacitance-range]") {
+    auto built = aged_clkinv8();
+    const std::string &name = built.name, &netlist = built.netlist;
+    const Corner &corner = *built.corner;
+    auto cell = built.library.named("cell", name);
+    auto pin = cell->named("pin", "A");
+    REQUIRE(pin);
+    Table grid = table_of(*cell->named("pin", "Y")->first("timing")->first("cell_rise"), built.liberty);
+
+    double vdd = corner.vdd, lead = 100e-12;
+    std::vector<std::array<double, 2>> corners = {{grid.index_1.front(), grid.index_2.front()},
+                                                  {grid.index_1.front(), grid.index_2.back()},
+                                                  {grid.index_1.back(), grid.index_2.front()},
+                                                  {grid.index_1.back(), grid.index_2.back()}};
+    std::string runs;
+    for (auto [slew_ns, load_pf] : corners)
+        for (int rising : {1, 0}) {
+            double ramp = slew_ns * 1e-9 / 0.6, step = std::min(1e-12, ramp / 50);
+            runs += fmt::format("alterparam rising={0}\nalterparam ramp={1:g}\nalterparam load={2:g}\nreset\n"
+                                "tran {3:g} {4:g} 0 {3:g}\nmeas tran half when v(a)={5:g} cross=1\n"
+                                "meas tran charge integ i(vin) from={6:g} to=half\n"
+                                "echo \"justa charge {0} {7:g} {8:g} $&charge\"\ndestroy all\n",
+                                rising, ramp, load_pf * 1e-12, step, lead + 2 * ramp + 200e-12, vdd / 2, lead, slew_ns, load_pf);
+        }
+    std::string deck = fmt::format(R"deck(* clkinv_8 A charge up to its 50% crossing
+.lib "{0}" {1}
+.include "{2}"
+.temp {3}
+.option reltol=1e-4
+.param rising=1 ramp=1e-10 load=1e-15
+Vdd vdd 0 {4}
+Vin a 0 pwl(0 '{4}*(1-rising)' {5} '{4}*(1-rising)' '{5}+ramp' '{4}*rising')
+Cload y 0 'load'
+Xcell a 0 0 vdd vdd y {6}
+.control
+set num_threads=1
+{7}.endc
+.end
+)deck",
+                                   expand_path(kit().corners.kit.models), kit().corners.kit.section,
+                                   std::filesystem::absolute(netlist).string(), corner.temperature_c(), vdd, lead, name, runs);
+    auto run = run_deck(deck, scratch("capacitance_range"), "capacitance_range");
+    REQUIRE(run.records.size() == 2 * corners.size());
+
+    // least and largest of each edge, fF
+    double infinite = std::numeric_limits<double>::infinity();
+    std::array<std::array<double, 2>, 2> found{{{infinite, 0}, {infinite, 0}}};
+    for (auto &record : run.records) {
+        REQUIRE(record.size() == 5);
+        double charge = 0;
+        REQUIRE(parse_number(record[4], charge));
+        bool rising = record[1] == "1";
+        double ff = (rising ? -charge : charge) / (vdd / 2) * 1e15;
+        INFO((rising ? "rise" : "fall") << " at " << record[2] << " ns, " << record[3] << " pF: " << ff << " fF");
+        CHECK(ff > 0);
+        auto &ends = found[rising ? 0 : 1];
+        ends = {std::min(ends[0], ff), std::max(ends[1], ff)};
+    }
+    for (auto [attribute, edge] : {std::pair{"rise_capacitance_range", 0}, std::pair{"fall_capacitance_range", 1}}) {
+        auto written = pin->attribute(attribute);
+        REQUIRE(written);
+        REQUIRE(written->values.size() == 2);
+        double least = 0, largest = 0;
+        REQUIRE(parse_number(written->values[0], least));
+        REQUIRE(parse_number(written->values[1], largest));
+        INFO(attribute << ": written " << least * 1e3 << " to " << largest * 1e3 << " fF, deck " << found[edge][0] << " to "
+                       << found[edge][1] << " fF");
+        CHECK(least * 1e3 == Catch::Approx(found[edge][0]).epsilon(0.005));
+        CHECK(largest * 1e3 == Catch::Approx(found[edge][1]).epsilon(0.005));
+    }
 }
 
 // SENSING
