@@ -23,7 +23,7 @@ namespace justa {
 
 namespace {
 
-constexpr double path_gap_s = 5e-9;
+constexpr double path_gap_s = 3e-9;
 constexpr double path_step_s = 1e-12;
 constexpr double path_lead_s = 100e-12;
 constexpr double path_tail_s = 10e-12;  // past the end levels, which ngspice cannot always find at the stop time itself

@@ -606,21 +606,22 @@ TEST_CASE("aged clkinv_8 A's capacitance range agrees with its grid's corner ent
     for (auto [slew_ns, load_pf] : corners)
         for (int rising : {1, 0}) {
             double ramp = slew_ns * 1e-9 / 0.6, step = std::min(1e-12, ramp / 50);
-            runs += fmt::format("alterparam rising={0}\nalterparam ramp={1:g}\nalterparam load={2:g}\nreset\n"
-                                "tran {3:g} {4:g} 0 {3:g}\nmeas tran half when v(a)={5:g} cross=1\n"
-                                "meas tran charge integ i(vin) from={6:g} to=half\n"
-                                "echo \"justa charge {0} {7:g} {8:g} $&charge\"\ndestroy all\n",
-                                rising, ramp, load_pf * 1e-12, step, lead + 2 * ramp + 200e-12, vdd / 2, lead, slew_ns, load_pf);
+            double before = vdd * (1 - rising), after = vdd * rising;
+            runs += fmt::format("alter @vin[pwl] = [ 0 {0:g} {1:g} {0:g} {2:g} {3:g} ]\nalter cload {4:g}\n"
+                                "tran {5:g} {6:g} 0 {5:g}\nmeas tran half when v(a)={7:g} cross=1\n"
+                                "meas tran charge integ i(vin) from={1:g} to=half\n"
+                                "echo \"justa charge {8} {9:g} {10:g} $&charge\"\ndestroy all\n",
+                                before, lead, lead + ramp, after, load_pf * 1e-12, step, lead + ramp + 10e-12, vdd / 2, rising,
+                                slew_ns, load_pf);
         }
     std::string deck = fmt::format(R"deck(* clkinv_8 A charge up to its 50% crossing
 .lib "{0}" {1}
 .include "{2}"
 .temp {3}
 .option reltol=1e-4
-.param rising=1 ramp=1e-10 load=1e-15
 Vdd vdd 0 {4}
-Vin a 0 pwl(0 '{4}*(1-rising)' {5} '{4}*(1-rising)' '{5}+ramp' '{4}*rising')
-Cload y 0 'load'
+Vin a 0 pwl(0 0 {5} 0 '{5}+1e-10' {4})
+Cload y 0 1e-15
 Xcell a 0 0 vdd vdd y {6}
 .control
 set num_threads=1
