@@ -12,6 +12,7 @@
 #include <cmath>
 #include <filesystem>
 #include <memory>
+#include <set>
 #include <fmt/format.h>
 #include <stdexcept>
 
@@ -199,6 +200,23 @@ std::vector<DirectState> clocked_states(const std::vector<std::string> &inputs, 
 
 // RECORDS
 
+std::vector<std::vector<std::string>> group_records(const std::vector<std::vector<std::string>> &records, size_t group,
+                                                    size_t groups, const std::string &where) {
+    std::vector<std::vector<std::string>> found;
+    for (auto &record : records) {
+        if (record.empty() || record[0] != "group")
+            continue;
+        double index = 0;
+        if (record.size() < 2 || !parse_number(record[1], index) || index < 0 || index >= double(groups) ||
+            index != std::floor(index))
+            throw RunError(fmt::format("{}: record 'group{}' names no group of {}", where,
+                                       record.size() < 2 ? std::string() : " " + record[1], groups));
+        if (size_t(index) == group)
+            found.emplace_back(record.begin() + 2, record.end());
+    }
+    return found;
+}
+
 void read_direct_runs(const std::vector<std::vector<std::string>> &records, std::vector<DirectRun> &runs, double vdd,
                       double slew_derate, const std::string &where) {
     size_t next = 0;
@@ -301,7 +319,12 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
         std::vector<DirectRun> runs;
     };
     std::vector<Group> groups;
-    std::vector<DeckJob> jobs;
+    std::vector<std::string> outputs;
+    std::string runs_text;
+    size_t run_points = 0;
+    for (auto pin : cell->all("pin"))
+        if (unquoted(pin->simple("direction")) == "output")
+            outputs.push_back(unquoted(pin->names.at(0)));
     for (auto pin : cell->all("pin")) {
         std::string output = unquoted(pin->names.at(0));
         if (unquoted(pin->simple("direction")) != "output")
@@ -366,8 +389,18 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
             }
 
             // RUNS
+            // Every run sets each input's waveform and each output's load, so that one deck serves every group
             std::vector<DirectRun> runs;
             std::string text;
+            size_t g = groups.size();
+            for (auto &state : states) {
+                std::set<std::string> set;
+                for (auto &[side, volts] : state.side_volts)
+                    set.insert(side);
+                set.insert(related);
+                if (set != std::set<std::string>(inputs.begin(), inputs.end()) || state.side_volts.size() + 1 != inputs.size())
+                    throw std::invalid_argument(where + ": a side state does not set every other input once");
+            }
             for (size_t p = 0; p < points.size(); ++p) {
                 double slew_ns = points[p].slew_ns, load_pf = points[p].load_pf;
                 double longest = 0, slowest = 0;
@@ -392,18 +425,22 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                         run.state = s;
                         run.related_rises = rises;
                         run.output_rises = back ? !states[s].follows : rises == states[s].follows;
-                        text += fmt::format("\n* run {}: {:.6g} ns, {:.6g} pF, state {}, {} {}\n", runs.size(), slew_ns,
+                        text += fmt::format("\n* group {} run {}: {:.6g} ns, {:.6g} pF, state {}, {} {}\n", g, runs.size(), slew_ns,
                                             load_pf, s, related, rises ? "rising" : "falling");
                         // Sources are altered in place, because a reset expands the whole tt section again
                         // and took more CPU than the transient of a fast point
                         double before = back || rises ? 0.0 : vdd, after = back || rises ? vdd : 0.0;
                         double back_at = back ? fall_at : never_back_s;
-                        text += fmt::format("alter @vdrive[pwl] = [ 0 {0} {1} {0} {2} {3} {4} {3} {5} {0} ]\n", spice_number(before),
-                                            spice_number(lead_s), spice_number(lead_s + ramp), spice_number(after),
-                                            spice_number(back_at), spice_number(back_at + ramp));
-                        text += fmt::format("alter cload = {}\n", spice_number(load_pf * 1e-12));
+                        text += fmt::format("alter @vin_{0}[pwl] = [ 0 {1} {2} {1} {3} {4} {5} {4} {6} {1} ]\n", lower(related),
+                                            spice_number(before), spice_number(lead_s), spice_number(lead_s + ramp),
+                                            spice_number(after), spice_number(back_at), spice_number(back_at + ramp));
                         for (auto &[side, volts] : states[s].side_volts)
-                            text += fmt::format("alter vside_{} = {}\n", lower(side), spice_number(volts));
+                            text += fmt::format("alter @vin_{0}[pwl] = [ 0 {1} {2} {1} ]\n", lower(side), spice_number(volts),
+                                                spice_number(never_back_s));
+                        // Other outputs are left unloaded, as a lone output's deck leaves them
+                        for (auto &other : outputs)
+                            text += fmt::format("alter cload_{} = {}\n", lower(other),
+                                                spice_number(other == output ? load_pf * 1e-12 : 0.0));
                         text += fmt::format("tran {0} {1} 0 {0}\n", spice_number(step_s), spice_number(end + 10e-12));
                         std::string in = lower(related), out = lower(output);
                         std::string from = spice_number(fall_at);
@@ -417,36 +454,16 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
                         text += fmt::format("meas tran v_start find v({}) at={}\n", out, from);
                         text += fmt::format("meas tran v_end find v({}) at={}\n", out, spice_number(end));
                         text += "let delay = t_out - t_in\nlet transition = abs(t_high - t_low)\n";
-                        text += fmt::format("echo \"justa run {} $&delay $&transition $&v_start $&v_end\"\ndestroy all\n", runs.size());
+                        text += fmt::format("echo \"justa group {} run {} $&delay $&transition $&v_start $&v_end\"\ndestroy all\n", g,
+                                            runs.size());
                         runs.push_back(run);
                     }
             }
 
-            // DECK
-            std::string side_params, side_sources;
-            for (auto &[side, volts] : states[0].side_volts) {
-                side_params += " side_" + lower(side) + "=0";
-                side_sources += fmt::format("Vside_{0} {0} 0 'side_{0}'\n", lower(side));
-            }
-            std::map<std::string, std::string> fields = {
-                {"TITLE", fmt::format("{} {} to {} at {}, direct runs at unseen points", cell_name, related, output, corner.name)},
-                {"MODELS", expand_path(setup.kit.models)},
-                {"SECTION", setup.kit.section},
-                {"NETLIST", std::filesystem::absolute(netlist).string()},
-                {"TEMP_C", fmt::format("{:g}", corner.temperature_c())},
-                {"RELTOL", fmt::format("{:g}", setup.reltol)},
-                {"VDD", fmt::format("{:g}", vdd)},
-                {"SIDE_PARAMS", side_params},
-                {"RELATED", lower(related)},
-                {"LEAD", spice_number(lead_s)},
-                {"SIDE_SOURCES", side_sources},
-                {"OUTPUT", lower(output)},
-                {"INSTANCE", instance_line(ports, cell_name)},
-                {"RUNS", text}};
-            std::string deck = fill_template(read_template(setup.root, "unseen.sp"), fields, setup.root + "/decks/unseen.sp");
             std::string name = output + "_" + related + "_" + (clocked ? type : unquoted(timing->simple("timing_sense")));
             groups.push_back({output, related, tables, points, runs});
-            jobs.push_back({name, deck, points.size(), {}});
+            runs_text += "\n* GROUP " + std::to_string(g) + ", " + name + "\n" + text;
+            run_points += points.size();
         }
     }
     if (groups.empty() && only)
@@ -454,12 +471,36 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
     if (groups.empty())
         throw std::invalid_argument(liberty + ": " + cell_name + " has no timing arc");
 
+    // DECK
+    // One deck runs every timing group of the cell, because loading the whole tt section costs more than
+    // the runs of most groups. A check keeps nothing in the cache.
+    std::string sources, loads;
+    for (auto &input : inputs)
+        sources += fmt::format("Vin_{0} {0} 0 pwl(0 0 {1} 0)\n", lower(input), spice_number(never_back_s));
+    for (auto &output : outputs)
+        loads += fmt::format("Cload_{0} {0} 0 0\n", lower(output));
+    std::map<std::string, std::string> fields = {
+        {"TITLE", fmt::format("{} at {}, direct runs at unseen points", cell_name, corner.name)},
+        {"MODELS", expand_path(setup.kit.models)},
+        {"SECTION", setup.kit.section},
+        {"NETLIST", std::filesystem::absolute(netlist).string()},
+        {"TEMP_C", fmt::format("{:g}", corner.temperature_c())},
+        {"RELTOL", fmt::format("{:g}", setup.reltol)},
+        {"VDD", fmt::format("{:g}", vdd)},
+        {"SOURCES", sources},
+        {"LOADS", loads},
+        {"INSTANCE", instance_line(ports, cell_name)},
+        {"RUNS", runs_text}};
+    std::string deck = fill_template(read_template(setup.root, "unseen.sp"), fields, setup.root + "/decks/unseen.sp");
+
     // DIRECT RUNS
-    // Every timing group is one deck, and the decks run together; a check keeps nothing in the cache
-    // Each job's check reads its runs into its own group, so a log is read once
-    for (size_t g = 0; g < groups.size(); ++g)
-        jobs[g].check = [group = &groups[g], vdd, slew_derate = th.slew_derate, where = folder + "/" + jobs[g].name + ".sp"](
-                            const RunResult &result) { read_direct_runs(result.records, group->runs, vdd, slew_derate, where); };
+    // The check reads each group's records into its own runs, so the log is read once
+    std::vector<DeckJob> jobs = {{"unseen", deck, run_points, {}}};
+    jobs[0].check = [&groups, vdd, slew_derate = th.slew_derate, where = folder + "/unseen.sp"](const RunResult &result) {
+        for (size_t g = 0; g < groups.size(); ++g)
+            read_direct_runs(group_records(result.records, g, groups.size(), where), groups[g].runs, vdd, slew_derate,
+                             where + " (" + groups[g].related + " to " + groups[g].output + ")");
+    };
     PoolOptions options;
     options.jobs = setup.jobs;
     options.folder = folder;
