@@ -12,7 +12,8 @@ and 28 come from the second reading again, taken up with the full corner set. Ro
 fourth reading, which ran ``.ci/run`` on a clean clone of 01c6200, a probe of its own and the changes
 since ec939fb, and row 37 from the CI time measured on 2 cores after those repairs. Rows 38 to 40 come
 from a fifth reading, which counted the points that each related pin's tables need. Rows 41 and 42
-come from the second reading again, taken up with the derate SDC. A fix
+come from the second reading again, taken up with the derate SDC, and row 43 from a timed path of a weak
+driver into large inputs. A fix
 whose part is not built yet is carried as a row of ``signoff/pending`` that states the rule.
 
 .. list-table::
@@ -448,3 +449,9 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
        with 0.15 pF, in CI at age1e8_best and age1e8_worst, and for all four aged corners and the late
        SDC in the run named in the README. The heavy path held; its late pessimism reached +42% (falling
        input, late SDC against age1e8_worst).
+   * - 43
+     - buf_1 into four clkinv_8 was 10.09% fast at age1e8_worst: clkinv_8 A's capacitance, taken at
+       0.122474 ns, is low for slow edges.
+     - medium
+     - Capacitance ranges over every grid point; late analysis takes the largest.
+     - Timed path buf1_clkinv8x4_nand2_buf1; deck test ``[capacitance-range]``.

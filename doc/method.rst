@@ -604,6 +604,17 @@ written. ``capacitance`` is their mean. A grid without that slew fails the chara
 commit 35f9527 the slew was the grid point nearest 0.1 ns, which refinement had moved to 0.0878 ns on
 five of the nine grids.
 
+The same charge is taken at every point that a timing group's sweep runs, and each input with an arc
+also carries the least and the largest over every slew, load and kept side state of its grids, and over
+the outputs it drives, as ``rise_capacitance_range`` and ``fall_capacitance_range``. The grids' slews end
+at the pin's max_transition, so the range covers every edge the pin may be given. A slow edge draws more
+charge before the crossing, because the output has begun to swing and couples back through the
+gate-drain capacitance, and a heavy load holds the output back. OpenSTA loads a net with the largest in
+late analysis and the least in early analysis, and Yosys reads the single values. The writer refuses an input with an arc
+but no range, and a single value outside its range. A data pin without an arc (BL and BLB) has no range.
+A single value at the largest would be late for every fast edge and would miss the delay-matched check
+below from inv_2, so the largest is given as the top of a range.
+
 Charge over the whole swing depends only on the end states, so it gives one figure for both edges, while
 a driver sees the pin up to the 50% crossing that ends its delay. clkinv_8 A takes 18.43 fF rising and
 12.99 fF falling by this definition, against 17.98 fF for both over the whole swing (``.ci/run`` at
@@ -615,7 +626,9 @@ Our own check takes its place. For every input pin of the CI sample at age0_298K
 and inv_2 drive the real pin, with 5 fF on each output of the cell, from a ramp of 0.1 ns, in every side
 state in which the pin moves an output, and the slowest state is kept. The same driver then drives a
 plain capacitor of the written rise_capacitance or fall_capacitance. The delay from the driver's input
-to the pin must agree within 3%.
+to the pin must agree within 3%. The ranges are held by the timed path of buf_1 into four clkinv_8 at
+every corner, and the deck test ``[capacitance-range]`` compares clkinv_8 A's range at
+age1e8_worst_398K_1v62 with a ramp deck of its own at the grid's four corner entries.
 
 The sense amplifier needs two changes. SAE rises from the DC operating point with SAE low and the
 bitlines at a legal read, but its fall is timed as the second edge of a pulse, once the latch has
@@ -741,14 +754,15 @@ none; the early factors fall the other way round.
 library and the SDC, each for the latest and the earliest arrival. The derated latest arrival must never be
 earlier than the aged one and the derated earliest never later, on every timed edge, and no slew at the
 start or at a cell input on the path may pass the stated slew; any OpenSTA warning fails. The paths are the
-timed paths of ``sta/paths.toml`` and two of ``sta/derate_paths.toml``: clkinv_8 and nand2_1 from the stated
+timed paths of ``sta/paths.toml`` but buf1_clkinv8x4_nand2_buf1, whose clkinv_8 inputs see about 0.9 ns,
+past the stated slew, and two of ``sta/derate_paths.toml``: clkinv_8 and nand2_1 from the stated
 slew at 0.5 fF (``light_clkinv8_nand2``), and clkinv_8 loaded with 0.15 pF into nand2_1
 (``heavy_clkinv8_nand2``). OpenSTA derates delays and not slews, so the heavy path's NAND sees the fresh
 driver's slew; its own factor covers the slower aged slew there, since the factors are the largest ratios
 over the whole class.
 
 A single factor cannot follow the ratio over a class, so the pessimism is reported, not bounded. In the run
-named in the README it was +7% to +22% late on the timed paths, and it was largest where a factor set at
+named in the README it was +8% to +23% late on the timed paths, and it was largest where a factor set at
 light load meets a heavy one: +42% late on the heavy path from a falling input, under the late SDC against
 age1e8_worst_398K_1v62; clkinv_8's falling-input factor there is 1.8586, set by best at the stated slew and
 0.5 fF. Early pessimism reached 28%, on the light path from a falling input.
@@ -762,7 +776,7 @@ bound. The checks live in ``src/verify/``, which includes nothing from ``src/cha
 
 The unseen-point check runs the aged netlist directly, from a deck template of its own
 (``decks/unseen.sp``) and on the kit's whole ``tt`` section, so that a fault of the characteriser's
-deck, model cut, record reader or choice of state cannot pass its own proof. Every run is one edge from the DC operating point, with a 1 ps step. The side
+deck, model cut, record reader or choice of state cannot pass its own proof. One deck runs every timing group of a cell, so that the section is loaded once a cell. Every run is one edge from the DC operating point, with a 1 ps step. The side
 states are taken from the function in the written Liberty, every one is run, and the slowest is picked by
 the check's own code. Points lie at 0.3 and 0.7 of an interval, so never on a grid line or a midpoint
 probe of ``make grids``: a walk from the first cell of the grid to the last visits every slew and every
@@ -776,10 +790,12 @@ report's verdict, and a report that is missing or garbled, checks one arc only, 
 corner fails the merge rather than leaving the cell out. A report says which arc it checks (``"arc":
 null`` for the whole cell), and a check of one arc (``make unseen-check ARC=``) writes a file of its own.
 
-The timed paths (addrsel5, clkinv_8, clkinv_8 and salatch, clkinv_8, nand2_1 at every corner, and
-a221oi_1, nor4b_2, mux2i_2 at age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on
-the same subckts, each edge from the DC operating point. ``make check`` times the first two at every CI
-corner, and ``make full-gate`` times all three at every corner of the full set. The whole path must agree within 10%, and the arrival at every net of the
+The timed paths (addrsel5, clkinv_8, clkinv_8; salatch, clkinv_8, nand2_1; and buf_1 into four
+clkinv_8, one of which goes on through nand2_1 and buf_1, at every corner; and a221oi_1, nor4b_2, mux2i_2
+at age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on the same subckts, each edge
+from the DC operating point. An instance whose inputs sit on nets of the path and whose outputs are open
+is a fan-out load and not a stage. ``make check`` times the first three at every CI corner, and ``make
+full-gate`` times all four at every corner of the full set. The whole path must agree within 10%, and the arrival at every net of the
 path is printed beside ngspice's. A path holds its side inputs in the state that the written tables
 take for its arcs. With a221oi_1's B1 low instead, ngspice's falling path was 13% faster than
 OpenSTA's, because that state is not the slowest one and the table is.

@@ -504,7 +504,7 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
     PoolOptions options;
     options.jobs = setup.jobs;
     options.folder = folder;
-    options.label = corner.name + " " + cell_name + " unseen";
+    options.label = corner.name + " " + cell_name;
     run_jobs(jobs, options);
 
     // ERRORS

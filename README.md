@@ -77,7 +77,7 @@ so the corner named worst is optimistic for half of them.
 | set | corners | cells | built by |
 |---|---|---|---|
 | CI sample | age0_298K_1v80 (the kit median) | clkinv_8, addrsel5, buf_1, nand2_1, salatch and mux2i_2 | `make lib`, `make check` |
-| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1) and buf_1 | `make lib`, `make check` |
+| CI sample | age0_398K_1v62, age1e8_best_398K_1v62, age1e8_worst_398K_1v62 | the cells of the timed paths (clkinv_8, addrsel5, salatch, nand2_1, buf_1) | `make lib`, `make check` |
 | full set | all 37 | all nine | `make lib CORNERS=all` |
 
 The three corners at 398 K and 1.62 V give the derate SDCs of best and worst, read with the fresh
@@ -143,7 +143,7 @@ run.
 | profile | the ngspice logs under the run folders given | nothing, the CPU-s of model loading, probes, DC operating points, transients, measurement and control go to standard output |
 | compare | `CORNER/CELL.json` tables under `--before` and `--after`, on the same grids, or with `--shared-points` at the slews and loads of both | nothing, every entry past 0.5% (and 0.5 ps for delay and slew) and the largest move of each kind go to standard output, and the exit status |
 | derate | the fresh library given by `--fresh` and one aged library or several given by `--aged`, merged (`build/lib/CORNER/justa_CORNER.lib`, or `build/full/...`), `--slew` the stated slew in ns | the SDC given by `--out` (`build/lib/CORNER/justa_CORNER_derate.sdc`, and `build/lib/age1e8_late_TK_V/justa_age1e8_late_TK_V_derate.sdc` over several), and the factors with the entry that sets each, `--report` (`derate.json` beside it) |
-| derate-check | `--fresh`, `--aged` and `--sdc`, the paths files given by `--paths` (`sta/paths.toml`, `sta/derate_paths.toml`), `sta/path.tcl`, the levels and skeletons of own cells on a path | `build/verify/CORNER/derate.json` (`build/verify/age1e8_late_TK_V/derate.CORNER.json` for a late SDC against each workload), work folder `build/run/CORNER/derate`; each path's four arrivals and its pessimism go to standard output |
+| derate-check | `--fresh`, `--aged` and `--sdc`, the paths files given by `--paths` (`sta/paths.toml`, `sta/derate_paths.toml`) but the paths named by `--leave-out`, `sta/path.tcl`, the levels and skeletons of own cells on a path | `build/verify/CORNER/derate.json` (`build/verify/age1e8_late_TK_V/derate.CORNER.json` for a late SDC against each workload), work folder `build/run/CORNER/derate`; each path's four arrivals and its pessimism go to standard output |
 | gate | `signoff/pending`, the signoff configurations given by `--configs` (which name a left-out cell's key and the cells a row may name), the unseen-point reports given by `--unseen` and the pin-load reports given by `--pin-load` | nothing, the open items go to standard output and the exit status; a pin-load row is judged only where its cell's report is read |
 
 `--jobs N` sets the ngspice processes of characterise and grids (default one per core, and fewer under
@@ -363,9 +363,35 @@ rise_capacitance and fall_capacitance are the charge up to the input's 50% cross
 falling, against 17.98 fF for both under the old charge over the whole swing and the kit's 21.6 and 18.8
 fF. addrsel5's inputs take 1.150 to 1.207 fF rising and 1.245 to 1.281 fF falling.
 
+A slow edge draws more charge before the crossing than a fast one, because the output has begun to swing
+and couples back through the gate-drain capacitance. Every input with an arc therefore also carries
+`rise_capacitance_range` and `fall_capacitance_range`, the least and largest of the same charge over
+every point of its grids, whose slews end at its max_transition of 1.5 ns. OpenSTA loads a driver with
+the largest in late analysis and the least in early analysis. clkinv_8 A in the committed samples
+(`.ci/run` of commit 120a61f):
+
+| corner | rise_capacitance | rise range | fall_capacitance | fall range |
+|---|---|---|---|---|
+| age0_298K_1v80 | 18.819 fF | 14.511 to 21.483 fF | 13.052 fF | 12.082 to 13.318 fF |
+| age0_398K_1v62 | 18.546 fF | 14.370 to 20.186 fF | 14.011 fF | 12.659 to 14.875 fF |
+| age1e8_best_398K_1v62 | 17.780 fF | 13.593 to 20.161 fF | 12.993 fF | 11.959 to 13.312 fF |
+| age1e8_worst_398K_1v62 | 17.878 fF | 13.810 to 19.687 fF | 13.250 fF | 12.106 to 13.767 fF |
+
+Over every pin of the sample at its four corners, the largest rise capacitance lies 7.9% (addrsel5 S0 at
+age0_398K_1v62) to 17.9% (mux2i_2 A0 at age0_298K_1v80) above the written one, and the largest fall
+capacitance 1.4% (nand2_1 B at age0_298K_1v80) to 9.7% (addrsel5 S0 at age0_398K_1v62) above.
+
+The deck test `[capacitance-range]` runs a ramp deck of its own into aged clkinv_8 A at the four corner
+entries of its grid at age1e8_worst_398K_1v62. It found the least at 0.01 ns and the largest at 1.5 ns,
+both at 0.5 fF: 13.8165 and 19.6867 fF rising against the written 13.8105 and 19.6868 fF, and 12.1142
+and 13.7669 fF falling against 12.1060 and 13.7670 fF (`justa_deck_tests "[capacitance-range]" -s` on the
+build of that run). The timed path of buf_1 into four clkinv_8 (Timed paths) holds the largest in a
+whole path.
+
 The delay-matched check drives every input pin of the CI sample at age0_298K_1v80 from inv_1 and inv_2
 (0.1 ns at the driver's input, 5 fF on each output of the cell), into the real pin and into a plain
-capacitor of the written value (`.ci/run` of commit 6bf086b):
+capacitor of the written rise_capacitance or fall_capacitance (`.ci/run` of commit 6bf086b, and the same
+figures in that of 120a61f):
 
 | pin | edge | inv_1 | inv_2 |
 |---|---|---|---|
@@ -384,23 +410,45 @@ at the stated slew removed.
 ### Timed paths
 
 The timed path addrsel5, clkinv_8, clkinv_8, with 0.15 ns at S0 and 30 fF at the end, each edge from the
-DC operating point. The stage columns are OpenSTA's arrival against ngspice's at each net, and the error
-of the stage delay (the arrival difference from the net before):
+DC operating point (`.ci/run` of commit 120a61f). The stage columns are OpenSTA's arrival against
+ngspice's at each net, and the error of the stage delay (the arrival difference from the net before):
 
 | corner | edge at S0 | path, OpenSTA against ngspice | wordline | middle | OUT |
 |---|---|---|---|---|---|
-| age0_298K_1v80 | rise | 0.3151 / 0.3247 ns, -2.94% | 0.2188 / 0.2227 ns, -1.74% | 0.2713 / 0.2765 ns, -2.52% | -9.00% |
-| age0_298K_1v80 | fall | 0.2682 / 0.2797 ns, -4.10% | 0.1796 / 0.1815 ns, -1.03% | 0.2292 / 0.2375 ns, -11.62% | -7.37% |
-| age1e8_worst_398K_1v62 | rise | 0.3919 / 0.4071 ns, -3.73% | 0.2632 / 0.2679 ns, -1.74% | 0.3382 / 0.3462 ns, -4.27% | -11.76% |
-| age1e8_worst_398K_1v62 | fall | 0.3420 / 0.3583 ns, -4.56% | 0.2226 / 0.2243 ns, -0.79% | 0.2887 / 0.2993 ns, -11.72% | -9.83% |
+| age0_298K_1v80 | rise | 0.3366 / 0.3247 ns, +3.66% | 0.2358 / 0.2227 ns, +5.90% | 0.2909 / 0.2765 ns, +2.47% | -5.36% |
+| age0_298K_1v80 | fall | 0.2726 / 0.2797 ns, -2.53% | 0.1803 / 0.1815 ns, -0.65% | 0.2327 / 0.2375 ns, -6.43% | -5.44% |
+| age1e8_worst_398K_1v62 | rise | 0.4110 / 0.4071 ns, +0.97% | 0.2760 / 0.2679 ns, +3.05% | 0.3556 / 0.3462 ns, +1.53% | -8.88% |
+| age1e8_worst_398K_1v62 | fall | 0.3489 / 0.3583 ns, -2.63% | 0.2249 / 0.2243 ns, +0.27% | 0.2947 / 0.2993 ns, -6.95% | -8.14% |
 
-With one capacitance per edge the wordline now arrives within 1.8% at every corner and edge, where the
-falling path was +5.1% and +5.4% before. The clkinv_8 stages are 2.5% to 11.8% fast in OpenSTA. A run
-on the aged rising path showed why: the middle net falls in 56.0 ps (20 to 80%) in ngspice against the
-46.1 ps that OpenSTA takes from the table at 12.99 fF, and a straight ramp of 46.1 ps into the second
-clkinv_8 gives OpenSTA's 53.7 ps stage delay. The pin's charge after its 50% crossing, which couples in
-from the rising output, slows the slew and not the delay to 50%, and one capacitance per edge cannot
-carry both. Every path is within the 10% bound.
+The stages that drive a clkinv_8 from a fast edge are late, most on a rising wordline (+5.90% at
+age0_298K_1v80), because late analysis takes the top of each pin's capacitance range. The last
+clkinv_8 stage stays 5% to 9% fast. The pin's charge after its 50% crossing, which couples in from the
+switching output, slows the middle net's slew and not its delay to 50%, and a capacitance, a charge up to
+the crossing, cannot carry it.
+
+The timed path buf1_clkinv8x4_nand2_buf1 drives the A pins of four clkinv_8 from buf_1, on 5 fF of wire,
+from 0.1 ns at IN. One clkinv_8 (3 fF of wire) drives nand2_1 B with A high, and nand2_1 (2 fF) drives
+a second buf_1 with 5 fF at OUT; the other three clkinv_8 outputs are open. The clkinv_8 inputs see about
+0.9 ns, and the buf_1 net stays within buf_1's max_capacitance and the inputs' max_transition at every
+CI corner in late analysis (OpenSTA's `report_check_types` on the path, outside make). With five clkinv_8
+it passes both limits at the three corners at 398 K (the same report on a copy of the path with a fifth
+clkinv_8). The path in the same run:
+
+| corner | edge at IN | path, OpenSTA against ngspice | fanned (buf_1 stage) |
+|---|---|---|---|
+| age0_298K_1v80 | rise | 1.1133 / 1.1138 ns, -0.05% | 0.8998 / 0.9238 ns, -2.59% |
+| age0_298K_1v80 | fall | 0.5340 / 0.5786 ns, -7.71% | 0.3301 / 0.3298 ns, +0.09% |
+| age0_398K_1v62 | rise | 1.2138 / 1.2611 ns, -3.75% | 0.9095 / 0.9170 ns, -0.82% |
+| age0_398K_1v62 | fall | 0.6664 / 0.6975 ns, -4.46% | 0.4365 / 0.4322 ns, +0.99% |
+| age1e8_best_398K_1v62 | rise | 1.2658 / 1.2907 ns, -1.93% | 0.9603 / 0.9846 ns, -2.47% |
+| age1e8_best_398K_1v62 | fall | 0.7597 / 0.8224 ns, -7.62% | 0.4540 / 0.4530 ns, +0.24% |
+| age1e8_worst_398K_1v62 | rise | 1.3624 / 1.4159 ns, -3.77% | 1.0167 / 1.0308 ns, -1.37% |
+| age1e8_worst_398K_1v62 | fall | 0.7251 / 0.7758 ns, -6.53% | 0.4456 / 0.4431 ns, +0.56% |
+
+The falling path keeps most of its error. The buf_1 stage is within 1%, and the stages after the slow
+edge are fast in OpenSTA (clkinv_8 by 21% to 28% and nand2_1 by 12% to 15% of their stage delay), where
+a slow, curved input edge meets tables made with straight ramps. Every path is within the 10% bound. The
+derate check leaves this path out, because its clkinv_8 inputs pass the stated slew (see Derate SDC).
 
 ### Threshold shifts
 
@@ -459,9 +507,10 @@ four corner cells, from our own deck; the return is timed by a pulse held high f
 
 OUT and OUTB give the same figures to 0.01 ps, as the cell is symmetric and each output's read is run.
 The timed path salatch_clkinv8_nand2 starts at SAE (0.15 ns, rising only, BL held at VDD - 0.1 V) and ends at nand2_1
-with 30 fF. OpenSTA finds it only from a clock on SAE, propagated so that the port's slew is used. It is
-0.3707 ns in OpenSTA against 0.3821 ns in ngspice (-2.98%) at age0_298K_1v80, and 0.5245 against 0.5397 ns
-(-2.82%) at age1e8_worst_398K_1v62. The salatch stage alone is within 0.6% and 0.8%.
+with 30 fF. OpenSTA finds it only from a clock on SAE, propagated so that the port's slew is used. In
+`.ci/run` of commit 120a61f it is 0.3724 ns in OpenSTA against 0.3821 ns in ngspice (-2.53%) at
+age0_298K_1v80, and 0.5284 against 0.5397 ns (-2.10%) at age1e8_worst_398K_1v62. The salatch stage alone
+is within 0.2% and 0.3%.
 
 Sensing delay from SAE at 50% to the falling output at 50%, at 0.05 ns and 2 fF (`make sensing`, at
 1.80 V), reported and not gated:
@@ -567,8 +616,8 @@ early factor over best, mid and worst; `make lib CORNERS=all` writes and checks 
 Derate SDC).
 
 The figures here come from `make ci-sample derates PATH_CORNERS="age0_398K_1v62 age1e8_best_398K_1v62
-age1e8_mid_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62"` on 5 cores, on the sources
-committed as 12f2d37, which built the derate SDC of every aged corner at 398 K and 1.62 V and the late SDC
+age1e8_mid_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62"` on 6 cores, on the sources
+committed as 8156a3c, which built the derate SDC of every aged corner at 398 K and 1.62 V and the late SDC
 `justa_age1e8_late_398K_1v62_derate.sdc`, and checked each. The late SDC's factors, and the workload and
 entry that set each:
 
@@ -598,31 +647,33 @@ late `-rise` factor of clkinv_8 in `lib/justa_age1e8_worst_398K_1v62_derate.sdc`
 edge reaches the stage whose input takes that edge" times two clkinv_8 in OpenSTA with factors of 2.0 and
 1.0 and checks each stage apart.
 
-`justa derate-check` times each path with the aged library and with the fresh library and the SDC. Every
-check held: the derated latest arrival was never earlier than the aged one, the derated earliest never
+`justa derate-check` times each path with the aged library and with the fresh library and the SDC, but
+buf1_clkinv8x4_nand2_buf1, whose clkinv_8 inputs see about 0.9 ns. That is past the stated slew, which
+the SDC's factors cover and its `set_max_transition` flags in a design, so the Makefile names the path
+with `--leave-out`. Every check held: the derated latest arrival was never earlier than the aged one, the derated earliest never
 later, and no cell input passed the stated slew (the largest was the light path's start). OpenSTA read
 every SDC with no warning. The pessimism, `derated / aged - 1` late and `1 - derated / aged` early, for the
 SDC of each corner and for the late SDC against each workload's library:
 
 | path | edge | best | mid | worst | 87600h | late vs best | late vs mid | late vs worst |
 |---|---|---|---|---|---|---|---|---|
-| addrsel5_clkinv8_clkinv8 | rise | +11.3% | +9.9% | +9.3% | +11.4% | +17.1% | +14.8% | +13.4% |
-| addrsel5_clkinv8_clkinv8 | fall | +16.1% | +13.3% | +11.1% | +13.4% | +17.6% | +20.0% | +22.1% |
-| salatch_clkinv8_nand2 | rise | +7.2% | +9.1% | +10.3% | +12.5% | +16.4% | +13.9% | +12.3% |
-| light_clkinv8_nand2 | rise | +12.4% | +7.4% | +5.2% | +6.3% | +18.4% | +14.0% | +11.2% |
-| light_clkinv8_nand2 | fall | +3.9% | +4.6% | +5.1% | +6.1% | +7.1% | +13.8% | +20.6% |
+| addrsel5_clkinv8_clkinv8 | rise | +9.7% | +9.1% | +8.9% | +11.0% | +15.5% | +13.9% | +13.0% |
+| addrsel5_clkinv8_clkinv8 | fall | +17.3% | +14.4% | +11.9% | +14.4% | +18.9% | +21.1% | +23.1% |
+| salatch_clkinv8_nand2 | rise | +7.8% | +9.6% | +10.7% | +12.9% | +17.1% | +14.4% | +12.8% |
+| light_clkinv8_nand2 | rise | +12.5% | +7.6% | +5.3% | +6.5% | +18.6% | +14.2% | +11.3% |
+| light_clkinv8_nand2 | fall | +4.0% | +4.7% | +5.3% | +6.3% | +7.2% | +14.0% | +20.9% |
 | heavy_clkinv8_nand2 | rise | +9.0% | +8.3% | +9.0% | +11.3% | +14.9% | +14.9% | +15.2% |
-| heavy_clkinv8_nand2 | fall | +32.0% | +27.4% | +23.0% | +27.7% | +35.7% | +38.9% | +42.0% |
+| heavy_clkinv8_nand2 | fall | +31.9% | +27.4% | +23.0% | +27.7% | +35.6% | +38.9% | +42.0% |
 
 Early:
 
 | path | edge | best | mid | worst | 87600h | late vs best | late vs mid | late vs worst |
 |---|---|---|---|---|---|---|---|---|
-| addrsel5_clkinv8_clkinv8 | rise | 1.1% | 0.3% | 0.5% | 0.5% | 1.9% | 3.9% | 5.0% |
-| addrsel5_clkinv8_clkinv8 | fall | 3.9% | 2.2% | 1.4% | 1.6% | 6.1% | 4.2% | 2.7% |
-| salatch_clkinv8_nand2 | rise | 1.6% | 2.0% | 2.4% | 2.9% | 2.0% | 4.2% | 5.5% |
-| light_clkinv8_nand2 | rise | 2.1% | 3.0% | 5.7% | 7.1% | 4.6% | 8.1% | 10.4% |
-| light_clkinv8_nand2 | fall | 25.0% | 21.1% | 17.3% | 20.3% | 27.6% | 23.1% | 18.5% |
+| addrsel5_clkinv8_clkinv8 | rise | 1.0% | 0.3% | 0.5% | 0.5% | 1.9% | 3.8% | 5.0% |
+| addrsel5_clkinv8_clkinv8 | fall | 4.7% | 2.8% | 1.9% | 2.2% | 6.8% | 4.9% | 3.2% |
+| salatch_clkinv8_nand2 | rise | 1.9% | 2.3% | 2.6% | 3.1% | 2.3% | 4.4% | 5.7% |
+| light_clkinv8_nand2 | rise | 2.0% | 3.1% | 5.8% | 7.3% | 4.6% | 8.2% | 10.5% |
+| light_clkinv8_nand2 | fall | 25.5% | 21.5% | 17.6% | 20.6% | 28.0% | 23.4% | 18.8% |
 | heavy_clkinv8_nand2 | rise | 5.0% | 2.3% | 2.3% | 2.8% | 7.4% | 7.4% | 7.2% |
 | heavy_clkinv8_nand2 | fall | 5.8% | 4.6% | 3.7% | 4.6% | 9.2% | 7.0% | 5.0% |
 
@@ -709,8 +760,8 @@ points and pin-load), and each aged or hot corner with its five cells 659 to 760
 the kit median without a221oi_1 and nor4b_2 and the one aged corner age1e8_worst_398K_1v62, which the
 built fault, the deck tests of aged cells and the duty check need: 4,436 points, 2,874 at
 age0_298K_1v80 and 1,562 at age1e8_worst_398K_1v62 (`make plan`). The compile was cut as well. CLI11 is
-compiled once instead of in every file of subcommands, the product is built at -O2 without debug
-information (its tables are unchanged), and the tests are built without optimisation. The compile
+compiled once instead of in every file of subcommands, the product is built without debug information
+(its tables are unchanged), and the tests are built without optimisation. The compile
 took 679 CPU-s in the timed run of 9dcd1be and 461 CPU-s at commit 1716b53 (8 cores, ccache off).
 
 `.ci/run` of commit 1716b53 on a clean clone with an empty HOME and TERM and LANG unset took 1,578 s
@@ -741,6 +792,35 @@ unseen points 296). The aged kit cells do not return either: a221oi_1, mux2i_2, 
 204, 177 and 554 CPU-s to characterise them (`make full-corner` of 6bf086b with an empty result cache).
 What the sample leaves out stands in `signoff/pending` (`brief:ci-sample-cells`,
 `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
+
+The timed path of buf_1 into four clkinv_8 and the deck test `[capacitance-range]` (commit 8156a3c) took
+the CI run past its 36 minutes on 2 cores: `.ci/run` of 8156a3c took 2,334 s, while `make derates` of
+five corners ran on the other six cores for its first 25 minutes, and `.ci/run` of 1cf9309, whose path
+decks stop 3 ns after the start's ramp instead of 5 ns, took 2,221 s with the machine otherwise idle. A
+`make check` of 1cf9309 on a clean clone on 2 cores, with every recipe timed through make's SHELL, took
+2,372 s and 4,499 CPU-s:
+
+| step | CPU-s |
+|---|---|
+| unseen-point checks | 1,360 |
+| characterise | 1,094 |
+| compiling justa and its tests | 469 |
+| pin-load checks | 398 |
+| deck tests | 287 |
+| long-run duty check | 266 |
+| timed paths | 171 |
+| signoff, with the planted fault's build and checks | 166 |
+| screening decks of `justa plan` | 164 |
+| stress of the aged corners | 84 |
+| everything else | 40 |
+
+An ngspice deck that loads the kit's whole tt section spends about 8.7 CPU-s on the load, and the
+unseen-point checks loaded it once per timing group, 56 times. Since commit f1967b0 one deck runs every
+timing group of a cell, 21 decks in all, and since 120a61f the product compiles at -O1 instead of -O2.
+Both leave every file that `make` writes the same (commit messages). `.ci/run` of 120a61f on a clean
+clone with an empty HOME and TERM and LANG unset took 1,864 s (31 minutes) on 2 cores (`taskset -c 0,1`,
+the machine otherwise idle), with SIGNOFF PASS for both configurations, a kit median of 14.35% and a
+faults check of 67 s with 48 of 48 objects from ccache, so about 5 of the 36 minutes are left.
 
 The full set (`make lib CORNERS=all`, 37 corners and nine cells) was 438,228 points on the grids of one
 output pin, 11,844 at every corner, by the count of its first phase. That phase, the stress, netlists
