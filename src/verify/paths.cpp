@@ -281,7 +281,6 @@ std::vector<PathSpec> read_paths(const std::string &path, const std::map<std::st
     return specs;
 }
 
-
 std::vector<std::string> stage_nets(const PathSpec &spec) {
     std::vector<std::string> nets;
     for (auto &net : driven_nets(spec))
@@ -397,8 +396,8 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
     // volts before the edge and at the stop
     auto nets = stage_nets(spec);
     double ramp = setup.thresholds.ramp_s(spec.slew_ns * 1e-9);
-    std::string lead = spice_number(path_lead_s), stop = spice_number(path_lead_s + ramp + path_gap_s);
-    std::string end = spice_number(path_lead_s + ramp + path_gap_s + path_tail_s);
+    std::string lead = spice_number(path_lead_s), settled = spice_number(path_lead_s + ramp + path_gap_s);
+    std::string stop = spice_number(path_lead_s + ramp + path_gap_s + path_tail_s);
     std::string output_v = spice_number(corner.vdd * setup.thresholds.output / 100.0);
     std::string stages;
     for (size_t k = 0; k < nets.size(); ++k)
@@ -408,7 +407,7 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
                               "  let arrival{0} = at{0} - start\n"
                               "  echo \"justa stage $rising {1} $&arrival{0}\"\n"
                               "  echo \"justa level $rising {1} $&first{0} $&last{0}\"\n",
-                              k, lower(nets[k]), output_v, lead, stop);
+                              k, lower(nets[k]), output_v, lead, settled);
     stages += fmt::format("  echo \"justa path $rising $&arrival{}\"", nets.size() - 1);
 
     std::string edges;
@@ -426,7 +425,7 @@ std::string path_deck_text(const Setup &setup, const Corner &corner, const PathS
         {"TO", lower(spec.to)},
         {"RAMP", spice_number(ramp)},
         {"LEAD", lead},
-        {"STOP", end},
+        {"STOP", stop},
         {"EDGES", edges},
         {"STEP", spice_number(path_step_s)},
         {"INPUT_V", spice_number(corner.vdd * setup.thresholds.input / 100.0)},

@@ -394,11 +394,10 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
             std::string text;
             size_t g = groups.size();
             for (auto &state : states) {
-                std::set<std::string> set;
+                std::set<std::string> covered{related};
                 for (auto &[side, volts] : state.side_volts)
-                    set.insert(side);
-                set.insert(related);
-                if (set != std::set<std::string>(inputs.begin(), inputs.end()) || state.side_volts.size() + 1 != inputs.size())
+                    covered.insert(side);
+                if (covered != std::set<std::string>(inputs.begin(), inputs.end()) || state.side_volts.size() + 1 != inputs.size())
                     throw std::invalid_argument(where + ": a side state does not set every other input once");
             }
             for (size_t p = 0; p < points.size(); ++p) {
