@@ -593,6 +593,42 @@ After these, transients take 87% of the sample's ngspice CPU, and a point of clk
 transients of about 0.17 CPU-s each. The CPU per table entry fell from 0.325 s to 0.198 s (``make
 bench`` figures in the README), short of half.
 
+``make check`` of commit 1cf9309 on a clean clone on 2 cores, with every recipe timed through make's
+SHELL, took 2,372 s and 4,499 CPU-s, past the 36 minutes that CI has there:
+
+.. list-table:: CPU of each step of ``make check`` at commit 1cf9309, 2 cores
+   :header-rows: 1
+
+   * - step
+     - CPU-s
+   * - unseen-point checks
+     - 1,360
+   * - characterise
+     - 1,094
+   * - compiling justa and its tests
+     - 469
+   * - pin-load checks
+     - 398
+   * - deck tests
+     - 287
+   * - long-run duty check
+     - 266
+   * - timed paths
+     - 171
+   * - signoff, with the planted fault's build and checks
+     - 166
+   * - screening decks of ``justa plan``
+     - 164
+   * - stress of the aged corners
+     - 84
+   * - everything else
+     - 40
+
+A deck that loads the kit's whole tt section spends about 8.7 CPU-s on the load, and the unseen-point
+checks loaded it once per timing group, 56 times. One deck now runs every timing group of a cell, 21
+decks in all (commit f1967b0), and the product compiles at -O1 instead of -O2 (commit 120a61f). Both
+leave every file that ``make`` writes the same.
+
 Pin capacitance
 ---------------
 

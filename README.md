@@ -793,34 +793,11 @@ unseen points 296). The aged kit cells do not return either: a221oi_1, mux2i_2, 
 What the sample leaves out stands in `signoff/pending` (`brief:ci-sample-cells`,
 `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
 
-The timed path of buf_1 into four clkinv_8 and the deck test `[capacitance-range]` (commit 8156a3c) took
-the CI run past its 36 minutes on 2 cores: `.ci/run` of 8156a3c took 2,334 s, while `make derates` of
-five corners ran on the other six cores for its first 25 minutes, and `.ci/run` of 1cf9309, whose path
-decks stop 3 ns after the start's ramp instead of 5 ns, took 2,221 s with the machine otherwise idle. A
-`make check` of 1cf9309 on a clean clone on 2 cores, with every recipe timed through make's SHELL, took
-2,372 s and 4,499 CPU-s:
-
-| step | CPU-s |
-|---|---|
-| unseen-point checks | 1,360 |
-| characterise | 1,094 |
-| compiling justa and its tests | 469 |
-| pin-load checks | 398 |
-| deck tests | 287 |
-| long-run duty check | 266 |
-| timed paths | 171 |
-| signoff, with the planted fault's build and checks | 166 |
-| screening decks of `justa plan` | 164 |
-| stress of the aged corners | 84 |
-| everything else | 40 |
-
-An ngspice deck that loads the kit's whole tt section spends about 8.7 CPU-s on the load, and the
-unseen-point checks loaded it once per timing group, 56 times. Since commit f1967b0 one deck runs every
-timing group of a cell, 21 decks in all, and since 120a61f the product compiles at -O1 instead of -O2.
-Both leave every file that `make` writes the same (commit messages). `.ci/run` of 120a61f on a clean
-clone with an empty HOME and TERM and LANG unset took 1,864 s (31 minutes) on 2 cores (`taskset -c 0,1`,
-the machine otherwise idle), with SIGNOFF PASS for both configurations, a kit median of 14.35% and a
-faults check of 67 s with 48 of 48 objects from ccache, so about 5 of the 36 minutes are left.
+`.ci/run` of commit 120a61f, with the timed path of buf_1 into four clkinv_8 and one unseen-point deck a
+cell, took 1,864 s (31 minutes) on a clean clone on 2 cores (`taskset -c 0,1`, empty HOME, TERM and LANG
+unset, the machine otherwise idle), with SIGNOFF PASS for both configurations, a kit median of 14.35%
+and a faults check of 67 s with 48 of 48 objects from ccache, so about 5 of the 36 minutes are left. The
+method notes (Run cost) give the CPU of each step.
 
 The full set (`make lib CORNERS=all`, 37 corners and nine cells) was 438,228 points on the grids of one
 output pin, 11,844 at every corner, by the count of its first phase. That phase, the stress, netlists
