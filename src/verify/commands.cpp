@@ -166,29 +166,36 @@ int paths(Project &project, const std::string &corner_name, const std::string &l
         for (auto &instance : spec.instances)
             files[instance.cell] = netlists + "/" + instance.cell + ".sp";
         auto spice = spice_path(project.setup, corner, spec, files, work + "/" + spec.name);
-        auto sta = sta_path(project.root, spec, liberty_path, work + "/" + spec.name);
-        for (auto &edge : spec.edges) {
-            bool rise = edge == "rise";
-            double model = rise ? sta.rise_ns : sta.fall_ns, reference = rise ? spice.rise_ns : spice.fall_ns;
-            double error = error_pct(model, reference);
-            bool pass = path_passes(model, reference);
-            failed += !pass;
-            std::cout << fmt::format("path {} {} from {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}% {}\n", corner_name,
-                                     spec.name, spec.from, edge, model, reference, error, pass ? "pass" : "FAIL");
 
-            // Stages are reported, not gated
-            json stages = json::array();
-            for (auto &stage : compare_stages(sta, spice, rise)) {
-                stages.push_back({{"net", stage.net}, {"sta_ns", stage.sta_ns}, {"ngspice_ns", stage.spice_ns},
-                                  {"error_pct", stage.arrival_error_pct}, {"stage_sta_ns", stage.stage_sta_ns},
-                                  {"stage_ngspice_ns", stage.stage_spice_ns}, {"stage_error_pct", stage.stage_error_pct}});
-                std::cout << fmt::format("stage {} {} from {} {} at {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, arrival {:+.2f}%, "
-                                         "stage {:+.2f}%\n",
-                                         corner_name, spec.name, spec.from, edge, stage.net, stage.sta_ns, stage.spice_ns,
-                                         stage.arrival_error_pct, stage.stage_error_pct);
+        // Both analyses against the one ngspice run
+        for (bool earliest : {false, true}) {
+            std::string analysis = earliest ? "early" : "late";
+            auto sta = sta_path(project.root, spec, liberty_path, work + "/" + spec.name, {"", earliest, analysis});
+            for (auto &edge : spec.edges) {
+                bool rise = edge == "rise";
+                double model = rise ? sta.rise_ns : sta.fall_ns, reference = rise ? spice.rise_ns : spice.fall_ns;
+                double error = error_pct(model, reference);
+                bool pass = path_passes(model, reference);
+                failed += !pass;
+                std::cout << fmt::format("path {} {} from {} {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}% {}\n",
+                                         corner_name, spec.name, spec.from, edge, analysis, model, reference, error,
+                                         pass ? "pass" : "FAIL");
+
+                // Stages are reported, not gated
+                json stages = json::array();
+                for (auto &stage : compare_stages(sta, spice, rise)) {
+                    stages.push_back({{"net", stage.net}, {"sta_ns", stage.sta_ns}, {"ngspice_ns", stage.spice_ns},
+                                      {"error_pct", stage.arrival_error_pct}, {"stage_sta_ns", stage.stage_sta_ns},
+                                      {"stage_ngspice_ns", stage.stage_spice_ns}, {"stage_error_pct", stage.stage_error_pct}});
+                    std::cout << fmt::format("stage {} {} from {} {} {} at {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, "
+                                             "arrival {:+.2f}%, stage {:+.2f}%\n",
+                                             corner_name, spec.name, spec.from, edge, analysis, stage.net, stage.sta_ns,
+                                             stage.spice_ns, stage.arrival_error_pct, stage.stage_error_pct);
+                }
+                report.push_back({{"path", spec.name}, {"corner", corner_name}, {"edge", edge}, {"analysis", analysis},
+                                  {"sta_ns", model}, {"ngspice_ns", reference}, {"error_pct", error}, {"pass", pass},
+                                  {"stages", stages}});
             }
-            report.push_back({{"path", spec.name}, {"corner", corner_name}, {"edge", edge}, {"sta_ns", model},
-                              {"ngspice_ns", reference}, {"error_pct", error}, {"pass", pass}, {"stages", stages}});
         }
     }
     write_json(out, report);

@@ -91,13 +91,15 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
 
     for (auto &corner : corners)
         for (auto &path : read_json("build/verify/" + corner + "/paths.json")) {
-            std::string name = path.at("path").get<std::string>(), edge = path.at("edge").get<std::string>();
-            std::cout << fmt::format("path {} {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}%\n", corner, name, edge,
-                                     path.at("sta_ns").get<double>(), path.at("ngspice_ns").get<double>(),
+            std::string name = path.at("path").get<std::string>(), edge = path.at("edge").get<std::string>(),
+                        analysis = path.at("analysis").get<std::string>();
+            std::cout << fmt::format("path {} {} {} {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, {:+.2f}%\n", corner, name, edge,
+                                     analysis, path.at("sta_ns").get<double>(), path.at("ngspice_ns").get<double>(),
                                      path.at("error_pct").get<double>());
             for (auto &stage : path.at("stages"))
-                std::cout << fmt::format("stage {} {} {} at {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, arrival {:+.2f}%, stage {:+.2f}%\n",
-                                         corner, name, edge, stage.at("net").get<std::string>(), stage.at("sta_ns").get<double>(),
+                std::cout << fmt::format("stage {} {} {} {} at {}: OpenSTA {:.4f} ns, ngspice {:.4f} ns, arrival {:+.2f}%, "
+                                         "stage {:+.2f}%\n",
+                                         corner, name, edge, analysis, stage.at("net").get<std::string>(), stage.at("sta_ns").get<double>(),
                                          stage.at("ngspice_ns").get<double>(), stage.at("error_pct").get<double>(),
                                          stage.at("stage_error_pct").get<double>());
         }
