@@ -662,27 +662,22 @@ std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *>
     return {farads[0] * 1e12, farads[1] * 1e12};
 }
 
-CapacitanceRange capacitance_range_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds) {
+std::array<double, 2> largest_capacitance_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds) {
     if (points.empty())
-        throw std::invalid_argument("no point to take a capacitance range from");
-    double infinite = std::numeric_limits<double>::infinity();
-    std::array<double, 2> least{infinite, infinite}, largest{0, 0};
+        throw std::invalid_argument("no point to take the largest capacitance from");
+    std::array<double, 2> largest{0, 0};
     for (auto &point : points) {
         auto measured = input_farads(point, vdd, thresholds);
-        for (int edge : {0, 1}) {
-            if (!(measured[edge] > 0))
-                continue;
-            least[edge] = std::min(least[edge], measured[edge]);
-            largest[edge] = std::max(largest[edge], measured[edge]);
-        }
+        for (int edge : {0, 1})
+            if (measured[edge] > largest[edge])
+                largest[edge] = measured[edge];
     }
     no_edge_missing(largest);
-    return {{least[0] * 1e12, largest[0] * 1e12}, {least[1] * 1e12, largest[1] * 1e12}};
+    return {largest[0] * 1e12, largest[1] * 1e12};
 }
 
-void widen(CapacitanceRange &range, const CapacitanceRange &more) {
-    for (auto [into, from] : {std::pair{&range.rise, &more.rise}, std::pair{&range.fall, &more.fall}})
-        *into = {std::min((*into)[0], (*from)[0]), std::max((*into)[1], (*from)[1])};
+void keep_larger(std::array<double, 2> &kept, const std::array<double, 2> &more) {
+    kept = {std::max(kept[0], more[0]), std::max(kept[1], more[1])};
 }
 
 // CELL DECKS
@@ -1015,14 +1010,9 @@ void CellDecks::take_sweeps(const std::vector<std::vector<PointMeasure>> &found,
         std::vector<const PointMeasure *> by_state;
         for (size_t s = 0; s < plan.arc.states.size(); ++s)
             by_state.push_back(&points[a][s * plan.slews.size() * plan.loads.size() + at]);
-        auto measured = pin_capacitance_pf(by_state, corner_.vdd, setup_.thresholds);
-        auto &pin = result.capacitance_pf[plan.arc.related];
-        pin = {std::max(pin[0], measured[0]), std::max(pin[1], measured[1])};
-
-        auto range = capacitance_range_pf(points[a], corner_.vdd, setup_.thresholds);
-        auto [known, fresh] = result.capacitance_range_pf.emplace(plan.arc.related, range);
-        if (!fresh)
-            widen(known->second, range);
+        keep_larger(result.capacitance_pf[plan.arc.related], pin_capacitance_pf(by_state, corner_.vdd, setup_.thresholds));
+        keep_larger(result.capacitance_largest_pf[plan.arc.related],
+                    largest_capacitance_pf(points[a], corner_.vdd, setup_.thresholds));
     }
 }
 

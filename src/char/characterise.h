@@ -156,13 +156,14 @@ constexpr double leakage_clock_slew_ns = 0.1;
 std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *> &by_state, double vdd,
                                          const Thresholds &thresholds);
 
-// The least and largest rise and fall capacitance in pF over every point of an arc's sweeps, by the same
-// charge, which late and early analysis read from rise_capacitance_range and fall_capacitance_range.
-// The grid's slews end at the pin's max_transition, so the range covers every slew that the pin may take.
-CapacitanceRange capacitance_range_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds);
+// The largest rise and fall capacitance in pF over every point of an arc's sweeps, by the same charge.
+// Late and early analysis both load a driver with it. The least comes only with the grid's fastest
+// edges, whose drivers' delay hardly depends on their load, while a slow driver loaded with the least is
+// timed far too fast. The grid's slews end at the pin's max_transition.
+std::array<double, 2> largest_capacitance_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds);
 
-// The range over both, as for a pin that relates to several outputs
-void widen(CapacitanceRange &range, const CapacitanceRange &more);
+// Each edge's larger, as for a pin that relates to several outputs
+void keep_larger(std::array<double, 2> &kept, const std::array<double, 2> &more);
 
 std::vector<std::string> instance_nodes(const std::vector<std::string> &ports, const std::string &cell);
 

@@ -52,7 +52,7 @@ void characterise_cell(Project &project, const Options &options) {
                                                target.corner);
         result.arcs = replace_arcs(result.arcs, measured.arcs, options.into);
         result.capacitance_pf[only->related] = measured.capacitance_pf.at(only->related);
-        result.capacitance_range_pf[only->related] = measured.capacitance_range_pf.at(only->related);
+        result.capacitance_largest_pf[only->related] = measured.capacitance_largest_pf.at(only->related);
     }
     write_json(target.out, to_json(result));
 

@@ -75,12 +75,11 @@ Table table_from(const nlohmann::json &json, const std::string &where) {
     return table;
 }
 
-// Least and largest, both positive
-std::array<double, 2> range_from(const nlohmann::json &json, const std::string &where, const std::string &what) {
-    auto values = json.get<std::vector<double>>();
-    if (values.size() != 2 || !(values[0] > 0) || !(values[1] >= values[0]))
-        throw InputError(where, "capacitance range of " + what + " is not a least and a largest capacitance");
-    return {values[0], values[1]};
+std::array<double, 2> largest_from(const nlohmann::json &json, const std::string &where, const std::string &pin) {
+    std::array<double, 2> pf{json.at("rise").get<double>(), json.at("fall").get<double>()};
+    if (!(pf[0] > 0) || !(pf[1] > 0))
+        throw InputError(where, "largest capacitance of " + pin + " is not positive");
+    return pf;
 }
 
 }  // namespace
@@ -91,9 +90,9 @@ nlohmann::json to_json(const CellResult &result) {
     json["corner"] = result.corner;
     for (auto &[pin, value] : result.capacitance_pf)
         json["capacitance_pf"][pin] = {{"rise", value[0]}, {"fall", value[1]}};
-    json["capacitance_range_pf"] = nlohmann::json::object();
-    for (auto &[pin, range] : result.capacitance_range_pf)
-        json["capacitance_range_pf"][pin] = {{"rise", range.rise}, {"fall", range.fall}};
+    json["capacitance_largest_pf"] = nlohmann::json::object();
+    for (auto &[pin, value] : result.capacitance_largest_pf)
+        json["capacitance_largest_pf"][pin] = {{"rise", value[0]}, {"fall", value[1]}};
     for (auto &[when, value] : result.leakage_nw)
         json["leakage_nw"].push_back({{"when", when}, {"value", value}});
     for (auto &arc : result.arcs)
@@ -119,9 +118,8 @@ CellResult cell_result_from(const nlohmann::json &json, const std::string &where
         result.corner = json.at("corner").get<std::string>();
         for (auto &[pin, value] : json.at("capacitance_pf").items())
             result.capacitance_pf[pin] = {value.at("rise").get<double>(), value.at("fall").get<double>()};
-        for (auto &[pin, value] : json.at("capacitance_range_pf").items())
-            result.capacitance_range_pf[pin] = {range_from(value.at("rise"), where, pin + " rise"),
-                                                range_from(value.at("fall"), where, pin + " fall")};
+        for (auto &[pin, value] : json.at("capacitance_largest_pf").items())
+            result.capacitance_largest_pf[pin] = largest_from(value, where, pin);
         for (auto &item : json.at("leakage_nw"))
             result.leakage_nw.emplace_back(item.at("when").get<std::string>(), item.at("value").get<double>());
         for (auto &item : json.at("arcs")) {

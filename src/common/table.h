@@ -38,15 +38,10 @@ void check_table(const Table &table, const std::string &what);
 // Bilinear in the index values, carried on linearly past the edges, as OpenSTA reads a table
 double interpolate(const Table &table, double index_1, double index_2);
 
-// The least and largest capacitance of an input over every point of its timing grids
-struct CapacitanceRange {
-    std::array<double, 2> rise{0, 0}, fall{0, 0};  // least, largest
-};
-
 struct CellResult {
     std::string cell, corner;
     std::map<std::string, std::array<double, 2>> capacitance_pf;  // rise, fall
-    std::map<std::string, CapacitanceRange> capacitance_range_pf;  // inputs with an arc
+    std::map<std::string, std::array<double, 2>> capacitance_largest_pf;  // rise, fall over every grid point
     std::vector<std::pair<std::string, double>> leakage_nw;      // when, value
     std::vector<ArcResult> arcs;
 };

@@ -266,17 +266,17 @@ std::string cell_text(const CellInfo &cell, const CellResult &result) {
             out += indent(3) + "rise_capacitance : " + number(rise) + ";\n";
             out += indent(3) + "fall_capacitance : " + number(fall) + ";\n";
 
-            // Late analysis takes the largest, early the least
+            // Late and early analysis both load the largest
             bool timed = std::any_of(result.arcs.begin(), result.arcs.end(), [&](auto &arc) { return arc.related == pin.name; });
-            auto range = result.capacitance_range_pf.find(pin.name);
-            if (timed && range == result.capacitance_range_pf.end())
-                throw std::invalid_argument(cell.name + " pin " + pin.name + " has arcs but no capacitance range");
-            if (range != result.capacitance_range_pf.end())
-                for (auto [kind, value, ends] : {std::tuple{"rise", rise, range->second.rise}, std::tuple{"fall", fall, range->second.fall}}) {
-                    if (!(ends[0] > 0) || !(ends[0] <= value) || !(value <= ends[1]))
-                        throw std::invalid_argument(fmt::format("{} pin {} {}_capacitance {} lies outside its range {} to {}", cell.name,
-                                                                pin.name, kind, value, ends[0], ends[1]));
-                    out += indent(3) + kind + "_capacitance_range (" + number(ends[0]) + ", " + number(ends[1]) + ");\n";
+            auto largest = result.capacitance_largest_pf.find(pin.name);
+            if (timed && largest == result.capacitance_largest_pf.end())
+                throw std::invalid_argument(cell.name + " pin " + pin.name + " has arcs but no largest capacitance");
+            if (largest != result.capacitance_largest_pf.end())
+                for (auto [kind, value, most] : {std::tuple{"rise", rise, largest->second[0]}, std::tuple{"fall", fall, largest->second[1]}}) {
+                    if (!(value <= most))
+                        throw std::invalid_argument(fmt::format("{} pin {} {}_capacitance {} lies above its largest {}", cell.name,
+                                                                pin.name, kind, value, most));
+                    out += indent(3) + kind + "_capacitance_range (" + number(most) + ", " + number(most) + ");\n";
                 }
             out += indent(3) + "clock : " + quoted(pin.clock ? "true" : "false") + ";\n";
             double slowest = 0;

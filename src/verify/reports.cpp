@@ -69,9 +69,9 @@ int figures(Project &project, const std::vector<std::string> &corners, const std
         for (auto &[pin, value] : base.capacitance_pf)
             std::cout << fmt::format("capacitance {} {} at {}: rise {:.3f} fF, fall {:.3f} fF\n", cell, pin, fresh,
                                      value[0] * 1e3, value[1] * 1e3);
-        for (auto &[pin, range] : base.capacitance_range_pf)
-            std::cout << fmt::format("capacitance range {} {} at {}: rise {:.3f} to {:.3f} fF, fall {:.3f} to {:.3f} fF\n", cell, pin,
-                                     fresh, range.rise[0] * 1e3, range.rise[1] * 1e3, range.fall[0] * 1e3, range.fall[1] * 1e3);
+        for (auto &[pin, value] : base.capacitance_largest_pf)
+            std::cout << fmt::format("capacitance largest {} {} at {}: rise {:.3f} fF, fall {:.3f} fF\n", cell, pin, fresh,
+                                     value[0] * 1e3, value[1] * 1e3);
         auto report = read_json("build/verify/" + fresh + "/" + cell + ".pin_load.json");
         for (auto &check : report.at("checks"))
             std::cout << fmt::format("pin-load {} {} {} {}: real {:.1f} ps, plain {:.3f} fF {:.1f} ps, {:+.2f}%\n", cell,

@@ -588,7 +588,7 @@ end
 // The written range of aged clkinv_8 A against the charge up to A's 50% crossing at the four corner
 // entries of its grid, by a deck of the test's own. The least lies at the fastest slew and the largest
 // at the slowest, both at the lightest load, where the output swings furthest before A's crossing.
-TEST_CASE("aged clkinv_8 A's capacitance range agrees with its grid's corner entries", "[tools][capacitance-range]") {
+TEST_CASE("aged clkinv_8 A's capacitance range is the largest charge at its grid's corner entries", "[tools][capacitance-range]") {
     auto built = aged_clkinv8();
     const std::string &name = built.name, &netlist = built.netlist;
     const Corner &corner = *built.corner;
@@ -633,9 +633,8 @@ set num_threads=1
     auto run = run_deck(deck, scratch("capacitance_range"), "capacitance_range");
     REQUIRE(run.records.size() == 2 * corners.size());
 
-    // least and largest of each edge, fF
-    double infinite = std::numeric_limits<double>::infinity();
-    std::array<std::array<double, 2>, 2> found{{{infinite, 0}, {infinite, 0}}};
+    // largest of each edge, fF
+    std::array<double, 2> found{0, 0};
     for (auto &record : run.records) {
         REQUIRE(record.size() == 5);
         double charge = 0;
@@ -644,20 +643,21 @@ set num_threads=1
         double ff = (rising ? -charge : charge) / (vdd / 2) * 1e15;
         INFO((rising ? "rise" : "fall") << " at " << record[2] << " ns, " << record[3] << " pF: " << ff << " fF");
         CHECK(ff > 0);
-        auto &ends = found[rising ? 0 : 1];
-        ends = {std::min(ends[0], ff), std::max(ends[1], ff)};
+        auto &largest = found[rising ? 0 : 1];
+        largest = std::max(largest, ff);
     }
+
+    // Both ends are the largest, which early analysis loads as well as late
     for (auto [attribute, edge] : {std::pair{"rise_capacitance_range", 0}, std::pair{"fall_capacitance_range", 1}}) {
         auto written = pin->attribute(attribute);
         REQUIRE(written);
         REQUIRE(written->values.size() == 2);
-        double least = 0, largest = 0;
-        REQUIRE(parse_number(written->values[0], least));
-        REQUIRE(parse_number(written->values[1], largest));
-        INFO(attribute << ": written " << least * 1e3 << " to " << largest * 1e3 << " fF, deck " << found[edge][0] << " to "
-                       << found[edge][1] << " fF");
-        CHECK(least * 1e3 == Catch::Approx(found[edge][0]).epsilon(0.005));
-        CHECK(largest * 1e3 == Catch::Approx(found[edge][1]).epsilon(0.005));
+        double early = 0, late = 0;
+        REQUIRE(parse_number(written->values[0], early));
+        REQUIRE(parse_number(written->values[1], late));
+        INFO(attribute << ": written " << early * 1e3 << " and " << late * 1e3 << " fF, deck " << found[edge] << " fF");
+        CHECK(early * 1e3 == Catch::Approx(found[edge]).epsilon(0.005));
+        CHECK(late * 1e3 == Catch::Approx(found[edge]).epsilon(0.005));
     }
 }
 

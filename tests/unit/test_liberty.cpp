@@ -420,7 +420,7 @@ CellResult hand_result() {
     result.cell = "test_inv_1";
     result.corner = "age0_298K_1v80";
     result.capacitance_pf["A"] = {0.0021, 0.0025};
-    result.capacitance_range_pf["A"] = {{0.0017, 0.0024}, {0.0023, 0.0026}};
+    result.capacitance_largest_pf["A"] = {0.0024, 0.0026};
     result.leakage_nw = {{"!A", 0.75}, {"A", 1.25}};
     result.arcs = {arc};
     return result;
@@ -453,14 +453,14 @@ TEST_CASE("a cell written by hand is read back", "[liberty]") {
     CHECK_THAT(number_of(*input, "capacitance"), WithinAbs(0.0023, 1e-12));
     CHECK_THAT(number_of(*input, "rise_capacitance"), WithinAbs(0.0021, 1e-12));
     CHECK_THAT(number_of(*input, "fall_capacitance"), WithinAbs(0.0025, 1e-12));
-    for (auto [name, least, largest] : {std::tuple{"rise_capacitance_range", 0.0017, 0.0024},
-                                        std::tuple{"fall_capacitance_range", 0.0023, 0.0026}}) {
+    // Both ends are the largest, so that early analysis loads it too
+    for (auto [name, largest] : {std::pair{"rise_capacitance_range", 0.0024}, std::pair{"fall_capacitance_range", 0.0026}}) {
         INFO(name);
         auto range = input->attribute(name);
         REQUIRE(range);
         CHECK(range->complex);
         REQUIRE(range->values.size() == 2);
-        CHECK_THAT(std::stod(range->values[0]), WithinAbs(least, 1e-12));
+        CHECK_THAT(std::stod(range->values[0]), WithinAbs(largest, 1e-12));
         CHECK_THAT(std::stod(range->values[1]), WithinAbs(largest, 1e-12));
     }
 
@@ -552,7 +552,7 @@ TEST_CASE("the written max_capacitance is the lesser of rise and fall, in both o
     CellResult result;
     result.cell = "test_inv_1";
     result.capacitance_pf["A"] = {0.0021, 0.0025};
-    result.capacitance_range_pf["A"] = {{0.0021, 0.0021}, {0.0025, 0.0025}};
+    result.capacitance_largest_pf["A"] = {0.0021, 0.0025};
     result.leakage_nw = {{"!A", 0.75}, {"A", 1.25}};
 
     for (bool swapped : {false, true}) {
@@ -642,23 +642,20 @@ TEST_CASE("the writer refuses results that do not fit the cell", "[liberty]") {
         REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
                                MessageMatches(ContainsSubstring("pin A has no measured capacitance")));
     }
-    SECTION("an input with an arc but no capacitance range") {
-        result.capacitance_range_pf.clear();
+    SECTION("an input with an arc but no largest capacitance") {
+        result.capacitance_largest_pf.clear();
         REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument,
-                               MessageMatches(ContainsSubstring("pin A has arcs but no capacitance range")));
+                               MessageMatches(ContainsSubstring("pin A has arcs but no largest capacitance")));
     }
-    SECTION("a capacitance just past either end of its range") {
-        auto &range = result.capacitance_range_pf["A"];
-        for (auto [end, value, message] : {std::tuple{&range.rise[0], 0.0021000001, "rise_capacitance 0.0021 lies outside"},
-                                           std::tuple{&range.rise[1], 0.0020999999, "rise_capacitance 0.0021 lies outside"},
-                                           std::tuple{&range.fall[0], 0.0025000001, "fall_capacitance 0.0025 lies outside"},
-                                           std::tuple{&range.fall[1], 0.0024999999, "fall_capacitance 0.0025 lies outside"}}) {
-            double kept = *end;
-            *end = value;
+    SECTION("a largest capacitance just below the written one") {
+        auto &largest = result.capacitance_largest_pf["A"];
+        for (auto [edge, value, message] : {std::tuple{0, 0.0020999999, "rise_capacitance 0.0021 lies above its largest"},
+                                            std::tuple{1, 0.0024999999, "fall_capacitance 0.0025 lies above its largest"}}) {
+            double kept = largest[edge];
+            largest[edge] = value;
             REQUIRE_THROWS_MATCHES(cell_text(cell, result), std::invalid_argument, MessageMatches(ContainsSubstring(message)));
-            *end = kept;
+            largest[edge] = kept;
         }
-        range = {{0.0021, 0.0021}, {0.0025, 0.0025}};
         REQUIRE_NOTHROW(cell_text(cell, result));
     }
     SECTION("an output without an arc") {
@@ -787,7 +784,7 @@ TEST_CASE("a non-unate pin takes two timing groups and one internal_power of the
     auto result = hand_result();
     result.cell = "test_xor2_1";
     result.capacitance_pf["B"] = {0.0022, 0.0024};
-    result.capacitance_range_pf["B"] = {{0.0022, 0.0022}, {0.0024, 0.0024}};
+    result.capacitance_largest_pf["B"] = {0.0022, 0.0024};
     ArcResult positive = result.arcs[0], negative = result.arcs[0];
     positive.sense = "positive_unate";
     negative.sense = "negative_unate";
@@ -857,7 +854,7 @@ SizedCell two_size_nand(TableSize from_a, TableSize from_b) {
     sized.result = hand_result();
     sized.result.cell = "test_nand2_1";
     sized.result.capacitance_pf["B"] = {0.0022, 0.0024};
-    sized.result.capacitance_range_pf["B"] = {{0.0022, 0.0022}, {0.0024, 0.0024}};
+    sized.result.capacitance_largest_pf["B"] = {0.0022, 0.0024};
     sized.result.arcs.clear();
 
     for (auto [related, size] : {std::pair{"A", from_a}, std::pair{"B", from_b}}) {
@@ -999,7 +996,7 @@ CellResult latch_result() {
     result.cell = "test_latch_1";
     result.corner = "age0_298K_1v80";
     result.capacitance_pf = {{"BL", {0.0038, 0.0039}}, {"BLB", {0.0038, 0.0039}}, {"SAE", {0.0036, 0.0035}}};
-    result.capacitance_range_pf = {{"SAE", {{0.0034, 0.0037}, {0.0033, 0.0035}}}};
+    result.capacitance_largest_pf = {{"SAE", {0.0037, 0.0035}}};
     result.leakage_nw = {{"BL&!BLB&!SAE", 0.24}, {"!BL&BLB&!SAE", 0.24}};
     for (auto output : {"OUT", "OUTB"}) {
         ArcResult arc;
@@ -1062,7 +1059,7 @@ TEST_CASE("an edge arc is written with the tables of its output edge", "[liberty
     // A data pin has no arc, so no range; the clock's comes from its edges
     CHECK_FALSE(written->named("pin", "BL")->attribute("rise_capacitance_range"));
     CHECK(written->named("pin", "SAE")->attribute("fall_capacitance_range")->values ==
-          std::vector<std::string>{"0.0033000000", "0.0035000000"});
+          std::vector<std::string>{"0.0035000000", "0.0035000000"});
 
     auto out = written->named("pin", "OUT");
     auto timing = out->first("timing");

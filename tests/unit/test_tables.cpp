@@ -451,7 +451,7 @@ TEST_CASE("rise and fall capacitance by charge up to the delay threshold", "[tab
     }
 }
 
-TEST_CASE("the capacitance range is the least and largest over every point", "[tables]") {
+TEST_CASE("the largest capacitance over every point", "[tables]") {
     Thresholds thresholds;
     // rise and fall in fF, by charge up to 0.9 V of 1.8 V
     auto point_at = [](double slew_ns, double rise_ff, double fall_ff) {
@@ -461,48 +461,46 @@ TEST_CASE("the capacitance range is the least and largest over every point", "[t
         point.edge[1].input_c = fall_ff * 0.9e-15;
         return point;
     };
-    auto check_range = [](const CapacitanceRange &range, std::array<double, 2> rise, std::array<double, 2> fall) {
-        CHECK_THAT(range.rise[0], WithinAbs(rise[0] * 1e-3, 1e-12));
-        CHECK_THAT(range.rise[1], WithinAbs(rise[1] * 1e-3, 1e-12));
-        CHECK_THAT(range.fall[0], WithinAbs(fall[0] * 1e-3, 1e-12));
-        CHECK_THAT(range.fall[1], WithinAbs(fall[1] * 1e-3, 1e-12));
+    auto check_largest = [](const std::array<double, 2> &largest, double rise, double fall) {
+        CHECK_THAT(largest[0], WithinAbs(rise * 1e-3, 1e-12));
+        CHECK_THAT(largest[1], WithinAbs(fall * 1e-3, 1e-12));
     };
 
     SECTION("one point, by hand") {
-        check_range(capacitance_range_pf({point_at(0.1, 18, 13)}, 1.8, thresholds), {18, 18}, {13, 13});
+        check_largest(largest_capacitance_pf({point_at(0.1, 18, 13)}, 1.8, thresholds), 18, 13);
     }
     SECTION("unequal points in both orders, each edge apart") {
-        // The fast edge draws least on the rise and most on the fall, so the two edges' ends lie at other points
+        // The slow edge draws most on the rise and the fast edge most on the fall
         std::vector<PointMeasure> points = {point_at(0.01, 14.4, 13.3), point_at(0.12, 18.8, 13.0), point_at(1.5, 21.5, 12.9)};
-        check_range(capacitance_range_pf(points, 1.8, thresholds), {14.4, 21.5}, {12.9, 13.3});
+        check_largest(largest_capacitance_pf(points, 1.8, thresholds), 21.5, 13.3);
         std::reverse(points.begin(), points.end());
-        check_range(capacitance_range_pf(points, 1.8, thresholds), {14.4, 21.5}, {12.9, 13.3});
+        check_largest(largest_capacitance_pf(points, 1.8, thresholds), 21.5, 13.3);
     }
     SECTION("an edge that a point did not run is left out of that edge") {
         std::vector<PointMeasure> points = {point_at(0.01, 14.4, 99), point_at(1.5, 21.5, 12.9)};
         points[0].measured[1] = false;
-        check_range(capacitance_range_pf(points, 1.8, thresholds), {14.4, 21.5}, {12.9, 12.9});
+        check_largest(largest_capacitance_pf(points, 1.8, thresholds), 21.5, 12.9);
     }
     SECTION("an edge that no point ran fails") {
         std::vector<PointMeasure> points = {point_at(0.01, 14.4, 13.3)};
         points[0].measured[0] = false;
-        CHECK_THROWS_MATCHES(capacitance_range_pf(points, 1.8, thresholds), std::invalid_argument,
+        CHECK_THROWS_MATCHES(largest_capacitance_pf(points, 1.8, thresholds), std::invalid_argument,
                              MessageMatches(ContainsSubstring("no side state was run with the input rising")));
     }
     SECTION("charge of the wrong sign fails and names its point") {
         std::vector<PointMeasure> points = {point_at(0.12, 18.8, 13.0), point_at(1.5, -21.5, 12.9)};
-        CHECK_THROWS_MATCHES(capacitance_range_pf(points, 1.8, thresholds), RunError,
+        CHECK_THROWS_MATCHES(largest_capacitance_pf(points, 1.8, thresholds), RunError,
                              MessageMatches(ContainsSubstring("at 1.5 ns, 0 pF: input charge has the wrong sign")));
     }
     SECTION("no point fails") {
-        CHECK_THROWS_MATCHES(capacitance_range_pf({}, 1.8, thresholds), std::invalid_argument,
-                             MessageMatches(ContainsSubstring("no point to take a capacitance range from")));
+        CHECK_THROWS_MATCHES(largest_capacitance_pf({}, 1.8, thresholds), std::invalid_argument,
+                             MessageMatches(ContainsSubstring("no point to take the largest capacitance from")));
     }
-    SECTION("two arcs of one pin widen it, in both orders") {
-        CapacitanceRange first{{0.014, 0.020}, {0.012, 0.013}}, second{{0.015, 0.021}, {0.011, 0.0125}};
+    SECTION("two arcs of one pin keep each edge's larger, in both orders") {
+        std::array<double, 2> first{0.020, 0.012}, second{0.021, 0.011};
         for (auto order : {std::pair{first, second}, std::pair{second, first}}) {
-            widen(order.first, order.second);
-            check_range(order.first, {14, 21}, {11, 13});
+            keep_larger(order.first, order.second);
+            check_largest(order.first, 21, 12);
         }
     }
 }
@@ -516,8 +514,8 @@ TEST_CASE("cell results survive JSON", "[tables]") {
     result.corner = "age0_298K_1v80";
     result.capacitance_pf["A"] = {0.0021, 0.0025};
     result.capacitance_pf["B"] = {0.0022, 0.0024};
-    result.capacitance_range_pf["A"] = {{0.0017, 0.0023}, {0.0024, 0.0026}};
-    result.capacitance_range_pf["B"] = {{0.0018, 0.0022}, {0.0023, 0.0025}};
+    result.capacitance_largest_pf["A"] = {0.0023, 0.0026};
+    result.capacitance_largest_pf["B"] = {0.0022, 0.0025};
     result.leakage_nw = {{"!A&!B", 0.5}, {"A&!B", 0.75}, {"!A&B", 1.0}, {"A&B", 1.25}};
     result.arcs.push_back(assemble({&cell, "Y", "A", sensitising_states(cell, "Y", "A")}, grid, xor_points({0, 1}), vdd));
     auto json = to_json(result);
@@ -527,9 +525,7 @@ TEST_CASE("cell results survive JSON", "[tables]") {
         CHECK(back.cell == result.cell);
         CHECK(back.corner == result.corner);
         CHECK(back.capacitance_pf == result.capacitance_pf);
-        REQUIRE(back.capacitance_range_pf.size() == 2);
-        CHECK(back.capacitance_range_pf.at("B").rise == std::array<double, 2>{0.0018, 0.0022});
-        CHECK(back.capacitance_range_pf.at("B").fall == std::array<double, 2>{0.0023, 0.0025});
+        CHECK(back.capacitance_largest_pf == result.capacitance_largest_pf);
         CHECK(back.leakage_nw == result.leakage_nw);
         REQUIRE(back.arcs.size() == 1);
         auto &arc = back.arcs[0];
@@ -544,21 +540,22 @@ TEST_CASE("cell results survive JSON", "[tables]") {
         CHECK_THROWS_MATCHES(cell_result_from(json, "cell.json"), InputError,
                              MessageMatches(ContainsSubstring("cell.json: A to Y cell_fall: 3 rows for 2 values of index_1")));
     }
-    SECTION("no capacitance ranges") {
-        json.erase("capacitance_range_pf");
+    SECTION("no largest capacitance") {
+        json.erase("capacitance_largest_pf");
         CHECK_THROWS_MATCHES(cell_result_from(json, "cell.json"), InputError,
-                             MessageMatches(ContainsSubstring("key 'capacitance_range_pf' not found")));
+                             MessageMatches(ContainsSubstring("key 'capacitance_largest_pf' not found")));
     }
-    SECTION("a garbled capacitance range") {
-        for (auto garbled : {nlohmann::json{0.0018}, nlohmann::json{0.0018, 0.0022, 0.0023}, nlohmann::json{0.0022, 0.0018},
-                             nlohmann::json{0, 0.0022}}) {
-            INFO(garbled.dump());
+    SECTION("a largest capacitance that is not positive") {
+        for (auto garbled : {0.0, -0.0022}) {
+            INFO(garbled);
             auto broken = json;
-            broken["capacitance_range_pf"]["B"]["rise"] = garbled;
+            broken["capacitance_largest_pf"]["B"]["rise"] = garbled;
             CHECK_THROWS_MATCHES(cell_result_from(broken, "cell.json"), InputError,
-                                 MessageMatches(ContainsSubstring("cell.json: capacitance range of B rise is not a least and a largest")));
+                                 MessageMatches(ContainsSubstring("cell.json: largest capacitance of B is not positive")));
         }
-        json["capacitance_range_pf"]["B"]["fall"] = "wide";
+        json["capacitance_largest_pf"]["B"]["fall"] = "wide";
+        CHECK_THROWS_AS(cell_result_from(json, "cell.json"), InputError);
+        json["capacitance_largest_pf"]["B"].erase("fall");
         CHECK_THROWS_AS(cell_result_from(json, "cell.json"), InputError);
     }
     SECTION("a missing table") {

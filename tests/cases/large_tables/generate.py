@@ -71,7 +71,7 @@ for name, (output, sense, groups) in cells.items():
         "cell": name,
         "corner": "age0_298K_1v80",
         "capacitance_pf": {pin: {"rise": 0.0023, "fall": 0.0022} for pin in inputs},
-        "capacitance_range_pf": {pin: {"rise": [0.0019, 0.0026], "fall": [0.0021, 0.0023]} for pin in inputs},
+        "capacitance_largest_pf": {pin: {"rise": 0.0026, "fall": 0.0023} for pin in inputs},
         "leakage_nw": [{"when": when, "value": round(0.02 + 0.01 * count, 4)} for count, when in enumerate(states(inputs))],
         "arcs": [arc(output, related, sense, *size) for related, size in groups.items()],
     }
