@@ -455,3 +455,9 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
      - medium
      - Capacitance ranges over every grid point; late analysis takes the largest.
      - Timed path buf1_clkinv8x4_nand2_buf1; deck test ``[capacitance-range]``.
+   * - 44
+     - Early analysis took each range's least, drawn only by the fastest edge, so buf1_clkinv8x4_nand2_buf1
+       was 24.62% fast.
+     - medium
+     - Both range ends are the largest charge.
+     - Every timed path in early analysis too.

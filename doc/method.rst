@@ -640,16 +640,19 @@ written. ``capacitance`` is their mean. A grid without that slew fails the chara
 commit 35f9527 the slew was the grid point nearest 0.1 ns, which refinement had moved to 0.0878 ns on
 five of the nine grids.
 
-The same charge is taken at every point that a timing group's sweep runs, and each input with an arc
-also carries the least and the largest over every slew, load and kept side state of its grids, and over
-the outputs it drives, as ``rise_capacitance_range`` and ``fall_capacitance_range``. The grids' slews end
-at the pin's max_transition, so the range covers every edge the pin may be given. A slow edge draws more
-charge before the crossing, because the output has begun to swing and couples back through the
-gate-drain capacitance, and a heavy load holds the output back. OpenSTA loads a net with the largest in
-late analysis and the least in early analysis, and Yosys reads the single values. The writer refuses an input with an arc
-but no range, and a single value outside its range. A data pin without an arc (BL and BLB) has no range.
-A single value at the largest would be late for every fast edge and would miss the delay-matched check
-below from inv_2, so the largest is given as the top of a range.
+The same charge is taken at every point that a timing group's sweep runs. Each input with an arc also
+carries the largest over every slew, load and kept side state of its grids, and over the outputs it
+drives, as both ends of ``rise_capacitance_range`` and ``fall_capacitance_range``. The grids' slews end
+at the pin's max_transition, so the largest covers every edge the pin may be given. A slow edge draws
+more charge before the crossing, because the output has begun to swing and couples back through the
+gate-drain capacitance, and a heavy load holds the output back. OpenSTA loads a net with the range's top
+in late analysis and with its bottom in early analysis, so both take the largest, and Yosys reads the
+single values. The least charge comes only with the grid's fastest edges. A driver that gives such an
+edge has a delay that hardly depends on its load, while a slow driver is timed much too fast with the
+least, so early analysis takes the largest as well. The writer refuses an input with an arc but no
+largest, and a single value above its largest. A data pin without an arc (BL and BLB) has no range. The
+single values stay at 0.122474 ns, because the largest would miss the delay-matched check below from
+inv_2.
 
 Charge over the whole swing depends only on the end states, so it gives one figure for both edges, while
 a driver sees the pin up to the 50% crossing that ends its delay. clkinv_8 A takes 18.43 fF rising and
@@ -662,9 +665,9 @@ Our own check takes its place. For every input pin of the CI sample at age0_298K
 and inv_2 drive the real pin, with 5 fF on each output of the cell, from a ramp of 0.1 ns, in every side
 state in which the pin moves an output, and the slowest state is kept. The same driver then drives a
 plain capacitor of the written rise_capacitance or fall_capacitance. The delay from the driver's input
-to the pin must agree within 3%. The ranges are held by the timed path of buf_1 into four clkinv_8 at
-every corner, and the deck test ``[capacitance-range]`` compares clkinv_8 A's range at
-age1e8_worst_398K_1v62 with a ramp deck of its own at the grid's four corner entries.
+to the pin must agree within 3%. The ranges are held by every timed path in both analyses, and the
+deck test ``[capacitance-range]`` compares both ends of clkinv_8 A's ranges at age1e8_worst_398K_1v62
+with the largest charge of a ramp deck of its own at the grid's four corner entries.
 
 The sense amplifier needs two changes. SAE rises from the DC operating point with SAE low and the
 bitlines at a legal read, but its fall is timed as the second edge of a pulse, once the latch has
@@ -831,8 +834,9 @@ clkinv_8, one of which goes on through nand2_1 and buf_1, at every corner; and a
 at age0_298K_1v80) are run in OpenSTA on the merged library and in ngspice on the same subckts, each edge
 from the DC operating point. An instance whose inputs sit on nets of the path and whose outputs are open
 is a fan-out load and not a stage. ``make check`` times the first three at every CI corner, and ``make
-full-gate`` times all four at every corner of the full set. The whole path must agree within 10%, and the arrival at every net of the
-path is printed beside ngspice's. A path holds its side inputs in the state that the written tables
+full-gate`` times all four at every corner of the full set. OpenSTA times each path in late and in
+early analysis, and the whole path must agree with the one ngspice run within 10% in both. The arrival
+at every net of the path is printed beside ngspice's. A path holds its side inputs in the state that the written tables
 take for its arcs. With a221oi_1's B1 low instead, ngspice's falling path was 13% faster than
 OpenSTA's, because that state is not the slowest one and the table is.
 

@@ -364,29 +364,31 @@ falling, against 17.98 fF for both under the old charge over the whole swing and
 fF. addrsel5's inputs take 1.150 to 1.207 fF rising and 1.245 to 1.281 fF falling.
 
 A slow edge draws more charge before the crossing than a fast one, because the output has begun to swing
-and couples back through the gate-drain capacitance. Every input with an arc therefore also carries
-`rise_capacitance_range` and `fall_capacitance_range`, the least and largest of the same charge over
-every point of its grids, whose slews end at its max_transition of 1.5 ns. OpenSTA loads a driver with
-the largest in late analysis and the least in early analysis. clkinv_8 A in the committed samples
-(`.ci/run` of commit 120a61f):
+and couples back through the gate-drain capacitance. clkinv_8 A rising at age0_298K_1v80 takes 14.511 fF
+at 0.01 ns and 21.483 fF at 1.5 ns, both at 0.5 fF. Every input with an arc therefore also carries
+`rise_capacitance_range` and `fall_capacitance_range`, whose two ends are both the largest of the same
+charge over every point of its grids, whose slews end at its max_transition of 1.5 ns. OpenSTA loads a
+driver with the range's top in late analysis and with its bottom in early analysis, so both analyses take
+the largest. A driver slow enough to give the long edges is the one whose delay the pin's charge sets,
+while a driver of fast edges loses little by the larger figure. clkinv_8 A in the committed samples
+(`make check` on the sources of commit 2319885):
 
 | corner | rise_capacitance | rise range | fall_capacitance | fall range |
 |---|---|---|---|---|
-| age0_298K_1v80 | 18.819 fF | 14.511 to 21.483 fF | 13.052 fF | 12.082 to 13.318 fF |
-| age0_398K_1v62 | 18.546 fF | 14.370 to 20.186 fF | 14.011 fF | 12.659 to 14.875 fF |
-| age1e8_best_398K_1v62 | 17.780 fF | 13.593 to 20.161 fF | 12.993 fF | 11.959 to 13.312 fF |
-| age1e8_worst_398K_1v62 | 17.878 fF | 13.810 to 19.687 fF | 13.250 fF | 12.106 to 13.767 fF |
+| age0_298K_1v80 | 18.819 fF | 21.483 fF | 13.052 fF | 13.318 fF |
+| age0_398K_1v62 | 18.546 fF | 20.186 fF | 14.011 fF | 14.875 fF |
+| age1e8_best_398K_1v62 | 17.780 fF | 20.161 fF | 12.993 fF | 13.312 fF |
+| age1e8_worst_398K_1v62 | 17.878 fF | 19.687 fF | 13.250 fF | 13.767 fF |
 
 Over every pin of the sample at its four corners, the largest rise capacitance lies 7.9% (addrsel5 S0 at
 age0_398K_1v62) to 17.9% (mux2i_2 A0 at age0_298K_1v80) above the written one, and the largest fall
 capacitance 1.4% (nand2_1 B at age0_298K_1v80) to 9.7% (addrsel5 S0 at age0_398K_1v62) above.
 
 The deck test `[capacitance-range]` runs a ramp deck of its own into aged clkinv_8 A at the four corner
-entries of its grid at age1e8_worst_398K_1v62. It found the least at 0.01 ns and the largest at 1.5 ns,
-both at 0.5 fF: 13.8165 and 19.6867 fF rising against the written 13.8105 and 19.6868 fF, and 12.1142
-and 13.7669 fF falling against 12.1060 and 13.7670 fF (`justa_deck_tests "[capacitance-range]" -s` on the
-build of that run). The timed path of buf_1 into four clkinv_8 (Timed paths) holds the largest in a
-whole path.
+entries of its grid at age1e8_worst_398K_1v62. It found the largest at 1.5 ns and 0.5 fF, 19.6867 fF
+rising against the written 19.6868 fF at both ends and 13.7669 fF falling against 13.7670 fF, and the
+least at 0.01 ns and 0.5 fF, 13.8165 and 12.1142 fF (`justa_deck_tests "[capacitance-range]" -s` on the
+build of commit 2319885). `make check` times every timed path in both analyses (Timed paths).
 
 The delay-matched check drives every input pin of the CI sample at age0_298K_1v80 from inv_1 and inv_2
 (0.1 ns at the driver's input, 5 fF on each output of the cell), into the real pin and into a plain
@@ -409,19 +411,25 @@ at the stated slew removed.
 
 ### Timed paths
 
-The timed path addrsel5, clkinv_8, clkinv_8, with 0.15 ns at S0 and 30 fF at the end, each edge from the
-DC operating point (`.ci/run` of commit 120a61f). The stage columns are OpenSTA's arrival against
-ngspice's at each net, and the error of the stage delay (the arrival difference from the net before):
+`make check` times each path in OpenSTA's late and early analysis (`delay max` and `delay min`) against
+one ngspice run of the whole path, each edge from the DC operating point, and holds both to the 10%
+bound. The timed path addrsel5, clkinv_8, clkinv_8 has 0.15 ns at S0 and 30 fF at the end (`make check`
+on the sources of commit 2319885, and the same late figures in `.ci/run` of commit 120a61f). The stage
+columns are OpenSTA's late arrival against ngspice's at each net, and the error of the stage delay (the
+arrival difference from the net before):
 
-| corner | edge at S0 | path, OpenSTA against ngspice | wordline | middle | OUT |
-|---|---|---|---|---|---|
-| age0_298K_1v80 | rise | 0.3366 / 0.3247 ns, +3.66% | 0.2358 / 0.2227 ns, +5.90% | 0.2909 / 0.2765 ns, +2.47% | -5.36% |
-| age0_298K_1v80 | fall | 0.2726 / 0.2797 ns, -2.53% | 0.1803 / 0.1815 ns, -0.65% | 0.2327 / 0.2375 ns, -6.43% | -5.44% |
-| age1e8_worst_398K_1v62 | rise | 0.4110 / 0.4071 ns, +0.97% | 0.2760 / 0.2679 ns, +3.05% | 0.3556 / 0.3462 ns, +1.53% | -8.88% |
-| age1e8_worst_398K_1v62 | fall | 0.3489 / 0.3583 ns, -2.63% | 0.2249 / 0.2243 ns, +0.27% | 0.2947 / 0.2993 ns, -6.95% | -8.14% |
+| corner | edge at S0 | path, late | path, early | wordline | middle | OUT |
+|---|---|---|---|---|---|---|
+| age0_298K_1v80 | rise | 0.3366 / 0.3247 ns, +3.66% | +3.63% | 0.2358 / 0.2227 ns, +5.90% | 0.2909 / 0.2765 ns, +2.47% | -5.36% |
+| age0_298K_1v80 | fall | 0.2726 / 0.2797 ns, -2.53% | -3.36% | 0.1803 / 0.1815 ns, -0.65% | 0.2327 / 0.2375 ns, -6.43% | -5.44% |
+| age1e8_worst_398K_1v62 | rise | 0.4110 / 0.4071 ns, +0.97% | +0.95% | 0.2760 / 0.2679 ns, +3.05% | 0.3556 / 0.3462 ns, +1.53% | -8.88% |
+| age1e8_worst_398K_1v62 | fall | 0.3489 / 0.3583 ns, -2.63% | -3.46% | 0.2249 / 0.2243 ns, +0.27% | 0.2947 / 0.2993 ns, -6.95% | -8.14% |
 
-The stages that drive a clkinv_8 from a fast edge are late, most on a rising wordline (+5.90% at
-age0_298K_1v80), because late analysis takes the top of each pin's capacitance range. The last
+The two analyses load every input with the same capacitance (Pin capacitance). Early analysis differs
+from late by at most 0.96 points of error, on the falling edges. There OpenSTA's early slew at the
+wordline is the smaller (0.0958 against 0.1030 ns at age1e8_best_398K_1v62, by `report_checks`), while
+the wordline's arrival is the same, so the first clkinv_8 stage is faster. The stages that drive a clkinv_8 from a fast edge are late, most on a rising wordline
+(+5.90% at age0_298K_1v80), because both analyses take the largest charge of each pin. The last
 clkinv_8 stage stays 5% to 9% fast. The pin's charge after its 50% crossing, which couples in from the
 switching output, slows the middle net's slew and not its delay to 50%, and a capacitance, a charge up to
 the crossing, cannot carry it.
@@ -432,18 +440,18 @@ a second buf_1 with 5 fF at OUT; the other three clkinv_8 outputs are open. The 
 0.9 ns, and the buf_1 net stays within buf_1's max_capacitance and the inputs' max_transition at every
 CI corner in late analysis (OpenSTA's `report_check_types` on the path, outside make). With five clkinv_8
 it passes both limits at the three corners at 398 K (the same report on a copy of the path with a fifth
-clkinv_8). The path in the same run:
+clkinv_8). The path in the same runs:
 
-| corner | edge at IN | path, OpenSTA against ngspice | fanned (buf_1 stage) |
-|---|---|---|---|
-| age0_298K_1v80 | rise | 1.1133 / 1.1138 ns, -0.05% | 0.8998 / 0.9238 ns, -2.59% |
-| age0_298K_1v80 | fall | 0.5340 / 0.5786 ns, -7.71% | 0.3301 / 0.3298 ns, +0.09% |
-| age0_398K_1v62 | rise | 1.2138 / 1.2611 ns, -3.75% | 0.9095 / 0.9170 ns, -0.82% |
-| age0_398K_1v62 | fall | 0.6664 / 0.6975 ns, -4.46% | 0.4365 / 0.4322 ns, +0.99% |
-| age1e8_best_398K_1v62 | rise | 1.2658 / 1.2907 ns, -1.93% | 0.9603 / 0.9846 ns, -2.47% |
-| age1e8_best_398K_1v62 | fall | 0.7597 / 0.8224 ns, -7.62% | 0.4540 / 0.4530 ns, +0.24% |
-| age1e8_worst_398K_1v62 | rise | 1.3624 / 1.4159 ns, -3.77% | 1.0167 / 1.0308 ns, -1.37% |
-| age1e8_worst_398K_1v62 | fall | 0.7251 / 0.7758 ns, -6.53% | 0.4456 / 0.4431 ns, +0.56% |
+| corner | edge at IN | path, late | path, early | fanned (buf_1 stage) |
+|---|---|---|---|---|
+| age0_298K_1v80 | rise | 1.1133 / 1.1138 ns, -0.05% | -0.30% | 0.8998 / 0.9238 ns, -2.59% |
+| age0_298K_1v80 | fall | 0.5340 / 0.5786 ns, -7.71% | -7.80% | 0.3301 / 0.3298 ns, +0.09% |
+| age0_398K_1v62 | rise | 1.2138 / 1.2611 ns, -3.75% | -4.06% | 0.9095 / 0.9170 ns, -0.82% |
+| age0_398K_1v62 | fall | 0.6664 / 0.6975 ns, -4.46% | -4.56% | 0.4365 / 0.4322 ns, +0.99% |
+| age1e8_best_398K_1v62 | rise | 1.2658 / 1.2907 ns, -1.93% | -2.19% | 0.9603 / 0.9846 ns, -2.47% |
+| age1e8_best_398K_1v62 | fall | 0.7597 / 0.8224 ns, -7.62% | -7.74% | 0.4540 / 0.4530 ns, +0.24% |
+| age1e8_worst_398K_1v62 | rise | 1.3624 / 1.4159 ns, -3.77% | -4.07% | 1.0167 / 1.0308 ns, -1.37% |
+| age1e8_worst_398K_1v62 | fall | 0.7251 / 0.7758 ns, -6.53% | -6.63% | 0.4456 / 0.4431 ns, +0.56% |
 
 The falling path keeps most of its error. The buf_1 stage is within 1%, and the stages after the slow
 edge are fast in OpenSTA (clkinv_8 by 21% to 28% and nand2_1 by 12% to 15% of their stage delay), where
@@ -617,7 +625,7 @@ Derate SDC).
 
 The figures here come from `make ci-sample derates PATH_CORNERS="age0_398K_1v62 age1e8_best_398K_1v62
 age1e8_mid_398K_1v62 age1e8_worst_398K_1v62 age87600h_worst_398K_1v62"` on 6 cores, on the sources
-committed as 8156a3c, which built the derate SDC of every aged corner at 398 K and 1.62 V and the late SDC
+of commit 2319885, which built the derate SDC of every aged corner at 398 K and 1.62 V and the late SDC
 `justa_age1e8_late_398K_1v62_derate.sdc`, and checked each. The late SDC's factors, and the workload and
 entry that set each:
 
@@ -669,12 +677,12 @@ Early:
 
 | path | edge | best | mid | worst | 87600h | late vs best | late vs mid | late vs worst |
 |---|---|---|---|---|---|---|---|---|
-| addrsel5_clkinv8_clkinv8 | rise | 1.0% | 0.3% | 0.5% | 0.5% | 1.9% | 3.8% | 5.0% |
-| addrsel5_clkinv8_clkinv8 | fall | 4.7% | 2.8% | 1.9% | 2.2% | 6.8% | 4.9% | 3.2% |
-| salatch_clkinv8_nand2 | rise | 1.9% | 2.3% | 2.6% | 3.1% | 2.3% | 4.4% | 5.7% |
-| light_clkinv8_nand2 | rise | 2.0% | 3.1% | 5.8% | 7.3% | 4.6% | 8.2% | 10.5% |
-| light_clkinv8_nand2 | fall | 25.5% | 21.5% | 17.6% | 20.6% | 28.0% | 23.4% | 18.8% |
-| heavy_clkinv8_nand2 | rise | 5.0% | 2.3% | 2.3% | 2.8% | 7.4% | 7.4% | 7.2% |
+| addrsel5_clkinv8_clkinv8 | rise | 2.4% | 1.0% | 0.8% | 0.8% | 3.2% | 4.5% | 5.3% |
+| addrsel5_clkinv8_clkinv8 | fall | 3.1% | 1.4% | 0.8% | 0.9% | 5.3% | 3.5% | 2.0% |
+| salatch_clkinv8_nand2 | rise | 1.1% | 1.6% | 2.0% | 2.5% | 1.5% | 3.8% | 5.2% |
+| light_clkinv8_nand2 | rise | 1.9% | 2.9% | 5.6% | 7.0% | 4.4% | 8.0% | 10.3% |
+| light_clkinv8_nand2 | fall | 25.0% | 21.1% | 17.2% | 20.2% | 27.6% | 23.0% | 18.4% |
+| heavy_clkinv8_nand2 | rise | 5.0% | 2.3% | 2.3% | 2.7% | 7.4% | 7.4% | 7.2% |
 | heavy_clkinv8_nand2 | fall | 5.8% | 4.6% | 3.7% | 4.6% | 9.2% | 7.0% | 5.0% |
 
 The heavy path (clkinv_8 loaded with 0.15 pF into nand2_1) is the most pessimistic late, because
