@@ -801,11 +801,12 @@ unseen points 296). The aged kit cells do not return either: a221oi_1, mux2i_2, 
 What the sample leaves out stands in `signoff/pending` (`brief:ci-sample-cells`,
 `brief:ci-sample-corners`) and is gated by `make lib CORNERS=all`.
 
-`.ci/run` of commit 120a61f, with the timed path of buf_1 into four clkinv_8 and one unseen-point deck a
-cell, took 1,864 s (31 minutes) on a clean clone on 2 cores (`taskset -c 0,1`, empty HOME, TERM and LANG
-unset, the machine otherwise idle), with SIGNOFF PASS for both configurations, a kit median of 14.35%
-and a faults check of 67 s with 48 of 48 objects from ccache, so about 5 of the 36 minutes are left. The
-method notes (Run cost) give the CPU of each step.
+`.ci/run` of commit 4118994, which times every path in late and early analysis, took 1,189 s (20
+minutes) on a clean clone on 2 cores (`taskset -c 0,1`, empty HOME, TERM unset, the machine otherwise
+idle), with SIGNOFF PASS for both configurations, a kit median of 14.35% and a faults check of 31 s with
+48 of 48 objects from ccache. `.ci/run` of commit 120a61f had taken 1,864 s under the same conditions on
+the machine of an earlier session. The early analysis adds one OpenSTA run per path and corner and no
+ngspice run, so the difference is the machine's. The method notes (Run cost) give the CPU of each step.
 
 The full set (`make lib CORNERS=all`, 37 corners and nine cells) was 438,228 points on the grids of one
 output pin, 11,844 at every corner, by the count of its first phase. That phase, the stress, netlists
