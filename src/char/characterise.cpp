@@ -665,15 +665,10 @@ std::array<double, 2> pin_capacitance_pf(const std::vector<const PointMeasure *>
 std::array<double, 2> largest_capacitance_pf(const std::vector<PointMeasure> &points, double vdd, const Thresholds &thresholds) {
     if (points.empty())
         throw std::invalid_argument("no point to take the largest capacitance from");
-    std::array<double, 2> largest{0, 0};
-    for (auto &point : points) {
-        auto measured = input_farads(point, vdd, thresholds);
-        for (int edge : {0, 1})
-            if (measured[edge] > largest[edge])
-                largest[edge] = measured[edge];
-    }
-    no_edge_missing(largest);
-    return {largest[0] * 1e12, largest[1] * 1e12};
+    std::vector<const PointMeasure *> every;
+    for (auto &point : points)
+        every.push_back(&point);
+    return pin_capacitance_pf(every, vdd, thresholds);
 }
 
 void keep_larger(std::array<double, 2> &kept, const std::array<double, 2> &more) {

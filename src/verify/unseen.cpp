@@ -200,9 +200,9 @@ std::vector<DirectState> clocked_states(const std::vector<std::string> &inputs, 
 
 // RECORDS
 
-std::vector<std::vector<std::string>> group_records(const std::vector<std::vector<std::string>> &records, size_t group,
-                                                    size_t groups, const std::string &where) {
-    std::vector<std::vector<std::string>> found;
+std::vector<std::vector<std::vector<std::string>>> records_by_group(const std::vector<std::vector<std::string>> &records,
+                                                                    size_t groups, const std::string &where) {
+    std::vector<std::vector<std::vector<std::string>>> found(groups);
     for (auto &record : records) {
         if (record.empty() || record[0] != "group")
             continue;
@@ -211,8 +211,7 @@ std::vector<std::vector<std::string>> group_records(const std::vector<std::vecto
             index != std::floor(index))
             throw RunError(fmt::format("{}: record 'group{}' names no group of {}", where,
                                        record.size() < 2 ? std::string() : " " + record[1], groups));
-        if (size_t(index) == group)
-            found.emplace_back(record.begin() + 2, record.end());
+        found[size_t(index)].emplace_back(record.begin() + 2, record.end());
     }
     return found;
 }
@@ -496,8 +495,9 @@ std::vector<TableCheck> check_unseen(const Setup &setup, const Corner &corner, c
     // The check reads each group's records into its own runs, so the log is read once
     std::vector<DeckJob> jobs = {{"unseen", deck, run_points, {}}};
     jobs[0].check = [&groups, vdd, slew_derate = th.slew_derate, where = folder + "/unseen.sp"](const RunResult &result) {
+        auto found = records_by_group(result.records, groups.size(), where);
         for (size_t g = 0; g < groups.size(); ++g)
-            read_direct_runs(group_records(result.records, g, groups.size(), where), groups[g].runs, vdd, slew_derate,
+            read_direct_runs(found[g], groups[g].runs, vdd, slew_derate,
                              where + " (" + groups[g].related + " to " + groups[g].output + ")");
     };
     PoolOptions options;

@@ -63,10 +63,10 @@ struct DirectRun {
     double delay_ns = 0, transition_ns = 0;
 };
 
-// The records of one timing group of a cell's deck ("group G run N ..."), without their first two words.
+// The records of each timing group of a cell's deck ("group G run N ..."), without their first two words.
 // A group record that names no group of the deck fails.
-std::vector<std::vector<std::string>> group_records(const std::vector<std::vector<std::string>> &records, size_t group,
-                                                    size_t groups, const std::string &where);
+std::vector<std::vector<std::vector<std::string>>> records_by_group(const std::vector<std::vector<std::string>> &records,
+                                                                    size_t groups, const std::string &where);
 
 // "run N delay transition start end" records, in seconds and volts, back into runs
 void read_direct_runs(const std::vector<std::vector<std::string>> &records, std::vector<DirectRun> &runs, double vdd,

@@ -209,23 +209,23 @@ TEST_CASE("one deck's records are split by timing group", "[unseen]") {
     std::vector<std::vector<std::string>> records = {{"probe", "1"}, in_group("1", second), in_group("0", first)};
 
     SECTION("each group's own, in both orders") {
-        CHECK(group_records(records, 0, 2, "unseen.sp") == std::vector<std::vector<std::string>>{first});
-        CHECK(group_records(records, 1, 2, "unseen.sp") == std::vector<std::vector<std::string>>{second});
+        CHECK(records_by_group(records, 2, "unseen.sp")[0] == std::vector<std::vector<std::string>>{first});
+        CHECK(records_by_group(records, 2, "unseen.sp")[1] == std::vector<std::vector<std::string>>{second});
         std::swap(records[1], records[2]);
-        CHECK(group_records(records, 0, 2, "unseen.sp") == std::vector<std::vector<std::string>>{first});
-        CHECK(group_records(records, 1, 2, "unseen.sp") == std::vector<std::vector<std::string>>{second});
+        CHECK(records_by_group(records, 2, "unseen.sp")[0] == std::vector<std::vector<std::string>>{first});
+        CHECK(records_by_group(records, 2, "unseen.sp")[1] == std::vector<std::vector<std::string>>{second});
     }
     SECTION("a run without its group is no group's, so the group comes up short") {
         records[2] = first;
         std::vector<DirectRun> runs = {run_of(0, 0, true, 0)};
-        CHECK_THROWS_MATCHES(read_direct_runs(group_records(records, 0, 2, "unseen.sp"), runs, 1.8, 1, "unseen.sp"), RunError,
+        CHECK_THROWS_MATCHES(read_direct_runs(records_by_group(records, 2, "unseen.sp")[0], runs, 1.8, 1, "unseen.sp"), RunError,
                              MessageMatches(ContainsSubstring("unseen.sp: 0 runs were measured of 1")));
     }
     SECTION("a group just past the last, garbled or missing") {
         for (auto garbled : {in_group("2", first), in_group("-1", first), in_group("0.5", first), in_group("one", first),
                              std::vector<std::string>{"group"}}) {
             records[2] = garbled;
-            CHECK_THROWS_MATCHES(group_records(records, 0, 2, "unseen.sp"), RunError,
+            CHECK_THROWS_MATCHES(records_by_group(records, 2, "unseen.sp"), RunError,
                                  MessageMatches(ContainsSubstring("unseen.sp: record 'group") && ContainsSubstring("names no group of 2")));
         }
     }
