@@ -447,7 +447,7 @@ whose part is not built yet is carried as a row of ``signoff/pending`` that stat
        input passes the stated slew. The pessimism is printed per path and edge.
      - ``make derates`` on both timed paths, a path from the stated slew at 0.5 fF and a clkinv_8 loaded
        with 0.15 pF, in CI at age1e8_best and age1e8_worst, and for all four aged corners and the late
-       SDC in the run named in the README. The heavy path held; its late pessimism reached +42% (falling
+       SDC in the run named in the results notes. The heavy path held; its late pessimism reached +42% (falling
        input, late SDC against age1e8_worst).
    * - 43
      - buf_1 into four clkinv_8 was 10.09% fast at age1e8_worst: clkinv_8 A's capacitance, taken at

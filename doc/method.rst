@@ -591,7 +591,7 @@ to 0.013 fJ. The energy integral needs the finer step.
 
 After these, transients take 87% of the sample's ngspice CPU, and a point of clkinv_8 costs two
 transients of about 0.17 CPU-s each. The CPU per table entry fell from 0.325 s to 0.198 s (``make
-bench`` figures in the README), short of half.
+bench`` figures in the results notes), short of half.
 
 ``make check`` of commit 1cf9309 on a clean clone on 2 cores, with every recipe timed through make's
 SHELL, took 2,372 s and 4,499 CPU-s, past the 36 minutes that CI has there:
@@ -801,7 +801,7 @@ driver's slew; its own factor covers the slower aged slew there, since the facto
 over the whole class.
 
 A single factor cannot follow the ratio over a class, so the pessimism is reported, not bounded. In the run
-named in the README it was +8% to +23% late on the timed paths, and it was largest where a factor set at
+named in the results notes it was +8% to +23% late on the timed paths, and it was largest where a factor set at
 light load meets a heavy one: +42% late on the heavy path from a falling input, under the late SDC against
 age1e8_worst_398K_1v62; clkinv_8's falling-input factor there is 1.8586, set by best at the stated slew and
 0.5 fF. Early pessimism reached 28%, on the light path from a falling input.
